@@ -1,0 +1,85 @@
+# OBRA: build, unit tests, characterisation and sign-off.
+# No -march=native anywhere (gcc 12 miscompiles under it on some hosts).
+
+CXX      ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -g -Wall -Wextra -Wno-unused-parameter
+CPPFLAGS += -Isrc -isystem /usr/include/eigen3 -MMD -MP
+LDLIBS   += -lboost_program_options -lcrypto -lpthread
+BUILD    ?= build/obj
+
+LIB_SRC  := $(sort $(filter-out src/obra.cpp,$(wildcard src/*/*.cpp)))
+LIB_OBJ  := $(LIB_SRC:%.cpp=$(BUILD)/%.o)
+TEST_SRC := $(sort $(wildcard tests/unit/*.cpp))
+TEST_OBJ := $(TEST_SRC:%.cpp=$(BUILD)/%.o)
+
+
+.PHONY: all check lib samples signoff clean
+all: bin/obra
+
+bin/obra: $(LIB_OBJ) $(BUILD)/src/obra.o
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(LDLIBS)
+
+$(BUILD)/%.o: %.cpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
+
+build/test/unit_tests: $(LIB_OBJ) $(TEST_OBJ)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ -lgtest -lgtest_main $(LDLIBS)
+
+# The README's test command: every unit test.
+check: build/test/unit_tests bin/obra
+	./build/test/unit_tests
+
+# One module's tests alone, while working on it: make unit-liberty
+unit-%:
+	@mkdir -p build/unit
+	$(CXX) $(filter-out -MMD -MP,$(CPPFLAGS)) $(CXXFLAGS) -o build/unit/$* \
+	  $(sort $(wildcard src/$*/*.cpp) $(wildcard src/units/*.cpp)) $(EXTRA) \
+	  $(wildcard tests/unit/$*_*.cpp) -lgtest -lgtest_main $(LDLIBS)
+	./build/unit/$*
+
+-include $(LIB_OBJ:.o=.d) $(TEST_OBJ:.o=.d) $(BUILD)/src/obra.d
+
+clean:
+	rm -rf build bin
+
+# ---------------------------------------------------------------------------
+# Characterisation: make lib CELLS="lpflow_clkinvkapwr_2" VIEW=plain CORNER=tt
+# CELLS defaults to the cells built so far (the rest of cells.txt is listed in
+# signoff/pending); short names, the prefix sky130_fd_sc_hd__ is added.
+CELLS    ?= lpflow_clkinvkapwr_2
+VIEW     ?= plain
+CORNER   ?= tt
+KIT      ?= sky130A
+JOBS     ?= 2
+WORK     ?= build/obra
+CORNER_NAME := $(patsubst tt,tt_025C_1v80,$(patsubst ss,ss_100C_1v40,$(patsubst ff,ff_n40C_1v95,$(CORNER))))
+LIBDIR   := lib/$(VIEW)/$(CORNER_NAME)
+MERGED   := $(LIBDIR)/obra_sky130_fd_sc_hd__$(CORNER_NAME).lib
+SAMPLES  := samples/$(VIEW)/$(CORNER_NAME)
+
+# The old merged library goes first, so a failed step never leaves a stale one
+# for signoff to judge. A failed point does not stop the merge: run records it,
+# write leaves its cell out and names it, and lib fails at the end.
+lib: bin/obra
+	rm -f $(MERGED)
+	@mkdir -p $(WORK)
+	printf '%s\n' $(CELLS) > $(WORK)/cells.txt
+	./bin/obra plan --kit $(KIT) --corner $(CORNER) --cells $(WORK)/cells.txt --work $(WORK)
+	./bin/obra run -j $(JOBS) --work $(WORK); echo $$? > $(WORK)/run.status
+	./bin/obra write -o lib --work $(WORK)
+	@test "$$(tail -n 1 $(LIBDIR)/header.lib)" = "}" || { echo "make lib: $(LIBDIR)/header.lib does not close its library group"; exit 1; }
+	{ sed '$$d' $(LIBDIR)/header.lib; while read -r c; do cat "$(LIBDIR)/cells/$$c.lib" || exit 1; done < $(LIBDIR)/cells.list; echo "}"; } > $(MERGED).tmp
+	mv $(MERGED).tmp $(MERGED)
+	@echo "make lib: $(MERGED) holds $$(wc -l < $(LIBDIR)/cells.list) cell(s)"
+	@test "$$(cat $(WORK)/run.status)" = 0 || { echo "make lib: obra run had failed points (see above); their cells are left out"; exit 1; }
+
+# The committed Liberty samples, regenerated from the built cells.
+samples:
+	@mkdir -p $(SAMPLES)
+	cp $(LIBDIR)/cells/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib $(SAMPLES)/
+
+signoff:
+	signoff run signoff/obra-plain.toml

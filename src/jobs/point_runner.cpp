@@ -1,0 +1,209 @@
+#include "jobs/point_runner.h"
+
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "jobs/pool.h"
+#include "spice/measures.h"
+
+namespace obra::jobs {
+namespace fs = std::filesystem;
+
+namespace {
+
+// One batch deck: which results its points fill.
+struct BatchDeck {
+  size_t group = 0;
+  std::vector<size_t> results;  // indices into the run's results, in stanza order
+};
+
+void write_file(const fs::path& path, const std::string& text) {
+  std::ofstream out(path, std::ios::binary);
+  out << text;
+  out.close();
+  if (!out) throw std::runtime_error(path.string() + ": cannot write");
+}
+
+std::string with_newline(std::string s) {
+  if (!s.empty() && s.back() != '\n') s += '\n';
+  return s;
+}
+
+// Outcomes of one deck's points; points that expect other measures are
+// parsed apart, each with all the deck's ids so the regions stay bounded.
+std::vector<spice::PointOutcome> parse_deck(const std::string& log, int exit_code,
+                                            const std::vector<const PointJob*>& jobs) {
+  std::vector<std::string> ids;
+  for (const PointJob* j : jobs) ids.push_back(j->id);
+  std::vector<spice::PointOutcome> out(jobs.size());
+  std::map<std::vector<std::string>, std::vector<spice::PointOutcome>> by_names;
+  for (size_t i = 0; i < jobs.size(); ++i) {
+    auto it = by_names.find(jobs[i]->names);
+    if (it == by_names.end()) it = by_names.emplace(jobs[i]->names, spice::parse_points(log, exit_code, ids, jobs[i]->names)).first;
+    out[i] = it->second[i];
+  }
+  return out;
+}
+
+class Progress {
+ public:
+  Progress(std::ostream* out, size_t total) : out_(out), total_(total) {}
+  void set(size_t done, size_t failed) {
+    if (!out_ || (done == done_ && failed == failed_)) return;
+    done_ = done;
+    failed_ = failed;
+    *out_ << "[run] " << done << "/" << total_ << " points, " << failed << " failed\n" << std::flush;
+  }
+
+ private:
+  std::ostream* out_;
+  size_t total_, done_ = 0, failed_ = 0;
+};
+
+}  // namespace
+
+std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const RunOptions& options) {
+  if (options.work_dir.empty()) throw std::invalid_argument("run_points: no work folder");
+  if (options.decks_per_group < 1)
+    throw std::invalid_argument("run_points: decks_per_group must be at least 1, not " +
+                                std::to_string(options.decks_per_group));
+  if (options.workers < 1)
+    throw std::invalid_argument("run_points: workers must be at least 1, not " + std::to_string(options.workers));
+  std::set<std::string> group_names;
+  for (const DeckGroup& g : groups) {
+    if (g.name.empty() || g.name.find('/') != std::string::npos || g.name[0] == '.')
+      throw std::invalid_argument("run_points: group name '" + g.name + "' cannot name a deck file");
+    if (!group_names.insert(g.name).second) throw std::invalid_argument("run_points: group " + g.name + " twice");
+    std::set<std::string> ids;
+    for (const PointJob& p : g.points)
+      if (!ids.insert(p.id).second) throw std::invalid_argument("run_points: point " + p.id + " twice in group " + g.name);
+  }
+
+  // Before anything is read or run: a missing ngspice throws here.
+  const std::string version = ngspice_version(options.ngspice);
+  const fs::path work(options.work_dir);
+  Cache cache((work / "cache").string());
+  std::ostream& log = options.progress ? *options.progress : std::cerr;
+
+  // Keys and cache hits. Each input file is hashed once for the whole run.
+  std::vector<PointResult> results;
+  std::vector<std::vector<size_t>> misses(groups.size());
+  std::vector<const PointJob*> jobs;
+  std::map<std::string, std::string> hashed;
+  size_t hits = 0;
+  for (size_t g = 0; g < groups.size(); ++g) {
+    const DeckGroup& group = groups[g];
+    std::vector<InputFile> inputs;
+    for (const std::string& f : deck_inputs(group.head + "\n" + group.tail, group.deck_dir)) {
+      auto it = hashed.find(f);
+      if (it == hashed.end()) it = hashed.emplace(f, hash_inputs({f}).front().sha256).first;
+      inputs.push_back({f, it->second});
+    }
+    const std::string fixed = deck_fixed_text(group.head, group.tail, options.spiceinit_text);
+    for (const PointJob& p : group.points) {
+      PointResult r;
+      r.group = group.name;
+      r.id = p.id;
+      r.key = point_key(fixed, p.stanza, inputs, version, options.aliases);
+      if (auto values = cache.load(r.key, log)) {
+        r.values = *values;
+        r.from_cache = true;
+        ++hits;
+      } else {
+        misses[g].push_back(results.size());
+      }
+      results.push_back(r);
+      jobs.push_back(&p);
+    }
+  }
+  Progress progress(options.progress, results.size());
+  progress.set(hits, 0);
+
+  // Misses into at most decks_per_group contiguous decks per group, sizes
+  // within one of each other, so the workers stay evenly busy.
+  std::vector<Deck> decks;
+  std::vector<BatchDeck> batches;
+  for (size_t g = 0; g < groups.size(); ++g) {
+    const size_t m = misses[g].size();
+    if (m == 0) continue;
+    const size_t count = std::min(m, static_cast<size_t>(options.decks_per_group));
+    const std::string head = with_newline(absolute_includes(groups[g].head, groups[g].deck_dir));
+    const std::string tail = absolute_includes(groups[g].tail, groups[g].deck_dir);
+    size_t at = 0;
+    for (size_t k = 0; k < count; ++k) {
+      const size_t size = m / count + (k < m % count ? 1 : 0);
+      BatchDeck b;
+      b.group = g;
+      std::string text = head;
+      for (size_t i = at; i < at + size; ++i) {
+        b.results.push_back(misses[g][i]);
+        text += with_newline(jobs[misses[g][i]]->stanza);
+      }
+      at += size;
+      decks.push_back({groups[g].name + "." + std::to_string(k + 1) + ".sp", text + tail});
+      batches.push_back(b);
+    }
+  }
+
+  // Each point counts as done when its end line arrives, judged on the
+  // deck's log so far; the deck's exit can still fail it afterwards.
+  std::vector<std::string> logs(decks.size());
+  std::vector<char> reported(results.size(), 0);
+  size_t done = hits, failed = 0;
+  std::vector<std::map<std::string, size_t>> id_index(decks.size());
+  for (size_t d = 0; d < batches.size(); ++d)
+    for (size_t i = 0; i < batches[d].results.size(); ++i) id_index[d][results[batches[d].results[i]].id] = i;
+  auto on_line = [&](size_t d, const std::string& line) {
+    logs[d] += line + "\n";
+    std::istringstream in(line);
+    std::string tag, what, id;
+    if (!(in >> tag >> what >> id) || tag != "@obra" || what != "end") return;
+    auto it = id_index[d].find(id);
+    if (it == id_index[d].end()) return;
+    const size_t r = batches[d].results[it->second];
+    if (reported[r]) return;
+    std::vector<const PointJob*> deck_jobs;
+    for (size_t x : batches[d].results) deck_jobs.push_back(jobs[x]);
+    reported[r] = 1;
+    ++done;
+    if (!parse_deck(logs[d], 0, deck_jobs)[it->second].failure.empty()) ++failed;
+    progress.set(done, failed);
+  };
+  std::vector<DeckRun> runs;
+  if (!decks.empty())
+    runs = run_decks(decks, options.workers, (work / "runs").string(), options.spiceinit_text, on_line,
+                     options.ngspice);
+
+  // The final word on each point: its deck's whole log and exit status.
+  size_t final_failed = 0;
+  for (size_t d = 0; d < batches.size(); ++d) {
+    std::vector<const PointJob*> deck_jobs;
+    for (size_t x : batches[d].results) deck_jobs.push_back(jobs[x]);
+    auto outcomes = parse_deck(runs[d].log, runs[d].exit_code, deck_jobs);
+    bool keep_log = false;
+    for (size_t i = 0; i < outcomes.size(); ++i) {
+      PointResult& r = results[batches[d].results[i]];
+      if (outcomes[i].failure.empty()) {
+        r.values = outcomes[i].values;
+        cache.store(r.key, deck_jobs[i]->stanza, r.values);
+      } else {
+        r.failure = outcomes[i].failure;
+        keep_log = true;
+        ++final_failed;
+      }
+    }
+    if (keep_log) {
+      fs::create_directories(work / "failed");
+      write_file(work / "failed" / decks[d].name, decks[d].text);
+      write_file(work / "failed" / (decks[d].name + ".log"), runs[d].log);
+    }
+  }
+  progress.set(results.size(), final_failed);
+  return results;
+}
+
+}  // namespace obra::jobs

@@ -1,0 +1,127 @@
+// obra: the command line. Each command reads and writes one work folder
+// (build/obra by default); see README.md.
+#include <boost/program_options.hpp>
+#include <filesystem>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "plan/plan.h"
+#include "plan/results.h"
+#include "plan/write_step.h"
+
+namespace po = boost::program_options;
+namespace fs = std::filesystem;
+using namespace obra;
+
+namespace {
+
+const char* kUsage =
+    "usage: obra <command> [options]\n"
+    "  plan   --kit sky130A --corner tt --cells cells.txt   derive arcs and points; print the transient count\n"
+    "  run    -j 2                                          simulate every planned point through the cache\n"
+    "  write  -o lib                                        write Liberty, header.lib, grid.tsv, cells.list\n"
+    "common: --work build/obra (the work folder); obra <command> --help for its options\n";
+
+po::variables_map parse(const std::vector<std::string>& args, po::options_description& opts) {
+  opts.add_options()("help,h", "this help")("work", po::value<std::string>()->default_value("build/obra"), "work folder");
+  po::variables_map vm;
+  po::store(po::command_line_parser(args).options(opts).run(), vm);
+  po::notify(vm);
+  return vm;
+}
+
+int cmd_plan(const std::vector<std::string>& args) {
+  po::options_description opts("obra plan");
+  opts.add_options()("kit", po::value<std::string>()->default_value("sky130A"), "process kit under $PDK_ROOT")(
+      "corner", po::value<std::string>()->default_value("tt"), "kit corner name (tt, ss, ff are short names)")(
+      "cells", po::value<std::string>()->default_value("cells.txt"), "cell list (short names)");
+  auto vm = parse(args, opts);
+  if (vm.count("help")) { std::cout << opts; return 0; }
+  plan::PlanRequest req;
+  req.kit = vm["kit"].as<std::string>();
+  req.corner = vm["corner"].as<std::string>();
+  req.cells = plan::read_cell_list(vm["cells"].as<std::string>());
+  req.work = vm["work"].as<std::string>();
+  plan::Plan p = plan::make_plan(req);  // every check before anything is written
+  std::string dir = req.work + "/plan";
+  fs::remove_all(dir);
+  p.write(dir);
+  std::cout << "plan: kit " << p.corner.kit << ", corner " << p.corner.name << " (models section " << p.corner.section
+            << ", .temp " << p.corner.temp << ", supply " << p.corner.vdd << " V), view " << p.view << "\n";
+  for (const auto& a : p.arcs) {
+    size_t n = 0;
+    for (const auto& pt : p.points) n += pt.arc == a.id();
+    std::cout << "  arc " << a.id() << "  " << a.timing_sense << "  " << n << " points\n";
+  }
+  std::cout << "plan: " << p.cells.size() << " cell(s), " << p.arcs.size() << " arc(s), " << p.points.size() << " points, "
+            << p.pincaps.size() << " pin capacitance(s): " << p.transients() << " transients (limit " << plan::kMaxTransients << ")\n";
+  return 0;
+}
+
+int cmd_run(const std::vector<std::string>& args) {
+  po::options_description opts("obra run");
+  opts.add_options()("jobs,j", po::value<int>()->default_value(2), "ngspice workers, one thread each")(
+      "templates", po::value<std::string>()->default_value("templates"), "deck templates");
+  auto vm = parse(args, opts);
+  if (vm.count("help")) { std::cout << opts; return 0; }
+  int j = vm["jobs"].as<int>();
+  if (j < 1) throw std::runtime_error("-j must be at least 1");
+  std::string work = vm["work"].as<std::string>();
+  plan::Plan p = plan::Plan::read(work + "/plan");
+  plan::RunSettings s;
+  s.workers = j;
+  s.work = work;
+  s.templates_dir = vm["templates"].as<std::string>();
+  s.progress = &std::cerr;
+  plan::Results r = plan::run_plan(p, s);
+  r.write(work + "/results/" + p.view, p.corner.name);
+  size_t failed = r.failed();
+  for (const auto& pt : r.points)
+    if (!pt.failure.empty()) std::cerr << "run: failed point " << pt.arc << " " << pt.point << " (" << pt.index_1 << " ns, " << pt.index_2 << " pF): " << pt.failure << "\n";
+  for (const auto& pc : r.pincaps)
+    if (!pc.failure.empty()) std::cerr << "run: failed capacitance " << pc.cell << " " << pc.pin << ": " << pc.failure << "\n";
+  std::cout << "run: " << r.points.size() << " points, " << r.pincaps.size() << " pin capacitance(s), " << failed << " failed; results in "
+            << work << "/results/" << p.view << "/" << p.corner.name << ".tsv\n";
+  return failed ? 1 : 0;
+}
+
+int cmd_write(const std::vector<std::string>& args) {
+  po::options_description opts("obra write");
+  opts.add_options()("output,o", po::value<std::string>()->default_value("lib"), "library root: <root>/<view>/<corner>/");
+  auto vm = parse(args, opts);
+  if (vm.count("help")) { std::cout << opts; return 0; }
+  std::string work = vm["work"].as<std::string>();
+  plan::Plan p = plan::Plan::read(work + "/plan");
+  plan::Results r = plan::Results::read(work + "/results/" + p.view, p.corner.name);
+  auto s = plan::write_library(p, r, vm["output"].as<std::string>());
+  for (const auto& c : s.written) std::cout << "write: " << s.dir << "/cells/" << c << ".lib\n";
+  for (const auto& l : s.left_out) std::cerr << "write: left out " << l.cell << ": " << l.reason << "\n";
+  std::cout << "write: " << s.written.size() << " cell(s) in " << s.dir << "/cells.list, " << s.left_out.size() << " left out\n";
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  std::vector<std::string> args(argv + 1, argv + argc);
+  if (args.empty() || args[0] == "help" || args[0] == "--help" || args[0] == "-h") {
+    std::cout << kUsage;
+    return args.empty() ? 2 : 0;
+  }
+  std::string cmd = args[0];
+  args.erase(args.begin());
+  try {
+    if (cmd == "plan") return cmd_plan(args);
+    if (cmd == "run") return cmd_run(args);
+    if (cmd == "write") return cmd_write(args);
+    std::cerr << "obra: unknown command '" << cmd << "'\n" << kUsage;
+    return 2;
+  } catch (const po::error& e) {
+    std::cerr << "obra " << cmd << ": " << e.what() << "\n";
+    return 2;
+  } catch (const std::exception& e) {
+    std::cerr << "obra " << cmd << ": error: " << e.what() << "\n";
+    return 1;
+  }
+}

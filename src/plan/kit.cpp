@@ -1,0 +1,236 @@
+#include "plan/kit.h"
+
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+
+namespace fs = std::filesystem;
+
+namespace obra::plan {
+
+namespace {
+
+std::string join(const std::vector<std::string>& v, const std::string& sep = ", ") {
+  std::string out;
+  for (size_t i = 0; i < v.size(); ++i) out += (i ? sep : "") + v[i];
+  return out;
+}
+
+std::string lib_dir(const std::string& root, const std::string& kit) {
+  return root + "/" + kit + "/libs.ref/sky130_fd_sc_hd/lib";
+}
+
+double number(const liberty::Group& g, const std::string& name) {
+  std::string s = g.require(name);
+  char* end = nullptr;
+  double v = std::strtod(s.c_str(), &end);
+  if (s.empty() || *end != '\0')
+    throw std::runtime_error("line " + std::to_string(g.line) + ": " + g.type + " attribute " + name +
+                             " is not a number: '" + s + "'");
+  return v;
+}
+
+std::string unquote(std::string s) {
+  if (s.size() >= 2 && s.front() == '"' && s.back() == '"') s = s.substr(1, s.size() - 2);
+  return s;
+}
+
+}  // namespace
+
+std::string pdk_root() {
+  const char* r = std::getenv("PDK_ROOT");
+  if (!r || !*r) throw std::runtime_error("PDK_ROOT is not set: it must name the folder that holds the sky130A kit");
+  return r;
+}
+
+std::vector<std::string> known_kits(const std::string& root) {
+  std::vector<std::string> kits;
+  std::error_code ec;
+  for (const auto& e : fs::directory_iterator(root, ec))
+    if (fs::is_directory(lib_dir(root, e.path().filename().string())))
+      kits.push_back(e.path().filename().string());
+  std::sort(kits.begin(), kits.end());
+  return kits;
+}
+
+std::string expand_corner(const std::string& c) {
+  if (c == "tt") return "tt_025C_1v80";
+  if (c == "ss") return "ss_100C_1v40";
+  if (c == "ff") return "ff_n40C_1v95";
+  return c;
+}
+
+std::vector<std::string> known_corners(const std::string& root, const std::string& kit) {
+  std::vector<std::string> corners;
+  std::regex name("sky130_fd_sc_hd__(.+)\\.lib");
+  std::error_code ec;
+  for (const auto& e : fs::directory_iterator(lib_dir(root, kit), ec)) {
+    std::smatch m;
+    std::string f = e.path().filename().string();
+    // ccsnoise variants carry the same tables with noise data; not a corner of their own.
+    if (std::regex_match(f, m, name) && f.find("ccsnoise") == std::string::npos) corners.push_back(m[1]);
+  }
+  std::sort(corners.begin(), corners.end());
+  return corners;
+}
+
+Corner locate(const std::string& root, const std::string& kit, const std::string& corner) {
+  auto kits = known_kits(root);
+  if (std::find(kits.begin(), kits.end(), kit) == kits.end())
+    throw std::runtime_error("unknown kit '" + kit + "' under PDK_ROOT; known kits: " +
+                             (kits.empty() ? std::string("none") : join(kits)));
+  Corner c;
+  c.kit = kit;
+  c.name = expand_corner(corner);
+  auto corners = known_corners(root, kit);
+  if (std::find(corners.begin(), corners.end(), c.name) == corners.end())
+    throw std::runtime_error("unknown corner '" + corner + "' in kit " + kit + "; known corners: " + join(corners) +
+                             " (tt, ss, ff are short for tt_025C_1v80, ss_100C_1v40, ff_n40C_1v95)");
+  std::string ref = root + "/" + kit + "/libs.ref/sky130_fd_sc_hd";
+  c.lib_path = ref + "/lib/sky130_fd_sc_hd__" + c.name + ".lib";
+  c.spice_path = ref + "/spice/sky130_fd_sc_hd.spice";
+  c.lef_path = ref + "/lef/sky130_fd_sc_hd.lef";
+  c.models_path = root + "/" + kit + "/libs.tech/combined/sky130.lib.spice";
+  for (const auto& p : {c.spice_path, c.lef_path, c.models_path})
+    if (!fs::is_regular_file(p)) throw std::runtime_error("kit " + kit + " lacks " + p);
+  c.section = model_section(c.name, c.models_path);
+  return c;
+}
+
+std::string model_section(const std::string& corner_name, const std::string& models_path) {
+  // operating_conditions.process is 1.0 in every corner and says nothing: the
+  // section is the corner name's process letters.
+  std::string letters = corner_name.substr(0, corner_name.find('_'));
+  static const std::vector<std::string> processes = {"tt", "ss", "ff", "sf", "fs"};
+  if (std::find(processes.begin(), processes.end(), letters) == processes.end())
+    throw std::runtime_error("corner '" + corner_name + "' does not start with a process (tt, ss, ff, sf, fs)");
+  std::ifstream in(models_path);
+  if (!in) throw std::runtime_error(models_path + ": cannot read the model library");
+  std::regex lib_line("^\\s*\\.lib\\s+(\\S+)\\s*$", std::regex::icase);
+  std::string line;
+  std::vector<std::string> sections;
+  while (std::getline(in, line)) {
+    std::smatch m;
+    if (std::regex_match(line, m, lib_line)) sections.push_back(m[1]);
+  }
+  if (std::find(sections.begin(), sections.end(), letters) == sections.end())
+    throw std::runtime_error(models_path + " has no .lib section '" + letters + "' for corner " + corner_name +
+                             "; its sections: " + join(sections));
+  return letters;
+}
+
+void read_header(const liberty::Group& lib, Corner& c) {
+  c.time_unit = unquote(lib.require("time_unit"));
+  c.voltage_unit = unquote(lib.require("voltage_unit"));
+  const liberty::Attribute* cap = lib.attribute("capacitive_load_unit");
+  if (!cap || cap->values.size() != 2)
+    throw std::runtime_error(c.lib_path + ": library has no capacitive_load_unit (scale, unit)");
+  c.cap_scale = std::stod(cap->values[0].text);
+  c.cap_unit = cap->values[1].text;
+
+  const liberty::Group* oc = lib.child("operating_conditions", c.name);
+  if (!oc) {
+    auto all = lib.children("operating_conditions");
+    if (all.size() != 1)
+      throw std::runtime_error(c.lib_path + ": no operating_conditions (\"" + c.name + "\")");
+    oc = all.front();
+  }
+  c.opcond = oc->args.empty() ? c.name : oc->args.front();
+  c.vdd = number(*oc, "voltage");
+  c.temp = number(*oc, "temperature");
+
+  for (const auto& a : lib.attributes)
+    if (a.name == "voltage_map") {
+      if (a.values.size() != 2) throw std::runtime_error(c.lib_path + ":" + std::to_string(a.line) + ": voltage_map wants (name, volts)");
+      c.voltage_map[a.values[0].text] = std::stod(a.values[1].text);
+    }
+  if (c.voltage_map.empty()) throw std::runtime_error(c.lib_path + ": no voltage_map");
+
+  c.th.input_rise = number(lib, "input_threshold_pct_rise");
+  c.th.input_fall = number(lib, "input_threshold_pct_fall");
+  c.th.output_rise = number(lib, "output_threshold_pct_rise");
+  c.th.output_fall = number(lib, "output_threshold_pct_fall");
+  c.th.slew_lower_rise = number(lib, "slew_lower_threshold_pct_rise");
+  c.th.slew_upper_rise = number(lib, "slew_upper_threshold_pct_rise");
+  c.th.slew_lower_fall = number(lib, "slew_lower_threshold_pct_fall");
+  c.th.slew_upper_fall = number(lib, "slew_upper_threshold_pct_fall");
+  c.th.slew_derate = lib.simple("slew_derate_from_library") ? number(lib, "slew_derate_from_library") : 1.0;
+  for (double pct : {c.th.input_rise, c.th.input_fall, c.th.output_rise, c.th.output_fall, c.th.slew_lower_rise,
+                     c.th.slew_upper_rise, c.th.slew_lower_fall, c.th.slew_upper_fall})
+    if (!(pct > 0 && pct < 100)) throw std::runtime_error(c.lib_path + ": a threshold percentage outside (0, 100)");
+  if (!(c.th.slew_lower_rise < c.th.slew_upper_rise && c.th.slew_lower_fall < c.th.slew_upper_fall))
+    throw std::runtime_error(c.lib_path + ": slew_lower_threshold is not below slew_upper_threshold");
+}
+
+KitCell read_cell(const liberty::Group& lib, const std::string& full_name) {
+  const liberty::Group* cell = lib.child("cell", full_name);
+  if (!cell) {
+    std::vector<std::string> lpflow;
+    size_t total = 0;
+    for (const auto* g : lib.children("cell")) {
+      ++total;
+      if (!g->args.empty() && g->args[0].rfind(std::string(kCellPrefix) + "lpflow_", 0) == 0)
+        lpflow.push_back(g->args[0].substr(std::string(kCellPrefix).size()));
+    }
+    throw std::runtime_error("unknown cell '" + full_name + "'; the kit's library has " + std::to_string(total) +
+                             " cells, its lpflow cells are: " + join(lpflow));
+  }
+  KitCell k;
+  k.name = full_name;
+  k.has_latch = !cell->children("latch").empty();
+  for (const auto* pg : cell->children("pg_pin"))
+    k.pg_pins.push_back({pg->args.at(0), unquote(pg->require("pg_type")), unquote(pg->require("voltage_name"))});
+  for (const auto* p : cell->children("pin")) {
+    KitPin pin;
+    pin.name = p->args.at(0);
+    pin.direction = unquote(p->require("direction"));
+    pin.function = unquote(p->simple("function").value_or(""));
+    k.pins.push_back(pin);
+    for (const auto* t : p->children("timing")) {
+      KitTiming kt;
+      kt.output = pin.name;
+      kt.related_pin = unquote(t->require("related_pin"));
+      kt.timing_sense = unquote(t->simple("timing_sense").value_or(""));
+      kt.timing_type = unquote(t->simple("timing_type").value_or("combinational"));
+      kt.when = unquote(t->simple("when").value_or(""));
+      const liberty::Group* table = nullptr;
+      for (const char* name : {"cell_rise", "cell_fall", "rise_constraint", "fall_constraint"}) {
+        auto tables = t->children(name);
+        if (!tables.empty()) { table = tables.front(); break; }
+      }
+      if (table) {
+        if (const auto* a = table->attribute("index_1")) kt.index_1 = liberty::numbers(*a);
+        if (const auto* a = table->attribute("index_2")) kt.index_2 = liberty::numbers(*a);
+      }
+      k.timings.push_back(kt);
+    }
+  }
+  return k;
+}
+
+double lef_area(const std::string& lef_path, const std::string& macro) {
+  std::ifstream in(lef_path);
+  if (!in) throw std::runtime_error(lef_path + ": cannot read the kit LEF");
+  std::string line;
+  bool inside = false;
+  int n = 0;
+  std::regex size_re("^\\s*SIZE\\s+([0-9.eE+-]+)\\s+BY\\s+([0-9.eE+-]+)\\s*;");
+  while (std::getline(in, line)) {
+    ++n;
+    std::istringstream ss(line);
+    std::string w1, w2;
+    ss >> w1 >> w2;
+    if (w1 == "MACRO") inside = (w2 == macro);
+    if (!inside) continue;
+    std::smatch m;
+    if (std::regex_search(line, m, size_re)) return std::stod(m[1]) * std::stod(m[2]);
+    if (w1 == "END" && w2 == macro) break;
+  }
+  throw std::runtime_error(lef_path + ": no SIZE for MACRO " + macro);
+}
+
+}  // namespace obra::plan

@@ -1,0 +1,82 @@
+// The process kit as OBRA reads it: where sky130A's files lie, which corners
+// its sky130_fd_sc_hd Liberty ships, the corner's header (units, thresholds,
+// operating conditions, voltage_map) and one cell's pins, pg_pins and grids.
+// No table value is taken from the kit: only names, units, thresholds and the
+// index_1 / index_2 of each timing table.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "liberty/ast.h"
+
+namespace obra::plan {
+
+constexpr const char* kCellPrefix = "sky130_fd_sc_hd__";
+
+struct Thresholds {
+  double input_rise = 0, input_fall = 0;        // input_threshold_pct_*
+  double output_rise = 0, output_fall = 0;      // output_threshold_pct_*
+  double slew_lower_rise = 0, slew_upper_rise = 0;
+  double slew_lower_fall = 0, slew_upper_fall = 0;
+  double slew_derate = 1;                       // slew_derate_from_library
+};
+
+struct Corner {
+  std::string kit;            // sky130A
+  std::string name;           // tt_025C_1v80
+  std::string section;        // the model library's section: tt, ss, ff, sf, fs
+  double temp = 0;            // operating_conditions temperature, C
+  double vdd = 0;             // operating_conditions voltage, V
+  std::string opcond;         // operating_conditions name
+  std::string time_unit;      // "1ns"
+  double cap_scale = 1;       // capacitive_load_unit (1, "pf")
+  std::string cap_unit;       // "pf"
+  std::string voltage_unit;   // "1V"
+  std::map<std::string, double> voltage_map;
+  Thresholds th;
+  std::string lib_path;       // the kit's Liberty for the corner
+  std::string models_path;    // libs.tech/combined/sky130.lib.spice
+  std::string spice_path;     // the kit's cell netlists
+  std::string lef_path;       // the kit's cell LEF (area)
+};
+
+struct KitPin {
+  std::string name, direction, function;
+};
+struct KitPgPin {
+  std::string name, pg_type, voltage_name;
+};
+struct KitTiming {
+  std::string output, related_pin, timing_sense, timing_type, when;
+  std::vector<double> index_1, index_2;   // of its cell_rise table
+};
+struct KitCell {
+  std::string name;  // full name
+  std::vector<KitPin> pins;
+  std::vector<KitPgPin> pg_pins;
+  std::vector<KitTiming> timings;
+  bool has_latch = false;
+};
+
+// $PDK_ROOT, or an error saying it is unset.
+std::string pdk_root();
+// Kits under $PDK_ROOT that hold sky130_fd_sc_hd Liberty, sorted.
+std::vector<std::string> known_kits(const std::string& pdk_root);
+// tt, ss, ff are short for tt_025C_1v80, ss_100C_1v40, ff_n40C_1v95.
+std::string expand_corner(const std::string& corner);
+// Corner names of the kit's sky130_fd_sc_hd Liberty files, sorted.
+std::vector<std::string> known_corners(const std::string& pdk_root, const std::string& kit);
+// Paths of the kit and corner, after checking both exist (errors name the known ones).
+Corner locate(const std::string& pdk_root, const std::string& kit, const std::string& corner);
+// The model section from the corner name's process letters, checked against
+// the `.lib` sections of the combined model library.
+std::string model_section(const std::string& corner_name, const std::string& models_path);
+// Fills the header fields of `c` from the parsed library group.
+void read_header(const liberty::Group& library, Corner& c);
+// One cell (full name); an unknown one is an error naming the lpflow cells.
+KitCell read_cell(const liberty::Group& library, const std::string& full_name);
+// SIZE w BY h of a MACRO in a LEF file, in um^2.
+double lef_area(const std::string& lef_path, const std::string& macro);
+
+}  // namespace obra::plan

@@ -1,0 +1,339 @@
+#include "plan/plan.h"
+
+#include <algorithm>
+#include <filesystem>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "liberty/parser.h"
+#include "netlist/subckt.h"
+#include "plan/grid.h"
+#include "plan/tsv.h"
+
+namespace fs = std::filesystem;
+
+namespace obra::plan {
+
+namespace {
+
+std::string join_numbers(const std::vector<double>& v) {
+  std::string s;
+  for (size_t i = 0; i < v.size(); ++i) s += (i ? "," : "") + format_number(v[i]);
+  return s;
+}
+
+std::vector<double> split_numbers(const Tsv& t, const TsvRow& row, const std::string& col) {
+  std::vector<double> out;
+  std::stringstream ss(t.at(row, col));
+  std::string item;
+  while (std::getline(ss, item, ',')) {
+    char* end = nullptr;
+    double v = std::strtod(item.c_str(), &end);
+    if (item.empty() || *end) throw std::runtime_error(t.path() + ":" + std::to_string(row.line) + ": '" + item + "' in " + col + " is not a number");
+    out.push_back(v);
+  }
+  return out;
+}
+
+std::string join_words(const std::vector<std::string>& v) {
+  std::string s;
+  for (size_t i = 0; i < v.size(); ++i) s += (i ? " " : "") + v[i];
+  return s;
+}
+
+std::vector<std::string> split_words(const std::string& s) {
+  std::vector<std::string> out;
+  std::istringstream in(s);
+  std::string w;
+  while (in >> w) out.push_back(w);
+  return out;
+}
+
+}  // namespace
+
+std::string point_id(double index_1, double index_2) {
+  return "s" + format_number(index_1) + "_c" + format_number(index_2);
+}
+
+void check_transients(size_t n) {
+  if (n > kMaxTransients)
+    throw std::runtime_error("the plan needs " + std::to_string(n) + " transients, above the fixed limit of " +
+                             std::to_string(kMaxTransients) + " (plan fewer cells per run)");
+}
+
+size_t Plan::transients() const { return 2 * points.size() + 2 * pincaps.size(); }
+
+const CellInfo& Plan::cell(const std::string& name) const {
+  for (const auto& c : cells)
+    if (c.name == name) return c;
+  throw std::runtime_error("the plan has no cell " + name);
+}
+
+const Arc& Plan::arc(const std::string& id) const {
+  for (const auto& a : arcs)
+    if (a.id() == id) return a;
+  throw std::runtime_error("the plan has no arc " + id);
+}
+
+std::vector<std::string> read_cell_list(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error(path + ": cannot read the cell list");
+  std::vector<std::string> cells;
+  std::string line;
+  while (std::getline(in, line)) {
+    line = line.substr(0, line.find('#'));
+    for (auto& w : split_words(line)) {
+      if (w.rfind(kCellPrefix, 0) != 0) w = kCellPrefix + w;
+      if (std::find(cells.begin(), cells.end(), w) == cells.end()) cells.push_back(w);
+    }
+  }
+  if (cells.empty()) throw std::runtime_error(path + ": no cells listed");
+  return cells;
+}
+
+Plan make_plan(const PlanRequest& req) {
+  if (req.cells.empty()) throw std::runtime_error("no cells to plan");
+  std::string root = pdk_root();
+  Plan plan;
+  plan.corner = locate(root, req.kit, req.corner);
+  liberty::Group lib = liberty::parse_file(plan.corner.lib_path);
+  read_header(lib, plan.corner);
+
+  std::set<std::string> supplies, grounds;
+  for (const auto& [name, volts] : plan.corner.voltage_map) (volts > 0 ? supplies : grounds).insert(name);
+
+  std::string netlist_dir = fs::absolute(req.work).string() + "/netlists/" + plan.view;
+  for (const auto& name : req.cells) {
+    KitCell kit = read_cell(lib, name);
+    netlist::Subckt sub = netlist::read_subckt(plan.corner.spice_path, name);
+    CellInfo info;
+    info.name = name;
+    info.area = lef_area(plan.corner.lef_path, name);
+    info.netlist = netlist_dir + "/" + name + ".spice";
+    info.ports = sub.ports;
+    for (const auto& pg : kit.pg_pins) {
+      if (std::find(sub.ports.begin(), sub.ports.end(), pg.name) == sub.ports.end())
+        throw std::runtime_error(name + ": pg_pin " + pg.name + " is not a port of its netlist");
+      if (!plan.corner.voltage_map.count(pg.voltage_name))
+        throw std::runtime_error(name + ": pg_pin " + pg.name + " names voltage " + pg.voltage_name + ", not in voltage_map");
+      info.pg_pins.push_back({pg.name, pg.pg_type, pg.voltage_name});
+    }
+    std::set<std::string> cell_supplies, cell_grounds;
+    for (const auto& pg : info.pg_pins) {
+      if (pg.pg_type == "primary_power" || pg.pg_type == "backup_power" || pg.pg_type == "internal_power") cell_supplies.insert(pg.name);
+      if (pg.pg_type == "primary_ground" || pg.pg_type == "backup_ground") cell_grounds.insert(pg.name);
+    }
+    for (const auto& p : kit.pins) {
+      if (std::find(sub.ports.begin(), sub.ports.end(), p.name) == sub.ports.end())
+        throw std::runtime_error(name + ": pin " + p.name + " is not a port of its netlist");
+      PinInfo pin{p.name, p.direction, p.function, "", ""};
+      bool gate = p.direction == "input";
+      pin.related_power_pin = netlist::pullup_supply(sub, p.name, gate, cell_supplies);
+      pin.related_ground_pin = netlist::pulldown_supply(sub, p.name, gate, cell_grounds);
+      info.pins.push_back(pin);
+    }
+    auto arcs = derive_arcs(kit);
+    for (const auto& a : arcs) {
+      auto w1 = written_axis(a.kit_index_1), w2 = written_axis(a.kit_index_2);
+      for (size_t i = 0; i < w1.size(); ++i)
+        for (size_t j = 0; j < w2.size(); ++j)
+          plan.points.push_back({a.id(), point_id(w1[i], w2[j]), int(i), int(j), w1[i], w2[j], "written"});
+      plan.arcs.push_back(a);
+    }
+    for (const auto& p : info.pins) {
+      if (p.direction != "input") continue;
+      auto it = std::find_if(arcs.begin(), arcs.end(), [&](const Arc& a) { return a.related_pin == p.name; });
+      if (it == arcs.end()) throw std::runtime_error(name + ": input " + p.name + " has no arc to sensitise it for its capacitance");
+      PinCap pc;
+      pc.cell = name;
+      pc.pin = p.name;
+      pc.output = it->output;
+      pc.side = it->side;
+      pc.slew = it->kit_index_1[it->kit_index_1.size() / 2];
+      pc.load = it->kit_index_2[it->kit_index_2.size() / 2];
+      plan.pincaps.push_back(pc);
+    }
+    plan.netlist_texts[name] = sub.text;
+    plan.cells.push_back(info);
+  }
+  check_transients(plan.transients());
+  return plan;
+}
+
+void Plan::write(const std::string& dir) const {
+  Tsv corner_t({"name", "value"});
+  auto kv = [&](const std::string& k, const std::string& v) { corner_t.add({k, v}); };
+  kv("kit", corner.kit);
+  kv("corner", corner.name);
+  kv("view", view);
+  kv("section", corner.section);
+  kv("temperature", format_number(corner.temp));
+  kv("voltage", format_number(corner.vdd));
+  kv("operating_conditions", corner.opcond);
+  kv("time_unit", corner.time_unit);
+  kv("capacitive_load_unit", format_number(corner.cap_scale) + "," + corner.cap_unit);
+  kv("voltage_unit", corner.voltage_unit);
+  kv("input_threshold_pct_rise", format_number(corner.th.input_rise));
+  kv("input_threshold_pct_fall", format_number(corner.th.input_fall));
+  kv("output_threshold_pct_rise", format_number(corner.th.output_rise));
+  kv("output_threshold_pct_fall", format_number(corner.th.output_fall));
+  kv("slew_lower_threshold_pct_rise", format_number(corner.th.slew_lower_rise));
+  kv("slew_upper_threshold_pct_rise", format_number(corner.th.slew_upper_rise));
+  kv("slew_lower_threshold_pct_fall", format_number(corner.th.slew_lower_fall));
+  kv("slew_upper_threshold_pct_fall", format_number(corner.th.slew_upper_fall));
+  kv("slew_derate_from_library", format_number(corner.th.slew_derate));
+  kv("lib", corner.lib_path);
+  kv("models", corner.models_path);
+  kv("spice", corner.spice_path);
+  kv("lef", corner.lef_path);
+  for (const auto& [name, volts] : corner.voltage_map) kv("voltage_map:" + name, format_number(volts));
+
+  Tsv cells_t({"cell", "area", "netlist", "ports"});
+  Tsv pins_t({"cell", "pin", "direction", "function", "related_power_pin", "related_ground_pin"});
+  Tsv pg_t({"cell", "pg_pin", "pg_type", "voltage_name"});
+  for (const auto& c : cells) {
+    cells_t.add({c.name, format_number(c.area), c.netlist, join_words(c.ports)});
+    for (const auto& p : c.pins) pins_t.add({c.name, p.name, p.direction, p.function.empty() ? "-" : p.function, p.related_power_pin, p.related_ground_pin});
+    for (const auto& g : c.pg_pins) pg_t.add({c.name, g.name, g.pg_type, g.voltage_name});
+  }
+  Tsv arcs_t({"arc", "cell", "output", "related_pin", "timing_sense", "arc_sense", "timing_type", "when", "side", "kit_index_1", "kit_index_2"});
+  for (const auto& a : arcs)
+    arcs_t.add({a.id(), a.cell, a.output, a.related_pin, a.timing_sense, a.arc_sense, a.timing_type, a.when.empty() ? "-" : a.when,
+                side_text(a.side), join_numbers(a.kit_index_1), join_numbers(a.kit_index_2)});
+  Tsv points_t({"arc", "point", "i", "j", "index_1", "index_2", "role"});
+  for (const auto& p : points)
+    points_t.add({p.arc, p.id, std::to_string(p.i), std::to_string(p.j), format_number(p.index_1), format_number(p.index_2), p.role});
+  Tsv pincap_t({"cell", "pin", "output", "side", "slew", "load"});
+  for (const auto& p : pincaps) pincap_t.add({p.cell, p.pin, p.output, side_text(p.side), format_number(p.slew), format_number(p.load)});
+
+  for (const auto& [cell, text] : netlist_texts) {
+    const auto& info = this->cell(cell);
+    fs::create_directories(fs::path(info.netlist).parent_path());
+    std::ofstream out(info.netlist);
+    out << "* " << cell << ": the kit's SPICE subcircuit, as plan read it from " << corner.spice_path << "\n" << text;
+    if (!out) throw std::runtime_error(info.netlist + ": cannot write");
+  }
+  corner_t.write(dir + "/corner.tsv");
+  cells_t.write(dir + "/cells.tsv");
+  pins_t.write(dir + "/pins.tsv");
+  pg_t.write(dir + "/pg_pins.tsv");
+  arcs_t.write(dir + "/arcs.tsv");
+  points_t.write(dir + "/points.tsv");
+  pincap_t.write(dir + "/pincaps.tsv");
+}
+
+Plan Plan::read(const std::string& dir) {
+  Plan p;
+  Tsv corner_t = Tsv::read(dir + "/corner.tsv");
+  std::map<std::string, std::string> kv;
+  std::map<std::string, int> kv_line;
+  for (const auto& r : corner_t.rows()) {
+    kv[corner_t.at(r, "name")] = corner_t.at(r, "value");
+    kv_line[corner_t.at(r, "name")] = r.line;
+  }
+  auto get = [&](const std::string& k) {
+    auto it = kv.find(k);
+    if (it == kv.end()) throw std::runtime_error(dir + "/corner.tsv: no row '" + k + "'");
+    return it->second;
+  };
+  auto num = [&](const std::string& k) {
+    std::string s = get(k);
+    char* end = nullptr;
+    double v = std::strtod(s.c_str(), &end);
+    if (s.empty() || *end) throw std::runtime_error(dir + "/corner.tsv:" + std::to_string(kv_line[k]) + ": " + k + " is not a number");
+    return v;
+  };
+  Corner& c = p.corner;
+  c.kit = get("kit");
+  c.name = get("corner");
+  p.view = get("view");
+  c.section = get("section");
+  c.temp = num("temperature");
+  c.vdd = num("voltage");
+  c.opcond = get("operating_conditions");
+  c.time_unit = get("time_unit");
+  std::string clu = get("capacitive_load_unit");
+  c.cap_scale = std::stod(clu.substr(0, clu.find(',')));
+  c.cap_unit = clu.substr(clu.find(',') + 1);
+  c.voltage_unit = get("voltage_unit");
+  c.th.input_rise = num("input_threshold_pct_rise");
+  c.th.input_fall = num("input_threshold_pct_fall");
+  c.th.output_rise = num("output_threshold_pct_rise");
+  c.th.output_fall = num("output_threshold_pct_fall");
+  c.th.slew_lower_rise = num("slew_lower_threshold_pct_rise");
+  c.th.slew_upper_rise = num("slew_upper_threshold_pct_rise");
+  c.th.slew_lower_fall = num("slew_lower_threshold_pct_fall");
+  c.th.slew_upper_fall = num("slew_upper_threshold_pct_fall");
+  c.th.slew_derate = num("slew_derate_from_library");
+  c.lib_path = get("lib");
+  c.models_path = get("models");
+  c.spice_path = get("spice");
+  c.lef_path = get("lef");
+  for (const auto& [k, v] : kv)
+    if (k.rfind("voltage_map:", 0) == 0) c.voltage_map[k.substr(12)] = num(k);
+
+  Tsv cells_t = Tsv::read(dir + "/cells.tsv");
+  for (const auto& r : cells_t.rows()) {
+    CellInfo ci;
+    ci.name = cells_t.at(r, "cell");
+    ci.area = cells_t.number(r, "area");
+    ci.netlist = cells_t.at(r, "netlist");
+    ci.ports = split_words(cells_t.at(r, "ports"));
+    p.cells.push_back(ci);
+  }
+  auto cell_of = [&](const Tsv& t, const TsvRow& r) -> CellInfo& {
+    for (auto& ci : p.cells)
+      if (ci.name == t.at(r, "cell")) return ci;
+    throw std::runtime_error(t.path() + ":" + std::to_string(r.line) + ": cell " + t.at(r, "cell") + " is not in cells.tsv");
+  };
+  Tsv pins_t = Tsv::read(dir + "/pins.tsv");
+  for (const auto& r : pins_t.rows()) {
+    std::string f = pins_t.at(r, "function");
+    cell_of(pins_t, r).pins.push_back({pins_t.at(r, "pin"), pins_t.at(r, "direction"), f == "-" ? "" : f,
+                                        pins_t.at(r, "related_power_pin"), pins_t.at(r, "related_ground_pin")});
+  }
+  Tsv pg_t = Tsv::read(dir + "/pg_pins.tsv");
+  for (const auto& r : pg_t.rows())
+    cell_of(pg_t, r).pg_pins.push_back({pg_t.at(r, "pg_pin"), pg_t.at(r, "pg_type"), pg_t.at(r, "voltage_name")});
+  Tsv arcs_t = Tsv::read(dir + "/arcs.tsv");
+  for (const auto& r : arcs_t.rows()) {
+    Arc a;
+    a.cell = arcs_t.at(r, "cell");
+    a.output = arcs_t.at(r, "output");
+    a.related_pin = arcs_t.at(r, "related_pin");
+    a.timing_sense = arcs_t.at(r, "timing_sense");
+    a.arc_sense = arcs_t.at(r, "arc_sense");
+    a.timing_type = arcs_t.at(r, "timing_type");
+    a.when = arcs_t.at(r, "when") == "-" ? "" : arcs_t.at(r, "when");
+    a.side = parse_side(arcs_t.at(r, "side"));
+    a.kit_index_1 = split_numbers(arcs_t, r, "kit_index_1");
+    a.kit_index_2 = split_numbers(arcs_t, r, "kit_index_2");
+    if (a.id() != arcs_t.at(r, "arc"))
+      throw std::runtime_error(arcs_t.path() + ":" + std::to_string(r.line) + ": arc name " + arcs_t.at(r, "arc") + " does not match its fields");
+    if (a.timing_sense != "positive_unate" && a.timing_sense != "negative_unate")
+      throw std::runtime_error(arcs_t.path() + ":" + std::to_string(r.line) + ": timing_sense '" + a.timing_sense + "' of one side state must be positive_unate or negative_unate");
+    p.arcs.push_back(a);
+  }
+  Tsv points_t = Tsv::read(dir + "/points.tsv");
+  for (const auto& r : points_t.rows()) {
+    Point pt;
+    pt.arc = points_t.at(r, "arc");
+    pt.id = points_t.at(r, "point");
+    pt.i = int(points_t.number(r, "i"));
+    pt.j = int(points_t.number(r, "j"));
+    pt.index_1 = points_t.number(r, "index_1");
+    pt.index_2 = points_t.number(r, "index_2");
+    pt.role = points_t.at(r, "role");
+    p.arc(pt.arc);  // must exist
+    p.points.push_back(pt);
+  }
+  Tsv pc_t = Tsv::read(dir + "/pincaps.tsv");
+  for (const auto& r : pc_t.rows())
+    p.pincaps.push_back({pc_t.at(r, "cell"), pc_t.at(r, "pin"), pc_t.at(r, "output"), parse_side(pc_t.at(r, "side")),
+                         pc_t.number(r, "slew"), pc_t.number(r, "load")});
+  return p;
+}
+
+}  // namespace obra::plan

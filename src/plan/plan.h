@@ -1,0 +1,85 @@
+// obra plan: what run, write and verify will do, as plain tables under
+// <work>/plan/. Reads the kit's Liberty for the corner (header, pins,
+// functions, grids), the cells' netlists and the LEF (area); copies no table
+// value.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "plan/arcs.h"
+#include "plan/kit.h"
+
+namespace obra::plan {
+
+// The most transients one plan may ask for. Why this count: CI has 120
+// minutes on 2 cores for both views, verify, the chain and two signoff runs;
+// a transient costs 0.15 to 1 s in a batch deck (architecture section 13), so
+// 8,000 transients are at most about 70 minutes of one core, 35 on two.
+constexpr size_t kMaxTransients = 8000;
+// Throws when n transients are above kMaxTransients.
+void check_transients(size_t n);
+
+struct PinInfo {
+  std::string name, direction, function;
+  std::string related_power_pin, related_ground_pin;
+};
+struct PgPinInfo {
+  std::string name, pg_type, voltage_name;
+};
+struct CellInfo {
+  std::string name;               // full name
+  double area = 0;                // um^2, from the kit LEF's SIZE
+  std::string netlist;            // the cell's subcircuit, extracted by plan under <work>/netlists/<view>/
+  std::vector<std::string> ports; // subcircuit port order
+  std::vector<PinInfo> pins;
+  std::vector<PgPinInfo> pg_pins;
+};
+struct Point {
+  std::string arc;     // Arc::id()
+  std::string id;      // point_id(index_1, index_2)
+  int i = 0, j = 0;    // position in the written index_1 / index_2
+  double index_1 = 0;  // input transition, ns
+  double index_2 = 0;  // output load, pF
+  std::string role;    // "written": a written table entry, simulated directly
+};
+struct PinCap {
+  std::string cell, pin, output;
+  std::map<std::string, bool> side;  // a sensitising state of the pin's first arc
+  double slew = 0, load = 0;         // ns, pF: the kit grid's middle index_1 and index_2
+};
+struct Plan {
+  Corner corner;
+  std::string view = "plain";
+  std::vector<CellInfo> cells;
+  std::vector<Arc> arcs;
+  std::vector<Point> points;
+  std::vector<PinCap> pincaps;
+  std::map<std::string, std::string> netlist_texts;  // cell -> subcircuit text, written by write()
+
+  size_t transients() const;   // two per point (one per input edge), two per pin capacitance
+  void write(const std::string& plan_dir) const;
+  static Plan read(const std::string& plan_dir);
+  const CellInfo& cell(const std::string& name) const;
+  const Arc& arc(const std::string& id) const;
+};
+
+// A point's name from its values, not its place in a grid, so its deck
+// stanza and cache key stay the same whatever grid or design asks for it.
+std::string point_id(double index_1, double index_2);
+
+// Short names of cells.txt (whitespace separated, '#' comments); the prefix
+// sky130_fd_sc_hd__ is added where missing.
+std::vector<std::string> read_cell_list(const std::string& path);
+
+struct PlanRequest {
+  std::string kit = "sky130A";
+  std::string corner = "tt";
+  std::vector<std::string> cells;  // full names
+  std::string work = "build/obra";
+};
+// Builds the plan; every error (kit, corner, cell, sense, count) is raised
+// before anything is written.
+Plan make_plan(const PlanRequest& request);
+
+}  // namespace obra::plan

@@ -1,0 +1,45 @@
+// obra run: every point of the plan simulated (or taken from the cache), as
+// a table of Liberty quantities in library units: results/<view>/<corner>.tsv
+// for the arcs and <corner>.pincap.tsv for the input pins. A failed point has
+// no value, only its reason.
+#pragma once
+#include <map>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "plan/plan.h"
+
+namespace obra::plan {
+
+struct PointValues {
+  std::string arc, point;
+  double index_1 = 0, index_2 = 0;
+  std::map<std::string, double> values;  // cell_rise, cell_fall, rise_transition, fall_transition (ns)
+  std::string key;                       // cache key
+  std::string failure;                   // "" when good
+};
+struct PinCapValues {
+  std::string cell, pin;
+  double rise_capacitance = 0, fall_capacitance = 0;  // pF
+  std::string key, failure;
+};
+struct Results {
+  std::vector<PointValues> points;
+  std::vector<PinCapValues> pincaps;
+  size_t failed() const;
+  void write(const std::string& results_dir, const std::string& corner) const;
+  static Results read(const std::string& results_dir, const std::string& corner);
+};
+
+struct RunSettings {
+  int workers = 2;
+  std::string work = "build/obra";
+  std::string templates_dir = "templates";
+  std::ostream* progress = nullptr;
+};
+Results run_plan(const Plan& plan, const RunSettings& settings);
+
+extern const std::vector<std::string> kTables;  // cell_rise, cell_fall, rise_transition, fall_transition
+
+}  // namespace obra::plan

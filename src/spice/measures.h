@@ -1,0 +1,41 @@
+// The measures of a batch deck, read back from ngspice's output.
+//
+// Per point the deck's .control block echoes
+//   @obra begin <id>
+//   @obra <id> <name> <value>      one per .measure, value from $&name
+//   @obra end <id>
+// A failed .measure leaves $&name unset, so its line ends after the name
+// (ngspice also prints "... failed!" and "Error: &name: no such variable.").
+// The stanza should echo its begin line first, so that everything its
+// tran and meas print falls between begin and end. ngspice repeats the deck's
+// title line at each `reset`: a title holding one of the words below fails
+// every point.
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace obra::spice {
+
+struct PointOutcome {
+  std::string id;
+  std::map<std::string, double> values;  // the expected names only; empty when the point failed
+  std::string failure;                   // empty when the point is good; else why (first reason)
+};
+
+// One outcome per id, in the order of ids. A point fails when: the deck
+// exited non-zero; its begin or end is missing or repeated; an expected name
+// is missing, empty, 'failed' or not a finite number; a line between its
+// begin and end holds an ngspice error or failure (case-insensitive "error",
+// "failed", "timestep too small", "aborted", "singular matrix",
+// "no convergence"). Such a line before the first begin (the deck's header)
+// or after the last end fails every point; one between the end of a point
+// and the begin of the next fails the next, whose stanza printed it.
+// The @obra lines themselves are judged by their values, not by these words.
+// An id must be one word and neither "begin" nor "end"; a bad or repeated id
+// throws std::invalid_argument.
+std::vector<PointOutcome> parse_points(const std::string& log, int exit_code, const std::vector<std::string>& ids,
+                                       const std::vector<std::string>& names);
+
+}  // namespace obra::spice

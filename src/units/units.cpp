@@ -1,0 +1,86 @@
+#include "units/units.h"
+
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+
+namespace obra::units {
+
+namespace {
+
+std::string lower(std::string s) {
+  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+// Liberty allows only these unit strings; a value outside them is a typo or a
+// library this code was never checked against, so it stops the run.
+double time_unit_seconds(const std::string& text) {
+  const std::string t = lower(text);
+  if (t == "1ns") return 1e-9;
+  if (t == "100ps") return 100e-12;
+  if (t == "10ps") return 10e-12;
+  if (t == "1ps") return 1e-12;
+  throw UnitError("time_unit \"" + text + "\": expected 1ns, 100ps, 10ps or 1ps");
+}
+
+double voltage_unit_volts(const std::string& text) {
+  const std::string v = lower(text);
+  if (v == "1v") return 1.0;
+  if (v == "100mv") return 100e-3;
+  if (v == "10mv") return 10e-3;
+  if (v == "1mv") return 1e-3;
+  throw UnitError("voltage_unit \"" + text + "\": expected 1V, 100mV, 10mV or 1mV");
+}
+
+std::string spice_number(double value, char suffix, const char* what, double library_value) {
+  if (!std::isfinite(value))
+    throw UnitError(std::string(what) + " " + std::to_string(library_value) +
+                    " (library units) is not a finite number");
+  char buf[40];
+  std::snprintf(buf, sizeof buf, "%.10g%c", value, suffix);
+  return buf;
+}
+
+}  // namespace
+
+LibraryUnits LibraryUnits::from_header(const std::string& time_unit, double cap_scale,
+                                       const std::string& cap_unit,
+                                       const std::string& voltage_unit) {
+  LibraryUnits u;
+  u.time_s = time_unit_seconds(time_unit);
+  if (!(std::isfinite(cap_scale) && cap_scale > 0))
+    throw UnitError("capacitive_load_unit scale " + std::to_string(cap_scale) +
+                    ": expected a positive number");
+  const std::string c = lower(cap_unit);
+  if (c == "pf")
+    u.cap_f = cap_scale * 1e-12;
+  else if (c == "ff")
+    u.cap_f = cap_scale * 1e-15;
+  else
+    throw UnitError("capacitive_load_unit unit \"" + cap_unit + "\": expected pf or ff");
+  u.volt_v = voltage_unit_volts(voltage_unit);
+  return u;
+}
+
+std::string LibraryUnits::deck_time(double t) const {
+  return spice_number(t * time_s / 1e-9, 'n', "time", t);
+}
+
+std::string LibraryUnits::deck_cap(double c) const {
+  return spice_number(c * cap_f / 1e-12, 'p', "capacitance", c);
+}
+
+// A NaN from a failed measure must not become a table value.
+double LibraryUnits::time_from_seconds(double s) const {
+  if (!std::isfinite(s)) throw UnitError("measured time " + std::to_string(s) + " s is not finite");
+  return s / time_s;
+}
+
+double LibraryUnits::cap_from_farads(double f) const {
+  if (!std::isfinite(f))
+    throw UnitError("measured capacitance " + std::to_string(f) + " F is not finite");
+  return f / cap_f;
+}
+
+}  // namespace obra::units

@@ -1,0 +1,2 @@
+* The output wire's leakage
+Rleak out 0 100meg

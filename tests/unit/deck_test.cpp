@@ -1,0 +1,206 @@
+// The rendered decks against ngspice on clkinvkapwr_2 (tt, plain): the load's
+// unit in the deck, one edge alone against the same edge in the pair (S2), a
+// point alone against the same point in a batch, and the input capacitance
+// against a hand integration of the source current.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+#include "jobs/point_runner.h"
+#include "plan/decks.h"
+#include "plan/plan.h"
+#include "spice/measures.h"
+
+namespace fs = std::filesystem;
+using namespace obra;
+
+namespace {
+
+fs::path scratch(const std::string& name) {
+  fs::path d = fs::temp_directory_path() / ("obra_deck_test_" + name);
+  fs::remove_all(d);
+  fs::create_directories(d);
+  return d;
+}
+
+std::string slurp(const fs::path& p) {
+  std::ifstream in(p);
+  return std::string((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+}
+
+plan::Plan inverter_plan(const fs::path& work) {
+  plan::PlanRequest r;
+  r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2"};
+  r.work = work.string();
+  plan::Plan p = plan::make_plan(r);
+  p.write((work / "plan").string());  // writes the cell's netlist the decks include
+  return p;
+}
+
+std::string templates() { return fs::absolute("templates").string(); }
+
+// Runs one deck text with ngspice in `dir` and returns its log.
+std::string run_ngspice(const fs::path& dir, const std::string& deck) {
+  fs::copy_file("templates/spiceinit", dir / ".spiceinit", fs::copy_options::overwrite_existing);
+  std::ofstream(dir / "deck.sp") << deck;
+  std::string cmd = "cd " + dir.string() + " && OMP_NUM_THREADS=1 ngspice -b deck.sp > deck.log 2>&1";
+  EXPECT_EQ(std::system(cmd.c_str()), 0);
+  return slurp(dir / "deck.log");
+}
+
+// A SPICE number with its scale suffix, in SI units.
+double spice_number(const std::string& s) {
+  size_t pos = 0;
+  double v = std::stod(s, &pos);
+  std::string suffix = s.substr(pos);
+  for (auto& ch : suffix) ch = char(std::tolower(ch));
+  if (suffix.rfind("meg", 0) == 0) return v * 1e6;
+  if (suffix.empty()) return v;
+  switch (suffix[0]) {
+    case 'f': return v * 1e-15;
+    case 'p': return v * 1e-12;
+    case 'n': return v * 1e-9;
+    case 'u': return v * 1e-6;
+    case 'm': return v * 1e-3;
+    case 'k': return v * 1e3;
+  }
+  throw std::runtime_error("not a SPICE number: " + s);
+}
+
+}  // namespace
+
+TEST(ArcDeck, LoadIsWrittenInFaradsWithItsSuffix) {
+  fs::path d = scratch("units");
+  plan::Plan p = inverter_plan(d);
+  plan::Point pt = p.points.front();  // 0.01 ns, 0.0005 pF
+  auto g = plan::arc_group(p, p.arcs[0], {pt}, templates());
+  std::smatch m;
+  ASSERT_TRUE(std::regex_search(g.points[0].stanza, m, std::regex("alterparam cload=(\\S+)")));
+  // 0.0005 pF is 5e-16 F; a factor-1000 slip of the suffix fails here.
+  EXPECT_NEAR(spice_number(m[1]), 5e-16, 1e-22) << m[1];
+  ASSERT_TRUE(std::regex_search(g.points[0].stanza, m, std::regex("alterparam tramp=(\\S+)")));
+  // 20-80% thresholds, derate 1: the full ramp is index_1 / 0.6.
+  EXPECT_NEAR(spice_number(m[1]), 0.01e-9 / 0.6, 1e-18) << m[1];
+  EXPECT_NE(g.head.find(".temp 25"), std::string::npos);
+  EXPECT_NE(g.head.find("sky130.lib.spice\" tt"), std::string::npos);
+  EXPECT_NE(g.head.find("VKAPWR KAPWR 0 1.8"), std::string::npos);
+}
+
+TEST(ArcDeck, SsCornerRendersItsSectionAndTemperature) {
+  fs::path d = scratch("ss");
+  plan::PlanRequest r;
+  r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2"};
+  r.corner = "ss";
+  r.work = d.string();
+  plan::Plan p = plan::make_plan(r);
+  auto g = plan::arc_group(p, p.arcs[0], {p.points.front()}, templates());
+  EXPECT_NE(g.head.find("sky130.lib.spice\" ss"), std::string::npos) << g.head;
+  EXPECT_NE(g.head.find(".temp 100"), std::string::npos) << g.head;
+  EXPECT_NE(g.head.find("VKAPWR KAPWR 0 1.4"), std::string::npos) << g.head;
+  EXPECT_NE(g.points[0].stanza.find("alterparam vend=1.4"), std::string::npos);
+}
+
+// S2: the falling-input edge run alone, from its own operating point, equals
+// the same edge run after the rising one in the same stanza.
+TEST(ArcDeck, OneEdgeAloneEqualsTheSameEdgeInThePair) {
+  fs::path d = scratch("edge");
+  plan::Plan p = inverter_plan(d);
+  plan::Point pt;
+  for (const auto& q : p.points)
+    if (q.i == 12 && q.j == 12) pt = q;  // 1.5 ns, 0.3955 pF: the slowest edges
+  auto g = plan::arc_group(p, p.arcs[0], {pt}, templates());
+  std::string pair = g.head + g.points[0].stanza + g.tail;
+  // The same stanza without its first (rising-input) half.
+  std::string stanza = g.points[0].stanza;
+  size_t a = stanza.find("* A rises");
+  size_t b = stanza.find("* A falls");
+  ASSERT_NE(a, std::string::npos);
+  ASSERT_NE(b, std::string::npos);
+  std::string alone_stanza = stanza.substr(0, a) + stanza.substr(b);
+  std::string alone = g.head + alone_stanza + g.tail;
+  fs::create_directories(d / "pair");
+  fs::create_directories(d / "alone");
+  auto rp = spice::parse_points(run_ngspice(d / "pair", pair), 0, {pt.id}, plan::kArcMeasures);
+  auto ra = spice::parse_points(run_ngspice(d / "alone", alone), 0, {pt.id}, {"cell_rise", "rise_transition", "rise_end"});
+  ASSERT_EQ(rp[0].failure, "");
+  ASSERT_EQ(ra[0].failure, "");
+  for (const char* m : {"cell_rise", "rise_transition"}) {
+    double x = rp[0].values.at(m), y = ra[0].values.at(m);
+    EXPECT_NEAR(x, y, 0.001 * std::fabs(y)) << m;
+  }
+  EXPECT_EQ(plan::unsettled(rp[0].values, 1.8), "");
+}
+
+TEST(ArcDeck, PointAloneEqualsTheSamePointInABatch) {
+  fs::path d = scratch("batch");
+  plan::Plan p = inverter_plan(d);
+  std::vector<plan::Point> three = {p.points[0], p.points[84], p.points[168]};
+  std::string init = slurp("templates/spiceinit");
+  jobs::RunOptions o;
+  o.workers = 1;
+  o.decks_per_group = 1;
+  o.spiceinit_text = init;
+  o.work_dir = (d / "batch").string();
+  auto batch = jobs::run_points({plan::arc_group(p, p.arcs[0], three, templates())}, o);
+  o.work_dir = (d / "alone").string();
+  auto alone = jobs::run_points({plan::arc_group(p, p.arcs[0], {p.points[84]}, templates())}, o);
+  ASSERT_EQ(batch.size(), 3u);
+  ASSERT_EQ(alone.size(), 1u);
+  ASSERT_EQ(batch[1].failure, "");
+  ASSERT_EQ(alone[0].failure, "");
+  EXPECT_EQ(batch[1].key, alone[0].key);
+  for (const auto& m : plan::kArcMeasures) EXPECT_EQ(batch[1].values.at(m), alone[0].values.at(m)) << m;
+}
+
+// Input capacitance: the deck's INTEG over the ramp against a trapezoid
+// integration of the same source current written out by ngspice.
+TEST(PinCapDeck, ChargeOverSwingMatchesAHandIntegration) {
+  fs::path d = scratch("pincap");
+  plan::Plan p = inverter_plan(d);
+  ASSERT_EQ(p.pincaps.size(), 1u);
+  auto g = plan::pincap_group(p, p.pincaps[0], templates());
+  std::string stanza = g.points[0].stanza;
+  // After each meas of the charge, write the source current out.
+  stanza = std::regex_replace(stanza, std::regex("(meas tran q_rise[^\n]*\n)"), "$1wrdata i_rise.txt i(VA)\n");
+  stanza = std::regex_replace(stanza, std::regex("(meas tran q_fall[^\n]*\n)"), "$1wrdata i_fall.txt i(VA)\n");
+  std::string log = run_ngspice(d, g.head + stanza + g.tail);
+  auto r = spice::parse_points(log, 0, {g.points[0].id}, plan::kPinCapMeasures);
+  ASSERT_EQ(r[0].failure, "") << log;
+  std::smatch m;
+  std::string st = g.points[0].stanza;
+  ASSERT_TRUE(std::regex_search(st, m, std::regex("q_rise INTEG i\\(VA\\) FROM=(\\S+) TO=(\\S+)")));
+  double from = spice_number(m[1]), to_rise = spice_number(m[2]);
+  ASSERT_TRUE(std::regex_search(st, m, std::regex("q_fall INTEG i\\(VA\\) FROM=(\\S+) TO=(\\S+)")));
+  double to_fall = spice_number(m[2]);
+  auto integrate = [&](const fs::path& file, double t0, double t1) {
+    std::ifstream in(file);
+    double t, i, pt = 0, pi = 0, q = 0;
+    bool first = true;
+    while (in >> t >> i) {
+      if (!first && t > t0 && pt < t1) {
+        // Trapezoid on the part of [pt, t] inside [t0, t1], current linear in between.
+        double a = std::max(pt, t0), b = std::min(t, t1);
+        auto at = [&](double x) { return pi + (i - pi) * (x - pt) / (t - pt); };
+        q += 0.5 * (at(a) + at(b)) * (b - a);
+      }
+      pt = t; pi = i; first = false;
+    }
+    EXPECT_FALSE(first) << "no data in " << file;
+    return q;
+  };
+  double c_rise = -integrate(d / "i_rise.txt", from, to_rise) / 1.8;
+  double c_fall = integrate(d / "i_fall.txt", from, to_fall) / 1.8;
+  double m_rise = r[0].values.at("rise_capacitance"), m_fall = r[0].values.at("fall_capacitance");
+  EXPECT_NEAR(m_rise, c_rise, 0.01 * c_rise);
+  EXPECT_NEAR(m_fall, c_fall, 0.01 * c_fall);
+  // Rise and fall differ by more than the tolerance, so a swap is caught.
+  EXPECT_GT(std::fabs(c_rise - c_fall), 0.03 * c_fall) << c_rise << " " << c_fall;
+  // A few fF: the size of five fets' gates of this cell, not 1000x either way.
+  EXPECT_GT(m_rise, 2e-15);
+  EXPECT_LT(m_rise, 8e-15);
+}

@@ -1,0 +1,181 @@
+// plan: kit, corner and cell errors name the known ones and write nothing;
+// the model section, .temp and supply follow the corner; the transient limit;
+// arcs and the written grid of clkinvkapwr_2.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+
+#include "plan/arcs.h"
+#include "plan/grid.h"
+#include "plan/kit.h"
+#include "plan/plan.h"
+
+namespace fs = std::filesystem;
+using namespace obra::plan;
+
+namespace {
+
+fs::path scratch(const std::string& name) {
+  fs::path d = fs::temp_directory_path() / ("obra_plan_test_" + name);
+  fs::remove_all(d);
+  fs::create_directories(d);
+  return d;
+}
+
+// Runs bin/obra (built by make check before the tests) and returns its exit
+// status; its stdout and stderr go to `out`.
+int run_obra(const std::string& args, const fs::path& out) {
+  std::string cmd = "./bin/obra " + args + " > " + out.string() + " 2>&1";
+  int rc = std::system(cmd.c_str());
+  return WIFEXITED(rc) ? WEXITSTATUS(rc) : -1;
+}
+
+std::string slurp(const fs::path& p) {
+  std::ifstream in(p);
+  return std::string((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+}
+
+PlanRequest inverter(const fs::path& work) {
+  PlanRequest r;
+  r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2"};
+  r.work = work.string();
+  return r;
+}
+
+}  // namespace
+
+TEST(Plan, NokitIsAnErrorNamingTheKnownKitsAndWritesNothing) {
+  fs::path d = scratch("nokit");
+  std::ofstream(d / "cells.txt") << "lpflow_clkinvkapwr_2\n";
+  int rc = run_obra("plan --kit nokit --corner tt --cells " + (d / "cells.txt").string() + " --work " + (d / "work").string(), d / "out");
+  std::string out = slurp(d / "out");
+  EXPECT_NE(rc, 0);
+  EXPECT_NE(out.find("unknown kit 'nokit'"), std::string::npos) << out;
+  EXPECT_NE(out.find("sky130A"), std::string::npos) << out;
+  EXPECT_FALSE(fs::exists(d / "work"));
+}
+
+TEST(Plan, UnknownCornerNamesTheKnownCornersAndWritesNothing) {
+  fs::path d = scratch("corner");
+  std::ofstream(d / "cells.txt") << "lpflow_clkinvkapwr_2\n";
+  int rc = run_obra("plan --kit sky130A --corner xx_025C_1v80 --cells " + (d / "cells.txt").string() + " --work " + (d / "work").string(), d / "out");
+  std::string out = slurp(d / "out");
+  EXPECT_NE(rc, 0);
+  EXPECT_NE(out.find("unknown corner 'xx_025C_1v80'"), std::string::npos) << out;
+  EXPECT_NE(out.find("tt_025C_1v80"), std::string::npos) << out;
+  EXPECT_NE(out.find("ss_100C_1v40"), std::string::npos) << out;
+  EXPECT_FALSE(fs::exists(d / "work"));
+}
+
+TEST(Plan, UnknownCellNamesTheLpflowCellsAndWritesNothing) {
+  fs::path d = scratch("cell");
+  std::ofstream(d / "cells.txt") << "lpflow_clkinvkapwr_2 lpflow_nosuchcell_1\n";
+  int rc = run_obra("plan --kit sky130A --corner tt --cells " + (d / "cells.txt").string() + " --work " + (d / "work").string(), d / "out");
+  std::string out = slurp(d / "out");
+  EXPECT_NE(rc, 0);
+  EXPECT_NE(out.find("unknown cell 'sky130_fd_sc_hd__lpflow_nosuchcell_1'"), std::string::npos) << out;
+  EXPECT_NE(out.find("lpflow_inputisolatch_1"), std::string::npos) << out;
+  EXPECT_FALSE(fs::exists(d / "work"));
+}
+
+TEST(Plan, CornerSetsSectionTemperatureAndSupply) {
+  fs::path d = scratch("ss");
+  PlanRequest r = inverter(d);
+  r.corner = "ss";
+  Plan p = make_plan(r);
+  EXPECT_EQ(p.corner.name, "ss_100C_1v40");
+  EXPECT_EQ(p.corner.section, "ss");
+  EXPECT_DOUBLE_EQ(p.corner.temp, 100.0);
+  EXPECT_DOUBLE_EQ(p.corner.vdd, 1.4);
+  EXPECT_DOUBLE_EQ(p.corner.voltage_map.at("KAPWR"), 1.4);
+  r.corner = "tt";
+  Plan t = make_plan(r);
+  EXPECT_EQ(t.corner.section, "tt");
+  EXPECT_DOUBLE_EQ(t.corner.temp, 25.0);
+  EXPECT_DOUBLE_EQ(t.corner.vdd, 1.8);
+}
+
+TEST(Plan, SectionComesFromTheCornerNameNotOperatingConditions) {
+  Corner c = locate(pdk_root(), "sky130A", "ff");
+  EXPECT_EQ(c.section, "ff");
+  EXPECT_THROW(model_section("zz_025C_1v80", c.models_path), std::runtime_error);
+}
+
+TEST(Plan, TransientLimitIsACount) {
+  EXPECT_NO_THROW(check_transients(kMaxTransients));
+  EXPECT_THROW(check_transients(kMaxTransients + 1), std::runtime_error);
+}
+
+TEST(Plan, TooManyCellsAreRefusedBeforeAnythingIsWritten) {
+  fs::path d = scratch("limit");
+  // 28 combinational arcs of 169 written points each: 9,464 transients.
+  std::ofstream(d / "cells.txt") << "lpflow_clkinvkapwr_1 lpflow_clkinvkapwr_2 lpflow_clkinvkapwr_4 lpflow_clkinvkapwr_8 lpflow_clkinvkapwr_16\n"
+                                    "lpflow_clkbufkapwr_1 lpflow_clkbufkapwr_2 lpflow_clkbufkapwr_4 lpflow_clkbufkapwr_8 lpflow_clkbufkapwr_16\n"
+                                    "lpflow_isobufsrc_1 lpflow_isobufsrc_2 lpflow_isobufsrc_4 lpflow_isobufsrc_8 lpflow_isobufsrc_16\n"
+                                    "lpflow_inputiso0n_1 lpflow_inputiso0p_1 lpflow_inputiso1n_1 lpflow_inputiso1p_1\n";
+  int rc = run_obra("plan --cells " + (d / "cells.txt").string() + " --work " + (d / "work").string(), d / "out");
+  std::string out = slurp(d / "out");
+  EXPECT_NE(rc, 0);
+  EXPECT_NE(out.find("above the fixed limit of 8000"), std::string::npos) << out;
+  EXPECT_FALSE(fs::exists(d / "work"));
+}
+
+TEST(Plan, InverterHasOneNegativeUnateArcOnTheWrittenGrid) {
+  fs::path d = scratch("inv");
+  Plan p = make_plan(inverter(d));
+  ASSERT_EQ(p.arcs.size(), 1u);
+  const Arc& a = p.arcs[0];
+  EXPECT_EQ(a.related_pin, "A");
+  EXPECT_EQ(a.output, "Y");
+  EXPECT_EQ(a.timing_sense, "negative_unate");
+  EXPECT_EQ(a.when, "");
+  EXPECT_EQ(p.points.size(), 169u);
+  EXPECT_EQ(p.transients(), 2u * 169u + 2u);
+  // Kit values kept unmoved; geometric midpoints between them.
+  auto w1 = written_axis(a.kit_index_1);
+  ASSERT_EQ(w1.size(), 13u);
+  EXPECT_DOUBLE_EQ(w1[0], 0.01);
+  EXPECT_DOUBLE_EQ(w1[12], 1.5);
+  EXPECT_NEAR(w1[1], std::sqrt(0.01 * 0.0230506), 1e-12);
+  const CellInfo& c = p.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
+  EXPECT_NEAR(c.area, 1.84 * 2.72, 1e-9);
+  for (const auto& pin : c.pins) {
+    EXPECT_EQ(pin.related_power_pin, "KAPWR") << pin.name;
+    EXPECT_EQ(pin.related_ground_pin, "VGND") << pin.name;
+  }
+  // The plan reads back equal.
+  p.write((d / "plan").string());
+  Plan q = Plan::read((d / "plan").string());
+  EXPECT_EQ(q.points.size(), p.points.size());
+  EXPECT_EQ(q.arcs[0].id(), a.id());
+  EXPECT_DOUBLE_EQ(q.points[17].index_2, p.points[17].index_2);
+  EXPECT_EQ(q.corner.section, "tt");
+}
+
+TEST(Plan, GarbledPlanTableFailsWithItsLine) {
+  fs::path d = scratch("garbled");
+  Plan p = make_plan(inverter(d));
+  p.write((d / "plan").string());
+  {
+    std::ofstream out(d / "plan" / "points.tsv", std::ios::app);
+    out << "sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y\tp99_0\t0\t0\tnot-a-number\t0.1\twritten\n";
+  }
+  try {
+    Plan::read((d / "plan").string());
+    FAIL() << "a garbled row was read";
+  } catch (const std::runtime_error& e) {
+    EXPECT_NE(std::string(e.what()).find("points.tsv:171"), std::string::npos) << e.what();
+  }
+  fs::remove(d / "plan" / "arcs.tsv");
+  EXPECT_THROW(Plan::read((d / "plan").string()), std::runtime_error);
+}
+
+TEST(Plan, WrittenAxisRefusesANonIncreasingKitAxis) {
+  EXPECT_THROW(written_axis({0.1, 0.1}), std::runtime_error);
+  EXPECT_THROW(written_axis({0.0, 0.1}), std::runtime_error);
+  EXPECT_THROW(written_axis({0.1}), std::runtime_error);
+  EXPECT_EQ(written_axis({0.01, 0.04}).size(), 3u);
+}

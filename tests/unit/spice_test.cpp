@@ -1,0 +1,305 @@
+// Deck templates ({placeholders}, *@point stanza markers) and the parse of
+// the decks' @obra echo lines, on logs captured from ngspice 45.
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include "spice/deck_template.h"
+#include "spice/measures.h"
+
+using namespace obra::spice;
+namespace fs = std::filesystem;
+
+namespace {
+
+// Fixtures lie beside this file; the tests run from the checkout's root.
+const fs::path kData = fs::path(__FILE__).parent_path() / "data" / "spice";
+
+std::string slurp(const fs::path& p) {
+  std::ifstream in(p, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read fixture " + p.string());
+  std::ostringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+template <class F>
+std::string error_of(F&& f) {
+  try {
+    f();
+  } catch (const std::exception& e) {
+    return e.what();
+  }
+  ADD_FAILURE() << "nothing thrown";
+  return "";
+}
+
+// A scratch folder named for the running test, removed at the end.
+class Scratch {
+ public:
+  Scratch() {
+    const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
+    dir_ = fs::temp_directory_path() / (std::string("obra_spice_test_") + info->name());
+    fs::remove_all(dir_);
+    fs::create_directories(dir_);
+  }
+  ~Scratch() { fs::remove_all(dir_); }
+  std::string write(const std::string& name, const std::string& text) const {
+    std::ofstream(dir_ / name, std::ios::binary) << text;
+    return (dir_ / name).string();
+  }
+
+ private:
+  fs::path dir_;
+};
+
+std::string replace_line(std::string log, const std::string& from, const std::string& to) {
+  size_t at = log.find(from);
+  if (at == std::string::npos) throw std::runtime_error("fixture lacks '" + from + "'");
+  return log.replace(at, from.size(), to);
+}
+
+const std::vector<std::string> kIds = {"rc1", "rc2", "rc3"};
+const std::vector<std::string> kNames = {"tpd", "trise"};
+
+}  // namespace
+
+// ---- render
+
+TEST(Render, FillsEveryPlaceholder) {
+  std::string out = render("R1 in out {r}\nC1 out 0 {c} ; {r} again\n", {{"r", "1k"}, {"c", "10f"}}, "t.sp");
+  EXPECT_EQ(out, "R1 in out 1k\nC1 out 0 10f ; 1k again\n");
+}
+
+TEST(Render, SingleQuotedExpressionsPassThrough) {
+  EXPECT_EQ(render("Vin in 0 PWL(0 0 'tedge' 0 'tedge+tramp' {vdd})\n", {{"vdd", "1.8"}}, "t.sp"),
+            "Vin in 0 PWL(0 0 'tedge' 0 'tedge+tramp' 1.8)\n");
+}
+
+TEST(Render, MissingValueNamesPlaceholderAndLine) {
+  std::string e = error_of([] { render("* deck\nR1 in out {r}\nC1 out 0 {c}\n", {{"r", "1k"}}, "arc.sp"); });
+  EXPECT_NE(e.find("arc.sp:3"), std::string::npos) << e;
+  EXPECT_NE(e.find("{c}"), std::string::npos) << e;
+}
+
+TEST(Render, UnusedValueIsNamed) {
+  std::string e = error_of([] { render("R1 in out {r}\n", {{"r", "1k"}, {"cload", "10f"}}, "arc.sp"); });
+  EXPECT_NE(e.find("arc.sp"), std::string::npos) << e;
+  EXPECT_NE(e.find("cload"), std::string::npos) << e;
+}
+
+TEST(Render, StrayBracesNameTheLine) {
+  std::string open = error_of([] { render("* a\n* b\nR1 in out {r\n", {{"r", "1k"}}, "arc.sp"); });
+  EXPECT_NE(open.find("arc.sp:3"), std::string::npos) << open;
+  std::string close = error_of([] { render("* a\nR1 in out r}\n", {}, "arc.sp"); });
+  EXPECT_NE(close.find("arc.sp:2"), std::string::npos) << close;
+  // A SPICE brace expression is refused: templates quote expressions.
+  std::string expr = error_of([] { render("R1 in out {rval*2}\n", {{"rval", "1k"}}, "arc.sp"); });
+  EXPECT_NE(expr.find("arc.sp:1"), std::string::npos) << expr;
+  EXPECT_NE(expr.find("single quotes"), std::string::npos) << expr;
+}
+
+TEST(Render, LineCountsFromFirstLine) {
+  std::string e = error_of([] { render("echo x\ntran 1p {tstop}\n", {}, "arc.sp", 40); });
+  EXPECT_NE(e.find("arc.sp:41"), std::string::npos) << e;
+}
+
+// ---- DeckTemplate
+
+TEST(DeckTemplate, SplitsAtTheMarkers) {
+  DeckTemplate t = DeckTemplate::read((kData / "rc_step.sp").string());
+  EXPECT_EQ(t.head.rfind("* RC step", 0), 0u);
+  EXPECT_NE(t.head.find("set noaskquit\n"), std::string::npos);
+  EXPECT_EQ(t.stanza.rfind("echo @obra begin {id}\n", 0), 0u) << t.stanza;
+  EXPECT_EQ(t.tail, "quit\n.endc\n.end\n");
+  EXPECT_EQ(t.head.find("*@"), std::string::npos);
+  EXPECT_EQ(t.stanza.find("*@"), std::string::npos);
+  EXPECT_EQ(t.stanza_line, 9);
+  EXPECT_EQ(t.tail_line, 19);
+}
+
+TEST(DeckTemplate, RendersThePartsWithOneSetOfValues) {
+  DeckTemplate t = DeckTemplate::read((kData / "rc_step.sp").string());
+  RenderedDeck d = render(t, {{"vdd", "1.8"}, {"id", "rc1"}, {"r", "1k"}, {"c", "100f"}, {"tramp", "100p"},
+                              {"tstop", "2n"}});
+  EXPECT_NE(d.head.find("'100p+tramp' 1.8)"), std::string::npos);
+  EXPECT_NE(d.stanza.find("echo @obra rc1 tpd $&tpd\n"), std::string::npos);
+  // A missing stanza value names the file's line, not the stanza's.
+  std::string e = error_of([&] { render(t, {{"vdd", "1.8"}, {"id", "rc1"}, {"r", "1k"}, {"c", "100f"},
+                                            {"tramp", "100p"}}); });
+  EXPECT_NE(e.find("rc_step.sp:14"), std::string::npos) << e;
+}
+
+TEST(DeckTemplate, MarkerFaults) {
+  Scratch s;
+  auto check = [&](const std::string& name, const std::string& text, const std::string& want) {
+    std::string path = s.write(name, text);
+    std::string e = error_of([&] { DeckTemplate::read(path); });
+    EXPECT_NE(e.find(name), std::string::npos) << e;
+    EXPECT_NE(e.find(want), std::string::npos) << name << ": " << e;
+  };
+  check("none.sp", "* deck\n.control\nquit\n.endc\n", "no *@point");
+  check("no_end.sp", "* deck\n*@point\ntran 1p 1n\n", "no *@end point");
+  check("twice.sp", "* deck\n*@point\n*@end point\n*@point\n*@end point\n", "twice.sp:4");
+  check("order.sp", "* deck\n*@end point\n*@point\n", "order.sp:2");
+  check("typo.sp", "* deck\n*@points\n*@end point\n", "typo.sp:2");
+  EXPECT_NE(error_of([] { DeckTemplate::read("no/such/template.sp"); }).find("no/such/template.sp"),
+            std::string::npos);
+}
+
+// ---- parse_points on captured ngspice output
+
+TEST(ParsePoints, GoodPoints) {
+  auto out = parse_points(slurp(kData / "rc_alter_error_out.txt"), 0, kIds, kNames);
+  ASSERT_EQ(out.size(), 3u);
+  EXPECT_EQ(out[0].id, "rc1");
+  EXPECT_EQ(out[0].failure, "");
+  EXPECT_DOUBLE_EQ(out[0].values.at("tpd"), 7.34478e-11);
+  EXPECT_DOUBLE_EQ(out[0].values.at("trise"), 1.44401e-10);
+  EXPECT_EQ(out[2].failure, "");
+  EXPECT_DOUBLE_EQ(out[2].values.at("tpd"), 1.40709e-10);
+}
+
+TEST(ParsePoints, OutcomesFollowTheOrderOfIds) {
+  auto out = parse_points(slurp(kData / "rc_points_out.txt"), 0, {"rc3", "rc1"}, kNames);
+  ASSERT_EQ(out.size(), 2u);
+  EXPECT_EQ(out[0].id, "rc3");
+  EXPECT_DOUBLE_EQ(out[0].values.at("tpd"), 1.40709e-10);
+  EXPECT_EQ(out[1].id, "rc1");
+  EXPECT_DOUBLE_EQ(out[1].values.at("tpd"), 7.34478e-11);
+}
+
+TEST(ParsePoints, FailedMeasureFailsOnlyItsPoint) {
+  // rc2's RC is too slow: ngspice prints "... failed!" and echoes no value.
+  auto out = parse_points(slurp(kData / "rc_points_out.txt"), 0, kIds, kNames);
+  EXPECT_EQ(out[0].failure, "");
+  EXPECT_NE(out[1].failure.find("Error: measure  tpd  trig(TARG) : out of interval"), std::string::npos)
+      << out[1].failure;
+  EXPECT_TRUE(out[1].values.empty());
+  EXPECT_EQ(out[2].failure, "");
+  EXPECT_DOUBLE_EQ(out[2].values.at("trise"), 2.77331e-10);
+}
+
+TEST(ParsePoints, EmptyValueAloneFails) {
+  // The echo line alone, without ngspice's error lines around it.
+  std::string log = slurp(kData / "rc_alter_error_out.txt");
+  log = replace_line(log, "Error: parameter 'rload' not found,", "");
+  log = replace_line(log, "@obra rc2 trise 4.15888E-10", "@obra rc2 trise");
+  auto out = parse_points(log, 0, kIds, kNames);
+  EXPECT_EQ(out[1].failure, "measure trise empty (its .measure failed)");
+  EXPECT_EQ(out[0].failure, "");
+}
+
+TEST(ParsePoints, BadValuesFail) {
+  std::string log = slurp(kData / "rc_alter_error_out.txt");
+  log = replace_line(log, "Error: parameter 'rload' not found,", "");
+  for (const char* bad : {"failed", "FAILED", "nan", "inf", "-inf", "1.2e-10x", "1e999"}) {
+    auto out = parse_points(replace_line(log, "@obra rc3 tpd 1.40709E-10", std::string("@obra rc3 tpd ") + bad), 0,
+                            kIds, kNames);
+    EXPECT_NE(out[2].failure.find("measure tpd"), std::string::npos) << bad << ": " << out[2].failure;
+    EXPECT_TRUE(out[2].values.empty()) << bad;
+    EXPECT_EQ(out[1].failure, "") << bad;
+  }
+}
+
+TEST(ParsePoints, MissingMeasureFails) {
+  std::string log = slurp(kData / "rc_points_out.txt");
+  log = replace_line(log, "@obra rc1 trise 1.44401E-10\n", "");
+  auto out = parse_points(log, 0, kIds, kNames);
+  EXPECT_EQ(out[0].failure, "measure trise missing");
+  EXPECT_EQ(out[2].failure, "");
+  // A name no one expects is no failure.
+  auto fewer = parse_points(log, 0, kIds, {"tpd"});
+  EXPECT_EQ(fewer[0].failure, "");
+}
+
+TEST(ParsePoints, MeasureOutsideItsPointDoesNotCount) {
+  std::string log = slurp(kData / "rc_points_out.txt");
+  log = replace_line(log, "@obra rc1 trise 1.44401E-10\n@obra end rc1\n", "@obra end rc1\n@obra rc1 trise 1.44401E-10\n");
+  EXPECT_EQ(parse_points(log, 0, kIds, kNames)[0].failure, "measure trise missing");
+}
+
+TEST(ParsePoints, ErrorInsideOnePointFailsOnlyThatPoint) {
+  auto out = parse_points(slurp(kData / "rc_alter_error_out.txt"), 0, kIds, kNames);
+  EXPECT_EQ(out[0].failure, "");
+  EXPECT_NE(out[1].failure.find("Error: parameter 'rload' not found,"), std::string::npos) << out[1].failure;
+  EXPECT_TRUE(out[1].values.empty());
+  EXPECT_EQ(out[2].failure, "");
+}
+
+TEST(ParsePoints, EveryTroubleWordFails) {
+  std::string log = slurp(kData / "rc_alter_error_out.txt");
+  log = replace_line(log, "Error: parameter 'rload' not found,", "");
+  for (const char* line : {"doAnalyses: TRAN:  Timestep too small; time = 1e-10", "tran simulation(s) aborted",
+                           "Warning: singular matrix:  check node out", "Warning: No convergence in gmin stepping",
+                           "ERROR: x", "source stepping failed"}) {
+    auto out = parse_points(replace_line(log, "@obra rc2 tpd", std::string(line) + "\n@obra rc2 tpd"), 0, kIds,
+                            kNames);
+    EXPECT_NE(out[1].failure.find(line), std::string::npos) << line;
+    EXPECT_EQ(out[0].failure, "") << line;
+    EXPECT_EQ(out[2].failure, "") << line;
+  }
+}
+
+TEST(ParsePoints, TroubleBetweenPointsFailsTheNext) {
+  std::string log = slurp(kData / "rc_points_out.txt");
+  log = replace_line(log, "@obra end rc2\n@obra begin rc3\n",
+                     "@obra end rc2\nError: parameter 'rload' not found,\n@obra begin rc3\n");
+  auto out = parse_points(log, 0, {"rc1", "rc3"}, kNames);
+  EXPECT_EQ(out[0].failure, "");
+  EXPECT_NE(out[1].failure.find("rload"), std::string::npos) << out[1].failure;
+}
+
+TEST(ParsePoints, ErrorInHeaderFailsAll) {
+  auto out = parse_points(slurp(kData / "rc_header_error_out.txt"), 0, kIds, kNames);
+  for (const auto& o : out) {
+    EXPECT_NE(o.failure.find("deck header"), std::string::npos) << o.id << ": " << o.failure;
+    EXPECT_NE(o.failure.find("Error: RHS \"vsupply / 2\" invalid"), std::string::npos) << o.failure;
+    EXPECT_TRUE(o.values.empty());
+  }
+}
+
+TEST(ParsePoints, ErrorAfterTheLastPointFailsAll) {
+  std::string log = slurp(kData / "rc_alter_error_out.txt");
+  log = replace_line(log, "Error: parameter 'rload' not found,", "");
+  log = replace_line(log, "ngspice-45 done", "Error: no such vector tpd\nngspice-45 done");
+  for (const auto& o : parse_points(log, 0, kIds, kNames))
+    EXPECT_NE(o.failure.find("after the last point"), std::string::npos) << o.id;
+}
+
+TEST(ParsePoints, NonZeroExitFailsAll) {
+  std::string log = slurp(kData / "rc_alter_error_out.txt");
+  for (int code : {1, -1, 139})
+    for (const auto& o : parse_points(log, code, kIds, kNames)) {
+      EXPECT_EQ(o.failure, "ngspice exited with status " + std::to_string(code));
+      EXPECT_TRUE(o.values.empty());
+    }
+}
+
+TEST(ParsePoints, MissingEndFails) {
+  std::string log = slurp(kData / "rc_points_out.txt");
+  log = log.substr(0, log.find("@obra end rc3"));  // the deck stopped inside rc3
+  auto out = parse_points(log, 0, kIds, kNames);
+  EXPECT_EQ(out[0].failure, "");
+  EXPECT_NE(out[2].failure.find("no '@obra end rc3' line"), std::string::npos) << out[2].failure;
+  EXPECT_TRUE(out[2].values.empty());
+}
+
+TEST(ParsePoints, MissingOrRepeatedBeginFails) {
+  std::string log = slurp(kData / "rc_points_out.txt");
+  auto missing = parse_points(replace_line(log, "@obra begin rc3\n", ""), 0, kIds, kNames);
+  EXPECT_EQ(missing[2].failure, "no '@obra begin rc3' line");
+  EXPECT_EQ(missing[0].failure, "");
+  auto twice = parse_points(log + "@obra begin rc1\n@obra end rc1\n", 0, kIds, kNames);
+  EXPECT_EQ(twice[0].failure, "point rc1 echoed twice");
+  EXPECT_EQ(parse_points(log, 0, {"rc9"}, kNames)[0].failure, "no '@obra begin rc9' line");
+}
+
+TEST(ParsePoints, BadIdsThrow) {
+  EXPECT_THROW(parse_points("", 0, {"rc1", "rc1"}, kNames), std::invalid_argument);
+  EXPECT_THROW(parse_points("", 0, {"two words"}, kNames), std::invalid_argument);
+  EXPECT_THROW(parse_points("", 0, {"begin"}, kNames), std::invalid_argument);
+  EXPECT_THROW(parse_points("", 0, {""}, kNames), std::invalid_argument);
+}

@@ -1,0 +1,125 @@
+// write: the kapwr cell's supplies (pg_pin KAPWR as backup_power, pins'
+// related_power_pin KAPWR: OpenSTA reads a cell without them without a word),
+// a cell with a failed point left out and named, and no stale cell kept.
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+
+#include "liberty/parser.h"
+#include "plan/plan.h"
+#include "plan/results.h"
+#include "plan/write_step.h"
+
+namespace fs = std::filesystem;
+using namespace obra;
+
+namespace {
+
+fs::path scratch(const std::string& name) {
+  fs::path d = fs::temp_directory_path() / ("obra_write_test_" + name);
+  fs::remove_all(d);
+  fs::create_directories(d);
+  return d;
+}
+
+// The real plan of clkinvkapwr_2, with made-up but distinct table values:
+// these tests judge the Liberty's structure, not its numbers.
+struct Fixture {
+  plan::Plan plan;
+  plan::Results results;
+  explicit Fixture(const fs::path& work) {
+    plan::PlanRequest r;
+    r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2"};
+    r.work = work.string();
+    plan = plan::make_plan(r);
+    for (const auto& p : plan.points) {
+      plan::PointValues v{p.arc, p.id, p.index_1, p.index_2, {}, "k", ""};
+      double x = 0.01 + p.index_1 + 3 * p.index_2;
+      v.values = {{"cell_rise", x}, {"cell_fall", 1.1 * x}, {"rise_transition", 1.2 * x}, {"fall_transition", 1.3 * x}};
+      results.points.push_back(v);
+    }
+    results.pincaps.push_back({"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "A", 0.0045, 0.0042, "k", ""});
+  }
+};
+
+}  // namespace
+
+TEST(Write, KapwrCellHasBackupPowerAndRelatedPowerPinKapwr) {
+  fs::path d = scratch("kapwr");
+  Fixture f(d / "work");
+  auto s = plan::write_library(f.plan, f.results, (d / "lib").string());
+  ASSERT_EQ(s.written.size(), 1u);
+  ASSERT_TRUE(s.left_out.empty());
+  liberty::Group g = liberty::parse_file(s.dir + "/cells/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib");
+  // The cell file is one cell group (read alone it is a group at top level).
+  const liberty::Group* cell = g.type == "cell" ? &g : g.child("cell", "sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
+  ASSERT_NE(cell, nullptr);
+  const liberty::Group* kapwr = cell->child("pg_pin", "KAPWR");
+  ASSERT_NE(kapwr, nullptr);
+  EXPECT_EQ(kapwr->simple("pg_type").value_or(""), "backup_power");
+  ASSERT_NE(cell->child("pg_pin", "VPWR"), nullptr);
+  EXPECT_EQ(cell->child("pg_pin", "VPWR")->simple("pg_type").value_or(""), "primary_power");
+  const liberty::Group* y = cell->child("pin", "Y");
+  const liberty::Group* a = cell->child("pin", "A");
+  ASSERT_NE(y, nullptr);
+  ASSERT_NE(a, nullptr);
+  EXPECT_EQ(y->simple("related_power_pin").value_or(""), "KAPWR");
+  EXPECT_EQ(a->simple("related_power_pin").value_or(""), "KAPWR");
+  EXPECT_EQ(y->simple("related_ground_pin").value_or(""), "VGND");
+  EXPECT_FALSE(y->simple("capacitance").has_value()) << "no output capacitance: the tables hold it";
+  EXPECT_EQ(y->simple("max_capacitance").value_or(""), "0.395518");
+  EXPECT_EQ(a->simple("rise_capacitance").value_or(""), "0.0045");
+  EXPECT_EQ(a->simple("fall_capacitance").value_or(""), "0.0042");
+  auto timings = y->children("timing");
+  ASSERT_EQ(timings.size(), 1u);
+  EXPECT_EQ(timings[0]->simple("timing_sense").value_or(""), "negative_unate");
+  EXPECT_EQ(timings[0]->simple("related_pin").value_or(""), "A");
+  ASSERT_EQ(timings[0]->children("cell_rise").size(), 1u);
+  auto rows = liberty::rows(*timings[0]->children("cell_fall")[0]->attribute("values"));
+  ASSERT_EQ(rows.size(), 13u);
+  ASSERT_EQ(rows[0].size(), 13u);
+  // cell_fall at (index_1[12], index_2[12]) = 1.1 x (0.01 + 1.5 + 3 x 0.395518).
+  EXPECT_NEAR(rows[12][12], 1.1 * (0.01 + 1.5 + 3 * 0.395518), 1e-6);
+  // The header and the merged form read as Liberty.
+  EXPECT_NO_THROW(liberty::parse_file(s.dir + "/header.lib"));
+  std::ifstream list(s.dir + "/cells.list");
+  std::string line;
+  std::getline(list, line);
+  EXPECT_EQ(line, "sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
+}
+
+TEST(Write, ACellWithAFailedPointIsLeftOutAndNamed) {
+  fs::path d = scratch("leftout");
+  Fixture f(d / "work");
+  f.results.points[40].failure = "output did not settle";
+  f.results.points[40].values.clear();
+  auto s = plan::write_library(f.plan, f.results, (d / "lib").string());
+  EXPECT_TRUE(s.written.empty());
+  ASSERT_EQ(s.left_out.size(), 1u);
+  EXPECT_EQ(s.left_out[0].cell, "sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
+  EXPECT_NE(s.left_out[0].reason.find("output did not settle"), std::string::npos);
+  EXPECT_FALSE(fs::exists(s.dir + "/cells/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib"));
+  std::ifstream list(s.dir + "/cells.list");
+  std::string all((std::istreambuf_iterator<char>(list)), std::istreambuf_iterator<char>());
+  EXPECT_EQ(all, "");
+}
+
+TEST(Write, AFailedCapacitanceLeavesTheCellOut) {
+  fs::path d = scratch("cap");
+  Fixture f(d / "work");
+  f.results.pincaps[0].failure = "non-positive input capacitance";
+  auto s = plan::write_library(f.plan, f.results, (d / "lib").string());
+  EXPECT_TRUE(s.written.empty());
+  ASSERT_EQ(s.left_out.size(), 1u);
+}
+
+TEST(Write, AStaleCellFileNeverReachesTheMerge) {
+  fs::path d = scratch("stale");
+  Fixture f(d / "work");
+  std::string dir = (d / "lib" / "plain" / "tt_025C_1v80" / "cells").string();
+  fs::create_directories(dir);
+  std::ofstream(dir + "/sky130_fd_sc_hd__stale_1.lib") << "cell (stale) { }\n";
+  plan::write_library(f.plan, f.results, (d / "lib").string());
+  EXPECT_FALSE(fs::exists(dir + "/sky130_fd_sc_hd__stale_1.lib"));
+}
