@@ -6,6 +6,8 @@ CXXFLAGS ?= -std=c++17 -O2 -g -Wall -Wextra -Wno-unused-parameter
 CPPFLAGS += -Isrc -isystem /usr/include/eigen3 -MMD -MP
 LDLIBS   += -lboost_program_options -lcrypto -lpthread
 BUILD    ?= build/obj
+# Compile on every core; recipe lines of one target still run in order.
+MAKEFLAGS += -j$(shell nproc)
 
 LIB_SRC  := $(sort $(filter-out src/obra.cpp,$(wildcard src/*/*.cpp)))
 LIB_OBJ  := $(LIB_SRC:%.cpp=$(BUILD)/%.o)

@@ -15,23 +15,12 @@
 #include "plan/decks.h"
 #include "plan/plan.h"
 #include "spice/measures.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace obra;
 
 namespace {
-
-fs::path scratch(const std::string& name) {
-  fs::path d = fs::temp_directory_path() / ("obra_deck_test_" + name);
-  fs::remove_all(d);
-  fs::create_directories(d);
-  return d;
-}
-
-std::string slurp(const fs::path& p) {
-  std::ifstream in(p);
-  return std::string((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
-}
 
 plan::Plan inverter_plan(const fs::path& work) {
   plan::PlanRequest r;
@@ -50,49 +39,30 @@ std::string run_ngspice(const fs::path& dir, const std::string& deck) {
   std::ofstream(dir / "deck.sp") << deck;
   std::string cmd = "cd " + dir.string() + " && OMP_NUM_THREADS=1 ngspice -b deck.sp > deck.log 2>&1";
   EXPECT_EQ(std::system(cmd.c_str()), 0);
-  return slurp(dir / "deck.log");
-}
-
-// A SPICE number with its scale suffix, in SI units.
-double spice_number(const std::string& s) {
-  size_t pos = 0;
-  double v = std::stod(s, &pos);
-  std::string suffix = s.substr(pos);
-  for (auto& ch : suffix) ch = char(std::tolower(ch));
-  if (suffix.rfind("meg", 0) == 0) return v * 1e6;
-  if (suffix.empty()) return v;
-  switch (suffix[0]) {
-    case 'f': return v * 1e-15;
-    case 'p': return v * 1e-12;
-    case 'n': return v * 1e-9;
-    case 'u': return v * 1e-6;
-    case 'm': return v * 1e-3;
-    case 'k': return v * 1e3;
-  }
-  throw std::runtime_error("not a SPICE number: " + s);
+  return test::slurp(dir / "deck.log");
 }
 
 }  // namespace
 
 TEST(ArcDeck, LoadIsWrittenInFaradsWithItsSuffix) {
-  fs::path d = scratch("units");
+  fs::path d = test::scratch("deck_test", "units");
   plan::Plan p = inverter_plan(d);
   plan::Point pt = p.points.front();  // 0.01 ns, 0.0005 pF
   auto g = plan::arc_group(p, p.arcs[0], {pt}, templates());
   std::smatch m;
   ASSERT_TRUE(std::regex_search(g.points[0].stanza, m, std::regex("alterparam cload=(\\S+)")));
   // 0.0005 pF is 5e-16 F; a factor-1000 slip of the suffix fails here.
-  EXPECT_NEAR(spice_number(m[1]), 5e-16, 1e-22) << m[1];
+  EXPECT_NEAR(test::spice_value(m[1]), 5e-16, 1e-22) << m[1];
   ASSERT_TRUE(std::regex_search(g.points[0].stanza, m, std::regex("alterparam tramp=(\\S+)")));
   // 20-80% thresholds, derate 1: the full ramp is index_1 / 0.6.
-  EXPECT_NEAR(spice_number(m[1]), 0.01e-9 / 0.6, 1e-18) << m[1];
+  EXPECT_NEAR(test::spice_value(m[1]), 0.01e-9 / 0.6, 1e-18) << m[1];
   EXPECT_NE(g.head.find(".temp 25"), std::string::npos);
   EXPECT_NE(g.head.find("sky130.lib.spice\" tt"), std::string::npos);
   EXPECT_NE(g.head.find("VKAPWR KAPWR 0 1.8"), std::string::npos);
 }
 
 TEST(ArcDeck, SsCornerRendersItsSectionAndTemperature) {
-  fs::path d = scratch("ss");
+  fs::path d = test::scratch("deck_test", "ss");
   plan::PlanRequest r;
   r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2"};
   r.corner = "ss";
@@ -108,7 +78,7 @@ TEST(ArcDeck, SsCornerRendersItsSectionAndTemperature) {
 // S2: the falling-input edge run alone, from its own operating point, equals
 // the same edge run after the rising one in the same stanza.
 TEST(ArcDeck, OneEdgeAloneEqualsTheSameEdgeInThePair) {
-  fs::path d = scratch("edge");
+  fs::path d = test::scratch("deck_test", "edge");
   plan::Plan p = inverter_plan(d);
   plan::Point pt;
   for (const auto& q : p.points)
@@ -137,10 +107,10 @@ TEST(ArcDeck, OneEdgeAloneEqualsTheSameEdgeInThePair) {
 }
 
 TEST(ArcDeck, PointAloneEqualsTheSamePointInABatch) {
-  fs::path d = scratch("batch");
+  fs::path d = test::scratch("deck_test", "batch");
   plan::Plan p = inverter_plan(d);
   std::vector<plan::Point> three = {p.points[0], p.points[84], p.points[168]};
-  std::string init = slurp("templates/spiceinit");
+  std::string init = test::slurp("templates/spiceinit");
   jobs::RunOptions o;
   o.workers = 1;
   o.decks_per_group = 1;
@@ -160,7 +130,7 @@ TEST(ArcDeck, PointAloneEqualsTheSamePointInABatch) {
 // Input capacitance: the deck's INTEG over the ramp against a trapezoid
 // integration of the same source current written out by ngspice.
 TEST(PinCapDeck, ChargeOverSwingMatchesAHandIntegration) {
-  fs::path d = scratch("pincap");
+  fs::path d = test::scratch("deck_test", "pincap");
   plan::Plan p = inverter_plan(d);
   ASSERT_EQ(p.pincaps.size(), 1u);
   auto g = plan::pincap_group(p, p.pincaps[0], templates());
@@ -174,9 +144,9 @@ TEST(PinCapDeck, ChargeOverSwingMatchesAHandIntegration) {
   std::smatch m;
   std::string st = g.points[0].stanza;
   ASSERT_TRUE(std::regex_search(st, m, std::regex("q_rise INTEG i\\(VA\\) FROM=(\\S+) TO=(\\S+)")));
-  double from = spice_number(m[1]), to_rise = spice_number(m[2]);
+  double from = test::spice_value(m[1]), to_rise = test::spice_value(m[2]);
   ASSERT_TRUE(std::regex_search(st, m, std::regex("q_fall INTEG i\\(VA\\) FROM=(\\S+) TO=(\\S+)")));
-  double to_fall = spice_number(m[2]);
+  double to_fall = test::spice_value(m[2]);
   auto integrate = [&](const fs::path& file, double t0, double t1) {
     std::ifstream in(file);
     double t, i, pt = 0, pi = 0, q = 0;

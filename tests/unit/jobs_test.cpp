@@ -17,6 +17,7 @@
 #include "jobs/pool.h"
 #include "jobs/sha256.h"
 #include "spice/deck_template.h"
+#include "support.h"
 
 using namespace obra::jobs;
 namespace fs = std::filesystem;
@@ -25,13 +26,6 @@ namespace {
 
 // Fixtures lie beside this file; the tests run from the checkout's root.
 const fs::path kData = fs::path(__FILE__).parent_path() / "data" / "jobs";
-
-std::string slurp(const fs::path& p) {
-  std::ifstream in(p, std::ios::binary);
-  std::ostringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
 
 void spit(const fs::path& p, const std::string& text) {
   fs::create_directories(p.parent_path());
@@ -253,7 +247,7 @@ TEST(Cache, StoresAndLoadsBitEqual) {
   ASSERT_TRUE(back);
   EXPECT_EQ(*back, values);
   EXPECT_EQ(log.str(), "");
-  EXPECT_EQ(slurp(b.work() / "cache" / key / "stanza.sp"), "echo @obra begin p1\n");
+  EXPECT_EQ(obra::test::slurp(b.work() / "cache" / key / "stanza.sp"), "echo @obra begin p1\n");
   EXPECT_THROW(cache.store(key, "", {{"bad", std::nan("")}}), std::invalid_argument);
   EXPECT_THROW(cache.load("../x", log), std::invalid_argument);
 }
@@ -304,7 +298,7 @@ TEST(RunPoints, OnePointAloneEqualsItInABatchOfThree) {
   auto batch = b.group("batch", kThree);
   auto rs = run_points({alone, batch}, b.options(1));
   EXPECT_EQ(b.decks_run(), (std::vector<std::string>{"alone.1.sp", "batch.1.sp"}));
-  EXPECT_EQ(count_of(slurp(b.seen() / "batch.1.sp"), "echo @obra begin"), 3u);
+  EXPECT_EQ(count_of(obra::test::slurp(b.seen() / "batch.1.sp"), "echo @obra begin"), 3u);
   const auto& a = find(rs, "alone", "p2");
   const auto& x = find(rs, "batch", "p2");
   EXPECT_EQ(a.failure, "");
@@ -344,13 +338,13 @@ TEST(RunPoints, DamagedEntryReRunsExactlyThatPoint) {
   std::vector<Damage> damages = {
       {"flipped byte in results.tsv",
        [](const fs::path& e) {
-         std::string t = slurp(e / "results.tsv");
+         std::string t = obra::test::slurp(e / "results.tsv");
          t[t.size() - 3] ^= 0x01;
          spit(e / "results.tsv", t);
        }},
       {"truncated manifest",
        [](const fs::path& e) {
-         std::string t = slurp(e / "manifest.sha256");
+         std::string t = obra::test::slurp(e / "manifest.sha256");
          spit(e / "manifest.sha256", t.substr(0, t.size() / 2));
        }},
       {"deleted stanza.sp", [](const fs::path& e) { fs::remove(e / "stanza.sp"); }},
@@ -365,7 +359,7 @@ TEST(RunPoints, DamagedEntryReRunsExactlyThatPoint) {
         << b.progress.str();
     EXPECT_EQ(count_of(b.progress.str(), "cache: damaged entry"), 1u);
     EXPECT_EQ(b.decks_run(), std::vector<std::string>{"rc.1.sp"});
-    EXPECT_EQ(count_of(slurp(b.seen() / "rc.1.sp"), "echo @obra begin"), 1u);
+    EXPECT_EQ(count_of(obra::test::slurp(b.seen() / "rc.1.sp"), "echo @obra begin"), 1u);
     for (size_t j = 0; j < 3; ++j) {
       EXPECT_EQ(again[j].from_cache, j != i) << j;
       EXPECT_EQ(again[j].values, first[j].values) << j;
@@ -400,7 +394,7 @@ TEST(RunPoints, FailedMeasureFailsOnlyItsPointAndKeepsTheLog) {
   EXPECT_TRUE(rs[1].values.empty());
   fs::path log = b.work() / "failed" / "rc.1.sp.log";
   ASSERT_TRUE(fs::is_regular_file(log));
-  EXPECT_NE(slurp(log).find("@obra begin slow"), std::string::npos);
+  EXPECT_NE(obra::test::slurp(log).find("@obra begin slow"), std::string::npos);
   EXPECT_TRUE(fs::is_regular_file(b.work() / "failed" / "rc.1.sp"));
   EXPECT_EQ(b.progress.str(), "[run] 1/3 points, 0 failed\n[run] 2/3 points, 1 failed\n[run] 3/3 points, 1 failed\n");
   // A failed point is never cached: the next run runs it alone.
@@ -409,7 +403,7 @@ TEST(RunPoints, FailedMeasureFailsOnlyItsPointAndKeepsTheLog) {
   EXPECT_TRUE(again[0].from_cache);
   EXPECT_FALSE(again[1].from_cache);
   EXPECT_TRUE(again[2].from_cache);
-  EXPECT_EQ(count_of(slurp(b.seen() / "rc.1.sp"), "echo @obra begin"), 1u);
+  EXPECT_EQ(count_of(obra::test::slurp(b.seen() / "rc.1.sp"), "echo @obra begin"), 1u);
 }
 
 TEST(RunPoints, AtMostDecksPerGroupContiguousAndBalanced) {
@@ -420,9 +414,9 @@ TEST(RunPoints, AtMostDecksPerGroupContiguousAndBalanced) {
   auto one = b.group("one", {kThree[0]});
   auto rs = run_points({five, two, one}, b.options(2));
   EXPECT_EQ(b.decks_run(), (std::vector<std::string>{"five.1.sp", "five.2.sp", "one.1.sp", "two.1.sp", "two.2.sp"}));
-  EXPECT_EQ(count_of(slurp(b.seen() / "two.1.sp"), "echo @obra begin"), 1u);
-  EXPECT_EQ(count_of(slurp(b.seen() / "two.2.sp"), "echo @obra begin"), 1u);
-  std::string d1 = slurp(b.seen() / "five.1.sp"), d2 = slurp(b.seen() / "five.2.sp");
+  EXPECT_EQ(count_of(obra::test::slurp(b.seen() / "two.1.sp"), "echo @obra begin"), 1u);
+  EXPECT_EQ(count_of(obra::test::slurp(b.seen() / "two.2.sp"), "echo @obra begin"), 1u);
+  std::string d1 = obra::test::slurp(b.seen() / "five.1.sp"), d2 = obra::test::slurp(b.seen() / "five.2.sp");
   EXPECT_EQ(count_of(d1, "echo @obra begin"), 3u);
   EXPECT_EQ(count_of(d2, "echo @obra begin"), 2u);
   EXPECT_LT(d1.find("begin p1"), d1.find("begin p2"));

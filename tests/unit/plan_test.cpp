@@ -12,18 +12,12 @@
 #include "plan/grid.h"
 #include "plan/kit.h"
 #include "plan/plan.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace obra::plan;
 
 namespace {
-
-fs::path scratch(const std::string& name) {
-  fs::path d = fs::temp_directory_path() / ("obra_plan_test_" + name);
-  fs::remove_all(d);
-  fs::create_directories(d);
-  return d;
-}
 
 // Runs bin/obra (built by make check before the tests) and returns its exit
 // status; its stdout and stderr go to `out`.
@@ -31,11 +25,6 @@ int run_obra(const std::string& args, const fs::path& out) {
   std::string cmd = "./bin/obra " + args + " > " + out.string() + " 2>&1";
   int rc = std::system(cmd.c_str());
   return WIFEXITED(rc) ? WEXITSTATUS(rc) : -1;
-}
-
-std::string slurp(const fs::path& p) {
-  std::ifstream in(p);
-  return std::string((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
 }
 
 PlanRequest inverter(const fs::path& work) {
@@ -48,10 +37,10 @@ PlanRequest inverter(const fs::path& work) {
 }  // namespace
 
 TEST(Plan, NokitIsAnErrorNamingTheKnownKitsAndWritesNothing) {
-  fs::path d = scratch("nokit");
+  fs::path d = obra::test::scratch("plan_test", "nokit");
   std::ofstream(d / "cells.txt") << "lpflow_clkinvkapwr_2\n";
   int rc = run_obra("plan --kit nokit --corner tt --cells " + (d / "cells.txt").string() + " --work " + (d / "work").string(), d / "out");
-  std::string out = slurp(d / "out");
+  std::string out = obra::test::slurp(d / "out");
   EXPECT_NE(rc, 0);
   EXPECT_NE(out.find("unknown kit 'nokit'"), std::string::npos) << out;
   EXPECT_NE(out.find("sky130A"), std::string::npos) << out;
@@ -59,10 +48,10 @@ TEST(Plan, NokitIsAnErrorNamingTheKnownKitsAndWritesNothing) {
 }
 
 TEST(Plan, UnknownCornerNamesTheKnownCornersAndWritesNothing) {
-  fs::path d = scratch("corner");
+  fs::path d = obra::test::scratch("plan_test", "corner");
   std::ofstream(d / "cells.txt") << "lpflow_clkinvkapwr_2\n";
   int rc = run_obra("plan --kit sky130A --corner xx_025C_1v80 --cells " + (d / "cells.txt").string() + " --work " + (d / "work").string(), d / "out");
-  std::string out = slurp(d / "out");
+  std::string out = obra::test::slurp(d / "out");
   EXPECT_NE(rc, 0);
   EXPECT_NE(out.find("unknown corner 'xx_025C_1v80'"), std::string::npos) << out;
   EXPECT_NE(out.find("tt_025C_1v80"), std::string::npos) << out;
@@ -71,10 +60,10 @@ TEST(Plan, UnknownCornerNamesTheKnownCornersAndWritesNothing) {
 }
 
 TEST(Plan, UnknownCellNamesTheLpflowCellsAndWritesNothing) {
-  fs::path d = scratch("cell");
+  fs::path d = obra::test::scratch("plan_test", "cell");
   std::ofstream(d / "cells.txt") << "lpflow_clkinvkapwr_2 lpflow_nosuchcell_1\n";
   int rc = run_obra("plan --kit sky130A --corner tt --cells " + (d / "cells.txt").string() + " --work " + (d / "work").string(), d / "out");
-  std::string out = slurp(d / "out");
+  std::string out = obra::test::slurp(d / "out");
   EXPECT_NE(rc, 0);
   EXPECT_NE(out.find("unknown cell 'sky130_fd_sc_hd__lpflow_nosuchcell_1'"), std::string::npos) << out;
   EXPECT_NE(out.find("lpflow_inputisolatch_1"), std::string::npos) << out;
@@ -82,7 +71,7 @@ TEST(Plan, UnknownCellNamesTheLpflowCellsAndWritesNothing) {
 }
 
 TEST(Plan, CornerSetsSectionTemperatureAndSupply) {
-  fs::path d = scratch("ss");
+  fs::path d = obra::test::scratch("plan_test", "ss");
   PlanRequest r = inverter(d);
   r.corner = "ss";
   Plan p = make_plan(r);
@@ -110,21 +99,21 @@ TEST(Plan, TransientLimitIsACount) {
 }
 
 TEST(Plan, TooManyCellsAreRefusedBeforeAnythingIsWritten) {
-  fs::path d = scratch("limit");
+  fs::path d = obra::test::scratch("plan_test", "limit");
   // 28 combinational arcs of 169 written points each: 9,464 transients.
   std::ofstream(d / "cells.txt") << "lpflow_clkinvkapwr_1 lpflow_clkinvkapwr_2 lpflow_clkinvkapwr_4 lpflow_clkinvkapwr_8 lpflow_clkinvkapwr_16\n"
                                     "lpflow_clkbufkapwr_1 lpflow_clkbufkapwr_2 lpflow_clkbufkapwr_4 lpflow_clkbufkapwr_8 lpflow_clkbufkapwr_16\n"
                                     "lpflow_isobufsrc_1 lpflow_isobufsrc_2 lpflow_isobufsrc_4 lpflow_isobufsrc_8 lpflow_isobufsrc_16\n"
                                     "lpflow_inputiso0n_1 lpflow_inputiso0p_1 lpflow_inputiso1n_1 lpflow_inputiso1p_1\n";
   int rc = run_obra("plan --cells " + (d / "cells.txt").string() + " --work " + (d / "work").string(), d / "out");
-  std::string out = slurp(d / "out");
+  std::string out = obra::test::slurp(d / "out");
   EXPECT_NE(rc, 0);
   EXPECT_NE(out.find("above the fixed limit of 8000"), std::string::npos) << out;
   EXPECT_FALSE(fs::exists(d / "work"));
 }
 
 TEST(Plan, InverterHasOneNegativeUnateArcOnTheWrittenGrid) {
-  fs::path d = scratch("inv");
+  fs::path d = obra::test::scratch("plan_test", "inv");
   Plan p = make_plan(inverter(d));
   ASSERT_EQ(p.arcs.size(), 1u);
   const Arc& a = p.arcs[0];
@@ -156,7 +145,7 @@ TEST(Plan, InverterHasOneNegativeUnateArcOnTheWrittenGrid) {
 }
 
 TEST(Plan, GarbledPlanTableFailsWithItsLine) {
-  fs::path d = scratch("garbled");
+  fs::path d = obra::test::scratch("plan_test", "garbled");
   Plan p = make_plan(inverter(d));
   p.write((d / "plan").string());
   {

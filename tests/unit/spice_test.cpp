@@ -8,6 +8,7 @@
 
 #include "spice/deck_template.h"
 #include "spice/measures.h"
+#include "support.h"
 
 using namespace obra::spice;
 namespace fs = std::filesystem;
@@ -16,14 +17,6 @@ namespace {
 
 // Fixtures lie beside this file; the tests run from the checkout's root.
 const fs::path kData = fs::path(__FILE__).parent_path() / "data" / "spice";
-
-std::string slurp(const fs::path& p) {
-  std::ifstream in(p, std::ios::binary);
-  if (!in) throw std::runtime_error("cannot read fixture " + p.string());
-  std::ostringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
 
 template <class F>
 std::string error_of(F&& f) {
@@ -152,7 +145,7 @@ TEST(DeckTemplate, MarkerFaults) {
 // ---- parse_points on captured ngspice output
 
 TEST(ParsePoints, GoodPoints) {
-  auto out = parse_points(slurp(kData / "rc_alter_error_out.txt"), 0, kIds, kNames);
+  auto out = parse_points(obra::test::slurp(kData / "rc_alter_error_out.txt"), 0, kIds, kNames);
   ASSERT_EQ(out.size(), 3u);
   EXPECT_EQ(out[0].id, "rc1");
   EXPECT_EQ(out[0].failure, "");
@@ -163,7 +156,7 @@ TEST(ParsePoints, GoodPoints) {
 }
 
 TEST(ParsePoints, OutcomesFollowTheOrderOfIds) {
-  auto out = parse_points(slurp(kData / "rc_points_out.txt"), 0, {"rc3", "rc1"}, kNames);
+  auto out = parse_points(obra::test::slurp(kData / "rc_points_out.txt"), 0, {"rc3", "rc1"}, kNames);
   ASSERT_EQ(out.size(), 2u);
   EXPECT_EQ(out[0].id, "rc3");
   EXPECT_DOUBLE_EQ(out[0].values.at("tpd"), 1.40709e-10);
@@ -173,7 +166,7 @@ TEST(ParsePoints, OutcomesFollowTheOrderOfIds) {
 
 TEST(ParsePoints, FailedMeasureFailsOnlyItsPoint) {
   // rc2's RC is too slow: ngspice prints "... failed!" and echoes no value.
-  auto out = parse_points(slurp(kData / "rc_points_out.txt"), 0, kIds, kNames);
+  auto out = parse_points(obra::test::slurp(kData / "rc_points_out.txt"), 0, kIds, kNames);
   EXPECT_EQ(out[0].failure, "");
   EXPECT_NE(out[1].failure.find("Error: measure  tpd  trig(TARG) : out of interval"), std::string::npos)
       << out[1].failure;
@@ -184,7 +177,7 @@ TEST(ParsePoints, FailedMeasureFailsOnlyItsPoint) {
 
 TEST(ParsePoints, EmptyValueAloneFails) {
   // The echo line alone, without ngspice's error lines around it.
-  std::string log = slurp(kData / "rc_alter_error_out.txt");
+  std::string log = obra::test::slurp(kData / "rc_alter_error_out.txt");
   log = replace_line(log, "Error: parameter 'rload' not found,", "");
   log = replace_line(log, "@obra rc2 trise 4.15888E-10", "@obra rc2 trise");
   auto out = parse_points(log, 0, kIds, kNames);
@@ -193,7 +186,7 @@ TEST(ParsePoints, EmptyValueAloneFails) {
 }
 
 TEST(ParsePoints, BadValuesFail) {
-  std::string log = slurp(kData / "rc_alter_error_out.txt");
+  std::string log = obra::test::slurp(kData / "rc_alter_error_out.txt");
   log = replace_line(log, "Error: parameter 'rload' not found,", "");
   for (const char* bad : {"failed", "FAILED", "nan", "inf", "-inf", "1.2e-10x", "1e999"}) {
     auto out = parse_points(replace_line(log, "@obra rc3 tpd 1.40709E-10", std::string("@obra rc3 tpd ") + bad), 0,
@@ -205,7 +198,7 @@ TEST(ParsePoints, BadValuesFail) {
 }
 
 TEST(ParsePoints, MissingMeasureFails) {
-  std::string log = slurp(kData / "rc_points_out.txt");
+  std::string log = obra::test::slurp(kData / "rc_points_out.txt");
   log = replace_line(log, "@obra rc1 trise 1.44401E-10\n", "");
   auto out = parse_points(log, 0, kIds, kNames);
   EXPECT_EQ(out[0].failure, "measure trise missing");
@@ -216,13 +209,13 @@ TEST(ParsePoints, MissingMeasureFails) {
 }
 
 TEST(ParsePoints, MeasureOutsideItsPointDoesNotCount) {
-  std::string log = slurp(kData / "rc_points_out.txt");
+  std::string log = obra::test::slurp(kData / "rc_points_out.txt");
   log = replace_line(log, "@obra rc1 trise 1.44401E-10\n@obra end rc1\n", "@obra end rc1\n@obra rc1 trise 1.44401E-10\n");
   EXPECT_EQ(parse_points(log, 0, kIds, kNames)[0].failure, "measure trise missing");
 }
 
 TEST(ParsePoints, ErrorInsideOnePointFailsOnlyThatPoint) {
-  auto out = parse_points(slurp(kData / "rc_alter_error_out.txt"), 0, kIds, kNames);
+  auto out = parse_points(obra::test::slurp(kData / "rc_alter_error_out.txt"), 0, kIds, kNames);
   EXPECT_EQ(out[0].failure, "");
   EXPECT_NE(out[1].failure.find("Error: parameter 'rload' not found,"), std::string::npos) << out[1].failure;
   EXPECT_TRUE(out[1].values.empty());
@@ -230,7 +223,7 @@ TEST(ParsePoints, ErrorInsideOnePointFailsOnlyThatPoint) {
 }
 
 TEST(ParsePoints, EveryTroubleWordFails) {
-  std::string log = slurp(kData / "rc_alter_error_out.txt");
+  std::string log = obra::test::slurp(kData / "rc_alter_error_out.txt");
   log = replace_line(log, "Error: parameter 'rload' not found,", "");
   for (const char* line : {"doAnalyses: TRAN:  Timestep too small; time = 1e-10", "tran simulation(s) aborted",
                            "Warning: singular matrix:  check node out", "Warning: No convergence in gmin stepping",
@@ -244,7 +237,7 @@ TEST(ParsePoints, EveryTroubleWordFails) {
 }
 
 TEST(ParsePoints, TroubleBetweenPointsFailsTheNext) {
-  std::string log = slurp(kData / "rc_points_out.txt");
+  std::string log = obra::test::slurp(kData / "rc_points_out.txt");
   log = replace_line(log, "@obra end rc2\n@obra begin rc3\n",
                      "@obra end rc2\nError: parameter 'rload' not found,\n@obra begin rc3\n");
   auto out = parse_points(log, 0, {"rc1", "rc3"}, kNames);
@@ -253,7 +246,7 @@ TEST(ParsePoints, TroubleBetweenPointsFailsTheNext) {
 }
 
 TEST(ParsePoints, ErrorInHeaderFailsAll) {
-  auto out = parse_points(slurp(kData / "rc_header_error_out.txt"), 0, kIds, kNames);
+  auto out = parse_points(obra::test::slurp(kData / "rc_header_error_out.txt"), 0, kIds, kNames);
   for (const auto& o : out) {
     EXPECT_NE(o.failure.find("deck header"), std::string::npos) << o.id << ": " << o.failure;
     EXPECT_NE(o.failure.find("Error: RHS \"vsupply / 2\" invalid"), std::string::npos) << o.failure;
@@ -262,7 +255,7 @@ TEST(ParsePoints, ErrorInHeaderFailsAll) {
 }
 
 TEST(ParsePoints, ErrorAfterTheLastPointFailsAll) {
-  std::string log = slurp(kData / "rc_alter_error_out.txt");
+  std::string log = obra::test::slurp(kData / "rc_alter_error_out.txt");
   log = replace_line(log, "Error: parameter 'rload' not found,", "");
   log = replace_line(log, "ngspice-45 done", "Error: no such vector tpd\nngspice-45 done");
   for (const auto& o : parse_points(log, 0, kIds, kNames))
@@ -270,7 +263,7 @@ TEST(ParsePoints, ErrorAfterTheLastPointFailsAll) {
 }
 
 TEST(ParsePoints, NonZeroExitFailsAll) {
-  std::string log = slurp(kData / "rc_alter_error_out.txt");
+  std::string log = obra::test::slurp(kData / "rc_alter_error_out.txt");
   for (int code : {1, -1, 139})
     for (const auto& o : parse_points(log, code, kIds, kNames)) {
       EXPECT_EQ(o.failure, "ngspice exited with status " + std::to_string(code));
@@ -279,7 +272,7 @@ TEST(ParsePoints, NonZeroExitFailsAll) {
 }
 
 TEST(ParsePoints, MissingEndFails) {
-  std::string log = slurp(kData / "rc_points_out.txt");
+  std::string log = obra::test::slurp(kData / "rc_points_out.txt");
   log = log.substr(0, log.find("@obra end rc3"));  // the deck stopped inside rc3
   auto out = parse_points(log, 0, kIds, kNames);
   EXPECT_EQ(out[0].failure, "");
@@ -288,7 +281,7 @@ TEST(ParsePoints, MissingEndFails) {
 }
 
 TEST(ParsePoints, MissingOrRepeatedBeginFails) {
-  std::string log = slurp(kData / "rc_points_out.txt");
+  std::string log = obra::test::slurp(kData / "rc_points_out.txt");
   auto missing = parse_points(replace_line(log, "@obra begin rc3\n", ""), 0, kIds, kNames);
   EXPECT_EQ(missing[2].failure, "no '@obra begin rc3' line");
   EXPECT_EQ(missing[0].failure, "");

@@ -10,18 +10,12 @@
 #include "plan/plan.h"
 #include "plan/results.h"
 #include "plan/write_step.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace obra;
 
 namespace {
-
-fs::path scratch(const std::string& name) {
-  fs::path d = fs::temp_directory_path() / ("obra_write_test_" + name);
-  fs::remove_all(d);
-  fs::create_directories(d);
-  return d;
-}
 
 // The real plan of clkinvkapwr_2, with made-up but distinct table values:
 // these tests judge the Liberty's structure, not its numbers.
@@ -46,7 +40,7 @@ struct Fixture {
 }  // namespace
 
 TEST(Write, KapwrCellHasBackupPowerAndRelatedPowerPinKapwr) {
-  fs::path d = scratch("kapwr");
+  fs::path d = test::scratch("write_test", "kapwr");
   Fixture f(d / "work");
   auto s = plan::write_library(f.plan, f.results, (d / "lib").string());
   ASSERT_EQ(s.written.size(), 1u);
@@ -90,7 +84,7 @@ TEST(Write, KapwrCellHasBackupPowerAndRelatedPowerPinKapwr) {
 }
 
 TEST(Write, ACellWithAFailedPointIsLeftOutAndNamed) {
-  fs::path d = scratch("leftout");
+  fs::path d = test::scratch("write_test", "leftout");
   Fixture f(d / "work");
   f.results.points[40].failure = "output did not settle";
   f.results.points[40].values.clear();
@@ -106,7 +100,7 @@ TEST(Write, ACellWithAFailedPointIsLeftOutAndNamed) {
 }
 
 TEST(Write, AFailedCapacitanceLeavesTheCellOut) {
-  fs::path d = scratch("cap");
+  fs::path d = test::scratch("write_test", "cap");
   Fixture f(d / "work");
   f.results.pincaps[0].failure = "non-positive input capacitance";
   auto s = plan::write_library(f.plan, f.results, (d / "lib").string());
@@ -115,7 +109,7 @@ TEST(Write, AFailedCapacitanceLeavesTheCellOut) {
 }
 
 TEST(Write, AStaleCellFileNeverReachesTheMerge) {
-  fs::path d = scratch("stale");
+  fs::path d = test::scratch("write_test", "stale");
   Fixture f(d / "work");
   std::string dir = (d / "lib" / "plain" / "tt_025C_1v80" / "cells").string();
   fs::create_directories(dir);
