@@ -15,7 +15,7 @@ TEST_SRC := $(sort $(wildcard tests/unit/*.cpp))
 TEST_OBJ := $(TEST_SRC:%.cpp=$(BUILD)/%.o)
 
 
-.PHONY: all check lib samples signoff clean
+.PHONY: all check model lib samples signoff clean fixtures
 all: bin/obra
 
 bin/obra: $(LIB_OBJ) $(BUILD)/src/obra.o
@@ -56,6 +56,7 @@ VIEW     ?= plain
 CORNER   ?= tt
 KIT      ?= sky130A
 JOBS     ?= 2
+BUDGET   ?= 10
 WORK     ?= build/obra
 CORNER_NAME := $(patsubst tt,tt_025C_1v80,$(patsubst ss,ss_100C_1v40,$(patsubst ff,ff_n40C_1v95,$(CORNER))))
 LIBDIR   := lib/$(VIEW)/$(CORNER_NAME)
@@ -63,20 +64,30 @@ MERGED   := $(LIBDIR)/obra_sky130_fd_sc_hd__$(CORNER_NAME).lib
 SAMPLES  := samples/$(VIEW)/$(CORNER_NAME)
 
 # The old merged library goes first, so a failed step never leaves a stale one
-# for signoff to judge. A failed point does not stop the merge: run records it,
-# write leaves its cell out and names it, and lib fails at the end.
-lib: bin/obra
-	rm -f $(MERGED)
+# for signoff to judge. A failed point or a verify miss does not stop the
+# merge: run records it, fit and write leave its arc's cell out, verify lists
+# the cells whose every arc passed, the merge takes those, and lib fails at
+# the end where run failed or verify found a pending row missing or stale.
+# The model without verify or merge: plan, run, fit, write. The plane fault
+# builds this on its copy, then runs verify.
+model: bin/obra
 	@mkdir -p $(WORK)
 	printf '%s\n' $(CELLS) > $(WORK)/cells.txt
-	./bin/obra plan --kit $(KIT) --corner $(CORNER) --cells $(WORK)/cells.txt --work $(WORK)
+	./bin/obra plan --kit $(KIT) --corner $(CORNER) --cells $(WORK)/cells.txt --budget $(BUDGET) --work $(WORK)
 	./bin/obra run -j $(JOBS) --work $(WORK); echo $$? > $(WORK)/run.status
+	./bin/obra fit --work $(WORK)
 	./bin/obra write -o lib --work $(WORK)
+
+lib: bin/obra
+	rm -f $(MERGED)
+	$(MAKE) --no-print-directory model
+	./bin/obra verify --dense -j $(JOBS) --work $(WORK); echo $$? > $(WORK)/verify.status
 	@test "$$(tail -n 1 $(LIBDIR)/header.lib)" = "}" || { echo "make lib: $(LIBDIR)/header.lib does not close its library group"; exit 1; }
 	{ sed '$$d' $(LIBDIR)/header.lib; while read -r c; do cat "$(LIBDIR)/cells/$$c.lib" || exit 1; done < $(LIBDIR)/cells.list; echo "}"; } > $(MERGED).tmp
 	mv $(MERGED).tmp $(MERGED)
 	@echo "make lib: $(MERGED) holds $$(wc -l < $(LIBDIR)/cells.list) cell(s)"
-	@test "$$(cat $(WORK)/run.status)" = 0 || { echo "make lib: obra run had failed points (see above); their cells are left out"; exit 1; }
+	@test "$$(cat $(WORK)/run.status)" = 0 || { echo "make lib: obra run had failed points (see above); their arcs are left out"; exit 1; }
+	@test "$$(cat $(WORK)/verify.status)" = 0 || { echo "make lib: obra verify found a left-out cell without its pending row, or a listed cell that passes (see above)"; exit 1; }
 
 # The committed Liberty samples, regenerated from the built cells.
 samples:
@@ -85,3 +96,22 @@ samples:
 
 signoff:
 	signoff run signoff/obra-plain.toml
+
+# The fit study's fixtures (tests/study/): verify's dense direct runs of each
+# built cell (written points and centres, both edges, delay and transition),
+# with the cache keys of its DC sweeps and the command that made them.
+# Run after make lib.
+DENSE := $(WORK)/verify/$(VIEW)/$(CORNER_NAME).tsv
+fixtures:
+	@mkdir -p tests/study
+	@test -f $(DENSE) || { echo "make fixtures: no $(DENSE): run make lib first"; exit 1; }
+	for c in $(CELLS); do \
+	  f=tests/study/$$c.$(CORNER_NAME).$(VIEW); \
+	  awk -F'\t' -v cell=sky130_fd_sc_hd__$$c 'NR == 1 || $$1 == cell' $(DENSE) > $$f.tsv; \
+	  test "$$(wc -l < $$f.tsv)" -gt 1 || { echo "make fixtures: no dense rows for $$c"; exit 1; }; \
+	  { echo "fixture: sky130_fd_sc_hd__$$c, corner $(CORNER_NAME), view $(VIEW)"; \
+	    echo "generator: make lib CELLS=\"$(CELLS)\" CORNER=$(CORNER) BUDGET=$(BUDGET) && make fixtures (obra verify --dense, then this copy)"; \
+	    echo "rows: $$f.tsv, one per written point or cell centre; sim values in ns"; \
+	    awk -F'\t' -v cell=sky130_fd_sc_hd__$$c 'NR > 1 && index($$1, cell ":") == 1 { print "dc sweep: " $$1 " " $$2 " key " $$7 }' $(WORK)/results/$(VIEW)/$(CORNER_NAME).iv.tsv; \
+	  } > $$f.meta; \
+	done

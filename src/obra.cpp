@@ -1,13 +1,17 @@
 // obra: the command line. Each command reads and writes one work folder
 // (build/obra by default); see README.md.
 #include <boost/program_options.hpp>
+#include <cmath>
 #include <filesystem>
 #include <iostream>
 #include <string>
 #include <vector>
 
+#include "plan/design.h"
+#include "plan/fit_step.h"
 #include "plan/plan.h"
 #include "plan/results.h"
+#include "plan/verify_step.h"
 #include "plan/write_step.h"
 
 namespace po = boost::program_options;
@@ -18,9 +22,12 @@ namespace {
 
 const char* kUsage =
     "usage: obra <command> [options]\n"
-    "  plan   --kit sky130A --corner tt --cells cells.txt   derive arcs and points; print the transient count\n"
+    "  plan   --kit sky130A --corner tt --cells cells.txt --budget 10 [--explain]\n"
+    "                                                       derive arcs, fit points and DC sweeps; print the counts\n"
     "  run    -j 2                                          simulate every planned point through the cache\n"
-    "  write  -o lib                                        write Liberty, header.lib, grid.tsv, cells.list\n"
+    "  fit                                                  fit each arc's surrogate to its points and DC sweeps\n"
+    "  write  -o lib                                        write Liberty from the surrogates, header.lib, grid.tsv\n"
+    "  verify --dense                                       simulate every written point and centre; cells.list, report\n"
     "common: --work build/obra (the work folder); obra <command> --help for its options\n";
 
 po::variables_map parse(const std::vector<std::string>& args, po::options_description& opts) {
@@ -35,14 +42,18 @@ int cmd_plan(const std::vector<std::string>& args) {
   po::options_description opts("obra plan");
   opts.add_options()("kit", po::value<std::string>()->default_value("sky130A"), "process kit under $PDK_ROOT")(
       "corner", po::value<std::string>()->default_value("tt"), "kit corner name (tt, ss, ff are short names)")(
-      "cells", po::value<std::string>()->default_value("cells.txt"), "cell list (short names)");
+      "cells", po::value<std::string>()->default_value("cells.txt"), "cell list (short names)")(
+      "budget", po::value<int>()->default_value(10), "transient points per arc, from the point design")(
+      "explain", "print the point design and stop");
   auto vm = parse(args, opts);
   if (vm.count("help")) { std::cout << opts; return 0; }
+  if (vm.count("explain")) { std::cout << plan::explain_design(); return 0; }
   plan::PlanRequest req;
   req.kit = vm["kit"].as<std::string>();
   req.corner = vm["corner"].as<std::string>();
   req.cells = plan::read_cell_list(vm["cells"].as<std::string>());
   req.work = vm["work"].as<std::string>();
+  req.budget = vm["budget"].as<int>();
   plan::Plan p = plan::make_plan(req);  // every check before anything is written
   std::string dir = req.work + "/plan";
   fs::remove_all(dir);
@@ -54,8 +65,10 @@ int cmd_plan(const std::vector<std::string>& args) {
     for (const auto& pt : p.points) n += pt.arc == a.id();
     std::cout << "  arc " << a.id() << "  " << a.timing_sense << "  " << n << " points\n";
   }
-  std::cout << "plan: " << p.cells.size() << " cell(s), " << p.arcs.size() << " arc(s), " << p.points.size() << " points, "
-            << p.pincaps.size() << " pin capacitance(s): " << p.transients() << " transients (limit " << plan::kMaxTransients << ")\n";
+  std::cout << "plan: " << p.cells.size() << " cell(s), " << p.arcs.size() << " arc(s), budget " << p.budget << ": "
+            << p.points.size() << " fit points, " << p.pincaps.size() << " pin capacitance(s), " << p.stages.size()
+            << " DC sweep(s) (limit " << plan::kMaxDcSweeps << "); transients: run " << p.transients() << ", verify --dense at most "
+            << p.verify_transients() << " (limit " << plan::kMaxTransients << " for both)\n";
   return 0;
 }
 
@@ -86,6 +99,67 @@ int cmd_run(const std::vector<std::string>& args) {
   return failed ? 1 : 0;
 }
 
+int cmd_fit(const std::vector<std::string>& args) {
+  po::options_description opts("obra fit");
+  auto vm = parse(args, opts);
+  if (vm.count("help")) { std::cout << opts; return 0; }
+  std::string work = vm["work"].as<std::string>();
+  plan::Plan p = plan::Plan::read(work + "/plan");
+  plan::Results r = plan::Results::read(work + "/results/" + p.view, p.corner.name);
+  auto fits = plan::fit_arcs(p, r);
+  std::string path = work + "/fit/" + p.view + "/" + p.corner.name + ".tsv";
+  plan::write_fits(path, fits);
+  size_t failed = 0;
+  for (const auto& f : fits) {
+    if (f.failure.empty()) {
+      std::cout << "fit: " << f.arc << ": capacitances";
+      for (double th : f.theta) std::cout << " " << std::exp(th) * 1e15 << " fF";
+      std::cout << "\n";
+    } else {
+      ++failed;
+      std::cerr << "fit: " << f.arc << " failed (the arc is left out): " << f.failure << "\n";
+    }
+  }
+  std::cout << "fit: " << fits.size() << " arc(s), " << failed << " failed; " << path << "\n";
+  return 0;
+}
+
+int cmd_verify(const std::vector<std::string>& args) {
+  po::options_description opts("obra verify");
+  opts.add_options()("dense", "simulate every written point and cell centre (the only mode)")(
+      "extracted", "also the extracted view (not built yet)")("jobs,j", po::value<int>()->default_value(2), "ngspice workers")(
+      "templates", po::value<std::string>()->default_value("templates"), "deck templates")(
+      "lib", po::value<std::string>()->default_value("lib"), "library root")(
+      "pending", po::value<std::string>()->default_value("signoff/pending"), "the pending list")(
+      "config", po::value<std::string>()->default_value("obra-plain"), "signoff configuration of the pending rows")(
+      "signoff-corner", po::value<std::string>()->default_value("tt"), "its corner name")(
+      "report", po::value<std::string>()->default_value(""), "report path (default reports/verify_<view>_<corner>.md)");
+  auto vm = parse(args, opts);
+  if (vm.count("help")) { std::cout << opts; return 0; }
+  if (!vm.count("dense")) throw std::runtime_error("verify checks every written point and centre: give --dense");
+  if (vm.count("extracted")) throw std::runtime_error("the extracted view is not built yet (signoff/pending: obra-extracted:*)");
+  std::string work = vm["work"].as<std::string>();
+  plan::Plan p = plan::Plan::read(work + "/plan");
+  plan::Results r = plan::Results::read(work + "/results/" + p.view, p.corner.name);
+  plan::VerifySettings s;
+  s.workers = vm["jobs"].as<int>();
+  s.work = work;
+  s.templates_dir = vm["templates"].as<std::string>();
+  s.lib_root = vm["lib"].as<std::string>();
+  s.pending = vm["pending"].as<std::string>();
+  s.config = vm["config"].as<std::string>();
+  s.signoff_corner = vm["signoff-corner"].as<std::string>();
+  s.report = vm["report"].as<std::string>();
+  s.progress = &std::cerr;
+  s.out = &std::cout;
+  std::string cmd = "obra verify --dense";
+  for (const auto& a : args)
+    if (a != "--dense") cmd += " " + a;
+  s.command = cmd;
+  auto o = plan::verify_dense(p, r, s);
+  return o.ok() ? 0 : 1;
+}
+
 int cmd_write(const std::vector<std::string>& args) {
   po::options_description opts("obra write");
   opts.add_options()("output,o", po::value<std::string>()->default_value("lib"), "library root: <root>/<view>/<corner>/");
@@ -94,7 +168,8 @@ int cmd_write(const std::vector<std::string>& args) {
   std::string work = vm["work"].as<std::string>();
   plan::Plan p = plan::Plan::read(work + "/plan");
   plan::Results r = plan::Results::read(work + "/results/" + p.view, p.corner.name);
-  auto s = plan::write_library(p, r, vm["output"].as<std::string>());
+  auto fits = plan::read_fits(work + "/fit/" + p.view + "/" + p.corner.name + ".tsv");
+  auto s = plan::write_library(p, r, fits, vm["output"].as<std::string>());
   for (const auto& c : s.written) std::cout << "write: " << s.dir << "/cells/" << c << ".lib\n";
   for (const auto& l : s.left_out) std::cerr << "write: left out " << l.cell << ": " << l.reason << "\n";
   std::cout << "write: " << s.written.size() << " cell(s) in " << s.dir << "/cells.list, " << s.left_out.size() << " left out\n";
@@ -114,7 +189,9 @@ int main(int argc, char** argv) {
   try {
     if (cmd == "plan") return cmd_plan(args);
     if (cmd == "run") return cmd_run(args);
+    if (cmd == "fit") return cmd_fit(args);
     if (cmd == "write") return cmd_write(args);
+    if (cmd == "verify") return cmd_verify(args);
     std::cerr << "obra: unknown command '" << cmd << "'\n" << kUsage;
     return 2;
   } catch (const po::error& e) {

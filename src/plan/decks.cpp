@@ -174,4 +174,36 @@ jobs::DeckGroup pincap_group(const Plan& plan, const PinCap& pc, const std::stri
   return g;
 }
 
+std::vector<std::string> iv_measures(const Stage& stage) {
+  std::vector<std::string> names = {"points"};
+  size_t n = size_t(stage.count) * size_t(stage.count);
+  for (size_t k = 0; k < n; ++k) names.push_back("i" + std::to_string(k));
+  return names;
+}
+
+std::string iv_group_name(const Stage& stage) { return stage.arc + ":" + stage.id + ":dc"; }
+
+jobs::DeckGroup iv_group(const Plan& plan, const Stage& stage, const std::string& templates_dir) {
+  const Corner& c = plan.corner;
+  const Arc& arc = plan.arc(stage.arc);
+  const CellInfo& cell = plan.cell(arc.cell);
+  spice::DeckTemplate t = spice::DeckTemplate::read(templates_dir + "/iv.sp");
+  std::map<std::string, std::string> head = {
+      {"cell", arc.cell}, {"stage", stage.id}, {"stage_input", stage.input}, {"stage_output", stage.output},
+      {"corner", c.name}, {"view", plan.view}, {"models", c.models_path}, {"section", c.section},
+      {"netlist", cell.netlist}, {"temp", volts(c.temp)}, {"supplies", supply_lines(plan, cell)},
+      {"side_inputs", side_lines(arc.side, c.vdd)}, {"ports", join(cell.ports)}};
+  jobs::DeckGroup g;
+  g.name = iv_group_name(stage);
+  g.head = spice::render(t.head, head, t.path + " (head)");
+  g.tail = spice::render(t.tail, {}, t.path + " (tail)");
+  g.deck_dir = templates_dir;
+  std::map<std::string, std::string> v = {
+      {"id", stage.id}, {"stage_input", stage.input}, {"stage_output", stage.output},
+      {"vlow", volts(stage.vlow)}, {"vhigh", volts(stage.vhigh)}, {"vstep", volts(stage.vstep)},
+      {"count", std::to_string(stage.count)}};
+  g.points.push_back({stage.id, spice::render(t.stanza, v, t.path + " (sweep " + stage.id + ")"), iv_measures(stage)});
+  return g;
+}
+
 }  // namespace obra::plan

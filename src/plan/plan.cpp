@@ -1,6 +1,7 @@
 #include "plan/plan.h"
 
 #include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <set>
@@ -9,6 +10,7 @@
 
 #include "liberty/parser.h"
 #include "netlist/subckt.h"
+#include "plan/design.h"
 #include "plan/grid.h"
 #include "plan/tsv.h"
 
@@ -63,7 +65,21 @@ void check_transients(size_t n) {
                              std::to_string(kMaxTransients) + " (plan fewer cells per run)");
 }
 
+void check_dc_sweeps(size_t n) {
+  if (n > kMaxDcSweeps)
+    throw std::runtime_error("the plan needs " + std::to_string(n) + " DC sweeps, above the fixed limit of " + std::to_string(kMaxDcSweeps));
+}
+
 size_t Plan::transients() const { return 2 * points.size() + 2 * pincaps.size(); }
+
+size_t Plan::verify_transients() const {
+  size_t n = 0;
+  for (const auto& a : arcs) {
+    size_t n1 = written_axis(a.kit_index_1).size(), n2 = written_axis(a.kit_index_2).size();
+    n += 2 * (n1 * n2 + (n1 - 1) * (n2 - 1));
+  }
+  return n;
+}
 
 const CellInfo& Plan::cell(const std::string& name) const {
   for (const auto& c : cells)
@@ -135,11 +151,34 @@ Plan make_plan(const PlanRequest& req) {
       info.pins.push_back(pin);
     }
     auto arcs = derive_arcs(kit);
+    double vmin = 0, vmax = 0;
+    for (const auto& [n, v] : plan.corner.voltage_map) {
+      vmin = std::min(vmin, v);
+      vmax = std::max(vmax, v);
+    }
     for (const auto& a : arcs) {
-      auto w1 = written_axis(a.kit_index_1), w2 = written_axis(a.kit_index_2);
-      for (size_t i = 0; i < w1.size(); ++i)
-        for (size_t j = 0; j < w2.size(); ++j)
-          plan.points.push_back({a.id(), point_id(w1[i], w2[j]), int(i), int(j), w1[i], w2[j], "written"});
+      // One stage: every device's gate is the related pin. A path through more
+      // than one channel-connected component is issue 4's (multi-stage paths).
+      for (const auto& d : sub.devices)
+        if (d.nodes.size() < 2 || d.nodes[1] != a.related_pin)
+          throw std::runtime_error(name + " " + a.related_pin + "->" + a.output + ": device " + d.name + " is gated by " +
+                                   (d.nodes.size() < 2 ? std::string("nothing") : d.nodes[1]) +
+                                   ": multi-stage signal paths are not built yet");
+      Stage st;
+      st.arc = a.id();
+      st.id = "s1";
+      st.input = a.related_pin;
+      st.output = a.output;
+      st.vlow = vmin - kSweepMargin;
+      st.vhigh = vmax + kSweepMargin;
+      st.vstep = kSweepStep;
+      st.count = int(std::lround((st.vhigh - st.vlow) / st.vstep)) + 1;
+      plan.stages.push_back(st);
+      auto design = design_points(req.budget, 2 * 1 + 1, int(a.kit_index_1.size()), int(a.kit_index_2.size()));
+      for (const auto& d : design) {
+        double s = a.kit_index_1[d.i], c = a.kit_index_2[d.j];
+        plan.points.push_back({a.id(), point_id(s, c), d.i, d.j, s, c, "fit"});
+      }
       plan.arcs.push_back(a);
     }
     for (const auto& p : info.pins) {
@@ -158,7 +197,9 @@ Plan make_plan(const PlanRequest& req) {
     plan.netlist_texts[name] = sub.text;
     plan.cells.push_back(info);
   }
-  check_transients(plan.transients());
+  plan.budget = req.budget;
+  check_transients(plan.transients() + plan.verify_transients());
+  check_dc_sweeps(plan.stages.size());
   return plan;
 }
 
@@ -168,6 +209,7 @@ void Plan::write(const std::string& dir) const {
   kv("kit", corner.kit);
   kv("corner", corner.name);
   kv("view", view);
+  kv("budget", std::to_string(budget));
   kv("section", corner.section);
   kv("temperature", format_number(corner.temp));
   kv("voltage", format_number(corner.vdd));
@@ -205,6 +247,9 @@ void Plan::write(const std::string& dir) const {
   Tsv points_t({"arc", "point", "i", "j", "index_1", "index_2", "role"});
   for (const auto& p : points)
     points_t.add({p.arc, p.id, std::to_string(p.i), std::to_string(p.j), format_number(p.index_1), format_number(p.index_2), p.role});
+  Tsv stages_t({"arc", "stage", "input", "output", "vlow", "vhigh", "vstep", "count"});
+  for (const auto& s : stages)
+    stages_t.add({s.arc, s.id, s.input, s.output, format_number(s.vlow), format_number(s.vhigh), format_number(s.vstep), std::to_string(s.count)});
   Tsv pincap_t({"cell", "pin", "output", "side", "slew", "load"});
   for (const auto& p : pincaps) pincap_t.add({p.cell, p.pin, p.output, side_text(p.side), format_number(p.slew), format_number(p.load)});
 
@@ -222,6 +267,7 @@ void Plan::write(const std::string& dir) const {
   arcs_t.write(dir + "/arcs.tsv");
   points_t.write(dir + "/points.tsv");
   pincap_t.write(dir + "/pincaps.tsv");
+  stages_t.write(dir + "/stages.tsv");
 }
 
 Plan Plan::read(const std::string& dir) {
@@ -249,6 +295,7 @@ Plan Plan::read(const std::string& dir) {
   c.kit = get("kit");
   c.name = get("corner");
   p.view = get("view");
+  p.budget = int(num("budget"));
   c.section = get("section");
   c.temp = num("temperature");
   c.vdd = num("voltage");
@@ -328,6 +375,20 @@ Plan Plan::read(const std::string& dir) {
     pt.role = points_t.at(r, "role");
     p.arc(pt.arc);  // must exist
     p.points.push_back(pt);
+  }
+  Tsv st_t = Tsv::read(dir + "/stages.tsv");
+  for (const auto& r : st_t.rows()) {
+    Stage s;
+    s.arc = st_t.at(r, "arc");
+    s.id = st_t.at(r, "stage");
+    s.input = st_t.at(r, "input");
+    s.output = st_t.at(r, "output");
+    s.vlow = st_t.number(r, "vlow");
+    s.vhigh = st_t.number(r, "vhigh");
+    s.vstep = st_t.number(r, "vstep");
+    s.count = int(st_t.number(r, "count"));
+    p.arc(s.arc);  // must exist
+    p.stages.push_back(s);
   }
   Tsv pc_t = Tsv::read(dir + "/pincaps.tsv");
   for (const auto& r : pc_t.rows())

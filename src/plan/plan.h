@@ -19,6 +19,15 @@ namespace obra::plan {
 constexpr size_t kMaxTransients = 8000;
 // Throws when n transients are above kMaxTransients.
 void check_transients(size_t n);
+// The most DC sweeps one plan may ask for: each is a 105 x 105 point sweep of
+// one stage, about 15 s with its output; 40 is ten minutes of one core.
+constexpr size_t kMaxDcSweeps = 40;
+void check_dc_sweeps(size_t n);
+
+// The DC sweep of a stage: each node 0.4 V past each rail of voltage_map, in
+// 25 mV steps.
+constexpr double kSweepMargin = 0.4;
+constexpr double kSweepStep = 0.025;
 
 struct PinInfo {
   std::string name, direction, function;
@@ -41,7 +50,14 @@ struct Point {
   int i = 0, j = 0;    // position in the written index_1 / index_2
   double index_1 = 0;  // input transition, ns
   double index_2 = 0;  // output load, pF
-  std::string role;    // "written": a written table entry, simulated directly
+  std::string role;    // "fit": one of the arc's budget points, on the kit's grid
+};
+struct Stage {
+  std::string arc;     // Arc::id()
+  std::string id;      // s1, s2, ... from the input
+  std::string input, output;   // the stage's driving and driven nets
+  double vlow = 0, vhigh = 0, vstep = 0;
+  int count = 0;       // sweep points per axis
 };
 struct PinCap {
   std::string cell, pin, output;
@@ -55,9 +71,12 @@ struct Plan {
   std::vector<Arc> arcs;
   std::vector<Point> points;
   std::vector<PinCap> pincaps;
+  std::vector<Stage> stages;
+  int budget = 10;
   std::map<std::string, std::string> netlist_texts;  // cell -> subcircuit text, written by write()
 
-  size_t transients() const;   // two per point (one per input edge), two per pin capacitance
+  size_t transients() const;   // two per fit point (one per input edge), two per pin capacitance
+  size_t verify_transients() const;  // verify --dense at most: two per written point and cell centre of the 13 x 13 candidates
   void write(const std::string& plan_dir) const;
   static Plan read(const std::string& plan_dir);
   const CellInfo& cell(const std::string& name) const;
@@ -77,6 +96,7 @@ struct PlanRequest {
   std::string corner = "tt";
   std::vector<std::string> cells;  // full names
   std::string work = "build/obra";
+  int budget = 10;     // transient points per arc
 };
 // Builds the plan; every error (kit, corner, cell, sense, count) is raised
 // before anything is written.

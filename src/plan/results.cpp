@@ -1,5 +1,7 @@
 #include "plan/results.h"
 
+#include <cctype>
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <stdexcept>
@@ -19,6 +21,7 @@ size_t Results::failed() const {
   size_t n = 0;
   for (const auto& p : points) n += !p.failure.empty();
   for (const auto& p : pincaps) n += !p.failure.empty();
+  for (const auto& p : ivs) n += !p.failure.empty();
   return n;
 }
 
@@ -36,6 +39,7 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
     if (!pts.empty()) groups.push_back(arc_group(plan, arc, pts, templates));
   }
   for (const auto& pc : plan.pincaps) groups.push_back(pincap_group(plan, pc, templates));
+  for (const auto& st : plan.stages) groups.push_back(iv_group(plan, st, templates));
 
   jobs::RunOptions o;
   o.workers = s.workers;
@@ -79,8 +83,35 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
     }
     res.pincaps.push_back(v);
   }
+  for (const auto& st : plan.stages) {
+    auto it = by_id.find({iv_group_name(st), st.id});
+    if (it == by_id.end()) throw std::logic_error("run_points lost the DC sweep of " + st.arc + " " + st.id);
+    const auto& r = *it->second;
+    IvValues v{st.arc, st.id, st.vlow, st.vstep, st.count, {}, r.key, r.failure};
+    size_t n = size_t(st.count) * size_t(st.count);
+    if (v.failure.empty() && r.values.at("points") != double(n))
+      v.failure = "the sweep gave " + format_number(r.values.at("points")) + " points, not " + std::to_string(n);
+    if (v.failure.empty())
+      for (size_t k = 0; k < n; ++k) v.current.push_back(r.values.at("i" + std::to_string(k)));
+    res.ivs.push_back(v);
+  }
   return res;
 }
+
+const IvValues& Results::iv(const std::string& arc, const std::string& stage) const {
+  for (const auto& v : ivs)
+    if (v.arc == arc && v.stage == stage) return v;
+  throw std::runtime_error("the results hold no DC sweep " + stage + " of " + arc);
+}
+
+namespace {
+// A file name from an arc's name: letters, digits, '.', '-', '_' kept, the rest '_'.
+std::string file_name(const std::string& s) {
+  std::string out;
+  for (char ch : s) out += (std::isalnum(static_cast<unsigned char>(ch)) || ch == '.' || ch == '-' || ch == '_') ? ch : '_';
+  return out;
+}
+}  // namespace
 
 void Results::write(const std::string& dir, const std::string& corner) const {
   std::vector<std::string> cols = {"arc", "point", "index_1", "index_2"};
@@ -100,6 +131,20 @@ void Results::write(const std::string& dir, const std::string& corner) const {
     c.add({p.cell, p.pin, p.failure.empty() ? format_number(p.rise_capacitance) : "-",
            p.failure.empty() ? format_number(p.fall_capacitance) : "-", p.key.empty() ? "-" : p.key, p.failure.empty() ? "-" : p.failure});
   c.write(dir + "/" + corner + ".pincap.tsv");
+  Tsv iv({"arc", "stage", "vlow", "vstep", "count", "file", "key", "failure"});
+  for (const auto& v : ivs) {
+    std::string file = corner + ".iv/" + file_name(v.arc + "." + v.stage) + ".tsv";
+    iv.add({v.arc, v.stage, format_number(v.vlow), format_number(v.vstep), std::to_string(v.count), v.failure.empty() ? file : "-",
+            v.key.empty() ? "-" : v.key, v.failure.empty() ? "-" : v.failure});
+    if (!v.failure.empty()) continue;
+    Tsv data({"v_input", "v_output", "current"});
+    for (int i = 0; i < v.count; ++i)
+      for (int j = 0; j < v.count; ++j)
+        data.add({format_number(std::round((v.vlow + i * v.vstep) * 1e9) / 1e9), format_number(std::round((v.vlow + j * v.vstep) * 1e9) / 1e9),
+                  format_number(v.current[size_t(i) * v.count + j])});
+    data.write(dir + "/" + file);
+  }
+  iv.write(dir + "/" + corner + ".iv.tsv");
 }
 
 Results Results::read(const std::string& dir, const std::string& corner) {
@@ -129,6 +174,24 @@ Results Results::read(const std::string& dir, const std::string& corner) {
       p.fall_capacitance = c.number(row, "fall_capacitance");
     }
     r.pincaps.push_back(p);
+  }
+  Tsv iv = Tsv::read(dir + "/" + corner + ".iv.tsv");
+  for (const auto& row : iv.rows()) {
+    IvValues v;
+    v.arc = iv.at(row, "arc");
+    v.stage = iv.at(row, "stage");
+    v.vlow = iv.number(row, "vlow");
+    v.vstep = iv.number(row, "vstep");
+    v.count = int(iv.number(row, "count"));
+    v.key = iv.at(row, "key");
+    v.failure = iv.at(row, "failure") == "-" ? "" : iv.at(row, "failure");
+    if (v.failure.empty()) {
+      Tsv data = Tsv::read(dir + "/" + iv.at(row, "file"));
+      if (data.rows().size() != size_t(v.count) * size_t(v.count))
+        throw std::runtime_error(data.path() + ": " + std::to_string(data.rows().size()) + " rows, not " + std::to_string(v.count * v.count));
+      for (const auto& d : data.rows()) v.current.push_back(data.number(d, "current"));
+    }
+    r.ivs.push_back(v);
   }
   return r;
 }

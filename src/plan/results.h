@@ -24,9 +24,18 @@ struct PinCapValues {
   double rise_capacitance = 0, fall_capacitance = 0;  // pF
   std::string key, failure;
 };
+struct IvValues {
+  std::string arc, stage;
+  double vlow = 0, vstep = 0;
+  int count = 0;
+  std::vector<double> current;   // amperes into the stage's output, [input step * count + output step]
+  std::string key, failure;
+};
 struct Results {
   std::vector<PointValues> points;
   std::vector<PinCapValues> pincaps;
+  std::vector<IvValues> ivs;
+  const IvValues& iv(const std::string& arc, const std::string& stage) const;
   size_t failed() const;
   void write(const std::string& results_dir, const std::string& corner) const;
   static Results read(const std::string& results_dir, const std::string& corner);

@@ -1,13 +1,15 @@
 // obra write: Liberty from the run's results. One file per cell under
 // lib/<view>/<corner>/cells/ (emptied first, so a stale cell never reaches
 // the merge), header.lib, grid.tsv (the written index values per table) and
-// cells.list (the cells written whole). A cell with any failed point is left
-// out and named with the points it lacks.
+// cells.list (the cells written whole; verify then keeps those whose every
+// arc passed). A cell with a failed fit, point or capacitance is left out and
+// named with what it lacks.
 #pragma once
 #include <ostream>
 #include <string>
 #include <vector>
 
+#include "plan/fit_step.h"
 #include "plan/plan.h"
 #include "plan/results.h"
 
@@ -25,6 +27,7 @@ struct WriteSummary {
 // The first line of every file OBRA writes into lib/: what made it.
 std::string generator_line(const Plan& plan);
 
-WriteSummary write_library(const Plan& plan, const Results& results, const std::string& lib_root);
+// Tables from each arc's fitted surrogate on its refined grid (plan/refine.h).
+WriteSummary write_library(const Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root);
 
 }  // namespace obra::plan

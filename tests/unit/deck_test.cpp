@@ -80,9 +80,9 @@ TEST(ArcDeck, SsCornerRendersItsSectionAndTemperature) {
 TEST(ArcDeck, OneEdgeAloneEqualsTheSameEdgeInThePair) {
   fs::path d = test::scratch("deck_test", "edge");
   plan::Plan p = inverter_plan(d);
-  plan::Point pt;
-  for (const auto& q : p.points)
-    if (q.i == 12 && q.j == 12) pt = q;  // 1.5 ns, 0.3955 pF: the slowest edges
+  plan::Point pt = p.points[1];  // the design's second point: 1.5 ns, 0.3955 pF, the slowest edges
+  ASSERT_DOUBLE_EQ(pt.index_1, 1.5);
+  ASSERT_DOUBLE_EQ(pt.index_2, 0.395518);
   auto g = plan::arc_group(p, p.arcs[0], {pt}, templates());
   std::string pair = g.head + g.points[0].stanza + g.tail;
   // The same stanza without its first (rising-input) half.
@@ -109,7 +109,7 @@ TEST(ArcDeck, OneEdgeAloneEqualsTheSameEdgeInThePair) {
 TEST(ArcDeck, PointAloneEqualsTheSamePointInABatch) {
   fs::path d = test::scratch("deck_test", "batch");
   plan::Plan p = inverter_plan(d);
-  std::vector<plan::Point> three = {p.points[0], p.points[84], p.points[168]};
+  std::vector<plan::Point> three = {p.points[0], p.points[4], p.points[1]};
   std::string init = test::slurp("templates/spiceinit");
   jobs::RunOptions o;
   o.workers = 1;
@@ -118,7 +118,7 @@ TEST(ArcDeck, PointAloneEqualsTheSamePointInABatch) {
   o.work_dir = (d / "batch").string();
   auto batch = jobs::run_points({plan::arc_group(p, p.arcs[0], three, templates())}, o);
   o.work_dir = (d / "alone").string();
-  auto alone = jobs::run_points({plan::arc_group(p, p.arcs[0], {p.points[84]}, templates())}, o);
+  auto alone = jobs::run_points({plan::arc_group(p, p.arcs[0], {p.points[4]}, templates())}, o);
   ASSERT_EQ(batch.size(), 3u);
   ASSERT_EQ(alone.size(), 1u);
   ASSERT_EQ(batch[1].failure, "");

@@ -98,13 +98,39 @@ TEST(Plan, TransientLimitIsACount) {
   EXPECT_THROW(check_transients(kMaxTransients + 1), std::runtime_error);
 }
 
+TEST(Plan, DcSweepLimitIsACount) {
+  EXPECT_NO_THROW(check_dc_sweeps(kMaxDcSweeps));
+  EXPECT_THROW(check_dc_sweeps(kMaxDcSweeps + 1), std::runtime_error);
+}
+
+TEST(Plan, BudgetOutsideTheDesignIsAnError) {
+  fs::path d = obra::test::scratch("plan_test", "budget");
+  PlanRequest r = inverter(d);
+  r.budget = 2;  // one stage: two capacitances, so at least 3 points
+  EXPECT_THROW(make_plan(r), std::runtime_error);
+  r.budget = 3;
+  EXPECT_EQ(make_plan(r).points.size(), 3u);
+  r.budget = 11;
+  EXPECT_THROW(make_plan(r), std::runtime_error);
+}
+
+TEST(Plan, MultiStagePathsAreRefusedByName) {
+  fs::path d = obra::test::scratch("plan_test", "multistage");
+  PlanRequest r = inverter(d);
+  r.cells = {"sky130_fd_sc_hd__lpflow_clkbufkapwr_8"};
+  try {
+    make_plan(r);
+    FAIL() << "a two-stage buffer was planned";
+  } catch (const std::runtime_error& e) {
+    EXPECT_NE(std::string(e.what()).find("multi-stage"), std::string::npos) << e.what();
+  }
+}
+
 TEST(Plan, TooManyCellsAreRefusedBeforeAnythingIsWritten) {
   fs::path d = obra::test::scratch("plan_test", "limit");
-  // 28 combinational arcs of 169 written points each: 9,464 transients.
+  // 17 inverter arcs of 10 fit points and at most 313 verify points each: 11,356 transients.
   std::ofstream(d / "cells.txt") << "lpflow_clkinvkapwr_1 lpflow_clkinvkapwr_2 lpflow_clkinvkapwr_4 lpflow_clkinvkapwr_8 lpflow_clkinvkapwr_16\n"
-                                    "lpflow_clkbufkapwr_1 lpflow_clkbufkapwr_2 lpflow_clkbufkapwr_4 lpflow_clkbufkapwr_8 lpflow_clkbufkapwr_16\n"
-                                    "lpflow_isobufsrc_1 lpflow_isobufsrc_2 lpflow_isobufsrc_4 lpflow_isobufsrc_8 lpflow_isobufsrc_16\n"
-                                    "lpflow_inputiso0n_1 lpflow_inputiso0p_1 lpflow_inputiso1n_1 lpflow_inputiso1p_1\n";
+                                    "inv_1 inv_2 inv_4 inv_6 inv_8 inv_12 inv_16 clkinv_1 clkinv_2 clkinv_4 clkinv_8 clkinv_16\n";
   int rc = run_obra("plan --cells " + (d / "cells.txt").string() + " --work " + (d / "work").string(), d / "out");
   std::string out = obra::test::slurp(d / "out");
   EXPECT_NE(rc, 0);
@@ -121,8 +147,18 @@ TEST(Plan, InverterHasOneNegativeUnateArcOnTheWrittenGrid) {
   EXPECT_EQ(a.output, "Y");
   EXPECT_EQ(a.timing_sense, "negative_unate");
   EXPECT_EQ(a.when, "");
-  EXPECT_EQ(p.points.size(), 169u);
-  EXPECT_EQ(p.transients(), 2u * 169u + 2u);
+  EXPECT_EQ(p.points.size(), 10u);
+  for (const auto& pt : p.points) EXPECT_EQ(pt.role, "fit");
+  EXPECT_EQ(p.transients(), 2u * 10u + 2u);
+  EXPECT_EQ(p.verify_transients(), 2u * (169u + 144u));
+  ASSERT_EQ(p.stages.size(), 1u);
+  EXPECT_EQ(p.stages[0].count, 105);  // -0.4 V to 2.2 V in 25 mV steps
+  EXPECT_DOUBLE_EQ(p.stages[0].vlow, -0.4);
+  // The design's first point is the kit grid's first corner, its second the last.
+  EXPECT_DOUBLE_EQ(p.points[0].index_1, 0.01);
+  EXPECT_DOUBLE_EQ(p.points[0].index_2, 0.0005);
+  EXPECT_DOUBLE_EQ(p.points[1].index_1, 1.5);
+  EXPECT_DOUBLE_EQ(p.points[1].index_2, 0.395518);
   // Kit values kept unmoved; geometric midpoints between them.
   auto w1 = written_axis(a.kit_index_1);
   ASSERT_EQ(w1.size(), 13u);
@@ -140,7 +176,9 @@ TEST(Plan, InverterHasOneNegativeUnateArcOnTheWrittenGrid) {
   Plan q = Plan::read((d / "plan").string());
   EXPECT_EQ(q.points.size(), p.points.size());
   EXPECT_EQ(q.arcs[0].id(), a.id());
-  EXPECT_DOUBLE_EQ(q.points[17].index_2, p.points[17].index_2);
+  EXPECT_DOUBLE_EQ(q.points[7].index_2, p.points[7].index_2);
+  EXPECT_EQ(q.stages.size(), 1u);
+  EXPECT_EQ(q.budget, 10);
   EXPECT_EQ(q.corner.section, "tt");
 }
 
@@ -150,13 +188,13 @@ TEST(Plan, GarbledPlanTableFailsWithItsLine) {
   p.write((d / "plan").string());
   {
     std::ofstream out(d / "plan" / "points.tsv", std::ios::app);
-    out << "sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y\tp99_0\t0\t0\tnot-a-number\t0.1\twritten\n";
+    out << "sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y\tp99_0\t0\t0\tnot-a-number\t0.1\tfit\n";
   }
   try {
     Plan::read((d / "plan").string());
     FAIL() << "a garbled row was read";
   } catch (const std::runtime_error& e) {
-    EXPECT_NE(std::string(e.what()).find("points.tsv:171"), std::string::npos) << e.what();
+    EXPECT_NE(std::string(e.what()).find("points.tsv:12"), std::string::npos) << e.what();
   }
   fs::remove(d / "plan" / "arcs.tsv");
   EXPECT_THROW(Plan::read((d / "plan").string()), std::runtime_error);

@@ -3,10 +3,12 @@
 // a cell with a failed point left out and named, and no stale cell kept.
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 
 #include "liberty/parser.h"
+#include "liberty/table.h"
 #include "plan/plan.h"
 #include "plan/results.h"
 #include "plan/write_step.h"
@@ -17,11 +19,14 @@ using namespace obra;
 
 namespace {
 
-// The real plan of clkinvkapwr_2, with made-up but distinct table values:
-// these tests judge the Liberty's structure, not its numbers.
+// The real plan of clkinvkapwr_2 with a made-up stage and made-up point
+// values: an ideal inverter's DC current (a 10 kOhm pull to the opposite
+// rail) and distinct table values at the fit points. These tests judge the
+// Liberty's structure, not its numbers.
 struct Fixture {
   plan::Plan plan;
   plan::Results results;
+  std::vector<plan::ArcFit> fits;
   explicit Fixture(const fs::path& work) {
     plan::PlanRequest r;
     r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2"};
@@ -33,7 +38,18 @@ struct Fixture {
       v.values = {{"cell_rise", x}, {"cell_fall", 1.1 * x}, {"rise_transition", 1.2 * x}, {"fall_transition", 1.3 * x}};
       results.points.push_back(v);
     }
+    for (const auto& st : plan.stages) {
+      plan::IvValues iv{st.arc, st.id, st.vlow, st.vstep, st.count, {}, "k", ""};
+      for (int i = 0; i < st.count; ++i)
+        for (int j = 0; j < st.count; ++j) {
+          double vin = st.vlow + i * st.vstep, vout = st.vlow + j * st.vstep;
+          double target = vin < 0.9 ? 1.8 : 0.0;
+          iv.current.push_back((target - vout) / 10e3);
+        }
+      results.ivs.push_back(iv);
+    }
     results.pincaps.push_back({"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "A", 0.0045, 0.0042, "k", ""});
+    for (const auto& a : plan.arcs) fits.push_back({a.id(), {std::log(2e-15), std::log(1e-15)}, ""});
   }
 };
 
@@ -42,7 +58,7 @@ struct Fixture {
 TEST(Write, KapwrCellHasBackupPowerAndRelatedPowerPinKapwr) {
   fs::path d = test::scratch("write_test", "kapwr");
   Fixture f(d / "work");
-  auto s = plan::write_library(f.plan, f.results, (d / "lib").string());
+  auto s = plan::write_library(f.plan, f.results, f.fits, (d / "lib").string());
   ASSERT_EQ(s.written.size(), 1u);
   ASSERT_TRUE(s.left_out.empty());
   liberty::Group g = liberty::parse_file(s.dir + "/cells/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib");
@@ -70,11 +86,18 @@ TEST(Write, KapwrCellHasBackupPowerAndRelatedPowerPinKapwr) {
   EXPECT_EQ(timings[0]->simple("timing_sense").value_or(""), "negative_unate");
   EXPECT_EQ(timings[0]->simple("related_pin").value_or(""), "A");
   ASSERT_EQ(timings[0]->children("cell_rise").size(), 1u);
-  auto rows = liberty::rows(*timings[0]->children("cell_fall")[0]->attribute("values"));
-  ASSERT_EQ(rows.size(), 13u);
-  ASSERT_EQ(rows[0].size(), 13u);
-  // cell_fall at (index_1[12], index_2[12]) = 1.1 x (0.01 + 1.5 + 3 x 0.395518).
-  EXPECT_NEAR(rows[12][12], 1.1 * (0.01 + 1.5 + 3 * 0.395518), 1e-6);
+  // Every table on the same grid, which keeps the kit's index values.
+  auto cell_fall = liberty::table_from_group(*timings[0]->children("cell_fall")[0]);
+  EXPECT_EQ(cell_fall.index_1.front(), 0.01);
+  EXPECT_EQ(cell_fall.index_1.back(), 1.5);
+  EXPECT_EQ(cell_fall.index_2.back(), 0.395518);
+  EXPECT_GE(cell_fall.index_1.size(), 7u);
+  EXPECT_LE(cell_fall.index_1.size(), 13u);
+  for (const char* name : {"cell_rise", "rise_transition", "fall_transition"}) {
+    auto t = liberty::table_from_group(*timings[0]->children(name)[0]);
+    EXPECT_EQ(t.index_1, cell_fall.index_1) << name;
+    EXPECT_EQ(t.index_2, cell_fall.index_2) << name;
+  }
   // The header and the merged form read as Liberty.
   EXPECT_NO_THROW(liberty::parse_file(s.dir + "/header.lib"));
   std::ifstream list(s.dir + "/cells.list");
@@ -86,9 +109,9 @@ TEST(Write, KapwrCellHasBackupPowerAndRelatedPowerPinKapwr) {
 TEST(Write, ACellWithAFailedPointIsLeftOutAndNamed) {
   fs::path d = test::scratch("write_test", "leftout");
   Fixture f(d / "work");
-  f.results.points[40].failure = "output did not settle";
-  f.results.points[40].values.clear();
-  auto s = plan::write_library(f.plan, f.results, (d / "lib").string());
+  f.results.points[4].failure = "output did not settle";
+  f.results.points[4].values.clear();
+  auto s = plan::write_library(f.plan, f.results, f.fits, (d / "lib").string());
   EXPECT_TRUE(s.written.empty());
   ASSERT_EQ(s.left_out.size(), 1u);
   EXPECT_EQ(s.left_out[0].cell, "sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
@@ -99,11 +122,22 @@ TEST(Write, ACellWithAFailedPointIsLeftOutAndNamed) {
   EXPECT_EQ(all, "");
 }
 
+TEST(Write, AFailedFitLeavesTheCellOut) {
+  fs::path d = test::scratch("write_test", "fitfail");
+  Fixture f(d / "work");
+  f.fits[0].theta.clear();
+  f.fits[0].failure = "no crossing within the step count";
+  auto s = plan::write_library(f.plan, f.results, f.fits, (d / "lib").string());
+  EXPECT_TRUE(s.written.empty());
+  ASSERT_EQ(s.left_out.size(), 1u);
+  EXPECT_NE(s.left_out[0].reason.find("no crossing"), std::string::npos);
+}
+
 TEST(Write, AFailedCapacitanceLeavesTheCellOut) {
   fs::path d = test::scratch("write_test", "cap");
   Fixture f(d / "work");
   f.results.pincaps[0].failure = "non-positive input capacitance";
-  auto s = plan::write_library(f.plan, f.results, (d / "lib").string());
+  auto s = plan::write_library(f.plan, f.results, f.fits, (d / "lib").string());
   EXPECT_TRUE(s.written.empty());
   ASSERT_EQ(s.left_out.size(), 1u);
 }
@@ -114,6 +148,6 @@ TEST(Write, AStaleCellFileNeverReachesTheMerge) {
   std::string dir = (d / "lib" / "plain" / "tt_025C_1v80" / "cells").string();
   fs::create_directories(dir);
   std::ofstream(dir + "/sky130_fd_sc_hd__stale_1.lib") << "cell (stale) { }\n";
-  plan::write_library(f.plan, f.results, (d / "lib").string());
+  plan::write_library(f.plan, f.results, f.fits, (d / "lib").string());
   EXPECT_FALSE(fs::exists(dir + "/sky130_fd_sc_hd__stale_1.lib"));
 }

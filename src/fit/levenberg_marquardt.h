@@ -1,0 +1,28 @@
+// Levenberg-Marquardt on a sum of squared residuals, written out so that the
+// same start and iteration count give the same bits on every machine: a
+// forward-difference Jacobian with a fixed step, Marquardt's diagonal scaling,
+// lambda divided or multiplied by 10 on an accepted or rejected step.
+#pragma once
+
+#include <functional>
+#include <vector>
+
+namespace obra::fit {
+
+struct LmResult {
+  std::vector<double> theta;
+  double cost;     // |r(theta)|^2 at the returned theta
+  int iterations;  // steps tried (accepted or not)
+};
+
+// Minimises |r(theta)|^2 from theta0 with `iterations` trial steps (fewer
+// only when the cost reaches exactly 0).
+// The Jacobian is recomputed after each accepted step (step 1e-4 in theta,
+// backward where the forward point fails). A trial whose residuals throw
+// FitError or are not finite is a rejected step; at theta0 the same is an
+// error and propagates, as does anything at the Jacobian's points both ways.
+// The residual count must not change with theta.
+LmResult levenberg_marquardt(const std::function<std::vector<double>(const std::vector<double>&)>& residuals,
+                             std::vector<double> theta0, int iterations);
+
+}  // namespace obra::fit

@@ -1,0 +1,208 @@
+#include "fit/stage_chain.h"
+
+#include <Eigen/Dense>
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <string>
+
+namespace obra::fit {
+
+namespace {
+
+std::string num(double v) {
+  char buf[32];
+  std::snprintf(buf, sizeof buf, "%.6g", v);
+  return buf;
+}
+
+struct Capacitances {
+  std::vector<double> node, miller;  // Cn_k, Cm_k, farads
+};
+
+Capacitances capacitances(const ChainForm& f, const std::vector<double>& theta) {
+  if (f.stages.empty()) throw FitError("the chain has no stage");
+  if (theta.size() != f.parameter_count())
+    throw FitError("theta has " + std::to_string(theta.size()) + " values for " + std::to_string(f.stages.size()) +
+                   " stage(s), needs " + std::to_string(f.parameter_count()));
+  Capacitances c;
+  for (size_t k = 0; k < f.stages.size(); ++k) {
+    double cn = std::exp(theta[2 * k]), cm = std::exp(theta[2 * k + 1]);
+    // exp keeps them positive, but not from overflowing or vanishing.
+    if (!(std::isfinite(cn) && cn > 0 && std::isfinite(cm) && cm > 0))
+      throw FitError("stage " + std::to_string(k + 1) + ": capacitances exp(" + num(theta[2 * k]) + "), exp(" +
+                     num(theta[2 * k + 1]) + ") are not positive finite farads");
+    c.node.push_back(cn);
+    c.miller.push_back(cm);
+  }
+  return c;
+}
+
+// M of M dV/dt = I(V) + b dVin/dt; node N carries the load.
+Eigen::MatrixXd capacitance_matrix(const Capacitances& c, double load_f) {
+  const int n = static_cast<int>(c.node.size());
+  Eigen::MatrixXd m = Eigen::MatrixXd::Zero(n, n);
+  for (int k = 0; k < n; ++k) {
+    m(k, k) = c.node[k] + c.miller[k] + (k + 1 < n ? c.miller[k + 1] : 0.0);
+    if (k > 0) m(k, k - 1) = m(k - 1, k) = -c.miller[k];
+  }
+  m(n - 1, n - 1) += load_f;
+  return m;
+}
+
+// First crossings of the output's three thresholds in the edge's direction,
+// linearly interpolated between steps, as `.measure ... RISE=1` / `FALL=1`.
+struct OutputCrossings {
+  bool rises;
+  double level[3];  // delay threshold, first slew threshold, second slew threshold (volts)
+  double at[3] = {NAN, NAN, NAN};
+  double stop_beyond;  // the last threshold plus 5% of vdd in the edge's direction
+
+  OutputCrossings(const Thresholds& th, bool output_rises) : rises(output_rises) {
+    if (rises) {
+      level[0] = th.vdd * th.out_rise, level[1] = th.vdd * th.slew_lower_rise, level[2] = th.vdd * th.slew_upper_rise;
+      stop_beyond = std::max({level[0], level[1], level[2]}) + 0.05 * th.vdd;
+    } else {
+      level[0] = th.vdd * th.out_fall, level[1] = th.vdd * th.slew_upper_fall, level[2] = th.vdd * th.slew_lower_fall;
+      stop_beyond = std::min({level[0], level[1], level[2]}) - 0.05 * th.vdd;
+    }
+  }
+  void step(double t0, double v0, double t1, double v1) {
+    for (int q = 0; q < 3; ++q) {
+      if (!std::isnan(at[q])) continue;
+      bool crossed = rises ? (v0 < level[q] && v1 >= level[q]) : (v0 > level[q] && v1 <= level[q]);
+      if (crossed) at[q] = t0 + (level[q] - v0) / (v1 - v0) * (t1 - t0);
+    }
+  }
+  bool all() const { return !std::isnan(at[0]) && !std::isnan(at[1]) && !std::isnan(at[2]); }
+  bool done(double v) const { return all() && (rises ? v >= stop_beyond : v <= stop_beyond); }
+};
+
+}  // namespace
+
+double ChainForm::window_s(double tramp_s, double load_f) const {
+  return t_edge_s + tramp_s + 2e-9 + 40e-9 * (load_f / 1e-12);
+}
+
+double ChainForm::step_s(const std::vector<double>& theta, double tramp_s, double load_f) const {
+  const Eigen::MatrixXd m = capacitance_matrix(capacitances(*this, theta), load_f);
+  const Eigen::Index n = m.rows();
+  // The fastest rate of the linearised chain is the largest eigenvalue of
+  // M^-1 G, G = diag(g_k), g_k = max|dI_k/dV_k| of stage k's table; it equals
+  // that of the symmetric S = G^1/2 M^-1 G^1/2, bounded above by S's largest
+  // row sum. Without Miller coupling the bound is exact: max_k g_k / M_kk, each
+  // node's own rate, so a light node on a weak stage is not paired with the
+  // strong output stage. With coupling it also sees the fast common mode of
+  // light nodes tied by a large Cm, which min_k M_kk would miss.
+  Eigen::VectorXd root_g(n);
+  for (Eigen::Index k = 0; k < n; ++k) root_g[k] = std::sqrt(stages[k].max_abs_slope());
+  const Eigen::MatrixXd m_inverse = m.ldlt().solve(Eigen::MatrixXd::Identity(n, n));
+  const Eigen::MatrixXd s = root_g.asDiagonal() * m_inverse * root_g.asDiagonal();
+  const double rate = s.cwiseAbs().rowwise().sum().maxCoeff();
+  double h = window_s(tramp_s, load_f) / kMinSteps;
+  if (rate > 0) h = std::min(h, 0.5 / rate);
+  return h;
+}
+
+EdgeResult ChainForm::simulate(const std::vector<double>& theta, const Edge& e, double tramp_s, double load_f) const {
+  const std::string point = std::string("chain form, input ") + (e.input_rises ? "rise" : "fall") + " / output " +
+                            (e.output_rises ? "rise" : "fall") + ", tramp " + num(tramp_s * 1e9) + " ns, load " +
+                            num(load_f * 1e12) + " pF";
+  try {
+    if (!(std::isfinite(tramp_s) && tramp_s > 0)) throw FitError("tramp must be positive and finite");
+    if (!(std::isfinite(load_f) && load_f >= 0)) throw FitError("load must be non-negative and finite");
+    if (!(std::isfinite(th.vdd) && th.vdd > 0 && std::isfinite(th.slew_derate) && th.slew_derate > 0))
+      throw FitError("thresholds need a positive vdd and slew_derate");
+    for (double f : {th.in_rise, th.in_fall, th.out_rise, th.out_fall, th.slew_lower_rise, th.slew_upper_rise,
+                     th.slew_lower_fall, th.slew_upper_fall})
+      if (!(f > 0 && f < 1)) throw FitError("a threshold of " + num(f) + " is not a fraction of vdd between 0 and 1");
+    if (!(th.slew_lower_rise < th.slew_upper_rise && th.slew_lower_fall < th.slew_upper_fall))
+      throw FitError("a slew_lower threshold is not below its slew_upper");
+    for (const auto& s : stages) s.validate();
+    const Capacitances caps = capacitances(*this, theta);
+    const int n = static_cast<int>(stages.size());
+
+    const double t_end = window_s(tramp_s, load_f);
+    const double h = step_s(theta, tramp_s, load_f);
+    // A rounding error in t_end / h must not add a step.
+    const double steps = std::ceil(t_end / h * (1 - 1e-12));
+    if (!(steps <= static_cast<double>(max_steps)))
+      throw FitError("the window of " + num(t_end * 1e9) + " ns at a step of " + num(h * 1e12) + " ps needs " +
+                     num(steps) + " steps, more than the limit of " + std::to_string(max_steps));
+
+    const double v_start = e.input_rises ? 0.0 : th.vdd, v_end = e.input_rises ? th.vdd : 0.0;
+    // Every node starts at its steady value for the input's starting level;
+    // a wrong start relaxes into the measurement at fast inputs.
+    Eigen::VectorXd v(n);
+    double drive = v_start;
+    for (int k = 0; k < n; ++k) drive = v[k] = stages[k].steady_vout(drive);
+
+    const Eigen::LDLT<Eigen::MatrixXd> ldlt(capacitance_matrix(caps, load_f));
+    if (ldlt.info() != Eigen::Success) throw FitError("the capacitance matrix could not be factorised");
+
+    Eigen::VectorXd rhs(n), k1(n), k2(n), k3(n), k4(n), tmp(n);
+    // dV/dt at time t in a piece of the input where vin = vin_at(t), dVin/dt = slope.
+    auto derivative = [&](double vin, double slope, const Eigen::VectorXd& x, Eigen::VectorXd& out) {
+      double drive_v = vin;
+      for (int k = 0; k < n; ++k) {
+        rhs[k] = stages[k].at(drive_v, x[k]);
+        drive_v = x[k];
+      }
+      rhs[0] += caps.miller[0] * slope;
+      out = ldlt.solve(rhs);
+    };
+
+    OutputCrossings out(th, e.output_rises);
+    // Nothing moves before the edge (the nodes are steady), so integration starts
+    // there, in two pieces that meet at the ramp's end as ngspice's breakpoints do:
+    // a step never straddles the corner of the input.
+    struct Piece { double t0, t1, vin0, slope; };
+    const Piece pieces[2] = {{t_edge_s, t_edge_s + tramp_s, v_start, (v_end - v_start) / tramp_s},
+                             {t_edge_s + tramp_s, t_end, v_end, 0.0}};
+    bool stopped = false;
+    for (const Piece& p : pieces) {
+      if (stopped) break;
+      const long count = std::max(1L, static_cast<long>(std::ceil((p.t1 - p.t0) / h)));
+      const double hp = (p.t1 - p.t0) / count;
+      auto vin_at = [&](double t) {
+        double s = std::clamp((t - p.t0) / (p.t1 - p.t0), 0.0, 1.0);
+        return p.vin0 + p.slope * (p.t1 - p.t0) * s;
+      };
+      for (long i = 0; i < count; ++i) {
+        const double t = p.t0 + i * hp, t_next = p.t0 + (i + 1) * hp;
+        derivative(vin_at(t), p.slope, v, k1);
+        tmp = v + 0.5 * hp * k1;
+        derivative(vin_at(t + 0.5 * hp), p.slope, tmp, k2);
+        tmp = v + 0.5 * hp * k2;
+        derivative(vin_at(t + 0.5 * hp), p.slope, tmp, k3);
+        tmp = v + hp * k3;
+        derivative(vin_at(t_next), p.slope, tmp, k4);
+        const double v_out_before = v[n - 1];
+        v += (hp / 6.0) * (k1 + 2.0 * k2 + 2.0 * k3 + k4);
+        if (!v.allFinite()) throw FitError("a node voltage is not finite at t = " + num(t_next * 1e9) + " ns");
+        out.step(t, v_out_before, t_next, v[n - 1]);
+        if (out.done(v[n - 1])) {
+          stopped = true;
+          break;
+        }
+      }
+    }
+    for (int q = 0; q < 3; ++q)
+      if (std::isnan(out.at[q]))
+        throw FitError("the output never crossed " + num(out.level[q]) + " V " + (e.output_rises ? "rising" : "falling") +
+                       " by " + num(t_end * 1e9) + " ns (it ended at " + num(v[n - 1]) + " V)");
+
+    const double in_fraction = e.input_rises ? th.in_rise : 1.0 - th.in_fall;
+    // The input is a straight ramp with its corners on step boundaries, so its
+    // interpolated crossing is exact.
+    const double t_in = t_edge_s + tramp_s * in_fraction;
+    EdgeResult r;
+    r.delay_s = out.at[0] - t_in;
+    r.transition_s = (out.at[2] - out.at[1]) / th.slew_derate;
+    return r;
+  } catch (const FitError& err) {
+    throw FitError(point + ": " + err.what());
+  }
+}
+
+}  // namespace obra::fit

@@ -1,0 +1,151 @@
+#include "fit/surrogate.h"
+
+#include <cmath>
+#include <cstdio>
+#include <string>
+
+#include "fit/levenberg_marquardt.h"
+
+namespace obra::fit {
+
+namespace {
+
+std::string num(double v) {
+  char buf[32];
+  std::snprintf(buf, sizeof buf, "%.6g", v);
+  return buf;
+}
+
+std::string point_name(double slew_ns, double load_pf) {
+  return "point (slew " + num(slew_ns) + ", load " + num(load_pf) + ")";
+}
+
+void check_setup(const ArcSetup& s) {
+  auto positive = [](double v) { return std::isfinite(v) && v > 0; };
+  if (s.form.stages.empty()) throw FitError("arc setup: the form has no stage");
+  if (!positive(s.slew_to_tramp)) throw FitError("arc setup: slew_to_tramp " + num(s.slew_to_tramp) + " is not positive");
+  if (!positive(s.time_s) || !positive(s.cap_f)) throw FitError("arc setup: library units must be positive");
+  if (!positive(s.floor_ns)) throw FitError("arc setup: the error floor " + num(s.floor_ns) + " ns is not positive");
+  if (s.lm_iterations < 0) throw FitError("arc setup: negative LM iteration count");
+}
+
+void check_point(double slew_ns, double load_pf) {
+  if (!(std::isfinite(slew_ns) && slew_ns > 0 && std::isfinite(load_pf) && load_pf > 0))
+    throw FitError(point_name(slew_ns, load_pf) + ": slew and load must be positive and finite");
+}
+
+}  // namespace
+
+const char* quantity_name(Quantity q) {
+  switch (q) {
+    case kCellRise: return "cell_rise";
+    case kCellFall: return "cell_fall";
+    case kRiseTransition: return "rise_transition";
+    case kFallTransition: return "fall_transition";
+  }
+  return "?";
+}
+
+Surrogate::Surrogate(std::shared_ptr<const ArcSetup> setup, std::vector<double> theta)
+    : setup_(std::move(setup)), theta_(std::move(theta)) {}
+
+Quantities Surrogate::form(double slew_ns, double load_pf) const {
+  check_point(slew_ns, load_pf);
+  const ArcSetup& s = *setup_;
+  const double tramp_s = slew_ns * s.slew_to_tramp, load_f = load_pf * s.cap_f;
+  Quantities y;
+  try {
+    // The input's rising edge makes the output's rising edge on a positive-unate
+    // arc and its falling edge on a negative-unate one.
+    for (bool input_rises : {true, false}) {
+      const bool output_rises = input_rises == s.positive_unate;
+      const EdgeResult e = s.form.simulate(theta_, Edge{input_rises, output_rises}, tramp_s, load_f);
+      y.q[output_rises ? kCellRise : kCellFall] = e.delay_s / s.time_s;
+      y.q[output_rises ? kRiseTransition : kFallTransition] = e.transition_s / s.time_s;
+    }
+  } catch (const FitError& err) {
+    throw FitError(point_name(slew_ns, load_pf) + ": " + err.what());
+  }
+  for (int q = 0; q < kQuantities; ++q) {
+    const bool transition = q == kRiseTransition || q == kFallTransition;
+    if (!std::isfinite(y.q[q]) || (transition && y.q[q] <= 0))
+      throw FitError(point_name(slew_ns, load_pf) + ": the form's " + quantity_name(static_cast<Quantity>(q)) + " is " +
+                     num(y.q[q]) + ", not physical");
+  }
+  return y;
+}
+
+Quantities Surrogate::predict(double slew_ns, double load_pf) const {
+  Quantities y = form(slew_ns, load_pf);
+  for (int q = 0; q < kQuantities; ++q) y.q[q] += residual_[q](slew_ns, load_pf);
+  return y;
+}
+
+void Surrogate::attach(const std::vector<TrainingPoint>& points) {
+  if (points.empty()) throw FitError("surrogate: no training point");
+  std::vector<std::pair<double, double>> at;
+  std::array<std::vector<double>, kQuantities> r;
+  for (const auto& p : points) {
+    const Quantities y0 = form(p.slew_ns, p.load_pf);
+    at.emplace_back(p.slew_ns, p.load_pf);
+    for (int q = 0; q < kQuantities; ++q) r[q].push_back(p.sim.q[q] - y0.q[q]);
+  }
+  for (int q = 0; q < kQuantities; ++q) residual_[q] = Residual(at, r[q], setup_->s_range, setup_->c_range);
+  points_ = points;
+}
+
+namespace {
+
+// Training data that ngspice could not have measured is a garbled input.
+void check_training(const std::vector<TrainingPoint>& points) {
+  if (points.empty()) throw FitError("surrogate: no training point");
+  for (const auto& p : points) {
+    check_point(p.slew_ns, p.load_pf);
+    for (int q = 0; q < kQuantities; ++q) {
+      const bool transition = q == kRiseTransition || q == kFallTransition;
+      if (!std::isfinite(p.sim.q[q]) || (transition && p.sim.q[q] <= 0))
+        throw FitError("training " + point_name(p.slew_ns, p.load_pf) + ": " + quantity_name(static_cast<Quantity>(q)) +
+                       " " + num(p.sim.q[q]) + " is not a measured value");
+    }
+  }
+}
+
+}  // namespace
+
+Surrogate Surrogate::fit(const ArcSetup& setup, const std::vector<TrainingPoint>& points) {
+  check_setup(setup);
+  check_training(points);
+  auto shared = std::make_shared<const ArcSetup>(setup);
+  const double floor = setup.floor_ns;
+  auto relative_errors = [&](const std::vector<double>& theta) {
+    const Surrogate trial(shared, theta);
+    std::vector<double> r;
+    r.reserve(points.size() * kQuantities);
+    for (const auto& p : points) {
+      const Quantities y0 = trial.form(p.slew_ns, p.load_pf);
+      for (int q = 0; q < kQuantities; ++q) r.push_back((y0.q[q] - p.sim.q[q]) / std::max(std::fabs(p.sim.q[q]), floor));
+    }
+    return r;
+  };
+  const std::vector<double> theta0(setup.form.parameter_count(), std::log(1e-15));
+  const LmResult lm = levenberg_marquardt(relative_errors, theta0, setup.lm_iterations);
+  Surrogate s(shared, lm.theta);
+  s.attach(points);
+  return s;
+}
+
+Surrogate Surrogate::rebuild(const ArcSetup& setup, const std::vector<double>& theta,
+                             const std::vector<TrainingPoint>& points) {
+  check_setup(setup);
+  check_training(points);
+  if (theta.size() != setup.form.parameter_count())
+    throw FitError("surrogate: theta has " + std::to_string(theta.size()) + " values, the form needs " +
+                   std::to_string(setup.form.parameter_count()));
+  for (double t : theta)
+    if (!std::isfinite(t)) throw FitError("surrogate: theta is not finite");
+  Surrogate s(std::make_shared<const ArcSetup>(setup), theta);
+  s.attach(points);
+  return s;
+}
+
+}  // namespace obra::fit

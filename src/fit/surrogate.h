@@ -1,0 +1,80 @@
+// The surrogate of one timing arc: its four NLDM tables (cell_rise, cell_fall,
+// rise_transition, fall_transition) as functions of the input transition s and
+// the output load C, from a handful of ngspice points.
+//
+//   y(s, C) = y0(s, C) + r(s, C)
+//
+// y0 is the physical form (the stage chain, ChainForm) with its capacitances
+// fitted by Levenberg-Marquardt to all four quantities of all points at once;
+// r is the Gaussian-process residual of each quantity at the points. form() is
+// the one place where y0 comes from: LM's residuals, the residual's targets
+// and predict() all call it.
+//
+// The fit judges no accuracy (verify does). It fails, with a FitError naming
+// the point, only on non-physical output: a non-finite value, a transition
+// <= 0, or no crossing within the step count; or on an input it cannot use.
+#pragma once
+
+#include <array>
+#include <memory>
+#include <utility>
+#include <vector>
+
+#include "fit/residual.h"
+#include "fit/stage_chain.h"
+
+namespace obra::fit {
+
+enum Quantity { kCellRise, kCellFall, kRiseTransition, kFallTransition };
+constexpr int kQuantities = 4;
+const char* quantity_name(Quantity q);  // the Liberty group: "cell_rise", ...
+
+struct Quantities {
+  double q[kQuantities];  // library time units (ns), indexed by Quantity
+};
+
+struct TrainingPoint {
+  double slew_ns, load_pf;  // index_1, index_2 in library units
+  Quantities sim;           // what ngspice measured there
+};
+
+struct ArcSetup {
+  ChainForm form;
+  bool positive_unate = false;           // output follows the input (else it inverts)
+  double slew_to_tramp = 0;              // tramp_s = slew_ns * slew_to_tramp (e.g. 1e-9 * derate / 0.6); unset fails
+  double time_s = 1e-9, cap_f = 1e-12;   // one library unit of time / capacitance
+  std::pair<double, double> s_range, c_range;  // the written grid's index_1 and index_2 extremes
+  double floor_ns = 0.002;               // the 2 ps floor of the fit's relative error
+  int lm_iterations = 40;
+};
+
+class Surrogate {
+ public:
+  // Fits theta by LM over all four quantities of all points at once, on
+  // relative error with the floor, r = (y0 - y_sim) / max(|y_sim|, floor),
+  // from theta0 = log(1 fF) for every capacitance; then the residual per quantity.
+  static Surrogate fit(const ArcSetup& setup, const std::vector<TrainingPoint>& points);
+  // A fitted surrogate from its theta and training points: the same
+  // predictions as fit() gave, bit for bit.
+  static Surrogate rebuild(const ArcSetup& setup, const std::vector<double>& theta,
+                           const std::vector<TrainingPoint>& points);
+
+  Quantities form(double slew_ns, double load_pf) const;     // the physical form alone, y0
+  Quantities predict(double slew_ns, double load_pf) const;  // y0 + residual
+
+  const std::vector<double>& theta() const { return theta_; }
+  const std::vector<TrainingPoint>& points() const { return points_; }
+  const ArcSetup& setup() const { return *setup_; }
+
+ private:
+  Surrogate(std::shared_ptr<const ArcSetup> setup, std::vector<double> theta);
+  // Checks the points, sets them and the residuals of form() at them.
+  void attach(const std::vector<TrainingPoint>& points);
+
+  std::shared_ptr<const ArcSetup> setup_;
+  std::vector<double> theta_;
+  std::vector<TrainingPoint> points_;
+  std::array<Residual, kQuantities> residual_;
+};
+
+}  // namespace obra::fit

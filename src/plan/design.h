@@ -1,0 +1,30 @@
+// The point design: which (index_1, index_2) points of the kit's grid an arc's
+// budget of transient points goes to. A fixed table in the source, printed by
+// `obra plan --explain`; a budget takes its first entries. It is chosen by the
+// fit study (architecture section 7); this is its first version.
+#pragma once
+#include <string>
+#include <vector>
+
+namespace obra::plan {
+
+struct DesignPoint {
+  int i = 0, j = 0;    // positions on the kit's 7 x 7 grid: index_1 (input transition), index_2 (load)
+  const char* why = "";
+};
+
+// First version: the four corners, the centre, and the rest in the slow-input /
+// light-load quadrant (index_1 in its upper half, index_2 in its lower half),
+// where a probe of clkinvkapwr_2 showed the form's largest error.
+const std::vector<DesignPoint>& design();
+
+// The design's points for a budget on a kit grid of n1 x n2 values (positions
+// scaled from the 7 x 7 table when the grid differs). A budget above the
+// design's size, or below `minimum` (the form's parameter count plus one), is
+// an error.
+std::vector<DesignPoint> design_points(int budget, int minimum, int n1, int n2);
+
+// The table as `obra plan --explain` prints it.
+std::string explain_design();
+
+}  // namespace obra::plan

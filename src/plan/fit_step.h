@@ -1,0 +1,34 @@
+// obra fit: one surrogate per arc (architecture section 5) from the arc's
+// budget points and its stages' DC sweeps. It judges no accuracy: a fit fails
+// only on non-physical output, and a failed fit leaves its arc out.
+// fit/<view>/<corner>.tsv holds each arc's theta (log capacitances, F) or why
+// its fit failed; the training points stay in the run's results, so write and
+// verify rebuild the same surrogate.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "fit/surrogate.h"
+#include "plan/plan.h"
+#include "plan/results.h"
+
+namespace obra::plan {
+
+struct ArcFit {
+  std::string arc;
+  std::vector<double> theta;
+  std::string failure;   // "" when fitted
+};
+
+fit::ArcSetup arc_setup(const Plan& plan, const Arc& arc, const Results& results);
+// The arc's budget points with their four simulated values (ns); a failed
+// point is an error naming it (the arc cannot be fitted without it).
+std::vector<fit::TrainingPoint> training_points(const Plan& plan, const Arc& arc, const Results& results);
+
+std::vector<ArcFit> fit_arcs(const Plan& plan, const Results& results);
+void write_fits(const std::string& path, const std::vector<ArcFit>& fits);
+std::vector<ArcFit> read_fits(const std::string& path);
+// The fitted surrogate of `arc`, rebuilt from its theta and training points.
+fit::Surrogate rebuild(const Plan& plan, const Arc& arc, const Results& results, const ArcFit& f);
+
+}  // namespace obra::plan

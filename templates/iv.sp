@@ -1,0 +1,41 @@
+* OBRA DC sweep: {cell}, stage {stage} ({stage_input} -> {stage_output}), corner {corner}, view {view}.
+* Rendered by `obra run` from templates/iv.sp. The stage's output current
+* I({stage_input}, {stage_output}) for the current-source form: both nodes held
+* by sources and swept 0.4 V past each rail of voltage_map, so that a node
+* pushed beyond a rail by Miller coupling stays inside the table. The current
+* is the one the cell drives into {stage_output}: ngspice's i(V{stage_output}),
+* positive into the source's + terminal.
+.lib "{models}" {section}
+.include "{netlist}"
+.temp {temp}
+
+* Supplies at the levels of the kit's voltage_map for this corner.
+{supplies}
+* Side inputs held at their `when` levels.
+{side_inputs}
+
+V{stage_input} {stage_input} 0 0
+V{stage_output} {stage_output} 0 0
+Xdut {ports} {cell}
+
+.control
+set noaskquit
+*@point
+* Sweep {id}: {stage_output} inner, {stage_input} outer, {vlow} V to {vhigh} V in {vstep} V steps ({count} points each).
+echo "@obra begin {id}"
+dc V{stage_output} {vlow} {vhigh} {vstep} V{stage_input} {vlow} {vhigh} {vstep}
+let current = i(V{stage_output})
+let points = length(current)
+echo "@obra {id} points $&points"
+let k = 0
+while k < points
+  let value = current[k]
+  echo "@obra {id} i$&k $&value"
+  let k = k + 1
+end
+destroy all
+echo "@obra end {id}"
+*@end point
+quit
+.endc
+.end

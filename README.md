@@ -8,10 +8,12 @@ against it, so every number in its Liberty traces to one of its own runs.
 The plan is architecture.md in the shared folder; the findings against it and
 what covers each are in [REVIEW.md](REVIEW.md).
 
-State: the pipeline stands on one cell, `lpflow_clkinvkapwr_2`, at tt
-(plain view), with every table value a direct ngspice run. The surrogate that
-predicts the tables from a few runs, verify's accuracy gate and the other five
-cells are not built yet; `signoff/pending` lists each part not built.
+State: one cell, `lpflow_clkinvkapwr_2`, at tt (plain view). Its four
+tables are predicted by a current-source surrogate from 10 transient points
+and one DC sweep, and `verify --dense` holds every unseen written point and
+cell centre to 5% or 2 ps against a direct ngspice run. The other five cells,
+the extracted view and the other corners are not built yet;
+`signoff/pending` lists each part not built.
 
 ## On a fresh machine
 
@@ -43,39 +45,64 @@ unchanged from the shared lock.
 
 Every command reads and writes one work folder, `build/obra/` (`--work`).
 
-    obra plan --kit sky130A --corner tt --cells cells.txt
+    obra plan --kit sky130A --corner tt --cells cells.txt --budget 10
     obra run -j 2
+    obra fit
     obra write -o lib
+    obra verify --dense
 
 - `plan` reads the kit's Liberty for the corner (units, thresholds,
   operating conditions, voltage_map, each cell's pins, function and grid),
   derives each arc and its `timing_sense` from the function by Boolean
   difference and compares them with the kit's, takes the model section from
-  the corner name and `.temp` and supply from `operating_conditions`, and
-  prints the transient count, refused above a fixed 8,000. `tt`, `ss`, `ff`
-  are short for `tt_025C_1v80`, `ss_100C_1v40`, `ff_n40C_1v95`. An unknown
-  kit, corner or cell is an error naming the known ones, and nothing is
-  written.
+  the corner name and `.temp` and supply from `operating_conditions`, puts
+  the arc's `--budget` transient points on the kit's grid by the fixed point
+  design (`obra plan --explain` prints it; a budget below the form's
+  parameter count plus one is an error), plans one DC sweep per stage, and
+  prints the transient count of run and verify, refused above a fixed 8,000
+  (and above 40 DC sweeps). `tt`, `ss`, `ff` are short for `tt_025C_1v80`,
+  `ss_100C_1v40`, `ff_n40C_1v95`. An unknown kit, corner or cell is an error
+  naming the known ones, and nothing is written.
 - `run` renders `templates/arc.sp` (two transients per point, one per input
   edge, each from the operating point at its starting level; a run whose
-  output has not settled within 1% of its rail fails) and
-  `templates/pincap.sp` (charge over swing), takes each point from the cache
+  output has not settled within 1% of its rail fails), `templates/iv.sp`
+  (the stage's output current over its input and output voltages, each 0.4 V
+  past the rails, 25 mV steps) and `templates/pincap.sp` (charge over swing
+  while the input ramps), takes each point from the cache
   (`build/obra/cache/<SHA-256 key>/`) or batches the misses into at most two
   decks per arc, and runs them on `-j` workers, one run folder and one
   ngspice thread each, with a progress line. A failed point gets no value,
-  its deck's log is kept under `build/obra/failed/`, and `run` exits 1 naming
-  it.
+  its deck and log are kept under `build/obra/failed/`, and `run` exits 1
+  naming it.
+- `fit` fits each arc's current-source form (architecture section 5: the
+  stage's DC current, its node and Miller capacitances as exp(theta), fitted
+  by Levenberg-Marquardt to all four quantities of the budget points) and
+  its Gaussian-process residual. It judges no accuracy; a fit fails only on
+  non-physical output, and the arc is left out.
 - `write` writes `lib/<view>/<corner>/cells/<cell>.lib`, `header.lib`,
-  `grid.tsv` (the written index values: the kit's 7 plus the geometric
-  midpoint of each neighbouring pair, 13 x 13) and `cells.list` (the cells
-  written whole; a cell with a failed point is left out and named).
+  `grid.tsv` and `left_out.tsv`. Every table value is a prediction; the
+  kit's index values are kept and the geometric midpoint of a neighbouring
+  pair is inserted where bilinear interpolation of the surrogate misses it by
+  more than max(1%, 0.5 ps) at a cell centre it splits (13 values per axis at
+  most).
+- `verify --dense` simulates every written point and every written cell's
+  centre directly, through the same cache, and holds each unseen one to 5%
+  or 2 ps (at a centre, the bilinear value STA reads). It writes
+  `cells.list` (the cells whose every arc passed), the dense results under
+  `build/obra/verify/`, and `reports/verify_plain_tt_025C_1v80.md` (unseen
+  errors per table, the median against the kit's tables, the simulation
+  count per arc). A left-out cell needs its row
+  `obra-plain:liberty:<cell>/tt/present` in `signoff/pending` with its
+  measured error, and a listed cell must have none: verify exits 1 otherwise.
 
-`make lib` runs the three and merges `header.lib` and the cells of
-`cells.list` into `lib/plain/tt_025C_1v80/obra_sky130_fd_sc_hd__tt_025C_1v80.lib`
-(it deletes the old merged file first; a failed point leaves its cell out of
-the merge and makes `make lib` fail at the end). `make lib CELLS="..."
-CORNER=tt` does a subset; `make samples` refreshes the committed sample under
-`samples/`; `make signoff` runs `signoff run signoff/obra-plain.toml`.
+`make lib` runs the five and merges `header.lib` and the cells of
+`cells.list` into `lib/plain/tt_025C_1v80/obra_sky130_fd_sc_hd__tt_025C_1v80.lib`.
+It deletes the old merged file first; a failed point or a verify miss leaves
+its cell out of the merge, and `make lib` fails at the end where run failed
+or a pending row is missing or stale. `make lib CELLS="..." CORNER=tt
+BUDGET=10` does a subset; `make samples` refreshes the committed sample under
+`samples/`; `make fixtures` copies verify's dense runs into `tests/study/`;
+`make signoff` runs `signoff run signoff/obra-plain.toml`.
 
 ## Figures
 
