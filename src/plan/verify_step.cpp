@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cstdio>
+#include <cstdlib>
 #include <ctime>
 #include <filesystem>
 #include <fstream>
@@ -42,7 +43,10 @@ std::string head_commit() {
   std::string s = fgets(buf, sizeof buf, p) ? buf : "";
   int rc = pclose(p);
   while (!s.empty() && (s.back() == '\n' || s.back() == ' ')) s.pop_back();
-  return rc == 0 && !s.empty() ? s : "unknown (not a git checkout)";
+  if (rc != 0 || s.empty()) return "unknown (not a git checkout)";
+  // A run on a changed work tree says so: its figures are not the commit's alone.
+  int dirty = std::system("git diff --quiet HEAD -- . ':(exclude)reports' ':(exclude)samples' ':(exclude)tests/study' 2>/dev/null");
+  return dirty == 0 ? s : s + " with uncommitted changes";
 }
 
 // The timing group of `arc` in a cell group: same output pin, related_pin and when.
