@@ -106,5 +106,19 @@ BUDGET=10` does a subset; `make samples` refreshes the committed sample under
 
 ## Figures
 
-Figures are written here with the run that made them, once a CI run has made
-them; see the closing notes of the issues for the latest.
+From the clean-clone `.ci/run` of commit 960bf8b (2026-12-20, an 8-core
+machine; `make lib` on 2 ngspice workers):
+
+| figure | value |
+|---|---|
+| clkinvkapwr_2 A->Y: fit points, DC sweeps, saved against the 49-point kit grid | 10, 1, 39 |
+| written grid per table | 13 x 13 (every midpoint inserted by the 1% / 0.5 ps rule) |
+| unseen checks per table (written points and centres) | 303 |
+| worst unseen error: cell_rise, cell_fall, rise_transition, fall_transition | 1.71%, 2.74%, 4.11%, 2.70% (bound 5% or 2 ps) |
+| median unseen error, same order | 0.19%, 0.39%, 0.19%, 0.27% |
+| median error against the kit's tt tables | 8.70% (verify), 8.63% (signoff's reference) |
+| signoff arcs items | 9 of 9 passed |
+| CI wall time: install, build, make check, make lib, signoff | 4 s, 104 s, 74 s, 60 s, 66 s (308 s in all) |
+
+The verify figures are in reports/verify_plain_tt_025C_1v80.md, rewritten by
+every `make lib`.
