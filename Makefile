@@ -15,7 +15,7 @@ TEST_SRC := $(sort $(wildcard tests/unit/*.cpp))
 TEST_OBJ := $(TEST_SRC:%.cpp=$(BUILD)/%.o)
 
 
-.PHONY: all check model lib samples signoff clean fixtures
+.PHONY: all check model lib samples signoff clean fixtures study
 all: bin/obra
 
 bin/obra: $(LIB_OBJ) $(BUILD)/src/obra.o
@@ -51,7 +51,7 @@ clean:
 # Characterisation: make lib CELLS="lpflow_clkinvkapwr_2" VIEW=plain CORNER=tt
 # CELLS defaults to the cells built so far (the rest of cells.txt is listed in
 # signoff/pending); short names, the prefix sky130_fd_sc_hd__ is added.
-CELLS    ?= lpflow_clkinvkapwr_2
+CELLS    ?= lpflow_clkinvkapwr_2 lpflow_clkbufkapwr_8
 VIEW     ?= plain
 CORNER   ?= tt
 KIT      ?= sky130A
@@ -92,7 +92,7 @@ lib: bin/obra
 # The committed Liberty samples, regenerated from the built cells.
 samples:
 	@mkdir -p $(SAMPLES)
-	cp $(LIBDIR)/cells/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib $(SAMPLES)/
+	cp $(LIBDIR)/cells/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib $(LIBDIR)/cells/sky130_fd_sc_hd__lpflow_clkbufkapwr_8.lib $(SAMPLES)/
 
 signoff:
 	signoff run signoff/obra-plain.toml
@@ -115,3 +115,16 @@ fixtures:
 	    awk -F'\t' -v cell=sky130_fd_sc_hd__$$c 'NR > 1 && index($$1, cell ":") == 1 { print "dc sweep: " $$1 " " $$2 " key " $$7 }' $(WORK)/results/$(VIEW)/$(CORNER_NAME).iv.tsv; \
 	  } > $$f.meta; \
 	done
+
+# The fit study (architecture section 7): refits the surrogate and the
+# closed-form baseline on the committed dense fixtures under tests/study/ and
+# prints, per fixture, the unseen checks failing, the worst and the median
+# error of each; reports/fit_study.md holds its output and names its run.
+STUDY_SRC := $(sort $(wildcard tests/study/*.cpp))
+STUDY_OBJ := $(STUDY_SRC:%.cpp=$(BUILD)/%.o)
+build/study/study: $(LIB_OBJ) $(STUDY_OBJ)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(LDLIBS)
+
+study: build/study/study
+	./build/study/study --work $(WORK)/study --report reports/fit_study.md $(sort $(wildcard tests/study/*.tsv))

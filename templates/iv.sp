@@ -3,8 +3,9 @@
 * I({stage_input}, {stage_output}) for the current-source form: both nodes held
 * by sources and swept 0.4 V past each rail of voltage_map, so that a node
 * pushed beyond a rail by Miller coupling stays inside the table. The current
-* is the one the cell drives into {stage_output}: ngspice's i(V{stage_output}),
-* positive into the source's + terminal.
+* is the one the cell drives into {stage_output}: ngspice's i(Vstage_out),
+* positive into the source's + terminal. The sources have names of their own,
+* as inner nets carry characters that ngspice's vector names do not.
 .lib "{models}" {section}
 .include "{netlist}"
 .temp {temp}
@@ -13,18 +14,20 @@
 {supplies}
 * Side inputs held at their `when` levels.
 {side_inputs}
+* The cell's other inputs, which this stage's sweep does not drive, held low.
+{held_inputs}
 
-V{stage_input} {stage_input} 0 0
-V{stage_output} {stage_output} 0 0
-Xdut {ports} {cell}
+Vstage_in {stage_input} 0 0
+Vstage_out {stage_output} 0 0
+Xdut {ports} {subckt}
 
 .control
 set noaskquit
 *@point
 * Sweep {id}: {stage_output} inner, {stage_input} outer, {vlow} V to {vhigh} V in {vstep} V steps ({count} points each).
 echo "@obra begin {id}"
-dc V{stage_output} {vlow} {vhigh} {vstep} V{stage_input} {vlow} {vhigh} {vstep}
-let current = i(V{stage_output})
+dc Vstage_out {vlow} {vhigh} {vstep} Vstage_in {vlow} {vhigh} {vstep}
+let current = i(Vstage_out)
 let points = length(current)
 echo "@obra {id} points $&points"
 let k = 0

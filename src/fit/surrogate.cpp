@@ -77,7 +77,10 @@ Quantities Surrogate::form(double slew_ns, double load_pf) const {
 
 Quantities Surrogate::predict(double slew_ns, double load_pf) const {
   Quantities y = form(slew_ns, load_pf);
-  for (int q = 0; q < kQuantities; ++q) y.q[q] += residual_[q](slew_ns, load_pf);
+  for (int q = 0; q < kQuantities; ++q) {
+    const double r = residual_[q](slew_ns, load_pf);
+    y.q[q] = setup_->relative_residual ? y.q[q] * (1.0 + r) : y.q[q] + r;
+  }
   return y;
 }
 
@@ -88,9 +91,14 @@ void Surrogate::attach(const std::vector<TrainingPoint>& points) {
   for (const auto& p : points) {
     const Quantities y0 = form(p.slew_ns, p.load_pf);
     at.emplace_back(p.slew_ns, p.load_pf);
-    for (int q = 0; q < kQuantities; ++q) r[q].push_back(p.sim.q[q] - y0.q[q]);
+    for (int q = 0; q < kQuantities; ++q) {
+      if (setup_->relative_residual && !(std::fabs(y0.q[q]) > 0))
+        throw FitError("training " + point_name(p.slew_ns, p.load_pf) + ": the form's " + quantity_name(static_cast<Quantity>(q)) +
+                       " is 0, no relative residual");
+      r[q].push_back(setup_->relative_residual ? p.sim.q[q] / y0.q[q] - 1.0 : p.sim.q[q] - y0.q[q]);
+    }
   }
-  for (int q = 0; q < kQuantities; ++q) residual_[q] = Residual(at, r[q], setup_->s_range, setup_->c_range);
+  for (int q = 0; q < kQuantities; ++q) residual_[q] = Residual(at, r[q], setup_->s_range, setup_->c_range, setup_->length_scale);
   points_ = points;
 }
 
@@ -127,7 +135,11 @@ Surrogate Surrogate::fit(const ArcSetup& setup, const std::vector<TrainingPoint>
     }
     return r;
   };
-  const std::vector<double> theta0(setup.form.parameter_count(), std::log(1e-15));
+  const std::vector<double> theta0 =
+      setup.theta0.empty() ? std::vector<double>(setup.form.parameter_count(), std::log(1e-15)) : setup.theta0;
+  if (theta0.size() != setup.parameter_count())
+    throw FitError("surrogate: theta0 has " + std::to_string(theta0.size()) + " values, the form needs " +
+                   std::to_string(setup.parameter_count()));
   const LmResult lm = levenberg_marquardt(relative_errors, theta0, setup.lm_iterations);
   Surrogate s(shared, lm.theta);
   s.attach(points);
@@ -138,9 +150,9 @@ Surrogate Surrogate::rebuild(const ArcSetup& setup, const std::vector<double>& t
                              const std::vector<TrainingPoint>& points) {
   check_setup(setup);
   check_training(points);
-  if (theta.size() != setup.form.parameter_count())
+  if (theta.size() != setup.parameter_count())
     throw FitError("surrogate: theta has " + std::to_string(theta.size()) + " values, the form needs " +
-                   std::to_string(setup.form.parameter_count()));
+                   std::to_string(setup.parameter_count()));
   for (double t : theta)
     if (!std::isfinite(t)) throw FitError("surrogate: theta is not finite");
   Surrogate s(std::make_shared<const ArcSetup>(setup), theta);

@@ -46,6 +46,16 @@ struct ArcSetup {
   std::pair<double, double> s_range, c_range;  // the written grid's index_1 and index_2 extremes
   double floor_ns = 0.002;               // the 2 ps floor of the fit's relative error
   int lm_iterations = 40;
+  // LM's start, two per stage (log Cn_k, log Cm_k in F); empty: log(1 fF) each.
+  std::vector<double> theta0;
+  // The Gaussian-process residual's length scale in the scaled (log s, log C) plane.
+  double length_scale = 0.3;
+  // The residual interpolates y / y0 - 1 (relative; prediction y0 (1 + r)) or
+  // y - y0 (absolute; y0 + r). The fit study chose relative: on clkbufkapwr_8
+  // the absolute residual left fall_transition misses where the form's error
+  // grows with the value (reports/fit_study.md).
+  bool relative_residual = true;
+  size_t parameter_count() const { return form.parameter_count(); }
 };
 
 class Surrogate {

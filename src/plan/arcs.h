@@ -19,6 +19,7 @@ struct Arc {
   std::string when;           // Liberty when of the side state; "" without side inputs
   std::map<std::string, bool> side;   // side input levels
   std::vector<double> kit_index_1, kit_index_2;
+  std::string unresolved;     // why its stage path could not be resolved ("" when it was): the arc is left out
   std::string id() const;     // cell:related_pin->output[:when], unique within a plan
 };
 

@@ -188,11 +188,18 @@ jobs::DeckGroup iv_group(const Plan& plan, const Stage& stage, const std::string
   const Arc& arc = plan.arc(stage.arc);
   const CellInfo& cell = plan.cell(arc.cell);
   spice::DeckTemplate t = spice::DeckTemplate::read(templates_dir + "/iv.sp");
+  std::string held;
+  for (const auto& p : cell.pins)
+    if (p.direction == "input" && p.name != stage.input && p.name != stage.output && !arc.side.count(p.name))
+      held += "V" + p.name + " " + p.name + " 0 0\n";
+  if (held.empty()) held = "* (none)";
+  else held.pop_back();
   std::map<std::string, std::string> head = {
       {"cell", arc.cell}, {"stage", stage.id}, {"stage_input", stage.input}, {"stage_output", stage.output},
       {"corner", c.name}, {"view", plan.view}, {"models", c.models_path}, {"section", c.section},
-      {"netlist", cell.netlist}, {"temp", volts(c.temp)}, {"supplies", supply_lines(plan, cell)},
-      {"side_inputs", side_lines(arc.side, c.vdd)}, {"ports", join(cell.ports)}};
+      {"netlist", cell.sweep_netlist}, {"temp", volts(c.temp)}, {"supplies", supply_lines(plan, cell)},
+      {"side_inputs", side_lines(arc.side, c.vdd)}, {"held_inputs", held}, {"ports", join(cell.sweep_ports)},
+      {"subckt", cell.sweep_subckt}};
   jobs::DeckGroup g;
   g.name = iv_group_name(stage);
   g.head = spice::render(t.head, head, t.path + " (head)");

@@ -1,6 +1,7 @@
 #include "plan/fit_step.h"
 
 #include <algorithm>
+#include <cmath>
 #include <sstream>
 #include <stdexcept>
 
@@ -26,6 +27,8 @@ fit::ArcSetup arc_setup(const Plan& plan, const Arc& arc, const Results& results
     t.current = v.current;
     t.validate();
     s.form.stages.push_back(t);
+    s.theta0.push_back(std::log(st.cn0));
+    s.theta0.push_back(std::log(st.cm0));
   }
   if (s.form.stages.empty()) throw std::runtime_error(arc.id() + ": no stage planned");
   s.form.th.vdd = c.vdd;
@@ -80,6 +83,11 @@ std::vector<ArcFit> fit_arcs(const Plan& plan, const Results& results) {
   for (const auto& a : plan.arcs) {
     ArcFit f;
     f.arc = a.id();
+    if (!a.unresolved.empty()) {
+      f.failure = "stage path not resolved: " + a.unresolved;
+      out.push_back(f);
+      continue;
+    }
     try {
       auto s = fit::Surrogate::fit(arc_setup(plan, a, results), training_points(plan, a, results));
       f.theta = s.theta();

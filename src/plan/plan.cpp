@@ -5,14 +5,17 @@
 #include <filesystem>
 #include <fstream>
 #include <set>
+#include <tuple>
 #include <sstream>
 #include <stdexcept>
 
 #include "liberty/parser.h"
+#include "netlist/stages.h"
 #include "netlist/subckt.h"
 #include "plan/design.h"
 #include "plan/grid.h"
 #include "plan/tsv.h"
+#include "units/units.h"
 
 namespace fs = std::filesystem;
 
@@ -75,6 +78,7 @@ size_t Plan::transients() const { return 2 * points.size() + 2 * pincaps.size();
 size_t Plan::verify_transients() const {
   size_t n = 0;
   for (const auto& a : arcs) {
+    if (!a.unresolved.empty()) continue;
     size_t n1 = written_axis(a.kit_index_1).size(), n2 = written_axis(a.kit_index_2).size();
     n += 2 * (n1 * n2 + (n1 - 1) * (n2 - 1));
   }
@@ -108,6 +112,33 @@ std::vector<std::string> read_cell_list(const std::string& path) {
   if (cells.empty()) throw std::runtime_error(path + ": no cells listed");
   return cells;
 }
+
+namespace {
+
+// The fit's fixed start for a stage's node and Miller capacitances, from the
+// device sizes (W and L in um under the kit's scale): the gates the stage's
+// output drives at 8.4 fF/um^2 (4.1 nm of oxide), the drains on it at 1 fF/um,
+// and the overlap of the stage's own input devices at 0.3 fF/um. A start near
+// the physical values keeps Levenberg-Marquardt out of the minima where a
+// large Miller capacitance pushes an inner node past its sweep.
+std::pair<double, double> capacitance_start(const netlist::Subckt& sub, const std::string& in, const std::string& out) {
+  double gate_area = 0, drain_width = 0, overlap_width = 0;
+  for (const auto& d : sub.devices) {
+    if (!(netlist::is_pfet(d) || netlist::is_nfet(d)) || d.nodes.size() < 3) continue;
+    auto w = d.params.find("w"), l = d.params.find("l");
+    if (w == d.params.end() || l == d.params.end()) throw std::runtime_error(sub.name + ": device " + d.name + " lacks w or l");
+    double wu = units::parse_spice_number(w->second), lu = units::parse_spice_number(l->second);
+    bool on_out = d.nodes[0] == out || d.nodes[2] == out;
+    if (d.nodes[1] == out) gate_area += wu * lu;
+    if (on_out) drain_width += wu;
+    if (on_out && d.nodes[1] == in) overlap_width += wu;
+  }
+  double cn = 8.4e-15 * gate_area + 1e-15 * drain_width;
+  double cm = 0.3e-15 * overlap_width;
+  return {std::max(cn, 0.1e-15), std::max(cm, 0.1e-15)};
+}
+
+}  // namespace
 
 Plan make_plan(const PlanRequest& req) {
   if (req.cells.empty()) throw std::runtime_error("no cells to plan");
@@ -156,25 +187,38 @@ Plan make_plan(const PlanRequest& req) {
       vmin = std::min(vmin, v);
       vmax = std::max(vmax, v);
     }
-    for (const auto& a : arcs) {
-      // One stage: every device's gate is the related pin. A path through more
-      // than one channel-connected component is issue 4's (multi-stage paths).
-      for (const auto& d : sub.devices)
-        if (d.nodes.size() < 2 || d.nodes[1] != a.related_pin)
-          throw std::runtime_error(name + " " + a.related_pin + "->" + a.output + ": device " + d.name + " is gated by " +
-                                   (d.nodes.size() < 2 ? std::string("nothing") : d.nodes[1]) +
-                                   ": multi-stage signal paths are not built yet");
-      Stage st;
-      st.arc = a.id();
-      st.id = "s1";
-      st.input = a.related_pin;
-      st.output = a.output;
-      st.vlow = vmin - kSweepMargin;
-      st.vhigh = vmax + kSweepMargin;
-      st.vstep = kSweepStep;
-      st.count = int(std::lround((st.vhigh - st.vlow) / st.vstep)) + 1;
-      plan.stages.push_back(st);
-      auto design = design_points(req.budget, 2 * 1 + 1, int(a.kit_index_1.size()), int(a.kit_index_2.size()));
+    std::set<std::string> rails;
+    for (const auto& pg : info.pg_pins) rails.insert(pg.name);
+    std::vector<std::string> exposed;  // internal stage nets the DC sweeps drive
+    for (auto& a : arcs) {
+      netlist::StagePath path;
+      try {
+        path = netlist::stage_path(sub, a.related_pin, a.output, a.side, rails);
+      } catch (const std::exception& e) {
+        // Not resolved is not guessed: the arc is left out and listed.
+        a.unresolved = e.what();
+        plan.arcs.push_back(a);
+        continue;
+      }
+      for (size_t k = 0; k < path.stages.size(); ++k) {
+        Stage st;
+        st.arc = a.id();
+        st.id = "s" + std::to_string(k + 1);
+        st.input = path.stages[k].input;
+        st.output = path.stages[k].output;
+        st.vlow = vmin - kSweepMargin;
+        st.vhigh = vmax + kSweepMargin;
+        st.vstep = kSweepStep;
+        st.count = int(std::lround((st.vhigh - st.vlow) / st.vstep)) + 1;
+        std::tie(st.cn0, st.cm0) = capacitance_start(sub, st.input, st.output);
+        for (const auto& net : {st.input, st.output})
+          if (std::find(sub.ports.begin(), sub.ports.end(), net) == sub.ports.end() &&
+              std::find(exposed.begin(), exposed.end(), net) == exposed.end())
+            exposed.push_back(net);
+        plan.stages.push_back(st);
+      }
+      // Two capacitances per stage: a budget must exceed their count.
+      auto design = design_points(req.budget, int(2 * path.stages.size() + 1), int(a.kit_index_1.size()), int(a.kit_index_2.size()));
       for (const auto& d : design) {
         double s = a.kit_index_1[d.i], c = a.kit_index_2[d.j];
         plan.points.push_back({a.id(), point_id(s, c), d.i, d.j, s, c, "fit"});
@@ -195,6 +239,19 @@ Plan make_plan(const PlanRequest& req) {
       plan.pincaps.push_back(pc);
     }
     plan.netlist_texts[name] = sub.text;
+    if (!exposed.empty()) {
+      // The DC sweeps of inner stages need their nets as ports: a variant of
+      // the kit's subcircuit, devices unchanged.
+      netlist::Variant v = netlist::variant_subckt(sub, exposed);
+      info.sweep_subckt = v.name;
+      info.sweep_ports = v.ports;
+      info.sweep_netlist = netlist_dir + "/" + v.name + ".spice";
+      plan.netlist_texts[v.name] = v.text;
+    } else {
+      info.sweep_subckt = name;
+      info.sweep_ports = sub.ports;
+      info.sweep_netlist = info.netlist;
+    }
     plan.cells.push_back(info);
   }
   plan.budget = req.budget;
@@ -232,33 +289,42 @@ void Plan::write(const std::string& dir) const {
   kv("lef", corner.lef_path);
   for (const auto& [name, volts] : corner.voltage_map) kv("voltage_map:" + name, format_number(volts));
 
-  Tsv cells_t({"cell", "area", "netlist", "ports"});
+  Tsv cells_t({"cell", "area", "netlist", "ports", "sweep_subckt", "sweep_netlist", "sweep_ports"});
   Tsv pins_t({"cell", "pin", "direction", "function", "related_power_pin", "related_ground_pin"});
   Tsv pg_t({"cell", "pg_pin", "pg_type", "voltage_name"});
   for (const auto& c : cells) {
-    cells_t.add({c.name, format_number(c.area), c.netlist, join_words(c.ports)});
+    cells_t.add({c.name, format_number(c.area), c.netlist, join_words(c.ports), c.sweep_subckt, c.sweep_netlist, join_words(c.sweep_ports)});
     for (const auto& p : c.pins) pins_t.add({c.name, p.name, p.direction, p.function.empty() ? "-" : p.function, p.related_power_pin, p.related_ground_pin});
     for (const auto& g : c.pg_pins) pg_t.add({c.name, g.name, g.pg_type, g.voltage_name});
   }
-  Tsv arcs_t({"arc", "cell", "output", "related_pin", "timing_sense", "arc_sense", "timing_type", "when", "side", "kit_index_1", "kit_index_2"});
-  for (const auto& a : arcs)
+  Tsv arcs_t({"arc", "cell", "output", "related_pin", "timing_sense", "arc_sense", "timing_type", "when", "side", "kit_index_1", "kit_index_2", "unresolved"});
+  for (const auto& a : arcs) {
+    std::string why = a.unresolved;
+    for (auto& ch : why)
+      if (ch == '\t' || ch == '\n') ch = ' ';
     arcs_t.add({a.id(), a.cell, a.output, a.related_pin, a.timing_sense, a.arc_sense, a.timing_type, a.when.empty() ? "-" : a.when,
-                side_text(a.side), join_numbers(a.kit_index_1), join_numbers(a.kit_index_2)});
+                side_text(a.side), join_numbers(a.kit_index_1), join_numbers(a.kit_index_2), why.empty() ? "-" : why});
+  }
   Tsv points_t({"arc", "point", "i", "j", "index_1", "index_2", "role"});
   for (const auto& p : points)
     points_t.add({p.arc, p.id, std::to_string(p.i), std::to_string(p.j), format_number(p.index_1), format_number(p.index_2), p.role});
-  Tsv stages_t({"arc", "stage", "input", "output", "vlow", "vhigh", "vstep", "count"});
+  Tsv stages_t({"arc", "stage", "input", "output", "vlow", "vhigh", "vstep", "count", "cn0", "cm0"});
   for (const auto& s : stages)
-    stages_t.add({s.arc, s.id, s.input, s.output, format_number(s.vlow), format_number(s.vhigh), format_number(s.vstep), std::to_string(s.count)});
+    stages_t.add({s.arc, s.id, s.input, s.output, format_number(s.vlow), format_number(s.vhigh), format_number(s.vstep), std::to_string(s.count),
+                  format_number(s.cn0), format_number(s.cm0)});
   Tsv pincap_t({"cell", "pin", "output", "side", "slew", "load"});
   for (const auto& p : pincaps) pincap_t.add({p.cell, p.pin, p.output, side_text(p.side), format_number(p.slew), format_number(p.load)});
 
-  for (const auto& [cell, text] : netlist_texts) {
-    const auto& info = this->cell(cell);
-    fs::create_directories(fs::path(info.netlist).parent_path());
-    std::ofstream out(info.netlist);
-    out << "* " << cell << ": the kit's SPICE subcircuit, as plan read it from " << corner.spice_path << "\n" << text;
-    if (!out) throw std::runtime_error(info.netlist + ": cannot write");
+  for (const auto& info : cells) {
+    for (const auto& [name, path] : {std::pair<std::string, std::string>{info.name, info.netlist}, {info.sweep_subckt, info.sweep_netlist}}) {
+      auto it = netlist_texts.find(name);
+      if (it == netlist_texts.end()) continue;
+      fs::create_directories(fs::path(path).parent_path());
+      std::ofstream out(path);
+      out << "* " << name << ": " << (name == info.name ? "the kit's SPICE subcircuit" : "the DC sweeps' variant of the kit's subcircuit")
+          << ", as plan read it from " << corner.spice_path << "\n" << it->second;
+      if (!out) throw std::runtime_error(path + ": cannot write");
+    }
   }
   corner_t.write(dir + "/corner.tsv");
   cells_t.write(dir + "/cells.tsv");
@@ -328,6 +394,9 @@ Plan Plan::read(const std::string& dir) {
     ci.area = cells_t.number(r, "area");
     ci.netlist = cells_t.at(r, "netlist");
     ci.ports = split_words(cells_t.at(r, "ports"));
+    ci.sweep_subckt = cells_t.at(r, "sweep_subckt");
+    ci.sweep_netlist = cells_t.at(r, "sweep_netlist");
+    ci.sweep_ports = split_words(cells_t.at(r, "sweep_ports"));
     p.cells.push_back(ci);
   }
   auto cell_of = [&](const Tsv& t, const TsvRow& r) -> CellInfo& {
@@ -357,6 +426,7 @@ Plan Plan::read(const std::string& dir) {
     a.side = parse_side(arcs_t.at(r, "side"));
     a.kit_index_1 = split_numbers(arcs_t, r, "kit_index_1");
     a.kit_index_2 = split_numbers(arcs_t, r, "kit_index_2");
+    a.unresolved = arcs_t.at(r, "unresolved") == "-" ? "" : arcs_t.at(r, "unresolved");
     if (a.id() != arcs_t.at(r, "arc"))
       throw std::runtime_error(arcs_t.path() + ":" + std::to_string(r.line) + ": arc name " + arcs_t.at(r, "arc") + " does not match its fields");
     if (a.timing_sense != "positive_unate" && a.timing_sense != "negative_unate")
@@ -387,6 +457,8 @@ Plan Plan::read(const std::string& dir) {
     s.vhigh = st_t.number(r, "vhigh");
     s.vstep = st_t.number(r, "vstep");
     s.count = int(st_t.number(r, "count"));
+    s.cn0 = st_t.number(r, "cn0");
+    s.cm0 = st_t.number(r, "cm0");
     p.arc(s.arc);  // must exist
     p.stages.push_back(s);
   }

@@ -41,6 +41,9 @@ struct CellInfo {
   double area = 0;                // um^2, from the kit LEF's SIZE
   std::string netlist;            // the cell's subcircuit, extracted by plan under <work>/netlists/<view>/
   std::vector<std::string> ports; // subcircuit port order
+  std::string sweep_subckt;       // what the DC sweeps instantiate: the cell, or its variant with inner stage nets as ports
+  std::string sweep_netlist;
+  std::vector<std::string> sweep_ports;
   std::vector<PinInfo> pins;
   std::vector<PgPinInfo> pg_pins;
 };
@@ -58,6 +61,7 @@ struct Stage {
   std::string input, output;   // the stage's driving and driven nets
   double vlow = 0, vhigh = 0, vstep = 0;
   int count = 0;       // sweep points per axis
+  double cn0 = 0, cm0 = 0;     // the fit's fixed start for the stage's node and Miller capacitances, F
 };
 struct PinCap {
   std::string cell, pin, output;

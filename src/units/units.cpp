@@ -83,4 +83,33 @@ double LibraryUnits::cap_from_farads(double f) const {
   return f / cap_f;
 }
 
+double parse_spice_number(const std::string& text) {
+  size_t used = 0;
+  double v = 0;
+  try {
+    v = std::stod(text, &used);
+  } catch (const std::exception&) {
+    throw UnitError("'" + text + "' is not a SPICE number");
+  }
+  std::string rest = lower(text.substr(used));
+  double scale = 1;
+  if (rest.rfind("meg", 0) == 0) scale = 1e6;
+  else if (!rest.empty()) {
+    switch (rest[0]) {
+      case 'f': scale = 1e-15; break;
+      case 'p': scale = 1e-12; break;
+      case 'n': scale = 1e-9; break;
+      case 'u': scale = 1e-6; break;
+      case 'm': scale = 1e-3; break;
+      case 'k': scale = 1e3; break;
+      case 'g': scale = 1e9; break;
+      case 't': scale = 1e12; break;
+      default:
+        if (!std::isalpha(static_cast<unsigned char>(rest[0]))) throw UnitError("'" + text + "' is not a SPICE number");
+    }
+  }
+  if (!std::isfinite(v)) throw UnitError("'" + text + "' is not a finite SPICE number");
+  return v * scale;
+}
+
 }  // namespace obra::units

@@ -33,4 +33,9 @@ struct LibraryUnits {
   double cap_from_farads(double f) const;  // 5.187e-15 F -> 0.005187 (pF library)
 };
 
+// A SPICE number with its scale suffix (f p n u m k meg, case-insensitive;
+// letters after the suffix are units and ignored, as ngspice does):
+// "1e+06u" -> 1, "0.0005p" -> 5e-16. Anything else throws naming the text.
+double parse_spice_number(const std::string& text);
+
 }  // namespace obra::units

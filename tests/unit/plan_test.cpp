@@ -114,15 +114,39 @@ TEST(Plan, BudgetOutsideTheDesignIsAnError) {
   EXPECT_THROW(make_plan(r), std::runtime_error);
 }
 
-TEST(Plan, MultiStagePathsAreRefusedByName) {
-  fs::path d = obra::test::scratch("plan_test", "multistage");
+TEST(Plan, BufferHasTwoStagesAndItsSweepVariant) {
+  fs::path d = obra::test::scratch("plan_test", "buffer");
   PlanRequest r = inverter(d);
   r.cells = {"sky130_fd_sc_hd__lpflow_clkbufkapwr_8"};
+  Plan p = make_plan(r);
+  ASSERT_EQ(p.arcs.size(), 1u);
+  EXPECT_EQ(p.arcs[0].timing_sense, "positive_unate");
+  ASSERT_EQ(p.stages.size(), 2u);
+  EXPECT_EQ(p.stages[0].input, "A");
+  EXPECT_EQ(p.stages[0].output, "a_110_47#");
+  EXPECT_EQ(p.stages[1].input, "a_110_47#");
+  EXPECT_EQ(p.stages[1].output, "X");
+  // The inner node carries the output stage's eight pfet and eight nfet gates.
+  EXPECT_GT(p.stages[0].cn0, 10e-15);
+  const CellInfo& c = p.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_8");
+  EXPECT_EQ(c.sweep_subckt, "sky130_fd_sc_hd__lpflow_clkbufkapwr_8__obra_stages");
+  EXPECT_EQ(c.sweep_ports.back(), "a_110_47#");
+  // Four capacitances: a budget of 4 is one short.
+  r.budget = 4;
+  EXPECT_THROW(make_plan(r), std::runtime_error);
+}
+
+TEST(Plan, LatchIsRefusedUntilItsGroupIsBuilt) {
+  fs::path d = obra::test::scratch("plan_test", "latchpath");
+  // The latch's feedback is no stage chain; plan refuses the latch as a
+  // whole (its arcs come from the latch group, not built yet).
+  PlanRequest r = inverter(d);
+  r.cells = {"sky130_fd_sc_hd__lpflow_inputisolatch_1"};
   try {
     make_plan(r);
-    FAIL() << "a two-stage buffer was planned";
+    FAIL() << "the latch was planned";
   } catch (const std::runtime_error& e) {
-    EXPECT_NE(std::string(e.what()).find("multi-stage"), std::string::npos) << e.what();
+    EXPECT_NE(std::string(e.what()).find("latch"), std::string::npos) << e.what();
   }
 }
 

@@ -133,6 +133,19 @@ TEST(Write, AFailedFitLeavesTheCellOut) {
   EXPECT_NE(s.left_out[0].reason.find("no crossing"), std::string::npos);
 }
 
+TEST(Write, AnUnresolvedStagePathIsAFailedFitAndLeavesTheCellOut) {
+  fs::path d = test::scratch("write_test", "unresolved");
+  Fixture f(d / "work");
+  f.plan.arcs[0].unresolved = "feedback: n1 -> n2 -> n1";
+  auto fits = plan::fit_arcs(f.plan, f.results);
+  ASSERT_EQ(fits.size(), 1u);
+  EXPECT_NE(fits[0].failure.find("stage path not resolved: feedback"), std::string::npos) << fits[0].failure;
+  auto s = plan::write_library(f.plan, f.results, fits, (d / "lib").string());
+  EXPECT_TRUE(s.written.empty());
+  ASSERT_EQ(s.left_out.size(), 1u);
+  EXPECT_NE(s.left_out[0].reason.find("feedback"), std::string::npos);
+}
+
 TEST(Write, AFailedCapacitanceLeavesTheCellOut) {
   fs::path d = test::scratch("write_test", "cap");
   Fixture f(d / "work");
