@@ -42,7 +42,10 @@ unit-%:
 	  $(wildcard tests/unit/$*_*.cpp) -lgtest -lgtest_main $(LDLIBS)
 	./build/unit/$*
 
--include $(LIB_OBJ:.o=.d) $(TEST_OBJ:.o=.d) $(BUILD)/src/obra.d
+# The study's evaluation in src/fit judges as verify does and reads Liberty.
+unit-fit: EXTRA += src/verify/checks.cpp src/liberty/table.cpp src/liberty/writer.cpp src/liberty/parser.cpp
+
+-include $(LIB_OBJ:.o=.d) $(TEST_OBJ:.o=.d) $(STUDY_OBJ:.o=.d) $(BUILD)/src/obra.d
 
 clean:
 	rm -rf build bin
@@ -126,5 +129,9 @@ build/study/study: $(LIB_OBJ) $(STUDY_OBJ)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(LDLIBS)
 
+# Two runs: the surrogate as built (residual relative to the form) and with
+# the absolute residual, the alternative the study weighed (REVIEW.md, S5).
+# The DC sweeps come from the work folder's cache where make lib left them.
 study: build/study/study
-	./build/study/study --work $(WORK)/study --report reports/fit_study.md $(sort $(wildcard tests/study/*.tsv))
+	./build/study/study --work $(WORK) --report reports/fit_study.md $(sort $(wildcard tests/study/*.tsv))
+	./build/study/study --work $(WORK) --residual absolute --report reports/fit_study_absolute.md $(sort $(wildcard tests/study/*.tsv))

@@ -22,12 +22,12 @@ Test names are GoogleTest `Suite.Test` in tests/unit/ (`make check`).
 | B4 | savings figure rewarded curvature | saved = kit grid - fit points, verify's cost in its own table labelled as the check's: `VerifySimCount.SavedIsKitGridLessFitPoints` (hand count, 10 points: 39); run: reports/verify_plain_tt_025C_1v80.md | covered |
 | B5 | growth multiplies CI time | one signoff configuration per corner | not yet: corners |
 | P1 | no closed form holds 5% / 2 ps | the current-source form with its residual is the surrogate (run: `make lib`, every unseen point of clkinvkapwr_2 within 5% / 2 ps); the study's report with the closed-form baseline beside it | partly: the baseline and the study come with issue 4 |
-| P2 | multi-stage traps (start values, sweep range) | two-stage form test | not yet: issue 4 |
+| P2 | multi-stage traps (start values, sweep range) | each node starts at its steady value for the input's starting level: `StageChain.TwoInvertersStartAtTheirSteadyLevels`; the Miller-coupled pair against the 2x2 answer: `StageChain.MillerCoupledPairMatchesTheTwoByTwoAnswer`; sweeps 0.4 V past each rail of voltage_map and a lookup outside them an error: `StageChain.LookupOutsideTheSweepFails`; stages from the netlist: `StagePath.*` and `Components.*` in netlist_stages_test.cpp; fixed starts from the device sizes (`Plan.BufferHasTwoStagesAndItsSweepVariant`), without which LM left clkbufkapwr_8's inner node past its sweep at 0.01 ns, 0.0218 pF; run: `make lib`, clkbufkapwr_8's 684 unseen checks within 5% / 2 ps | covered |
 | S1 | the latch is no stage chain | pruning and node-graph tests | not yet: issue 6 |
 | S2 | the second edge did not start at the rail | two `tran` per point, each from its own operating point (templates/arc.sp): `ArcDeck.OneEdgeAloneEqualsTheSameEdgeInThePair` (within 0.1%, at 1.5 ns / 0.3955 pF); an unsettled run fails the point (`plan::unsettled`, 1% of the supply) | covered |
 | S3 | fixed-step RK4 on a stiff coupled system | capacitance matrix solved at every step, capacitances as exp(theta), step from the tables under a count limit: `StageChain.MillerCoupledPairMatchesTheTwoByTwoAnswer`, `StageChain.OnePicosecondNodeOverA17nsWindowStaysFiniteAndExact`, `StageChain.StepFollowsEachNodesOwnTimeConstant`, `StageChain.MillerTiedLightNodesGetAStepForTheirCommonMode`, `StageChain.TooFewStepsIsAFailureNotANumber`; sweep range from voltage_map +- 0.4 V (`Plan.InverterHasOneNegativeUnateArcOnTheWrittenGrid`) | covered |
 | S4 | the first work item was too large | split into issues 2 to 6 | covered by the issue split |
-| S5 | constant capacitances shared by both edges | the study | not yet: issue 4 |
+| S5 | constant capacitances shared by both edges | probed on clkbufkapwr_8 at tt with 10 points (verify --dense in a scratch work folder; the per-edge variant was temporary code, not kept): constant capacitances with the absolute residual left 1 fall_transition miss (5.93%); per-edge constants 6 (up to 6.89%); residual length scales 0.2, 0.25, 0.4, 0.5 left 1, 1, 14, 36; moving one design point to the fast-input side left 11; the residual taken relative to the form (y0 (1 + r)) left none (worst 4.99%), and the inverter stays within bound. The relative residual is the surrogate's now (`fit::ArcSetup::relative_residual`); the device-capacitance node model alpha * C_dev(V) + beta was not needed and is not built. Fixtures record their sweeps' keys (tests/study/*.meta) | covered by the run; the study's report compares the two residuals |
 | extra | deck `.temp` | `ArcDeck.LoadIsWrittenInFaradsWithItsSuffix` (`.temp 25`), `ArcDeck.SsCornerRendersItsSectionAndTemperature` (`.temp 100`) | covered |
 | extra | KAPWR pg_pin (OpenSTA reads a cell without it without a word) | `Write.KapwrCellHasBackupPowerAndRelatedPowerPinKapwr` (pg_pin KAPWR backup_power; related_power_pin KAPWR on A and Y, derived from the netlist's pull-up) | covered |
 | extra | trigger edge of a rising_edge arc from timing_type | edge.sp | not yet: issue 6 |
