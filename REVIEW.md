@@ -17,11 +17,11 @@ Test names are GoogleTest `Suite.Test` in tests/unit/ (`make check`).
 | L4 | corner switches silently wrong | `Plan.CornerSetsSectionTemperatureAndSupply`, `Plan.SectionComesFromTheCornerNameNotOperatingConditions`, `ArcDeck.SsCornerRendersItsSectionAndTemperature` (`.lib ... ss`, `.temp 100`, 1.4 V), `Plan.NokitIsAnErrorNamingTheKnownKitsAndWritesNothing`, `Plan.UnknownCornerNamesTheKnownCornersAndWritesNothing`; tstop per point from its slew and load (`plan::edge_timing`) | covered for plan and decks; ss/ff study fixtures not yet (corners) |
 | L5 | grid refinement without floor or count limit | fixed candidates (geometric midpoints of kit values) and max(1%, 0.5 ps) at the centres they split: `RefineGrid.JustInsideAndJustPastTheRule`, `RefineGrid.ATableCrossingZeroStopsWithinTheCandidates`, `RefineGrid.CurvatureInOneAxisInsertsOnlyThere` | covered |
 | B1 | one process per point blew CI | points batched into at most two decks per arc: `RunPoints.AtMostDecksPerGroupContiguousAndBalanced`; the count limit: `Plan.TransientLimitIsACount`, `Plan.TooManyCellsAreRefusedBeforeAnythingIsWritten`; CI wall time per step printed by .ci/run | covered |
-| B2 | the point design must be chosen on written-density fixtures | reports/fit_study.md | not yet: the fit study (issues 4, 5) |
+| B2 | the point design must be chosen on written-density fixtures | fixtures at written density (written points and centres, tests/study/) and `make study`, which refits any design and budget on them; the design is still the first version | started: the choice by the study is issue 5's |
 | B3 | cache keyed by whole decks | per-point keys: `RunPoints.SecondRunIsAllCacheHitsAndRunsNoDeck`, `RunPoints.DamagedEntryReRunsExactlyThatPoint`, `RunPoints.ChangedIncludeOrStanzaMissesTheCache`, `PointKey.ChangesWithAnIncludedFileAndWithTheStanza`, `PointKey.AliasesMakeTheKeyIndependentOfTheFolder`; point names from their values (`plan::point_id`), so a point keeps its key in any grid | covered |
 | B4 | savings figure rewarded curvature | saved = kit grid - fit points, verify's cost in its own table labelled as the check's: `VerifySimCount.SavedIsKitGridLessFitPoints` (hand count, 10 points: 39); run: reports/verify_plain_tt_025C_1v80.md | covered |
 | B5 | growth multiplies CI time | one signoff configuration per corner | not yet: corners |
-| P1 | no closed form holds 5% / 2 ps | the current-source form with its residual is the surrogate (run: `make lib`, every unseen point of clkinvkapwr_2 within 5% / 2 ps); the study's report with the closed-form baseline beside it | partly: the baseline and the study come with issue 4 |
+| P1 | no closed form holds 5% / 2 ps | `make study` (reports/fit_study.md): on the dense fixtures of clkinvkapwr_2 and clkbufkapwr_8 with the plan's 10 points, the surrogate fails 0 of 1,212 and 0 of 684 unseen checks, the closed-form baseline 287 and 185 (worst 11.08% and 15.91%); the baseline on its own truth: `ClosedForm.*` in fit_closed_form_test.cpp | covered |
 | P2 | multi-stage traps (start values, sweep range) | each node starts at its steady value for the input's starting level: `StageChain.TwoInvertersStartAtTheirSteadyLevels`; the Miller-coupled pair against the 2x2 answer: `StageChain.MillerCoupledPairMatchesTheTwoByTwoAnswer`; sweeps 0.4 V past each rail of voltage_map and a lookup outside them an error: `StageChain.LookupOutsideTheSweepFails`; stages from the netlist: `StagePath.*` and `Components.*` in netlist_stages_test.cpp; fixed starts from the device sizes (`Plan.BufferHasTwoStagesAndItsSweepVariant`), without which LM left clkbufkapwr_8's inner node past its sweep at 0.01 ns, 0.0218 pF; run: `make lib`, clkbufkapwr_8's 684 unseen checks within 5% / 2 ps | covered |
 | S1 | the latch is no stage chain | pruning and node-graph tests | not yet: issue 6 |
 | S2 | the second edge did not start at the rail | two `tran` per point, each from its own operating point (templates/arc.sp): `ArcDeck.OneEdgeAloneEqualsTheSameEdgeInThePair` (within 0.1%, at 1.5 ns / 0.3955 pF); an unsettled run fails the point (`plan::unsettled`, 1% of the supply) | covered |
