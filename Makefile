@@ -54,7 +54,7 @@ clean:
 # Characterisation: make lib CELLS="lpflow_clkinvkapwr_2" VIEW=plain CORNER=tt
 # CELLS defaults to the cells built so far (the rest of cells.txt is listed in
 # signoff/pending); short names, the prefix sky130_fd_sc_hd__ is added.
-CELLS    ?= lpflow_clkinvkapwr_2 lpflow_clkbufkapwr_8
+CELLS    ?= lpflow_clkinvkapwr_2 lpflow_clkbufkapwr_8 lpflow_inputiso1p_1 lpflow_isobufsrc_4 lpflow_inputiso0n_1
 VIEW     ?= plain
 CORNER   ?= tt
 KIT      ?= sky130A
@@ -129,9 +129,15 @@ build/study/study: $(LIB_OBJ) $(STUDY_OBJ)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(LDLIBS)
 
-# Two runs: the surrogate as built (residual relative to the form) and with
-# the absolute residual, the alternative the study weighed (REVIEW.md, S5).
-# The DC sweeps come from the work folder's cache where make lib left them.
+# The study's runs: both point designs at budgets 10, 8 and 6 with the
+# surrogate as built (reports/fit_study.md, detail for the plan's design at
+# 10); the alternatives it weighed at the plan's design and budget: the
+# absolute residual, and residual length scales either side of the chosen 0.4
+# (REVIEW.md, S5). The DC sweeps come from the work folder's cache where make
+# lib left them.
+STUDY_FIXTURES := $(sort $(wildcard tests/study/*.tsv))
 study: build/study/study
-	./build/study/study --work $(WORK) --report reports/fit_study.md $(sort $(wildcard tests/study/*.tsv))
-	./build/study/study --work $(WORK) --residual absolute --report reports/fit_study_absolute.md $(sort $(wildcard tests/study/*.tsv))
+	./build/study/study --work $(WORK) --design spread first --budget 10 8 6 --report reports/fit_study.md $(STUDY_FIXTURES)
+	./build/study/study --work $(WORK) --residual absolute --report reports/fit_study_absolute.md $(STUDY_FIXTURES)
+	./build/study/study --work $(WORK) --length-scale 0.3 --budget 10 8 --report reports/fit_study_length_0.3.md $(STUDY_FIXTURES)
+	./build/study/study --work $(WORK) --length-scale 0.5 --budget 10 8 --report reports/fit_study_length_0.5.md $(STUDY_FIXTURES)

@@ -44,6 +44,7 @@ int cmd_plan(const std::vector<std::string>& args) {
       "corner", po::value<std::string>()->default_value("tt"), "kit corner name (tt, ss, ff are short names)")(
       "cells", po::value<std::string>()->default_value("cells.txt"), "cell list (short names)")(
       "budget", po::value<int>()->default_value(10), "transient points per arc, from the point design")(
+      "design", po::value<std::string>()->default_value(plan::kDefaultDesign), "the point design (--explain lists them)")(
       "explain", "print the point design and stop");
   auto vm = parse(args, opts);
   if (vm.count("help")) { std::cout << opts; return 0; }
@@ -54,6 +55,7 @@ int cmd_plan(const std::vector<std::string>& args) {
   req.cells = plan::read_cell_list(vm["cells"].as<std::string>());
   req.work = vm["work"].as<std::string>();
   req.budget = vm["budget"].as<int>();
+  req.design = vm["design"].as<std::string>();
   plan::Plan p = plan::make_plan(req);  // every check before anything is written
   std::string dir = req.work + "/plan";
   fs::remove_all(dir);
@@ -65,7 +67,7 @@ int cmd_plan(const std::vector<std::string>& args) {
     for (const auto& pt : p.points) n += pt.arc == a.id();
     std::cout << "  arc " << a.id() << "  " << a.timing_sense << "  " << n << " points\n";
   }
-  std::cout << "plan: " << p.cells.size() << " cell(s), " << p.arcs.size() << " arc(s), budget " << p.budget << ": "
+  std::cout << "plan: " << p.cells.size() << " cell(s), " << p.arcs.size() << " arc(s), design " << p.design << ", budget " << p.budget << ": "
             << p.points.size() << " fit points, " << p.pincaps.size() << " pin capacitance(s), " << p.stages.size()
             << " DC sweep(s) (limit " << plan::kMaxDcSweeps << "); transients: run " << p.transients() << ", verify --dense at most "
             << p.verify_transients() << " (limit " << plan::kMaxTransients << " for both)\n";

@@ -348,9 +348,10 @@ std::string study_report(const StudyRun& run, const std::vector<StudyResult>& re
   o << "# Fit study: the surrogate and the closed-form baseline\n\n";
   o << "Run: " << run.date << ", commit " << run.commit << ", `" << run.command << "`\n\n";
   o << "The fixtures (tests/study/, `make fixtures`) are verify's dense direct runs of the arcs whose unseen points "
-       "verify reports: nothing here is held out. Each model is refitted on the plan's "
-    << run.budget
-    << " fit points per arc, its tables written on the fixture's grid as Liberty holds them (7 significant digits), and "
+       "verify reports: nothing here is held out. The plan's point design and residual were chosen on these same arcs, "
+       "so no arc here is one they were not tuned on. Each model is refitted on the "
+    << run.budget << " fit points per arc of the point design `" << run.design
+    << "` (obra plan --explain), its tables written on the fixture's grid as Liberty holds them (7 significant digits), and "
        "every other row judged as verify judges it: the written value at a point, the bilinear value STA reads at a "
        "cell centre; failing is beyond "
     << limit << ", whichever is larger. Worst: the check nearest its limit.\n\n";

@@ -126,6 +126,7 @@ struct StudyResult {
 struct StudyRun {
   std::string date, commit, command;
   int budget = 0;
+  std::string design = "first";       // the plan's point design
   double length_scale = 0.3;          // the surrogate's residual
   std::string residual = "relative";  // relative or absolute
 };

@@ -79,7 +79,7 @@ Quantities Surrogate::predict(double slew_ns, double load_pf) const {
   Quantities y = form(slew_ns, load_pf);
   for (int q = 0; q < kQuantities; ++q) {
     const double r = residual_[q](slew_ns, load_pf);
-    y.q[q] = setup_->relative_residual ? y.q[q] * (1.0 + r) : y.q[q] + r;
+    y.q[q] = setup_->relative_residual ? y.q[q] + r * std::max(std::fabs(y.q[q]), setup_->floor_ns) : y.q[q] + r;
   }
   return y;
 }
@@ -92,10 +92,8 @@ void Surrogate::attach(const std::vector<TrainingPoint>& points) {
     const Quantities y0 = form(p.slew_ns, p.load_pf);
     at.emplace_back(p.slew_ns, p.load_pf);
     for (int q = 0; q < kQuantities; ++q) {
-      if (setup_->relative_residual && !(std::fabs(y0.q[q]) > 0))
-        throw FitError("training " + point_name(p.slew_ns, p.load_pf) + ": the form's " + quantity_name(static_cast<Quantity>(q)) +
-                       " is 0, no relative residual");
-      r[q].push_back(setup_->relative_residual ? p.sim.q[q] / y0.q[q] - 1.0 : p.sim.q[q] - y0.q[q]);
+      const double scale = setup_->relative_residual ? std::max(std::fabs(y0.q[q]), setup_->floor_ns) : 1.0;
+      r[q].push_back((p.sim.q[q] - y0.q[q]) / scale);
     }
   }
   for (int q = 0; q < kQuantities; ++q) residual_[q] = Residual(at, r[q], setup_->s_range, setup_->c_range, setup_->length_scale);

@@ -48,12 +48,17 @@ struct ArcSetup {
   int lm_iterations = 40;
   // LM's start, two per stage (log Cn_k, log Cm_k in F); empty: log(1 fF) each.
   std::vector<double> theta0;
-  // The Gaussian-process residual's length scale in the scaled (log s, log C) plane.
-  double length_scale = 0.3;
-  // The residual interpolates y / y0 - 1 (relative; prediction y0 (1 + r)) or
-  // y - y0 (absolute; y0 + r). The fit study chose relative: on clkbufkapwr_8
-  // the absolute residual left fall_transition misses where the form's error
-  // grows with the value (reports/fit_study.md).
+  // The Gaussian-process residual's length scale in the scaled (log s, log C)
+  // plane. The fit study chose 0.4 with the "spread" design (0.3 in the first
+  // plan): every unseen check of the seven arcs that pass holds at budgets 10
+  // and 8 (reports/fit_study.md, fit_study_length_*.md).
+  double length_scale = 0.4;
+  // The residual interpolates (y - y0) / max(|y0|, floor) (relative, on the
+  // fit's own measure: prediction y0 + r max(|y0|, floor)) or y - y0
+  // (absolute). The fit study chose relative: on clkbufkapwr_8 the absolute
+  // residual left fall_transition misses where the form's error grows with
+  // the value; the floor keeps it sound where a delay crosses zero
+  // (isobufsrc_4's SLEEP->X cell_fall at slow inputs). reports/fit_study.md.
   bool relative_residual = true;
   size_t parameter_count() const { return form.parameter_count(); }
 };

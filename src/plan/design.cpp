@@ -7,24 +7,54 @@
 
 namespace obra::plan {
 
-const std::vector<DesignPoint>& design() {
-  static const std::vector<DesignPoint> table = {
-      {0, 0, "corner: fastest input, lightest load"},
-      {6, 6, "corner: slowest input, heaviest load"},
-      {0, 6, "corner: fastest input, heaviest load"},
-      {6, 0, "corner: slowest input, lightest load"},
-      {3, 3, "centre"},
-      {5, 1, "slow-input / light-load quadrant"},
-      {4, 2, "slow-input / light-load quadrant"},
-      {6, 2, "slow-input / light-load quadrant"},
-      {4, 0, "slow-input / light-load quadrant"},
-      {5, 3, "slow-input / light-load quadrant"},
+// Chosen by the fit study (reports/fit_study.md): with the residual's length
+// scale 0.4 "spread" holds every unseen check of the seven arcs that pass at
+// budgets 10 and 8, where "first" leaves misses on six of them.
+const char* const kDefaultDesign = "spread";
+
+const std::vector<Design>& designs() {
+  static const std::vector<Design> table = {
+      {"first", "corners, centre, then the slow-input / light-load quadrant",
+       {
+           {0, 0, "corner: fastest input, lightest load"},
+           {6, 6, "corner: slowest input, heaviest load"},
+           {0, 6, "corner: fastest input, heaviest load"},
+           {6, 0, "corner: slowest input, lightest load"},
+           {3, 3, "centre"},
+           {5, 1, "slow-input / light-load quadrant"},
+           {4, 2, "slow-input / light-load quadrant"},
+           {6, 2, "slow-input / light-load quadrant"},
+           {4, 0, "slow-input / light-load quadrant"},
+           {5, 3, "slow-input / light-load quadrant"},
+       }},
+      {"spread", "corners, centre, then one point in each remaining region",
+       {
+           {0, 0, "corner: fastest input, lightest load"},
+           {6, 6, "corner: slowest input, heaviest load"},
+           {0, 6, "corner: fastest input, heaviest load"},
+           {6, 0, "corner: slowest input, lightest load"},
+           {3, 3, "centre"},
+           {5, 1, "slow input, light load"},
+           {1, 4, "fast input, heavy load"},
+           {2, 1, "fast input, light load"},
+           {4, 5, "slow input, heavy load"},
+           {6, 3, "slowest input, middle load"},
+       }},
   };
   return table;
 }
 
-std::vector<DesignPoint> design_points(int budget, int minimum, int n1, int n2) {
-  const auto& t = design();
+const Design& design(const std::string& name) {
+  std::string known;
+  for (const auto& d : designs()) {
+    if (name == d.name) return d;
+    known += (known.empty() ? "" : ", ") + std::string(d.name);
+  }
+  throw std::runtime_error("unknown point design '" + name + "'; known designs: " + known);
+}
+
+std::vector<DesignPoint> design_points(const std::string& name, int budget, int minimum, int n1, int n2) {
+  const auto& t = design(name).points;
   if (budget > int(t.size()))
     throw std::runtime_error("budget " + std::to_string(budget) + " is above the point design's " + std::to_string(t.size()) +
                              " points (obra plan --explain)");
@@ -49,12 +79,15 @@ std::vector<DesignPoint> design_points(int budget, int minimum, int n1, int n2) 
 
 std::string explain_design() {
   std::ostringstream s;
-  s << "point design (a budget takes the first entries), positions on the kit's 7 x 7 grid:\n";
-  s << "  #   index_1  index_2  why\n";
-  int k = 1;
-  for (const auto& p : design()) {
-    s << "  " << (k < 10 ? " " : "") << k << "  " << p.i << "        " << p.j << "        " << p.why << "\n";
-    ++k;
+  s << "point designs (a budget takes the first entries), positions on the kit's 7 x 7 grid; default: " << kDefaultDesign << "\n";
+  for (const auto& d : designs()) {
+    s << "\n" << d.name << ": " << d.about << "\n";
+    s << "   #  index_1  index_2  why\n";
+    int k = 1;
+    for (const auto& p : d.points) {
+      s << "  " << (k < 10 ? " " : "") << k << "  " << p.i << "        " << p.j << "        " << p.why << "\n";
+      ++k;
+    }
   }
   return s.str();
 }

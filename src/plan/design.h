@@ -1,7 +1,8 @@
 // The point design: which (index_1, index_2) points of the kit's grid an arc's
-// budget of transient points goes to. A fixed table in the source, printed by
-// `obra plan --explain`; a budget takes its first entries. It is chosen by the
-// fit study (architecture section 7); this is its first version.
+// budget of transient points goes to. Fixed tables in the source, printed by
+// `obra plan --explain`; a budget takes a design's first entries. The fit
+// study (architecture section 7, reports/fit_study.md) compares them on the
+// dense fixtures and chose kDefaultDesign.
 #pragma once
 #include <string>
 #include <vector>
@@ -13,18 +14,28 @@ struct DesignPoint {
   const char* why = "";
 };
 
-// First version: the four corners, the centre, and the rest in the slow-input /
+struct Design {
+  const char* name;
+  const char* about;
+  std::vector<DesignPoint> points;
+};
+
+// "first": the four corners, the centre, and the rest in the slow-input /
 // light-load quadrant (index_1 in its upper half, index_2 in its lower half),
 // where a probe of clkinvkapwr_2 showed the form's largest error.
-const std::vector<DesignPoint>& design();
+// "spread": the four corners, the centre, then one point in each remaining
+// region of the grid, alternating sides, so small budgets cover it evenly.
+const std::vector<Design>& designs();
+const Design& design(const std::string& name);   // an unknown name is an error naming the known ones
+extern const char* const kDefaultDesign;
 
-// The design's points for a budget on a kit grid of n1 x n2 values (positions
+// A design's points for a budget on a kit grid of n1 x n2 values (positions
 // scaled from the 7 x 7 table when the grid differs). A budget above the
 // design's size, or below `minimum` (the form's parameter count plus one), is
 // an error.
-std::vector<DesignPoint> design_points(int budget, int minimum, int n1, int n2);
+std::vector<DesignPoint> design_points(const std::string& name, int budget, int minimum, int n1, int n2);
 
-// The table as `obra plan --explain` prints it.
+// The tables as `obra plan --explain` prints them.
 std::string explain_design();
 
 }  // namespace obra::plan

@@ -218,7 +218,7 @@ Plan make_plan(const PlanRequest& req) {
         plan.stages.push_back(st);
       }
       // Two capacitances per stage: a budget must exceed their count.
-      auto design = design_points(req.budget, int(2 * path.stages.size() + 1), int(a.kit_index_1.size()), int(a.kit_index_2.size()));
+      auto design = design_points(req.design, req.budget, int(2 * path.stages.size() + 1), int(a.kit_index_1.size()), int(a.kit_index_2.size()));
       for (const auto& d : design) {
         double s = a.kit_index_1[d.i], c = a.kit_index_2[d.j];
         plan.points.push_back({a.id(), point_id(s, c), d.i, d.j, s, c, "fit"});
@@ -255,6 +255,7 @@ Plan make_plan(const PlanRequest& req) {
     plan.cells.push_back(info);
   }
   plan.budget = req.budget;
+  plan.design = req.design;
   check_transients(plan.transients() + plan.verify_transients());
   check_dc_sweeps(plan.stages.size());
   return plan;
@@ -267,6 +268,7 @@ void Plan::write(const std::string& dir) const {
   kv("corner", corner.name);
   kv("view", view);
   kv("budget", std::to_string(budget));
+  kv("design", design);
   kv("section", corner.section);
   kv("temperature", format_number(corner.temp));
   kv("voltage", format_number(corner.vdd));
@@ -362,6 +364,7 @@ Plan Plan::read(const std::string& dir) {
   c.name = get("corner");
   p.view = get("view");
   p.budget = int(num("budget"));
+  p.design = get("design");
   c.section = get("section");
   c.temp = num("temperature");
   c.vdd = num("voltage");

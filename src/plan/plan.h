@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "plan/arcs.h"
+#include "plan/design.h"
 #include "plan/kit.h"
 
 namespace obra::plan {
@@ -77,6 +78,7 @@ struct Plan {
   std::vector<PinCap> pincaps;
   std::vector<Stage> stages;
   int budget = 10;
+  std::string design = kDefaultDesign;
   std::map<std::string, std::string> netlist_texts;  // cell -> subcircuit text, written by write()
 
   size_t transients() const;   // two per fit point (one per input edge), two per pin capacitance
@@ -101,6 +103,7 @@ struct PlanRequest {
   std::vector<std::string> cells;  // full names
   std::string work = "build/obra";
   int budget = 10;     // transient points per arc
+  std::string design = kDefaultDesign;   // the point design (plan/design.h)
 };
 // Builds the plan; every error (kit, corner, cell, sense, count) is raised
 // before anything is written.

@@ -229,15 +229,8 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
       if (v.cell == cell.name) ordered.push_back(v);
   auto pending = verify::read_pending(s.pending);
   auto decision = verify::decide(ordered, pending, s.config, s.signoff_corner);
-  // A left-out cell's row states its measured error, not only that it is open.
-  for (const auto& v : ordered) {
-    if (v.passed) continue;
-    std::string key = verify::present_key(s.config, v.cell, s.signoff_corner);
-    for (const auto& row : pending)
-      if (row.key == key && row.reason.find('%') == std::string::npos && v.worst.find('%') != std::string::npos)
-        decision.problems.push_back("signoff/pending line " + std::to_string(row.line) + ": " + key +
-                                    " must state the measured error: " + v.worst);
-  }
+  // A left-out cell's row states its error as this run measured it.
+  for (const auto& p : verify::stale_rows(ordered, pending, s.config, s.signoff_corner)) decision.problems.push_back(p);
 
   // The written tables against the kit's, at the kit's grid points.
   std::vector<verify::KitEntry> kit;

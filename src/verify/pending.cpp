@@ -73,4 +73,24 @@ Decision decide(const std::vector<CellVerdict>& cells, const std::vector<Pending
   return d;
 }
 
+std::vector<std::string> stale_rows(const std::vector<CellVerdict>& cells, const std::vector<PendingRow>& pending,
+                                    const std::string& config, const std::string& corner) {
+  std::vector<std::string> problems;
+  for (const auto& v : cells) {
+    if (v.passed) continue;
+    const std::string key = present_key(config, v.cell, corner);
+    std::string figure;
+    const size_t pct = v.worst.find('%');
+    if (pct != std::string::npos) {
+      const size_t space = v.worst.find_last_of(' ', pct);
+      const size_t start = space == std::string::npos ? 0 : space + 1;
+      figure = v.worst.substr(start, pct + 1 - start);
+    }
+    for (const auto& row : pending)
+      if (row.key == key && !figure.empty() && row.reason.find(figure) == std::string::npos)
+        problems.push_back("signoff/pending line " + std::to_string(row.line) + ": " + key + " must state the measured error: " + v.worst);
+  }
+  return problems;
+}
+
 }  // namespace obra::verify

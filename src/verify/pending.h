@@ -40,4 +40,11 @@ struct Decision {
 Decision decide(const std::vector<CellVerdict>& cells, const std::vector<PendingRow>& pending, const std::string& config,
                 const std::string& corner);
 
+// A left-out cell's row must state its error as this run measured it: the
+// worst error's figure (e.g. "13.44%") must stand in the row's reason. One
+// problem per row that does not ("signoff/pending line N: <key> must state
+// the measured error: <worst>").
+std::vector<std::string> stale_rows(const std::vector<CellVerdict>& cells, const std::vector<PendingRow>& pending,
+                                    const std::string& config, const std::string& corner);
+
 }  // namespace obra::verify

@@ -13,6 +13,7 @@
 #include <iostream>
 #include <iterator>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -24,6 +25,7 @@
 #include "plan/fit_step.h"
 #include "plan/grid.h"
 #include "plan/kit.h"
+#include "plan/design.h"
 #include "plan/plan.h"
 #include "plan/results.h"
 #include "units/units.h"
@@ -67,9 +69,12 @@ std::string head_commit() {
 }
 
 struct Options {
-  int budget = 10;
+  int budget = 10;                    // the run being evaluated
+  std::string design = plan::kDefaultDesign;
+  std::vector<int> budgets;           // --budget, one or more
+  std::vector<std::string> designs;   // --design, one or more
   int workers = 2;
-  double length_scale = 0.3;          // the residual's, as ArcSetup's default
+  double length_scale = fit::ArcSetup{}.length_scale;  // the residual's, as the surrogate's default
   std::string residual = "relative";  // or "absolute", as ArcSetup::relative_residual
   std::string work, report, templates;
   std::vector<std::string> fixtures;
@@ -128,8 +133,9 @@ std::vector<fit::StudyResult> study_fixture(const std::string& path, const Optio
   req.cells = {f.cell};
   req.work = o.work;
   req.budget = o.budget;
+  req.design = o.design;
   const plan::Plan p = plan::make_plan(req);
-  p.write(o.work + "/plan");  // the netlists the DC sweeps include
+  p.write(o.work + "/study/plan");  // the netlists the DC sweeps include; make lib's plan stays as it is
   const plan::Results sweeps = dc_sweeps(p, f, o);
 
   const auto& c = p.corner;
@@ -181,12 +187,13 @@ std::vector<fit::StudyResult> study_fixture(const std::string& path, const Optio
 int main(int argc, char** argv) {
   Options o;
   po::options_description opts("study [options] fixture.tsv...");
-  opts.add_options()("help,h", "this help")("budget", po::value<int>(&o.budget)->default_value(10), "fit points per arc, from the plan's design")(
+  opts.add_options()("help,h", "this help")("budget", po::value<std::vector<int>>(&o.budgets)->multitoken(), "fit points per arc (one or more; default 10)")(
+      "design", po::value<std::vector<std::string>>(&o.designs)->multitoken(), "point designs (obra plan --explain; one or more; default the plan's)")(
       "work", po::value<std::string>(&o.work)->default_value("build/obra/study"), "work folder: the DC sweeps' cache")(
       "report", po::value<std::string>(&o.report)->default_value("reports/fit_study.md"), "the report written")(
       "templates", po::value<std::string>(&o.templates)->default_value("templates"), "deck templates")(
       "jobs,j", po::value<int>(&o.workers)->default_value(2), "ngspice workers")(
-      "length-scale", po::value<double>(&o.length_scale)->default_value(0.3), "the residual's length scale in the scaled (log s, log C) plane")(
+      "length-scale", po::value<double>(&o.length_scale)->default_value(fit::ArcSetup{}.length_scale), "the residual's length scale in the scaled (log s, log C) plane")(
       "residual", po::value<std::string>(&o.residual)->default_value("relative"), "the surrogate's residual: relative (y0 (1 + r)) or absolute (y0 + r)")(
       "fixture", po::value<std::vector<std::string>>(&o.fixtures), "fixture files");
   po::positional_options_description positional;
@@ -202,23 +209,52 @@ int main(int argc, char** argv) {
       return 0;
     }
     if (o.fixtures.empty()) throw std::runtime_error("no fixture given (tests/study/*.tsv)");
-    if (o.budget < 1) throw std::runtime_error("--budget must be positive");
+    if (o.budgets.empty()) o.budgets = {10};
+    if (o.designs.empty()) o.designs = {plan::kDefaultDesign};
+    for (int b : o.budgets)
+      if (b < 1) throw std::runtime_error("--budget must be positive");
     if (!(o.length_scale > 0)) throw std::runtime_error("--length-scale must be positive");
     if (o.residual != "relative" && o.residual != "absolute") throw std::runtime_error("--residual is relative or absolute, not " + o.residual);
 
+    // Every design at every budget; the first combination's results are the
+    // report's detail, all of them its summary.
     std::vector<fit::StudyResult> results;
     verify::Bound bound;
-    for (size_t i = 0; i < o.fixtures.size(); ++i) {
-      verify::Bound b;
-      auto r = study_fixture(o.fixtures[i], o, b);
-      // One report states one bound: fixtures of other time units would need their own.
-      if (i && (b.pct != bound.pct || b.abs != bound.abs))
-        throw std::runtime_error(o.fixtures[i] + ": its corner's 2 ps is not the first fixture's in library units");
-      bound = b;
-      results.insert(results.end(), r.begin(), r.end());
-    }
-    fit::StudyRun run{verify::utc_date(std::time(nullptr)), head_commit(), command, o.budget, o.length_scale, o.residual};
-    const std::string text = fit::study_report(run, results, bound);
+    std::ostringstream summary;
+    summary << "\n## Designs and budgets\n\n"
+               "Unseen checks failing per arc (of the unseen checks), worst error, for every design and budget of this run.\n\n"
+               "| design | budget | fixture | arc | unseen | surrogate failing | surrogate worst % | baseline failing | baseline worst % |\n"
+               "|---|--:|---|---|--:|--:|--:|--:|--:|\n";
+    bool first = true;
+    for (const auto& design : o.designs)
+      for (int budget : o.budgets) {
+        o.design = design;
+        o.budget = budget;
+        std::vector<fit::StudyResult> these;
+        for (size_t i = 0; i < o.fixtures.size(); ++i) {
+          verify::Bound b;
+          auto r = study_fixture(o.fixtures[i], o, b);
+          // One report states one bound: fixtures of other time units would need their own.
+          if ((i || !first) && (b.pct != bound.pct || b.abs != bound.abs))
+            throw std::runtime_error(o.fixtures[i] + ": its corner's 2 ps is not the first fixture's in library units");
+          bound = b;
+          these.insert(these.end(), r.begin(), r.end());
+        }
+        for (size_t k = 0; k + 1 < these.size(); k += 2) {
+          const auto s = fit::arc_figures(these[k].evaluation), c = fit::arc_figures(these[k + 1].evaluation);
+          char row[600];
+          std::snprintf(row, sizeof row, "| %s | %d | %s | %s | %zu | %zu | %.2f | %zu | %.2f |\n", design.c_str(), budget,
+                        these[k].fixture.c_str(), verify::short_arc(these[k].evaluation.checks.empty() ? "" : these[k].evaluation.checks[0].cell, these[k].arc).c_str(),
+                        s.unseen, s.misses, 100 * s.worst_rel, c.misses, 100 * c.worst_rel);
+          summary << row;
+        }
+        if (first) results = these;
+        first = false;
+      }
+    o.design = o.designs.front();
+    o.budget = o.budgets.front();
+    fit::StudyRun run{verify::utc_date(std::time(nullptr)), head_commit(), command, o.budget, o.design, o.length_scale, o.residual};
+    const std::string text = fit::study_report(run, results, bound) + (o.designs.size() * o.budgets.size() > 1 ? summary.str() : "");
     if (fs::path(o.report).has_parent_path()) fs::create_directories(fs::path(o.report).parent_path());
     std::ofstream r(o.report);
     r << text;

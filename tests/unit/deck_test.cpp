@@ -8,6 +8,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <regex>
 #include <sstream>
 
@@ -173,4 +174,38 @@ TEST(PinCapDeck, ChargeOverSwingMatchesAHandIntegration) {
   // A few fF: the size of five fets' gates of this cell, not 1000x either way.
   EXPECT_GT(m_rise, 2e-15);
   EXPECT_LT(m_rise, 8e-15);
+}
+
+// Side inputs: every deck of an arc holds each side input at its when level,
+// read back from the rendered text.
+TEST(ArcDeck, SideInputsSitAtTheirWhenLevels) {
+  fs::path d = test::scratch("deck_test", "side");
+  plan::PlanRequest r;
+  r.cells = {"sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4", "sky130_fd_sc_hd__lpflow_inputiso0n_1"};
+  r.work = d.string();
+  plan::Plan p = plan::make_plan(r);
+  std::map<std::string, std::string> expect = {
+      {"sky130_fd_sc_hd__lpflow_inputiso1p_1:A->X:!SLEEP", "VSLEEP SLEEP 0 0\n"},
+      {"sky130_fd_sc_hd__lpflow_inputiso1p_1:SLEEP->X:!A", "VA A 0 0\n"},
+      {"sky130_fd_sc_hd__lpflow_isobufsrc_4:A->X:!SLEEP", "VSLEEP SLEEP 0 0\n"},
+      {"sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A", "VA A 0 1.8\n"},
+      {"sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A", "VA A 0 1.8\n"},
+      {"sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B", "VSLEEP_B SLEEP_B 0 1.8\n"},
+  };
+  ASSERT_EQ(p.arcs.size(), expect.size());
+  for (const auto& a : p.arcs) {
+    ASSERT_TRUE(expect.count(a.id())) << a.id();
+    std::vector<plan::Point> pts;
+    for (const auto& q : p.points)
+      if (q.arc == a.id()) pts.push_back(q);
+    auto g = plan::arc_group(p, a, {pts.front()}, templates());
+    EXPECT_NE(g.head.find(expect[a.id()]), std::string::npos) << a.id() << "\n" << g.head;
+    // The related pin is driven by the ramp only, never held.
+    EXPECT_EQ(g.head.find("V" + a.related_pin + " " + a.related_pin + " 0 0\n"), std::string::npos) << a.id();
+    for (const auto& st : p.stages) {
+      if (st.arc != a.id()) continue;
+      auto iv = plan::iv_group(p, st, templates());
+      EXPECT_NE(iv.head.find(expect[a.id()]), std::string::npos) << a.id() << " " << st.id;
+    }
+  }
 }

@@ -115,3 +115,19 @@ TEST(VerifyDecide, TwoCellsInBothOrders) {
   }
   EXPECT_THROW(decide({pass, pass}, {}, "obra-plain", "tt"), std::runtime_error);
 }
+
+TEST(VerifyPending, ALeftOutCellsRowMustStateItsMeasuredError) {
+  const std::string key = present_key("obra-plain", "c1", "tt");
+  std::vector<CellVerdict> cells = {{"c1", false, "worst unseen error 13.44% (5.25 ps) at A->X cell_fall 0.1 ns, 0.01 pF (point)"}};
+  std::vector<PendingRow> current = {{key, "worst unseen error 13.44% (5.25 ps) at ...", 1}};
+  std::vector<PendingRow> stale = {{key, "worst unseen error 22.27% (8.70 ps) at ...", 4}};
+  std::vector<PendingRow> bare = {{key, "not built yet", 2}};
+  EXPECT_TRUE(stale_rows(cells, current, "obra-plain", "tt").empty());
+  auto p = stale_rows(cells, stale, "obra-plain", "tt");
+  ASSERT_EQ(p.size(), 1u);
+  EXPECT_NE(p[0].find("line 4"), std::string::npos) << p[0];
+  EXPECT_EQ(stale_rows(cells, bare, "obra-plain", "tt").size(), 1u);
+  // A passing cell is decide()'s business, not this rule's.
+  cells[0].passed = true;
+  EXPECT_TRUE(stale_rows(cells, stale, "obra-plain", "tt").empty());
+}

@@ -8,13 +8,16 @@ against it, so every number in its Liberty traces to one of its own runs.
 The plan is architecture.md in the shared folder; the findings against it and
 what covers each are in [REVIEW.md](REVIEW.md).
 
-State: two cells, `lpflow_clkinvkapwr_2` (one stage) and
-`lpflow_clkbufkapwr_8` (two stages), at tt (plain view). Each arc's four
-tables are predicted by a current-source surrogate from 10 transient points
-and one DC sweep per stage, and `verify --dense` holds every unseen written
-point and cell centre to 5% or 2 ps against a direct ngspice run. The other
-four cells, the extracted view and the other corners are not built yet;
-`signoff/pending` lists each part not built.
+State: the five combinational cells of the first release at tt (plain
+view). `lpflow_clkinvkapwr_2` (one stage), `lpflow_clkbufkapwr_8` (two
+stages), `lpflow_inputiso1p_1` and `lpflow_inputiso0n_1` (two stages, each
+arc with its `when`) are in the library: each arc's four tables are predicted
+by a current-source surrogate from 10 transient points and one DC sweep per
+stage, and `verify --dense` holds every unseen written point and cell centre
+to 5% or 2 ps against a direct ngspice run. `lpflow_isobufsrc_4` is left out
+and listed in `signoff/pending` with its measured error: its SLEEP->X arc
+misses. The latch, the extracted view and the other corners are not built
+yet; `signoff/pending` lists each part not built.
 
 ## On a fresh machine
 

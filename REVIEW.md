@@ -17,7 +17,7 @@ Test names are GoogleTest `Suite.Test` in tests/unit/ (`make check`).
 | L4 | corner switches silently wrong | `Plan.CornerSetsSectionTemperatureAndSupply`, `Plan.SectionComesFromTheCornerNameNotOperatingConditions`, `ArcDeck.SsCornerRendersItsSectionAndTemperature` (`.lib ... ss`, `.temp 100`, 1.4 V), `Plan.NokitIsAnErrorNamingTheKnownKitsAndWritesNothing`, `Plan.UnknownCornerNamesTheKnownCornersAndWritesNothing`; tstop per point from its slew and load (`plan::edge_timing`) | covered for plan and decks; ss/ff study fixtures not yet (corners) |
 | L5 | grid refinement without floor or count limit | fixed candidates (geometric midpoints of kit values) and max(1%, 0.5 ps) at the centres they split: `RefineGrid.JustInsideAndJustPastTheRule`, `RefineGrid.ATableCrossingZeroStopsWithinTheCandidates`, `RefineGrid.CurvatureInOneAxisInsertsOnlyThere` | covered |
 | B1 | one process per point blew CI | points batched into at most two decks per arc: `RunPoints.AtMostDecksPerGroupContiguousAndBalanced`; the count limit: `Plan.TransientLimitIsACount`, `Plan.TooManyCellsAreRefusedBeforeAnythingIsWritten`; CI wall time per step printed by .ci/run | covered |
-| B2 | the point design must be chosen on written-density fixtures | fixtures at written density (written points and centres, tests/study/) and `make study`, which refits any design and budget on them; the design is still the first version | started: the choice by the study is issue 5's |
+| B2 | the point design must be chosen on written-density fixtures | `make study` (reports/fit_study.md): both designs (`first`, `spread`) at budgets 10, 8 and 6 on the dense fixtures of all eight combinational arcs of the five cells; `spread` at 10 chosen (`plan::kDefaultDesign`); at 8 or 6 each design leaves misses on arcs that pass at 10. The choice was made on the same arcs that verify reports; none is held out | covered |
 | B3 | cache keyed by whole decks | per-point keys: `RunPoints.SecondRunIsAllCacheHitsAndRunsNoDeck`, `RunPoints.DamagedEntryReRunsExactlyThatPoint`, `RunPoints.ChangedIncludeOrStanzaMissesTheCache`, `PointKey.ChangesWithAnIncludedFileAndWithTheStanza`, `PointKey.AliasesMakeTheKeyIndependentOfTheFolder`; point names from their values (`plan::point_id`), so a point keeps its key in any grid | covered |
 | B4 | savings figure rewarded curvature | saved = kit grid - fit points, verify's cost in its own table labelled as the check's: `VerifySimCount.SavedIsKitGridLessFitPoints` (hand count, 10 points: 39); run: reports/verify_plain_tt_025C_1v80.md | covered |
 | B5 | growth multiplies CI time | one signoff configuration per corner | not yet: corners |

@@ -1,37 +1,97 @@
 # Fit study: the surrogate and the closed-form baseline
 
-Run: 2026-12-20 15:47 UTC, commit e758847, `./build/study/study --work build/obra --residual absolute --report reports/fit_study_absolute.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv`
+Run: 2026-12-20 16:09 UTC, commit 2d2f113 with uncommitted changes, `./build/study/study --work build/obra --residual absolute --report reports/fit_study_absolute.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv tests/study/lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv`
 
-The fixtures (tests/study/, `make fixtures`) are verify's dense direct runs of the arcs whose unseen points verify reports: nothing here is held out. Each model is refitted on the plan's 10 fit points per arc, its tables written on the fixture's grid as Liberty holds them (7 significant digits), and every other row judged as verify judges it: the written value at a point, the bilinear value STA reads at a cell centre; failing is beyond 5% or 2 ps, whichever is larger. Worst: the check nearest its limit.
+The fixtures (tests/study/, `make fixtures`) are verify's dense direct runs of the arcs whose unseen points verify reports: nothing here is held out. The plan's point design and residual were chosen on these same arcs, so no arc here is one they were not tuned on. Each model is refitted on the 10 fit points per arc of the point design `spread` (obra plan --explain), its tables written on the fixture's grid as Liberty holds them (7 significant digits), and every other row judged as verify judges it: the written value at a point, the bilinear value STA reads at a cell centre; failing is beyond 5% or 2 ps, whichever is larger. Worst: the check nearest its limit.
 
-Surrogate: the current-source form with its Gaussian-process residual (architecture section 5), absolute, length scale 0.3. Baseline: a0 + a1*C + a2*T + a3*T^2/(T + a4*C + a5) per table, a4 and a5 >= 0, fitted by the same LM on the same points and floor.
+Surrogate: the current-source form with its Gaussian-process residual (architecture section 5), absolute, length scale 0.4. Baseline: a0 + a1*C + a2*T + a3*T^2/(T + a4*C + a5) per table, a4 and a5 >= 0, fitted by the same LM on the same points and floor.
 
 ## Per arc
 
 | fixture | arc | model | fit points | unseen | failing | worst % | worst ps | where | median % |
 |---|---|---|--:|--:|--:|--:|--:|---|--:|
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | 10 | 684 | 1 | 5.93 | 2.01 | fall_transition 0.0230506 ns, 0.0217982 pF (point) | 0.43 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | 10 | 684 | 185 | 15.91 | 20.62 | rise_transition 1.5 ns, 0.0767194 pF (point) | 3.54 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | 10 | 1212 | 0 | 2.74 | 1.15 | cell_fall 1.24399 ns, 0.00208612 pF (centre) | 0.24 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | 10 | 1212 | 287 | 11.08 | 88.35 | rise_transition 0.01 ns, 0.226804 pF (point) | 2.56 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | 10 | 684 | 1 | 5.21 | 5.46 | fall_transition 1.5 ns, 0.0767194 pF (point) | 0.45 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | 10 | 684 | 182 | 16.01 | 20.75 | rise_transition 1.5 ns, 0.0767194 pF (point) | 3.24 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | 10 | 1212 | 0 | 2.77 | 0.95 | cell_fall 0.355464 ns, 0.00068597 pF (centre) | 0.20 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | 10 | 1212 | 345 | 22.24 | 10.47 | cell_fall 1.5 ns, 0.00265167 pF (point) | 2.87 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | 10 | 676 | 6 | 11.57 | 2.59 | fall_transition 0.428616 ns, 0.0005 pF (point) | 0.37 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | baseline | 10 | 676 | 72 | 9.65 | 12.50 | cell_fall 0.01 ns, 0.00889933 pF (point) | 1.63 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | 10 | 760 | 0 | 3.84 | 1.95 | fall_transition 1.24399 ns, 0.00235698 pF (centre) | 0.21 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | 10 | 760 | 104 | 11.75 | 20.94 | fall_transition 1.5 ns, 0.0375449 pF (point) | 1.82 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | 10 | 760 | 0 | 6.06 | 1.81 | fall_transition 0.428616 ns, 0.0005 pF (point) | 0.26 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | 10 | 760 | 137 | 20.88 | 5.30 | fall_transition 0.282311 ns, 0.0005 pF (point) | 1.77 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | 10 | 844 | 0 | 4.92 | 1.38 | fall_transition 0.428616 ns, 0.0005 pF (point) | 0.26 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | 10 | 844 | 131 | 12.14 | 27.72 | cell_fall 0.01 ns, 0.0147165 pF (point) | 1.54 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | 10 | 684 | 0 | 4.61 | 3.03 | fall_transition 0.650743 ns, 0.0318771 pF (point) | 0.30 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | 10 | 684 | 87 | 10.68 | 15.05 | cell_fall 0.01 ns, 0.0318771 pF (point) | 1.63 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | 10 | 1112 | 14 | 9.66 | 3.77 | rise_transition 0.185946 ns, 0.0005 pF (point) | 0.76 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | baseline | 10 | 1112 | 137 | 13.36 | 40.06 | fall_transition 0.428616 ns, 0.254527 pF (point) | 1.86 |
 
 ## Per table
 
 | fixture | arc | model | table | unseen | failing | worst % | worst ps | where | median % |
 |---|---|---|---|--:|--:|--:|--:|---|--:|
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | cell_rise | 171 | 0 | 1.83 | 1.48 | 0.01 ns, 0.0116193 pF (point) | 0.19 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | cell_fall | 171 | 0 | 2.32 | 2.45 | 0.0531329 ns, 0.00175976 pF (point) | 0.55 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | rise_transition | 171 | 0 | 4.06 | 0.62 | 0.0878035 ns, 0.00112988 pF (centre) | 0.30 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | fall_transition | 171 | 1 | 5.93 | 2.01 | 0.0230506 ns, 0.0217982 pF (point) | 1.16 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | cell_rise | 171 | 48 | 12.25 | 39.18 | 1.5 ns, 0.0408943 pF (point) | 3.48 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | cell_fall | 171 | 57 | 12.81 | 16.31 | 0.01 ns, 0.0408943 pF (point) | 3.79 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | rise_transition | 171 | 34 | 15.91 | 20.62 | 1.5 ns, 0.0767194 pF (point) | 3.06 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | fall_transition | 171 | 46 | 13.82 | 20.66 | 1.5 ns, 0.143929 pF (point) | 3.94 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | cell_rise | 303 | 0 | 1.71 | 0.62 | 0.0440646 ns, 0.00363793 pF (centre) | 0.19 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | cell_fall | 303 | 0 | 2.74 | 1.15 | 1.24399 ns, 0.00208612 pF (centre) | 0.39 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | rise_transition | 303 | 0 | 4.11 | 0.89 | 0.0669007 ns, 0.00208612 pF (centre) | 0.19 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | fall_transition | 303 | 0 | 2.70 | 0.70 | 0.101571 ns, 0.00208612 pF (centre) | 0.27 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | cell_rise | 303 | 0 | 4.07 | 2.18 | 0.0669007 ns, 0.00634411 pF (centre) | 0.97 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | cell_fall | 303 | 47 | 9.59 | 4.04 | 1.24399 ns, 0.00208612 pF (centre) | 2.43 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | rise_transition | 303 | 122 | 11.08 | 88.35 | 0.01 ns, 0.226804 pF (point) | 4.98 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | fall_transition | 303 | 118 | 10.09 | 77.79 | 0.01 ns, 0.226804 pF (point) | 4.49 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | cell_rise | 171 | 0 | 1.22 | 0.99 | 0.01 ns, 0.0116193 pF (point) | 0.22 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | cell_fall | 171 | 0 | 2.56 | 2.54 | 0.0230506 ns, 0.00619352 pF (point) | 0.64 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | rise_transition | 171 | 0 | 4.93 | 0.77 | 0.122474 ns, 0.0005 pF (point) | 0.53 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | fall_transition | 171 | 1 | 5.21 | 5.46 | 1.5 ns, 0.0767194 pF (point) | 0.83 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | cell_rise | 171 | 52 | 11.01 | 36.01 | 1.24399 ns, 0.0588069 pF (centre) | 3.27 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | cell_fall | 171 | 54 | 11.42 | 14.54 | 0.01 ns, 0.0408943 pF (point) | 3.44 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | rise_transition | 171 | 39 | 16.01 | 20.75 | 1.5 ns, 0.0767194 pF (point) | 2.98 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | fall_transition | 171 | 37 | 13.06 | 19.53 | 1.5 ns, 0.143929 pF (point) | 3.18 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | cell_rise | 303 | 0 | 1.44 | 9.28 | 1.24399 ns, 0.0586727 pF (centre) | 0.09 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | cell_fall | 303 | 0 | 2.77 | 0.95 | 0.355464 ns, 0.00068597 pF (centre) | 0.21 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | rise_transition | 303 | 0 | 2.70 | 0.68 | 0.122474 ns, 0.00087194 pF (point) | 0.19 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | fall_transition | 303 | 0 | 4.56 | 0.89 | 0.0230506 ns, 0.00462419 pF (point) | 0.37 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | cell_rise | 303 | 8 | 7.20 | 3.64 | 0.185946 ns, 0.0005 pF (point) | 1.20 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | cell_fall | 303 | 42 | 22.24 | 10.47 | 1.5 ns, 0.00265167 pF (point) | 1.61 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | rise_transition | 303 | 160 | 10.97 | 4.38 | 0.282311 ns, 0.0005 pF (point) | 6.27 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | fall_transition | 303 | 135 | 12.02 | 39.91 | 1.24399 ns, 0.0336449 pF (centre) | 5.64 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | cell_rise | 169 | 0 | 1.61 | 2.37 | 0.819364 ns, 0.000902735 pF (centre) | 0.20 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | cell_fall | 169 | 0 | 2.63 | 2.80 | 0.01 ns, 0.00340849 pF (point) | 0.65 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | rise_transition | 169 | 0 | 1.98 | 1.32 | 1.5 ns, 0.00340849 pF (point) | 0.31 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | fall_transition | 169 | 6 | 11.57 | 2.59 | 0.428616 ns, 0.0005 pF (point) | 0.41 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | baseline | cell_rise | 169 | 16 | 8.43 | 16.83 | 1.5 ns, 0.00550756 pF (point) | 1.28 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | baseline | cell_fall | 169 | 20 | 9.65 | 12.50 | 0.01 ns, 0.00889933 pF (point) | 2.57 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | baseline | rise_transition | 169 | 1 | 5.06 | 2.07 | 0.987985 ns, 0.00130547 pF (point) | 1.00 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | baseline | fall_transition | 169 | 35 | 8.60 | 15.17 | 1.5 ns, 0.0375449 pF (point) | 2.72 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | cell_rise | 190 | 0 | 2.02 | 3.30 | 1.24399 ns, 0.00235698 pF (centre) | 0.16 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | cell_fall | 190 | 0 | 1.50 | 1.40 | 0.01 ns, 0.00340849 pF (point) | 0.31 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | rise_transition | 190 | 0 | 1.39 | 0.49 | 0.987985 ns, 0.0005 pF (point) | 0.14 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | fall_transition | 190 | 0 | 3.84 | 1.95 | 1.24399 ns, 0.00235698 pF (centre) | 0.33 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | cell_rise | 190 | 16 | 8.92 | 17.10 | 1.5 ns, 0.00550756 pF (point) | 1.31 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | cell_fall | 190 | 36 | 10.50 | 12.24 | 0.01 ns, 0.00889933 pF (point) | 2.97 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | rise_transition | 190 | 4 | 6.63 | 2.43 | 0.819364 ns, 0.000902735 pF (centre) | 1.06 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | fall_transition | 190 | 48 | 11.75 | 20.94 | 1.5 ns, 0.0375449 pF (point) | 3.21 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_rise | 190 | 0 | 2.05 | 2.22 | 1.24399 ns, 0.000907065 pF (centre) | 0.16 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_fall | 190 | 0 | 1.21 | 2.98 | 0.282311 ns, 0.0005 pF (point) | 0.28 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | rise_transition | 190 | 0 | 1.44 | 0.39 | 0.650743 ns, 0.0005 pF (point) | 0.09 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | fall_transition | 190 | 0 | 6.06 | 1.81 | 0.428616 ns, 0.0005 pF (point) | 0.45 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | cell_rise | 190 | 15 | 10.56 | 16.05 | 1.5 ns, 0.00559934 pF (point) | 1.36 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | cell_fall | 190 | 61 | 12.62 | 24.31 | 0.01 ns, 0.00907758 pF (point) | 3.66 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | rise_transition | 190 | 5 | 7.15 | 2.41 | 0.819364 ns, 0.000907065 pF (centre) | 0.80 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | fall_transition | 190 | 56 | 20.88 | 5.30 | 0.282311 ns, 0.0005 pF (point) | 3.36 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | cell_rise | 211 | 0 | 1.94 | 2.77 | 1.24399 ns, 0.00172229 pF (centre) | 0.24 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | cell_fall | 211 | 0 | 1.02 | 2.25 | 0.185946 ns, 0.00131413 pF (point) | 0.22 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | rise_transition | 211 | 0 | 1.91 | 1.18 | 1.5 ns, 0.00345385 pF (point) | 0.20 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | fall_transition | 211 | 0 | 4.92 | 1.38 | 0.428616 ns, 0.0005 pF (point) | 0.48 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | cell_rise | 211 | 7 | 7.64 | 13.39 | 1.5 ns, 0.00559934 pF (point) | 1.03 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | cell_fall | 211 | 71 | 12.14 | 27.72 | 0.01 ns, 0.0147165 pF (point) | 3.75 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | rise_transition | 211 | 1 | 6.58 | 2.09 | 0.819364 ns, 0.000907065 pF (centre) | 0.76 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | fall_transition | 211 | 52 | 9.71 | 4.93 | 0.01 ns, 0.00559934 pF (point) | 3.00 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_rise | 171 | 0 | 1.51 | 3.35 | 1.24399 ns, 0.00270258 pF (centre) | 0.22 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_fall | 171 | 0 | 2.42 | 2.63 | 0.0230506 ns, 0.00399231 pF (point) | 0.51 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | rise_transition | 171 | 0 | 2.30 | 0.63 | 0.122474 ns, 0.0005 pF (point) | 0.14 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | fall_transition | 171 | 0 | 4.61 | 3.03 | 0.650743 ns, 0.0318771 pF (point) | 0.91 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | cell_rise | 171 | 23 | 6.37 | 8.01 | 0.15421 ns, 0.00270258 pF (centre) | 1.81 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | cell_fall | 171 | 35 | 10.68 | 15.05 | 0.01 ns, 0.0318771 pF (point) | 2.93 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | rise_transition | 171 | 0 | 3.63 | 4.83 | 1.5 ns, 0.0189634 pF (point) | 0.42 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | fall_transition | 171 | 29 | 9.16 | 5.29 | 0.987985 ns, 0.0112811 pF (point) | 2.12 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | cell_rise | 278 | 1 | 5.13 | 4.51 | 0.122474 ns, 0.00141285 pF (point) | 0.73 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | cell_fall | 278 | 0 | 4.53 | 1.21 | 1.24399 ns, 0.00270258 pF (centre) | 0.44 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | rise_transition | 278 | 5 | 9.66 | 3.77 | 0.185946 ns, 0.0005 pF (point) | 0.38 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | fall_transition | 278 | 8 | 9.01 | 2.93 | 0.185946 ns, 0.00141285 pF (point) | 1.61 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | baseline | cell_rise | 278 | 0 | 3.22 | 2.84 | 0.01 ns, 0.0112811 pF (point) | 0.93 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | baseline | cell_fall | 278 | 56 | 11.12 | 28.29 | 1.5 ns, 0.0535849 pF (point) | 3.19 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | baseline | rise_transition | 278 | 30 | 9.29 | 21.68 | 1.24399 ns, 0.0151222 pF (centre) | 1.96 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | baseline | fall_transition | 278 | 51 | 13.36 | 40.06 | 0.428616 ns, 0.254527 pF (point) | 2.68 |

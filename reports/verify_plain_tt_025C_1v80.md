@@ -1,6 +1,6 @@
 # verify: plain, tt_025C_1v80
 
-Run: 2026-12-20 15:39 UTC, commit 2af84e8 with uncommitted changes, `obra verify --dense -j 2 --work build/obra`
+Run: 2026-12-20 16:08 UTC, commit 2d2f113 with uncommitted changes, `obra verify --dense -j 2 --work build/obra`
 
 ## Unseen points
 
@@ -8,14 +8,38 @@ Every written point but the fit's own, and every written cell's centre (the bili
 
 | cell | arc | table | unseen | misses | worst % | worst ps | where | median % |
 |---|---|---|--:|--:|--:|--:|---|--:|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | cell_rise | 303 | 0 | 1.54 | 9.93 | 1.24399 ns, 0.0586727 pF (centre) | 0.11 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | cell_fall | 303 | 0 | 3.69 | 1.55 | 1.24399 ns, 0.00208612 pF (centre) | 0.53 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | rise_transition | 303 | 0 | 3.26 | 0.71 | 0.0669007 ns, 0.00208612 pF (centre) | 0.55 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | fall_transition | 303 | 0 | 11.29 | 1.05 | 0.0349964 ns, 0.0005 pF (point) | 0.41 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | cell_rise | 171 | 0 | 1.56 | 1.27 | 0.01 ns, 0.0116193 pF (point) | 0.24 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | cell_fall | 171 | 0 | 1.44 | 1.48 | 0.0531329 ns, 0.0005 pF (point) | 0.37 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | rise_transition | 171 | 0 | 2.01 | 0.81 | 0.01 ns, 0.0217982 pF (point) | 0.57 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | fall_transition | 171 | 0 | 4.99 | 1.69 | 0.0230506 ns, 0.0217982 pF (point) | 1.16 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | cell_rise | 303 | 0 | 1.27 | 5.19 | 1.24399 ns, 0.0192932 pF (centre) | 0.14 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | cell_fall | 303 | 0 | 3.48 | 1.46 | 1.24399 ns, 0.00208612 pF (centre) | 0.59 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | rise_transition | 303 | 0 | 2.89 | 1.16 | 0.282311 ns, 0.0005 pF (point) | 0.44 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | fall_transition | 303 | 0 | 3.42 | 1.07 | 0.0349964 ns, 0.00806403 pF (point) | 0.56 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | cell_rise | 171 | 0 | 1.09 | 3.21 | 1.24399 ns, 0.0313463 pF (centre) | 0.17 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | cell_fall | 171 | 0 | 0.96 | 1.61 | 0.185946 ns, 0.00175976 pF (point) | 0.26 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | rise_transition | 171 | 0 | 2.16 | 3.52 | 1.24399 ns, 0.110324 pF (centre) | 0.61 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | fall_transition | 171 | 0 | 4.35 | 4.57 | 1.5 ns, 0.0767194 pF (point) | 1.09 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | cell_rise | 190 | 0 | 2.08 | 2.25 | 1.24399 ns, 0.000907065 pF (centre) | 0.23 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | cell_fall | 190 | 0 | 1.26 | 3.10 | 0.282311 ns, 0.0005 pF (point) | 0.21 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | rise_transition | 190 | 0 | 1.32 | 0.63 | 0.428616 ns, 0.00345385 pF (point) | 0.28 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | fall_transition | 190 | 0 | 2.63 | 1.67 | 1.24399 ns, 0.00279215 pF (centre) | 0.75 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | cell_rise | 211 | 0 | 1.72 | 1.43 | 0.01 ns, 0.00559934 pF (point) | 0.39 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | cell_fall | 211 | 0 | 0.88 | 2.02 | 0.01 ns, 0.0147165 pF (point) | 0.23 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | rise_transition | 211 | 0 | 2.85 | 1.94 | 0.428616 ns, 0.00559934 pF (point) | 0.54 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | fall_transition | 211 | 0 | 3.02 | 1.24 | 0.01 ns, 0.00345385 pF (point) | 0.49 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | cell_rise | 171 | 0 | 1.51 | 3.35 | 1.24399 ns, 0.00270258 pF (centre) | 0.22 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | cell_fall | 171 | 0 | 1.07 | 2.18 | 0.0878035 ns, 0.0609762 pF (centre) | 0.31 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | rise_transition | 171 | 0 | 2.35 | 1.38 | 0.01 ns, 0.00671101 pF (point) | 0.43 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | fall_transition | 171 | 0 | 4.42 | 2.90 | 0.650743 ns, 0.0318771 pF (point) | 0.75 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X:A | cell_rise | 278 | 0 | 2.21 | 1.55 | 0.01 ns, 0.00671101 pF (point) | 0.44 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X:A | cell_fall | 278 | 18 | 8.90 | 3.29 | 0.650743 ns, 0.0005 pF (point) | 1.49 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X:A | rise_transition | 278 | 14 | 13.44 | 5.25 | 0.185946 ns, 0.0005 pF (point) | 0.58 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X:A | fall_transition | 278 | 0 | 4.79 | 1.90 | 0.282311 ns, 0.0005 pF (point) | 0.78 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | cell_rise | 169 | 0 | 1.63 | 2.41 | 0.819364 ns, 0.000902735 pF (centre) | 0.26 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | cell_fall | 169 | 0 | 1.68 | 2.83 | 0.185946 ns, 0.0005 pF (point) | 0.36 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | rise_transition | 169 | 0 | 2.52 | 1.68 | 1.5 ns, 0.00340849 pF (point) | 0.57 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | fall_transition | 169 | 0 | 3.91 | 1.91 | 1.24399 ns, 0.00235698 pF (centre) | 1.25 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | cell_rise | 190 | 0 | 2.07 | 3.38 | 1.24399 ns, 0.00235698 pF (centre) | 0.21 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | cell_fall | 190 | 0 | 1.14 | 1.75 | 0.185946 ns, 0.0005 pF (point) | 0.21 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | rise_transition | 190 | 0 | 3.38 | 0.72 | 0.282311 ns, 0.0005 pF (point) | 0.27 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | fall_transition | 190 | 0 | 3.06 | 1.55 | 1.24399 ns, 0.00235698 pF (centre) | 0.61 |
 
 ## Against the kit
 
@@ -23,10 +47,16 @@ Relative error `|ours - kit| / |kit|` at each kit grid point of the same corner,
 
 | arc | median % |
 |---|--:|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y | 8.76 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8:A->X | 17.38 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y | 8.57 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8:A->X | 17.35 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1:A->X:!SLEEP | 13.92 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1:SLEEP->X:!A | 14.54 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4:A->X:!SLEEP | 10.81 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A | 12.43 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 13.68 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B | 13.06 |
 
-Library median: 15.37% over 392 entries.
+Library median: 13.18% over 1568 entries.
 
 ## Simulation count per arc
 
@@ -36,19 +66,34 @@ The method's cost, information only: saved = kit-grid brute force - fit points.
 |---|--:|--:|--:|--:|
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y | 10 | 1 | 49 | 39 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8:A->X | 10 | 2 | 49 | 39 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1:A->X:!SLEEP | 10 | 2 | 49 | 39 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1:SLEEP->X:!A | 10 | 2 | 49 | 39 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4:A->X:!SLEEP | 10 | 2 | 49 | 39 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A | 10 | 1 | 49 | 39 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 10 | 2 | 49 | 39 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B | 10 | 2 | 49 | 39 |
 
 The check's cost, not the method's: verify's direct runs.
 
 | arc | written points | centres | verify runs | wall s |
 |---|--:|--:|--:|--:|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y | 169 | 144 | 313 | 83.8 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8:A->X | 100 | 81 | 181 | 83.8 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y | 169 | 144 | 313 | 2.0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8:A->X | 100 | 81 | 181 | 2.0 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1:A->X:!SLEEP | 110 | 90 | 200 | 2.0 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1:SLEEP->X:!A | 121 | 100 | 221 | 2.0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4:A->X:!SLEEP | 100 | 81 | 181 | 2.0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A | 156 | 132 | 288 | 2.0 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 99 | 80 | 179 | 2.0 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B | 110 | 90 | 200 | 2.0 |
 
 ## Cells
 
-2 listed in cells.list, 0 left out.
+4 listed in cells.list, 1 left out.
 
 | cell | cells.list | worst |
 |---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | listed | worst unseen error 3.69% (1.55 ps) at A->Y cell_fall 1.24399 ns, 0.00208612 pF (centre) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | listed | worst unseen error 4.99% (1.69 ps) at A->X fall_transition 0.0230506 ns, 0.0217982 pF (point) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | listed | worst unseen error 3.48% (1.46 ps) at A->Y cell_fall 1.24399 ns, 0.00208612 pF (centre) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | listed | worst unseen error 4.35% (4.57 ps) at A->X fall_transition 1.5 ns, 0.0767194 pF (point) |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | listed | worst unseen error 3.02% (1.24 ps) at SLEEP->X:!A fall_transition 0.01 ns, 0.00345385 pF (point) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | left out | worst unseen error 13.44% (5.25 ps) at SLEEP->X:A rise_transition 0.185946 ns, 0.0005 pF (point), 32 unseen points miss |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | listed | worst unseen error 3.91% (1.91 ps) at SLEEP_B->X:A fall_transition 1.24399 ns, 0.00235698 pF (centre) |
