@@ -17,7 +17,7 @@ Test names are GoogleTest `Suite.Test` in tests/unit/ (`make check`).
 | L4 | corner switches silently wrong | `Plan.CornerSetsSectionTemperatureAndSupply`, `Plan.SectionComesFromTheCornerNameNotOperatingConditions`, `ArcDeck.SsCornerRendersItsSectionAndTemperature` (`.lib ... ss`, `.temp 100`, 1.4 V), `Plan.NokitIsAnErrorNamingTheKnownKitsAndWritesNothing`, `Plan.UnknownCornerNamesTheKnownCornersAndWritesNothing`; tstop per point from its slew and load (`plan::edge_timing`) | covered for plan and decks; ss/ff study fixtures not yet (corners) |
 | L5 | grid refinement without floor or count limit | fixed candidates (geometric midpoints of kit values) and max(1%, 0.5 ps) at the centres they split: `RefineGrid.JustInsideAndJustPastTheRule`, `RefineGrid.ATableCrossingZeroStopsWithinTheCandidates`, `RefineGrid.CurvatureInOneAxisInsertsOnlyThere` | covered |
 | B1 | one process per point blew CI | points batched into at most two decks per arc: `RunPoints.AtMostDecksPerGroupContiguousAndBalanced`; the count limit: `Plan.TransientLimitIsACount`, `Plan.TooManyCellsAreRefusedBeforeAnythingIsWritten`; CI wall time per step printed by .ci/run | covered |
-| B2 | the point design must be chosen on written-density fixtures | `make study` (reports/fit_study.md): both designs (`first`, `spread`) at budgets 10, 8 and 6 on the dense fixtures of all eight combinational arcs of the five cells; `spread` at 10 chosen (`plan::kDefaultDesign`); at 8 or 6 each design leaves misses on arcs that pass at 10. The choice was made on the same arcs that verify reports; none is held out | covered |
+| B2 | the point design must be chosen on written-density fixtures | `make study` (reports/fit_study.md): both designs (`first`, `spread`) at budgets 10, 8 and 6 on the dense fixtures of all eight combinational arcs of the five cells; `spread` with the residual's length scale 0.4 chosen (`plan::kDefaultDesign`, `fit::ArcSetup::length_scale`): it holds every unseen check of the seven arcs that pass down to budget 8, not at 6; the plan keeps 10. The choice was made on the same arcs that verify reports; none is held out | covered |
 | B3 | cache keyed by whole decks | per-point keys: `RunPoints.SecondRunIsAllCacheHitsAndRunsNoDeck`, `RunPoints.DamagedEntryReRunsExactlyThatPoint`, `RunPoints.ChangedIncludeOrStanzaMissesTheCache`, `PointKey.ChangesWithAnIncludedFileAndWithTheStanza`, `PointKey.AliasesMakeTheKeyIndependentOfTheFolder`; point names from their values (`plan::point_id`), so a point keeps its key in any grid | covered |
 | B4 | savings figure rewarded curvature | saved = kit grid - fit points, verify's cost in its own table labelled as the check's: `VerifySimCount.SavedIsKitGridLessFitPoints` (hand count, 10 points: 39); run: reports/verify_plain_tt_025C_1v80.md | covered |
 | B5 | growth multiplies CI time | one signoff configuration per corner | not yet: corners |
@@ -27,7 +27,7 @@ Test names are GoogleTest `Suite.Test` in tests/unit/ (`make check`).
 | S2 | the second edge did not start at the rail | two `tran` per point, each from its own operating point (templates/arc.sp): `ArcDeck.OneEdgeAloneEqualsTheSameEdgeInThePair` (within 0.1%, at 1.5 ns / 0.3955 pF); an unsettled run fails the point (`plan::unsettled`, 1% of the supply) | covered |
 | S3 | fixed-step RK4 on a stiff coupled system | capacitance matrix solved at every step, capacitances as exp(theta), step from the tables under a count limit: `StageChain.MillerCoupledPairMatchesTheTwoByTwoAnswer`, `StageChain.OnePicosecondNodeOverA17nsWindowStaysFiniteAndExact`, `StageChain.StepFollowsEachNodesOwnTimeConstant`, `StageChain.MillerTiedLightNodesGetAStepForTheirCommonMode`, `StageChain.TooFewStepsIsAFailureNotANumber`; sweep range from voltage_map +- 0.4 V (`Plan.InverterHasOneNegativeUnateArcOnTheWrittenGrid`) | covered |
 | S4 | the first work item was too large | split into issues 2 to 6 | covered by the issue split |
-| S5 | constant capacitances shared by both edges | probed on clkbufkapwr_8 at tt with 10 points (verify --dense in a scratch work folder; the per-edge variant was temporary code, not kept): constant capacitances with the absolute residual left 1 fall_transition miss (5.93%); per-edge constants 6 (up to 6.89%); residual length scales 0.2, 0.25, 0.4, 0.5 left 1, 1, 14, 36; moving one design point to the fast-input side left 11; the residual taken relative to the form (y0 (1 + r)) left none (worst 4.99%), and the inverter stays within bound. The relative residual is the surrogate's now (`fit::ArcSetup::relative_residual`); the device-capacitance node model alpha * C_dev(V) + beta was not needed and is not built. Fixtures record their sweeps' keys (tests/study/*.meta) | covered by the run; the study's report compares the two residuals |
+| S5 | constant capacitances shared by both edges | probed first on clkbufkapwr_8 (10 points, design `first`, verify --dense in a scratch work folder; the per-edge variant was temporary code, not kept): constant capacitances with the absolute residual left 1 fall_transition miss (5.93%), per-edge constants 6. The study then weighed the residual on all eight arcs (`make study`): relative to the form on the fit's own measure, (y - y0) / max(|y0|, 2 ps), with length scale 0.4 and design `spread` (reports/fit_study.md) holds every unseen check of the seven arcs that pass at budgets 10 and 8; the absolute residual leaves misses on clkbufkapwr_8 and inputiso0n_1 (reports/fit_study_absolute.md); length scale 0.3 leaves misses at budget 8 and 0.5 one at budget 8 (reports/fit_study_length_*.md). Chosen: `fit::ArcSetup::relative_residual`, `length_scale = 0.4`, `plan::kDefaultDesign = spread`. The device-capacitance node model alpha * C_dev(V) + beta was not needed for these arcs and is not built. Fixtures record their sweeps' keys (tests/study/*.meta) | covered |
 | extra | deck `.temp` | `ArcDeck.LoadIsWrittenInFaradsWithItsSuffix` (`.temp 25`), `ArcDeck.SsCornerRendersItsSectionAndTemperature` (`.temp 100`) | covered |
 | extra | KAPWR pg_pin (OpenSTA reads a cell without it without a word) | `Write.KapwrCellHasBackupPowerAndRelatedPowerPinKapwr` (pg_pin KAPWR backup_power; related_power_pin KAPWR on A and Y, derived from the netlist's pull-up) | covered |
 | extra | trigger edge of a rising_edge arc from timing_type | edge.sp | not yet: issue 6 |
