@@ -11,16 +11,6 @@ namespace obra::fit {
 
 namespace {
 
-std::string num(double v) {
-  char buf[32];
-  std::snprintf(buf, sizeof buf, "%.6g", v);
-  return buf;
-}
-
-std::string point_name(double slew_ns, double load_pf) {
-  return "point (slew " + num(slew_ns) + ", load " + num(load_pf) + ")";
-}
-
 void check_point(double slew_ns, double load_pf) {
   if (!(std::isfinite(slew_ns) && slew_ns > 0 && std::isfinite(load_pf) && load_pf > 0))
     throw FitError("closed form: " + point_name(slew_ns, load_pf) + ": slew and load must be positive and finite");

@@ -10,12 +10,6 @@ namespace obra::fit {
 
 namespace {
 
-std::string num(double v) {
-  char buf[32];
-  std::snprintf(buf, sizeof buf, "%.6g", v);
-  return buf;
-}
-
 // Grid coordinate of v, checked against the grid; a rounding error of a
 // billionth of a step at either end is still inside.
 double grid_coordinate(double v, double v0, double dv, int n) {

@@ -10,12 +10,6 @@ namespace obra::fit {
 
 namespace {
 
-std::string num(double v) {
-  char buf[32];
-  std::snprintf(buf, sizeof buf, "%.6g", v);
-  return buf;
-}
-
 void check_range(const char* what, std::pair<double, double> r) {
   if (!(std::isfinite(r.first) && std::isfinite(r.second) && r.first > 0 && r.second > r.first))
     throw FitError(std::string("residual: the ") + what + " range " + num(r.first) + ".." + num(r.second) +

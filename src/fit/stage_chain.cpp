@@ -10,12 +10,6 @@ namespace obra::fit {
 
 namespace {
 
-std::string num(double v) {
-  char buf[32];
-  std::snprintf(buf, sizeof buf, "%.6g", v);
-  return buf;
-}
-
 struct Capacitances {
   std::vector<double> node, miller;  // Cn_k, Cm_k, farads
 };

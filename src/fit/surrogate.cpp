@@ -10,16 +10,6 @@ namespace obra::fit {
 
 namespace {
 
-std::string num(double v) {
-  char buf[32];
-  std::snprintf(buf, sizeof buf, "%.6g", v);
-  return buf;
-}
-
-std::string point_name(double slew_ns, double load_pf) {
-  return "point (slew " + num(slew_ns) + ", load " + num(load_pf) + ")";
-}
-
 void check_setup(const ArcSetup& s) {
   auto positive = [](double v) { return std::isfinite(v) && v > 0; };
   if (s.form.stages.empty()) throw FitError("arc setup: the form has no stage");
