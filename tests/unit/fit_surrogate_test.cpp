@@ -203,3 +203,29 @@ TEST(Surrogate, GarbledInputsFailClearly) {
   EXPECT_THROW(ok.predict(-0.1, 0.005), FitError);
   EXPECT_THROW(ok.predict(0.1, 0.0), FitError);
 }
+
+// Both residuals are exact at the training points, including a value that
+// crosses zero (a delay at a slow input): the relative one is taken on the
+// fit's own measure, max(|y0|, floor), so a form value near zero does not
+// blow it up.
+TEST(Surrogate, BothResidualsAreExactAtTheirPointsThroughZero) {
+  ArcSetup s = inverter_arc();
+  TrainingPoint dummy{0.1, 0.005, {{0.1, 0.1, 0.1, 0.1}}};
+  Surrogate form = Surrogate::rebuild(s, kTruthTheta, {dummy});
+  std::vector<TrainingPoint> points;
+  for (double xs : {0.0, 0.5, 1.0}) {
+    auto [slew, load] = at_scaled(s, xs, 0.3);
+    Quantities y = form.form(slew, load);
+    y.q[obra::fit::kCellFall] = -0.001 + 0.002 * xs;  // -1 ps, 0, +1 ps
+    points.push_back({slew, load, y});
+  }
+  for (bool relative : {true, false}) {
+    s.relative_residual = relative;
+    Surrogate r = Surrogate::rebuild(s, kTruthTheta, points);
+    for (const auto& p : points) {
+      Quantities y = r.predict(p.slew_ns, p.load_pf);
+      for (int q = 0; q < kQuantities; ++q)
+        EXPECT_NEAR(y.q[q], p.sim.q[q], 1e-9 + 1e-8 * std::fabs(p.sim.q[q])) << (relative ? "relative " : "absolute ") << q;
+    }
+  }
+}
