@@ -42,6 +42,14 @@ std::vector<double> split_numbers(const Tsv& t, const TsvRow& row, const std::st
   return out;
 }
 
+// A path as the plan table holds it: relative to the plan's folder.
+std::string relative_to(const std::string& path, const std::string& dir) {
+  return fs::relative(fs::absolute(path), fs::absolute(dir)).lexically_normal().string();
+}
+std::string absolute_from(const std::string& path, const std::string& dir) {
+  return (fs::absolute(dir) / path).lexically_normal().string();
+}
+
 std::string join_words(const std::vector<std::string>& v) {
   std::string s;
   for (size_t i = 0; i < v.size(); ++i) s += (i ? " " : "") + v[i];
@@ -295,7 +303,10 @@ void Plan::write(const std::string& dir) const {
   Tsv pins_t({"cell", "pin", "direction", "function", "related_power_pin", "related_ground_pin"});
   Tsv pg_t({"cell", "pg_pin", "pg_type", "voltage_name"});
   for (const auto& c : cells) {
-    cells_t.add({c.name, format_number(c.area), c.netlist, join_words(c.ports), c.sweep_subckt, c.sweep_netlist, join_words(c.sweep_ports)});
+    // Netlist paths relative to the plan's folder, so a copied work folder
+    // (signoff's fault copies) reads its own netlists and keeps its cache keys.
+    cells_t.add({c.name, format_number(c.area), relative_to(c.netlist, dir), join_words(c.ports), c.sweep_subckt,
+                 relative_to(c.sweep_netlist, dir), join_words(c.sweep_ports)});
     for (const auto& p : c.pins) pins_t.add({c.name, p.name, p.direction, p.function.empty() ? "-" : p.function, p.related_power_pin, p.related_ground_pin});
     for (const auto& g : c.pg_pins) pg_t.add({c.name, g.name, g.pg_type, g.voltage_name});
   }
@@ -395,10 +406,10 @@ Plan Plan::read(const std::string& dir) {
     CellInfo ci;
     ci.name = cells_t.at(r, "cell");
     ci.area = cells_t.number(r, "area");
-    ci.netlist = cells_t.at(r, "netlist");
+    ci.netlist = absolute_from(cells_t.at(r, "netlist"), dir);
     ci.ports = split_words(cells_t.at(r, "ports"));
     ci.sweep_subckt = cells_t.at(r, "sweep_subckt");
-    ci.sweep_netlist = cells_t.at(r, "sweep_netlist");
+    ci.sweep_netlist = absolute_from(cells_t.at(r, "sweep_netlist"), dir);
     ci.sweep_ports = split_words(cells_t.at(r, "sweep_ports"));
     p.cells.push_back(ci);
   }
