@@ -2,6 +2,7 @@
 
 #include <cstdio>
 #include <set>
+#include <algorithm>
 #include <sstream>
 #include <stdexcept>
 
@@ -93,10 +94,14 @@ std::string report(const RunInfo& run, const std::vector<TableSummary>& tables, 
     o << row({c.arc, std::to_string(c.fit_points), std::to_string(c.dc_sweeps), std::to_string(c.kit_grid),
               std::to_string(c.saved())});
   o << "\nThe check's cost, not the method's: verify's direct runs.\n\n";
-  o << "| arc | written points | centres | verify runs | wall s |\n|---|--:|--:|--:|--:|\n";
-  for (const auto& c : counts)
-    o << row({c.arc, std::to_string(c.written_points), std::to_string(c.centres), std::to_string(c.verify_runs),
-              fmt("%.1f", c.verify_seconds)});
+  o << "| arc | written points | centres | verify runs |\n|---|--:|--:|--:|\n";
+  double seconds = 0;
+  for (const auto& c : counts) {
+    o << row({c.arc, std::to_string(c.written_points), std::to_string(c.centres), std::to_string(c.verify_runs)});
+    seconds = std::max(seconds, c.verify_seconds);
+  }
+  // The arcs' points run together in one pool, so the wall time is the run's.
+  if (!counts.empty()) o << "\nWall time of verify's direct runs, all arcs in one pool, cache hits included: " << fmt("%.1f", seconds) << " s.\n";
 
   o << "\n## Cells\n\n";
   o << decision.listed.size() << " listed in cells.list, " << decision.left_out.size() << " left out.\n\n";

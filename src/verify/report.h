@@ -22,7 +22,7 @@ struct SimCount {
   size_t fit_points = 0, dc_sweeps = 0, kit_grid = 49;
   long saved() const;  // kit_grid - fit_points; negative when the fit used more
   size_t written_points = 0, centres = 0, verify_runs = 0;
-  double verify_seconds = 0;  // wall time of verify's direct runs for the arc
+  double verify_seconds = 0;  // wall time of verify's direct runs: the whole run's, as all arcs share one pool
 };
 
 struct RunInfo {

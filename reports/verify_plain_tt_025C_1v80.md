@@ -1,6 +1,6 @@
 # verify: plain, tt_025C_1v80
 
-Run: 2026-12-20 16:21 UTC, commit 9eb0224 with uncommitted changes, `obra verify --dense -j 2 --work build/obra`
+Run: 2026-12-20 16:22 UTC, commit 2d26385 with uncommitted changes, `obra verify --dense -j 2 --work build/obra`
 
 ## Unseen points
 
@@ -75,16 +75,18 @@ The method's cost, information only: saved = kit-grid brute force - fit points.
 
 The check's cost, not the method's: verify's direct runs.
 
-| arc | written points | centres | verify runs | wall s |
-|---|--:|--:|--:|--:|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y | 169 | 144 | 313 | 1.6 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8:A->X | 100 | 81 | 181 | 1.6 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1:A->X:!SLEEP | 110 | 90 | 200 | 1.6 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1:SLEEP->X:!A | 121 | 100 | 221 | 1.6 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4:A->X:!SLEEP | 100 | 81 | 181 | 1.6 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A | 156 | 132 | 288 | 1.6 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 99 | 80 | 179 | 1.6 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B | 110 | 90 | 200 | 1.6 |
+| arc | written points | centres | verify runs |
+|---|--:|--:|--:|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y | 169 | 144 | 313 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8:A->X | 100 | 81 | 181 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1:A->X:!SLEEP | 110 | 90 | 200 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1:SLEEP->X:!A | 121 | 100 | 221 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4:A->X:!SLEEP | 100 | 81 | 181 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A | 156 | 132 | 288 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 99 | 80 | 179 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B | 110 | 90 | 200 |
+
+Wall time of verify's direct runs, all arcs in one pool, cache hits included: 2.3 s.
 
 ## Cells
 
