@@ -110,19 +110,26 @@ BUDGET=10` does a subset; `make samples` refreshes the committed sample under
 
 ## Figures
 
-From the clean-clone `.ci/run` of commit 960bf8b (2026-12-20, an 8-core
-machine; `make lib` on 2 ngspice workers):
+From the clean-clone `.ci/run` of commit 2d26385 (2026-12-20, an 8-core
+machine; `make lib` on 2 ngspice workers), tt, plain view, design `spread`,
+budget 10 (reports/verify_plain_tt_025C_1v80.md and reports/fit_study.md as
+that run wrote them; the committed copies are from the same code):
+
+| arc | fit points, DC sweeps, saved of 49 | written grid (index_1 x index_2) | unseen checks | worst unseen error (table) | kit median |
+|---|---|---|--:|---|--:|
+| clkinvkapwr_2 A->Y | 10, 1, 39 | 13 x 13 | 1,212 | 3.48% (cell_fall) | 8.57% |
+| clkbufkapwr_8 A->X | 10, 2, 39 | 10 x 10 | 684 | 4.35% (fall_transition) | 17.35% |
+| inputiso1p_1 A->X when !SLEEP | 10, 2, 39 | 11 x 10 | 760 | 2.63% (fall_transition) | 13.92% |
+| inputiso1p_1 SLEEP->X when !A | 10, 2, 39 | 11 x 11 | 844 | 3.02% (fall_transition) | 14.54% |
+| inputiso0n_1 SLEEP_B->X when A | 10, 2, 39 | 11 x 9 | 676 | 3.91% (fall_transition) | 13.68% |
+| inputiso0n_1 A->X when SLEEP_B | 10, 2, 39 | 11 x 10 | 760 | 3.38% (rise_transition) | 13.06% |
+| isobufsrc_4 A->X when !SLEEP | 10, 2, 39 | 10 x 10 | 684 | 4.42% (fall_transition) | 10.81% |
+| isobufsrc_4 SLEEP->X when A (left out) | 10, 1, 39 | 13 x 12 | 1,112 | 13.44% (rise_transition), 32 misses | 12.43% |
 
 | figure | value |
 |---|---|
-| clkinvkapwr_2 A->Y: fit points, DC sweeps, saved against the 49-point kit grid | 10, 1, 39 |
-| written grid per table | 13 x 13 (every midpoint inserted by the 1% / 0.5 ps rule) |
-| unseen checks per table (written points and centres) | 303 |
-| worst unseen error: cell_rise, cell_fall, rise_transition, fall_transition | 1.71%, 2.74%, 4.11%, 2.70% (bound 5% or 2 ps) |
-| median unseen error, same order | 0.19%, 0.39%, 0.19%, 0.27% |
-| median error against the kit's tt tables | 8.70% (verify), 8.63% (signoff's reference) |
-| signoff arcs items | 9 of 9 passed |
-| CI wall time: install, build, make check, make lib, signoff | 4 s, 104 s, 74 s, 60 s, 66 s (308 s in all) |
-
-The verify figures are in reports/verify_plain_tt_025C_1v80.md, rewritten by
-every `make lib`.
+| library median against the kit's tt tables | 13.18% (verify, 1,568 entries), 12.70% (signoff's reference) |
+| signoff | SIGNOFF OPEN: arcs 54 of 54, logic 4 of 4, rebuilt 2 of 2, reference, faults 1 of 1 (the plane caught); liberty open on isobufsrc_4 and the latch |
+| the study at budget 8 (design spread) | every unseen check of the seven passing arcs still within bound; at 6 not |
+| closed-form baseline, same 10 points | 72 to 345 failing checks per arc (reports/fit_study.md) |
+| CI wall time: install, build, make check, make lib, make study, signoff | 6 s, 153 s, 102 s, 648 s, 109 s, 36 s (1,054 s in all) |
