@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "liberty/parser.h"
+#include "liberty/query.h"
 #include "plan/design.h"
 #include "plan/fit_step.h"
 #include "plan/plan.h"
@@ -28,6 +30,7 @@ const char* kUsage =
     "  fit                                                  fit each arc's surrogate to its points and DC sweeps\n"
     "  write  -o lib                                        write Liberty from the surrogates, header.lib, grid.tsv\n"
     "  verify --dense                                       simulate every written point and centre; cells.list, report\n"
+    "  query  --cell C --arc A->Y --edge rise --slew S --load L   read a delay and transition; extrapolation fails\n"
     "common: --work build/obra (the work folder); obra <command> --help for its options\n";
 
 po::variables_map parse(const std::vector<std::string>& args, po::options_description& opts) {
@@ -162,6 +165,49 @@ int cmd_verify(const std::vector<std::string>& args) {
   return o.ok() ? 0 : 1;
 }
 
+int cmd_query(const std::vector<std::string>& args) {
+  po::options_description opts("obra query");
+  opts.add_options()("lib", po::value<std::string>()->default_value("lib/plain/tt_025C_1v80/obra_sky130_fd_sc_hd__tt_025C_1v80.lib"),
+                     "the written library")("cell", po::value<std::string>()->required(), "cell (the prefix sky130_fd_sc_hd__ is added)")(
+      "arc", po::value<std::string>()->required(), "related_pin->output, e.g. A->Y")("when", po::value<std::string>()->default_value(""),
+                                                                                      "the timing group's when")(
+      "edge", po::value<std::string>()->required(), "the output's edge: rise or fall")("slew", po::value<double>()->required(),
+                                                                                       "input transition, ns")(
+      "load", po::value<double>()->required(), "output load, pF");
+  po::options_description all("obra query");
+  all.add(opts);
+  all.add_options()("help,h", "this help")("work", po::value<std::string>()->default_value("build/obra"), "unused");
+  po::variables_map vm;
+  po::store(po::command_line_parser(args).options(all).run(), vm);
+  if (vm.count("help")) { std::cout << opts; return 0; }
+  po::notify(vm);
+  liberty::Query q;
+  q.cell = vm["cell"].as<std::string>();
+  if (q.cell.rfind(plan::kCellPrefix, 0) != 0) q.cell = plan::kCellPrefix + q.cell;
+  std::string arc = vm["arc"].as<std::string>();
+  auto arrow = arc.find("->");
+  if (arrow == std::string::npos || arrow == 0 || arrow + 2 >= arc.size())
+    throw std::runtime_error("--arc is related_pin->output, not '" + arc + "'");
+  q.related_pin = arc.substr(0, arrow);
+  q.output = arc.substr(arrow + 2);
+  q.when = vm["when"].as<std::string>();
+  q.edge = vm["edge"].as<std::string>();
+  q.slew = vm["slew"].as<double>();
+  q.load = vm["load"].as<double>();
+  liberty::Group lib = liberty::parse_file(vm["lib"].as<std::string>());
+  liberty::Answer a = liberty::query(lib, q);
+  std::cout << "query: " << q.cell << " " << arc << (q.when.empty() ? "" : " when " + q.when) << " at " << q.slew << " ns, "
+            << q.load << " pF: cell_" << q.edge << " " << a.delay.value << " ns, " << q.edge << "_transition " << a.transition.value
+            << " ns\n";
+  if (a.extrapolated()) {
+    // The seed's first pitfall: outside the characterised grid is no answer.
+    std::cerr << "query: extrapolated outside the written grid on " << a.delay.axis << " (index_1 by " << a.delay.distance_1
+              << " ns, index_2 by " << a.delay.distance_2 << " pF): not an answer\n";
+    return 1;
+  }
+  return 0;
+}
+
 int cmd_write(const std::vector<std::string>& args) {
   po::options_description opts("obra write");
   opts.add_options()("output,o", po::value<std::string>()->default_value("lib"), "library root: <root>/<view>/<corner>/");
@@ -194,6 +240,7 @@ int main(int argc, char** argv) {
     if (cmd == "fit") return cmd_fit(args);
     if (cmd == "write") return cmd_write(args);
     if (cmd == "verify") return cmd_verify(args);
+    if (cmd == "query") return cmd_query(args);
     std::cerr << "obra: unknown command '" << cmd << "'\n" << kUsage;
     return 2;
   } catch (const po::error& e) {

@@ -230,3 +230,21 @@ TEST(Plan, WrittenAxisRefusesANonIncreasingKitAxis) {
   EXPECT_THROW(written_axis({0.1}), std::runtime_error);
   EXPECT_EQ(written_axis({0.01, 0.04}).size(), 3u);
 }
+
+// obra query on a written library: an answer inside the grid exits 0, one
+// just past its last index_1 is reported as extrapolation and exits 1.
+TEST(Query, CommandLineRefusesExtrapolation) {
+  fs::path d = obra::test::scratch("plan_test", "query");
+  std::ofstream(d / "q.lib") << "library (q) { cell (sky130_fd_sc_hd__q1) { pin (A) { direction : input ; }\n"
+                                "pin (Y) { direction : output ; function : \"(!A)\" ; timing () { related_pin : \"A\" ;\n"
+                                "cell_fall (t) { index_1 (\"0.1, 0.2\") ; index_2 (\"0.01, 0.02\") ; values (\"1.0, 2.0\", \"3.0, 5.0\") ; }\n"
+                                "fall_transition (t) { index_1 (\"0.1, 0.2\") ; index_2 (\"0.01, 0.02\") ; values (\"0.5, 0.7\", \"0.6, 0.9\") ; }\n"
+                                "} } } }\n";
+  std::string base = "query --lib " + (d / "q.lib").string() + " --cell q1 --arc 'A->Y' --edge fall --load 0.015 --slew ";
+  EXPECT_EQ(run_obra(base + "0.15", d / "inside"), 0) << obra::test::slurp(d / "inside");
+  // (1 - 0.5)(0.5*1 + 0.5*2) + 0.5(0.5*3 + 0.5*5) = 0.75 + 2 = 2.75
+  EXPECT_NE(obra::test::slurp(d / "inside").find("cell_fall 2.75 ns"), std::string::npos) << obra::test::slurp(d / "inside");
+  EXPECT_EQ(run_obra(base + "0.2000001", d / "past"), 1);
+  EXPECT_NE(obra::test::slurp(d / "past").find("extrapolated"), std::string::npos) << obra::test::slurp(d / "past");
+  EXPECT_EQ(run_obra(base + "0.2", d / "edge"), 0);
+}

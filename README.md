@@ -54,6 +54,7 @@ Every command reads and writes one work folder, `build/obra/` (`--work`).
     obra fit
     obra write -o lib
     obra verify --dense
+    obra query --cell lpflow_clkinvkapwr_2 --arc 'A->Y' --edge rise --slew 0.1 --load 0.01
 
 - `plan` reads the kit's Liberty for the corner (units, thresholds,
   operating conditions, voltage_map, each cell's pins, function and grid),
@@ -99,7 +100,13 @@ Every command reads and writes one work folder, `build/obra/` (`--work`).
   `obra-plain:liberty:<cell>/tt/present` in `signoff/pending` with its
   measured error, and a listed cell must have none: verify exits 1 otherwise.
 
-`make lib` runs the five and merges `header.lib` and the cells of
+- `query` reads cell_<edge> and <edge>_transition from the written library
+  as STA does (bilinear in the written table). A slew or load outside the
+  written grid is reported as extrapolation, with its axis and distance, and
+  exits 1: no answer outside the characterised range (the seed *Cell
+  characterization data*, "Common Characterization Pitfalls", pitfall 1).
+
+`make lib` runs the first five and merges `header.lib` and the cells of
 `cells.list` into `lib/plain/tt_025C_1v80/obra_sky130_fd_sc_hd__tt_025C_1v80.lib`.
 It deletes the old merged file first; a failed point or a verify miss leaves
 its cell out of the merge, and `make lib` fails at the end where run failed
