@@ -248,7 +248,7 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
         for (size_t j = 0; j < k.index_2.size(); ++j) {
           auto ours = at.tables.at(name).lookup(k.index_1[i], k.index_2[j]);
           if (ours.extrapolated) continue;
-          kit.push_back({a.cell, a.id(), name, k.index_1[i], k.index_2[j], ours.value, k.values[i][j]});
+          kit.push_back({a.cell, a.id(), name, k.index_1[i], k.index_2[j], ours.value, k.values[i][j], a.timing_type + " " + a.timing_sense});
         }
     }
   }

@@ -1,6 +1,8 @@
 #include "verify/kit_compare.h"
 
+#include <algorithm>
 #include <cmath>
+#include <iterator>
 #include <limits>
 #include <map>
 #include <stdexcept>
@@ -34,6 +36,20 @@ KitMedians kit_medians(const std::vector<KitEntry>& entries) {
   for (const auto& n : names) m.per_arc.emplace_back(n, median(per_arc.at(n)));
   m.library = median(all);
   m.entries = all.size();
+  for (const KitEntry& e : entries) {
+    if (e.arc_class.empty()) continue;
+    const std::string kind = e.table.rfind("cell_", 0) == 0 ? "delay" : "transition";
+    auto it = std::find_if(m.histograms.begin(), m.histograms.end(),
+                           [&](const KitHistogram& h) { return h.arc_class == e.arc_class && h.kind == kind; });
+    if (it == m.histograms.end()) {
+      m.histograms.push_back({e.arc_class, kind, {}});
+      it = m.histograms.end() - 1;
+    }
+    const double pct = 100.0 * e.relative();
+    size_t bin = 0;
+    while (bin < std::size(kHistogramEdges) && !(pct < kHistogramEdges[bin])) ++bin;
+    ++it->counts[bin];
+  }
   return m;
 }
 

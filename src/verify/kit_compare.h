@@ -3,6 +3,7 @@
 // extracted) is signoff's reference check, not verify's.
 #pragma once
 
+#include <array>
 #include <cstddef>
 #include <string>
 #include <utility>
@@ -14,6 +15,7 @@ struct KitEntry {
   std::string cell, arc, table;  // table: cell_rise, cell_fall, rise_transition, fall_transition
   double index_1 = 0, index_2 = 0;  // ns, pF: a kit grid point
   double ours = 0, kit = 0;         // ns
+  std::string arc_class;            // e.g. "combinational negative_unate": the histograms' rows
   double relative() const;          // |ours - kit| / |kit|; infinite when kit is 0 and ours is not
 };
 
@@ -21,10 +23,18 @@ struct KitEntry {
 // first-appearance order, named cell:arc (Arc::id()'s form; an arc that
 // already starts with "cell:" is kept as it is). library: the median over
 // all entries. No entries, or a non-finite ours or kit, throws naming it.
+// Histogram bins of the relative error, in %: [0, 5), [5, 10), [10, 15),
+// [15, 25), [25, 50), [50, inf).
+constexpr double kHistogramEdges[] = {5, 10, 15, 25, 50};
+struct KitHistogram {
+  std::string arc_class, kind;  // kind: delay (cell_*) or transition (*_transition)
+  std::array<size_t, 6> counts{};
+};
 struct KitMedians {
   std::vector<std::pair<std::string, double>> per_arc;
   double library = 0;
   size_t entries = 0;
+  std::vector<KitHistogram> histograms;  // per arc class and kind, in first-appearance order
 };
 KitMedians kit_medians(const std::vector<KitEntry>& entries);
 

@@ -85,6 +85,15 @@ std::string report(const RunInfo& run, const std::vector<TableSummary>& tables, 
     o << "| arc | median % |\n|---|--:|\n";
     for (const auto& [arc, m] : kit.per_arc) o << row({arc, fmt("%.2f", 100.0 * m)});
     o << "\nLibrary median: " << fmt("%.2f", 100.0 * kit.library) << "% over " << kit.entries << " entries.\n";
+    if (!kit.histograms.empty()) {
+      o << "\nEntries per bin of the relative error, by arc class:\n\n";
+      o << "| arc class | tables | < 5% | 5-10% | 10-15% | 15-25% | 25-50% | >= 50% |\n|---|---|--:|--:|--:|--:|--:|--:|\n";
+      for (const auto& h : kit.histograms) {
+        std::vector<std::string> cells = {h.arc_class, h.kind};
+        for (size_t c : h.counts) cells.push_back(std::to_string(c));
+        o << row(cells);
+      }
+    }
   }
 
   o << "\n## Simulation count per arc\n\n";

@@ -35,3 +35,30 @@ TEST(VerifyKit, NoEntriesOrANonNumberThrows) {
   EXPECT_THROW(kit_medians({}), std::runtime_error);
   EXPECT_THROW(kit_medians({entry("A->Y", "cell_rise", std::nan(""), 1.0)}), std::runtime_error);
 }
+
+TEST(VerifyKit, HistogramsPerArcClassAndKindByHand) {
+  // ours against kit 1.0: relative errors 2%, 7%, 12%, 20%, 30% and 60%, in
+  // two classes and both kinds; a value on a bin's edge falls in the upper bin.
+  std::vector<KitEntry> e = {
+      {"c", "c:A->Y", "cell_rise", 0.1, 0.01, 1.02, 1.0, "combinational negative_unate"},
+      {"c", "c:A->Y", "cell_fall", 0.1, 0.01, 1.07, 1.0, "combinational negative_unate"},
+      {"c", "c:A->Y", "rise_transition", 0.1, 0.01, 1.12, 1.0, "combinational negative_unate"},
+      {"d", "d:A->X", "cell_rise", 0.1, 0.01, 1.20, 1.0, "combinational positive_unate"},
+      {"d", "d:A->X", "cell_fall", 0.1, 0.01, 0.70, 1.0, "combinational positive_unate"},
+      {"d", "d:A->X", "fall_transition", 0.1, 0.01, 1.60, 1.0, "combinational positive_unate"},
+      {"d", "d:A->X", "rise_transition", 0.1, 0.01, 1.05, 1.0, "combinational positive_unate"},
+  };
+  KitMedians m = kit_medians(e);
+  ASSERT_EQ(m.histograms.size(), 4u);
+  EXPECT_EQ(m.histograms[0].arc_class, "combinational negative_unate");
+  EXPECT_EQ(m.histograms[0].kind, "delay");
+  EXPECT_EQ(m.histograms[0].counts, (std::array<size_t, 6>{1, 1, 0, 0, 0, 0}));
+  EXPECT_EQ(m.histograms[1].kind, "transition");
+  EXPECT_EQ(m.histograms[1].counts, (std::array<size_t, 6>{0, 0, 1, 0, 0, 0}));
+  EXPECT_EQ(m.histograms[2].arc_class, "combinational positive_unate");
+  EXPECT_EQ(m.histograms[2].counts, (std::array<size_t, 6>{0, 0, 0, 1, 1, 0}));
+  // 1.05 is exactly 5% (to rounding): it sits on the edge of the first bin.
+  size_t low = m.histograms[3].counts[0] + m.histograms[3].counts[1];
+  EXPECT_EQ(low, 1u);
+  EXPECT_EQ(m.histograms[3].counts[5], 1u);
+}

@@ -96,7 +96,8 @@ Every command reads and writes one work folder, `build/obra/` (`--work`).
   `cells.list` (the cells whose every arc passed), the dense results under
   `build/obra/verify/`, and `reports/verify_plain_tt_025C_1v80.md` (unseen
   errors per table, the median against the kit's tables, the simulation
-  count per arc). A left-out cell needs its row
+  count per arc), with histograms of the error against the kit per arc
+  class and kind (delay, transition). A left-out cell needs its row
   `obra-plain:liberty:<cell>/tt/present` in `signoff/pending` with its
   measured error, and a listed cell must have none: verify exits 1 otherwise.
 

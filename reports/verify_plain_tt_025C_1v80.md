@@ -1,6 +1,6 @@
 # verify: plain, tt_025C_1v80
 
-Run: 2026-12-20 16:22 UTC, commit 2d26385 with uncommitted changes, `obra verify --dense -j 2 --work build/obra`
+Run: 2026-12-20 16:44 UTC, commit 6996202 with uncommitted changes, `obra verify --dense -j 2 --work build/obra`
 
 ## Unseen points
 
@@ -58,6 +58,15 @@ Relative error `|ours - kit| / |kit|` at each kit grid point of the same corner,
 
 Library median: 13.18% over 1568 entries.
 
+Entries per bin of the relative error, by arc class:
+
+| arc class | tables | < 5% | 5-10% | 10-15% | 15-25% | 25-50% | >= 50% |
+|---|---|--:|--:|--:|--:|--:|--:|
+| combinational negative_unate | delay | 39 | 51 | 29 | 50 | 22 | 5 |
+| combinational negative_unate | transition | 34 | 61 | 44 | 34 | 23 | 0 |
+| combinational positive_unate | delay | 71 | 126 | 135 | 193 | 63 | 0 |
+| combinational positive_unate | transition | 29 | 110 | 155 | 179 | 115 | 0 |
+
 ## Simulation count per arc
 
 The method's cost, information only: saved = kit-grid brute force - fit points.
@@ -86,7 +95,7 @@ The check's cost, not the method's: verify's direct runs.
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 99 | 80 | 179 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B | 110 | 90 | 200 |
 
-Wall time of verify's direct runs, all arcs in one pool, cache hits included: 2.3 s.
+Wall time of verify's direct runs, all arcs in one pool, cache hits included: 3.1 s.
 
 ## Cells
 
