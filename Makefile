@@ -15,7 +15,7 @@ TEST_SRC := $(sort $(wildcard tests/unit/*.cpp))
 TEST_OBJ := $(TEST_SRC:%.cpp=$(BUILD)/%.o)
 
 
-.PHONY: all check model lib samples signoff clean fixtures study
+.PHONY: all check model lib merge samples signoff clean fixtures study
 all: bin/obra
 
 bin/obra: $(LIB_OBJ) $(BUILD)/src/obra.o
@@ -85,12 +85,17 @@ lib: bin/obra
 	rm -f $(MERGED)
 	$(MAKE) --no-print-directory model
 	./bin/obra verify --dense -j $(JOBS) --work $(WORK); echo $$? > $(WORK)/verify.status
-	@test "$$(tail -n 1 $(LIBDIR)/header.lib)" = "}" || { echo "make lib: $(LIBDIR)/header.lib does not close its library group"; exit 1; }
-	{ sed '$$d' $(LIBDIR)/header.lib; while read -r c; do cat "$(LIBDIR)/cells/$$c.lib" || exit 1; done < $(LIBDIR)/cells.list; echo "}"; } > $(MERGED).tmp
-	mv $(MERGED).tmp $(MERGED)
-	@echo "make lib: $(MERGED) holds $$(wc -l < $(LIBDIR)/cells.list) cell(s)"
+	$(MAKE) --no-print-directory merge
 	@test "$$(cat $(WORK)/run.status)" = 0 || { echo "make lib: obra run had failed points (see above); their arcs are left out"; exit 1; }
 	@test "$$(cat $(WORK)/verify.status)" = 0 || { echo "make lib: obra verify found a left-out cell without its pending row, or a listed cell that passes (see above)"; exit 1; }
+
+# header.lib and the cells of cells.list (verify's, after make lib; write's,
+# after make model alone) into the merged library.
+merge:
+	@test "$$(tail -n 1 $(LIBDIR)/header.lib)" = "}" || { echo "make merge: $(LIBDIR)/header.lib does not close its library group"; exit 1; }
+	{ sed '$$d' $(LIBDIR)/header.lib; while read -r c; do cat "$(LIBDIR)/cells/$$c.lib" || exit 1; done < $(LIBDIR)/cells.list; echo "}"; } > $(MERGED).tmp
+	mv $(MERGED).tmp $(MERGED)
+	@echo "make merge: $(MERGED) holds $$(wc -l < $(LIBDIR)/cells.list) cell(s)"
 
 # The committed Liberty samples, regenerated from the built cells.
 samples:
