@@ -75,7 +75,7 @@ struct OutputCrossings {
 }  // namespace
 
 double ChainForm::window_s(double tramp_s, double load_f) const {
-  return t_edge_s + tramp_s + 2e-9 + 40e-9 * (load_f / 1e-12);
+  return spice::edge_window_seconds(tramp_s, load_f) - spice::kEdgeStartSeconds + t_edge_s;
 }
 
 double ChainForm::step_s(const std::vector<double>& theta, double tramp_s, double load_f) const {

@@ -18,6 +18,8 @@
 // slew_derate.
 #pragma once
 
+#include "spice/edge_window.h"
+
 #include <vector>
 
 #include "fit/fit_error.h"
@@ -46,9 +48,9 @@ struct EdgeResult {
 struct ChainForm {
   std::vector<IvTable> stages;  // stage 1 is driven by the input
   Thresholds th;
-  // The deck's edge start (plan::kEdgeStartSeconds): only the window's length
+  // The deck's edge start (spice::kEdgeStartSeconds): only the window's length
   // depends on it, since every node starts at its steady value.
-  double t_edge_s = 0.1e-9;
+  double t_edge_s = spice::kEdgeStartSeconds;
 
   // At least this many steps over the window, however slow the nodes.
   static constexpr int kMinSteps = 2000;
@@ -70,7 +72,7 @@ struct ChainForm {
   // a stage with no steady start, a bad argument.
   EdgeResult simulate(const std::vector<double>& theta, const Edge& e, double tramp_s, double load_f) const;
 
-  // The window's end, the deck's tstop rule: t_edge + tramp + 2 ns + 40 ns/pF * C.
+  // The window's end: the deck's tstop rule (spice/edge_window.h), from t_edge.
   double window_s(double tramp_s, double load_f) const;
   // The fixed RK4 step: min(window / kMinSteps, 0.5 / rate), rate the largest
   // row sum of G^1/2 M^-1 G^1/2 with G = diag(max|dI_k/dV_k|); without Miller

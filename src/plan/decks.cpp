@@ -8,6 +8,7 @@
 
 #include "plan/tsv.h"
 #include "spice/deck_template.h"
+#include "spice/edge_window.h"
 #include "units/units.h"
 
 namespace obra::plan {
@@ -67,12 +68,7 @@ EdgeTiming edge_timing(const Corner& c, double index_1, double index_2, bool ris
   double span = (rise ? th.slew_upper_rise - th.slew_lower_rise : th.slew_upper_fall - th.slew_lower_fall) / 100.0;
   EdgeTiming e;
   e.tramp = index_1 * th.slew_derate / span;
-  // Settling allowance: 2 ns for the cell's own stages plus 40 ns per pF of
-  // load, about 25 output time constants of the weakest lpflow output stage;
-  // a point that still has not settled fails rather than reading a short edge.
-  double load_f = index_2 * u.cap_f;
-  double settle_s = 2e-9 + 40e-9 * (load_f / 1e-12);
-  e.tstop = u.time_from_seconds(kEdgeStartSeconds + e.tramp * u.time_s + settle_s);
+  e.tstop = u.time_from_seconds(spice::edge_window_seconds(e.tramp * u.time_s, index_2 * u.cap_f));
   // Step: a twentieth of the ramp, between 0.5 ps and 5 ps.
   e.tmax = u.time_from_seconds(std::clamp(e.tramp * u.time_s / 20.0, 0.5e-12, 5e-12));
   return e;
@@ -99,7 +95,7 @@ jobs::DeckGroup arc_group(const Plan& plan, const Arc& arc, const std::vector<Po
       {"corner", c.name},          {"view", plan.view},             {"models", c.models_path},
       {"section", c.section},      {"netlist", cell.netlist},       {"temp", volts(c.temp)},
       {"supplies", supply_lines(plan, cell)}, {"side_inputs", side_lines(arc.side, c.vdd)},
-      {"tedge", u.deck_time(u.time_from_seconds(kEdgeStartSeconds))},     {"ports", join(cell.ports)}};
+      {"tedge", u.deck_time(u.time_from_seconds(spice::kEdgeStartSeconds))},     {"ports", join(cell.ports)}};
   jobs::DeckGroup g;
   g.name = arc.id();
   g.head = spice::render(t.head, head, t.path + " (head)");
@@ -154,7 +150,7 @@ jobs::DeckGroup pincap_group(const Plan& plan, const PinCap& pc, const std::stri
       {"cell", pc.cell}, {"pin", pc.pin}, {"corner", c.name}, {"view", plan.view}, {"models", c.models_path},
       {"section", c.section}, {"netlist", cell.netlist}, {"temp", volts(c.temp)},
       {"supplies", supply_lines(plan, cell)}, {"side_inputs", side_lines(pc.side, c.vdd)},
-      {"tedge", u.deck_time(u.time_from_seconds(kEdgeStartSeconds))}, {"loads", loads}, {"ports", join(cell.ports)}};
+      {"tedge", u.deck_time(u.time_from_seconds(spice::kEdgeStartSeconds))}, {"loads", loads}, {"ports", join(cell.ports)}};
   jobs::DeckGroup g;
   g.name = pc.cell + ":" + pc.pin + ":capacitance";
   g.head = spice::render(t.head, head, t.path + " (head)");
@@ -168,8 +164,8 @@ jobs::DeckGroup pincap_group(const Plan& plan, const PinCap& pc, const std::stri
       {"cload", u.deck_cap(pc.load)}, {"vdd", volts(c.vdd)},
       {"tramp_a", u.deck_time(a.tramp)}, {"tramp_b", u.deck_time(b.tramp)},
       {"tstep", u.deck_time(tmax)}, {"tstop", u.deck_time(tstop)}, {"tmax", u.deck_time(tmax)},
-      {"tedge", u.deck_time(u.time_from_seconds(kEdgeStartSeconds))},
-      {"ramp_end_a", u.deck_time(u.time_from_seconds(kEdgeStartSeconds) + a.tramp)}, {"ramp_end_b", u.deck_time(u.time_from_seconds(kEdgeStartSeconds) + b.tramp)}};
+      {"tedge", u.deck_time(u.time_from_seconds(spice::kEdgeStartSeconds))},
+      {"ramp_end_a", u.deck_time(u.time_from_seconds(spice::kEdgeStartSeconds) + a.tramp)}, {"ramp_end_b", u.deck_time(u.time_from_seconds(spice::kEdgeStartSeconds) + b.tramp)}};
   g.points.push_back({id, spice::render(t.stanza, v, t.path + " (point " + id + ")"), kPinCapMeasures});
   return g;
 }

@@ -20,10 +20,6 @@ struct EdgeTiming {
 // `rise`: the input's edge; thresholds of that edge set the ramp.
 EdgeTiming edge_timing(const Corner& c, double index_1, double index_2, bool rise);
 
-// The start of every input ramp, in seconds: the operating point at the
-// starting level holds until then.
-constexpr double kEdgeStartSeconds = 0.1e-9;
-
 // The measures each arc point reports.
 extern const std::vector<std::string> kArcMeasures;     // cell_rise, cell_fall, rise_transition, fall_transition, rise_end, fall_end
 extern const std::vector<std::string> kPinCapMeasures;  // rise_capacitance, fall_capacitance

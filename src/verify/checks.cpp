@@ -10,13 +10,15 @@
 
 namespace obra::verify {
 
-namespace {
-
-std::string fmt(const char* f, double x) {
+std::string format_figure(const char* f, double x) {
   char b[64];
   std::snprintf(b, sizeof b, f, x);
   return b;
 }
+
+namespace {
+
+std::string fmt(const char* f, double x) { return format_figure(f, x); }
 
 std::string at(const std::string& table, double index_1, double index_2, const std::string& kind) {
   return table + " " + fmt("%g", index_1) + " ns, " + fmt("%g", index_2) + " pF (" + kind + ")";

@@ -99,4 +99,7 @@ std::vector<CellVerdict> cell_verdicts(const std::vector<WrittenCell>& cells, co
 // which the cell column already says.
 std::string short_arc(const std::string& cell, const std::string& arc);
 
+// A number as verify's messages and report print it (printf format).
+std::string format_figure(const char* format, double x);
+
 }  // namespace obra::verify

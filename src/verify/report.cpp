@@ -10,11 +10,7 @@ namespace obra::verify {
 
 namespace {
 
-std::string fmt(const char* f, double x) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, x);
-  return b;
-}
+std::string fmt(const char* f, double x) { return format_figure(f, x); }
 
 // A Liberty when ("A&!B|C") may hold '|', which would split a table cell.
 std::string cell_text(const std::string& s) {

@@ -1,6 +1,6 @@
 # verify: plain, tt_025C_1v80
 
-Run: 2026-12-20 16:44 UTC, commit b392242 with uncommitted changes, `obra verify --dense -j 2 --work build/obra`
+Run: 2026-12-20 17:18 UTC, commit 30af21e with uncommitted changes, `obra verify --dense -j 2 --work build/obra`
 
 ## Unseen points
 
@@ -95,7 +95,7 @@ The check's cost, not the method's: verify's direct runs.
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 99 | 80 | 179 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B | 110 | 90 | 200 |
 
-Wall time of verify's direct runs, all arcs in one pool, cache hits included: 2.1 s.
+Wall time of verify's direct runs, all arcs in one pool, cache hits included: 1.9 s.
 
 ## Cells
 
