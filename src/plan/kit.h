@@ -43,13 +43,19 @@ struct Corner {
 
 struct KitPin {
   std::string name, direction, function;
+  bool clock = false;                     // clock : true
 };
 struct KitPgPin {
   std::string name, pg_type, voltage_name;
 };
 struct KitTiming {
-  std::string output, related_pin, timing_sense, timing_type, when;
-  std::vector<double> index_1, index_2;   // of its cell_rise table
+  std::string output;   // the pin whose group holds it: the output of a delay arc, the constrained pin of a constraint
+  std::string related_pin, timing_sense, timing_type, when;
+  std::vector<double> index_1, index_2;   // of its cell_rise table, else of its rise_constraint / fall_constraint (index_2 empty for a 1-D table)
+};
+struct KitLatch {
+  std::string iq, iq_n;       // latch ("IQ","IQ_N")
+  std::string data_in, enable;  // as written: "D", "SLEEP_B" (an active-low enable: "!G")
 };
 struct KitCell {
   std::string name;  // full name
@@ -57,6 +63,7 @@ struct KitCell {
   std::vector<KitPgPin> pg_pins;
   std::vector<KitTiming> timings;
   bool has_latch = false;
+  KitLatch latch;             // when has_latch
 };
 
 // $PDK_ROOT, or an error saying it is unset.

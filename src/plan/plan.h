@@ -64,6 +64,31 @@ struct Stage {
   int count = 0;       // sweep points per axis
   double cn0 = 0, cm0 = 0;     // the fit's fixed start for the stage's node and Miller capacitances, F
 };
+// One DC table of an enable arc's node graph (netlist/graph.h), swept by
+// templates/branch.sp over the subcircuit of its devices alone: the node
+// inner, the first gate outer, the second gate (if any) in a .control loop.
+struct BranchTable {
+  std::string arc;      // Arc::id()
+  std::string id;       // b1, b2, ...
+  std::string edges;    // the output edges whose graph uses it: "rise", "fall" or "rise fall"
+  std::string node;
+  std::vector<std::string> gates;    // 1 or 2 switching gate nets
+  std::map<std::string, bool> held;  // static gate nets (ports) at their levels
+  std::string subckt;                // its devices alone, in `netlist`
+  std::string netlist;
+  std::vector<std::string> ports;
+  double vlow = 0, vhigh = 0, vstep = 0;
+  int count = 0;        // sweep points per axis
+  int dims() const { return int(gates.size()) + 1; }
+};
+// A node of an enable arc's node graph.
+struct GraphNodeInfo {
+  std::string arc, net;
+  bool on_path = false;
+  std::string driver;   // on the path: the net before it; its Miller capacitance couples to that net
+  double cn0 = 0, cm0 = 0;   // on the path: the fit's start (F); off the path: cn0 is the device estimate that one shared factor scales
+  bool preset_rise = false, preset_fall = false;  // level before the measured edge of each output edge
+};
 struct PinCap {
   std::string cell, pin, output;
   std::map<std::string, bool> side;  // a sensitising state of the pin's first arc
@@ -77,6 +102,9 @@ struct Plan {
   std::vector<Point> points;
   std::vector<PinCap> pincaps;
   std::vector<Stage> stages;
+  std::vector<BranchTable> branches;
+  std::vector<GraphNodeInfo> graph_nodes;
+  std::vector<Constraint> constraints;
   int budget = 10;
   std::string design = kDefaultDesign;
   std::map<std::string, std::string> netlist_texts;  // cell -> subcircuit text, written by write()
@@ -87,6 +115,7 @@ struct Plan {
   static Plan read(const std::string& plan_dir);
   const CellInfo& cell(const std::string& name) const;
   const Arc& arc(const std::string& id) const;
+  const Constraint& constraint(const std::string& id) const;
 };
 
 // A point's name from its values, not its place in a grid, so its deck

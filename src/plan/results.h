@@ -31,11 +31,34 @@ struct IvValues {
   std::vector<double> current;   // amperes into the stage's output, [input step * count + output step]
   std::string key, failure;
 };
+// One DC table of a node graph (BranchTable): dims axes of count points
+// from vlow in steps of vstep; current[((k * count) + i) * count + j] at
+// second gate k, first gate i, node j (k absent for two axes).
+struct BranchValues {
+  std::string arc, branch;
+  int dims = 2;
+  double vlow = 0, vstep = 0;
+  int count = 0;
+  std::vector<double> current;   // amperes into the node
+  std::string key, failure;
+};
+// One bisection run of a constraint (latch_decks.h, ConstraintRun).
+struct ConstraintValues {
+  std::string constraint;    // Constraint::id()
+  bool data_rises = true;
+  std::vector<std::vector<double>> values;         // [i][j] on kit_index_1 x kit_index_2 (one column for min_pulse_width), ns
+  std::vector<std::vector<double>> unconstrained;  // the delay each grid point was judged against, ns
+  std::string key, failure;
+};
 struct Results {
   std::vector<PointValues> points;
   std::vector<PinCapValues> pincaps;
   std::vector<IvValues> ivs;
+  std::vector<BranchValues> branches;
+  std::vector<ConstraintValues> constraints;
   const IvValues& iv(const std::string& arc, const std::string& stage) const;
+  const BranchValues& branch(const std::string& arc, const std::string& id) const;
+  const ConstraintValues& constraint(const std::string& id, bool data_rises) const;
   size_t failed() const;
   void write(const std::string& results_dir, const std::string& corner) const;
   static Results read(const std::string& results_dir, const std::string& corner);

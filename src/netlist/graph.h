@@ -1,0 +1,75 @@
+// Sequential and fed-back paths (architecture section 5): the devices that
+// static levels hold off are pruned, and an arc whose path keeps feedback or
+// reconvergence (a latch's enable arc) becomes a node graph of branch tables
+// with its preset state.
+#pragma once
+
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "netlist/stages.h"
+#include "netlist/subckt.h"
+
+namespace obra::netlist {
+
+// The cell with every fet that a static level holds off removed, then, until
+// nothing changes, every device with a channel terminal on a net that no
+// other remaining device's channel or gate reaches and that is neither a
+// rail nor a port (a series partner left with no path). `levels` gives port
+// levels; internal nets take theirs by switch-level evaluation, as
+// stage_path does. Ports and devices' order are kept; `text` is rebuilt from
+// the remaining device lines. An internal net whose level depends on itself
+// (a stored state) is not static and prunes nothing.
+Subckt prune(const Subckt& s, const std::map<std::string, bool>& levels, const std::set<std::string>& rails);
+
+// One DC table of a node graph: the current that one or more series branches
+// drive into `node`, over their switching gate nets and the node. A branch is
+// a piece of the node's channel-connected component left when the node is
+// cut out (its devices joined through inner nets); branches of one node with
+// the same switching gates share a table.
+struct GraphBranch {
+  std::string node;                  // the net it drives
+  std::vector<std::string> gates;    // switching gate nets, 1 or 2: the table's axes before the node
+  std::map<std::string, bool> held;  // gate nets at a static level (ports), held there by the sweep
+  std::vector<std::string> devices;  // device names, in netlist order
+};
+
+struct GraphNode {
+  std::string net;
+  bool on_path = false;  // on the longest simple path from the related pin to the output
+  std::string driver;    // on the path: the net before it (the related pin for the first); "" off the path
+};
+
+struct NodeGraph {
+  // The path's nodes in order (the output last of them), then the nodes off
+  // the path in netlist order. A node is a switching net that gates a device
+  // or is the output; inner nets of series branches are not nodes.
+  std::vector<GraphNode> nodes;
+  std::vector<GraphBranch> branches;  // node by node in `nodes` order, then by first device
+  std::map<std::string, bool> preset; // each node's level before the measured edge
+};
+
+// The node graph of `related_pin` -> `output` with `statics` (ports held for
+// this edge, e.g. D=1) applied by prune(). `preset` is the sequence of port
+// levels that the edge deck applies before its measured edge (e.g. enable 1
+// D 0; enable 0 D 0; enable 0 D 1), on the whole cell, not the pruned one,
+// since the data pin changes during it; each step is evaluated at switch
+// level to a fixed point, a node that nothing drives keeps its level from the step
+// before, and the first step must set every node. The last step's levels are
+// the preset. Errors (NetlistError naming the cell, the arc and the reason):
+// a node's component that holds another node (a pass device between nodes);
+// a table over more than two switching gates; a node contended or left
+// unknown by the preset; no path to the output.
+NodeGraph node_graph(const Subckt& s, const std::string& related_pin, const std::string& output,
+                     const std::map<std::string, bool>& statics,
+                     const std::vector<std::map<std::string, bool>>& preset, const std::set<std::string>& rails);
+
+// The subcircuit of one table's devices alone, for its DC sweep: the kit's
+// device lines unchanged, named `name`; ports in this order: the rails that
+// its devices reach (in the cell's port order), the held gates, the
+// switching gates (in `gates` order), the node. Inner nets stay inside.
+Variant branch_subckt(const Subckt& s, const GraphBranch& b, const std::set<std::string>& rails, const std::string& name);
+
+}  // namespace obra::netlist
