@@ -19,9 +19,12 @@ namespace obra::netlist {
 // other remaining device's channel or gate reaches and that is neither a
 // rail nor a port (a series partner left with no path). `levels` gives port
 // levels; internal nets take theirs by switch-level evaluation, as
-// stage_path does. Ports and devices' order are kept; `text` is rebuilt from
-// the remaining device lines. An internal net whose level depends on itself
-// (a stored state) is not static and prunes nothing.
+// stage_path does. Ports and devices' order are kept; `text` is the cell's
+// text less the removed devices' lines (with their '+' lines). An internal
+// net whose level depends on itself (a stored state) or on a port without a
+// level is not static and prunes nothing. A level for a net that is not a
+// port, or for a rail, is an error, and so is a text whose device lines are
+// not where the devices say.
 Subckt prune(const Subckt& s, const std::map<std::string, bool>& levels, const std::set<std::string>& rails);
 
 // One DC table of a node graph: the current that one or more series branches
@@ -31,8 +34,8 @@ Subckt prune(const Subckt& s, const std::map<std::string, bool>& levels, const s
 // the same switching gates share a table.
 struct GraphBranch {
   std::string node;                  // the net it drives
-  std::vector<std::string> gates;    // switching gate nets, 1 or 2: the table's axes before the node
-  std::map<std::string, bool> held;  // gate nets at a static level (ports), held there by the sweep
+  std::vector<std::string> gates;    // switching gate nets, 1 or 2, from the rail side: the table's axes before the node
+  std::map<std::string, bool> held;  // gate nets at a static level (ports, or nets they set), held there by the sweep
   std::vector<std::string> devices;  // device names, in netlist order
 };
 
@@ -45,10 +48,14 @@ struct GraphNode {
 struct NodeGraph {
   // The path's nodes in order (the output last of them), then the nodes off
   // the path in netlist order. A node is a switching net that gates a device
-  // or is the output; inner nets of series branches are not nodes.
+  // or is the output, and from which the output can be reached; inner nets
+  // of series branches are not nodes, and a net that reaches no node (a
+  // load's output) is none either. Of several longest paths the first in
+  // netlist order is taken.
   std::vector<GraphNode> nodes;
   std::vector<GraphBranch> branches;  // node by node in `nodes` order, then by first device
   std::map<std::string, bool> preset; // each node's level before the measured edge
+  std::vector<std::string> pruned;    // the devices prune() removed: held off, then left with no path
 };
 
 // The node graph of `related_pin` -> `output` with `statics` (ports held for
@@ -57,19 +64,26 @@ struct NodeGraph {
 // D 0; enable 0 D 0; enable 0 D 1), on the whole cell, not the pruned one,
 // since the data pin changes during it; each step is evaluated at switch
 // level to a fixed point, a node that nothing drives keeps its level from the step
-// before, and the first step must set every node. The last step's levels are
-// the preset. Errors (NetlistError naming the cell, the arc and the reason):
-// a node's component that holds another node (a pass device between nodes);
-// a table over more than two switching gates; a node contended or left
-// unknown by the preset; no path to the output.
+// before, and the first step must set every node. Each step gives every
+// input port (a port on gates alone) and nothing else; the last one must
+// agree with `statics`. The last step's levels are the preset. Errors
+// (NetlistError naming the cell, the arc and the reason): a node's component
+// that holds another node (a pass device between nodes) or a port that is
+// not a rail; a table over more than two switching gates, or over none; a
+// node contended or left unknown by the preset, or a step that does not
+// settle (an oscillating loop); no path to the output; more than 65,536
+// simple paths from the related pin to the output.
 NodeGraph node_graph(const Subckt& s, const std::string& related_pin, const std::string& output,
                      const std::map<std::string, bool>& statics,
                      const std::vector<std::map<std::string, bool>>& preset, const std::set<std::string>& rails);
 
-// The subcircuit of one table's devices alone, for its DC sweep: the kit's
-// device lines unchanged, named `name`; ports in this order: the rails that
-// its devices reach (in the cell's port order), the held gates, the
-// switching gates (in `gates` order), the node. Inner nets stay inside.
+// The subcircuit of one table's devices alone, for its DC sweep: a comment
+// line saying what it is, then the kit's device lines unchanged, named
+// `name`; ports in this order: the rails that its devices reach (in the
+// cell's port order), the held gates (in name order), the switching gates
+// (in `gates` order), the node. Inner nets stay inside. A device not in the
+// cell, a port named twice, and a port or gate of the devices that is none
+// of these are errors.
 Variant branch_subckt(const Subckt& s, const GraphBranch& b, const std::set<std::string>& rails, const std::string& name);
 
 }  // namespace obra::netlist

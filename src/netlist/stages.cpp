@@ -1,5 +1,7 @@
 #include "netlist/stages.h"
 
+#include "netlist/graph.h"
+
 #include <algorithm>
 #include <cctype>
 #include <functional>
@@ -29,18 +31,8 @@ std::string device_at(const Subckt& s, const Device& d) {
   return s.name + "'s device " + d.name + " (netlist line " + std::to_string(d.line) + ")";
 }
 
-// What a device is to the split: a fet (channel drain-source, a gate), a
-// conductor (a resistor: always on between its two terminals), or nothing
-// at DC (a capacitor, a diode).
-struct Role {
-  enum Kind { fet, conductor, none } kind = none;
-  std::string a, b;  // channel terminals (fet: drain, source)
-  std::string gate;  // fets only
-  bool pfet = false;
-};
-
-Role role_of(const Subckt& s, const Device& d) {
-  Role r;
+Switch switch_of(const Subckt& s, const Device& d) {
+  Switch r;
   if (d.name.empty()) throw NetlistError(s.name + ": a device with no name");
   const char element = static_cast<char>(std::toupper(static_cast<unsigned char>(d.name[0])));
   const std::string model = lower(d.model);
@@ -49,7 +41,7 @@ Role role_of(const Subckt& s, const Device& d) {
       if (d.nodes.size() != 4)
         throw NetlistError(device_at(s, d) + ": a fet needs four nodes (d g s b), has " +
                            std::to_string(d.nodes.size()));
-      r.kind = Role::fet;
+      r.kind = Switch::fet;
       r.a = d.nodes[0];
       r.gate = d.nodes[1];
       r.b = d.nodes[2];
@@ -60,7 +52,7 @@ Role role_of(const Subckt& s, const Device& d) {
       // sky130_fd_pr__res_*: two terminals, a third (the body) on some models.
       if (d.nodes.size() < 2 || d.nodes.size() > 3)
         throw NetlistError(device_at(s, d) + ": a resistor needs two terminals (and a body)");
-      r.kind = Role::conductor;
+      r.kind = Switch::conductor;
       r.a = d.nodes[0];
       r.b = d.nodes[1];
       return r;
@@ -72,7 +64,7 @@ Role role_of(const Subckt& s, const Device& d) {
                        "flat cell");
   }
   if (element == 'R' || element == 'L') {
-    r.kind = Role::conductor;
+    r.kind = Switch::conductor;
     r.a = d.nodes.at(0);
     r.b = d.nodes.at(1);
     return r;
@@ -82,20 +74,13 @@ Role role_of(const Subckt& s, const Device& d) {
                      "' is not expected in a cell subcircuit");
 }
 
-std::vector<Role> roles_of(const Subckt& s) {
-  std::vector<Role> roles;
-  roles.reserve(s.devices.size());
-  for (const auto& d : s.devices) roles.push_back(role_of(s, d));
-  return roles;
-}
-
 std::string devices_of(const Subckt& s, const Component& c) {
   std::vector<std::string> names;
   for (size_t i : c.devices) names.push_back(s.devices[i].name);
   return join(names, " ");
 }
 
-std::vector<Component> split(const Subckt& s, const std::vector<Role>& roles,
+std::vector<Component> split(const Subckt& s, const std::vector<Switch>& switches,
                              const std::set<std::string>& rails) {
   bool rail_is_port = false;
   for (const auto& p : s.ports) rail_is_port = rail_is_port || rails.count(p);
@@ -111,9 +96,9 @@ std::vector<Component> split(const Subckt& s, const std::vector<Role>& roles,
     return i;
   };
   std::map<std::string, size_t> first_on_net;
-  for (size_t i = 0; i < roles.size(); ++i) {
-    if (roles[i].kind == Role::none) continue;
-    for (const std::string* net : {&roles[i].a, &roles[i].b}) {
+  for (size_t i = 0; i < switches.size(); ++i) {
+    if (switches[i].kind == Switch::none) continue;
+    for (const std::string* net : {&switches[i].a, &switches[i].b}) {
       if (rails.count(*net)) continue;
       auto [it, fresh] = first_on_net.emplace(*net, i);
       if (!fresh) parent[root(i)] = root(it->second);
@@ -122,24 +107,31 @@ std::vector<Component> split(const Subckt& s, const std::vector<Role>& roles,
 
   std::vector<Component> comps;
   std::map<size_t, size_t> comp_of_root;
-  for (size_t i = 0; i < roles.size(); ++i) {  // ascending, so components come in order of first device
-    if (roles[i].kind == Role::none) continue;
+  for (size_t i = 0; i < switches.size(); ++i) {  // ascending, so components come in order of first device
+    if (switches[i].kind == Switch::none) continue;
     auto [it, fresh] = comp_of_root.emplace(root(i), comps.size());
     if (fresh) comps.emplace_back();
     Component& c = comps[it->second];
     c.devices.push_back(i);
-    for (const std::string* net : {&roles[i].a, &roles[i].b})
+    for (const std::string* net : {&switches[i].a, &switches[i].b})
       if (!rails.count(*net)) c.channel_nets.insert(*net);
-    if (roles[i].kind == Role::fet) c.gate_nets.insert(roles[i].gate);
+    if (switches[i].kind == Switch::fet) c.gate_nets.insert(switches[i].gate);
   }
   return comps;
 }
 
 }  // namespace
 
+std::vector<Switch> switches_of(const Subckt& s) {
+  std::vector<Switch> switches;
+  switches.reserve(s.devices.size());
+  for (const auto& d : s.devices) switches.push_back(switch_of(s, d));
+  return switches;
+}
+
 std::vector<Component> channel_connected_components(const Subckt& s,
                                                     const std::set<std::string>& rails) {
-  return split(s, roles_of(s), rails);
+  return split(s, switches_of(s), rails);
 }
 
 namespace {
@@ -163,46 +155,19 @@ class Arc {
   Arc(const Subckt& s, const std::string& related_pin, const std::string& output,
       const std::map<std::string, bool>& side, const std::set<std::string>& rails)
       : s_(s), pin_(related_pin), out_(output), side_(side), rails_(rails),
-        roles_(roles_of(s)), comps_(split(s, roles_, rails)) {
+        switches_(switches_of(s)), comps_(split(s, switches_, rails)) {
     for (size_t c = 0; c < comps_.size(); ++c) {
       for (const auto& n : comps_[c].channel_nets) driver_[n] = c;
       for (const auto& n : comps_[c].gate_nets) gated_[n].push_back(c);
     }
-    for (const auto& r : roles_) {
-      if (r.kind != Role::fet) continue;
+    for (const auto& r : switches_) {
+      if (r.kind != Switch::fet) continue;
       for (const std::string* n : {&r.a, &r.b})
         if (rails_.count(*n)) (r.pfet ? pfet_rails_ : nfet_rails_).insert(*n);
     }
   }
 
-  StagePath path() {
-    check_pins();
-    propagate();
-    check_feedback();
-    check_two_inputs();
-    check_forks();
-    StagePath p = walk();
-    for (size_t k = 0; k < p.stages.size(); ++k) check_sensitised(p.stages[k], k + 1);
-    return p;
-  }
-
- private:
-  [[noreturn]] void fail(const std::string& reason) const {
-    throw NetlistError(s_.name + ", arc " + pin_ + " -> " + out_ + ": " + reason);
-  }
-
-  std::string component_name(size_t c) const {
-    return "the component of " + devices_of(s_, comps_[c]);
-  }
-
-  // The device whose drain or source is `net`, for a message.
-  std::string channel_device(const std::string& net) const {
-    for (size_t i = 0; i < roles_.size(); ++i)
-      if (roles_[i].kind != Role::none && (roles_[i].a == net || roles_[i].b == net))
-        return device_at(s_, s_.devices[i]);
-    return "no device";
-  }
-
+  // On the cell as given, before anything is pruned.
   void check_pins() const {
     const std::set<std::string> ports(s_.ports.begin(), s_.ports.end());
     if (!ports.count(pin_)) fail("related pin " + pin_ + " is not a port of the cell");
@@ -222,6 +187,34 @@ class Arc {
     if (driver_.count(pin_))
       fail("related pin " + pin_ + " is on the drain/source of " + channel_device(pin_) +
            ": a pass-transistor input is not a stage chain");
+  }
+
+  // On the pruned cell.
+  StagePath path() {
+    propagate();
+    find_loads();
+    check_feedback();
+    check_two_inputs();
+    StagePath p = walk();
+    for (size_t k = 0; k < p.stages.size(); ++k) check_sensitised(p.stages[k], k + 1);
+    return p;
+  }
+
+ private:
+  [[noreturn]] void fail(const std::string& reason) const {
+    throw NetlistError(s_.name + ", arc " + pin_ + " -> " + out_ + ": " + reason);
+  }
+
+  std::string component_name(size_t c) const {
+    return "the component of " + devices_of(s_, comps_[c]);
+  }
+
+  // The device whose drain or source is `net`, for a message.
+  std::string channel_device(const std::string& net) const {
+    for (size_t i = 0; i < switches_.size(); ++i)
+      if (switches_[i].kind != Switch::none && (switches_[i].a == net || switches_[i].b == net))
+        return device_at(s_, s_.devices[i]);
+    return "no device";
   }
 
   // Switching nets start as {related pin}; every component gated by a
@@ -244,22 +237,35 @@ class Arc {
     }
   }
 
-  // The on-path components that `c`'s channel nets gate (c itself left out),
-  // each with the net through which.
-  std::vector<std::pair<size_t, std::string>> successors(size_t c) const {
+  // The components that `c`'s channel nets gate (c itself left out), each
+  // with the net through which: all on the path, or the stages alone.
+  std::vector<std::pair<size_t, std::string>> successors(size_t c, bool stages_only = true) const {
     std::vector<std::pair<size_t, std::string>> next;
     for (const auto& m : comps_[c].channel_nets) {
       auto g = gated_.find(m);
       if (g == gated_.end()) continue;
       for (size_t d : g->second)
-        if (d != c && on_path_[d]) next.emplace_back(d, m);
+        if (d != c && (stages_only ? stage_[d] : on_path_[d])) next.emplace_back(d, m);
     }
     return next;
   }
 
+  // Stages: on-path components from which the output can be reached. The
+  // rest of the path is loads, whatever they drive.
+  void find_loads() {
+    stage_.assign(comps_.size(), false);
+    for (bool grew = true; grew;) {
+      grew = false;
+      for (size_t c = 0; c < comps_.size(); ++c) {
+        if (!on_path_[c] || stage_[c]) continue;
+        if (comps_[c].channel_nets.count(out_) || !successors(c).empty()) stage_[c] = grew = true;
+      }
+    }
+  }
+
   void check_feedback() const {
     for (size_t c = 0; c < comps_.size(); ++c) {
-      if (!on_path_[c]) continue;
+      if (!stage_[c]) continue;
       for (const auto& m : comps_[c].channel_nets)
         if (comps_[c].gate_nets.count(m))
           fail("feedback: " + component_name(c) + " drives its own gate net " + m +
@@ -291,7 +297,7 @@ class Arc {
       colour[c] = 2;
     };
     for (size_t c = 0; c < comps_.size(); ++c) {
-      if (!on_path_[c] || colour[c] != 0) continue;
+      if (!stage_[c] || colour[c] != 0) continue;
       // The root's entering net is a placeholder: a loop that closes at the
       // root starts after it, so it never shows in the message.
       stack.assign(1, {c, pin_});
@@ -301,7 +307,7 @@ class Arc {
 
   void check_two_inputs() const {
     for (size_t c = 0; c < comps_.size(); ++c) {
-      if (!on_path_[c]) continue;
+      if (!stage_[c]) continue;
       std::set<std::string> inputs;
       for (const auto& g : comps_[c].gate_nets)
         if (switching_.count(g)) inputs.insert(g);
@@ -311,47 +317,44 @@ class Arc {
     }
   }
 
-  void check_forks() const {
-    auto pin_next = gated_.find(pin_);
-    if (pin_next != gated_.end() && pin_next->second.size() > 1) {
-      std::vector<std::string> names;
-      for (size_t c : pin_next->second) names.push_back(component_name(c));
-      fail("a fork: related pin " + pin_ + " drives " + join(names, " and "));
-    }
-    for (size_t c = 0; c < comps_.size(); ++c) {
-      if (!on_path_[c]) continue;
-      std::vector<std::string> targets;
-      for (const auto& [d, net] : successors(c)) targets.push_back(component_name(d) + " (by " + net + ")");
-      if (comps_[c].channel_nets.count(out_)) targets.push_back("the output " + out_);
-      if (targets.size() > 1) fail("a fork: " + component_name(c) + " drives " + join(targets, " and "));
-    }
-  }
-
   StagePath walk() const {
     auto first = gated_.find(pin_);
     if (first == gated_.end())
-      fail("no path to the output: related pin " + pin_ + " is on no gate");
+      fail("no path to the output: related pin " + pin_ +
+           " is on no gate of a device that the side inputs leave in the cell");
+    auto stage = std::find_if(first->second.begin(), first->second.end(), [&](size_t c) { return stage_[c]; });
+    if (stage == first->second.end()) fail("no path to the output: " + dead_end(first->second.front()));
+
+    // After the two-input and feedback checks, every stage but the last has
+    // exactly one stage after it.
     StagePath p;
-    std::vector<std::string> nets{pin_};
     std::string input = pin_;
-    size_t c = first->second.front();
-    for (;;) {
+    for (size_t c = *stage;;) {
       Stage st{c, input, ""};
       if (comps_[c].channel_nets.count(out_)) {
         st.output = out_;
         p.stages.push_back(st);
         return p;
       }
-      const auto next = successors(c);  // one at most: forks were refused
-      if (next.empty())
-        fail("no path to the output: the path " + join(nets, " -> ") + " ends at " +
-             component_name(c) + ", which drives no further gate and not " + out_);
-      st.output = next.front().second;
+      const auto next = successors(c).front();
+      st.output = next.second;
       p.stages.push_back(st);
-      nets.push_back(st.output);
       input = st.output;
-      c = next.front().first;
+      c = next.first;
     }
+  }
+
+  // Where the path from component `c` ends, for a message: its first
+  // successor each time.
+  std::string dead_end(size_t c) const {
+    std::vector<std::string> nets{pin_};
+    for (auto next = successors(c, false); !next.empty(); next = successors(c, false)) {
+      nets.push_back(next.front().second);
+      c = next.front().first;
+      if (nets.size() > comps_.size()) break;  // a loop of loads
+    }
+    return "the path " + join(nets, " -> ") + " ends at " + component_name(c) +
+           ", which drives no further gate and not " + out_;
   }
 
   // A rail's level from the kind of channel on it.
@@ -374,9 +377,9 @@ class Arc {
       const std::string net = todo.back();
       todo.pop_back();
       for (size_t i : comps_[c].devices) {
-        const Role& r = roles_[i];
+        const Switch& r = switches_[i];
         if (r.a != net && r.b != net) continue;
-        if (r.kind == Role::fet) {
+        if (r.kind == Switch::fet) {
           const int g = gate_level(r.gate);
           if (g != (r.pfet ? low : high)) continue;  // off
         }
@@ -445,12 +448,12 @@ class Arc {
   const std::string pin_, out_;
   const std::map<std::string, bool>& side_;
   const std::set<std::string>& rails_;
-  const std::vector<Role> roles_;
+  const std::vector<Switch> switches_;
   const std::vector<Component> comps_;
   std::map<std::string, size_t> driver_;               // channel net -> its component
   std::map<std::string, std::vector<size_t>> gated_;  // gate net -> components it gates
   std::set<std::string> pfet_rails_, nfet_rails_;
-  std::vector<bool> on_path_;
+  std::vector<bool> on_path_, stage_;
   std::set<std::string> switching_;
   std::map<std::string, int> levels_;
   std::set<std::string> evaluating_;
@@ -460,7 +463,9 @@ class Arc {
 
 StagePath stage_path(const Subckt& s, const std::string& related_pin, const std::string& output,
                      const std::map<std::string, bool>& side, const std::set<std::string>& rails) {
-  return Arc(s, related_pin, output, side, rails).path();
+  Arc(s, related_pin, output, side, rails).check_pins();
+  const Subckt pruned = prune(s, side, rails);
+  return Arc(pruned, related_pin, output, side, rails).path();
 }
 
 namespace {

@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 
+#include "netlist/graph.h"
 #include "netlist/stages.h"
 #include "support.h"
 
@@ -191,13 +192,80 @@ TEST(StagePath, SideInputWithoutLevelIsAnError) {
   EXPECT_TRUE(says(m, "input pin A has no level")) << m;
 }
 
+TEST(StagePath, KitLatchDataArcIsTwoStages) {
+  // SLEEP_B high holds the feedback's X3 and X4 off and leaves X0 and X2
+  // with no path; a_629_21#'s inverter is then a load on a_476_47#.
+  const auto s = kit_cell("lpflow_inputisolatch_1");
+  const auto p = stage_path(s, "D", "Q", {{"SLEEP_B", true}}, rails);
+  ASSERT_EQ(p.stages.size(), 2u);
+  EXPECT_EQ(p.stages[0].input, "D");
+  EXPECT_EQ(p.stages[0].output, "a_476_47#");
+  EXPECT_EQ(p.stages[1].input, "a_476_47#");
+  EXPECT_EQ(p.stages[1].output, "Q");
+
+  // Components of the pruned cell.
+  const auto comps = channel_connected_components(prune(s, {{"SLEEP_B", true}}, rails), rails);
+  EXPECT_EQ(comps.at(p.stages[0].component).devices.size(), 4u);  // X5 X7 X13 X15
+  EXPECT_EQ(comps.at(p.stages[0].component).gate_nets, (Nets{"D", "a_193_47#", "a_27_47#"}));
+  EXPECT_EQ(comps.at(p.stages[1].component).channel_nets, Nets{"Q"});
+
+  // Closed, D reaches nothing.
+  const auto m = error_of([&] { stage_path(s, "D", "Q", {{"SLEEP_B", false}}, rails); });
+  EXPECT_TRUE(says(m, "arc D -> Q: no path to the output: related pin D is on no gate")) << m;
+}
+
 TEST(StagePath, KitLatchIsFeedback) {
-  const auto m = error_of([] {
-    stage_path(kit_cell("lpflow_inputisolatch_1"), "D", "Q", {{"SLEEP_B", true}}, rails);
-  });
-  EXPECT_TRUE(says(m, "sky130_fd_sc_hd__lpflow_inputisolatch_1, arc D -> Q")) << m;
-  EXPECT_TRUE(says(m, "feedback")) << m;
-  EXPECT_TRUE(says(m, "a_629_21#")) << m;
+  // The enable arc keeps its loop: a node graph (netlist/graph.h), not stages.
+  for (bool d : {false, true}) {
+    const auto m = error_of([&] {
+      stage_path(kit_cell("lpflow_inputisolatch_1"), "SLEEP_B", "Q", {{"D", d}}, rails);
+    });
+    EXPECT_TRUE(says(m, "sky130_fd_sc_hd__lpflow_inputisolatch_1, arc SLEEP_B -> Q: feedback")) << m;
+    EXPECT_TRUE(says(m, "a_476_47# -> a_629_21# -> a_476_47#")) << m;
+  }
+}
+
+// Every arc of the five combinational cells, with each side state, as the
+// stage split gave it before pruning and loads: the same components (of the
+// pruned cell) and nets, or the same refusal.
+TEST(StagePath, CombinationalCellsKeepTheirStages) {
+  struct Case {
+    std::string cell, pin, out;
+    std::map<std::string, bool> side;
+    std::vector<Stage> stages;  // empty: not sensitised
+  };
+  const std::vector<Case> cases{
+      {"lpflow_clkinvkapwr_2", "A", "Y", {}, {{0, "A", "Y"}}},
+      {"lpflow_clkbufkapwr_8", "A", "X", {}, {{1, "A", "a_110_47#"}, {0, "a_110_47#", "X"}}},
+      {"lpflow_inputiso1p_1", "A", "X", {{"SLEEP", false}}, {{0, "A", "a_68_297#"}, {1, "a_68_297#", "X"}}},
+      {"lpflow_inputiso1p_1", "A", "X", {{"SLEEP", true}}, {}},
+      {"lpflow_inputiso1p_1", "SLEEP", "X", {{"A", false}}, {{0, "SLEEP", "a_68_297#"}, {1, "a_68_297#", "X"}}},
+      {"lpflow_inputiso1p_1", "SLEEP", "X", {{"A", true}}, {}},
+      {"lpflow_isobufsrc_4", "A", "X", {{"SLEEP", false}}, {{1, "A", "a_419_21#"}, {0, "a_419_21#", "X"}}},
+      {"lpflow_isobufsrc_4", "A", "X", {{"SLEEP", true}}, {}},
+      {"lpflow_isobufsrc_4", "SLEEP", "X", {{"A", false}}, {}},
+      {"lpflow_isobufsrc_4", "SLEEP", "X", {{"A", true}}, {{0, "SLEEP", "X"}}},
+      {"lpflow_inputiso0n_1", "A", "X", {{"SLEEP_B", false}}, {}},
+      {"lpflow_inputiso0n_1", "A", "X", {{"SLEEP_B", true}}, {{1, "A", "a_59_75#"}, {0, "a_59_75#", "X"}}},
+      {"lpflow_inputiso0n_1", "SLEEP_B", "X", {{"A", false}}, {}},
+      {"lpflow_inputiso0n_1", "SLEEP_B", "X", {{"A", true}}, {{1, "SLEEP_B", "a_59_75#"}, {0, "a_59_75#", "X"}}},
+  };
+  for (const auto& c : cases) {
+    const auto s = kit_cell(c.cell);
+    SCOPED_TRACE(c.cell + " " + c.pin + " -> " + c.out);
+    if (c.stages.empty()) {
+      const auto m = error_of([&] { stage_path(s, c.pin, c.out, c.side, rails); });
+      EXPECT_TRUE(says(m, "the side inputs do not sensitise the arc")) << m;
+      continue;
+    }
+    const auto p = stage_path(s, c.pin, c.out, c.side, rails);
+    ASSERT_EQ(p.stages.size(), c.stages.size());
+    for (size_t k = 0; k < c.stages.size(); ++k) {
+      EXPECT_EQ(p.stages[k].component, c.stages[k].component);
+      EXPECT_EQ(p.stages[k].input, c.stages[k].input);
+      EXPECT_EQ(p.stages[k].output, c.stages[k].output);
+    }
+  }
 }
 
 // ---- stage_path: what is refused ----------------------------------------------
@@ -220,11 +288,15 @@ TEST(StagePath, TwoSwitchingInputsIsAnError) {
   EXPECT_TRUE(says(m, "A and n1")) << m;
 }
 
-TEST(StagePath, ForkIsAnError) {
+TEST(StagePath, SecondOutputIsALoad) {
+  // n1 drives the inverters of Y and Z; for either arc the other is a load.
   const auto s = hand_cell("fork");
   for (const char* out : {"Y", "Z"}) {
-    const auto m = error_of([&] { stage_path(s, "A", out, {}, rails); });
-    EXPECT_TRUE(says(m, "a fork")) << m;
+    const auto p = stage_path(s, "A", out, {}, rails);
+    ASSERT_EQ(p.stages.size(), 2u) << out;
+    EXPECT_EQ(p.stages[0].output, "n1");
+    EXPECT_EQ(p.stages[1].input, "n1");
+    EXPECT_EQ(p.stages[1].output, out);
   }
 }
 

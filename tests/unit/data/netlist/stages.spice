@@ -25,7 +25,8 @@ X4 Y A a_1# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X5 a_1# n1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .ends
 
-* One inverter's output n1 drives two output inverters: a fork.
+* One inverter's output n1 drives two output inverters: for the arc to
+* either output, the other output's inverter is a load on n1.
 .subckt fork A VGND VNB VPB VPWR Y Z
 X0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
 X1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
