@@ -53,6 +53,17 @@ double beyond(const std::vector<double>& axis, double x) {
 void Table::validate() const {
   const std::string where = source.empty() ? std::string("table: ") : source + ": ";
   check_axis(index_1, "index_1", where);
+  if (one_dimensional()) {
+    if (values.size() != 1)
+      throw std::runtime_error(where + "a 1-D table (no index_2) needs one values row, not " + std::to_string(values.size()));
+    if (values[0].size() != index_1.size())
+      throw std::runtime_error(where + "values has " + std::to_string(values[0].size()) + " entries but index_1 has " +
+                               std::to_string(index_1.size()) + " points");
+    for (size_t i = 0; i < values[0].size(); ++i)
+      if (!std::isfinite(values[0][i]))
+        throw std::runtime_error(where + "values entry " + std::to_string(i + 1) + " is not finite");
+    return;
+  }
   check_axis(index_2, "index_2", where);
   if (values.size() != index_1.size())
     throw std::runtime_error(where + "values has " + std::to_string(values.size()) +
@@ -71,12 +82,18 @@ void Table::validate() const {
 
 Table::Lookup Table::lookup(double x1, double x2) const {
   validate();
-  if (!std::isfinite(x1) || !std::isfinite(x2))
+  if (!std::isfinite(x1) || (!one_dimensional() && !std::isfinite(x2)))
     throw std::runtime_error((source.empty() ? std::string("table") : source) +
                              ": lookup at a non-finite point (" + num(x1) + ", " + num(x2) + ")");
   size_t i = 0, j = 0;
   double t1 = 0, t2 = 0;
   locate(index_1, x1, i, t1);
+  if (one_dimensional()) {
+    const double v = (1 - t1) * values[0][i] + t1 * values[0][i + 1];
+    const bool out = x1 < index_1.front() || x1 > index_1.back();
+    const double d = beyond(index_1, x1);
+    return {v, out, out ? "index_1" : "", d, d, 0.0};
+  }
   locate(index_2, x2, j, t2);
   // Written so that t = 0 or 1 returns the grid value exactly.
   const double v = (1 - t1) * (1 - t2) * values[i][j] + (1 - t1) * t2 * values[i][j + 1] +
@@ -112,7 +129,8 @@ Table table_from_group(const Group& g) {
   };
   Table t;
   t.index_1 = numbers(need("index_1"));
-  t.index_2 = numbers(need("index_2"));
+  const bool constraint = g.type == "rise_constraint" || g.type == "fall_constraint";
+  if (!constraint || g.attribute("index_2")) t.index_2 = numbers(need("index_2"));
   t.values = rows(need("values"));
   t.source = where;
   t.validate();

@@ -9,11 +9,15 @@
 
 namespace obra::liberty {
 
+// A 1-D table (a min_pulse_width's rise_constraint) has an empty index_2
+// and one row, values[0][i] at index_1[i], as Liberty writes it.
 struct Table {
   std::vector<double> index_1;              // input transition (ns), strictly increasing
-  std::vector<double> index_2;              // output load (pF), strictly increasing
+  std::vector<double> index_2;              // output load (pF), strictly increasing; empty for 1-D
   std::vector<std::vector<double>> values;  // values[i][j] at (index_1[i], index_2[j])
   std::string source;  // "file:line: cell_rise (...)" for messages; may be empty
+
+  bool one_dimensional() const { return index_2.empty(); }
 
   // Sizes agree, >= 2 points per axis, strictly increasing, all finite;
   // otherwise throws std::runtime_error naming the source and the fault.
@@ -32,12 +36,14 @@ struct Table {
   // table. Outside the grid: linear extrapolation from the end cell, with
   // extrapolated = true; the caller decides whether that is acceptable.
   // A point exactly on the first or last index value is inside.
-  // Validates the table first; a non-finite x1 or x2 throws.
+  // Validates the table first; a non-finite x1 or x2 throws. A 1-D table is
+  // linear in index_1 and ignores x2.
   Lookup lookup(double x1, double x2) const;
 };
 
 // A table group such as cell_rise ("del_1_7_7") { index_1 (...); index_2
-// (...); values (...); }, validated. Errors name the file and line.
+// (...); values (...); }, validated. Errors name the file and line. Only a
+// rise_constraint or fall_constraint may lack index_2 (a 1-D table).
 Table table_from_group(const Group& g);
 
 }  // namespace obra::liberty

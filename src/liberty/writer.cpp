@@ -1,5 +1,6 @@
 #include "liberty/writer.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <stdexcept>
@@ -39,21 +40,46 @@ Group group(const std::string& type, std::vector<std::string> args) {
   return g;
 }
 
+bool constraint_table(const std::string& type) { return type == "rise_constraint" || type == "fall_constraint"; }
+
 Group table_group(const std::string& type, const TableOut& t) {
-  if (t.index_1.size() < 2 || t.index_2.size() < 2 || t.values.size() != t.index_1.size())
+  const bool one_d = t.index_2.empty();
+  if (one_d && !constraint_table(type)) throw std::runtime_error(type + ": a delay table needs index_2");
+  const size_t rows_wanted = one_d ? 1 : t.index_1.size();
+  const size_t row_length = one_d ? t.index_1.size() : t.index_2.size();
+  if (t.index_1.size() < 2 || (!one_d && t.index_2.size() < 2) || t.values.size() != rows_wanted)
     throw std::runtime_error(type + ": table of the wrong shape");
-  Group g = group(type, {template_name(t.index_1.size(), t.index_2.size())});
+  std::string name = constraint_table(type) ? constraint_template_name(t.index_1.size(), t.index_2.size())
+                                            : template_name(t.index_1.size(), t.index_2.size());
+  Group g = group(type, {name});
   g.attributes.push_back(complex_attr("index_1", {{number_list(t.index_1), true}}));
-  g.attributes.push_back(complex_attr("index_2", {{number_list(t.index_2), true}}));
+  if (!one_d) g.attributes.push_back(complex_attr("index_2", {{number_list(t.index_2), true}}));
   std::vector<Value> rows;
   for (const auto& r : t.values) {
-    if (r.size() != t.index_2.size()) throw std::runtime_error(type + ": a row of the wrong length");
+    if (r.size() != row_length) throw std::runtime_error(type + ": a row of the wrong length");
     for (double v : r)
       if (!std::isfinite(v)) throw std::runtime_error(type + ": a value that is not finite");
     rows.push_back({number_list(r), true});
   }
   g.attributes.push_back(complex_attr("values", rows));
   return g;
+}
+
+Group template_group(const std::string& name, const std::vector<std::string>& variables, const std::vector<size_t>& sizes) {
+  Group t = group("lu_table_template", {name});
+  for (size_t k = 0; k < variables.size(); ++k) t.attributes.push_back(word("variable_" + std::to_string(k + 1), variables[k]));
+  for (size_t k = 0; k < sizes.size(); ++k) {
+    std::vector<double> placeholder;
+    for (size_t i = 1; i <= sizes[k]; ++i) placeholder.push_back(double(i));
+    t.attributes.push_back(complex_attr("index_" + std::to_string(k + 1), {{number_list(placeholder), true}}));
+  }
+  return t;
+}
+
+template <typename T>
+void add_sorted(std::vector<T>& list, const T& item) {
+  auto at = std::lower_bound(list.begin(), list.end(), item);
+  if (at == list.end() || *at != item) list.insert(at, item);
 }
 
 }  // namespace
@@ -67,6 +93,22 @@ std::string liberty_number(double v) {
 
 std::string template_name(size_t n1, size_t n2) {
   return "del_1_" + std::to_string(n1) + "_" + std::to_string(n2);
+}
+
+std::string constraint_template_name(size_t n1, size_t n2) {
+  if (n2 == 0) return "constraint_" + std::to_string(n1);
+  return "vio_" + std::to_string(n1) + "_" + std::to_string(n2);
+}
+
+void declare_templates(HeaderOut& h, const CellOut& c) {
+  for (const auto& p : c.pins)
+    for (const auto& t : p.timings)
+      for (const auto& [type, table] : t.tables) {
+        const size_t n1 = table.index_1.size(), n2 = table.index_2.size();
+        if (!constraint_table(type)) add_sorted(h.table_sizes, {n1, n2});
+        else if (n2 == 0) add_sorted(h.pulse_sizes, n1);
+        else add_sorted(h.constraint_sizes, {n1, n2});
+      }
 }
 
 Group header_group(const HeaderOut& h) {
@@ -103,23 +145,28 @@ Group header_group(const HeaderOut& h) {
   oc.attributes.push_back(number_attr("temperature", h.temperature));
   oc.attributes.push_back(number_attr("voltage", h.voltage));
   lib.groups.push_back(oc);
-  for (const auto& [n1, n2] : h.table_sizes) {
-    Group t = group("lu_table_template", {template_name(n1, n2)});
-    t.attributes.push_back(word("variable_1", "input_net_transition"));
-    t.attributes.push_back(word("variable_2", "total_output_net_capacitance"));
-    std::vector<double> i1, i2;
-    for (size_t i = 1; i <= n1; ++i) i1.push_back(double(i));
-    for (size_t i = 1; i <= n2; ++i) i2.push_back(double(i));
-    t.attributes.push_back(complex_attr("index_1", {{number_list(i1), true}}));
-    t.attributes.push_back(complex_attr("index_2", {{number_list(i2), true}}));
-    lib.groups.push_back(t);
-  }
+  for (const auto& [n1, n2] : h.table_sizes)
+    lib.groups.push_back(template_group(template_name(n1, n2), {"input_net_transition", "total_output_net_capacitance"}, {n1, n2}));
+  for (const auto& [n1, n2] : h.constraint_sizes)
+    lib.groups.push_back(template_group(constraint_template_name(n1, n2), {"related_pin_transition", "constrained_pin_transition"}, {n1, n2}));
+  for (size_t n1 : h.pulse_sizes)
+    lib.groups.push_back(template_group(constraint_template_name(n1, 0), {"related_pin_transition"}, {n1}));
   return lib;
 }
 
 Group cell_group(const CellOut& c) {
   Group cell = group("cell", {c.name});
   cell.attributes.push_back(number_attr("area", c.area));
+  if (c.latch) {
+    const LatchOut& l = *c.latch;
+    if (l.iq.empty() || l.data_in.empty() || l.enable.empty())
+      throw std::runtime_error(c.name + ": a latch group needs its state, data_in and enable");
+    Group g = group("latch", {l.iq});
+    if (!l.iq_n.empty()) g.args.push_back(l.iq_n);
+    g.attributes.push_back(quoted("data_in", l.data_in));
+    g.attributes.push_back(quoted("enable", l.enable));
+    cell.groups.push_back(g);
+  }
   for (const auto& pg : c.pg_pins) {
     Group g = group("pg_pin", {pg.name});
     g.attributes.push_back(word("pg_type", pg.pg_type));
@@ -129,6 +176,7 @@ Group cell_group(const CellOut& c) {
   for (const auto& p : c.pins) {
     Group g = group("pin", {p.name});
     g.attributes.push_back(word("direction", p.direction));
+    if (p.clock) g.attributes.push_back(word("clock", "true"));
     if (!p.function.empty()) g.attributes.push_back(quoted("function", p.function));
     if (p.rise_capacitance && p.fall_capacitance) {
       g.attributes.push_back(number_attr("capacitance", (*p.rise_capacitance + *p.fall_capacitance) / 2));
@@ -142,7 +190,8 @@ Group cell_group(const CellOut& c) {
     for (const auto& t : p.timings) {
       Group tg = group("timing", {});
       tg.attributes.push_back(quoted("related_pin", t.related_pin));
-      tg.attributes.push_back(word("timing_sense", t.timing_sense));
+      if (!t.related_output_pin.empty()) tg.attributes.push_back(quoted("related_output_pin", t.related_output_pin));
+      if (!t.timing_sense.empty()) tg.attributes.push_back(word("timing_sense", t.timing_sense));
       tg.attributes.push_back(word("timing_type", t.timing_type));
       if (!t.when.empty()) {
         tg.attributes.push_back(quoted("when", t.when));

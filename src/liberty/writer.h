@@ -25,19 +25,23 @@ struct HeaderOut {
   double slew_derate = 1;
   std::map<std::string, double> voltage_map;
   std::vector<std::pair<size_t, size_t>> table_sizes;   // one lu_table_template per (index_1, index_2) size
+  std::vector<std::pair<size_t, size_t>> constraint_sizes;  // setup and hold: vio_<n1>_<n2>
+  std::vector<size_t> pulse_sizes;                       // min_pulse_width (1-D): constraint_<n1>
   std::string comment;            // what made it
 };
 
 struct TableOut {
-  std::vector<double> index_1, index_2;
-  std::vector<std::vector<double>> values;   // values[i][j]
+  std::vector<double> index_1, index_2;      // index_2 empty: a 1-D constraint table
+  std::vector<std::vector<double>> values;   // values[i][j]; one row for a 1-D table
 };
 struct TimingOut {
-  std::string related_pin, timing_sense, timing_type, when;
-  std::vector<std::pair<std::string, TableOut>> tables;  // cell_rise, rise_transition, ...
+  std::string related_pin, timing_sense, timing_type, when;   // timing_sense "" for a constraint
+  std::string related_output_pin;                             // min_pulse_width
+  std::vector<std::pair<std::string, TableOut>> tables;  // cell_rise, rise_transition, ..., rise_constraint
 };
 struct PinOut {
   std::string name, direction, function, related_power_pin, related_ground_pin;
+  bool clock = false;                                       // clock : true
   std::optional<double> rise_capacitance, fall_capacitance;  // inputs
   std::optional<double> max_capacitance, max_transition;
   std::vector<TimingOut> timings;
@@ -45,15 +49,25 @@ struct PinOut {
 struct PgPinOut {
   std::string name, pg_type, voltage_name;
 };
+struct LatchOut {
+  std::string iq, iq_n, data_in, enable;   // latch ("IQ","IQ_N") { data_in : "D"; enable : "SLEEP_B"; }
+};
 struct CellOut {
   std::string name;
   double area = 0;
+  std::optional<LatchOut> latch;
   std::vector<PgPinOut> pg_pins;
   std::vector<PinOut> pins;
 };
 
 // Name of the table template of a size: del_1_13_13, as the kit's del_1_7_7.
 std::string template_name(size_t n1, size_t n2);
+// Name of a constraint template: vio_3_3 for setup and hold, constraint_3
+// for a 1-D pulse width (n2 = 0).
+std::string constraint_template_name(size_t n1, size_t n2);
+// Adds the template sizes that the cell's tables use to the header's lists,
+// each list kept sorted and without repeats.
+void declare_templates(HeaderOut& h, const CellOut& c);
 Group header_group(const HeaderOut& h);   // a library group with no cells
 Group cell_group(const CellOut& c);
 // Numbers as Liberty text: 7 significant digits (a femtosecond in ns tables).

@@ -181,7 +181,29 @@ KitCell read_cell(const liberty::Group& lib, const std::string& full_name) {
   }
   KitCell k;
   k.name = full_name;
-  k.has_latch = !cell->children("latch").empty();
+
+  // Sequential groups
+  for (const char* type : {"ff", "ff_bank", "latch_bank", "statetable"})
+    for (const auto* g : cell->children(type))
+      throw std::runtime_error(g->where() + ": cell " + full_name + " has a " + type +
+                               " group; only a single latch group is built");
+  auto latches = cell->children("latch");
+  if (latches.size() > 1)
+    throw std::runtime_error(latches[1]->where() + ": cell " + full_name + " has a second latch group");
+  if (!latches.empty()) {
+    const liberty::Group& g = *latches.front();
+    if (g.args.empty() || g.args[0].empty())
+      throw std::runtime_error(g.where() + ": the latch group of " + full_name + " names no state variable (latch (\"IQ\",\"IQ_N\"))");
+    k.has_latch = true;
+    k.latch.iq = g.args[0];
+    k.latch.iq_n = g.args.size() > 1 ? g.args[1] : "";
+    for (auto [name, field] : {std::pair{"data_in", &k.latch.data_in}, std::pair{"enable", &k.latch.enable}}) {
+      *field = unquote(g.simple(name).value_or(""));
+      if (field->empty())
+        throw std::runtime_error(g.where() + ": the latch group of " + full_name + " has no " + name);
+    }
+  }
+
   for (const auto* pg : cell->children("pg_pin"))
     k.pg_pins.push_back({pg->args.at(0), unquote(pg->require("pg_type")), unquote(pg->require("voltage_name"))});
   for (const auto* p : cell->children("pin")) {
@@ -189,6 +211,13 @@ KitCell read_cell(const liberty::Group& lib, const std::string& full_name) {
     pin.name = p->args.at(0);
     pin.direction = unquote(p->require("direction"));
     pin.function = unquote(p->simple("function").value_or(""));
+    if (auto clock = p->simple("clock")) {
+      std::string level = unquote(*clock);
+      if (level != "true" && level != "false")
+        throw std::runtime_error(p->attribute("clock")->where() + ": pin " + pin.name + " of " + full_name +
+                                 ": clock is '" + level + "', not true or false");
+      pin.clock = level == "true";
+    }
     k.pins.push_back(pin);
     for (const auto* t : p->children("timing")) {
       KitTiming kt;
@@ -197,6 +226,9 @@ KitCell read_cell(const liberty::Group& lib, const std::string& full_name) {
       kt.timing_sense = unquote(t->simple("timing_sense").value_or(""));
       kt.timing_type = unquote(t->simple("timing_type").value_or("combinational"));
       kt.when = unquote(t->simple("when").value_or(""));
+      kt.related_output_pin = unquote(t->simple("related_output_pin").value_or(""));
+      for (const auto& sub : t->groups) kt.tables.push_back(sub.type);
+      // The grid: a delay table's, else a constraint table's (1-D for a pulse width).
       const liberty::Group* table = nullptr;
       for (const char* name : {"cell_rise", "cell_fall", "rise_constraint", "fall_constraint"}) {
         auto tables = t->children(name);

@@ -51,6 +51,8 @@ struct KitPgPin {
 struct KitTiming {
   std::string output;   // the pin whose group holds it: the output of a delay arc, the constrained pin of a constraint
   std::string related_pin, timing_sense, timing_type, when;
+  std::string related_output_pin;         // min_pulse_width: the output that judges the pulse
+  std::vector<std::string> tables;        // its table groups, in file order (cell_rise, rise_constraint, ...)
   std::vector<double> index_1, index_2;   // of its cell_rise table, else of its rise_constraint / fall_constraint (index_2 empty for a 1-D table)
 };
 struct KitLatch {
@@ -82,6 +84,9 @@ std::string model_section(const std::string& corner_name, const std::string& mod
 // Fills the header fields of `c` from the parsed library group.
 void read_header(const liberty::Group& library, Corner& c);
 // One cell (full name); an unknown one is an error naming the lpflow cells.
+// A latch group without data_in or enable, a second latch group, or another
+// sequential group (ff, ff_bank, latch_bank, statetable) is an error naming
+// the cell and the line.
 KitCell read_cell(const liberty::Group& library, const std::string& full_name);
 // SIZE w BY h of a MACRO in a LEF file, in um^2.
 double lef_area(const std::string& lef_path, const std::string& macro);

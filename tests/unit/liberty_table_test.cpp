@@ -191,3 +191,51 @@ TEST(LibertyTable, FromGroup) {
   EXPECT_NE(missing.find("table.lib:1:"), std::string::npos) << missing;
   EXPECT_NE(missing.find("no index_2"), std::string::npos) << missing;
 }
+
+TEST(LibertyTable, OneDimensionalConstraintTable) {
+  Group g = parse_text(
+      "rise_constraint (\"constraint_3\") {\n"
+      "  index_1(\"0.01, 0.5, 1.5\");\n"
+      "  values(\"0.2, 0.3, 0.5\");\n"
+      "}\n",
+      "pulse.lib");
+  Table t = table_from_group(g);
+  EXPECT_TRUE(t.one_dimensional());
+  EXPECT_EQ(t.values, (std::vector<std::vector<double>>{{0.2, 0.3, 0.5}}));
+  // Linear in index_1; index_2's argument is ignored, even when not finite.
+  EXPECT_NEAR(t.lookup(1.0, 0.0).value, 0.4, 1e-12);
+  EXPECT_NEAR(t.lookup(1.0, std::numeric_limits<double>::quiet_NaN()).value, 0.4, 1e-12);
+  EXPECT_DOUBLE_EQ(t.lookup(0.5, 7).value, 0.3);
+  auto inside = t.lookup(1.5, 0);
+  EXPECT_FALSE(inside.extrapolated);
+  auto past = t.lookup(1.6, 0);
+  EXPECT_TRUE(past.extrapolated);
+  EXPECT_EQ(past.axis, "index_1");
+  EXPECT_NEAR(past.distance, 0.1, 1e-12);
+  EXPECT_NEAR(past.value, 0.52, 1e-12);
+  EXPECT_THROW(t.lookup(std::numeric_limits<double>::quiet_NaN(), 0), std::runtime_error);
+
+  // Two rows, a short row, a single point: each refused.
+  Table two_rows = t;
+  two_rows.values.push_back({1, 2, 3});
+  EXPECT_NE(failure_of(two_rows).find("a 1-D table (no index_2) needs one values row, not 2"), std::string::npos) << failure_of(two_rows);
+  Table short_row = t;
+  short_row.values[0].pop_back();
+  EXPECT_NE(failure_of(short_row).find("values has 2 entries but index_1 has 3"), std::string::npos) << failure_of(short_row);
+  Table one_point = t;
+  one_point.index_1 = {0.01};
+  one_point.values = {{0.2}};
+  EXPECT_NE(failure_of(one_point).find("index_1 has 1 point"), std::string::npos) << failure_of(one_point);
+  Table not_finite = t;
+  not_finite.values[0][1] = std::numeric_limits<double>::infinity();
+  EXPECT_NE(failure_of(not_finite).find("values entry 2 is not finite"), std::string::npos) << failure_of(not_finite);
+
+  // Only a constraint table may lack index_2; a fall_constraint may.
+  EXPECT_NO_THROW(table_from_group(parse_text("fall_constraint (c) {\n index_1(\"0.1, 1\");\n values(\"1, 2\");\n}\n", "f.lib")));
+  try {
+    table_from_group(parse_text("rise_transition (c) {\n index_1(\"0.1, 1\");\n values(\"1, 2\");\n}\n", "r.lib"));
+    ADD_FAILURE() << "a delay table without index_2 was read";
+  } catch (const std::runtime_error& e) {
+    EXPECT_NE(std::string(e.what()).find("no index_2"), std::string::npos) << e.what();
+  }
+}
