@@ -6,6 +6,7 @@
 #include <set>
 #include <stdexcept>
 
+#include "plan/deck_parts.h"
 #include "plan/tsv.h"
 #include "spice/deck_template.h"
 #include "spice/edge_window.h"
@@ -16,51 +17,7 @@ namespace obra::plan {
 const std::vector<std::string> kArcMeasures = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_end", "fall_end"};
 const std::vector<std::string> kPinCapMeasures = {"rise_capacitance", "fall_capacitance"};
 
-namespace {
-
-units::LibraryUnits lib_units(const Corner& c) {
-  return units::LibraryUnits::from_header(c.time_unit, c.cap_scale, c.cap_unit, c.voltage_unit);
-}
-
-std::string volts(double v) {
-  char buf[32];
-  std::snprintf(buf, sizeof buf, "%.6g", v);
-  return buf;
-}
-
-// Supplies from voltage_map for every pg_pin; every other port must be a signal pin.
-std::string supply_lines(const Plan& plan, const CellInfo& cell) {
-  std::string s;
-  for (const auto& pg : cell.pg_pins) {
-    auto it = plan.corner.voltage_map.find(pg.voltage_name);
-    if (it == plan.corner.voltage_map.end())
-      throw std::runtime_error(cell.name + ": pg_pin " + pg.name + " voltage " + pg.voltage_name + " is not in voltage_map");
-    s += "V" + pg.name + " " + pg.name + " 0 " + volts(it->second) + "\n";
-  }
-  for (const auto& port : cell.ports) {
-    bool known = std::any_of(cell.pg_pins.begin(), cell.pg_pins.end(), [&](const PgPinInfo& g) { return g.name == port; }) ||
-                 std::any_of(cell.pins.begin(), cell.pins.end(), [&](const PinInfo& p) { return p.name == port; });
-    if (!known) throw std::runtime_error(cell.name + ": netlist port " + port + " is neither a pin nor a pg_pin of the kit's Liberty");
-  }
-  if (!s.empty()) s.pop_back();
-  return s;
-}
-
-std::string side_lines(const std::map<std::string, bool>& side, double vdd) {
-  if (side.empty()) return "* (none)";
-  std::string s;
-  for (const auto& [pin, level] : side) s += "V" + pin + " " + pin + " 0 " + (level ? volts(vdd) : std::string("0")) + "\n";
-  s.pop_back();
-  return s;
-}
-
-std::string join(const std::vector<std::string>& v) {
-  std::string s;
-  for (size_t i = 0; i < v.size(); ++i) s += (i ? " " : "") + v[i];
-  return s;
-}
-
-}  // namespace
+using namespace deck_parts;
 
 EdgeTiming edge_timing(const Corner& c, double index_1, double index_2, bool rise) {
   const auto& th = c.th;
