@@ -70,10 +70,12 @@ int cmd_plan(const std::vector<std::string>& args) {
     for (const auto& pt : p.points) n += pt.arc == a.id();
     std::cout << "  arc " << a.id() << "  " << a.timing_sense << "  " << n << " points\n";
   }
-  std::cout << "plan: " << p.cells.size() << " cell(s), " << p.arcs.size() << " arc(s), design " << p.design << ", budget " << p.budget << ": "
-            << p.points.size() << " fit points, " << p.pincaps.size() << " pin capacitance(s), " << p.stages.size()
-            << " DC sweep(s) (limit " << plan::kMaxDcSweeps << "); transients: run " << p.transients() << ", verify --dense at most "
-            << p.verify_transients() << " (limit " << plan::kMaxTransients << " for both)\n";
+  for (const auto& c : p.constraints) std::cout << "  constraint " << c.id() << "  related_pin " << c.related_pin << "\n";
+  std::cout << "plan: " << p.cells.size() << " cell(s), " << p.arcs.size() << " arc(s), " << p.constraints.size() << " constraint(s), design "
+            << p.design << ", budget " << p.budget << ": " << p.points.size() << " fit points, " << p.pincaps.size() << " pin capacitance(s), "
+            << p.stages.size() + p.branches.size() << " DC sweep(s) (limit " << plan::kMaxDcSweeps << "), " << p.dc_points() << " DC points (limit "
+            << plan::kMaxDcPoints << "); transients: run " << p.transients() << ", verify --dense at most " << p.verify_transients() << " (limit "
+            << plan::kMaxTransients << " for both)\n";
   return 0;
 }
 
@@ -99,7 +101,14 @@ int cmd_run(const std::vector<std::string>& args) {
     if (!pt.failure.empty()) std::cerr << "run: failed point " << pt.arc << " " << pt.point << " (" << pt.index_1 << " ns, " << pt.index_2 << " pF): " << pt.failure << "\n";
   for (const auto& pc : r.pincaps)
     if (!pc.failure.empty()) std::cerr << "run: failed capacitance " << pc.cell << " " << pc.pin << ": " << pc.failure << "\n";
-  std::cout << "run: " << r.points.size() << " points, " << r.pincaps.size() << " pin capacitance(s), " << failed << " failed; results in "
+  for (const auto& v : r.ivs)
+    if (!v.failure.empty()) std::cerr << "run: failed DC sweep " << v.arc << " " << v.stage << ": " << v.failure << "\n";
+  for (const auto& v : r.branches)
+    if (!v.failure.empty()) std::cerr << "run: failed DC table " << v.arc << " " << v.branch << ": " << v.failure << "\n";
+  for (const auto& v : r.constraints)
+    if (!v.failure.empty()) std::cerr << "run: failed constraint " << v.constraint << " (data " << (v.data_rises ? "rise" : "fall") << "): " << v.failure << "\n";
+  std::cout << "run: " << r.points.size() << " points, " << r.pincaps.size() << " pin capacitance(s), " << r.ivs.size() + r.branches.size()
+            << " DC sweep(s), " << r.constraints.size() << " constraint run(s), " << failed << " failed; results in "
             << work << "/results/" << p.view << "/" << p.corner.name << ".tsv\n";
   return failed ? 1 : 0;
 }
@@ -117,9 +126,7 @@ int cmd_fit(const std::vector<std::string>& args) {
   size_t failed = 0;
   for (const auto& f : fits) {
     if (f.failure.empty()) {
-      std::cout << "fit: " << f.arc << ": capacitances";
-      for (double th : f.theta) std::cout << " " << std::exp(th) * 1e15 << " fF";
-      std::cout << "\n";
+      std::cout << "fit: " << f.arc << ": " << plan::theta_text(p, p.arc(f.arc), f.theta) << "\n";
     } else {
       ++failed;
       std::cerr << "fit: " << f.arc << " failed (the arc is left out): " << f.failure << "\n";

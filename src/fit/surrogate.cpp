@@ -12,7 +12,8 @@ namespace {
 
 void check_setup(const ArcSetup& s) {
   auto positive = [](double v) { return std::isfinite(v) && v > 0; };
-  if (s.form.stages.empty()) throw FitError("arc setup: the form has no stage");
+  if (s.graph) s.graph->validate();
+  else if (s.form.stages.empty()) throw FitError("arc setup: the form has no stage");
   if (!positive(s.slew_to_tramp)) throw FitError("arc setup: slew_to_tramp " + num(s.slew_to_tramp) + " is not positive");
   if (!positive(s.time_s) || !positive(s.cap_f)) throw FitError("arc setup: library units must be positive");
   if (!positive(s.floor_ns)) throw FitError("arc setup: the error floor " + num(s.floor_ns) + " ns is not positive");
@@ -46,10 +47,11 @@ Quantities Surrogate::form(double slew_ns, double load_pf) const {
   Quantities y;
   try {
     // The input's rising edge makes the output's rising edge on a positive-unate
-    // arc and its falling edge on a negative-unate one.
-    for (bool input_rises : {true, false}) {
-      const bool output_rises = input_rises == s.positive_unate;
-      const EdgeResult e = s.form.simulate(theta_, Edge{input_rises, output_rises}, tramp_s, load_f);
+    // arc and its falling edge on a negative-unate one; an edge-triggered arc
+    // makes both output edges from its one trigger edge.
+    for (bool output_rises : {true, false}) {
+      const bool input_rises = s.edge_triggered ? s.trigger_rises : output_rises == s.positive_unate;
+      const EdgeResult e = s.simulate(theta_, Edge{input_rises, output_rises}, tramp_s, load_f);
       y.q[output_rises ? kCellRise : kCellFall] = e.delay_s / s.time_s;
       y.q[output_rises ? kRiseTransition : kFallTransition] = e.transition_s / s.time_s;
     }
@@ -124,7 +126,7 @@ Surrogate Surrogate::fit(const ArcSetup& setup, const std::vector<TrainingPoint>
     return r;
   };
   const std::vector<double> theta0 =
-      setup.theta0.empty() ? std::vector<double>(setup.form.parameter_count(), std::log(1e-15)) : setup.theta0;
+      setup.theta0.empty() ? std::vector<double>(setup.parameter_count(), std::log(1e-15)) : setup.theta0;
   if (theta0.size() != setup.parameter_count())
     throw FitError("surrogate: theta0 has " + std::to_string(theta0.size()) + " values, the form needs " +
                    std::to_string(setup.parameter_count()));

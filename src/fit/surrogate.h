@@ -20,6 +20,7 @@
 #include <utility>
 #include <vector>
 
+#include "fit/node_graph.h"
 #include "fit/residual.h"
 #include "fit/stage_chain.h"
 
@@ -40,7 +41,13 @@ struct TrainingPoint {
 
 struct ArcSetup {
   ChainForm form;
+  // A node graph in place of the chain, where the path has feedback (a
+  // latch's enable arc); form is then unused.
+  std::shared_ptr<const GraphForm> graph;
   bool positive_unate = false;           // output follows the input (else it inverts)
+  // An edge-triggered arc (rising_edge, falling_edge): both output edges
+  // follow one input edge, rising when trigger_rises.
+  bool edge_triggered = false, trigger_rises = true;
   double slew_to_tramp = 0;              // tramp_s = slew_ns * slew_to_tramp (e.g. 1e-9 * derate / 0.6); unset fails
   double time_s = 1e-9, cap_f = 1e-12;   // one library unit of time / capacitance
   std::pair<double, double> s_range, c_range;  // the written grid's index_1 and index_2 extremes
@@ -60,7 +67,10 @@ struct ArcSetup {
   // the value; the floor keeps it sound where a delay crosses zero
   // (isobufsrc_4's SLEEP->X cell_fall at slow inputs). reports/fit_study.md.
   bool relative_residual = true;
-  size_t parameter_count() const { return form.parameter_count(); }
+  size_t parameter_count() const { return graph ? graph->parameter_count() : form.parameter_count(); }
+  EdgeResult simulate(const std::vector<double>& theta, const Edge& e, double tramp_s, double load_f) const {
+    return graph ? graph->simulate(theta, e, tramp_s, load_f) : form.simulate(theta, e, tramp_s, load_f);
+  }
 };
 
 class Surrogate {

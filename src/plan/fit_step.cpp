@@ -1,7 +1,10 @@
 #include "plan/fit_step.h"
 
 #include <algorithm>
+#include <map>
+#include <memory>
 #include <cmath>
+#include <cstdio>
 #include <sstream>
 #include <stdexcept>
 
@@ -11,10 +14,83 @@
 
 namespace obra::plan {
 
+namespace {
+
+// The node graph of an edge-triggered arc from the plan's nodes and tables
+// and the run's sweeps; theta0 gets the starts, node by node on the path
+// (capacitance, Miller capacitance), then the shared factor (1).
+std::shared_ptr<const fit::GraphForm> graph_form(const Plan& plan, const Arc& arc, const Results& results, std::vector<double>& theta0) {
+  auto g = std::make_shared<fit::GraphForm>();
+  std::map<std::string, int> index;
+  std::vector<const GraphNodeInfo*> infos;
+  for (const auto& n : plan.graph_nodes)
+    if (n.arc == arc.id()) {
+      index[n.net] = int(infos.size());
+      infos.push_back(&n);
+    }
+  if (infos.empty()) throw std::runtime_error(arc.id() + ": no node graph planned");
+  auto node_of = [&](const std::string& net) {
+    if (net == arc.related_pin) return fit::GraphForm::kInput;
+    auto it = index.find(net);
+    if (it == index.end()) throw std::runtime_error(arc.id() + ": net " + net + " is neither the related pin nor a node of the graph");
+    return it->second;
+  };
+  int param = 0;
+  bool off_path = false;
+  for (const auto* n : infos) {
+    fit::GraphForm::Node node;
+    node.name = n->net;
+    if (n->on_path) {
+      node.theta = param++;
+      theta0.push_back(std::log(n->cn0));
+      g->millers.push_back({index[n->net], node_of(n->driver), param++});
+      theta0.push_back(std::log(n->cm0));
+    } else {
+      node.device_f = n->cn0;
+      off_path = true;
+    }
+    g->nodes.push_back(node);
+  }
+  if (off_path) {
+    g->shared = param++;
+    theta0.push_back(0.0);
+  }
+  g->output = node_of(arc.output);
+  for (const auto* n : infos) {
+    g->rise.preset.push_back(n->preset_rise ? plan.corner.vdd : 0.0);
+    g->fall.preset.push_back(n->preset_fall ? plan.corner.vdd : 0.0);
+  }
+  for (const auto& b : plan.branches) {
+    if (b.arc != arc.id()) continue;
+    const BranchValues& v = results.branch(arc.id(), b.id);
+    if (!v.failure.empty()) throw std::runtime_error(arc.id() + ": DC table " + b.id + " failed: " + v.failure);
+    fit::GraphForm::Table t;
+    t.table.name = arc.id() + " " + b.id;
+    t.table.dims = v.dims;
+    t.table.v0 = v.vlow;
+    t.table.dv = v.vstep;
+    t.table.n = v.count;
+    t.table.current = v.current;
+    t.table.validate();
+    for (const auto& gate : b.gates) t.gates.push_back(node_of(gate));
+    t.node = node_of(b.node);
+    if (b.edges.find("rise") != std::string::npos) g->rise.tables.push_back(t);
+    if (b.edges.find("fall") != std::string::npos) g->fall.tables.push_back(t);
+  }
+  return g;
+}
+
+}  // namespace
+
 fit::ArcSetup arc_setup(const Plan& plan, const Arc& arc, const Results& results) {
   const Corner& c = plan.corner;
   auto u = units::LibraryUnits::from_header(c.time_unit, c.cap_scale, c.cap_unit, c.voltage_unit);
   fit::ArcSetup s;
+  if (arc.edge_triggered()) {
+    s.graph = graph_form(plan, arc, results, s.theta0);
+    s.edge_triggered = true;
+    s.trigger_rises = arc.timing_type == "rising_edge";
+  }
   for (const auto& st : plan.stages) {
     if (st.arc != arc.id()) continue;
     const IvValues& v = results.iv(arc.id(), st.id);
@@ -30,7 +106,7 @@ fit::ArcSetup arc_setup(const Plan& plan, const Arc& arc, const Results& results
     s.theta0.push_back(std::log(st.cn0));
     s.theta0.push_back(std::log(st.cm0));
   }
-  if (s.form.stages.empty()) throw std::runtime_error(arc.id() + ": no stage planned");
+  if (s.form.stages.empty() && !s.graph) throw std::runtime_error(arc.id() + ": no stage planned");
   s.form.th.vdd = c.vdd;
   s.form.th.in_rise = c.th.input_rise / 100;
   s.form.th.in_fall = c.th.input_fall / 100;
@@ -41,6 +117,12 @@ fit::ArcSetup arc_setup(const Plan& plan, const Arc& arc, const Results& results
   s.form.th.slew_lower_fall = c.th.slew_lower_fall / 100;
   s.form.th.slew_upper_fall = c.th.slew_upper_fall / 100;
   s.form.th.slew_derate = c.th.slew_derate;
+  if (s.graph) {
+    auto g = std::make_shared<fit::GraphForm>(*s.graph);
+    g->th = s.form.th;
+    g->validate();
+    s.graph = g;
+  }
   s.positive_unate = arc.timing_sense == "positive_unate";
   // The deck's ramp: index_1 x derate is its slew_lower..upper time (both
   // edges share thresholds in the kit; the rising edge's are used).
@@ -132,6 +214,46 @@ std::vector<ArcFit> read_fits(const std::string& path) {
     if (f.failure.empty() && f.theta.empty()) throw std::runtime_error(path + ":" + std::to_string(r.line) + ": neither theta nor a failure");
     out.push_back(f);
   }
+  return out;
+}
+
+std::string theta_text(const Plan& plan, const Arc& arc, const std::vector<double>& theta) {
+  auto ff = [](double t) {
+    char buf[48];
+    std::snprintf(buf, sizeof buf, "%.3g fF", std::exp(t) * 1e15);
+    return std::string(buf);
+  };
+  std::string out;
+  size_t k = 0;
+  auto next = [&]() -> double {
+    if (k >= theta.size()) throw std::runtime_error(arc.id() + ": theta has " + std::to_string(theta.size()) + " values, fewer than its form");
+    return theta[k++];
+  };
+  if (arc.edge_triggered()) {
+    bool off_path = false;
+    for (const auto& n : plan.graph_nodes) {
+      if (n.arc != arc.id()) continue;
+      if (!n.on_path) {
+        off_path = true;
+        continue;
+      }
+      out += (out.empty() ? "" : "; ") + n.net + " " + ff(next());
+      out += ", Miller to " + n.driver + " " + ff(next());
+    }
+    if (off_path) {
+      const double b = fit::GraphForm::kSharedBound, factor = std::exp(b * std::tanh(next() / b));
+      char buf[80];
+      std::snprintf(buf, sizeof buf, "; off the path: %.3g x the device estimate", factor);
+      out += buf;
+    }
+  } else {
+    for (const auto& st : plan.stages) {
+      if (st.arc != arc.id()) continue;
+      out += (out.empty() ? "" : "; ") + st.id + " (" + st.output + ") node " + ff(next());
+      out += ", Miller " + ff(next());
+    }
+  }
+  if (k != theta.size()) throw std::runtime_error(arc.id() + ": theta has " + std::to_string(theta.size()) + " values, its form " + std::to_string(k));
   return out;
 }
 

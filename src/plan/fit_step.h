@@ -28,6 +28,12 @@ std::vector<fit::TrainingPoint> training_points(const Plan& plan, const Arc& arc
 std::vector<ArcFit> fit_arcs(const Plan& plan, const Results& results);
 void write_fits(const std::string& path, const std::vector<ArcFit>& fits);
 std::vector<ArcFit> read_fits(const std::string& path);
+// The fitted parameters as `obra fit` prints them, each named: "s1 node
+// 2.10 fF, Miller 0.31 fF; ..." for a chain; for a node graph each node on
+// the path with its Miller capacitance to its driver, then the factor of the
+// device estimates off the path.
+std::string theta_text(const Plan& plan, const Arc& arc, const std::vector<double>& theta);
+
 // The fitted surrogate of `arc`, rebuilt from its theta and training points.
 fit::Surrogate rebuild(const Plan& plan, const Arc& arc, const Results& results, const ArcFit& f);
 

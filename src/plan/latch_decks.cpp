@@ -204,6 +204,23 @@ std::map<std::string, std::string> constraint_head(const Plan& plan, const Const
           {"ports", join(cell.ports)}};
 }
 
+}  // namespace
+
+int bisection_steps(const Plan& plan, const Constraint& c) {
+  const bool pulse = c.timing_type == "min_pulse_width";
+  const double span = c.kit_index_1.back() + (pulse ? 0.0 : c.kit_index_2.back());
+  const double width_s = (pulse ? 1.0 : 2.0) * (span * lib_units(plan.corner).time_s + kDelayAllowanceSeconds);
+  return int(std::ceil(std::log2(width_s / kResolutionSeconds)));
+}
+
+size_t constraint_transients(const Plan& plan, const Constraint& c) {
+  const size_t grid = c.kit_index_1.size() * std::max<size_t>(1, c.kit_index_2.size());
+  // Per grid point: d0, the two bracket ends, two neighbour trials, the steps.
+  return constraint_runs(c).size() * grid * (5 + size_t(bisection_steps(plan, c)));
+}
+
+namespace {
+
 // One run's stanza: the part before the grid, one block per grid point of
 // `cells` (in that order), and the part after.
 std::string constraint_stanza(const Plan& plan, const Constraint& c, const ConstraintShape& s, const ConstraintStanza& t,
@@ -222,9 +239,8 @@ std::string constraint_stanza(const Plan& plan, const Constraint& c, const Const
   // count halves its widest case, d0 at the allowance, to 1 ps: on the tt grid
   // 13 steps take 2 x (3 ns + 1 ns) to 0.98 ps. The search ends earlier once
   // the bracket is 1 ps wide.
-  double span = c.kit_index_1.back() + (pulse ? 0.0 : c.kit_index_2.back());
-  double width_s = (pulse ? 1.0 : 2.0) * (span * u.time_s + kDelayAllowanceSeconds);
-  int max_steps = int(std::ceil(std::log2(width_s / kResolutionSeconds)));
+  const double span = c.kit_index_1.back() + (pulse ? 0.0 : c.kit_index_2.back());
+  const int max_steps = bisection_steps(plan, c);
 
   std::string data_note = pulse ? std::string("at ") + (data_rises ? "1" : "0") + " during the pulse"
                                 : std::string(data_rises ? "rises" : "falls");

@@ -43,6 +43,10 @@ struct ConstraintRun {
 std::vector<ConstraintRun> constraint_runs(const Constraint& c);  // data rising, then falling
 std::vector<std::string> constraint_measures(const Constraint& c);
 jobs::DeckGroup constraint_group(const Plan& plan, const Constraint& c, const std::string& templates_dir);
+// The bisection's step cap: the widest bracket halved to 1 ps (13 on the tt grid).
+int bisection_steps(const Plan& plan, const Constraint& c);
+// The most trials (transients) both runs of a constraint can take.
+size_t constraint_transients(const Plan& plan, const Constraint& c);
 std::string constraint_group_name(const Constraint& c);
 
 // ---- One-trial check of a written value ------------------------------------

@@ -13,6 +13,8 @@
 #include "netlist/stages.h"
 #include "netlist/subckt.h"
 #include "plan/design.h"
+#include "plan/graph_plan.h"
+#include "plan/latch_decks.h"
 #include "plan/grid.h"
 #include "plan/tsv.h"
 #include "units/units.h"
@@ -27,6 +29,12 @@ std::string join_numbers(const std::vector<double>& v) {
   std::string s;
   for (size_t i = 0; i < v.size(); ++i) s += (i ? "," : "") + format_number(v[i]);
   return s;
+}
+
+bool flag(const Tsv& t, const TsvRow& row, const std::string& col) {
+  const std::string& v = t.at(row, col);
+  if (v != "0" && v != "1") throw std::runtime_error(t.path() + ":" + std::to_string(row.line) + ": " + col + " is '" + v + "', not 0 or 1");
+  return v == "1";
 }
 
 std::vector<double> split_numbers(const Tsv& t, const TsvRow& row, const std::string& col) {
@@ -81,7 +89,33 @@ void check_dc_sweeps(size_t n) {
     throw std::runtime_error("the plan needs " + std::to_string(n) + " DC sweeps, above the fixed limit of " + std::to_string(kMaxDcSweeps));
 }
 
-size_t Plan::transients() const { return 2 * points.size() + 2 * pincaps.size(); }
+void check_dc_points(size_t n) {
+  if (n > kMaxDcPoints)
+    throw std::runtime_error("the plan needs " + std::to_string(n) + " DC points, above the fixed limit of " + std::to_string(kMaxDcPoints));
+}
+
+size_t Plan::dc_points() const {
+  size_t n = 0;
+  for (const auto& st : stages) n += size_t(st.count) * size_t(st.count);
+  for (const auto& b : branches) {
+    size_t t = 1;
+    for (int d = 0; d < b.dims(); ++d) t *= size_t(b.count);
+    n += t;
+  }
+  return n;
+}
+
+const Constraint& Plan::constraint(const std::string& id) const {
+  for (const auto& c : constraints)
+    if (c.id() == id) return c;
+  throw std::runtime_error("the plan has no constraint " + id);
+}
+
+size_t Plan::transients() const {
+  size_t n = 2 * points.size() + 2 * pincaps.size();
+  for (const auto& c : constraints) n += constraint_transients(*this, c);
+  return n;
+}
 
 size_t Plan::verify_transients() const {
   size_t n = 0;
@@ -121,8 +155,6 @@ std::vector<std::string> read_cell_list(const std::string& path) {
   return cells;
 }
 
-namespace {
-
 // The fit's fixed start for a stage's node and Miller capacitances, from the
 // device sizes (W and L in um under the kit's scale): the gates the stage's
 // output drives at 8.4 fF/um^2 (4.1 nm of oxide), the drains on it at 1 fF/um,
@@ -145,8 +177,6 @@ std::pair<double, double> capacitance_start(const netlist::Subckt& sub, const st
   double cm = 0.3e-15 * overlap_width;
   return {std::max(cn, 0.1e-15), std::max(cm, 0.1e-15)};
 }
-
-}  // namespace
 
 Plan make_plan(const PlanRequest& req) {
   if (req.cells.empty()) throw std::runtime_error("no cells to plan");
@@ -183,13 +213,15 @@ Plan make_plan(const PlanRequest& req) {
     for (const auto& p : kit.pins) {
       if (std::find(sub.ports.begin(), sub.ports.end(), p.name) == sub.ports.end())
         throw std::runtime_error(name + ": pin " + p.name + " is not a port of its netlist");
-      PinInfo pin{p.name, p.direction, p.function, "", ""};
+      PinInfo pin{p.name, p.direction, p.function, "", "", p.clock};
       bool gate = p.direction == "input";
       pin.related_power_pin = netlist::pullup_supply(sub, p.name, gate, cell_supplies);
       pin.related_ground_pin = netlist::pulldown_supply(sub, p.name, gate, cell_grounds);
       info.pins.push_back(pin);
     }
+    if (kit.has_latch) info.latch = kit.latch;
     auto arcs = derive_arcs(kit);
+    for (const auto& c : derive_constraints(kit)) plan.constraints.push_back(c);
     double vmin = 0, vmax = 0;
     for (const auto& [n, v] : plan.corner.voltage_map) {
       vmin = std::min(vmin, v);
@@ -199,6 +231,22 @@ Plan make_plan(const PlanRequest& req) {
     for (const auto& pg : info.pg_pins) rails.insert(pg.name);
     std::vector<std::string> exposed;  // internal stage nets the DC sweeps drive
     for (auto& a : arcs) {
+      if (a.edge_triggered()) {
+        size_t params = 0;
+        try {
+          params = plan_node_graph(plan, sub, a, rails, vmin, vmax, netlist_dir);
+        } catch (const std::exception& e) {
+          a.unresolved = e.what();
+          plan.arcs.push_back(a);
+          continue;
+        }
+        for (const auto& d : design_points(req.design, req.budget, int(params + 1), int(a.kit_index_1.size()), int(a.kit_index_2.size()))) {
+          double s = a.kit_index_1[d.i], c = a.kit_index_2[d.j];
+          plan.points.push_back({a.id(), point_id(s, c), d.i, d.j, s, c, "fit"});
+        }
+        plan.arcs.push_back(a);
+        continue;
+      }
       netlist::StagePath path;
       try {
         path = netlist::stage_path(sub, a.related_pin, a.output, a.side, rails);
@@ -242,6 +290,8 @@ Plan make_plan(const PlanRequest& req) {
       pc.pin = p.name;
       pc.output = it->output;
       pc.side = it->side;
+      // An enable pin's arc holds no side input; the data pin stays at 1.
+      if (it->edge_triggered()) pc.side = {{it->data_pin, true}};
       pc.slew = it->kit_index_1[it->kit_index_1.size() / 2];
       pc.load = it->kit_index_2[it->kit_index_2.size() / 2];
       plan.pincaps.push_back(pc);
@@ -265,7 +315,8 @@ Plan make_plan(const PlanRequest& req) {
   plan.budget = req.budget;
   plan.design = req.design;
   check_transients(plan.transients() + plan.verify_transients());
-  check_dc_sweeps(plan.stages.size());
+  check_dc_sweeps(plan.stages.size() + plan.branches.size());
+  check_dc_points(plan.dc_points());
   return plan;
 }
 
@@ -299,25 +350,42 @@ void Plan::write(const std::string& dir) const {
   kv("lef", corner.lef_path);
   for (const auto& [name, volts] : corner.voltage_map) kv("voltage_map:" + name, format_number(volts));
 
-  Tsv cells_t({"cell", "area", "netlist", "ports", "sweep_subckt", "sweep_netlist", "sweep_ports"});
-  Tsv pins_t({"cell", "pin", "direction", "function", "related_power_pin", "related_ground_pin"});
+  Tsv cells_t({"cell", "area", "netlist", "ports", "sweep_subckt", "sweep_netlist", "sweep_ports", "latch"});
+  Tsv pins_t({"cell", "pin", "direction", "function", "related_power_pin", "related_ground_pin", "clock"});
   Tsv pg_t({"cell", "pg_pin", "pg_type", "voltage_name"});
   for (const auto& c : cells) {
     // Netlist paths relative to the plan's folder, so a copied work folder
     // (signoff's fault copies) reads its own netlists and keeps its cache keys.
+    const std::string latch = c.has_latch() ? c.latch.iq + "," + c.latch.iq_n + "," + c.latch.data_in + "," + c.latch.enable : "-";
     cells_t.add({c.name, format_number(c.area), relative_to(c.netlist, dir), join_words(c.ports), c.sweep_subckt,
-                 relative_to(c.sweep_netlist, dir), join_words(c.sweep_ports)});
-    for (const auto& p : c.pins) pins_t.add({c.name, p.name, p.direction, p.function.empty() ? "-" : p.function, p.related_power_pin, p.related_ground_pin});
+                 relative_to(c.sweep_netlist, dir), join_words(c.sweep_ports), latch});
+    for (const auto& p : c.pins)
+      pins_t.add({c.name, p.name, p.direction, p.function.empty() ? "-" : p.function, p.related_power_pin, p.related_ground_pin, p.clock ? "1" : "0"});
     for (const auto& g : c.pg_pins) pg_t.add({c.name, g.name, g.pg_type, g.voltage_name});
   }
-  Tsv arcs_t({"arc", "cell", "output", "related_pin", "timing_sense", "arc_sense", "timing_type", "when", "side", "kit_index_1", "kit_index_2", "unresolved"});
+  Tsv arcs_t({"arc", "cell", "output", "related_pin", "timing_sense", "arc_sense", "timing_type", "when", "side", "data_pin", "kit_index_1",
+               "kit_index_2", "unresolved"});
   for (const auto& a : arcs) {
     std::string why = a.unresolved;
     for (auto& ch : why)
       if (ch == '\t' || ch == '\n') ch = ' ';
     arcs_t.add({a.id(), a.cell, a.output, a.related_pin, a.timing_sense, a.arc_sense, a.timing_type, a.when.empty() ? "-" : a.when,
-                side_text(a.side), join_numbers(a.kit_index_1), join_numbers(a.kit_index_2), why.empty() ? "-" : why});
+                side_text(a.side), a.data_pin.empty() ? "-" : a.data_pin, join_numbers(a.kit_index_1), join_numbers(a.kit_index_2),
+                why.empty() ? "-" : why});
   }
+  Tsv constraints_t({"constraint", "cell", "pin", "related_pin", "timing_type", "data_pin", "output", "enable_high", "kit_index_1", "kit_index_2"});
+  for (const auto& c : constraints)
+    constraints_t.add({c.id(), c.cell, c.pin, c.related_pin, c.timing_type, c.data_pin, c.output, c.enable_high ? "1" : "0",
+                       join_numbers(c.kit_index_1), c.kit_index_2.empty() ? "-" : join_numbers(c.kit_index_2)});
+  Tsv branches_t({"arc", "table", "edges", "node", "gates", "held", "devices", "subckt", "netlist", "ports", "vlow", "vhigh", "vstep", "count"});
+  for (const auto& b : branches)
+    branches_t.add({b.arc, b.id, b.edges, b.node, join_words(b.gates), side_text(b.held), join_words(b.devices), b.subckt,
+                    relative_to(b.netlist, dir), join_words(b.ports), format_number(b.vlow), format_number(b.vhigh), format_number(b.vstep),
+                    std::to_string(b.count)});
+  Tsv nodes_t({"arc", "node", "on_path", "driver", "cn0", "cm0", "preset_rise", "preset_fall"});
+  for (const auto& n : graph_nodes)
+    nodes_t.add({n.arc, n.net, n.on_path ? "1" : "0", n.driver.empty() ? "-" : n.driver, format_number(n.cn0), format_number(n.cm0),
+                 n.preset_rise ? "1" : "0", n.preset_fall ? "1" : "0"});
   Tsv points_t({"arc", "point", "i", "j", "index_1", "index_2", "role"});
   for (const auto& p : points)
     points_t.add({p.arc, p.id, std::to_string(p.i), std::to_string(p.j), format_number(p.index_1), format_number(p.index_2), p.role});
@@ -339,6 +407,15 @@ void Plan::write(const std::string& dir) const {
       if (!out) throw std::runtime_error(path + ": cannot write");
     }
   }
+  for (const auto& b : branches) {
+    auto it = netlist_texts.find(b.subckt);
+    if (it == netlist_texts.end()) continue;
+    fs::create_directories(fs::path(b.netlist).parent_path());
+    std::ofstream out(b.netlist);
+    out << "* " << b.subckt << ": the devices of " << b.arc << " table " << b.id << " alone, as plan read them from " << corner.spice_path
+        << "\n" << it->second;
+    if (!out) throw std::runtime_error(b.netlist + ": cannot write");
+  }
   corner_t.write(dir + "/corner.tsv");
   cells_t.write(dir + "/cells.tsv");
   pins_t.write(dir + "/pins.tsv");
@@ -347,6 +424,9 @@ void Plan::write(const std::string& dir) const {
   points_t.write(dir + "/points.tsv");
   pincap_t.write(dir + "/pincaps.tsv");
   stages_t.write(dir + "/stages.tsv");
+  constraints_t.write(dir + "/constraints.tsv");
+  branches_t.write(dir + "/branches.tsv");
+  nodes_t.write(dir + "/graph_nodes.tsv");
 }
 
 Plan Plan::read(const std::string& dir) {
@@ -411,6 +491,14 @@ Plan Plan::read(const std::string& dir) {
     ci.sweep_subckt = cells_t.at(r, "sweep_subckt");
     ci.sweep_netlist = absolute_from(cells_t.at(r, "sweep_netlist"), dir);
     ci.sweep_ports = split_words(cells_t.at(r, "sweep_ports"));
+    if (cells_t.at(r, "latch") != "-") {
+      std::vector<std::string> parts;
+      std::stringstream ls(cells_t.at(r, "latch"));
+      for (std::string item; std::getline(ls, item, ',');) parts.push_back(item);
+      if (parts.size() != 4 || parts[2].empty() || parts[3].empty())
+        throw std::runtime_error(cells_t.path() + ":" + std::to_string(r.line) + ": latch '" + cells_t.at(r, "latch") + "' is not IQ,IQ_N,data_in,enable");
+      ci.latch = {parts[0], parts[1], parts[2], parts[3]};
+    }
     p.cells.push_back(ci);
   }
   auto cell_of = [&](const Tsv& t, const TsvRow& r) -> CellInfo& {
@@ -422,7 +510,7 @@ Plan Plan::read(const std::string& dir) {
   for (const auto& r : pins_t.rows()) {
     std::string f = pins_t.at(r, "function");
     cell_of(pins_t, r).pins.push_back({pins_t.at(r, "pin"), pins_t.at(r, "direction"), f == "-" ? "" : f,
-                                        pins_t.at(r, "related_power_pin"), pins_t.at(r, "related_ground_pin")});
+                                        pins_t.at(r, "related_power_pin"), pins_t.at(r, "related_ground_pin"), flag(pins_t, r, "clock")});
   }
   Tsv pg_t = Tsv::read(dir + "/pg_pins.tsv");
   for (const auto& r : pg_t.rows())
@@ -438,13 +526,16 @@ Plan Plan::read(const std::string& dir) {
     a.timing_type = arcs_t.at(r, "timing_type");
     a.when = arcs_t.at(r, "when") == "-" ? "" : arcs_t.at(r, "when");
     a.side = parse_side(arcs_t.at(r, "side"));
+    a.data_pin = arcs_t.at(r, "data_pin") == "-" ? "" : arcs_t.at(r, "data_pin");
     a.kit_index_1 = split_numbers(arcs_t, r, "kit_index_1");
     a.kit_index_2 = split_numbers(arcs_t, r, "kit_index_2");
     a.unresolved = arcs_t.at(r, "unresolved") == "-" ? "" : arcs_t.at(r, "unresolved");
     if (a.id() != arcs_t.at(r, "arc"))
       throw std::runtime_error(arcs_t.path() + ":" + std::to_string(r.line) + ": arc name " + arcs_t.at(r, "arc") + " does not match its fields");
-    if (a.timing_sense != "positive_unate" && a.timing_sense != "negative_unate")
-      throw std::runtime_error(arcs_t.path() + ":" + std::to_string(r.line) + ": timing_sense '" + a.timing_sense + "' of one side state must be positive_unate or negative_unate");
+    if (a.edge_triggered() ? a.timing_sense != "non_unate" || a.data_pin.empty()
+                           : a.timing_sense != "positive_unate" && a.timing_sense != "negative_unate")
+      throw std::runtime_error(arcs_t.path() + ":" + std::to_string(r.line) + ": timing_sense '" + a.timing_sense + "' of a " + a.timing_type +
+                               " arc: one side state of a combinational arc is positive_unate or negative_unate, an edge-triggered arc non_unate with a data pin");
     p.arcs.push_back(a);
   }
   Tsv points_t = Tsv::read(dir + "/points.tsv");
@@ -475,6 +566,58 @@ Plan Plan::read(const std::string& dir) {
     s.cm0 = st_t.number(r, "cm0");
     p.arc(s.arc);  // must exist
     p.stages.push_back(s);
+  }
+  Tsv con_t = Tsv::read(dir + "/constraints.tsv");
+  for (const auto& r : con_t.rows()) {
+    Constraint c;
+    c.cell = con_t.at(r, "cell");
+    c.pin = con_t.at(r, "pin");
+    c.related_pin = con_t.at(r, "related_pin");
+    c.timing_type = con_t.at(r, "timing_type");
+    c.data_pin = con_t.at(r, "data_pin");
+    c.output = con_t.at(r, "output");
+    c.enable_high = flag(con_t, r, "enable_high");
+    c.kit_index_1 = split_numbers(con_t, r, "kit_index_1");
+    if (con_t.at(r, "kit_index_2") != "-") c.kit_index_2 = split_numbers(con_t, r, "kit_index_2");
+    if (c.id() != con_t.at(r, "constraint"))
+      throw std::runtime_error(con_t.path() + ":" + std::to_string(r.line) + ": constraint name " + con_t.at(r, "constraint") + " does not match its fields");
+    p.constraints.push_back(c);
+  }
+  Tsv br_t = Tsv::read(dir + "/branches.tsv");
+  for (const auto& r : br_t.rows()) {
+    BranchTable b;
+    b.arc = br_t.at(r, "arc");
+    b.id = br_t.at(r, "table");
+    b.edges = br_t.at(r, "edges");
+    b.node = br_t.at(r, "node");
+    b.gates = split_words(br_t.at(r, "gates"));
+    b.held = parse_side(br_t.at(r, "held"));
+    b.devices = split_words(br_t.at(r, "devices"));
+    b.subckt = br_t.at(r, "subckt");
+    b.netlist = absolute_from(br_t.at(r, "netlist"), dir);
+    b.ports = split_words(br_t.at(r, "ports"));
+    b.vlow = br_t.number(r, "vlow");
+    b.vhigh = br_t.number(r, "vhigh");
+    b.vstep = br_t.number(r, "vstep");
+    b.count = int(br_t.number(r, "count"));
+    if (b.gates.empty() || b.gates.size() > 2)
+      throw std::runtime_error(br_t.path() + ":" + std::to_string(r.line) + ": a branch table has one or two gates");
+    p.arc(b.arc);  // must exist
+    p.branches.push_back(b);
+  }
+  Tsv gn_t = Tsv::read(dir + "/graph_nodes.tsv");
+  for (const auto& r : gn_t.rows()) {
+    GraphNodeInfo n;
+    n.arc = gn_t.at(r, "arc");
+    n.net = gn_t.at(r, "node");
+    n.on_path = flag(gn_t, r, "on_path");
+    n.driver = gn_t.at(r, "driver") == "-" ? "" : gn_t.at(r, "driver");
+    n.cn0 = gn_t.number(r, "cn0");
+    n.cm0 = gn_t.number(r, "cm0");
+    n.preset_rise = flag(gn_t, r, "preset_rise");
+    n.preset_fall = flag(gn_t, r, "preset_fall");
+    p.arc(n.arc);  // must exist
+    p.graph_nodes.push_back(n);
   }
   Tsv pc_t = Tsv::read(dir + "/pincaps.tsv");
   for (const auto& r : pc_t.rows())

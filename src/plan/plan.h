@@ -10,6 +10,7 @@
 #include "plan/arcs.h"
 #include "plan/design.h"
 #include "plan/kit.h"
+#include "netlist/subckt.h"
 
 namespace obra::plan {
 
@@ -24,6 +25,11 @@ void check_transients(size_t n);
 // one stage, about 15 s with its output; 40 is ten minutes of one core.
 constexpr size_t kMaxDcSweeps = 40;
 void check_dc_sweeps(size_t n);
+// The most DC points: a two-axis table of 11,025 points takes about 1.5 s in
+// ngspice and a three-axis one of 148,877 about 14 s, so a million points is
+// under two minutes of one core.
+constexpr size_t kMaxDcPoints = 1000000;
+void check_dc_points(size_t n);
 
 // The DC sweep of a stage: each node 0.4 V past each rail of voltage_map, in
 // 25 mV steps.
@@ -33,6 +39,7 @@ constexpr double kSweepStep = 0.025;
 struct PinInfo {
   std::string name, direction, function;
   std::string related_power_pin, related_ground_pin;
+  bool clock = false;   // clock : true (a latch's enable)
 };
 struct PgPinInfo {
   std::string name, pg_type, voltage_name;
@@ -47,6 +54,8 @@ struct CellInfo {
   std::vector<std::string> sweep_ports;
   std::vector<PinInfo> pins;
   std::vector<PgPinInfo> pg_pins;
+  KitLatch latch;                 // the latch group as the kit writes it; empty names for a combinational cell
+  bool has_latch() const { return !latch.data_in.empty(); }
 };
 struct Point {
   std::string arc;     // Arc::id()
@@ -73,7 +82,8 @@ struct BranchTable {
   std::string edges;    // the output edges whose graph uses it: "rise", "fall" or "rise fall"
   std::string node;
   std::vector<std::string> gates;    // 1 or 2 switching gate nets
-  std::map<std::string, bool> held;  // static gate nets (ports) at their levels
+  std::map<std::string, bool> held;  // gate nets at a static level (ports, or inner nets the statics set), held by the sweep
+  std::vector<std::string> devices;  // the kit netlist's device names
   std::string subckt;                // its devices alone, in `netlist`
   std::string netlist;
   std::vector<std::string> ports;
@@ -109,14 +119,19 @@ struct Plan {
   std::string design = kDefaultDesign;
   std::map<std::string, std::string> netlist_texts;  // cell -> subcircuit text, written by write()
 
-  size_t transients() const;   // two per fit point (one per input edge), two per pin capacitance
-  size_t verify_transients() const;  // verify --dense at most: two per written point and cell centre of the 13 x 13 candidates
+  size_t transients() const;   // two per fit point (one per edge), two per pin capacitance, the constraints' trials at most
+  size_t verify_transients() const;
+  size_t dc_points() const;    // every stage sweep and branch table  // verify --dense at most: two per written point and cell centre of the 13 x 13 candidates
   void write(const std::string& plan_dir) const;
   static Plan read(const std::string& plan_dir);
   const CellInfo& cell(const std::string& name) const;
   const Arc& arc(const std::string& id) const;
   const Constraint& constraint(const std::string& id) const;
 };
+
+// The fit's start for the node capacitance of `out` and its Miller
+// capacitance to `in`, farads, from the device sizes of the cell.
+std::pair<double, double> capacitance_start(const netlist::Subckt& sub, const std::string& in, const std::string& out);
 
 // A point's name from its values, not its place in a grid, so its deck
 // stanza and cache key stay the same whatever grid or design asks for it.

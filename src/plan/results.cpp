@@ -1,5 +1,6 @@
 #include "plan/results.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <filesystem>
@@ -7,7 +8,9 @@
 #include <stdexcept>
 
 #include "jobs/point_runner.h"
+#include "plan/branch_decks.h"
 #include "plan/decks.h"
+#include "plan/latch_decks.h"
 #include "plan/tsv.h"
 #include "units/units.h"
 
@@ -22,6 +25,8 @@ size_t Results::failed() const {
   for (const auto& p : points) n += !p.failure.empty();
   for (const auto& p : pincaps) n += !p.failure.empty();
   for (const auto& p : ivs) n += !p.failure.empty();
+  for (const auto& p : branches) n += !p.failure.empty();
+  for (const auto& p : constraints) n += !p.failure.empty();
   return n;
 }
 
@@ -36,10 +41,12 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
     std::vector<Point> pts;
     for (const auto& p : plan.points)
       if (p.arc == arc.id()) pts.push_back(p);
-    if (!pts.empty()) groups.push_back(arc_group(plan, arc, pts, templates));
+    if (!pts.empty()) groups.push_back(arc.edge_triggered() ? edge_group(plan, arc, pts, templates) : arc_group(plan, arc, pts, templates));
   }
   for (const auto& pc : plan.pincaps) groups.push_back(pincap_group(plan, pc, templates));
   for (const auto& st : plan.stages) groups.push_back(iv_group(plan, st, templates));
+  for (const auto& b : plan.branches) groups.push_back(branch_group(plan, b, templates));
+  for (const auto& c : plan.constraints) groups.push_back(constraint_group(plan, c, templates));
 
   jobs::RunOptions o;
   o.workers = s.workers;
@@ -61,6 +68,7 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
     const auto& r = *it->second;
     PointValues v{p.arc, p.id, p.index_1, p.index_2, {}, r.key, r.failure};
     if (v.failure.empty()) v.failure = unsettled(r.values, plan.corner.vdd);
+    if (v.failure.empty() && plan.arc(p.arc).edge_triggered()) v.failure = guard_failure(r.values, plan.corner.vdd);
     if (v.failure.empty())
       for (const auto& t : kTables) {
         auto m = r.values.find(t);
@@ -95,7 +103,73 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
       for (size_t k = 0; k < n; ++k) v.current.push_back(r.values.at("i" + std::to_string(k)));
     res.ivs.push_back(v);
   }
+  for (const auto& b : plan.branches) {
+    auto it = by_id.find({branch_group_name(b), b.id});
+    if (it == by_id.end()) throw std::logic_error("run_points lost the DC table " + b.id + " of " + b.arc);
+    res.branches.push_back(branch_values(b, *it->second));
+  }
+  for (const auto& c : plan.constraints)
+    for (const auto& run : constraint_runs(c)) {
+      auto it = by_id.find({constraint_group_name(c), run.id()});
+      if (it == by_id.end()) throw std::logic_error("run_points lost the " + run.id() + " run of " + c.id());
+      res.constraints.push_back(constraint_values(c, run.data_rises, *it->second, u));
+    }
   return res;
+}
+
+BranchValues branch_values(const BranchTable& b, const jobs::PointResult& r) {
+  BranchValues v{b.arc, b.id, b.dims(), b.vlow, b.vstep, b.count, {}, r.key, r.failure};
+  if (!v.failure.empty()) return v;
+  const size_t n = size_t(b.count), rows = b.dims() == 3 ? n * n : n, per_row = n;
+  v.current.reserve(rows * per_row);
+  for (size_t row = 0; row < rows && v.failure.empty(); ++row)
+    for (size_t k = 0; k < per_row; ++k) {
+      auto m = r.values.find("r" + std::to_string(row) + "." + std::to_string(k));
+      if (m == r.values.end()) {
+        v.failure = "row " + std::to_string(row) + " lacks value " + std::to_string(k);
+        break;
+      }
+      v.current.push_back(m->second);
+    }
+  if (!v.failure.empty()) v.current.clear();
+  return v;
+}
+
+ConstraintValues constraint_values(const Constraint& c, bool data_rises, const jobs::PointResult& r, const units::LibraryUnits& u) {
+  ConstraintValues v;
+  v.constraint = c.id();
+  v.data_rises = data_rises;
+  v.key = r.key;
+  v.failure = r.failure;
+  if (!v.failure.empty()) return v;
+  const size_t n1 = c.kit_index_1.size(), n2 = c.kit_index_2.empty() ? 1 : c.kit_index_2.size();
+  v.values.assign(n1, std::vector<double>(n2, 0.0));
+  v.unconstrained = v.values;
+  for (size_t i = 0; i < n1 && v.failure.empty(); ++i)
+    for (size_t j = 0; j < n2; ++j) {
+      const std::string at = std::to_string(i) + "_" + std::to_string(j);
+      auto value = r.values.find("v_" + at), d0 = r.values.find("d0_" + at);
+      if (value == r.values.end() || d0 == r.values.end()) {
+        v.failure = "no v_" + at + " or d0_" + at + " measure";
+        break;
+      }
+      v.values[i][j] = u.time_from_seconds(value->second);
+      v.unconstrained[i][j] = u.time_from_seconds(d0->second);
+    }
+  if (!v.failure.empty()) v.values.clear(), v.unconstrained.clear();
+  return v;
+}
+
+const BranchValues& Results::branch(const std::string& arc, const std::string& id) const {
+  for (const auto& v : branches)
+    if (v.arc == arc && v.branch == id) return v;
+  throw std::runtime_error("the results hold no DC table " + id + " of " + arc);
+}
+
+const ConstraintValues& Results::constraint(const std::string& id, bool data_rises) const {
+  for (const auto& v : constraints)
+    if (v.constraint == id && v.data_rises == data_rises) return v;
+  throw std::runtime_error("the results hold no " + std::string(data_rises ? "rise" : "fall") + " run of " + id);
 }
 
 const IvValues& Results::iv(const std::string& arc, const std::string& stage) const {
@@ -145,6 +219,44 @@ void Results::write(const std::string& dir, const std::string& corner) const {
     data.write(dir + "/" + file);
   }
   iv.write(dir + "/" + corner + ".iv.tsv");
+
+  Tsv br({"arc", "table", "dims", "vlow", "vstep", "count", "file", "key", "failure"});
+  for (const auto& v : branches) {
+    std::string file = corner + ".branch/" + file_name(v.arc + "." + v.branch) + ".tsv";
+    br.add({v.arc, v.branch, std::to_string(v.dims), format_number(v.vlow), format_number(v.vstep), std::to_string(v.count),
+            v.failure.empty() ? file : "-", v.key.empty() ? "-" : v.key, v.failure.empty() ? "-" : v.failure});
+    if (!v.failure.empty()) continue;
+    std::vector<std::string> cols = {"v_gate1"};
+    if (v.dims == 3) cols.push_back("v_gate2");
+    cols.insert(cols.end(), {"v_node", "current"});
+    Tsv data(cols);
+    const size_t n = size_t(v.count);
+    auto volt = [&](size_t i) { return format_number(std::round((v.vlow + double(i) * v.vstep) * 1e9) / 1e9); };
+    for (size_t k = 0; k < v.current.size(); ++k) {
+      std::vector<std::string> row;
+      if (v.dims == 3) row.push_back(volt(k / (n * n)));
+      row.push_back(volt((k / n) % n));
+      row.push_back(volt(k % n));
+      row.push_back(format_number(v.current[k]));
+      data.add(row);
+    }
+    data.write(dir + "/" + file);
+  }
+  br.write(dir + "/" + corner + ".branch.tsv");
+
+  Tsv con({"constraint", "run", "i", "j", "value", "unconstrained", "key", "failure"});
+  for (const auto& v : constraints) {
+    const std::string run = v.data_rises ? "rise" : "fall";
+    if (!v.failure.empty()) {
+      con.add({v.constraint, run, "-", "-", "-", "-", v.key.empty() ? "-" : v.key, v.failure});
+      continue;
+    }
+    for (size_t i = 0; i < v.values.size(); ++i)
+      for (size_t j = 0; j < v.values[i].size(); ++j)
+        con.add({v.constraint, run, std::to_string(i), std::to_string(j), format_number(v.values[i][j]), format_number(v.unconstrained[i][j]),
+                 v.key.empty() ? "-" : v.key, "-"});
+  }
+  con.write(dir + "/" + corner + ".constraint.tsv");
 }
 
 Results Results::read(const std::string& dir, const std::string& corner) {
@@ -192,6 +304,55 @@ Results Results::read(const std::string& dir, const std::string& corner) {
       for (const auto& d : data.rows()) v.current.push_back(data.number(d, "current"));
     }
     r.ivs.push_back(v);
+  }
+  Tsv br = Tsv::read(dir + "/" + corner + ".branch.tsv");
+  for (const auto& row : br.rows()) {
+    BranchValues v;
+    v.arc = br.at(row, "arc");
+    v.branch = br.at(row, "table");
+    v.dims = int(br.number(row, "dims"));
+    v.vlow = br.number(row, "vlow");
+    v.vstep = br.number(row, "vstep");
+    v.count = int(br.number(row, "count"));
+    v.key = br.at(row, "key");
+    v.failure = br.at(row, "failure") == "-" ? "" : br.at(row, "failure");
+    if (v.dims != 2 && v.dims != 3) throw std::runtime_error(br.path() + ":" + std::to_string(row.line) + ": dims must be 2 or 3");
+    if (v.failure.empty()) {
+      Tsv data = Tsv::read(dir + "/" + br.at(row, "file"));
+      size_t expect = 1;
+      for (int d = 0; d < v.dims; ++d) expect *= size_t(v.count);
+      if (data.rows().size() != expect)
+        throw std::runtime_error(data.path() + ": " + std::to_string(data.rows().size()) + " rows, not " + std::to_string(expect));
+      v.current.reserve(expect);
+      for (const auto& d : data.rows()) v.current.push_back(data.number(d, "current"));
+    }
+    r.branches.push_back(v);
+  }
+  Tsv con = Tsv::read(dir + "/" + corner + ".constraint.tsv");
+  for (const auto& row : con.rows()) {
+    const std::string id = con.at(row, "constraint"), run = con.at(row, "run");
+    if (run != "rise" && run != "fall") throw std::runtime_error(con.path() + ":" + std::to_string(row.line) + ": run is '" + run + "', not rise or fall");
+    const bool rises = run == "rise";
+    auto it = std::find_if(r.constraints.begin(), r.constraints.end(), [&](const ConstraintValues& c) { return c.constraint == id && c.data_rises == rises; });
+    if (it == r.constraints.end()) {
+      ConstraintValues c;
+      c.constraint = id;
+      c.data_rises = rises;
+      c.key = con.at(row, "key");
+      r.constraints.push_back(c);
+      it = r.constraints.end() - 1;
+    }
+    if (con.at(row, "failure") != "-") {
+      it->failure = con.at(row, "failure");
+      continue;
+    }
+    const size_t i = size_t(con.number(row, "i")), j = size_t(con.number(row, "j"));
+    // Rows come as written: i by i, each j from 0.
+    if (j == 0) it->values.emplace_back(), it->unconstrained.emplace_back();
+    if (i + 1 != it->values.size() || it->values.back().size() != j)
+      throw std::runtime_error(con.path() + ":" + std::to_string(row.line) + ": grid point (" + std::to_string(i) + ", " + std::to_string(j) + ") out of order");
+    it->values.back().push_back(con.number(row, "value"));
+    it->unconstrained.back().push_back(con.number(row, "unconstrained"));
   }
   return r;
 }

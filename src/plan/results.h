@@ -8,7 +8,9 @@
 #include <string>
 #include <vector>
 
+#include "jobs/point_runner.h"
 #include "plan/plan.h"
+#include "units/units.h"
 
 namespace obra::plan {
 
@@ -32,8 +34,8 @@ struct IvValues {
   std::string key, failure;
 };
 // One DC table of a node graph (BranchTable): dims axes of count points
-// from vlow in steps of vstep; current[((k * count) + i) * count + j] at
-// second gate k, first gate i, node j (k absent for two axes).
+// from vlow in steps of vstep; current[(i1 * count + i2) * count + j] at
+// first gate i1, second gate i2, node j ([i1 * count + j] for two axes).
 struct BranchValues {
   std::string arc, branch;
   int dims = 2;
@@ -71,6 +73,10 @@ struct RunSettings {
   std::ostream* progress = nullptr;
 };
 Results run_plan(const Plan& plan, const RunSettings& settings);
+// One DC table's currents from its point's rows, or the point's failure.
+BranchValues branch_values(const BranchTable& b, const jobs::PointResult& r);
+// One bisection run's grid, in library time units, or its failure.
+ConstraintValues constraint_values(const Constraint& c, bool data_rises, const jobs::PointResult& r, const units::LibraryUnits& u);
 
 extern const std::vector<std::string> kTables;  // cell_rise, cell_fall, rise_transition, fall_transition
 

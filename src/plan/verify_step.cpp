@@ -15,6 +15,8 @@
 #include "liberty/parser.h"
 #include "liberty/table.h"
 #include "plan/decks.h"
+#include "plan/latch_decks.h"
+#include "plan/verify_constraints.h"
 #include "plan/kit.h"
 #include "plan/tsv.h"
 #include "units/units.h"
@@ -155,7 +157,7 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   for (const auto& at : arcs) {
     std::vector<Point> pts = at.points;
     pts.insert(pts.end(), at.centres.begin(), at.centres.end());
-    groups.push_back(arc_group(plan, *at.arc, pts, templates));
+    groups.push_back(at.arc->edge_triggered() ? edge_group(plan, *at.arc, pts, templates) : arc_group(plan, *at.arc, pts, templates));
   }
   jobs::RunOptions o;
   o.workers = s.workers;
@@ -182,6 +184,7 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
       auto it = by_id.find({a.id(), p.id});
       std::string failure = it == by_id.end() ? "not run" : it->second->failure;
       if (failure.empty()) failure = unsettled(it->second->values, c.vdd);
+      if (failure.empty() && a.edge_triggered()) failure = guard_failure(it->second->values, c.vdd);
       if (!failure.empty()) {
         missing.push_back({a.cell, a.id(), "all", centre ? "centre" : "point", p.index_1, p.index_2, failure});
         return;
@@ -221,6 +224,17 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   dense.write(s.work + "/verify/" + plan.view + "/" + c.name + ".tsv");
 
   auto verdicts = verify::cell_verdicts(written, checks, missing, bound);
+  // The latch's constraints: one trial each side of each written table.
+  liberty::Group kit_lib = liberty::parse_file(c.lib_path);
+  std::vector<std::string> written_names;
+  for (const auto& w : written) written_names.push_back(w.cell);
+  ConstraintVerify constraints = verify_constraints(plan, written_names, lib_dir, kit_lib, o, templates);
+  for (auto& v : verdicts) {
+    auto f = constraints.failed.find(v.cell);
+    if (f == constraints.failed.end()) continue;
+    v.passed = false;
+    v.worst += (v.worst.empty() ? "" : "; ") + f->second;
+  }
   verdicts.insert(verdicts.end(), unwritten.begin(), unwritten.end());
   // Keep the plan's cell order.
   std::vector<verify::CellVerdict> ordered;
@@ -234,7 +248,6 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
 
   // The written tables against the kit's, at the kit's grid points.
   std::vector<verify::KitEntry> kit;
-  liberty::Group kit_lib = liberty::parse_file(c.lib_path);
   for (const auto& at : arcs) {
     const Arc& a = *at.arc;
     const liberty::Group* kc = kit_lib.child("cell", a.cell);
@@ -264,6 +277,7 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   {
     std::ofstream r(report_path);
     r << verify::report(run, tables, medians, counts, decision, ordered, bound);
+    if (!constraints.report.empty()) r << "\n" << constraints.report;
     if (!r) throw std::runtime_error(report_path + ": cannot write");
   }
   {
@@ -287,6 +301,10 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
       out << line;
     }
   for (const auto& m : missing) out << "verify: missing direct run " << m.text() << "\n";
+  for (const auto& k : constraints.checks)
+    out << "verify: constraint " << verify::short_arc(k.cell, k.constraint) << " " << k.table << " (data " << (k.data_rises ? "rise" : "fall")
+        << ") " << verify::format_figure("%.5g", k.written) << " ns at " << verify::format_figure("%.4g", k.index_1) << ", "
+        << verify::format_figure("%.4g", k.index_2) << " ns: inside " << k.inside << ", outside " << k.outside << "\n";
   for (const auto& v : ordered)
     out << "verify: " << v.cell << (v.passed ? " passed" : " left out") << (v.worst.empty() ? "" : ": " + v.worst) << "\n";
   if (!kit.empty()) {

@@ -31,6 +31,40 @@ void write_text(const std::string& path, const std::string& text) {
   if (!out) throw std::runtime_error(path + ": cannot write");
 }
 
+// A constraint's timing group from its bisection runs: setup and hold by the
+// data edge (rise_constraint, fall_constraint); a pulse width the larger of
+// the two data levels' widths at each index_1, as one 1-D table. A failed or
+// missing run adds to `missing` and gives nothing.
+std::optional<liberty::TimingOut> constraint_timing(const Constraint& c, const Results& results, std::vector<std::string>& missing) {
+  const ConstraintValues* run[2] = {nullptr, nullptr};  // [0] data falling / low, [1] rising / high
+  for (bool rises : {false, true}) {
+    auto it = std::find_if(results.constraints.begin(), results.constraints.end(),
+                           [&](const ConstraintValues& v) { return v.constraint == c.id() && v.data_rises == rises; });
+    if (it == results.constraints.end()) {
+      missing.push_back(c.id() + (rises ? " rise" : " fall") + ": not run");
+      return std::nullopt;
+    }
+    if (!it->failure.empty()) {
+      missing.push_back(c.id() + (rises ? " rise" : " fall") + ": " + it->failure);
+      return std::nullopt;
+    }
+    run[rises] = &*it;
+  }
+  liberty::TimingOut t;
+  t.related_pin = c.related_pin;
+  t.timing_type = c.timing_type;
+  if (c.timing_type == "min_pulse_width") {
+    t.related_output_pin = c.output;
+    std::vector<double> row;
+    for (size_t i = 0; i < c.kit_index_1.size(); ++i) row.push_back(std::max(run[0]->values.at(i).at(0), run[1]->values.at(i).at(0)));
+    t.tables.push_back({c.enable_high ? "rise_constraint" : "fall_constraint", {c.kit_index_1, {}, {row}}});
+  } else {
+    t.tables.push_back({"rise_constraint", {c.kit_index_1, c.kit_index_2, run[1]->values}});
+    t.tables.push_back({"fall_constraint", {c.kit_index_1, c.kit_index_2, run[0]->values}});
+  }
+  return t;
+}
+
 }  // namespace
 
 WriteSummary write_library(const Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root) {
@@ -45,7 +79,7 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
   std::map<std::pair<std::string, std::string>, const PinCapValues*> caps;
   for (const auto& p : results.pincaps) caps[{p.cell, p.pin}] = &p;
 
-  std::set<std::pair<size_t, size_t>> sizes;
+  liberty::HeaderOut h;  // its templates follow the cells written
   Tsv grid({"cell", "arc", "axis", "values"});
   std::string cells_list;
   for (const auto& cell : plan.cells) {
@@ -53,6 +87,7 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
     liberty::CellOut out;
     out.name = cell.name;
     out.area = cell.area;
+    if (cell.has_latch()) out.latch = liberty::LatchOut{cell.latch.iq, cell.latch.iq_n, cell.latch.data_in, cell.latch.enable};
     for (const auto& pg : cell.pg_pins) out.pg_pins.push_back({pg.name, pg.pg_type, pg.voltage_name});
     for (const auto& pin : cell.pins) {
       liberty::PinOut po;
@@ -61,6 +96,7 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
       po.function = pin.function;
       po.related_power_pin = pin.related_power_pin;
       po.related_ground_pin = pin.related_ground_pin;
+      po.clock = pin.clock;
       if (pin.direction == "input") {
         auto it = caps.find({cell.name, pin.name});
         if (it == caps.end()) missing.push_back(pin.name + " capacitance: not run");
@@ -102,7 +138,6 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
         const auto& w1 = rg.index_1;
         const auto& w2 = rg.index_2;
         po.max_capacitance = po.max_capacitance ? std::min(*po.max_capacitance, w2.back()) : w2.back();
-        sizes.insert({w1.size(), w2.size()});
         grid.add({cell.name, arc.id(), "index_1", [&] { std::string t; for (double v : w1) t += (t.empty() ? "" : ",") + format_number(v); return t; }()});
         grid.add({cell.name, arc.id(), "index_2", [&] { std::string t; for (double v : w2) t += (t.empty() ? "" : ",") + format_number(v); return t; }()});
         liberty::TimingOut t;
@@ -129,6 +164,11 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
         for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) t.tables.push_back({name, tables[name]});
         po.timings.push_back(t);
       }
+      for (const auto& c : plan.constraints) {
+        if (c.cell != cell.name || c.pin != pin.name) continue;
+        auto t = constraint_timing(c, results, missing);
+        if (t) po.timings.push_back(*t);
+      }
       out.pins.push_back(po);
     }
     if (!missing.empty()) {
@@ -136,13 +176,13 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
       s.left_out.push_back({cell.name, reason});
       continue;
     }
+    liberty::declare_templates(h, out);
     std::string text = generator_line(plan) + "\n" + liberty::print(liberty::cell_group(out), 1);
     write_text(s.dir + "/cells/" + cell.name + ".lib", text);
     s.written.push_back(cell.name);
     cells_list += cell.name + "\n";
   }
 
-  liberty::HeaderOut h;
   h.library = "obra_sky130_fd_sc_hd__" + plan.corner.name;
   h.opcond = plan.corner.opcond;
   h.temperature = plan.corner.temp;
@@ -162,7 +202,6 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
   h.slew_upper_fall = th.slew_upper_fall;
   h.slew_derate = th.slew_derate;
   h.voltage_map = plan.corner.voltage_map;
-  h.table_sizes.assign(sizes.begin(), sizes.end());
   h.comment = "OBRA, kit " + plan.corner.kit + " sky130_fd_sc_hd, corner " + plan.corner.name + ", view " + plan.view;
   write_text(s.dir + "/header.lib", generator_line(plan) + "\n" + liberty::print(liberty::header_group(h), 0));
   grid.write(s.dir + "/grid.tsv");

@@ -60,6 +60,36 @@ std::string judge(const std::string& name, const std::vector<std::vector<std::st
   return "";
 }
 
+// A vector measure "name[N]": its base name and N; N = 0 for a plain name.
+size_t vector_size(const std::string& name, std::string& base) {
+  base = name;
+  if (name.size() < 4 || name.back() != ']') return 0;
+  const size_t open = name.rfind('[');
+  if (open == std::string::npos || open == 0) return 0;
+  const std::string digits = name.substr(open + 1, name.size() - open - 2);
+  if (digits.empty() || digits.find_first_not_of("0123456789") != std::string::npos) return 0;
+  base = name.substr(0, open);
+  return std::stoul(digits);
+}
+
+// Empty when the one echo line of `name` holds exactly n finite numbers,
+// stored as base.0 .. base.<n-1>; else why not.
+std::string judge_vector(const std::string& name, const std::string& base, size_t n,
+                         const std::vector<std::vector<std::string>>& lines, std::map<std::string, double>& values) {
+  if (lines.empty()) return "measure " + name + " missing";
+  if (lines.size() > 1) return "measure " + name + " echoed " + std::to_string(lines.size()) + " times";
+  const auto& v = lines.front();
+  if (v.size() != n) return "measure " + name + " has " + std::to_string(v.size()) + " values, not " + std::to_string(n);
+  for (size_t k = 0; k < n; ++k) {
+    char* end = nullptr;
+    const double d = std::strtod(v[k].c_str(), &end);
+    if (end == v[k].c_str() || *end != '\0' || !std::isfinite(d))
+      return "measure " + name + " value " + std::to_string(k) + " is not a finite number: '" + v[k] + "'";
+    values[base + "." + std::to_string(k)] = d;
+  }
+  return "";
+}
+
 }  // namespace
 
 std::vector<PointOutcome> parse_points(const std::string& log, int exit_code, const std::vector<std::string>& ids,
@@ -149,6 +179,13 @@ std::vector<PointOutcome> parse_points(const std::string& log, int exit_code, co
     } else {
       for (const std::string& name : names) {
         static const std::vector<std::vector<std::string>> kNone;
+        std::string base;
+        if (const size_t n = vector_size(name, base)) {
+          auto it = p.raw.find(base);
+          o.failure = judge_vector(name, base, n, it == p.raw.end() ? kNone : it->second, o.values);
+          if (!o.failure.empty()) break;
+          continue;
+        }
         auto it = p.raw.find(name);
         double value = 0;
         std::string why = judge(name, it == p.raw.end() ? kNone : it->second, value);

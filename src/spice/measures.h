@@ -24,6 +24,10 @@ struct PointOutcome {
   std::string failure;                   // empty when the point is good; else why (first reason)
 };
 
+// A name of the form base[N] (N > 0) is a vector measure: one echo line
+// "@obra <id> <base> v0 .. v<N-1>" with exactly N finite numbers (a DC
+// table's row, echoed with $&vector), kept as values base.0 .. base.<N-1>.
+//
 // One outcome per id, in the order of ids. A point fails when: the deck
 // exited non-zero; its begin or end is missing or repeated; an expected name
 // is missing, empty, 'failed' or not a finite number; a line between its

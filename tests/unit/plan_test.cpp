@@ -136,18 +136,82 @@ TEST(Plan, BufferHasTwoStagesAndItsSweepVariant) {
   EXPECT_THROW(make_plan(r), std::runtime_error);
 }
 
-TEST(Plan, LatchIsRefusedUntilItsGroupIsBuilt) {
-  fs::path d = obra::test::scratch("plan_test", "latchpath");
-  // The latch's feedback is no stage chain; plan refuses the latch as a
-  // whole (its arcs come from the latch group, not built yet).
+TEST(Plan, LatchHasATwoStageDataArcAGraphEnableArcAndThreeConstraints) {
+  fs::path d = obra::test::scratch("plan_test", "latch");
   PlanRequest r = inverter(d);
   r.cells = {"sky130_fd_sc_hd__lpflow_inputisolatch_1"};
-  try {
-    make_plan(r);
-    FAIL() << "the latch was planned";
-  } catch (const std::runtime_error& e) {
-    EXPECT_NE(std::string(e.what()).find("latch"), std::string::npos) << e.what();
+  Plan p = make_plan(r);
+  ASSERT_EQ(p.arcs.size(), 2u);
+  const Arc& data = p.arcs[0];
+  const Arc& enable = p.arcs[1];
+  EXPECT_EQ(data.id(), "sky130_fd_sc_hd__lpflow_inputisolatch_1:D->Q:SLEEP_B");
+  EXPECT_EQ(data.unresolved, "");
+  EXPECT_EQ(enable.id(), "sky130_fd_sc_hd__lpflow_inputisolatch_1:SLEEP_B->Q");
+  EXPECT_EQ(enable.timing_type, "rising_edge");
+  EXPECT_EQ(enable.unresolved, "");
+  // D->Q after pruning: D's clocked inverter, then the output inverter.
+  std::vector<std::pair<std::string, std::string>> stages;
+  for (const auto& st : p.stages)
+    if (st.arc == data.id()) stages.push_back({st.input, st.output});
+  EXPECT_EQ(stages, (std::vector<std::pair<std::string, std::string>>{{"D", "a_476_47#"}, {"a_476_47#", "Q"}}));
+  // SLEEP_B->Q: four nodes on the path, the feedback node off it; nine
+  // fitted parameters, so the budget of 10 is just enough (R1).
+  size_t on_path = 0, off_path = 0, points = 0, three_axes = 0;
+  for (const auto& n : p.graph_nodes) (n.on_path ? on_path : off_path) += n.arc == enable.id();
+  for (const auto& pt : p.points) points += pt.arc == enable.id();
+  for (const auto& b : p.branches) three_axes += b.dims() == 3;
+  EXPECT_EQ(on_path, 4u);
+  EXPECT_EQ(off_path, 1u);
+  EXPECT_EQ(points, 10u);
+  EXPECT_EQ(three_axes, 2u);  // the feedback inverter's two stacks
+  ASSERT_EQ(p.constraints.size(), 3u);
+  EXPECT_EQ(p.constraints[0].timing_type, "setup_falling");
+  EXPECT_EQ(p.constraints[1].timing_type, "hold_falling");
+  EXPECT_EQ(p.constraints[2].timing_type, "min_pulse_width");
+  EXPECT_LE(p.dc_points(), kMaxDcPoints);
+  // The enable's capacitance deck holds the data pin at 1.
+  bool enable_cap = false;
+  for (const auto& pc : p.pincaps)
+    if (pc.pin == "SLEEP_B") enable_cap = pc.side == std::map<std::string, bool>{{"D", true}};
+  EXPECT_TRUE(enable_cap);
+
+  // What plan writes, Plan::read gives back.
+  p.write((d / "plan").string());
+  Plan q = Plan::read((d / "plan").string());
+  EXPECT_EQ(q.arcs[1].data_pin, "D");
+  EXPECT_EQ(q.cells[0].latch.enable, "SLEEP_B");
+  ASSERT_EQ(q.branches.size(), p.branches.size());
+  for (size_t k = 0; k < p.branches.size(); ++k) {
+    EXPECT_EQ(q.branches[k].gates, p.branches[k].gates);
+    EXPECT_EQ(q.branches[k].held, p.branches[k].held);
+    EXPECT_EQ(q.branches[k].edges, p.branches[k].edges);
+    EXPECT_TRUE(fs::exists(q.branches[k].netlist)) << q.branches[k].netlist;
   }
+  ASSERT_EQ(q.graph_nodes.size(), p.graph_nodes.size());
+  EXPECT_EQ(q.graph_nodes[2].net, "a_476_47#");
+  EXPECT_TRUE(q.graph_nodes[2].preset_rise);
+  EXPECT_FALSE(q.graph_nodes[2].preset_fall);
+  ASSERT_EQ(q.constraints.size(), 3u);
+  EXPECT_TRUE(q.constraints[2].kit_index_2.empty());
+  EXPECT_EQ(q.constraints[0].kit_index_2, p.constraints[0].kit_index_2);
+}
+
+TEST(Plan, GarbledGraphAndConstraintTablesFail) {
+  fs::path d = obra::test::scratch("plan_test", "latch_garbled");
+  PlanRequest r = inverter(d);
+  r.cells = {"sky130_fd_sc_hd__lpflow_inputisolatch_1"};
+  make_plan(r).write((d / "plan").string());
+  auto garble = [&](const std::string& file, const std::string& from, const std::string& to) {
+    std::string text = obra::test::slurp(d / "plan" / file);
+    auto at = text.find(from);
+    ASSERT_NE(at, std::string::npos) << from;
+    std::ofstream(d / "plan" / file) << text.replace(at, from.size(), to);
+  };
+  garble("graph_nodes.tsv", "\t1\tSLEEP_B\t", "\tyes\tSLEEP_B\t");  // on_path neither 0 nor 1
+  EXPECT_THROW(Plan::read((d / "plan").string()), std::runtime_error);
+  make_plan(r).write((d / "plan").string());
+  garble("constraints.tsv", ":setup_falling\t", ":setup_rising\t");  // its name no longer matches its fields
+  EXPECT_THROW(Plan::read((d / "plan").string()), std::runtime_error);
 }
 
 TEST(Plan, TooManyCellsAreRefusedBeforeAnythingIsWritten) {

@@ -296,3 +296,25 @@ TEST(ParsePoints, BadIdsThrow) {
   EXPECT_THROW(parse_points("", 0, {"begin"}, kNames), std::invalid_argument);
   EXPECT_THROW(parse_points("", 0, {""}, kNames), std::invalid_argument);
 }
+
+// ---- vector measures: a DC table's rows
+
+TEST(ParsePoints, VectorMeasureTakesExactlyItsCount) {
+  const std::string log =
+      "@obra begin b1\n"
+      "@obra b1 r0 1.5e-06 -2E-07 3\n"
+      "@obra b1 r1 4 5 6\n"
+      "@obra end b1\n";
+  auto out = parse_points(log, 0, {"b1"}, {"r0[3]", "r1[3]"});
+  ASSERT_EQ(out[0].failure, "");
+  EXPECT_DOUBLE_EQ(out[0].values.at("r0.0"), 1.5e-6);
+  EXPECT_DOUBLE_EQ(out[0].values.at("r0.1"), -2e-7);
+  EXPECT_DOUBLE_EQ(out[0].values.at("r1.2"), 6);
+  EXPECT_EQ(out[0].values.size(), 6u);
+  // One value short, one too many, a garbled value, a missing row: each fails.
+  EXPECT_NE(parse_points(log, 0, {"b1"}, {"r0[4]"})[0].failure.find("has 3 values, not 4"), std::string::npos);
+  EXPECT_NE(parse_points(log, 0, {"b1"}, {"r0[2]"})[0].failure.find("has 3 values, not 2"), std::string::npos);
+  const std::string garbled = "@obra begin b1\n@obra b1 r0 1 x2 3\n@obra end b1\n";
+  EXPECT_NE(parse_points(garbled, 0, {"b1"}, {"r0[3]"})[0].failure.find("value 1 is not a finite number"), std::string::npos);
+  EXPECT_NE(parse_points(log, 0, {"b1"}, {"r2[3]"})[0].failure.find("measure r2[3] missing"), std::string::npos);
+}

@@ -1,0 +1,94 @@
+#include "fit/grid_table.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include "fit/fit_error.h"
+
+namespace obra::fit {
+
+namespace {
+
+size_t power(int n, int dims) {
+  size_t p = 1;
+  for (int d = 0; d < dims; ++d) p *= static_cast<size_t>(n);
+  return p;
+}
+
+}  // namespace
+
+void GridTable::validate() const {
+  auto fail = [&](const std::string& why) { throw FitError("branch table '" + name + "': " + why); };
+  if (dims != 2 && dims != 3) fail("has " + std::to_string(dims) + " axes; a table has 2 or 3");
+  if (n < 2) fail("needs at least 2 points per axis, has " + std::to_string(n));
+  if (!(dv > 0) || !std::isfinite(dv) || !std::isfinite(v0)) fail("grid origin and step must be finite, the step positive");
+  if (current.size() != power(n, dims))
+    fail("holds " + std::to_string(current.size()) + " currents for " + std::to_string(n) + "^" + std::to_string(dims) + " points");
+  for (size_t k = 0; k < current.size(); ++k)
+    if (!std::isfinite(current[k])) fail("current number " + std::to_string(k) + " is not finite");
+}
+
+double GridTable::at(const double* v) const {
+  int cell[3];
+  double frac[3];
+  for (int d = 0; d < dims; ++d) {
+    const double u = (v[d] - v0) / dv;
+    // A rounding error of a billionth of a step at either end is still inside.
+    if (!(u >= -1e-9 && u <= (n - 1) + 1e-9)) {
+      std::string at_text;
+      for (int e = 0; e < dims; ++e) at_text += (e ? ", " : "") + num(v[e]);
+      throw FitError("branch table '" + name + "': lookup at (" + at_text + ") V is outside the sweep " + num(v0) + ".." +
+                     num(v_max()) + " V");
+    }
+    const double c = std::clamp(u, 0.0, static_cast<double>(n - 1));
+    cell[d] = std::min(static_cast<int>(c), n - 2);  // the last grid point belongs to the last interval
+    frac[d] = c - cell[d];
+  }
+  const size_t nn = static_cast<size_t>(n);
+  if (dims == 2) {
+    const double* r0 = &current[cell[0] * nn + cell[1]];
+    const double* r1 = r0 + nn;
+    const double f = frac[1];
+    return (1 - frac[0]) * ((1 - f) * r0[0] + f * r0[1]) + frac[0] * ((1 - f) * r1[0] + f * r1[1]);
+  }
+  double sum = 0;
+  for (int a = 0; a < 2; ++a)
+    for (int b = 0; b < 2; ++b) {
+      const double* r = &current[((cell[0] + a) * nn + (cell[1] + b)) * nn + cell[2]];
+      const double w = (a ? frac[0] : 1 - frac[0]) * (b ? frac[1] : 1 - frac[1]);
+      sum += w * ((1 - frac[2]) * r[0] + frac[2] * r[1]);
+    }
+  return sum;
+}
+
+double GridTable::max_abs_slope() const {
+  double m = 0;
+  for (size_t k = 0; k + 1 < current.size(); ++k)
+    if ((k + 1) % static_cast<size_t>(n) != 0) m = std::max(m, std::fabs(current[k + 1] - current[k]) / dv);
+  return m;
+}
+
+GridTable GridTable::sample(std::string name, int dims, double lo, double hi, double step,
+                            const std::function<double(const double*)>& current) {
+  if (!(step > 0) || !(hi > lo)) throw FitError("branch table '" + name + "': sample needs lo < hi and step > 0");
+  GridTable t;
+  t.name = std::move(name);
+  t.dims = dims;
+  t.v0 = lo;
+  t.dv = step;
+  t.n = static_cast<int>(std::lround((hi - lo) / step)) + 1;
+  t.current.resize(power(t.n, dims));
+  for (size_t k = 0; k < t.current.size(); ++k) {
+    double v[3];
+    size_t rest = k;
+    for (int d = dims - 1; d >= 0; --d) {
+      v[d] = lo + static_cast<double>(rest % t.n) * step;
+      rest /= t.n;
+    }
+    t.current[k] = current(v);
+  }
+  t.validate();
+  return t;
+}
+
+}  // namespace obra::fit

@@ -1,0 +1,277 @@
+#include "fit/node_graph.h"
+
+#include <Eigen/Dense>
+#include <algorithm>
+#include <cmath>
+#include <string>
+
+#include "fit/fit_error.h"
+#include "fit/output_crossings.h"
+
+namespace obra::fit {
+
+namespace {
+
+struct Capacitances {
+  std::vector<double> node, miller;  // farads
+};
+
+}  // namespace
+
+void GraphForm::validate() const {
+  auto fail = [](const std::string& why) { throw FitError("node graph: " + why); };
+  const int n = static_cast<int>(nodes.size());
+  if (n == 0) fail("no node");
+  if (output < 0 || output >= n) fail("the output index " + std::to_string(output) + " names no node");
+  const size_t count = parameter_count();
+  bool uses_shared = false;
+  for (const auto& node : nodes) {
+    if (node.theta >= static_cast<int>(count)) fail("node " + node.name + " names parameter " + std::to_string(node.theta));
+    if (node.theta < 0) {
+      uses_shared = true;
+      if (!(std::isfinite(node.device_f) && node.device_f > 0))
+        fail("node " + node.name + " off the path needs a positive device estimate, has " + num(node.device_f));
+    }
+  }
+  if (uses_shared && shared < 0) fail("a node takes the shared factor, but no parameter holds it");
+  for (const auto& m : millers) {
+    if (m.node < 0 || m.node >= n || m.source < kInput || m.source >= n || m.source == m.node)
+      fail("a Miller capacitance between " + std::to_string(m.node) + " and " + std::to_string(m.source) + " names no pair of nodes");
+    if (m.theta < 0 || m.theta >= static_cast<int>(count)) fail("a Miller capacitance names parameter " + std::to_string(m.theta));
+  }
+  for (const Variant* v : {&rise, &fall}) {
+    const char* edge = v == &rise ? "rise" : "fall";
+    if (v->preset.size() != nodes.size())
+      fail(std::string("the ") + edge + " preset has " + std::to_string(v->preset.size()) + " levels for " + std::to_string(n) + " nodes");
+    std::vector<bool> driven(nodes.size(), false);
+    for (const auto& t : v->tables) {
+      t.table.validate();
+      if (t.node < 0 || t.node >= n) fail("table " + t.table.name + " drives no node");
+      if (static_cast<int>(t.gates.size()) + 1 != t.table.dims)
+        fail("table " + t.table.name + " has " + std::to_string(t.table.dims) + " axes for " + std::to_string(t.gates.size()) + " gate(s)");
+      for (int g : t.gates)
+        if (g < kInput || g >= n) fail("table " + t.table.name + " has a gate that names no node");
+      driven[static_cast<size_t>(t.node)] = true;
+    }
+    for (int k = 0; k < n; ++k)
+      if (!driven[static_cast<size_t>(k)]) fail(std::string("node ") + nodes[static_cast<size_t>(k)].name + " has no table in the " + edge + " graph");
+  }
+}
+
+size_t GraphForm::parameter_count() const {
+  int last = shared;
+  for (const auto& node : nodes) last = std::max(last, node.theta);
+  for (const auto& m : millers) last = std::max(last, m.theta);
+  return static_cast<size_t>(last + 1);
+}
+
+namespace {
+
+Capacitances capacitances(const GraphForm& f, const std::vector<double>& theta) {
+  if (theta.size() != f.parameter_count())
+    throw FitError("theta has " + std::to_string(theta.size()) + " values, the node graph needs " + std::to_string(f.parameter_count()));
+  auto positive = [](double c) { return std::isfinite(c) && c > 0; };
+  Capacitances c;
+  const double factor = f.shared_factor(theta);
+  for (const auto& node : f.nodes) {
+    const double v = node.theta >= 0 ? std::exp(theta[static_cast<size_t>(node.theta)]) : node.device_f * factor;
+    // exp keeps them positive, but not from overflowing or vanishing.
+    if (!positive(v)) throw FitError("node " + node.name + ": capacitance " + num(v) + " F is not positive and finite");
+    c.node.push_back(v);
+  }
+  for (const auto& m : f.millers) {
+    const double v = std::exp(theta[static_cast<size_t>(m.theta)]);
+    if (!positive(v)) throw FitError("a Miller capacitance of " + f.nodes[static_cast<size_t>(m.node)].name + " is not positive and finite");
+    c.miller.push_back(v);
+  }
+  return c;
+}
+
+// M and b of M dV/dt = I + b dVin/dt.
+void capacitance_matrix(const GraphForm& f, const Capacitances& c, double load_f, Eigen::MatrixXd& m, Eigen::VectorXd& b) {
+  const int n = static_cast<int>(f.nodes.size());
+  m = Eigen::MatrixXd::Zero(n, n);
+  b = Eigen::VectorXd::Zero(n);
+  for (int k = 0; k < n; ++k) m(k, k) = c.node[static_cast<size_t>(k)];
+  m(f.output, f.output) += load_f;
+  for (size_t q = 0; q < f.millers.size(); ++q) {
+    const auto& p = f.millers[q];
+    const double cm = c.miller[q];
+    m(p.node, p.node) += cm;
+    if (p.source == GraphForm::kInput) {
+      b[p.node] += cm;
+    } else {
+      m(p.source, p.source) += cm;
+      m(p.node, p.source) -= cm;
+      m(p.source, p.node) -= cm;
+    }
+  }
+}
+
+// Each node's current at the input voltage vin and node voltages v.
+void node_currents(const GraphForm::Variant& var, double vin, const Eigen::VectorXd& v, Eigen::VectorXd& out) {
+  out.setZero();
+  double at[3];
+  for (const auto& t : var.tables) {
+    size_t a = 0;
+    for (int g : t.gates) at[a++] = g == GraphForm::kInput ? vin : v[g];
+    at[a] = v[t.node];
+    out[t.node] += t.table.at(at);
+  }
+}
+
+}  // namespace
+
+double GraphForm::shared_factor(const std::vector<double>& theta) const {
+  if (shared < 0) return 1.0;
+  if (static_cast<size_t>(shared) >= theta.size()) throw FitError("theta has no shared factor at " + std::to_string(shared));
+  return std::exp(kSharedBound * std::tanh(theta[static_cast<size_t>(shared)] / kSharedBound));
+}
+
+double GraphForm::window_s(double tramp_s, double load_f) const {
+  return spice::edge_window_seconds(tramp_s, load_f) - spice::kEdgeStartSeconds + t_edge_s;
+}
+
+double GraphForm::step_s(const std::vector<double>& theta, bool output_rises, double tramp_s, double load_f) const {
+  Eigen::MatrixXd m;
+  Eigen::VectorXd b;
+  capacitance_matrix(*this, capacitances(*this, theta), load_f, m, b);
+  const Eigen::Index n = m.rows();
+  // As ChainForm::step_s: the largest row sum of G^1/2 M^-1 G^1/2 bounds the
+  // fastest rate of the linearised graph, G = diag(sum of max|dI/dV_k| of
+  // the tables into node k).
+  Eigen::VectorXd g = Eigen::VectorXd::Zero(n);
+  for (const auto& t : (output_rises ? rise : fall).tables) g[t.node] += t.table.max_abs_slope();
+  const Eigen::VectorXd root_g = g.cwiseSqrt();
+  const Eigen::MatrixXd m_inverse = m.ldlt().solve(Eigen::MatrixXd::Identity(n, n));
+  const Eigen::MatrixXd s = root_g.asDiagonal() * m_inverse * root_g.asDiagonal();
+  const double rate = s.cwiseAbs().rowwise().sum().maxCoeff();
+  double h = window_s(tramp_s, load_f) / kMinSteps;
+  if (rate > 0) h = std::min(h, 0.5 / rate);
+  return h;
+}
+
+std::vector<double> GraphForm::steady_state(bool output_rises, double vin) const {
+  auto cached = steady_cache_.find({output_rises, vin});
+  if (cached != steady_cache_.end()) return cached->second;
+  const Variant& var = output_rises ? rise : fall;
+  const int n = static_cast<int>(nodes.size());
+  Eigen::VectorXd v(n), f(n), f_step(n), trial(n);
+  for (int k = 0; k < n; ++k) v[k] = var.preset[static_cast<size_t>(k)];
+  // Newton with a finite-difference Jacobian, each step at most 0.1 V on any
+  // node: from rail levels it stays in the basin of the preset's state.
+  const double h = 1e-4;
+  bool converged = false;
+  for (int it = 0; it < kMaxNewton && !converged; ++it) {
+    node_currents(var, vin, v, f);
+    Eigen::MatrixXd jac(n, n);
+    for (int k = 0; k < n; ++k) {
+      trial = v;
+      trial[k] += h;
+      node_currents(var, vin, trial, f_step);
+      jac.col(k) = (f_step - f) / h;
+    }
+    Eigen::FullPivLU<Eigen::MatrixXd> lu(jac);
+    if (lu.rank() < n)
+      throw FitError(std::string("node graph: no DC state before the ") + (output_rises ? "rise" : "fall") +
+                     " edge: the tables' slopes are singular at the preset");
+    Eigen::VectorXd dv = lu.solve(-f);
+    const double largest = dv.cwiseAbs().maxCoeff();
+    if (largest > 0.1) dv *= 0.1 / largest;
+    v += dv;
+    converged = largest < 1e-9;
+  }
+  if (!converged)
+    throw FitError(std::string("node graph: the DC state before the ") + (output_rises ? "rise" : "fall") + " edge did not converge in " +
+                   std::to_string(kMaxNewton) + " Newton steps");
+  std::vector<double> out(v.data(), v.data() + n);
+  steady_cache_[{output_rises, vin}] = out;
+  return out;
+}
+
+EdgeResult GraphForm::simulate(const std::vector<double>& theta, const Edge& e, double tramp_s, double load_f) const {
+  const std::string point = std::string("node graph, input ") + (e.input_rises ? "rise" : "fall") + " / output " +
+                            (e.output_rises ? "rise" : "fall") + ", tramp " + num(tramp_s * 1e9) + " ns, load " + num(load_f * 1e12) +
+                            " pF";
+  try {
+    if (!(std::isfinite(tramp_s) && tramp_s > 0)) throw FitError("tramp must be positive and finite");
+    if (!(std::isfinite(load_f) && load_f >= 0)) throw FitError("load must be non-negative and finite");
+    if (!(std::isfinite(th.vdd) && th.vdd > 0 && std::isfinite(th.slew_derate) && th.slew_derate > 0))
+      throw FitError("thresholds need a positive vdd and slew_derate");
+    const Variant& var = e.output_rises ? rise : fall;
+    const int n = static_cast<int>(nodes.size());
+
+    Eigen::MatrixXd m;
+    Eigen::VectorXd b;
+    capacitance_matrix(*this, capacitances(*this, theta), load_f, m, b);
+    const Eigen::LDLT<Eigen::MatrixXd> ldlt(m);
+    if (ldlt.info() != Eigen::Success) throw FitError("the capacitance matrix could not be factorised");
+
+    const double t_end = window_s(tramp_s, load_f);
+    const double h = step_s(theta, e.output_rises, tramp_s, load_f);
+    // A rounding error in t_end / h must not add a step.
+    const double steps = std::ceil(t_end / h * (1 - 1e-12));
+    if (!(steps <= static_cast<double>(max_steps)))
+      throw FitError("the window of " + num(t_end * 1e9) + " ns at a step of " + num(h * 1e12) + " ps needs " + num(steps) +
+                     " steps, more than the limit of " + std::to_string(max_steps));
+
+    const double v_start = e.input_rises ? 0.0 : th.vdd, v_end = e.input_rises ? th.vdd : 0.0;
+    const std::vector<double> start = steady_state(e.output_rises, v_start);
+    Eigen::VectorXd v = Eigen::Map<const Eigen::VectorXd>(start.data(), n);
+
+    Eigen::VectorXd current(n), k1(n), k2(n), k3(n), k4(n), tmp(n);
+    auto derivative = [&](double vin, double slope, const Eigen::VectorXd& x, Eigen::VectorXd& out) {
+      node_currents(var, vin, x, current);
+      current += b * slope;
+      out = ldlt.solve(current);
+    };
+
+    OutputCrossings out(th, e.output_rises);
+    struct Piece { double t0, t1, vin0, slope; };
+    const Piece pieces[2] = {{t_edge_s, t_edge_s + tramp_s, v_start, (v_end - v_start) / tramp_s},
+                             {t_edge_s + tramp_s, t_end, v_end, 0.0}};
+    bool stopped = false;
+    for (const Piece& p : pieces) {
+      if (stopped) break;
+      const long count = std::max(1L, static_cast<long>(std::ceil((p.t1 - p.t0) / h)));
+      const double hp = (p.t1 - p.t0) / count;
+      auto vin_at = [&](double t) {
+        const double s = std::clamp((t - p.t0) / (p.t1 - p.t0), 0.0, 1.0);
+        return p.vin0 + p.slope * (p.t1 - p.t0) * s;
+      };
+      for (long i = 0; i < count; ++i) {
+        const double t = p.t0 + i * hp, t_next = p.t0 + (i + 1) * hp;
+        derivative(vin_at(t), p.slope, v, k1);
+        tmp = v + 0.5 * hp * k1;
+        derivative(vin_at(t + 0.5 * hp), p.slope, tmp, k2);
+        tmp = v + 0.5 * hp * k2;
+        derivative(vin_at(t + 0.5 * hp), p.slope, tmp, k3);
+        tmp = v + hp * k3;
+        derivative(vin_at(t_next), p.slope, tmp, k4);
+        const double v_out_before = v[output];
+        v += (hp / 6.0) * (k1 + 2.0 * k2 + 2.0 * k3 + k4);
+        if (!v.allFinite()) throw FitError("a node voltage is not finite at t = " + num(t_next * 1e9) + " ns");
+        out.step(t, v_out_before, t_next, v[output]);
+        if (out.done(v[output])) {
+          stopped = true;
+          break;
+        }
+      }
+    }
+    for (int q = 0; q < 3; ++q)
+      if (std::isnan(out.at[q]))
+        throw FitError("the output never crossed " + num(out.level[q]) + " V " + (e.output_rises ? "rising" : "falling") + " by " +
+                       num(t_end * 1e9) + " ns (it ended at " + num(v[output]) + " V)");
+
+    const double in_fraction = e.input_rises ? th.in_rise : 1.0 - th.in_fall;
+    const double t_in = t_edge_s + tramp_s * in_fraction;
+    EdgeResult r;
+    r.delay_s = out.at[0] - t_in;
+    r.transition_s = (out.at[2] - out.at[1]) / th.slew_derate;
+    return r;
+  } catch (const FitError& err) {
+    throw FitError(point + ": " + err.what());
+  }
+}
+
+}  // namespace obra::fit

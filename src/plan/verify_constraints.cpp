@@ -1,0 +1,199 @@
+#include "plan/verify_constraints.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <set>
+
+#include "liberty/parser.h"
+#include "liberty/table.h"
+#include "plan/latch_decks.h"
+#include "plan/tsv.h"
+#include "units/units.h"
+#include "verify/checks.h"
+
+namespace fs = std::filesystem;
+
+namespace obra::plan {
+
+namespace {
+
+const liberty::Group* constraint_group_of(const liberty::Group& cell, const Constraint& c) {
+  const liberty::Group* pin = cell.child("pin", c.pin);
+  if (!pin) return nullptr;
+  for (const auto* t : pin->children("timing"))
+    if (t->simple("related_pin").value_or("") == c.related_pin && t->simple("timing_type").value_or("") == c.timing_type) return t;
+  return nullptr;
+}
+
+const liberty::Group* cell_of(const liberty::Group& lib, const std::string& name) {
+  return lib.type == "cell" ? (lib.args.empty() || lib.args[0] == name ? &lib : nullptr) : lib.child("cell", name);
+}
+
+// The table a run is written into: setup and hold by the data edge; a pulse
+// width into the table of the enable's open level, whichever the data.
+std::string table_of(const Constraint& c, bool data_rises) {
+  if (c.timing_type == "min_pulse_width") return c.enable_high ? "rise_constraint" : "fall_constraint";
+  return data_rises ? "rise_constraint" : "fall_constraint";
+}
+
+std::string pct(double x) { return verify::format_figure("%.2f", x); }
+
+}  // namespace
+
+double constraint_margin_s(double written_s) { return std::max(0.05 * std::fabs(written_s), 2e-12); }
+
+bool ConstraintCheck::held() const { return inside == "pass" && outside == "fail"; }
+
+ConstraintVerify verify_constraints(const Plan& plan, const std::vector<std::string>& written_cells, const std::string& lib_dir,
+                                    const liberty::Group& kit_lib, const jobs::RunOptions& options, const std::string& templates_dir) {
+  ConstraintVerify out;
+  const Corner& corner = plan.corner;
+  auto u = units::LibraryUnits::from_header(corner.time_unit, corner.cap_scale, corner.cap_unit, corner.voltage_unit);
+  const std::set<std::string> written(written_cells.begin(), written_cells.end());
+
+  std::vector<jobs::DeckGroup> groups;
+  std::vector<size_t> first_check;  // per group, its first check's index
+  for (const auto& c : plan.constraints) {
+    if (!written.count(c.cell)) continue;
+    const std::string path = lib_dir + "/cells/" + c.cell + ".lib";
+    liberty::Group lib = liberty::parse_file(path);
+    const liberty::Group* cell = cell_of(lib, c.cell);
+    const liberty::Group* tg = cell ? constraint_group_of(*cell, c) : nullptr;
+    if (!tg) {
+      out.failed[c.cell] = "no " + c.timing_type + " group of " + c.pin + " in " + path;
+      continue;
+    }
+    const liberty::Group* kc = kit_lib.child("cell", c.cell);
+    const liberty::Group* ktg = kc ? constraint_group_of(*kc, c) : nullptr;
+    std::set<std::string> tables;
+    for (const auto& run : constraint_runs(c)) tables.insert(table_of(c, run.data_rises));
+    std::map<std::string, liberty::Table> ours;
+    for (const auto& name : tables) {
+      auto found = tg->children(name);
+      if (found.size() != 1) {
+        out.failed[c.cell] = "not one " + name + " table in " + c.pin + "'s " + c.timing_type + " group of " + path;
+        continue;
+      }
+      liberty::Table t = liberty::table_from_group(*found[0]);
+      if (t.index_1.size() != c.kit_index_1.size() || t.index_2.size() != c.kit_index_2.size()) {
+        out.failed[c.cell] = name + " of " + c.pin + "'s " + c.timing_type + " is not on the kit's grid";
+        continue;
+      }
+      ours[name] = t;
+      // Against the kit's table of the same group, at its grid points.
+      auto kit_tables = ktg ? ktg->children(name) : std::vector<const liberty::Group*>{};
+      if (kit_tables.empty()) continue;
+      liberty::Table k = liberty::table_from_group(*kit_tables[0]);
+      std::vector<double> diffs;
+      for (size_t i = 0; i < k.index_1.size(); ++i)
+        for (size_t j = 0; j < std::max<size_t>(1, k.index_2.size()); ++j) {
+          auto o = t.lookup(k.index_1[i], k.index_2.empty() ? 0.0 : k.index_2[j]);
+          if (o.extrapolated) continue;
+          const double kit = k.index_2.empty() ? k.values[0][i] : k.values[i][j];  // a 1-D table is one row
+          diffs.push_back(std::fabs(o.value - kit));
+        }
+      if (diffs.empty()) continue;
+      ConstraintKit ck{c.cell, c.id(), name, diffs.size(), verify::median(diffs), *std::max_element(diffs.begin(), diffs.end())};
+      out.kit.push_back(ck);
+    }
+
+    // One trial each side at the middle grid point, per run.
+    const size_t i = c.kit_index_1.size() / 2, j = c.kit_index_2.empty() ? 0 : c.kit_index_2.size() / 2;
+    for (const auto& run : constraint_runs(c)) {
+      auto it = ours.find(table_of(c, run.data_rises));
+      if (it == ours.end()) continue;
+      ConstraintCheck k;
+      k.cell = c.cell;
+      k.constraint = c.id();
+      k.table = it->first;
+      k.data_rises = run.data_rises;
+      k.index_1 = c.kit_index_1[i];
+      k.index_2 = c.kit_index_2.empty() ? 0.0 : c.kit_index_2[j];
+      k.written = it->second.values[c.kit_index_2.empty() ? 0 : i][c.kit_index_2.empty() ? i : j];
+      const double written_s = k.written * u.time_s;
+      k.margin = u.time_from_seconds(constraint_margin_s(written_s));
+      jobs::DeckGroup g = constraint_check_group(plan, c, run.data_rises, int(i), int(j), written_s, constraint_margin_s(written_s), templates_dir);
+      g.name += run.data_rises ? ".rise" : ".fall";
+      first_check.push_back(out.checks.size());
+      out.checks.push_back(k);
+      groups.push_back(g);
+    }
+  }
+
+  if (!groups.empty()) {
+    auto runs = jobs::run_points(groups, options);
+    std::map<std::pair<std::string, std::string>, const jobs::PointResult*> by_id;
+    for (const auto& r : runs) by_id[{r.group, r.id}] = &r;
+    for (size_t g = 0; g < groups.size(); ++g) {
+      ConstraintCheck& k = out.checks[first_check[g]];
+      const std::string edge = k.data_rises ? "rise" : "fall";
+      for (const char* side : {"inside", "outside"}) {
+        auto it = by_id.find({groups[g].name, edge + "_" + side});
+        std::string verdict;
+        if (it == by_id.end()) verdict = "not run";
+        else if (!it->second->failure.empty()) verdict = it->second->failure;
+        else {
+          auto p = it->second->values.find("pass");
+          if (p == it->second->values.end()) verdict = "no pass measure";
+          else if (p->second == 1) verdict = "pass";
+          else if (p->second == 0) verdict = "fail";
+          else verdict = "pass measure " + format_number(p->second) + " is neither 0 nor 1";
+        }
+        (std::string(side) == "inside" ? k.inside : k.outside) = verdict;
+      }
+    }
+  }
+
+  // A pulse width holds when both data levels pass inside and at least one
+  // fails outside: the written width is the least at which both work.
+  std::map<std::string, std::vector<const ConstraintCheck*>> per_constraint;
+  for (const auto& k : out.checks) per_constraint[k.constraint].push_back(&k);
+  for (const auto& [id, ks] : per_constraint) {
+    const Constraint& c = plan.constraint(id);
+    std::string why;
+    if (c.timing_type == "min_pulse_width") {
+      bool inside = true, outside = false;
+      for (const auto* k : ks) {
+        inside = inside && k->inside == "pass";
+        outside = outside || k->outside == "fail";
+      }
+      if (!inside || !outside) why = c.pin + " min_pulse_width " + verify::format_figure("%.4g", ks.front()->written) + " ns: the trials inside must pass for both data levels and one outside must fail";
+    } else {
+      for (const auto* k : ks)
+        if (!k->held()) {
+          why = c.pin + " " + c.timing_type + " " + k->table + " " + verify::format_figure("%.4g", k->written) + " ns at " +
+                verify::format_figure("%.4g", k->index_1) + " ns, " + verify::format_figure("%.4g", k->index_2) + " ns: inside " + k->inside +
+                ", outside " + k->outside;
+          break;
+        }
+    }
+    if (!why.empty() && !out.failed.count(c.cell)) out.failed[c.cell] = "constraint check: " + why;
+  }
+
+  std::string r;
+  if (!plan.constraints.empty()) {
+    r += "## Constraints\n\n";
+    r += "Setup, hold and pulse width are bisection results (templates/constraint.sp) and are not bisected again. Each written table gets "
+         "one fresh trial on each side of its value at the middle grid point, moved by max(5%, 2 ps): inside must pass and outside must "
+         "fail (a pulse width: inside for both data levels, outside for at least one).\n\n";
+    r += "| cell | constraint | table | data | index_1 ns | index_2 ns | written ns | margin ps | inside | outside |\n";
+    r += "|---|---|---|---|--:|--:|--:|--:|---|---|\n";
+    for (const auto& k : out.checks)
+      r += "| " + k.cell + " | " + verify::short_arc(k.cell, k.constraint) + " | " + k.table + " | " + (k.data_rises ? "rise" : "fall") + " | " +
+           verify::format_figure("%.4g", k.index_1) + " | " + verify::format_figure("%.4g", k.index_2) + " | " +
+           verify::format_figure("%.5g", k.written) + " | " + verify::format_figure("%.2f", 1000 * k.margin) + " | " + k.inside + " | " + k.outside + " |\n";
+    r += "\nAgainst the kit's table of the same corner at its grid points (absolute difference; the values lie near zero, where a relative "
+         "error says little).\n\n";
+    r += "| cell | constraint | table | entries | median ps | worst ps |\n|---|---|---|--:|--:|--:|\n";
+    for (const auto& k : out.kit)
+      r += "| " + k.cell + " | " + verify::short_arc(k.cell, k.constraint) + " | " + k.table + " | " + std::to_string(k.entries) + " | " +
+           pct(1000 * k.median_abs) + " | " + pct(1000 * k.worst_abs) + " |\n";
+    for (const auto& [cell, why] : out.failed) r += "\n" + cell + " left out: " + why + "\n";
+  }
+  out.report = r;
+  return out;
+}
+
+}  // namespace obra::plan

@@ -1,0 +1,45 @@
+// verify's part for a latch's constraints. The written setup, hold and pulse
+// width tables are bisection results and are not bisected again; each is
+// checked by one fresh trial on each side of its written value at the middle
+// grid point (inside must pass, outside must fail), and compared with the
+// kit's table of the same corner.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "jobs/point_runner.h"
+#include "liberty/ast.h"
+#include "plan/plan.h"
+
+namespace obra::plan {
+
+// The trials' margin: max(5% of the written value, 2 ps), as the arcs' bound.
+double constraint_margin_s(double written_s);
+
+struct ConstraintCheck {
+  std::string cell, constraint, table;   // table: rise_constraint or fall_constraint
+  bool data_rises = true;                // the run it checks
+  double index_1 = 0, index_2 = 0;       // ns; index_2 0 for min_pulse_width
+  double written = 0, margin = 0;        // ns
+  std::string inside, outside;           // "pass", "fail", or why the trial gave no answer
+  bool held() const;                     // inside passed and outside failed
+};
+struct ConstraintKit {
+  std::string cell, constraint, table;
+  size_t entries = 0;
+  double median_abs = 0, worst_abs = 0;  // |ours - kit|, ns
+};
+struct ConstraintVerify {
+  std::vector<ConstraintCheck> checks;
+  std::vector<ConstraintKit> kit;
+  std::map<std::string, std::string> failed;  // cell -> why its constraints did not hold
+  std::string report;                          // the report's section, markdown
+};
+
+// For every constraint of a written cell. A written table that is missing or
+// of the wrong shape, or a trial that cannot run, fails its cell.
+ConstraintVerify verify_constraints(const Plan& plan, const std::vector<std::string>& written_cells, const std::string& lib_dir,
+                                    const liberty::Group& kit_lib, const jobs::RunOptions& options, const std::string& templates_dir);
+
+}  // namespace obra::plan

@@ -1,0 +1,304 @@
+// The node graph form: its tables off the grid, the graph of a chain against
+// the chain form itself, a latch-like bistable pair whose preset picks its
+// state, the shared factor of the nodes off the path, and bad graphs.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <functional>
+#include <string>
+
+#include "fit/node_graph.h"
+#include "fit/stage_chain.h"
+#include "fit/surrogate.h"
+
+using obra::fit::ChainForm;
+using obra::fit::Edge;
+using obra::fit::EdgeResult;
+using obra::fit::FitError;
+using obra::fit::GraphForm;
+using obra::fit::GridTable;
+using obra::fit::IvTable;
+
+namespace {
+
+constexpr double kVdd = 1.8;
+constexpr double kTiny = 1e-21;
+
+// An ideal inverter through R and a linear buffer through R.
+double inverter_law(double vin, double v, double r) { return ((vin < kVdd / 2 ? kVdd : 0.0) - v) / r; }
+double buffer_law(double vin, double v, double r) { return (vin - v) / r; }
+
+GridTable grid2(const std::string& name, const std::function<double(double, double)>& law, double step = 0.025) {
+  return GridTable::sample(name, 2, -0.4, kVdd + 0.4, step, [&](const double* v) { return law(v[0], v[1]); });
+}
+IvTable iv(const std::string& name, const std::function<double(double, double)>& law) {
+  return IvTable::sample(name, -0.4, kVdd + 0.4, 0.025, law);
+}
+
+// Two stages as a graph: node 0 driven by the input, node 1 (the output) by
+// node 0; node capacitances theta 0 and 2, Miller theta 1 (to the input) and
+// 3 (node 0 to node 1), as ChainForm orders them.
+GraphForm two_stage_graph(const std::function<double(double, double)>& law1, const std::function<double(double, double)>& law2,
+                          double preset0, double preset1) {
+  GraphForm g;
+  g.nodes = {{"n1", 0, 0}, {"out", 2, 0}};
+  g.millers = {{0, GraphForm::kInput, 1}, {1, 0, 3}};
+  g.output = 1;
+  GraphForm::Variant v;
+  v.tables = {{grid2("stage 1", law1), {GraphForm::kInput}, 0}, {grid2("stage 2", law2), {0}, 1}};
+  v.preset = {preset0, preset1};
+  g.rise = v;
+  g.fall = v;
+  g.fall.preset = {kVdd - preset0, kVdd - preset1};
+  return g;
+}
+
+}  // namespace
+
+// ---- GridTable ----------------------------------------------------------------
+
+TEST(GridTable, BilinearOffTheGridInBothAxesAndInTheLastInterval) {
+  // A 3 x 3 table whose nine values all differ: c(i, j) = 10 i + j + i j / 4.
+  GridTable t;
+  t.name = "hand";
+  t.dims = 2;
+  t.v0 = 0;
+  t.dv = 0.5;
+  t.n = 3;
+  for (int i = 0; i < 3; ++i)
+    for (int j = 0; j < 3; ++j) t.current.push_back(10 * i + j + i * j / 4.0);
+  // (0.2, 0.4): cell (0, 0), fractions 0.4 and 0.8.
+  double a[2] = {0.2, 0.4};
+  const double c00 = 0, c01 = 1, c10 = 10, c11 = 11.25;
+  EXPECT_DOUBLE_EQ(t.at(a), 0.6 * (0.2 * c00 + 0.8 * c01) + 0.4 * (0.2 * c10 + 0.8 * c11));
+  // (0.9, 0.75): the last interval of the gate axis, fractions 0.8 and 0.5.
+  double b[2] = {0.9, 0.75};
+  const double d01 = 11.25, d02 = 12.5, d11 = 21.5, d12 = 23;  // c(1,1), c(1,2), c(2,1), c(2,2)
+  EXPECT_DOUBLE_EQ(t.at(b), 0.2 * (0.5 * d01 + 0.5 * d02) + 0.8 * (0.5 * d11 + 0.5 * d12));
+  // The last grid point itself belongs to the last interval.
+  double c[2] = {1.0, 1.0};
+  EXPECT_DOUBLE_EQ(t.at(c), 23);
+  // Just past the sweep in either axis is an error, never a clamp.
+  double past1[2] = {1.0 + 1e-6, 0.5}, past2[2] = {0.5, -1e-6};
+  EXPECT_THROW(t.at(past1), FitError);
+  EXPECT_THROW(t.at(past2), FitError);
+}
+
+TEST(GridTable, TrilinearOffTheGridInEveryAxis) {
+  // Eight corners that all differ: c = 100 a + 10 b + c + a b c.
+  GridTable t = GridTable::sample("cube", 3, 0.0, 1.0, 1.0, [](const double* v) { return 100 * v[0] + 10 * v[1] + v[2] + v[0] * v[1] * v[2]; });
+  ASSERT_EQ(t.n, 2);
+  const double x = 0.3, y = 0.6, z = 0.9;
+  double at[3] = {x, y, z};
+  // The trilinear form of the corners reproduces this law exactly (it is multilinear).
+  EXPECT_NEAR(t.at(at), 100 * x + 10 * y + z + x * y * z, 1e-12);
+  // Storage order: gate 1, gate 2, node, the node fastest.
+  EXPECT_DOUBLE_EQ(t.current[1], 1);     // (0, 0, 1)
+  EXPECT_DOUBLE_EQ(t.current[2], 10);    // (0, 1, 0)
+  EXPECT_DOUBLE_EQ(t.current[4], 100);   // (1, 0, 0)
+  EXPECT_DOUBLE_EQ(t.current[7], 112);   // (1, 1, 1)
+}
+
+TEST(GridTable, SlopeAlongTheNodeAxisOnly) {
+  // Steep along the gate (100 A/V), gentle along the node (3 A/V).
+  GridTable t = GridTable::sample("slopes", 2, 0.0, 1.0, 0.5, [](const double* v) { return 100 * v[0] + 3 * v[1]; });
+  EXPECT_NEAR(t.max_abs_slope(), 3, 1e-12);
+}
+
+TEST(GridTable, GarbledTablesFail) {
+  GridTable t = GridTable::sample("ok", 2, 0.0, 1.0, 0.5, [](const double* v) { return v[0]; });
+  EXPECT_NO_THROW(t.validate());
+  GridTable short_one = t;
+  short_one.current.pop_back();
+  EXPECT_THROW(short_one.validate(), FitError);
+  GridTable nan_one = t;
+  nan_one.current[4] = std::nan("");
+  EXPECT_THROW(nan_one.validate(), FitError);
+  GridTable four_axes = t;
+  four_axes.dims = 4;
+  EXPECT_THROW(four_axes.validate(), FitError);
+}
+
+// ---- GraphForm ----------------------------------------------------------------
+
+TEST(GraphForm, AChainAsAGraphEqualsTheChainForm) {
+  // Two inverters with Miller capacitances: the same equations, so the same
+  // numbers to rounding.
+  auto law = [](double vin, double v) { return inverter_law(vin, v, 5e3); };
+  ChainForm chain;
+  chain.stages = {iv("stage 1", law), iv("stage 2", law)};
+  const double steady0 = chain.stages[0].steady_vout(0.0), steady1 = chain.stages[1].steady_vout(steady0);
+  GraphForm graph = two_stage_graph(law, law, steady0, steady1);
+  graph.fall.preset = {chain.stages[0].steady_vout(kVdd), chain.stages[1].steady_vout(chain.stages[0].steady_vout(kVdd))};
+  const std::vector<double> theta = {std::log(2e-15), std::log(0.5e-15), std::log(3e-15), std::log(1e-15)};
+  for (bool input_rises : {true, false}) {
+    const Edge e{input_rises, input_rises};  // two inversions
+    for (double tramp : {2e-11, 5e-10}) {
+      const EdgeResult a = chain.simulate(theta, e, tramp, 20e-15);
+      const EdgeResult b = graph.simulate(theta, e, tramp, 20e-15);
+      EXPECT_NEAR(b.delay_s, a.delay_s, 1e-6 * std::fabs(a.delay_s)) << input_rises << " " << tramp;
+      EXPECT_NEAR(b.transition_s, a.transition_s, 1e-6 * a.transition_s) << input_rises << " " << tramp;
+    }
+  }
+}
+
+TEST(GraphForm, TwoTablesIntoANodeEqualOneTableOfTheirSum) {
+  // Node 1 driven by a pull-up over node 0 and a pull-down over the input:
+  // as two 2-D tables, and as one 3-D table over (input, node 0, node 1).
+  auto up = [](double g, double v) { return g < kVdd / 2 ? (kVdd - v) / 4e3 : 0.0; };
+  auto down = [](double g, double v) { return g > kVdd / 2 ? -v / 3e3 : 0.0; };
+  auto buffer = [](double vin, double v) { return buffer_law(vin, v, 2e3); };
+  GraphForm split;
+  split.nodes = {{"n0", 0, 0}, {"out", 1, 0}};
+  split.output = 1;
+  GraphForm::Variant v;
+  v.tables = {{grid2("buffer", buffer, 0.05), {GraphForm::kInput}, 0}, {grid2("up", up, 0.05), {0}, 1}, {grid2("down", down, 0.05), {GraphForm::kInput}, 1}};
+  v.preset = {0.0, kVdd};
+  split.rise = split.fall = v;
+  GraphForm joined = split;
+  GraphForm::Variant w;
+  w.tables = {{grid2("buffer", buffer, 0.05), {GraphForm::kInput}, 0},
+              {GridTable::sample("both", 3, -0.4, kVdd + 0.4, 0.05, [&](const double* x) { return up(x[1], x[2]) + down(x[0], x[2]); }),
+               {GraphForm::kInput, 0},
+               1}};
+  w.preset = {0.0, kVdd};
+  joined.rise = joined.fall = w;
+  const std::vector<double> theta = {std::log(2e-15), std::log(4e-15)};
+  const EdgeResult a = split.simulate(theta, Edge{true, false}, 1e-10, 10e-15);
+  const EdgeResult b = joined.simulate(theta, Edge{true, false}, 1e-10, 10e-15);
+  // Multilinear interpolation is linear in the data and each law is constant
+  // along the other's gate, so on one grid the two agree to rounding.
+  EXPECT_NEAR(b.delay_s, a.delay_s, 1e-9 * a.delay_s);
+  EXPECT_NEAR(b.transition_s, a.transition_s, 1e-9 * a.transition_s);
+}
+
+TEST(GraphForm, ThePresetPicksTheStateOfABistablePair) {
+  // Two cross-coupled inverters (nodes q and qb) hold either state; an input
+  // stage drives q weakly. The preset q low or q high picks which state the
+  // graph starts from.
+  auto inv = [](double g, double v) { return inverter_law(g, v, 2e3); };
+  GraphForm g;
+  g.nodes = {{"q", 0, 0}, {"qb", 1, 0}};
+  g.output = 0;
+  GraphForm::Variant v;
+  v.tables = {{grid2("qb to q", inv), {1}, 0}, {grid2("q to qb", inv), {0}, 1}, {grid2("weak input", [](double vin, double q) { return 0.0 * vin * q; }), {GraphForm::kInput}, 0}};
+  v.preset = {0.1, 1.7};
+  g.rise = v;
+  v.preset = {1.7, 0.1};
+  g.fall = v;
+  const auto low = g.steady_state(true, 0.0), high = g.steady_state(false, 0.0);
+  EXPECT_NEAR(low[0], 0.0, 1e-6);
+  EXPECT_NEAR(low[1], kVdd, 1e-6);
+  EXPECT_NEAR(high[0], kVdd, 1e-6);
+  EXPECT_NEAR(high[1], 0.0, 1e-6);
+}
+
+TEST(GraphForm, NodesOffThePathShareOneFactorOfTheirDeviceEstimate) {
+  // The same two-stage graph with node 0 off the path (device estimate
+  // 1.5 fF, factor 2 by theta) equals node 0 fitted at 3 fF.
+  auto law = [](double vin, double v) { return inverter_law(vin, v, 5e3); };
+  GraphForm fitted = two_stage_graph(law, law, kVdd, 0.0);
+  fitted.millers.clear();
+  fitted.nodes = {{"n1", 0, 0}, {"out", 1, 0}};
+  GraphForm shared = fitted;
+  shared.nodes = {{"n1", -1, 1.5e-15}, {"out", 0, 0}};
+  shared.shared = 1;
+  EXPECT_EQ(shared.parameter_count(), 2u);
+  const EdgeResult a = fitted.simulate({std::log(3e-15), std::log(2e-15)}, Edge{true, true}, 1e-10, 10e-15);
+  // The factor is exp(B tanh(theta / B)): theta = B atanh(ln 2 / B) gives 2.
+  const double b_ = GraphForm::kSharedBound, two = b_ * std::atanh(std::log(2.0) / b_);
+  EXPECT_NEAR(shared.shared_factor({0.0, two}), 2.0, 1e-12);
+  const EdgeResult b = shared.simulate({std::log(2e-15), two}, Edge{true, true}, 1e-10, 10e-15);
+  EXPECT_NEAR(a.delay_s, b.delay_s, 1e-9 * a.delay_s);
+  EXPECT_NEAR(a.transition_s, b.transition_s, 1e-9 * a.transition_s);
+  // However far LM drives it, the factor stays within 1/4 and 4.
+  EXPECT_LE(shared.shared_factor({0.0, 50.0}), 4.0);
+  EXPECT_GT(shared.shared_factor({0.0, 50.0}), 3.99);
+  EXPECT_GE(shared.shared_factor({0.0, -50.0}), 0.25);
+  EXPECT_LT(shared.shared_factor({0.0, -50.0}), 0.2501);
+  EXPECT_DOUBLE_EQ(shared.shared_factor({0.0, 0.0}), 1.0);
+}
+
+TEST(GraphForm, EachOutputEdgeUsesItsOwnTables) {
+  // The rise graph's output stage is twice as strong as the fall graph's.
+  auto law = [](double vin, double v) { return buffer_law(vin, v, 5e3); };
+  GraphForm g;
+  g.nodes = {{"out", 0, 0}};
+  g.output = 0;
+  g.rise.tables = {{grid2("strong", [&](double a, double b) { return 2 * law(a, b); }), {GraphForm::kInput}, 0}};
+  g.rise.preset = {0.0};
+  g.fall.tables = {{grid2("weak", law), {GraphForm::kInput}, 0}};
+  g.fall.preset = {0.0};
+  // Both edges start from a low input here: the fall graph's buffer holds
+  // its output low, so asked to fall it never crosses.
+  const EdgeResult rise = g.simulate({std::log(10e-15)}, Edge{true, true}, 1e-12, 0.0);
+  EXPECT_NEAR(rise.delay_s, 2.5e3 * 10e-15 * std::log(2.0), 0.01 * 2.5e3 * 10e-15 * std::log(2.0));
+  EXPECT_THROW(g.simulate({std::log(10e-15)}, Edge{true, false}, 1e-12, 0.0), FitError);
+}
+
+TEST(GraphForm, BadGraphsFail) {
+  auto law = [](double vin, double v) { return inverter_law(vin, v, 5e3); };
+  GraphForm ok = two_stage_graph(law, law, kVdd, 0.0);
+  EXPECT_NO_THROW(ok.validate());
+  GraphForm undriven = ok;
+  undriven.fall.tables.pop_back();  // the output has no table in the fall graph
+  EXPECT_THROW(undriven.validate(), FitError);
+  GraphForm bad_gate = ok;
+  bad_gate.rise.tables[1].gates.assign(1, 7);
+  EXPECT_THROW(bad_gate.validate(), FitError);
+  GraphForm bad_preset = ok;
+  bad_preset.rise.preset.pop_back();
+  EXPECT_THROW(bad_preset.validate(), FitError);
+  GraphForm no_factor = ok;
+  no_factor.nodes[0].theta = -1;
+  no_factor.nodes[0].device_f = 1e-15;
+  EXPECT_THROW(no_factor.validate(), FitError);  // no shared parameter
+  EXPECT_THROW(ok.simulate({0.0}, Edge{true, true}, 1e-11, 1e-15), FitError);  // theta size
+}
+
+TEST(GraphForm, TooFewStepsIsAFailureNotANumber) {
+  auto law = [](double vin, double v) { return inverter_law(vin, v, 5e3); };
+  GraphForm g = two_stage_graph(law, law, kVdd, 0.0);
+  const std::vector<double> theta = {std::log(2e-15), std::log(kTiny), std::log(2e-15), std::log(kTiny)};
+  g.max_steps = GraphForm::kMinSteps - 1;
+  EXPECT_THROW(g.simulate(theta, Edge{true, true}, 1e-11, 10e-15), FitError);
+  g.max_steps = GraphForm::kMinSteps;
+  EXPECT_NO_THROW(g.simulate(theta, Edge{true, true}, 1e-11, 10e-15));
+}
+
+TEST(GraphForm, SurrogateOfAnEdgeTriggeredArcTakesBothEdgesFromTheTrigger) {
+  // A rising trigger makes the rise from the rise graph and the fall from
+  // the fall graph: a buffer output that rises, and an inverter output that
+  // falls, both on a rising input.
+  GraphForm g;
+  g.nodes = {{"out", 0, 0}};
+  g.output = 0;
+  g.rise.tables = {{grid2("buffer", [](double a, double b) { return buffer_law(a, b, 5e3); }), {GraphForm::kInput}, 0}};
+  g.rise.preset = {0.0};
+  g.fall.tables = {{grid2("inverter", [](double a, double b) { return inverter_law(a, b, 5e3); }), {GraphForm::kInput}, 0}};
+  g.fall.preset = {kVdd};
+  obra::fit::ArcSetup s;
+  s.graph = std::make_shared<const GraphForm>(g);
+  s.edge_triggered = true;
+  s.trigger_rises = true;
+  s.slew_to_tramp = 1e-9 / 0.6;
+  s.s_range = {0.01, 1.5};
+  s.c_range = {0.0005, 0.2};
+  std::vector<obra::fit::TrainingPoint> pts;
+  for (double slew : {0.01, 0.1, 1.0})
+    for (double load : {0.001, 0.01, 0.1}) {
+      obra::fit::TrainingPoint p{slew, load, {}};
+      for (bool rises : {true, false}) {
+        const EdgeResult e = g.simulate({std::log(5e-15)}, Edge{true, rises}, slew * s.slew_to_tramp, load * 1e-12);
+        p.sim.q[rises ? obra::fit::kCellRise : obra::fit::kCellFall] = e.delay_s * 1e9;
+        p.sim.q[rises ? obra::fit::kRiseTransition : obra::fit::kFallTransition] = e.transition_s * 1e9;
+      }
+      pts.push_back(p);
+    }
+  s.theta0 = {std::log(2e-15)};
+  auto sur = obra::fit::Surrogate::fit(s, pts);
+  EXPECT_NEAR(std::exp(sur.theta()[0]), 5e-15, 0.01e-15);  // the capacitance the points were made with
+  const auto q = sur.predict(0.3, 0.03);
+  const EdgeResult rise = g.simulate({std::log(5e-15)}, Edge{true, true}, 0.3 * s.slew_to_tramp, 0.03e-12);
+  EXPECT_NEAR(q.q[obra::fit::kCellRise], rise.delay_s * 1e9, 1e-6);
+}
