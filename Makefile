@@ -52,9 +52,9 @@ clean:
 
 # ---------------------------------------------------------------------------
 # Characterisation: make lib CELLS="lpflow_clkinvkapwr_2" VIEW=plain CORNER=tt
-# CELLS defaults to the cells built so far (the rest of cells.txt is listed in
-# signoff/pending); short names, the prefix sky130_fd_sc_hd__ is added.
-CELLS    ?= lpflow_clkinvkapwr_2 lpflow_clkbufkapwr_8 lpflow_inputiso1p_1 lpflow_isobufsrc_4 lpflow_inputiso0n_1
+# CELLS defaults to the six cells of cells.txt; short names, the prefix
+# sky130_fd_sc_hd__ is added.
+CELLS    ?= lpflow_clkinvkapwr_2 lpflow_clkbufkapwr_8 lpflow_inputiso1p_1 lpflow_isobufsrc_4 lpflow_inputiso0n_1 lpflow_inputisolatch_1
 VIEW     ?= plain
 CORNER   ?= tt
 KIT      ?= sky130A
