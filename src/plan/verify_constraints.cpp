@@ -42,9 +42,44 @@ std::string pct(double x) { return verify::format_figure("%.2f", x); }
 
 }  // namespace
 
+ConstraintKit compare_with_kit(const std::string& cell, const std::string& constraint, const std::string& table,
+                               const liberty::Table& ours, const liberty::Table& kit) {
+  std::vector<double> diffs;
+  for (size_t i = 0; i < kit.index_1.size(); ++i)
+    for (size_t j = 0; j < std::max<size_t>(1, kit.index_2.size()); ++j) {
+      auto o = ours.lookup(kit.index_1[i], kit.index_2.empty() ? 0.0 : kit.index_2[j]);
+      if (o.extrapolated) continue;
+      const double value = kit.index_2.empty() ? kit.values[0][i] : kit.values[i][j];  // a 1-D table is one row
+      diffs.push_back(std::fabs(o.value - value));
+    }
+  if (diffs.empty()) throw std::runtime_error(cell + " " + constraint + " " + table + ": no grid point of the kit's table lies on ours");
+  return {cell, constraint, table, diffs.size(), verify::median(diffs), *std::max_element(diffs.begin(), diffs.end())};
+}
+
 double constraint_margin_s(double written_s) { return std::max(0.05 * std::fabs(written_s), 2e-12); }
 
 bool ConstraintCheck::held() const { return inside == "pass" && outside == "fail"; }
+
+std::string constraint_verdict(const Constraint& c, const std::vector<ConstraintCheck>& checks) {
+  if (checks.empty()) return c.pin + " " + c.timing_type + ": no trial was run";
+  auto where = [](const ConstraintCheck& k) {
+    return k.table + " " + verify::format_figure("%.4g", k.written) + " ns at " + verify::format_figure("%.4g", k.index_1) + " ns, " +
+           verify::format_figure("%.4g", k.index_2) + " ns (data " + (k.data_rises ? "rise" : "fall") + "): inside " + k.inside + ", outside " +
+           k.outside;
+  };
+  if (c.timing_type == "min_pulse_width") {
+    bool outside_fails = false;
+    for (const auto& k : checks) {
+      if (k.inside != "pass") return c.pin + " min_pulse_width " + where(k);
+      outside_fails = outside_fails || k.outside == "fail";
+    }
+    if (!outside_fails) return c.pin + " min_pulse_width " + where(checks.front()) + ": no data level fails outside";
+    return "";
+  }
+  for (const auto& k : checks)
+    if (!k.held()) return c.pin + " " + c.timing_type + " " + where(k);
+  return "";
+}
 
 ConstraintVerify verify_constraints(const Plan& plan, const std::vector<std::string>& written_cells, const std::string& lib_dir,
                                     const liberty::Group& kit_lib, const jobs::RunOptions& options, const std::string& templates_dir) {
@@ -85,18 +120,7 @@ ConstraintVerify verify_constraints(const Plan& plan, const std::vector<std::str
       // Against the kit's table of the same group, at its grid points.
       auto kit_tables = ktg ? ktg->children(name) : std::vector<const liberty::Group*>{};
       if (kit_tables.empty()) continue;
-      liberty::Table k = liberty::table_from_group(*kit_tables[0]);
-      std::vector<double> diffs;
-      for (size_t i = 0; i < k.index_1.size(); ++i)
-        for (size_t j = 0; j < std::max<size_t>(1, k.index_2.size()); ++j) {
-          auto o = t.lookup(k.index_1[i], k.index_2.empty() ? 0.0 : k.index_2[j]);
-          if (o.extrapolated) continue;
-          const double kit = k.index_2.empty() ? k.values[0][i] : k.values[i][j];  // a 1-D table is one row
-          diffs.push_back(std::fabs(o.value - kit));
-        }
-      if (diffs.empty()) continue;
-      ConstraintKit ck{c.cell, c.id(), name, diffs.size(), verify::median(diffs), *std::max_element(diffs.begin(), diffs.end())};
-      out.kit.push_back(ck);
+      out.kit.push_back(compare_with_kit(c.cell, c.id(), name, t, liberty::table_from_group(*kit_tables[0])));
     }
 
     // One trial each side at the middle grid point, per run.
@@ -146,29 +170,11 @@ ConstraintVerify verify_constraints(const Plan& plan, const std::vector<std::str
     }
   }
 
-  // A pulse width holds when both data levels pass inside and at least one
-  // fails outside: the written width is the least at which both work.
-  std::map<std::string, std::vector<const ConstraintCheck*>> per_constraint;
-  for (const auto& k : out.checks) per_constraint[k.constraint].push_back(&k);
+  std::map<std::string, std::vector<ConstraintCheck>> per_constraint;
+  for (const auto& k : out.checks) per_constraint[k.constraint].push_back(k);
   for (const auto& [id, ks] : per_constraint) {
     const Constraint& c = plan.constraint(id);
-    std::string why;
-    if (c.timing_type == "min_pulse_width") {
-      bool inside = true, outside = false;
-      for (const auto* k : ks) {
-        inside = inside && k->inside == "pass";
-        outside = outside || k->outside == "fail";
-      }
-      if (!inside || !outside) why = c.pin + " min_pulse_width " + verify::format_figure("%.4g", ks.front()->written) + " ns: the trials inside must pass for both data levels and one outside must fail";
-    } else {
-      for (const auto* k : ks)
-        if (!k->held()) {
-          why = c.pin + " " + c.timing_type + " " + k->table + " " + verify::format_figure("%.4g", k->written) + " ns at " +
-                verify::format_figure("%.4g", k->index_1) + " ns, " + verify::format_figure("%.4g", k->index_2) + " ns: inside " + k->inside +
-                ", outside " + k->outside;
-          break;
-        }
-    }
+    const std::string why = constraint_verdict(c, ks);
     if (!why.empty() && !out.failed.count(c.cell)) out.failed[c.cell] = "constraint check: " + why;
   }
 

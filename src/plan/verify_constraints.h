@@ -10,6 +10,7 @@
 
 #include "jobs/point_runner.h"
 #include "liberty/ast.h"
+#include "liberty/table.h"
 #include "plan/plan.h"
 
 namespace obra::plan {
@@ -36,6 +37,18 @@ struct ConstraintVerify {
   std::map<std::string, std::string> failed;  // cell -> why its constraints did not hold
   std::string report;                          // the report's section, markdown
 };
+
+// Why a constraint's trials do not hold, or "". Setup and hold: every run
+// inside passes and outside fails. A pulse width, written as the larger of
+// its two data levels' widths: inside passes for both and outside fails for
+// at least one. A trial that gave no answer never holds.
+std::string constraint_verdict(const Constraint& c, const std::vector<ConstraintCheck>& checks);
+
+// Our written table against the kit's at the kit's grid points (a 1-D
+// table's values are its one row); points outside our grid are skipped.
+// No comparable point throws.
+ConstraintKit compare_with_kit(const std::string& cell, const std::string& constraint, const std::string& table,
+                               const liberty::Table& ours, const liberty::Table& kit);
 
 // For every constraint of a written cell. A written table that is missing or
 // of the wrong shape, or a trial that cannot run, fails its cell.

@@ -31,10 +31,8 @@ void write_text(const std::string& path, const std::string& text) {
   if (!out) throw std::runtime_error(path + ": cannot write");
 }
 
-// A constraint's timing group from its bisection runs: setup and hold by the
-// data edge (rise_constraint, fall_constraint); a pulse width the larger of
-// the two data levels' widths at each index_1, as one 1-D table. A failed or
-// missing run adds to `missing` and gives nothing.
+}  // namespace
+
 std::optional<liberty::TimingOut> constraint_timing(const Constraint& c, const Results& results, std::vector<std::string>& missing) {
   const ConstraintValues* run[2] = {nullptr, nullptr};  // [0] data falling / low, [1] rising / high
   for (bool rises : {false, true}) {
@@ -64,8 +62,6 @@ std::optional<liberty::TimingOut> constraint_timing(const Constraint& c, const R
   }
   return t;
 }
-
-}  // namespace
 
 WriteSummary write_library(const Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root) {
   WriteSummary s;

@@ -5,10 +5,12 @@
 // arc passed). A cell with a failed fit, point or capacitance is left out and
 // named with what it lacks.
 #pragma once
+#include <optional>
 #include <ostream>
 #include <string>
 #include <vector>
 
+#include "liberty/writer.h"
 #include "plan/fit_step.h"
 #include "plan/plan.h"
 #include "plan/results.h"
@@ -26,6 +28,13 @@ struct WriteSummary {
 
 // The first line of every file OBRA writes into lib/: what made it.
 std::string generator_line(const Plan& plan);
+
+// A constraint's timing group from its two bisection runs: setup and hold by
+// the data edge (rise_constraint from the rising run, fall_constraint from
+// the falling one); a pulse width the larger of the two runs' widths at each
+// index_1, as one 1-D table on the enable's open edge. A failed or missing run
+// adds to `missing` and gives nothing.
+std::optional<liberty::TimingOut> constraint_timing(const Constraint& c, const Results& results, std::vector<std::string>& missing);
 
 // Tables from each arc's fitted surrogate on its refined grid (plan/refine.h).
 WriteSummary write_library(const Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root);

@@ -14,8 +14,10 @@ const char* const kTag = "@obra";
 
 // What ngspice prints when an analysis or a measure went wrong. "failed"
 // catches "meas ... failed!"; "error" also "Error: &name: no such variable."
+// "non-increasing" catches a PWL source whose time points do not increase,
+// which ngspice only warns about and then runs with a broken waveform.
 const char* const kTrouble[] = {"error", "failed", "timestep too small", "aborted", "singular matrix",
-                                "no convergence"};
+                                "no convergence", "non-increasing"};
 
 std::vector<std::string> words(const std::string& line) {
   std::istringstream in(line);

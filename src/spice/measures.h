@@ -33,7 +33,7 @@ struct PointOutcome {
 // is missing, empty, 'failed' or not a finite number; a line between its
 // begin and end holds an ngspice error or failure (case-insensitive "error",
 // "failed", "timestep too small", "aborted", "singular matrix",
-// "no convergence"). Such a line before the first begin (the deck's header)
+// "no convergence", "non-increasing"). Such a line before the first begin (the deck's header)
 // or after the last end fails every point; one between the end of a point
 // and the begin of the next fails the next, whose stanza printed it.
 // The @obra lines themselves are judged by their values, not by these words.

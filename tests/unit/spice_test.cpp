@@ -227,7 +227,8 @@ TEST(ParsePoints, EveryTroubleWordFails) {
   log = replace_line(log, "Error: parameter 'rload' not found,", "");
   for (const char* line : {"doAnalyses: TRAN:  Timestep too small; time = 1e-10", "tran simulation(s) aborted",
                            "Warning: singular matrix:  check node out", "Warning: No convergence in gmin stepping",
-                           "ERROR: x", "source stepping failed"}) {
+                           "ERROR: x", "source stepping failed",
+                           "Warning : vd: non-increasing PWL time points"}) {
     auto out = parse_points(replace_line(log, "@obra rc2 tpd", std::string(line) + "\n@obra rc2 tpd"), 0, kIds,
                             kNames);
     EXPECT_NE(out[1].failure.find(line), std::string::npos) << line;

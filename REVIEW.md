@@ -7,13 +7,13 @@ Test names are GoogleTest `Suite.Test` in tests/unit/ (`make check`).
 
 | id | finding (short) | covered by | state |
 |---|---|---|---|
-| O1 / L3a | enable arc needs a preset edge deck | templates/edge.sp with its guard test | not yet: the latch (issue 6) |
+| O1 / L3a | enable arc needs a preset edge deck | templates/edge.sp: per point two transients, each from the open latch at the old data level, closed, data changed while closed, opened with the point's slew; guards on Q before each opening edge: `EdgeDeck.BothEdgesMeasuredAndAMidRailPresetFailsTheGuard` (a copy that never closes leaves Q at 1.04 V and fails its point), `GuardFailure.QMustSitNearTheOppositeRail`; the trigger edge from timing_type: `LatchDecks.ActiveLowEnableTurnsEveryLevelAndEdge`; run: `make lib`, the enable arc's fit points and dense runs all pass their guards | covered |
 | O2 / L1 | a miss must leave its cell out | verify writes cells.list of the cells whose every arc passed and make merges only those: `VerifyVerdict.PassFailMissingAndUnchecked`, `VerifyDecide.FailWithoutRowNamesTheKeyAndTheWorstError`, `VerifyDecide.PassWithRowAsksForItsRemoval`, `VerifyDecide.TwoCellsInBothOrders`; write empties cells/ and leaves out a cell with a failed fit, point or capacitance: `Write.ACellWithAFailedPointIsLeftOutAndNamed`, `Write.AFailedFitLeavesTheCellOut`, `Write.AStaleCellFileNeverReachesTheMerge`; run: the plane fault's copy, where verify left clkinvkapwr_2 out and exited 1 for want of its pending row | covered |
 | O3 | chain's OpenSTA run saw another slew, edge and load | stage load against OpenSTA's Cap | not yet: the chain |
 | O4 | verify must check cell centres | verify --dense simulates the centre of every written cell and compares the bilinear value STA reads: `VerifyCentres.MiddleOfEachCellAndTheBilinearValue`; run: `make lib` (reports/verify_plain_tt_025C_1v80.md: 144 centres of clkinvkapwr_2's A->Y, all within 5% / 2 ps) | covered |
 | O5 | chain printed half the period | hand calculation at one point | not yet: the chain |
 | L2 | fit judges no accuracy; the faults must reach the checks | fit fails only on non-physical output: `Surrogate.TooFewStepsFailsTheFitNamingThePoint`, `StageChain.TooFewStepsIsAFailureNotANumber`. Both faults are `[[fault]]`s of signoff/obra-plain.toml, each run on a copy before commit and caught by signoff's faults check: the plane (tests/faults/plane_surrogate.patch; verify printed the unseen miss at 0.0531329 ns, 0.395518 pF and exited 1) and the loads 1000x lighter (tests/faults/load_unit_fF.patch; caught by arcs: clkinvkapwr_2 fall slew 6.27 ps in the table against 9.06 ps in ngspice) | covered |
-| L3b | bisection without a bracket returns 0 | negative setup and hold tests | not yet: the latch (issue 6) |
+| L3b | bisection without a bracket returns 0 | templates/constraint.sp checks both bracket ends before stepping and echoes an unbracketed grid point as `failed`: `ConstraintSearch.FindsNegativeConstraintsAndRefusesAMissingBracket` (setup -0.17 ns and hold -0.58 ns found within 1 ps; passing everywhere is a failed point; one step fewer ends by count at 1.51 ps), `ConstraintSearch.PassCriterionAtItsLimits` (9% late passes, 11% fails), `ConstraintDeck.SetupSearchAgreesWithAScanOfSingleTrials`; a written table checked by one fresh trial each side (verify, `plan/verify_constraints`) | covered |
 | L4 | corner switches silently wrong | `Plan.CornerSetsSectionTemperatureAndSupply`, `Plan.SectionComesFromTheCornerNameNotOperatingConditions`, `ArcDeck.SsCornerRendersItsSectionAndTemperature` (`.lib ... ss`, `.temp 100`, 1.4 V), `Plan.NokitIsAnErrorNamingTheKnownKitsAndWritesNothing`, `Plan.UnknownCornerNamesTheKnownCornersAndWritesNothing`; tstop per point from its slew and load (`plan::edge_timing`) | covered for plan and decks; ss/ff study fixtures not yet (corners) |
 | L5 | grid refinement without floor or count limit | fixed candidates (geometric midpoints of kit values) and max(1%, 0.5 ps) at the centres they split: `RefineGrid.JustInsideAndJustPastTheRule`, `RefineGrid.ATableCrossingZeroStopsWithinTheCandidates`, `RefineGrid.CurvatureInOneAxisInsertsOnlyThere` | covered |
 | B1 | one process per point blew CI | points batched into at most two decks per arc: `RunPoints.AtMostDecksPerGroupContiguousAndBalanced`; the count limit: `Plan.TransientLimitIsACount`, `Plan.TooManyCellsAreRefusedBeforeAnythingIsWritten`; CI wall time per step printed by .ci/run | covered |
@@ -23,11 +23,16 @@ Test names are GoogleTest `Suite.Test` in tests/unit/ (`make check`).
 | B5 | growth multiplies CI time | one signoff configuration per corner | not yet: corners |
 | P1 | no closed form holds 5% / 2 ps | `make study` (reports/fit_study.md): on the dense fixtures of clkinvkapwr_2 and clkbufkapwr_8 with the plan's 10 points, the surrogate fails 0 of 1,212 and 0 of 684 unseen checks, the closed-form baseline 287 and 185 (worst 11.08% and 15.91%); the baseline on its own truth: `ClosedForm.*` in fit_closed_form_test.cpp | covered |
 | P2 | multi-stage traps (start values, sweep range) | each node starts at its steady value for the input's starting level: `StageChain.TwoInvertersStartAtTheirSteadyLevels`; the Miller-coupled pair against the 2x2 answer: `StageChain.MillerCoupledPairMatchesTheTwoByTwoAnswer`; sweeps 0.4 V past each rail of voltage_map and a lookup outside them an error: `StageChain.LookupOutsideTheSweepFails`; stages from the netlist: `StagePath.*` and `Components.*` in netlist_stages_test.cpp; fixed starts from the device sizes (`Plan.BufferHasTwoStagesAndItsSweepVariant`), without which LM left clkbufkapwr_8's inner node past its sweep at 0.01 ns, 0.0218 pF; run: `make lib`, clkbufkapwr_8's 684 unseen checks within 5% / 2 ps | covered |
-| S1 | the latch is no stage chain | pruning and node-graph tests | not yet: issue 6 |
+| S1 | the latch is no stage chain | devices held off by static levels pruned before the split, dead-end components loads: `Prune.*`, `StagePath.KitLatchDataArcIsTwoStages`, `StagePath.CombinationalCellsKeepTheirStages`; the enable arc a node graph of branch tables with the feedback node as a state and its preset from the deck's sequence: `NodeGraph.KitLatchEnableArcOutputRises`, `NodeGraph.KitLatchEnableArcOutputFalls`, `BranchSubckt.*`, `GraphForm.*` (a chain as a graph equals the chain form; the preset picks a bistable pair's state); run: `make lib`, SLEEP_B->Q cell_rise and cell_fall within 1.2% at every unseen point | covered |
 | S2 | the second edge did not start at the rail | two `tran` per point, each from its own operating point (templates/arc.sp): `ArcDeck.OneEdgeAloneEqualsTheSameEdgeInThePair` (within 0.1%, at 1.5 ns / 0.3955 pF); an unsettled run fails the point (`plan::unsettled`, 1% of the supply) | covered |
 | S3 | fixed-step RK4 on a stiff coupled system | capacitance matrix solved at every step, capacitances as exp(theta), step from the tables under a count limit: `StageChain.MillerCoupledPairMatchesTheTwoByTwoAnswer`, `StageChain.OnePicosecondNodeOverA17nsWindowStaysFiniteAndExact`, `StageChain.StepFollowsEachNodesOwnTimeConstant`, `StageChain.MillerTiedLightNodesGetAStepForTheirCommonMode`, `StageChain.TooFewStepsIsAFailureNotANumber`; sweep range from voltage_map +- 0.4 V (`Plan.InverterHasOneNegativeUnateArcOnTheWrittenGrid`) | covered |
 | S4 | the first work item was too large | split into issues 2 to 6 | covered by the issue split |
 | S5 | constant capacitances shared by both edges | probed first on clkbufkapwr_8 (10 points, design `first`, verify --dense in a scratch work folder; the per-edge variant was temporary code, not kept): constant capacitances with the absolute residual left 1 fall_transition miss (5.93%), per-edge constants 6. The study then weighed the residual on all eight arcs (`make study`): relative to the form on the fit's own measure, (y - y0) / max(|y0|, 2 ps), with length scale 0.4 and design `spread` (reports/fit_study.md) holds every unseen check of the seven arcs that pass at budgets 10 and 8; the absolute residual leaves misses on clkbufkapwr_8 and inputiso0n_1 (reports/fit_study_absolute.md); length scale 0.3 leaves misses at budget 8 and 0.5 one at budget 8 (reports/fit_study_length_*.md). Chosen: `fit::ArcSetup::relative_residual`, `length_scale = 0.4`, `plan::kDefaultDesign = spread`. The device-capacitance node model alpha * C_dev(V) + beta was not needed for these arcs and is not built. Fixtures record their sweeps' keys (tests/study/*.meta) | covered |
 | extra | deck `.temp` | `ArcDeck.LoadIsWrittenInFaradsWithItsSuffix` (`.temp 25`), `ArcDeck.SsCornerRendersItsSectionAndTemperature` (`.temp 100`) | covered |
 | extra | KAPWR pg_pin (OpenSTA reads a cell without it without a word) | `Write.KapwrCellHasBackupPowerAndRelatedPowerPinKapwr` (pg_pin KAPWR backup_power; related_power_pin KAPWR on A and Y, derived from the netlist's pull-up) | covered |
-| extra | trigger edge of a rising_edge arc from timing_type | edge.sp | not yet: issue 6 |
+| extra | trigger edge of a rising_edge arc from timing_type | edge.sp and constraint.sp: `LatchDecks.ActiveLowEnableTurnsEveryLevelAndEdge`; derived from the latch group: `KitLatch.ActiveLowEnableOpensOnItsFallingEdge` | covered |
+| R1 | the enable arc needs more parameters than the budget | nodes off the path take a device estimate under one shared factor; the budget counts fitted parameters: `Plan.LatchHasATwoStageDataArcAGraphEnableArcAndThreeConstraints` (9 parameters, 10 points); an arc needing more than its budget still stops plan | partly: leaving such an arc out and planning the rest comes with issue 12 |
+| N1 | the shared factor of the nodes off the path ran to 0.003 | the latch's feedback node became an 8 aF node: a 4 fs step, obra fit 3 min 20 s and obra write 5 min 30 s for one arc. The factor is now exp(B tanh(theta/B)), never beyond 1/4 or 4: `GraphForm.NodesOffThePathShareOneFactorOfTheirDeviceEstimate`; fit 35 s, write 10 s | covered |
+| N2 | ngspice's echo takes about ten thousand words | a two-axis branch table echoed as one line of 11,025 currents failed with "echo: too many args"; each line now holds the node's sweep at one gate setting: `ParsePoints.VectorMeasureTakesExactlyItsCount`; run: `make lib`, every branch table swept | covered |
+| N3 | the latch's Q fall transition misses at light loads | both delay arcs share the output inverter and the weakly driven node a_476_47#; the form's fall_transition error changes sign along the load (-4% at 1.3 to 3.4 fF, +4% at 9 fF) and the residual overshoots between the design's points | open: the cell is left out and listed with its measured error |
+| N4 | a PWL whose time points do not increase only warns | ngspice runs on with a broken waveform; "non-increasing" is a trouble word of the measures parser: `ParsePoints.EveryTroubleWordFails` | covered |
