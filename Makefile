@@ -107,12 +107,18 @@ signoff:
 
 # The fit study's fixtures (tests/study/): verify's dense direct runs of each
 # built cell (written points and centres, both edges, delay and transition),
-# with the cache keys of its DC sweeps and the command that made them.
-# Run after make lib.
+# with the cache keys of its DC runs (a stage's sweep, or a branch table of an
+# edge-triggered arc) and the command that made them. Run after make lib.
+# A failed DC run stops the copy, as the study could not refit its arc.
 DENSE := $(WORK)/verify/$(VIEW)/$(CORNER_NAME).tsv
+RESULTS := $(WORK)/results/$(VIEW)/$(CORNER_NAME)
 fixtures:
 	@mkdir -p tests/study
 	@test -f $(DENSE) || { echo "make fixtures: no $(DENSE): run make lib first"; exit 1; }
+	@test -f $(RESULTS).iv.tsv && test -f $(RESULTS).branch.tsv || { echo "make fixtures: no $(RESULTS).iv.tsv or .branch.tsv: run make lib first"; exit 1; }
+	keys='NR > 1 && index($$1, cell ":") == 1 { \
+	  if ($$(key + 1) != "-") { print "make fixtures: " FILENAME ":" NR ": DC " kind " " $$2 " of " $$1 " failed: " $$(key + 1) > "/dev/stderr"; exit 1 } \
+	  print "dc " kind ": " $$1 " " $$2 " key " $$key }'; \
 	for c in $(CELLS); do \
 	  f=tests/study/$$c.$(CORNER_NAME).$(VIEW); \
 	  awk -F'\t' -v cell=sky130_fd_sc_hd__$$c 'NR == 1 || $$1 == cell' $(DENSE) > $$f.tsv; \
@@ -120,8 +126,9 @@ fixtures:
 	  { echo "fixture: sky130_fd_sc_hd__$$c, corner $(CORNER_NAME), view $(VIEW)"; \
 	    echo "generator: make lib CELLS=\"$(CELLS)\" CORNER=$(CORNER) BUDGET=$(BUDGET) && make fixtures (obra verify --dense, then this copy)"; \
 	    echo "rows: $$f.tsv, one per written point or cell centre; sim values in ns"; \
-	    awk -F'\t' -v cell=sky130_fd_sc_hd__$$c 'NR > 1 && index($$1, cell ":") == 1 { print "dc sweep: " $$1 " " $$2 " key " $$7 }' $(WORK)/results/$(VIEW)/$(CORNER_NAME).iv.tsv; \
-	  } > $$f.meta; \
+	    awk -F'\t' -v cell=sky130_fd_sc_hd__$$c -v kind=sweep -v key=7 "$$keys" $(RESULTS).iv.tsv && \
+	    awk -F'\t' -v cell=sky130_fd_sc_hd__$$c -v kind=table -v key=8 "$$keys" $(RESULTS).branch.tsv; \
+	  } > $$f.meta || { rm -f $$f.meta; exit 1; }; \
 	done
 
 # The fit study (architecture section 7): refits the surrogate and the

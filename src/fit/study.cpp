@@ -65,27 +65,47 @@ bool is_sha256(const std::string& s) {
 void read_meta(Fixture& f) {
   std::ifstream in(f.meta_path);
   if (!in)
-    throw std::runtime_error(f.meta_path + ": missing: every fixture has its .meta beside it, with the keys of its DC sweeps (make fixtures)");
-  const std::string prefix = "dc sweep:";
+    throw std::runtime_error(f.meta_path + ": missing: every fixture has its .meta beside it, with the keys of its DC runs (make fixtures)");
+  struct Kind {
+    std::string prefix, what, part;
+    std::vector<SweepKey>* keys;
+  };
+  const Kind kinds[] = {{"dc sweep:", "DC sweep", "stage", &f.sweeps}, {"dc table:", "DC table", "table", &f.tables}};
   int line = 0;
   for (std::string s; std::getline(in, s);) {
     ++line;
-    if (s.compare(0, prefix.size(), prefix) != 0) continue;  // the fixture's description
-    // "<arc> <stage> key <sha256>", read from the end: only the arc may hold spaces.
-    auto w = split_words(s.substr(prefix.size()));
+    const Kind* kind = nullptr;
+    for (const auto& k : kinds)
+      if (s.compare(0, k.prefix.size(), k.prefix) == 0) kind = &k;
+    if (!kind) continue;  // the fixture's description
+
+    // "<arc> <stage or table> key <sha256>", read from the end: only the arc may hold spaces.
+    auto w = split_words(s.substr(kind->prefix.size()));
     if (w.size() < 4 || w[w.size() - 2] != "key" || !is_sha256(w.back()))
-      throw std::runtime_error(at_line(f.meta_path, line) + "not 'dc sweep: <arc> <stage> key <sha256>'");
+      throw std::runtime_error(at_line(f.meta_path, line) + "not '" + kind->prefix + " <arc> <" + kind->part + "> key <sha256>'");
     SweepKey k;
     k.line = line;
     k.key = w.back();
     k.stage = w[w.size() - 3];
     for (size_t i = 0; i + 3 < w.size(); ++i) k.arc += (i ? " " : "") + w[i];
-    for (const auto& other : f.sweeps)
+    for (const auto& other : *kind->keys)
       if (other.arc == k.arc && other.stage == k.stage)
-        throw std::runtime_error(at_line(f.meta_path, line) + "DC sweep " + k.stage + " of " + k.arc + " is already given on line " +
+        throw std::runtime_error(at_line(f.meta_path, line) + kind->what + " " + k.stage + " of " + k.arc + " is already given on line " +
                                  std::to_string(other.line));
-    f.sweeps.push_back(k);
+    kind->keys->push_back(k);
   }
+}
+
+void check_key(const Fixture& f, const std::vector<SweepKey>& keys, const std::string& what, const std::string& arc,
+               const std::string& id, const std::string& key) {
+  for (const auto& k : keys) {
+    if (k.arc != arc || k.stage != id) continue;
+    if (k.key != key)
+      throw std::runtime_error(at_line(f.meta_path, k.line) + what + " " + id + " of " + arc + " was made with key " + k.key +
+                               ", this run's is " + key + ": the fixture was made with other decks, models or ngspice");
+    return;
+  }
+  throw std::runtime_error(f.meta_path + ": no key for " + what + " " + id + " of " + arc);
 }
 
 }  // namespace
@@ -155,14 +175,11 @@ Fixture read_fixture(const std::string& path) {
 }
 
 void check_sweep_key(const Fixture& f, const std::string& arc, const std::string& stage, const std::string& key) {
-  for (const auto& k : f.sweeps) {
-    if (k.arc != arc || k.stage != stage) continue;
-    if (k.key != key)
-      throw std::runtime_error(at_line(f.meta_path, k.line) + "DC sweep " + stage + " of " + arc + " was made with key " + k.key +
-                               ", this run's is " + key + ": the fixture was made with other decks, models or ngspice");
-    return;
-  }
-  throw std::runtime_error(f.meta_path + ": no key for DC sweep " + stage + " of " + arc);
+  check_key(f, f.sweeps, "DC sweep", arc, stage, key);
+}
+
+void check_table_key(const Fixture& f, const std::string& arc, const std::string& table, const std::string& key) {
+  check_key(f, f.tables, "DC table", arc, table, key);
 }
 
 double as_written(double v) {

@@ -5,8 +5,10 @@
 // <cell>.<corner>.<view>.tsv, one row per written point or written cell's
 // centre with its ngspice values (ns), and <cell>.<corner>.<view>.meta beside
 // it, whose "dc sweep: <arc> <stage> key <sha256>" lines hold the cache keys
-// of the DC sweeps the surrogate was fitted on. The fixtures are the arcs
-// whose unseen points verify reports: nothing in them is held out.
+// of the stage sweeps the surrogate was fitted on, and whose
+// "dc table: <arc> <table> key <sha256>" lines hold those of an
+// edge-triggered arc's branch tables. The fixtures are the arcs whose unseen
+// points verify reports: nothing in them is held out.
 //
 // The evaluation writes the model's tables as Liberty would (each value
 // rounded by liberty_number and read back) on the fixture's written grid,
@@ -34,6 +36,8 @@ struct FixtureRow {
   std::string key;                  // the direct run's cache key
 };
 
+// The key of one DC run in the .meta: a stage's sweep (stage s1, s2, ...) or
+// a branch table of a node graph (b1, b2, ...).
 struct SweepKey {
   int line = 0;  // in the .meta
   std::string arc, stage, key;
@@ -44,7 +48,8 @@ struct Fixture {
   std::string cell;          // full name, from the rows (the file name holds the short one)
   std::string corner, view;  // from the file name
   std::vector<FixtureRow> rows;
-  std::vector<SweepKey> sweeps;
+  std::vector<SweepKey> sweeps;  // "dc sweep:" lines
+  std::vector<SweepKey> tables;  // "dc table:" lines
 
   std::vector<std::string> arcs() const;  // in order of first appearance
 };
@@ -55,14 +60,16 @@ extern const std::vector<std::string> kFixtureColumns;
 // Reads <path> and the .meta beside it. A missing file or .meta, a name not
 // <cell>.<corner>.<view>.tsv, a wrong header, a row with the wrong field
 // count, a field that is not a finite number, a seen flag other than 0 or 1,
-// an unknown kind, another cell's row, or a garbled "dc sweep:" line throws
-// naming the file and line.
+// an unknown kind, another cell's row, or a garbled or repeated "dc sweep:"
+// or "dc table:" line throws naming the file and line.
 Fixture read_fixture(const std::string& path);
 
-// Throws unless the .meta records `key` for the DC sweep `stage` of `arc`:
-// another key means the fixture was made with other decks, models or
-// ngspice, and the surrogate refitted here would not be verify's.
+// Throws unless the .meta records `key` for the DC sweep `stage` of `arc`, or
+// for its branch table `table`: another key means the fixture was made with
+// other decks, models or ngspice, and the surrogate refitted here would not
+// be verify's.
 void check_sweep_key(const Fixture& f, const std::string& arc, const std::string& stage, const std::string& key);
+void check_table_key(const Fixture& f, const std::string& arc, const std::string& table, const std::string& key);
 
 // (index_1, index_2) of a budget point, ns and pF, as the plan holds it.
 using FitPoint = std::pair<double, double>;

@@ -1,9 +1,10 @@
 // The fit study's driver (make study, architecture section 7): for each
 // committed fixture and each of its arcs, the plan's budget points taken from
-// the fixture (no transient is simulated), the arc's DC sweeps run through
-// the cache and held to the keys the fixture recorded, the surrogate and the
-// closed-form baseline fitted, and both judged on the fixture's rows as
-// verify judges the written library. The report names the run.
+// the fixture (no transient is simulated), the arc's DC sweeps or branch
+// tables run through the cache and held to the keys the fixture recorded, the
+// surrogate and the closed-form baseline fitted, and both judged on the
+// fixture's rows as verify judges the written library. The report names the
+// run.
 #include <boost/program_options.hpp>
 #include <algorithm>
 #include <cstdio>
@@ -21,6 +22,7 @@
 #include "fit/study.h"
 #include "fit/surrogate.h"
 #include "jobs/point_runner.h"
+#include "plan/branch_decks.h"
 #include "plan/decks.h"
 #include "plan/fit_step.h"
 #include "plan/grid.h"
@@ -80,19 +82,31 @@ struct Options {
   std::vector<std::string> fixtures;
 };
 
-// The arc's DC sweeps through the cache, as obra run makes them, each held to
-// the key the fixture recorded.
-plan::Results dc_sweeps(const plan::Plan& p, const fit::Fixture& f, const Options& o) {
+// The arcs' DC runs through the cache, as obra run makes them: a stage
+// chain's sweeps and a node graph's branch tables, each held to the key the
+// fixture recorded.
+plan::Results dc_runs(const plan::Plan& p, const fit::Fixture& f, const Options& o) {
   const std::string templates = fs::absolute(o.templates).string();
   const auto arcs = f.arcs();
+  auto of_fixture = [&](const std::string& arc) { return std::find(arcs.begin(), arcs.end(), arc) != arcs.end(); };
   std::vector<const plan::Stage*> stages;
+  std::vector<const plan::BranchTable*> tables;
   std::vector<jobs::DeckGroup> groups;
   for (const auto& st : p.stages) {
-    if (std::find(arcs.begin(), arcs.end(), st.arc) == arcs.end()) continue;
+    if (!of_fixture(st.arc)) continue;
     stages.push_back(&st);
     groups.push_back(plan::iv_group(p, st, templates));
   }
-  if (groups.empty()) throw std::runtime_error(f.path + ": the plan has no DC sweep for the fixture's arcs");
+  for (const auto& b : p.branches) {
+    if (!of_fixture(b.arc)) continue;
+    tables.push_back(&b);
+    groups.push_back(plan::branch_group(p, b, templates));
+  }
+  for (const auto& arc : arcs) {
+    const bool planned = std::any_of(stages.begin(), stages.end(), [&](const plan::Stage* st) { return st->arc == arc; }) ||
+                         std::any_of(tables.begin(), tables.end(), [&](const plan::BranchTable* b) { return b->arc == arc; });
+    if (!planned) throw std::runtime_error(f.path + ": the plan has neither a DC sweep nor a DC table for " + arc);
+  }
   jobs::RunOptions r;
   r.workers = o.workers;
   r.work_dir = fs::absolute(o.work).string();
@@ -101,24 +115,39 @@ plan::Results dc_sweeps(const plan::Plan& p, const fit::Fixture& f, const Option
   r.aliases = {{plan::pdk_root(), "$PDK_ROOT"}, {r.work_dir, "$WORK"}, {templates, "$TEMPLATES"}};
   r.progress = &std::cout;
   const auto out = jobs::run_points(groups, r);
+  auto result = [&](const std::string& group, const std::string& id, const std::string& what) -> const jobs::PointResult& {
+    auto it = std::find_if(out.begin(), out.end(), [&](const jobs::PointResult& x) { return x.group == group && x.id == id; });
+    if (it == out.end()) throw std::logic_error("run_points lost the " + what);
+    return *it;
+  };
 
   plan::Results res;
   for (const auto* st : stages) {
-    auto it = std::find_if(out.begin(), out.end(),
-                           [&](const jobs::PointResult& x) { return x.group == plan::iv_group_name(*st) && x.id == st->id; });
-    if (it == out.end()) throw std::logic_error("run_points lost the DC sweep " + st->id + " of " + st->arc);
-    if (!it->failure.empty()) throw std::runtime_error("DC sweep " + st->id + " of " + st->arc + " failed: " + it->failure);
-    fit::check_sweep_key(f, st->arc, st->id, it->key);
-    plan::IvValues v{st->arc, st->id, st->vlow, st->vstep, st->count, {}, it->key, ""};
+    const auto& run = result(plan::iv_group_name(*st), st->id, "DC sweep " + st->id + " of " + st->arc);
+    if (!run.failure.empty()) throw std::runtime_error("DC sweep " + st->id + " of " + st->arc + " failed: " + run.failure);
+    fit::check_sweep_key(f, st->arc, st->id, run.key);
+    plan::IvValues v{st->arc, st->id, st->vlow, st->vstep, st->count, {}, run.key, ""};
     const size_t n = size_t(st->count) * size_t(st->count);
-    if (it->values.at("points") != double(n))
-      throw std::runtime_error("DC sweep " + st->id + " of " + st->arc + " gave " + std::to_string(it->values.at("points")) +
+    if (run.values.at("points") != double(n))
+      throw std::runtime_error("DC sweep " + st->id + " of " + st->arc + " gave " + std::to_string(run.values.at("points")) +
                                " points, not " + std::to_string(n));
-    for (size_t k = 0; k < n; ++k) v.current.push_back(it->values.at("i" + std::to_string(k)));
+    for (size_t k = 0; k < n; ++k) v.current.push_back(run.values.at("i" + std::to_string(k)));
     res.ivs.push_back(v);
+  }
+  for (const auto* b : tables) {
+    const auto& run = result(plan::branch_group_name(*b), b->id, "DC table " + b->id + " of " + b->arc);
+    plan::BranchValues v = plan::branch_values(*b, run);
+    if (!v.failure.empty()) throw std::runtime_error("DC table " + b->id + " of " + b->arc + " failed: " + v.failure);
+    fit::check_table_key(f, b->arc, b->id, run.key);
+    res.branches.push_back(v);
   }
   return res;
 }
+
+// The plan refused the fixture's cell at this design and budget.
+struct NotPlanned : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
 
 // bound: set to verify's for the fixture's corner (its 2 ps in library units).
 std::vector<fit::StudyResult> study_fixture(const std::string& path, const Options& o, verify::Bound& bound) {
@@ -134,9 +163,14 @@ std::vector<fit::StudyResult> study_fixture(const std::string& path, const Optio
   req.work = o.work;
   req.budget = o.budget;
   req.design = o.design;
-  const plan::Plan p = plan::make_plan(req);
-  p.write(o.work + "/study/plan");  // the netlists the DC sweeps include; make lib's plan stays as it is
-  const plan::Results sweeps = dc_sweeps(p, f, o);
+  plan::Plan p;
+  try {
+    p = plan::make_plan(req);
+  } catch (const std::runtime_error& e) {
+    throw NotPlanned(path + ": " + e.what());
+  }
+  p.write(o.work + "/study/plan");  // the netlists the DC runs include; make lib's plan stays as it is
+  const plan::Results dc = dc_runs(p, f, o);
 
   const auto& c = p.corner;
   const auto u = units::LibraryUnits::from_header(c.time_unit, c.cap_scale, c.cap_unit, c.voltage_unit);
@@ -155,7 +189,7 @@ std::vector<fit::StudyResult> study_fixture(const std::string& path, const Optio
       if (pt.arc == id && pt.role == "fit") fit_points.push_back({pt.index_1, pt.index_2});
     const auto training = fit::fixture_training_points(f, id, fit_points);
 
-    fit::ArcSetup setup = plan::arc_setup(p, *arc, sweeps);
+    fit::ArcSetup setup = plan::arc_setup(p, *arc, dc);
     setup.length_scale = o.length_scale;
     setup.relative_residual = o.residual == "relative";
     const fit::Surrogate surrogate = fit::Surrogate::fit(setup, training);
@@ -189,7 +223,7 @@ int main(int argc, char** argv) {
   po::options_description opts("study [options] fixture.tsv...");
   opts.add_options()("help,h", "this help")("budget", po::value<std::vector<int>>(&o.budgets)->multitoken(), "fit points per arc (one or more; default 10)")(
       "design", po::value<std::vector<std::string>>(&o.designs)->multitoken(), "point designs (obra plan --explain; one or more; default the plan's)")(
-      "work", po::value<std::string>(&o.work)->default_value("build/obra/study"), "work folder: the DC sweeps' cache")(
+      "work", po::value<std::string>(&o.work)->default_value("build/obra/study"), "work folder: the DC runs' cache")(
       "report", po::value<std::string>(&o.report)->default_value("reports/fit_study.md"), "the report written")(
       "templates", po::value<std::string>(&o.templates)->default_value("templates"), "deck templates")(
       "jobs,j", po::value<int>(&o.workers)->default_value(2), "ngspice workers")(
@@ -220,7 +254,7 @@ int main(int argc, char** argv) {
     // report's detail, all of them its summary.
     std::vector<fit::StudyResult> results;
     verify::Bound bound;
-    std::ostringstream summary;
+    std::ostringstream summary, not_planned;
     summary << "\n## Designs and budgets\n\n"
                "Unseen checks failing per arc (of the unseen checks), worst error, for every design and budget of this run.\n\n"
                "| design | budget | fixture | arc | unseen | surrogate failing | surrogate worst % | baseline failing | baseline worst % |\n"
@@ -233,24 +267,38 @@ int main(int argc, char** argv) {
         std::vector<fit::StudyResult> these;
         for (size_t i = 0; i < o.fixtures.size(); ++i) {
           verify::Bound b;
-          auto r = study_fixture(o.fixtures[i], o, b);
+          std::vector<fit::StudyResult> r;
+          try {
+            r = study_fixture(o.fixtures[i], o, b);
+          } catch (const NotPlanned& e) {
+            // The first combination is the report's detail and must be whole.
+            // A later one can ask for fewer points than a cell's form has
+            // parameters (the enable arc's node graph), so it is listed.
+            if (first) throw;
+            const std::string name = fs::path(o.fixtures[i]).filename().string();
+            std::cout << "study: not planned at design " << design << ", budget " << budget << ": " << e.what() << "\n";
+            summary << "| " << design << " | " << budget << " | " << name << " | not planned | - | - | - | - | - |\n";
+            not_planned << "- design " << design << ", budget " << budget << ": " << e.what() << "\n";
+            continue;
+          }
           // One report states one bound: fixtures of other time units would need their own.
           if ((i || !first) && (b.pct != bound.pct || b.abs != bound.abs))
             throw std::runtime_error(o.fixtures[i] + ": its corner's 2 ps is not the first fixture's in library units");
           bound = b;
+          for (size_t k = 0; k + 1 < r.size(); k += 2) {
+            const auto s = fit::arc_figures(r[k].evaluation), c = fit::arc_figures(r[k + 1].evaluation);
+            char row[600];
+            std::snprintf(row, sizeof row, "| %s | %d | %s | %s | %zu | %zu | %.2f | %zu | %.2f |\n", design.c_str(), budget,
+                          r[k].fixture.c_str(), verify::short_arc(r[k].evaluation.checks.empty() ? "" : r[k].evaluation.checks[0].cell, r[k].arc).c_str(),
+                          s.unseen, s.misses, 100 * s.worst_rel, c.misses, 100 * c.worst_rel);
+            summary << row;
+          }
           these.insert(these.end(), r.begin(), r.end());
-        }
-        for (size_t k = 0; k + 1 < these.size(); k += 2) {
-          const auto s = fit::arc_figures(these[k].evaluation), c = fit::arc_figures(these[k + 1].evaluation);
-          char row[600];
-          std::snprintf(row, sizeof row, "| %s | %d | %s | %s | %zu | %zu | %.2f | %zu | %.2f |\n", design.c_str(), budget,
-                        these[k].fixture.c_str(), verify::short_arc(these[k].evaluation.checks.empty() ? "" : these[k].evaluation.checks[0].cell, these[k].arc).c_str(),
-                        s.unseen, s.misses, 100 * s.worst_rel, c.misses, 100 * c.worst_rel);
-          summary << row;
         }
         if (first) results = these;
         first = false;
       }
+    if (!not_planned.str().empty()) summary << "\nNot planned (obra plan refused the budget or design for the cell):\n\n" << not_planned.str();
     o.design = o.designs.front();
     o.budget = o.budgets.front();
     fit::StudyRun run{verify::utc_date(std::time(nullptr)), head_commit(), command, o.budget, o.design, o.length_scale, o.residual};

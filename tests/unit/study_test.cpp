@@ -216,6 +216,65 @@ TEST(StudyFixture, SweepKeysMustMatchTheMeta) {
   EXPECT_NE(e.find("no key for DC sweep s2"), std::string::npos) << e;
 }
 
+// An edge-triggered arc's branch tables, beside a stage sweep of the same name.
+TEST(StudyFixture, ReadsAndChecksBranchTableKeys) {
+  Scratch s("tables");
+  const std::string enable = kCell + ":SLEEP_B->Q";
+  const std::string text = meta() +
+                           "dc table: " + enable + " b1 key " + std::string(64, 'c') + "\n"
+                           "dc table: " + enable + " b2 key " + std::string(64, 'd') + "\n"
+                           "dc sweep: " + enable + " b1 key " + std::string(64, 'e') + "\n";
+  const Fixture f = read_fixture(s.fixture(synthetic_rows(), text));
+  ASSERT_EQ(f.tables.size(), 2u);
+  EXPECT_EQ(f.tables[1].arc, enable);
+  EXPECT_EQ(f.tables[1].stage, "b2");
+  EXPECT_EQ(f.tables[1].line, 4);
+  EXPECT_EQ(f.sweeps.size(), 2u);
+
+  EXPECT_NO_THROW(obra::fit::check_table_key(f, enable, "b2", std::string(64, 'd')));
+  std::string e = error_of([&] { obra::fit::check_table_key(f, enable, "b2", std::string(64, 'c')); });
+  EXPECT_NE(e.find(f.meta_path + ":4:"), std::string::npos) << e;
+  EXPECT_NE(e.find("DC table b2 of " + enable), std::string::npos) << e;
+  EXPECT_NE(e.find("other decks, models or ngspice"), std::string::npos) << e;
+
+  // A table and a sweep of one name are two keys: neither stands in for the other.
+  EXPECT_NO_THROW(obra::fit::check_sweep_key(f, enable, "b1", std::string(64, 'e')));
+  e = error_of([&] { obra::fit::check_table_key(f, enable, "b1", std::string(64, 'e')); });
+  EXPECT_NE(e.find(f.meta_path + ":3:"), std::string::npos) << e;
+  e = error_of([&] { obra::fit::check_sweep_key(f, enable, "b2", std::string(64, 'd')); });
+  EXPECT_NE(e.find("no key for DC sweep b2 of " + enable), std::string::npos) << e;
+
+  // A table the .meta does not record, and an arc it does not record.
+  e = error_of([&] { obra::fit::check_table_key(f, enable, "b3", std::string(64, 'c')); });
+  EXPECT_NE(e.find(f.meta_path + ": no key for DC table b3 of " + enable), std::string::npos) << e;
+  e = error_of([&] { obra::fit::check_table_key(f, kArc, "b1", std::string(64, 'c')); });
+  EXPECT_NE(e.find("no key for DC table b1 of " + kArc), std::string::npos) << e;
+}
+
+TEST(StudyFixture, GarbledBranchTableLinesFailNamingFileAndLine) {
+  Scratch s("garbled_tables");
+  const std::string enable = kCell + ":SLEEP_B->Q";
+  const std::string good = "dc table: " + enable + " b1 key " + std::string(64, 'c') + "\n";
+  const std::string bad[] = {
+      "dc table: " + enable + " b2 " + std::string(64, 'c') + "\n",              // no "key"
+      "dc table: " + enable + " b2 key " + std::string(63, 'c') + "\n",          // a short key
+      "dc table: " + enable + " b2 key " + std::string(63, 'c') + "g\n",         // not hex
+      "dc table: b2 key " + std::string(64, 'c') + "\n",                          // no arc
+  };
+  for (const auto& line : bad) {
+    const std::string path = s.fixture(synthetic_rows(), meta() + good + line);
+    const std::string e = error_of([&] { read_fixture(path); });
+    EXPECT_NE(e.find(kName + ".meta:4:"), std::string::npos) << line << e;
+    EXPECT_NE(e.find("not 'dc table: <arc> <table> key <sha256>'"), std::string::npos) << line << e;
+  }
+
+  // The same table twice.
+  const std::string path = s.fixture(synthetic_rows(), meta() + good + good);
+  const std::string e = error_of([&] { read_fixture(path); });
+  EXPECT_NE(e.find(kName + ".meta:4:"), std::string::npos) << e;
+  EXPECT_NE(e.find("DC table b1 of " + enable + " is already given on line 3"), std::string::npos) << e;
+}
+
 TEST(StudyFixture, TrainingPointsComeFromTheFixtureRows) {
   Scratch s("training");
   const Fixture f = read_fixture(s.fixture(synthetic_rows(), meta()));
