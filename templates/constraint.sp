@@ -175,6 +175,15 @@ while $phase < 9
         end
       end
     end
+    * A pulse narrower than its two half ramps peaks below the rail: it is
+    * no pulse of this transition, whatever the latch does with it.
+    if $kind = 2
+      let full = ($tr_open + $tr_shut) / 2
+      set full_ramp = "$&full"
+      if $x < $full_ramp
+        set pass = 0
+      end
+    end
   end
   * NEXT PHASE
   set next = 9
@@ -238,8 +247,13 @@ while $phase < 9
     let ww = $hi - $lo
     if ($phase > 3) & ((ww <= {resolution}) | ($steps >= $max_steps))
       set next = 9
-      set value = $hi
-      set found = 1
+      if ww <= {resolution}
+        set value = $hi
+        set found = 1
+      else
+        set width_left = "$&ww"
+        echo "grid point ({i}, {j}): failed, the bracket is still $width_left s wide after $steps steps"
+      end
     end
   end
   if $phase = 6

@@ -218,10 +218,12 @@ std::vector<ArcFit> read_fits(const std::string& path) {
 }
 
 std::string theta_text(const Plan& plan, const Arc& arc, const std::vector<double>& theta) {
+  // A capacitance below a zeptofarad is one the points cannot tell from
+  // another parameter: it is named so.
   auto ff = [](double t) {
     char buf[48];
     std::snprintf(buf, sizeof buf, "%.3g fF", std::exp(t) * 1e15);
-    return std::string(buf);
+    return std::string(buf) + (std::exp(t) < 1e-21 ? " (vanished)" : "");
   };
   std::string out;
   size_t k = 0;
@@ -245,6 +247,7 @@ std::string theta_text(const Plan& plan, const Arc& arc, const std::vector<doubl
       char buf[80];
       std::snprintf(buf, sizeof buf, "; off the path: %.3g x the device estimate", factor);
       out += buf;
+      if (factor < 1.01 * std::exp(-b) || factor > 0.99 * std::exp(b)) out += " (at its bound)";
     }
   } else {
     for (const auto& st : plan.stages) {

@@ -202,6 +202,11 @@ KitCell read_cell(const liberty::Group& lib, const std::string& full_name) {
       if (field->empty())
         throw std::runtime_error(g.where() + ": the latch group of " + full_name + " has no " + name);
     }
+    // A clear or preset adds arcs and constraints (recovery, removal) that are not built.
+    for (const char* name : {"clear", "preset", "clear_preset_var1", "clear_preset_var2"})
+      if (g.simple(name))
+        throw std::runtime_error(g.where() + ": the latch group of " + full_name + " has a " + name +
+                                 ", whose arcs and recovery and removal constraints are not built");
   }
 
   for (const auto* pg : cell->children("pg_pin"))

@@ -206,9 +206,21 @@ std::map<std::string, std::string> constraint_head(const Plan& plan, const Const
 
 }  // namespace
 
+namespace {
+
+// The bracket's reach beyond d0, library time: the last index_1 and index_2
+// for setup and hold; for a pulse width the full ramp of the last index_1,
+// since a pulse must be at least that wide to reach its rail.
+double bracket_span(const Plan& plan, const Constraint& c) {
+  if (c.timing_type == "min_pulse_width") return full_ramp(plan.corner, c.kit_index_1.back(), c.enable_high);
+  return c.kit_index_1.back() + c.kit_index_2.back();
+}
+
+}  // namespace
+
 int bisection_steps(const Plan& plan, const Constraint& c) {
   const bool pulse = c.timing_type == "min_pulse_width";
-  const double span = c.kit_index_1.back() + (pulse ? 0.0 : c.kit_index_2.back());
+  const double span = bracket_span(plan, c);
   const double width_s = (pulse ? 1.0 : 2.0) * (span * lib_units(plan.corner).time_s + kDelayAllowanceSeconds);
   return int(std::ceil(std::log2(width_s / kResolutionSeconds)));
 }
@@ -239,7 +251,7 @@ std::string constraint_stanza(const Plan& plan, const Constraint& c, const Const
   // count halves its widest case, d0 at the allowance, to 1 ps: on the tt grid
   // 13 steps take 2 x (3 ns + 1 ns) to 0.98 ps. The search ends earlier once
   // the bracket is 1 ps wide.
-  const double span = c.kit_index_1.back() + (pulse ? 0.0 : c.kit_index_2.back());
+  const double span = bracket_span(plan, c);
   const int max_steps = bisection_steps(plan, c);
 
   std::string data_note = pulse ? std::string("at ") + (data_rises ? "1" : "0") + " during the pulse"
@@ -404,9 +416,12 @@ jobs::DeckGroup constraint_group(const Plan& plan, const Constraint& c, const st
   return g;
 }
 
-jobs::DeckGroup constraint_check_group(const Plan& plan, const Constraint& c, bool data_rises, int i, int j,
-                                       double written_s, double margin_s, const std::string& templates_dir) {
-  ConstraintShape s = shape_of(plan, c);
+namespace {
+
+// The inside and outside trials of one grid point into g, ids
+// <edge>_<side><suffix>.
+void add_check_points(const Plan& plan, const Constraint& c, const ConstraintShape& s, const ConstraintStanza& t, bool data_rises,
+                      int i, int j, double written_s, double margin_s, const std::string& suffix, jobs::DeckGroup& g) {
   const std::string what = "check of " + constraint_group_name(c);
   if (i < 0 || i >= int(c.kit_index_1.size()) || j < 0 || j >= int(columns(c)))
     throw std::runtime_error(what + ": grid point (" + std::to_string(i) + ", " + std::to_string(j) + ") is outside its " +
@@ -414,21 +429,49 @@ jobs::DeckGroup constraint_check_group(const Plan& plan, const Constraint& c, bo
   if (!std::isfinite(written_s)) throw std::runtime_error(what + ": the written value is not a finite number");
   if (!(std::isfinite(margin_s) && margin_s > 0))
     throw std::runtime_error(what + ": margin " + format_number(margin_s) + " s is not a positive time");
-  ConstraintStanza t = read_constraint_template(templates_dir);
   auto u = lib_units(plan.corner);
-  std::string edge = data_rises ? "rise" : "fall";
-  jobs::DeckGroup g;
-  g.name = constraint_group_name(c) + ":check:" + edge + ":" + std::to_string(i) + "_" + std::to_string(j);
-  g.head = spice::render(t.head, constraint_head(plan, c, s), t.path + " (head)");
-  g.tail = spice::render(t.tail, {}, t.path + " (tail)");
-  g.deck_dir = templates_dir;
+  const std::string edge = data_rises ? "rise" : "fall";
   // A pulse width below zero is no pulse: the failing side stops at zero.
   double outside = written_s - margin_s;
   if (s.kind == Kind::pulse) outside = std::max(outside, 0.0);
   for (auto [side, x] : {std::pair<std::string, double>{"inside", written_s + margin_s}, {"outside", outside}}) {
-    std::string id = edge + "_" + side;
+    std::string id = edge + "_" + side + suffix;
     g.points.push_back({id, constraint_stanza(plan, c, s, t, id, data_rises, {{i, j}}, true, u.time_from_seconds(x)), {"pass"}});
   }
+}
+
+jobs::DeckGroup check_group(const Plan& plan, const Constraint& c, const ConstraintShape& s, const ConstraintStanza& t, const std::string& name,
+                            const std::string& templates_dir) {
+  jobs::DeckGroup g;
+  g.name = name;
+  g.head = spice::render(t.head, constraint_head(plan, c, s), t.path + " (head)");
+  g.tail = spice::render(t.tail, {}, t.path + " (tail)");
+  g.deck_dir = templates_dir;
+  return g;
+}
+
+}  // namespace
+
+jobs::DeckGroup constraint_check_group(const Plan& plan, const Constraint& c, bool data_rises, int i, int j,
+                                       double written_s, double margin_s, const std::string& templates_dir) {
+  ConstraintShape s = shape_of(plan, c);
+  ConstraintStanza t = read_constraint_template(templates_dir);
+  const std::string edge = data_rises ? "rise" : "fall";
+  jobs::DeckGroup g = check_group(plan, c, s, t, constraint_group_name(c) + ":check:" + edge + ":" + std::to_string(i) + "_" + std::to_string(j),
+                                  templates_dir);
+  add_check_points(plan, c, s, t, data_rises, i, j, written_s, margin_s, "", g);
+  return g;
+}
+
+jobs::DeckGroup constraint_checks_group(const Plan& plan, const Constraint& c, bool data_rises, const std::vector<CheckPoint>& at,
+                                        const std::string& templates_dir) {
+  if (at.empty()) throw std::runtime_error("check of " + constraint_group_name(c) + ": no grid point to check");
+  ConstraintShape s = shape_of(plan, c);
+  ConstraintStanza t = read_constraint_template(templates_dir);
+  const std::string edge = data_rises ? "rise" : "fall";
+  jobs::DeckGroup g = check_group(plan, c, s, t, constraint_group_name(c) + ":check:" + edge, templates_dir);
+  for (const auto& p : at)
+    add_check_points(plan, c, s, t, data_rises, p.i, p.j, p.written_s, p.margin_s, "_" + std::to_string(p.i) + "_" + std::to_string(p.j), g);
   return g;
 }
 

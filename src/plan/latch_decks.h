@@ -55,6 +55,14 @@ std::string constraint_group_name(const Constraint& c);
 // the written value moved by `margin` (seconds) to the passing side, which
 // must pass, and to the failing side, which must fail. Point ids
 // "<rise|fall>_inside" and "<rise|fall>_outside"; measure "pass" (1 or 0).
+// The same for several grid points of one run in one group, named
+// <constraint>:check:<rise|fall>, point ids "<rise|fall>_<side>_<i>_<j>".
+struct CheckPoint {
+  int i = 0, j = 0;
+  double written_s = 0, margin_s = 0;
+};
+jobs::DeckGroup constraint_checks_group(const Plan& plan, const Constraint& c, bool data_rises, const std::vector<CheckPoint>& at,
+                                        const std::string& templates_dir);
 jobs::DeckGroup constraint_check_group(const Plan& plan, const Constraint& c, bool data_rises, int i, int j,
                                        double written_s, double margin_s, const std::string& templates_dir);
 

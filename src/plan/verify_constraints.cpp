@@ -68,12 +68,14 @@ std::string constraint_verdict(const Constraint& c, const std::vector<Constraint
            k.outside;
   };
   if (c.timing_type == "min_pulse_width") {
-    bool outside_fails = false;
+    // Per grid point: both data levels inside, one of them outside.
+    std::map<int, bool> outside_fails;
     for (const auto& k : checks) {
       if (k.inside != "pass") return c.pin + " min_pulse_width " + where(k);
-      outside_fails = outside_fails || k.outside == "fail";
+      outside_fails[k.i] = outside_fails[k.i] || k.outside == "fail";
     }
-    if (!outside_fails) return c.pin + " min_pulse_width " + where(checks.front()) + ": no data level fails outside";
+    for (const auto& k : checks)
+      if (!outside_fails[k.i]) return c.pin + " min_pulse_width " + where(k) + ": no data level fails outside";
     return "";
   }
   for (const auto& k : checks)
@@ -123,26 +125,31 @@ ConstraintVerify verify_constraints(const Plan& plan, const std::vector<std::str
       out.kit.push_back(compare_with_kit(c.cell, c.id(), name, t, liberty::table_from_group(*kit_tables[0])));
     }
 
-    // One trial each side at the middle grid point, per run.
-    const size_t i = c.kit_index_1.size() / 2, j = c.kit_index_2.empty() ? 0 : c.kit_index_2.size() / 2;
+    // One trial each side of every written value, a group per run.
     for (const auto& run : constraint_runs(c)) {
       auto it = ours.find(table_of(c, run.data_rises));
       if (it == ours.end()) continue;
-      ConstraintCheck k;
-      k.cell = c.cell;
-      k.constraint = c.id();
-      k.table = it->first;
-      k.data_rises = run.data_rises;
-      k.index_1 = c.kit_index_1[i];
-      k.index_2 = c.kit_index_2.empty() ? 0.0 : c.kit_index_2[j];
-      k.written = it->second.values[c.kit_index_2.empty() ? 0 : i][c.kit_index_2.empty() ? i : j];
-      const double written_s = k.written * u.time_s;
-      k.margin = u.time_from_seconds(constraint_margin_s(written_s));
-      jobs::DeckGroup g = constraint_check_group(plan, c, run.data_rises, int(i), int(j), written_s, constraint_margin_s(written_s), templates_dir);
-      g.name += run.data_rises ? ".rise" : ".fall";
-      first_check.push_back(out.checks.size());
-      out.checks.push_back(k);
-      groups.push_back(g);
+      std::vector<CheckPoint> at;
+      const size_t first = out.checks.size();
+      for (size_t i = 0; i < c.kit_index_1.size(); ++i)
+        for (size_t j = 0; j < std::max<size_t>(1, c.kit_index_2.size()); ++j) {
+          ConstraintCheck k;
+          k.cell = c.cell;
+          k.constraint = c.id();
+          k.table = it->first;
+          k.data_rises = run.data_rises;
+          k.i = int(i);
+          k.j = int(j);
+          k.index_1 = c.kit_index_1[i];
+          k.index_2 = c.kit_index_2.empty() ? 0.0 : c.kit_index_2[j];
+          k.written = c.kit_index_2.empty() ? it->second.values[0][i] : it->second.values[i][j];  // a 1-D table is one row
+          const double written_s = k.written * u.time_s;
+          k.margin = u.time_from_seconds(constraint_margin_s(written_s));
+          at.push_back({int(i), int(j), written_s, constraint_margin_s(written_s)});
+          out.checks.push_back(k);
+        }
+      groups.push_back(constraint_checks_group(plan, c, run.data_rises, at, templates_dir));
+      first_check.push_back(first);
     }
   }
 
@@ -151,24 +158,34 @@ ConstraintVerify verify_constraints(const Plan& plan, const std::vector<std::str
     std::map<std::pair<std::string, std::string>, const jobs::PointResult*> by_id;
     for (const auto& r : runs) by_id[{r.group, r.id}] = &r;
     for (size_t g = 0; g < groups.size(); ++g) {
-      ConstraintCheck& k = out.checks[first_check[g]];
-      const std::string edge = k.data_rises ? "rise" : "fall";
-      for (const char* side : {"inside", "outside"}) {
-        auto it = by_id.find({groups[g].name, edge + "_" + side});
-        std::string verdict;
-        if (it == by_id.end()) verdict = "not run";
-        else if (!it->second->failure.empty()) verdict = it->second->failure;
-        else {
-          auto p = it->second->values.find("pass");
-          if (p == it->second->values.end()) verdict = "no pass measure";
-          else if (p->second == 1) verdict = "pass";
-          else if (p->second == 0) verdict = "fail";
-          else verdict = "pass measure " + format_number(p->second) + " is neither 0 nor 1";
+      const size_t end = g + 1 < groups.size() ? first_check[g + 1] : out.checks.size();
+      for (size_t n = first_check[g]; n < end; ++n) {
+        ConstraintCheck& k = out.checks[n];
+        const std::string edge = k.data_rises ? "rise" : "fall";
+        for (const char* side : {"inside", "outside"}) {
+          auto it = by_id.find({groups[g].name, edge + "_" + side + "_" + std::to_string(k.i) + "_" + std::to_string(k.j)});
+          std::string verdict;
+          if (it == by_id.end()) verdict = "not run";
+          else if (!it->second->failure.empty()) verdict = it->second->failure;
+          else {
+            auto p = it->second->values.find("pass");
+            if (p == it->second->values.end()) verdict = "no pass measure";
+            else if (p->second == 1) verdict = "pass";
+            else if (p->second == 0) verdict = "fail";
+            else verdict = "pass measure " + format_number(p->second) + " is neither 0 nor 1";
+          }
+          (std::string(side) == "inside" ? k.inside : k.outside) = verdict;
         }
-        (std::string(side) == "inside" ? k.inside : k.outside) = verdict;
       }
     }
   }
+
+  // A pulse width's level that passes outside where the other fails there.
+  for (auto& k : out.checks)
+    for (const auto& o : out.checks)
+      if (&o != &k && o.constraint == k.constraint && o.i == k.i && o.j == k.j && o.data_rises != k.data_rises &&
+          plan.constraint(k.constraint).timing_type == "min_pulse_width" && o.outside == "fail")
+        k.other_level_binds = true;
 
   std::map<std::string, std::vector<ConstraintCheck>> per_constraint;
   for (const auto& k : out.checks) per_constraint[k.constraint].push_back(k);
@@ -181,15 +198,29 @@ ConstraintVerify verify_constraints(const Plan& plan, const std::vector<std::str
   std::string r;
   if (!plan.constraints.empty()) {
     r += "## Constraints\n\n";
-    r += "Setup, hold and pulse width are bisection results (templates/constraint.sp) and are not bisected again. Each written table gets "
-         "one fresh trial on each side of its value at the middle grid point, moved by max(5%, 2 ps): inside must pass and outside must "
-         "fail (a pulse width: inside for both data levels, outside for at least one).\n\n";
-    r += "| cell | constraint | table | data | index_1 ns | index_2 ns | written ns | margin ps | inside | outside |\n";
-    r += "|---|---|---|---|--:|--:|--:|--:|---|---|\n";
-    for (const auto& k : out.checks)
+    r += "Setup, hold and pulse width are bisection results (templates/constraint.sp) and are not bisected again. Every written value "
+         "gets one fresh trial on each side, moved by max(5%, 2 ps): inside must pass and outside must fail (a pulse width, written as the "
+         "larger of its two data levels' widths: inside for both, outside for at least one).\n\n";
+    r += "| cell | constraint | table | data | values | inside pass | outside fail | first that does not hold (a pulse width level passing outside where the other fails counts as holding) |\n";
+    r += "|---|---|---|---|--:|--:|--:|---|\n";
+    for (size_t a = 0; a < out.checks.size();) {
+      size_t b = a;
+      size_t inside = 0, outside = 0;
+      std::string first;
+      for (; b < out.checks.size() && out.checks[b].constraint == out.checks[a].constraint && out.checks[b].data_rises == out.checks[a].data_rises;
+           ++b) {
+        const auto& k = out.checks[b];
+        inside += k.inside == "pass";
+        outside += k.outside == "fail";
+        if (first.empty() && !k.counts())
+          first = verify::format_figure("%.5g", k.written) + " ns at " + verify::format_figure("%.4g", k.index_1) + ", " +
+                  verify::format_figure("%.4g", k.index_2) + " ns: inside " + k.inside + ", outside " + k.outside;
+      }
+      const auto& k = out.checks[a];
       r += "| " + k.cell + " | " + verify::short_arc(k.cell, k.constraint) + " | " + k.table + " | " + (k.data_rises ? "rise" : "fall") + " | " +
-           verify::format_figure("%.4g", k.index_1) + " | " + verify::format_figure("%.4g", k.index_2) + " | " +
-           verify::format_figure("%.5g", k.written) + " | " + verify::format_figure("%.2f", 1000 * k.margin) + " | " + k.inside + " | " + k.outside + " |\n";
+           std::to_string(b - a) + " | " + std::to_string(inside) + " | " + std::to_string(outside) + " | " + (first.empty() ? "-" : first) + " |\n";
+      a = b;
+    }
     r += "\nAgainst the kit's table of the same corner at its grid points (absolute difference; the values lie near zero, where a relative "
          "error says little).\n\n";
     r += "| cell | constraint | table | entries | median ps | worst ps |\n|---|---|---|--:|--:|--:|\n";

@@ -1,8 +1,8 @@
 // verify's part for a latch's constraints. The written setup, hold and pulse
-// width tables are bisection results and are not bisected again; each is
-// checked by one fresh trial on each side of its written value at the middle
-// grid point (inside must pass, outside must fail), and compared with the
-// kit's table of the same corner.
+// width tables are bisection results and are not bisected again; every
+// written value is checked by one fresh trial on each side of it (inside
+// must pass, outside must fail), and each table is compared with the kit's
+// of the same corner.
 #pragma once
 #include <map>
 #include <string>
@@ -21,10 +21,16 @@ double constraint_margin_s(double written_s);
 struct ConstraintCheck {
   std::string cell, constraint, table;   // table: rise_constraint or fall_constraint
   bool data_rises = true;                // the run it checks
+  int i = 0, j = 0;                      // the grid point
   double index_1 = 0, index_2 = 0;       // ns; index_2 0 for min_pulse_width
   double written = 0, margin = 0;        // ns
   std::string inside, outside;           // "pass", "fail", or why the trial gave no answer
   bool held() const;                     // inside passed and outside failed
+  // For a pulse width, written as the larger of its two data levels'
+  // widths, the level that did not set it may pass outside: set where the
+  // other level fails outside at the same grid point.
+  bool other_level_binds = false;
+  bool counts() const { return held() || (inside == "pass" && other_level_binds); }
 };
 struct ConstraintKit {
   std::string cell, constraint, table;

@@ -302,10 +302,16 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
       out << line;
     }
   for (const auto& m : missing) out << "verify: missing direct run " << m.text() << "\n";
-  for (const auto& k : constraints.checks)
+  size_t held = 0;
+  for (const auto& k : constraints.checks) {
+    held += k.counts();
+    if (k.counts()) continue;
     out << "verify: constraint " << verify::short_arc(k.cell, k.constraint) << " " << k.table << " (data " << (k.data_rises ? "rise" : "fall")
         << ") " << verify::format_figure("%.5g", k.written) << " ns at " << verify::format_figure("%.4g", k.index_1) << ", "
         << verify::format_figure("%.4g", k.index_2) << " ns: inside " << k.inside << ", outside " << k.outside << "\n";
+  }
+  if (!constraints.checks.empty())
+    out << "verify: constraint trials: " << held << " of " << constraints.checks.size() << " written values hold (inside passes, outside fails)\n";
   for (const auto& v : ordered)
     out << "verify: " << v.cell << (v.passed ? " passed" : " left out") << (v.worst.empty() ? "" : ": " + v.worst) << "\n";
   if (!kit.empty()) {

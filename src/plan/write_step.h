@@ -26,8 +26,9 @@ struct WriteSummary {
   std::vector<LeftOut> left_out;
 };
 
-// The first line of every file OBRA writes into lib/: what made it.
-std::string generator_line(const Plan& plan);
+// The first line of every file OBRA writes into lib/: what made it, and for a
+// cell with constraints, that those tables are bisection results.
+std::string generator_line(const Plan& plan, bool constraints = false);
 
 // A constraint's timing group from its two bisection runs: setup and hold by
 // the data edge (rise_constraint from the rising run, fall_constraint from

@@ -384,7 +384,8 @@ TEST(ConstraintSearch, FindsNegativeConstraintsAndRefusesAMissingBracket) {
       {"pair_a", &wide, false, 0.2e-9},         {"pair_b", &wide, false, 0.2e-9 + 1.5e-12},
       {"count_short", &wide, false, 0.2e-9},
       // Pulse width: the bracket is [0, 1.5 ns + d0].
-      {"pulse_pos", &pulse, false, 0.05e-9},     {"pulse_zero", &pulse, false, -1e-6}};
+      {"pulse_pos", &pulse, false, 0.05e-9},     {"pulse_zero", &pulse, false, -1e-6},
+      {"pulse_never", &pulse, false, 10e-9}};
   std::string deck = bare_head(plan::constraint_group(p, setup, templates()).head);
   std::vector<std::string> ids;
   for (const auto& k : cases) {
@@ -436,26 +437,33 @@ TEST(ConstraintSearch, FindsNegativeConstraintsAndRefusesAMissingBracket) {
   auto a = at("pair_a", false), b = at("pair_b", false), c = at("count_short", false);
   ASSERT_EQ(a.failure, "");
   ASSERT_EQ(b.failure, "");
-  ASSERT_EQ(c.failure, "");
   EXPECT_GE(value_at(a, 0, 0), 0.2e-9);
   EXPECT_LE(value_at(a, 0, 0), 0.2e-9 + res);
   EXPECT_GE(value_at(b, 0, 0), 0.2e-9 + 1.5e-12);
   EXPECT_LE(value_at(b, 0, 0), 0.2e-9 + 1.5e-12 + res);
   EXPECT_EQ(trials_of(log, "pair_a"), 3 + 13);
   EXPECT_EQ(trials_of(log, "count_short"), 3 + 12);
-  double last_step = 2 * 3.1e-9 / 4096;  // 1.51 ps
-  EXPECT_GE(value_at(c, 0, 0), 0.2e-9);
-  EXPECT_LE(value_at(c, 0, 0), 0.2e-9 + last_step * 1.0001);
-  EXPECT_GT(last_step, res);
+  // Ended by count with the bracket still 1.51 ps wide: a failed point, not a coarser value.
+  EXPECT_NE(c.failure.find("the bracket is still 1.51"), std::string::npos) << c.failure;
 
+  // A pulse must reach its rail: never narrower than its full ramp (the
+  // slew / 0.6 at the kit's 20-80% thresholds), so 0.05 ns holds at the
+  // fastest slew only.
   auto width = widths[std::find(ids.begin(), ids.end(), "pulse_pos") - ids.begin()];
-  ASSERT_EQ(width.failure, "");
-  for (int i = 0; i < 3; ++i) {
-    EXPECT_GE(value_at(width, i, 0), 0.05e-9) << i;
-    EXPECT_LE(value_at(width, i, 0), 0.05e-9 + res) << i;
-  }
   auto zero = widths[std::find(ids.begin(), ids.end(), "pulse_zero") - ids.begin()];
-  EXPECT_NE(zero.failure.find("no bracket, the trial at the failing end x = 0 s passed"), std::string::npos) << zero.failure;
+  ASSERT_EQ(width.failure, "");
+  ASSERT_EQ(zero.failure, "");
+  for (int i = 0; i < 3; ++i) {
+    const double ramp = pulse.kit_index_1[size_t(i)] * 1e-9 / 0.6;
+    EXPECT_GE(value_at(width, i, 0), std::max(0.05e-9, ramp)) << i;
+    EXPECT_LE(value_at(width, i, 0), std::max(0.05e-9, ramp) + res) << i;
+    // A latch that takes any pulse: the width is the full ramp itself.
+    EXPECT_GE(value_at(zero, i, 0), ramp) << i;
+    EXPECT_LE(value_at(zero, i, 0), ramp + res) << i;
+  }
+  // A latch that takes no pulse up to the bracket's end: no bracket, a failed run.
+  auto never = widths[std::find(ids.begin(), ids.end(), "pulse_never") - ids.begin()];
+  EXPECT_NE(never.failure.find("no bracket, the trial at the passing end"), std::string::npos) << never.failure;
 }
 
 // The pass criterion on given measures, through the check's single trial.
@@ -597,4 +605,21 @@ TEST(ConstraintDeck, SetupSearchAgreesWithAScanOfSingleTrials) {
     ASSERT_EQ(scan[k + 1].failure, "") << scan_ids[k];
     EXPECT_EQ(scan[k + 1].values.at("pass"), scan_x[k] >= v ? 1 : 0) << scan_ids[k] << " at " << scan_x[k] << " s, search " << v;
   }
+}
+
+// verify's checks of every written value: one group per run, two trials per grid point.
+TEST(LatchDecks, ChecksOfSeveralGridPointsShareOneGroup) {
+  fs::path d = test::scratch("latch_decks", "checks");
+  plan::Plan p = latch_plan(d);
+  const auto& hold = constraint(p, "hold_falling");
+  auto g = plan::constraint_checks_group(p, hold, true, {{0, 1, 0.1e-9, 5e-12}, {2, 2, -0.2e-9, 10e-12}}, templates());
+  EXPECT_EQ(g.name, "sky130_fd_sc_hd__lpflow_inputisolatch_1:D:hold_falling:check:rise");
+  ASSERT_EQ(g.points.size(), 4u);
+  EXPECT_EQ(g.points[0].id, "rise_inside_0_1");
+  EXPECT_EQ(g.points[1].id, "rise_outside_0_1");
+  EXPECT_EQ(g.points[3].id, "rise_outside_2_2");
+  EXPECT_NE(g.points[0].stanza.find("set x_single = 0.105n"), std::string::npos);
+  EXPECT_NE(g.points[3].stanza.find("set x_single = -0.21n"), std::string::npos);
+  EXPECT_THROW(plan::constraint_checks_group(p, hold, true, {}, templates()), std::runtime_error);
+  EXPECT_THROW(plan::constraint_checks_group(p, hold, true, {{3, 0, 0.0, 1e-12}}, templates()), std::runtime_error);
 }

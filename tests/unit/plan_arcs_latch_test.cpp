@@ -214,6 +214,18 @@ TEST(KitLatch, LatchGroupWithoutDataInOrEnableNamesCellAndLine) {
   EXPECT_NE(no_data.find("lowlatch has no data_in"), std::string::npos) << no_data;
 }
 
+TEST(KitLatch, AClearOrPresetIsRefusedByName) {
+  for (const std::string& attribute : {"clear : \"!R\";", "preset : \"!S\";"}) {
+    std::string m = error_of([&] { small_cell(active_low_latch("", "falling_edge", "data_in : \"D\"; enable : \"!G\"; " + attribute)); });
+    EXPECT_NE(m.find("small.lib:3:"), std::string::npos) << m;
+    EXPECT_NE(m.find(attribute.substr(0, attribute.find(' '))), std::string::npos) << m;
+    EXPECT_NE(m.find("not built"), std::string::npos) << m;
+  }
+  // The kit's own latch with a reset, dlrtp_1, is refused for its clear, not for an unrelated pin.
+  std::string kit = error_of([] { read_cell(kit_library(), "sky130_fd_sc_hd__dlrtp_1"); });
+  EXPECT_NE(kit.find("has a clear"), std::string::npos) << kit;
+}
+
 TEST(KitLatch, AnEnableThatIsNoPinOrItsComplementIsNamed) {
   for (const std::string& enable : std::vector<std::string>{"A&B", "D&G", "1", "G&!G", "H", "Q"}) {
     KitCell k = small_cell(active_low_latch(enable));

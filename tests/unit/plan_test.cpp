@@ -9,6 +9,7 @@
 #include <fstream>
 
 #include "plan/arcs.h"
+#include "plan/fit_step.h"
 #include "plan/grid.h"
 #include "plan/kit.h"
 #include "plan/plan.h"
@@ -311,4 +312,22 @@ TEST(Query, CommandLineRefusesExtrapolation) {
   EXPECT_EQ(run_obra(base + "0.2000001", d / "past"), 1);
   EXPECT_NE(obra::test::slurp(d / "past").find("extrapolated"), std::string::npos) << obra::test::slurp(d / "past");
   EXPECT_EQ(run_obra(base + "0.2", d / "edge"), 0);
+}
+
+TEST(Plan, FitParametersArePrintedByNameWithTheirLimits) {
+  fs::path d = obra::test::scratch("plan_test", "theta_text");
+  Plan inv = make_plan(inverter(d));
+  const std::string chain = theta_text(inv, inv.arcs[0], {std::log(2e-15), std::log(1e-30)});
+  EXPECT_NE(chain.find("s1 (Y) node 2 fF, Miller 1e-15 fF (vanished)"), std::string::npos) << chain;
+  EXPECT_THROW(theta_text(inv, inv.arcs[0], {0.0}), std::runtime_error);  // fewer values than the form
+  PlanRequest r = inverter(d);
+  r.cells = {"sky130_fd_sc_hd__lpflow_inputisolatch_1"};
+  Plan latch = make_plan(r);
+  std::vector<double> theta(9, std::log(1e-15));
+  theta[8] = -50;  // the shared factor, far past its bound
+  const std::string graph = theta_text(latch, latch.arcs[1], theta);
+  EXPECT_NE(graph.find("a_27_47# 1 fF, Miller to SLEEP_B 1 fF"), std::string::npos) << graph;
+  EXPECT_NE(graph.find("off the path: 0.25 x the device estimate (at its bound)"), std::string::npos) << graph;
+  theta[8] = 0;
+  EXPECT_EQ(theta_text(latch, latch.arcs[1], theta).find("at its bound"), std::string::npos);
 }

@@ -93,6 +93,20 @@ TEST(ConstraintVerdict, APulseWidthNeedsBothInsideAndOneOutsideFailing) {
   EXPECT_NE(constraint_verdict(c, {check(true, "pass", "pass"), check(false, "pass", "pass")}).find("no data level fails outside"),
             std::string::npos);
   EXPECT_NE(constraint_verdict(c, {check(true, "fail", "fail"), check(false, "pass", "fail")}).find("inside fail"), std::string::npos);
+  // Per grid point: a level failing outside at one index_1 does not cover another.
+  ConstraintCheck a = check(true, "pass", "pass"), b = check(false, "pass", "fail"), e = check(true, "pass", "pass"), f = check(false, "pass", "pass");
+  e.i = f.i = 1;
+  e.index_1 = f.index_1 = 1.5;
+  const std::string why = constraint_verdict(c, {a, b, e, f});
+  EXPECT_NE(why.find("at 1.5 ns"), std::string::npos) << why;
+  EXPECT_NE(why.find("no data level fails outside"), std::string::npos) << why;
+  // The report counts a level passing outside as holding only where the other level binds.
+  ConstraintCheck g = check(true, "pass", "pass");
+  EXPECT_FALSE(g.counts());
+  g.other_level_binds = true;
+  EXPECT_TRUE(g.counts());
+  g.inside = "fail";
+  EXPECT_FALSE(g.counts());
 }
 
 TEST(ConstraintTiming, TablesComeFromTheirRunsAndAPulseTakesTheLargerWidth) {

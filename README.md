@@ -65,7 +65,16 @@ Every command reads and writes one work folder, `build/obra/` (`--work`).
   design (`obra plan --explain` prints it; a budget below the form's
   parameter count plus one is an error), plans one DC sweep per stage, and
   prints the transient count of run and verify, refused above a fixed 8,000
-  (and above 40 DC sweeps). `tt`, `ss`, `ff` are short for `tt_025C_1v80`,
+  (and above 40 DC sweeps or a million DC points). A cell with a `latch`
+  group gets its arcs from that group: data to output `combinational` with
+  `when` the enable, enable to output `rising_edge` (`falling_edge` for an
+  active-low enable), and the constraints `setup_falling`, `hold_falling`
+  and the enable's `min_pulse_width`, each checked against the kit's group.
+  Devices that the static levels hold off are pruned before the netlist is
+  split, so the data arc is a chain of stages; the enable arc, whose path
+  holds the feedback loop, is a node graph whose branch tables plan lists
+  (one DC table per group of series branches into a node, over at most two
+  switching gates and the node). `tt`, `ss`, `ff` are short for `tt_025C_1v80`,
   `ss_100C_1v40`, `ff_n40C_1v95`. An unknown kit, corner or cell is an error
   naming the known ones, and nothing is written.
 - `run` renders `templates/arc.sp` (two transients per point, one per input
@@ -78,14 +87,32 @@ Every command reads and writes one work folder, `build/obra/` (`--work`).
   decks per arc, and runs them on `-j` workers, one run folder and one
   ngspice thread each, with a progress line. A failed point gets no value,
   its deck and log are kept under `build/obra/failed/`, and `run` exits 1
-  naming it.
+  naming it. For a latch it also renders `templates/edge.sp` (the enable
+  arc: per point two transients, each presetting Q through the open latch,
+  closing it, changing D while closed and opening it with the point's slew;
+  a Q that was not within 10% of the opposite rail before the opening edge
+  fails the point), `templates/branch.sp` (the node graph's DC tables, from
+  a subcircuit of each table's devices alone) and `templates/constraint.sp`
+  (setup, hold and pulse width by bisection inside `.control`, one run per
+  table and data edge: the bracket checked at both ends first, an
+  unbracketed grid point a failed run, then a fixed count of steps to 1 ps;
+  a trial passes when Q holds the right level at the sampling time and, for
+  setup and pulse width, arrives within 10% of its unconstrained delay, for
+  hold, never moves more than 10% of the supply).
 - `fit` fits each arc's current-source form (architecture section 5: the
   stage's DC current, its node and Miller capacitances as exp(theta), fitted
   by Levenberg-Marquardt to all four quantities of the budget points) and
-  its Gaussian-process residual. It judges no accuracy; a fit fails only on
+  its Gaussian-process residual. The node graph of an enable arc fits a
+  capacitance and a Miller capacitance for each node on the path from the
+  enable to the output, and one factor, bounded to 1/4 .. 4, of the device
+  estimate of each node off it; its state before the edge is the DC solution
+  nearest the preset's levels. `obra fit` prints each parameter by name. It judges no accuracy; a fit fails only on
   non-physical output, and the arc is left out.
 - `write` writes `lib/<view>/<corner>/cells/<cell>.lib`, `header.lib`,
-  `grid.tsv` and `left_out.tsv`. Every table value is a prediction; the
+  `grid.tsv` and `left_out.tsv`. A latch gets its `latch` group, `clock :
+  true` on the enable, and its constraint tables on the kit's grid as the
+  bisection found them (`vio_3_3` and the 1-D `constraint_3` templates); a
+  pulse width is the larger of the two data levels' widths. Every table value is a prediction; the
   kit's index values are kept and the geometric midpoint of a neighbouring
   pair is inserted where bilinear interpolation of the surrogate misses it by
   more than max(1%, 0.5 ps) at a cell centre it splits (13 values per axis at
@@ -100,6 +127,10 @@ Every command reads and writes one work folder, `build/obra/` (`--work`).
   class and kind (delay, transition). A left-out cell needs its row
   `obra-plain:liberty:<cell>/tt/present` in `signoff/pending` with its
   measured error, and a listed cell must have none: verify exits 1 otherwise.
+  A latch's constraint tables are not bisected again: each gets one fresh
+  trial on each side of its written value at the middle grid point, moved
+  by max(5%, 2 ps), which must pass inside and fail outside (a trial that
+  does not leaves the cell out), and the report sets them beside the kit's.
 
 - `query` reads cell_<edge> and <edge>_transition from the written library
   as STA does (bilinear in the written table). A slew or load outside the

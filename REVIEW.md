@@ -1,7 +1,8 @@
 # Design-review findings and what covers them
 
 One row per finding of the shared design-review.md (first round O, L, B; the
-surrogate probe P; the second look S). "covered" means the named test or run
+surrogate probe P; the second look S; the first project review R) and per
+case found since (N, several from an independent review of the latch work). "covered" means the named test or run
 exists and passes; "not yet" names the part of the plan that will cover it.
 Test names are GoogleTest `Suite.Test` in tests/unit/ (`make check`).
 
@@ -34,5 +35,10 @@ Test names are GoogleTest `Suite.Test` in tests/unit/ (`make check`).
 | R1 | the enable arc needs more parameters than the budget | nodes off the path take a device estimate under one shared factor; the budget counts fitted parameters: `Plan.LatchHasATwoStageDataArcAGraphEnableArcAndThreeConstraints` (9 parameters, 10 points); an arc needing more than its budget still stops plan | partly: leaving such an arc out and planning the rest comes with issue 12 |
 | N1 | the shared factor of the nodes off the path ran to 0.003 | the latch's feedback node became an 8 aF node: a 4 fs step, obra fit 3 min 20 s and obra write 5 min 30 s for one arc. The factor is now exp(B tanh(theta/B)), never beyond 1/4 or 4: `GraphForm.NodesOffThePathShareOneFactorOfTheirDeviceEstimate`; fit 35 s, write 10 s | covered |
 | N2 | ngspice's echo takes about ten thousand words | a two-axis branch table echoed as one line of 11,025 currents failed with "echo: too many args"; each line now holds the node's sweep at one gate setting: `ParsePoints.VectorMeasureTakesExactlyItsCount`; run: `make lib`, every branch table swept | covered |
-| N3 | the latch's Q fall transition misses at light loads | both delay arcs share the output inverter and the weakly driven node a_476_47#; the form's fall_transition error changes sign along the load (-4% at 1.3 to 3.4 fF, +4% at 9 fF) and the residual overshoots between the design's points | open: the cell is left out and listed with its measured error |
+| N3 | the latch's Q fall transition misses at light loads | both delay arcs share the output inverter and the weakly driven node a_476_47#; the form's fall_transition error changes sign along the load (-4% at 1.3 to 3.4 fF, +4% at 9 fF) and the residual overshoots between the design's points. The enable arc's fit also leaves two parameters at their limits: the Miller capacitance of a_476_47# vanishes (5.7e-14 fF) and the shared factor sits at its bound of 1/4; `obra fit` names both (`Plan.FitParametersArePrintedByNameWithTheirLimits`) | open: the cell is left out and listed with its measured error |
+| N5 | inner nets of series stacks are no states | the architecture's series-stack rule makes them states with device capacitances; here each table holds its stack's inner net at DC. On D->Q the inner net a_381_369# of D's pull-up swings 0.5 to 1.8 V, and 0.5 fF more on it moves cell_fall 4.3% at 0.4286 ns, 0.5 fF (a review probe) | not yet: issue 12 (series stacks) |
+| N6 | verify tried one grid point per constraint table | a written setup table with rows 0 and 2 off by 0.5 ns still passed verify (a review probe). Every written value now gets its trial inside and outside: `LatchDecks.ChecksOfSeveralGridPointsShareOneGroup`, `ConstraintVerdict.*`; run: `make lib`, verify's constraint trials | covered |
+| N7 | a pulse narrower than its ramps was written | min_pulse_width accepted runt pulses that peak below the rail (0.179 ns at a 1.5 ns transition, peaking at 54% of the supply). A pulse now passes only when it is at least as wide as its full ramp: `ConstraintSearch.FindsNegativeConstraintsAndRefusesAMissingBracket` | covered |
+| N8 | a bisection that ended by its step count wrote a coarser value | the written value is now a failed grid point where the bracket is still wider than 1 ps: `ConstraintSearch.FindsNegativeConstraintsAndRefusesAMissingBracket` (`count_short`) | covered |
+| N9 | a latch group's clear or preset was dropped | the kit's dlrtp_1 failed on an unrelated pin; a clear or preset is now refused by name: `KitLatch.AClearOrPresetIsRefusedByName` | covered |
 | N4 | a PWL whose time points do not increase only warns | ngspice runs on with a broken waveform; "non-increasing" is a trouble word of the measures parser: `ParsePoints.EveryTroubleWordFails` | covered |
