@@ -74,7 +74,8 @@ int cmd_plan(const std::vector<std::string>& args) {
   std::cout << "plan: " << p.cells.size() << " cell(s), " << p.arcs.size() << " arc(s), " << p.constraints.size() << " constraint(s), design "
             << p.design << ", budget " << p.budget << ": " << p.points.size() << " fit points, " << p.pincaps.size() << " pin capacitance(s), "
             << p.stages.size() + p.branches.size() << " DC sweep(s) (limit " << plan::kMaxDcSweeps << "), " << p.dc_points() << " DC points (limit "
-            << plan::kMaxDcPoints << "); transients: run " << p.transients() << ", verify --dense at most " << p.verify_transients() << " (limit "
+            << plan::kMaxDcPoints << "), " << p.capacitances.size() << " capacitance sweep(s) of " << p.capacitance_runs()
+            << " small-signal runs (limit " << plan::kMaxCapacitanceRuns << "); transients: run " << p.transients() << ", verify --dense at most " << p.verify_transients() << " (limit "
             << plan::kMaxTransients << " for both)\n";
   return 0;
 }
@@ -105,10 +106,12 @@ int cmd_run(const std::vector<std::string>& args) {
     if (!v.failure.empty()) std::cerr << "run: failed DC sweep " << v.arc << " " << v.stage << ": " << v.failure << "\n";
   for (const auto& v : r.branches)
     if (!v.failure.empty()) std::cerr << "run: failed DC table " << v.arc << " " << v.branch << ": " << v.failure << "\n";
+  for (const auto& v : r.capacitances)
+    if (!v.failure.empty()) std::cerr << "run: failed capacitance sweep " << v.arc << " " << v.group << ": " << v.failure << "\n";
   for (const auto& v : r.constraints)
     if (!v.failure.empty()) std::cerr << "run: failed constraint " << v.constraint << " (data " << (v.data_rises ? "rise" : "fall") << "): " << v.failure << "\n";
   std::cout << "run: " << r.points.size() << " points, " << r.pincaps.size() << " pin capacitance(s), " << r.ivs.size() + r.branches.size()
-            << " DC sweep(s), " << r.constraints.size() << " constraint run(s), " << failed << " failed; results in "
+            << " DC sweep(s), " << r.capacitances.size() << " capacitance sweep(s), " << r.constraints.size() << " constraint run(s), " << failed << " failed; results in "
             << work << "/results/" << p.view << "/" << p.corner.name << ".tsv\n";
   return failed ? 1 : 0;
 }

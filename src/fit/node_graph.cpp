@@ -25,9 +25,33 @@ void GraphForm::validate() const {
   if (output < 0 || output >= n) fail("the output index " + std::to_string(output) + " names no node");
   const size_t count = parameter_count();
   bool uses_shared = false;
-  for (const auto& node : nodes) {
+  std::vector<bool> tabled[2] = {std::vector<bool>(nodes.size(), false), std::vector<bool>(nodes.size(), false)};
+  for (const Variant* v : {&rise, &fall}) {
+    std::vector<bool>& seen = tabled[v == &rise ? 0 : 1];
+    for (const auto& c : v->caps) {
+      const size_t k = c.nets.size();
+      if (k != 2 && k != 3) fail("capacitance table " + c.name + " has " + std::to_string(k) + " nets; a table has 2 or 3");
+      if (c.entries.size() != k * k)
+        fail("capacitance table " + c.name + " has " + std::to_string(c.entries.size()) + " entries for " + std::to_string(k) + " nets");
+      for (size_t i = 0; i < k; ++i) {
+        if (c.nets[i] < kInput || c.nets[i] >= n) fail("capacitance table " + c.name + " has a net that names no node");
+        for (size_t j = 0; j < i; ++j)
+          if (c.nets[i] == c.nets[j]) fail("capacitance table " + c.name + " names a net twice");
+        if (c.nets[i] != kInput) seen[static_cast<size_t>(c.nets[i])] = true;
+      }
+      for (const auto& e : c.entries) {
+        e.validate();
+        if (e.dims != static_cast<int>(k)) fail("capacitance table " + c.name + " has an entry of " + std::to_string(e.dims) + " axes");
+      }
+      if (c.factor < -1 || c.factor >= static_cast<int>(count)) fail("capacitance table " + c.name + " names parameter " + std::to_string(c.factor));
+    }
+  }
+  for (size_t k = 0; k < nodes.size(); ++k) {
+    const auto& node = nodes[k];
     if (node.theta >= static_cast<int>(count)) fail("node " + node.name + " names parameter " + std::to_string(node.theta));
-    if (node.theta < 0) {
+    if (node.theta == kTablesOnly) {
+      if (!tabled[0][k] || !tabled[1][k]) fail("node " + node.name + " takes its capacitance from tables, but an edge has no table of it");
+    } else if (node.theta < 0) {
       uses_shared = true;
       if (!(std::isfinite(node.device_f) && node.device_f > 0))
         fail("node " + node.name + " off the path needs a positive device estimate, has " + num(node.device_f));
@@ -62,6 +86,8 @@ size_t GraphForm::parameter_count() const {
   int last = shared;
   for (const auto& node : nodes) last = std::max(last, node.theta);
   for (const auto& m : millers) last = std::max(last, m.theta);
+  for (const Variant* v : {&rise, &fall})
+    for (const auto& c : v->caps) last = std::max(last, c.factor);
   return static_cast<size_t>(last + 1);
 }
 
@@ -74,6 +100,10 @@ Capacitances capacitances(const GraphForm& f, const std::vector<double>& theta) 
   Capacitances c;
   const double factor = f.shared_factor(theta);
   for (const auto& node : f.nodes) {
+    if (node.theta == GraphForm::kTablesOnly) {
+      c.node.push_back(0.0);
+      continue;
+    }
     const double v = node.theta >= 0 ? std::exp(theta[static_cast<size_t>(node.theta)]) : node.device_f * factor;
     // exp keeps them positive, but not from overflowing or vanishing.
     if (!positive(v)) throw FitError("node " + node.name + ": capacitance " + num(v) + " F is not positive and finite");
@@ -85,6 +115,33 @@ Capacitances capacitances(const GraphForm& f, const std::vector<double>& theta) 
     c.miller.push_back(v);
   }
   return c;
+}
+
+std::vector<double> table_factors(const GraphForm::Variant& var, const std::vector<double>& theta) {
+  std::vector<double> out;
+  for (const auto& t : var.caps) out.push_back(t.factor < 0 ? 1.0 : GraphForm::bounded_factor(theta[static_cast<size_t>(t.factor)]));
+  return out;
+}
+
+// The capacitance tables' part of M and b at the input vin and the state v.
+void add_tables(const GraphForm::Variant& var, const std::vector<double>& factors, double vin, const Eigen::VectorXd& v,
+                Eigen::MatrixXd& m, Eigen::VectorXd& b) {
+  double at[3];
+  for (size_t t = 0; t < var.caps.size(); ++t) {
+    const auto& table = var.caps[t];
+    const size_t k = table.nets.size();
+    for (size_t a = 0; a < k; ++a) at[a] = table.nets[a] == GraphForm::kInput ? vin : v[table.nets[a]];
+    for (size_t i = 0; i < k; ++i) {
+      const int row = table.nets[i];
+      if (row == GraphForm::kInput) continue;
+      for (size_t j = 0; j < k; ++j) {
+        const double value = factors[t] * table.entries[i * k + j].at(at);
+        const int col = table.nets[j];
+        if (col == GraphForm::kInput) b[row] -= value;
+        else m(row, col) += value;
+      }
+    }
+  }
 }
 
 // M and b of M dV/dt = I + b dVin/dt.
@@ -122,10 +179,12 @@ void node_currents(const GraphForm::Variant& var, double vin, const Eigen::Vecto
 
 }  // namespace
 
+double GraphForm::bounded_factor(double theta) { return std::exp(kSharedBound * std::tanh(theta / kSharedBound)); }
+
 double GraphForm::shared_factor(const std::vector<double>& theta) const {
   if (shared < 0) return 1.0;
   if (static_cast<size_t>(shared) >= theta.size()) throw FitError("theta has no shared factor at " + std::to_string(shared));
-  return std::exp(kSharedBound * std::tanh(theta[static_cast<size_t>(shared)] / kSharedBound));
+  return bounded_factor(theta[static_cast<size_t>(shared)]);
 }
 
 double GraphForm::window_s(double tramp_s, double load_f) const {
@@ -137,6 +196,22 @@ double GraphForm::step_s(const std::vector<double>& theta, bool output_rises, do
   Eigen::VectorXd b;
   capacitance_matrix(*this, capacitances(*this, theta), load_f, m, b);
   const Eigen::Index n = m.rows();
+  // A capacitance table adds the least of its self capacitances over its
+  // grid, so the step holds wherever the state goes. Its couplings are left
+  // out; a step they made unstable ends in a voltage that is not finite,
+  // which fails the point.
+  const Variant& var = output_rises ? rise : fall;
+  const std::vector<double> factors = table_factors(var, theta);
+  for (size_t t = 0; t < var.caps.size(); ++t) {
+    const auto& table = var.caps[t];
+    const size_t k = table.nets.size();
+    for (size_t i = 0; i < k; ++i) {
+      const int row = table.nets[i];
+      if (row == kInput) continue;
+      const auto& values = table.entries[i * k + i].current;
+      m(row, row) += factors[t] * std::max(0.0, *std::min_element(values.begin(), values.end()));
+    }
+  }
   // As ChainForm::step_s: the largest row sum of G^1/2 M^-1 G^1/2 bounds the
   // fastest rate of the linearised graph, G = diag(sum of max|dI/dV_k| of
   // the tables into node k).
@@ -204,8 +279,10 @@ EdgeResult GraphForm::simulate(const std::vector<double>& theta, const Edge& e, 
     Eigen::MatrixXd m;
     Eigen::VectorXd b;
     capacitance_matrix(*this, capacitances(*this, theta), load_f, m, b);
+    const bool tabled = !var.caps.empty();
+    const std::vector<double> factors = table_factors(var, theta);
     const Eigen::LDLT<Eigen::MatrixXd> ldlt(m);
-    if (ldlt.info() != Eigen::Success) throw FitError("the capacitance matrix could not be factorised");
+    if (!tabled && ldlt.info() != Eigen::Success) throw FitError("the capacitance matrix could not be factorised");
 
     const double t_end = window_s(tramp_s, load_f);
     const double h = step_s(theta, e.output_rises, tramp_s, load_f);
@@ -219,11 +296,20 @@ EdgeResult GraphForm::simulate(const std::vector<double>& theta, const Edge& e, 
     const std::vector<double> start = steady_state(e.output_rises, v_start);
     Eigen::VectorXd v = Eigen::Map<const Eigen::VectorXd>(start.data(), n);
 
-    Eigen::VectorXd current(n), k1(n), k2(n), k3(n), k4(n), tmp(n);
+    Eigen::VectorXd current(n), k1(n), k2(n), k3(n), k4(n), tmp(n), b_now(n);
+    Eigen::MatrixXd m_now(n, n);
     auto derivative = [&](double vin, double slope, const Eigen::VectorXd& x, Eigen::VectorXd& out) {
       node_currents(var, vin, x, current);
-      current += b * slope;
-      out = ldlt.solve(current);
+      if (!tabled) {
+        current += b * slope;
+        out = ldlt.solve(current);
+        return;
+      }
+      m_now = m;
+      b_now = b;
+      add_tables(var, factors, vin, x, m_now, b_now);
+      current += b_now * slope;
+      out = m_now.partialPivLu().solve(current);
     };
 
     OutputCrossings out(th, e.output_rises);

@@ -1,5 +1,5 @@
-// The physical form of an arc whose path has feedback or series stacks that
-// switch together (a latch's enable arc): a node graph. Every node is a state;
+// The physical form of an arc whose path has feedback, series stacks that
+// switch together, or loads that switch (a latch's arcs): a node graph. Every node is a state;
 // its current is the sum of its branch tables (GridTable), each over its
 // gate voltages (the input ramp or other nodes) and the node itself:
 //
@@ -12,11 +12,18 @@
 // estimate scaled by one shared fitted factor exp(theta), so the parameter
 // count stays small whatever the node count (design-review R1).
 //
-// Each output edge has its own tables and preset (the data level differs),
-// sharing the capacitances. The state before the edge is the DC solution
-// nearest the preset levels with the input at its starting level, so the
-// stored state of a latch comes from its preset, not from a DC solve of the
-// whole loop. Integration, step rule and measurement are those of ChainForm.
+// Capacitance tables add the devices' own charge per volt, which changes
+// across the swing: each holds dQ_i/dV_j of one device group over the
+// group's nets, from the small-signal sweep at its DC points, and adds to
+// M (and to b where a column is the input) at the state of every step. M
+// is then neither constant nor symmetric and is solved by LU at each step.
+//
+// Each output edge has its own tables, capacitance tables and preset (the
+// data level differs), sharing the constant capacitances. The state before
+// the edge is the DC solution nearest the preset levels with the input at
+// its starting level, so the stored state of a latch comes from its preset,
+// not from a DC solve of the whole loop. Integration, step rule and
+// measurement are those of ChainForm.
 #pragma once
 
 #include <map>
@@ -37,13 +44,22 @@ struct GraphForm {
     std::vector<int> gates;  // node index (or kInput) of each gate axis, in the table's order
     int node = 0;            // the node it drives (its last axis)
   };
+  // A node's theta: no constant capacitance, only what its capacitance tables give.
+  static constexpr int kTablesOnly = -2;
+  struct CapTable {
+    std::string name;
+    std::vector<int> nets;           // node index (or kInput) of each axis, in the tables' order
+    std::vector<GridTable> entries;  // [i * k + j]: dQ(nets[i]) / dV(nets[j]) in farads (the grid's `current`), k = nets.size()
+    int factor = -1;                 // theta index of its factor, bounded as the shared one; -1: 1
+  };
   struct Variant {
     std::vector<Table> tables;
     std::vector<double> preset;  // volts per node: where the DC solution before the edge is sought
+    std::vector<CapTable> caps;  // the devices' capacitances at this edge's static levels
   };
   struct Node {
     std::string name;
-    int theta = -1;          // >= 0: fitted, exp(theta[this]) F; -1: device_f * exp(theta[shared])
+    int theta = -1;          // >= 0: fitted, exp(theta[this]) F; -1: device_f * exp(theta[shared]); kTablesOnly: 0
     double device_f = 0;     // the device estimate of a node off the path, F
   };
   struct Miller {
@@ -60,6 +76,7 @@ struct GraphForm {
   // 8 aF that asked for a 4 fs step.
   static constexpr double kSharedBound = 1.3862943611198906;  // ln 4
   double shared_factor(const std::vector<double>& theta) const;
+  static double bounded_factor(double theta);
   int output = -1;         // node index of the output; it carries the load
   Variant rise, fall;      // by the output's edge
   Thresholds th;

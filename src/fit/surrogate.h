@@ -41,8 +41,8 @@ struct TrainingPoint {
 
 struct ArcSetup {
   ChainForm form;
-  // A node graph in place of the chain, where the path has feedback (a
-  // latch's enable arc); form is then unused.
+  // A node graph in place of the chain, where the path has feedback or a
+  // switching load (a latch's arcs); form is then unused.
   std::shared_ptr<const GraphForm> graph;
   bool positive_unate = false;           // output follows the input (else it inverts)
   // An edge-triggered arc (rising_edge, falling_edge): both output edges

@@ -288,6 +288,8 @@ class Graph {
       for (const auto& n : comps_[c].channel_nets) driver_[n] = c;
       for (const auto& n : comps_[c].gate_nets) gated_[n].push_back(c);
     }
+    for (const auto& w : switches_of(s_))
+      if (w.kind == Switch::fet) gates_in_cell_.insert(w.gate);
 
     NodeGraph g;
     g.pruned = pruned.removed;
@@ -301,6 +303,7 @@ class Graph {
       auto tables = branches(node.net);
       g.branches.insert(g.branches.end(), tables.begin(), tables.end());
     }
+    g.capacitances = capacitance_groups(g.branches);
     g.preset = run_preset(preset);
     return g;
   }
@@ -355,7 +358,7 @@ class Graph {
       if (g == gated_.end()) continue;
       for (size_t c : g->second)
         for (const auto& m : comps_[c].channel_nets) {
-          if (m == net || (m != out_ && !gated_.count(m))) continue;
+          if (m == net || (m != out_ && !gates_in_cell_.count(m))) continue;
           edges_[net].insert(m);
           if (switching.insert(m).second) todo.push_back(m);
         }
@@ -378,6 +381,10 @@ class Graph {
           }
       }
     }
+    // Loads: switching nets that reach the output no more.
+    for (const auto& n : switching)
+      if (n != pin_ && !nodes_.count(n)) loads_.insert(n);
+    nodes_.insert(loads_.begin(), loads_.end());
   }
 
   // Depth first over simple paths, successors in netlist order; the first
@@ -523,6 +530,75 @@ class Graph {
     return gates;
   }
 
+  // ---- CAPACITANCE GROUPS --------------------------------------------------
+
+  std::vector<GraphBranch> capacitance_groups(const std::vector<GraphBranch>& tables) const {
+    std::vector<GraphBranch> groups = tables;
+    std::set<std::string> tabled;
+    for (const auto& t : tables) tabled.insert(t.devices.begin(), t.devices.end());
+    auto is_axis = [&](const std::string& n) { return n == pin_ || nodes_.count(n) > 0; };
+    auto level_of = [&](const std::string& n) {
+      auto l = levels_.find(n);
+      return l == levels_.end() ? int(unknown) : l->second;
+    };
+    auto is_inner = [&](const std::string& n) { return !rails_.count(n) && !is_axis(n) && level_of(n) == unknown; };
+
+    // The devices in no table, joined through their inner nets.
+    std::vector<size_t> rest;
+    for (size_t i = 0; i < s_.devices.size(); ++i)
+      if (!tabled.count(s_.devices[i].name)) rest.push_back(i);
+    std::vector<size_t> parent(s_.devices.size());
+    std::iota(parent.begin(), parent.end(), size_t{0});
+    std::function<size_t(size_t)> root = [&](size_t i) {
+      while (parent[i] != i) i = parent[i] = parent[parent[i]];
+      return i;
+    };
+    std::map<std::string, size_t> first_on_net;
+    for (size_t i : rest)
+      for (const auto& n : s_.devices[i].nodes) {
+        if (!is_inner(n)) continue;
+        auto [it, fresh] = first_on_net.emplace(n, i);
+        if (!fresh) parent[root(i)] = root(it->second);
+      }
+    std::map<size_t, std::vector<size_t>> pieces;
+    for (size_t i : rest) pieces[root(i)].push_back(i);
+    std::vector<std::vector<size_t>> ordered;
+    for (auto& [r, devices] : pieces) ordered.push_back(devices);
+    std::sort(ordered.begin(), ordered.end());
+
+    for (const auto& piece : ordered) {
+      std::vector<std::string> axes;
+      GraphBranch g;
+      std::set<std::string> own;
+      for (size_t i : piece) {
+        own.insert(s_.devices[i].nodes.begin(), s_.devices[i].nodes.end());
+        g.devices.push_back(s_.devices[i].name);
+      }
+      for (size_t i : piece)
+        for (const auto& n : s_.devices[i].nodes) {
+          if (is_axis(n)) {
+            if (!contains(axes, n)) axes.push_back(n);
+          } else if (!rails_.count(n) && level_of(n) != unknown) {
+            g.held[n] = level_of(n) == high;
+          }
+        }
+      if (axes.empty()) continue;
+      if (axes.size() < 2 || axes.size() > 3)
+        fail("a capacitance group over " + std::to_string(axes.size()) + " node(s): the devices " + join(g.devices, " ") +
+             " touch " + join(axes, ", ") + "; a group has two or three");
+      for (size_t j = 0; j < s_.devices.size(); ++j) {
+        if (std::find(piece.begin(), piece.end(), j) != piece.end()) continue;
+        for (const auto& n : s_.devices[j].nodes)
+          if (own.count(n) && is_inner(n))
+            fail("inner net " + n + " of the capacitance group " + join(g.devices, " ") + " is also on " + s_.devices[j].name);
+      }
+      g.node = axes.back();
+      g.gates.assign(axes.begin(), axes.end() - 1);
+      groups.push_back(g);
+    }
+    return groups;
+  }
+
   // ---- PRESET -------------------------------------------------------------
 
   std::map<std::string, bool> run_preset(const std::vector<std::map<std::string, bool>>& steps) const {
@@ -586,7 +662,8 @@ class Graph {
   std::map<std::string, size_t> driver_;               // channel net -> its component
   std::map<std::string, std::vector<size_t>> gated_;  // gate net -> components it gates
   std::map<std::string, std::set<std::string>> edges_;  // switching net -> nets it switches
-  std::set<std::string> nodes_;
+  std::set<std::string> gates_in_cell_;                 // gate nets of the whole cell, pruned devices' too
+  std::set<std::string> nodes_, loads_;
 };
 
 }  // namespace
@@ -602,7 +679,7 @@ NodeGraph node_graph(const Subckt& s, const std::string& related_pin, const std:
 }
 
 Variant branch_subckt(const Subckt& s, const GraphBranch& b, const std::set<std::string>& rails,
-                      const std::string& name) {
+                      const std::string& name, const std::string& purpose) {
   const std::string what = "branch subcircuit " + name + " of " + s.name;
   if (b.devices.empty()) throw NetlistError(what + ": no devices");
   std::vector<size_t> picked;
@@ -647,7 +724,7 @@ Variant branch_subckt(const Subckt& s, const GraphBranch& b, const std::set<std:
   v.name = name;
   v.ports = ports;
   v.text = "* " + s.name + "'s " + join(b.devices, " ") + " driving " + b.node +
-           ", alone for the DC sweep of their branch table; devices as in the kit\n";
+           ", alone for " + purpose + "; devices as in the kit\n";
   v.text += ".subckt " + name + " " + join(ports, " ") + "\n";
   for (size_t i : picked)
     for (size_t l = spans[i].first; l <= spans[i].second; ++l) v.text += lines[l] + "\n";

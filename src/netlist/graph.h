@@ -48,12 +48,21 @@ struct GraphNode {
 struct NodeGraph {
   // The path's nodes in order (the output last of them), then the nodes off
   // the path in netlist order. A node is a switching net that gates a device
-  // or is the output, and from which the output can be reached; inner nets
-  // of series branches are not nodes, and a net that reaches no node (a
-  // load's output) is none either. Of several longest paths the first in
+  // or is the output, and from which the output can be reached, or a load's
+  // output: a switching net that no longer reaches the output because the
+  // devices it gates were pruned (a latch's feedback inverter with the latch
+  // open). Its charge still loads the path, so it stays a state. Inner nets
+  // of series branches are not nodes. Of several longest paths the first in
   // netlist order is taken.
   std::vector<GraphNode> nodes;
   std::vector<GraphBranch> branches;  // node by node in `nodes` order, then by first device
+  // The device groups whose capacitances the form takes from their own
+  // sweeps: each branch table's devices as in `branches`, then every other
+  // device of the whole cell (the pruned ones among them) grouped through the
+  // inner nets they share, over the nodes and the related pin they touch
+  // (node: the last of them). A group that touches no node is left out, since
+  // its charge does not move.
+  std::vector<GraphBranch> capacitances;
   std::map<std::string, bool> preset; // each node's level before the measured edge
   std::vector<std::string> pruned;    // the devices prune() removed: held off, then left with no path
 };
@@ -70,9 +79,10 @@ struct NodeGraph {
 // (NetlistError naming the cell, the arc and the reason): a node's component
 // that holds another node (a pass device between nodes) or a port that is
 // not a rail; a table over more than two switching gates, or over none; a
-// node contended or left unknown by the preset, or a step that does not
-// settle (an oscillating loop); no path to the output; more than 65,536
-// simple paths from the related pin to the output.
+// capacitance group over one node or more than three, or whose inner net
+// another device reaches; a node contended or left unknown by the preset,
+// or a step that does not settle (an oscillating loop); no path to the
+// output; more than 65,536 simple paths from the related pin to the output.
 NodeGraph node_graph(const Subckt& s, const std::string& related_pin, const std::string& output,
                      const std::map<std::string, bool>& statics,
                      const std::vector<std::map<std::string, bool>>& preset, const std::set<std::string>& rails);
@@ -84,6 +94,8 @@ NodeGraph node_graph(const Subckt& s, const std::string& related_pin, const std:
 // (in `gates` order), the node. Inner nets stay inside. A device not in the
 // cell, a port named twice, and a port or gate of the devices that is none
 // of these are errors.
-Variant branch_subckt(const Subckt& s, const GraphBranch& b, const std::set<std::string>& rails, const std::string& name);
+// `purpose` completes the comment line: what the subcircuit is swept for.
+Variant branch_subckt(const Subckt& s, const GraphBranch& b, const std::set<std::string>& rails, const std::string& name,
+                      const std::string& purpose = "the DC sweep of their branch table");
 
 }  // namespace obra::netlist

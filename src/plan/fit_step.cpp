@@ -16,66 +16,73 @@ namespace obra::plan {
 
 namespace {
 
-// The node graph of an edge-triggered arc from the plan's nodes and tables
-// and the run's sweeps; theta0 gets the starts, node by node on the path
-// (capacitance, Miller capacitance), then the shared factor (1).
+fit::GridTable grid_of(const std::string& name, int dims, double vlow, double vstep, int count, std::vector<double> values) {
+  fit::GridTable t;
+  t.name = name;
+  t.dims = dims;
+  t.v0 = vlow;
+  t.dv = vstep;
+  t.n = count;
+  t.current = std::move(values);
+  t.validate();
+  return t;
+}
+
+// The node graph of an arc from the plan's nodes, tables and capacitance
+// groups and the run's sweeps. Every node takes its capacitance from the
+// groups' tables, all scaled by the one fitted factor (theta0: 0, a factor
+// of 1).
 std::shared_ptr<const fit::GraphForm> graph_form(const Plan& plan, const Arc& arc, const Results& results, std::vector<double>& theta0) {
   auto g = std::make_shared<fit::GraphForm>();
   std::map<std::string, int> index;
-  std::vector<const GraphNodeInfo*> infos;
   for (const auto& n : plan.graph_nodes)
     if (n.arc == arc.id()) {
-      index[n.net] = int(infos.size());
-      infos.push_back(&n);
+      index[n.net] = int(g->nodes.size());
+      g->nodes.push_back({n.net, fit::GraphForm::kTablesOnly, 0});
+      g->rise.preset.push_back(n.preset_rise ? plan.corner.vdd : 0.0);
+      g->fall.preset.push_back(n.preset_fall ? plan.corner.vdd : 0.0);
     }
-  if (infos.empty()) throw std::runtime_error(arc.id() + ": no node graph planned");
+  if (g->nodes.empty()) throw std::runtime_error(arc.id() + ": no node graph planned");
   auto node_of = [&](const std::string& net) {
     if (net == arc.related_pin) return fit::GraphForm::kInput;
     auto it = index.find(net);
     if (it == index.end()) throw std::runtime_error(arc.id() + ": net " + net + " is neither the related pin nor a node of the graph");
     return it->second;
   };
-  int param = 0;
-  bool off_path = false;
-  for (const auto* n : infos) {
-    fit::GraphForm::Node node;
-    node.name = n->net;
-    if (n->on_path) {
-      node.theta = param++;
-      theta0.push_back(std::log(n->cn0));
-      g->millers.push_back({index[n->net], node_of(n->driver), param++});
-      theta0.push_back(std::log(n->cm0));
-    } else {
-      node.device_f = n->cn0;
-      off_path = true;
-    }
-    g->nodes.push_back(node);
-  }
-  if (off_path) {
-    g->shared = param++;
-    theta0.push_back(0.0);
-  }
+  theta0.push_back(0.0);
   g->output = node_of(arc.output);
-  for (const auto* n : infos) {
-    g->rise.preset.push_back(n->preset_rise ? plan.corner.vdd : 0.0);
-    g->fall.preset.push_back(n->preset_fall ? plan.corner.vdd : 0.0);
-  }
   for (const auto& b : plan.branches) {
     if (b.arc != arc.id()) continue;
     const BranchValues& v = results.branch(arc.id(), b.id);
     if (!v.failure.empty()) throw std::runtime_error(arc.id() + ": DC table " + b.id + " failed: " + v.failure);
     fit::GraphForm::Table t;
-    t.table.name = arc.id() + " " + b.id;
-    t.table.dims = v.dims;
-    t.table.v0 = v.vlow;
-    t.table.dv = v.vstep;
-    t.table.n = v.count;
-    t.table.current = v.current;
-    t.table.validate();
+    t.table = grid_of(arc.id() + " " + b.id, v.dims, v.vlow, v.vstep, v.count, v.current);
     for (const auto& gate : b.gates) t.gates.push_back(node_of(gate));
     t.node = node_of(b.node);
     if (b.edges.find("rise") != std::string::npos) g->rise.tables.push_back(t);
     if (b.edges.find("fall") != std::string::npos) g->fall.tables.push_back(t);
+  }
+  for (const auto& c : plan.capacitances) {
+    if (c.arc != arc.id()) continue;
+    const CapValues& v = results.capacitance(arc.id(), c.id);
+    if (!v.failure.empty()) throw std::runtime_error(arc.id() + ": capacitance sweep " + c.id + " failed: " + v.failure);
+    const size_t n = size_t(v.dims);
+    if (v.dims != c.dims() || v.capacitance.size() % (n * n) != 0)
+      throw std::runtime_error(arc.id() + ": capacitance sweep " + c.id + " does not match its group's " + std::to_string(c.dims()) + " nets");
+    fit::GraphForm::CapTable t;
+    t.name = arc.id() + " " + c.id;
+    for (const auto& gate : c.gates) t.nets.push_back(node_of(gate));
+    t.nets.push_back(node_of(c.node));
+    t.factor = 0;
+    const size_t points = v.capacitance.size() / (n * n);
+    for (size_t e = 0; e < n * n; ++e) {
+      std::vector<double> values(points);
+      for (size_t p = 0; p < points; ++p) values[p] = v.capacitance[p * n * n + e];
+      t.entries.push_back(grid_of(t.name + " C(" + std::to_string(e / n + 1) + "," + std::to_string(e % n + 1) + ")", v.dims, v.vlow,
+                                  v.vstep, v.count, values));
+    }
+    if (c.edges.find("rise") != std::string::npos) g->rise.caps.push_back(t);
+    if (c.edges.find("fall") != std::string::npos) g->fall.caps.push_back(t);
   }
   return g;
 }
@@ -86,8 +93,10 @@ fit::ArcSetup arc_setup(const Plan& plan, const Arc& arc, const Results& results
   const Corner& c = plan.corner;
   auto u = units::LibraryUnits::from_header(c.time_unit, c.cap_scale, c.cap_unit, c.voltage_unit);
   fit::ArcSetup s;
+  const bool graph = std::any_of(plan.graph_nodes.begin(), plan.graph_nodes.end(), [&](const GraphNodeInfo& n) { return n.arc == arc.id(); });
+  if (graph) s.graph = graph_form(plan, arc, results, s.theta0);
   if (arc.edge_triggered()) {
-    s.graph = graph_form(plan, arc, results, s.theta0);
+    if (!graph) throw std::runtime_error(arc.id() + ": an edge-triggered arc needs its node graph");
     s.edge_triggered = true;
     s.trigger_rises = arc.timing_type == "rising_edge";
   }
@@ -229,23 +238,10 @@ std::string theta_text(const Plan& plan, const Arc& arc, const std::vector<doubl
     if (k >= theta.size()) throw std::runtime_error(arc.id() + ": theta has " + std::to_string(theta.size()) + " values, fewer than its form");
     return theta[k++];
   };
-  if (arc.edge_triggered()) {
-    bool off_path = false;
-    for (const auto& n : plan.graph_nodes) {
-      if (n.arc != arc.id()) continue;
-      if (!n.on_path) {
-        off_path = true;
-        continue;
-      }
-      out += (out.empty() ? "" : "; ") + n.net + " " + ff(next());
-      out += ", Miller to " + n.driver + " " + ff(next());
-    }
-    if (off_path) {
-      const double b = fit::GraphForm::kSharedBound, factor = std::exp(b * std::tanh(next() / b));
-      char buf[80];
-      std::snprintf(buf, sizeof buf, "; off the path: %.3g x the device estimate", factor);
-      out += buf;
-    }
+  if (std::any_of(plan.graph_nodes.begin(), plan.graph_nodes.end(), [&](const GraphNodeInfo& n) { return n.arc == arc.id(); })) {
+    char buf[80];
+    std::snprintf(buf, sizeof buf, "device capacitances x %.3g", fit::GraphForm::bounded_factor(next()));
+    out = buf;
   } else {
     for (const auto& st : plan.stages) {
       if (st.arc != arc.id()) continue;

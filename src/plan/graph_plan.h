@@ -1,7 +1,9 @@
-// The node graph of an edge-triggered arc in the plan (architecture section
-// 5): one graph per output edge (the data pin at 1 for the rising output, 0
-// for the falling one), its branch tables swept once each, its nodes with
-// their fit starts and presets.
+// The node graph of an arc in the plan (architecture section 5): one graph
+// per output edge, its branch tables and capacitance groups swept once each,
+// its nodes with their presets. An edge-triggered arc holds the data pin at
+// 1 for the rising output and 0 for the falling one; a combinational arc of
+// a latch (D->Q with the enable open) holds its side inputs, and its preset
+// is the related pin's level before the edge.
 #pragma once
 #include <set>
 #include <string>
@@ -15,12 +17,18 @@ namespace obra::plan {
 // three in 50 mV steps (148,877 points against 11,025).
 constexpr double kGraphStep2 = 0.025;
 constexpr double kGraphStep3 = 0.05;
+// The capacitance sweeps: two axes in 100 mV steps, three in 200 mV steps.
+// A point costs one small-signal run per axis. On the latch the worst
+// unseen error of either arc moved by less than 0.2 points against 50 mV
+// and 100 mV grids.
+constexpr double kCapacitanceStep2 = 0.1;
+constexpr double kCapacitanceStep3 = 0.2;
 
-// Adds the arc's branch tables and nodes to the plan and returns the number
-// of fitted parameters: two per node on the path (its capacitance and its
-// Miller capacitance to the net before it) and one shared factor for the
-// nodes off the path. A netlist::NetlistError or a disagreement between the
-// two edges' graphs propagates, and the plan is then unchanged.
+// Adds the arc's branch tables, capacitance groups and nodes to the plan and
+// returns the number of fitted parameters: one, the factor of every device
+// capacitance. A netlist::NetlistError, a non-unate combinational arc, or a
+// disagreement between the two edges' graphs propagates, and the plan is
+// then unchanged.
 size_t plan_node_graph(Plan& plan, const netlist::Subckt& sub, const Arc& arc, const std::set<std::string>& rails,
                        double vmin, double vmax, const std::string& netlist_dir);
 

@@ -94,6 +94,22 @@ void check_dc_points(size_t n) {
     throw std::runtime_error("the plan needs " + std::to_string(n) + " DC points, above the fixed limit of " + std::to_string(kMaxDcPoints));
 }
 
+void check_capacitance_runs(size_t n) {
+  if (n > kMaxCapacitanceRuns)
+    throw std::runtime_error("the plan needs " + std::to_string(n) + " small-signal runs of its capacitance sweeps, above the fixed limit of " +
+                             std::to_string(kMaxCapacitanceRuns));
+}
+
+size_t Plan::capacitance_runs() const {
+  size_t n = 0;
+  for (const auto& c : capacitances) {
+    size_t t = size_t(c.dims());
+    for (int d = 0; d < c.dims(); ++d) t *= size_t(c.count);
+    n += t;
+  }
+  return n;
+}
+
 size_t Plan::dc_points() const {
   size_t n = 0;
   for (const auto& st : stages) n += size_t(st.count) * size_t(st.count);
@@ -231,7 +247,9 @@ Plan make_plan(const PlanRequest& req) {
     for (const auto& pg : info.pg_pins) rails.insert(pg.name);
     std::vector<std::string> exposed;  // internal stage nets the DC sweeps drive
     for (auto& a : arcs) {
-      if (a.edge_triggered()) {
+      // A latch is no stage chain: every arc of the cell is a node graph,
+      // since its feedback inverter stays a state that loads the path.
+      if (a.edge_triggered() || info.has_latch()) {
         size_t params = 0;
         try {
           params = plan_node_graph(plan, sub, a, rails, vmin, vmax, netlist_dir);
@@ -317,6 +335,7 @@ Plan make_plan(const PlanRequest& req) {
   check_transients(plan.transients() + plan.verify_transients());
   check_dc_sweeps(plan.stages.size() + plan.branches.size());
   check_dc_points(plan.dc_points());
+  check_capacitance_runs(plan.capacitance_runs());
   return plan;
 }
 
@@ -377,15 +396,18 @@ void Plan::write(const std::string& dir) const {
   for (const auto& c : constraints)
     constraints_t.add({c.id(), c.cell, c.pin, c.related_pin, c.timing_type, c.data_pin, c.output, c.enable_high ? "1" : "0",
                        join_numbers(c.kit_index_1), c.kit_index_2.empty() ? "-" : join_numbers(c.kit_index_2)});
-  Tsv branches_t({"arc", "table", "edges", "node", "gates", "held", "devices", "subckt", "netlist", "ports", "vlow", "vhigh", "vstep", "count"});
-  for (const auto& b : branches)
-    branches_t.add({b.arc, b.id, b.edges, b.node, join_words(b.gates), side_text(b.held), join_words(b.devices), b.subckt,
-                    relative_to(b.netlist, dir), join_words(b.ports), format_number(b.vlow), format_number(b.vhigh), format_number(b.vstep),
-                    std::to_string(b.count)});
-  Tsv nodes_t({"arc", "node", "on_path", "driver", "cn0", "cm0", "preset_rise", "preset_fall"});
+  auto table_rows = [&](const std::vector<BranchTable>& tables) {
+    Tsv t({"arc", "table", "edges", "node", "gates", "held", "devices", "subckt", "netlist", "ports", "vlow", "vhigh", "vstep", "count"});
+    for (const auto& b : tables)
+      t.add({b.arc, b.id, b.edges, b.node, join_words(b.gates), side_text(b.held), join_words(b.devices), b.subckt,
+             relative_to(b.netlist, dir), join_words(b.ports), format_number(b.vlow), format_number(b.vhigh), format_number(b.vstep),
+             std::to_string(b.count)});
+    return t;
+  };
+  Tsv branches_t = table_rows(branches), capacitances_t = table_rows(capacitances);
+  Tsv nodes_t({"arc", "node", "on_path", "driver", "preset_rise", "preset_fall"});
   for (const auto& n : graph_nodes)
-    nodes_t.add({n.arc, n.net, n.on_path ? "1" : "0", n.driver.empty() ? "-" : n.driver, format_number(n.cn0), format_number(n.cm0),
-                 n.preset_rise ? "1" : "0", n.preset_fall ? "1" : "0"});
+    nodes_t.add({n.arc, n.net, n.on_path ? "1" : "0", n.driver.empty() ? "-" : n.driver, n.preset_rise ? "1" : "0", n.preset_fall ? "1" : "0"});
   Tsv points_t({"arc", "point", "i", "j", "index_1", "index_2", "role"});
   for (const auto& p : points)
     points_t.add({p.arc, p.id, std::to_string(p.i), std::to_string(p.j), format_number(p.index_1), format_number(p.index_2), p.role});
@@ -407,15 +429,16 @@ void Plan::write(const std::string& dir) const {
       if (!out) throw std::runtime_error(path + ": cannot write");
     }
   }
-  for (const auto& b : branches) {
-    auto it = netlist_texts.find(b.subckt);
-    if (it == netlist_texts.end()) continue;
-    fs::create_directories(fs::path(b.netlist).parent_path());
-    std::ofstream out(b.netlist);
-    out << "* " << b.subckt << ": the devices of " << b.arc << " table " << b.id << " alone, as plan read them from " << corner.spice_path
-        << "\n" << it->second;
-    if (!out) throw std::runtime_error(b.netlist + ": cannot write");
-  }
+  for (const auto* tables : {&branches, &capacitances})
+    for (const auto& b : *tables) {
+      auto it = netlist_texts.find(b.subckt);
+      if (it == netlist_texts.end()) continue;
+      fs::create_directories(fs::path(b.netlist).parent_path());
+      std::ofstream out(b.netlist);
+      out << "* " << b.subckt << ": the devices of " << b.arc << (tables == &branches ? " table " : " capacitance group ") << b.id
+          << " alone, as plan read them from " << corner.spice_path << "\n" << it->second;
+      if (!out) throw std::runtime_error(b.netlist + ": cannot write");
+    }
   corner_t.write(dir + "/corner.tsv");
   cells_t.write(dir + "/cells.tsv");
   pins_t.write(dir + "/pins.tsv");
@@ -426,6 +449,7 @@ void Plan::write(const std::string& dir) const {
   stages_t.write(dir + "/stages.tsv");
   constraints_t.write(dir + "/constraints.tsv");
   branches_t.write(dir + "/branches.tsv");
+  capacitances_t.write(dir + "/capacitances.tsv");
   nodes_t.write(dir + "/graph_nodes.tsv");
 }
 
@@ -583,28 +607,34 @@ Plan Plan::read(const std::string& dir) {
       throw std::runtime_error(con_t.path() + ":" + std::to_string(r.line) + ": constraint name " + con_t.at(r, "constraint") + " does not match its fields");
     p.constraints.push_back(c);
   }
-  Tsv br_t = Tsv::read(dir + "/branches.tsv");
-  for (const auto& r : br_t.rows()) {
-    BranchTable b;
-    b.arc = br_t.at(r, "arc");
-    b.id = br_t.at(r, "table");
-    b.edges = br_t.at(r, "edges");
-    b.node = br_t.at(r, "node");
-    b.gates = split_words(br_t.at(r, "gates"));
-    b.held = parse_side(br_t.at(r, "held"));
-    b.devices = split_words(br_t.at(r, "devices"));
-    b.subckt = br_t.at(r, "subckt");
-    b.netlist = absolute_from(br_t.at(r, "netlist"), dir);
-    b.ports = split_words(br_t.at(r, "ports"));
-    b.vlow = br_t.number(r, "vlow");
-    b.vhigh = br_t.number(r, "vhigh");
-    b.vstep = br_t.number(r, "vstep");
-    b.count = int(br_t.number(r, "count"));
-    if (b.gates.empty() || b.gates.size() > 2)
-      throw std::runtime_error(br_t.path() + ":" + std::to_string(r.line) + ": a branch table has one or two gates");
-    p.arc(b.arc);  // must exist
-    p.branches.push_back(b);
-  }
+  auto read_tables = [&](const std::string& file, std::vector<BranchTable>& out) {
+    Tsv br_t = Tsv::read(dir + "/" + file);
+    for (const auto& r : br_t.rows()) {
+      BranchTable b;
+      b.arc = br_t.at(r, "arc");
+      b.id = br_t.at(r, "table");
+      b.edges = br_t.at(r, "edges");
+      b.node = br_t.at(r, "node");
+      b.gates = split_words(br_t.at(r, "gates"));
+      b.held = parse_side(br_t.at(r, "held"));
+      b.devices = split_words(br_t.at(r, "devices"));
+      b.subckt = br_t.at(r, "subckt");
+      b.netlist = absolute_from(br_t.at(r, "netlist"), dir);
+      b.ports = split_words(br_t.at(r, "ports"));
+      b.vlow = br_t.number(r, "vlow");
+      b.vhigh = br_t.number(r, "vhigh");
+      b.vstep = br_t.number(r, "vstep");
+      b.count = int(br_t.number(r, "count"));
+      if (b.gates.empty() || b.gates.size() > 2)
+        throw std::runtime_error(br_t.path() + ":" + std::to_string(r.line) + ": a table has one or two gates besides its node");
+      if (b.edges != "rise" && b.edges != "fall" && b.edges != "rise fall")
+        throw std::runtime_error(br_t.path() + ":" + std::to_string(r.line) + ": edges '" + b.edges + "' is none of rise, fall, rise fall");
+      p.arc(b.arc);  // must exist
+      out.push_back(b);
+    }
+  };
+  read_tables("branches.tsv", p.branches);
+  read_tables("capacitances.tsv", p.capacitances);
   Tsv gn_t = Tsv::read(dir + "/graph_nodes.tsv");
   for (const auto& r : gn_t.rows()) {
     GraphNodeInfo n;
@@ -612,8 +642,6 @@ Plan Plan::read(const std::string& dir) {
     n.net = gn_t.at(r, "node");
     n.on_path = flag(gn_t, r, "on_path");
     n.driver = gn_t.at(r, "driver") == "-" ? "" : gn_t.at(r, "driver");
-    n.cn0 = gn_t.number(r, "cn0");
-    n.cm0 = gn_t.number(r, "cm0");
     n.preset_rise = flag(gn_t, r, "preset_rise");
     n.preset_fall = flag(gn_t, r, "preset_fall");
     p.arc(n.arc);  // must exist

@@ -30,6 +30,10 @@ void check_dc_sweeps(size_t n);
 // under two minutes of one core.
 constexpr size_t kMaxDcPoints = 1000000;
 void check_dc_points(size_t n);
+// The most small-signal runs of the capacitance sweeps: one run takes about
+// 2 ms in ngspice, so 100,000 are under four minutes of one core.
+constexpr size_t kMaxCapacitanceRuns = 100000;
+void check_capacitance_runs(size_t n);
 
 // The DC sweep of a stage: each node 0.4 V past each rail of voltage_map, in
 // 25 mV steps.
@@ -73,9 +77,11 @@ struct Stage {
   int count = 0;       // sweep points per axis
   double cn0 = 0, cm0 = 0;     // the fit's fixed start for the stage's node and Miller capacitances, F
 };
-// One DC table of an enable arc's node graph (netlist/graph.h), swept by
+// One DC table of a node graph (netlist/graph.h), swept by
 // templates/branch.sp over the subcircuit of its devices alone: the node
 // inner, the first gate outer, the second gate (if any) in a .control loop.
+// A capacitance group has the same fields, its axes being its gates and its
+// node, and is swept by templates/cap.sp.
 struct BranchTable {
   std::string arc;      // Arc::id()
   std::string id;       // b1, b2, ...
@@ -91,12 +97,11 @@ struct BranchTable {
   int count = 0;        // sweep points per axis
   int dims() const { return int(gates.size()) + 1; }
 };
-// A node of an enable arc's node graph.
+// A node of an arc's node graph.
 struct GraphNodeInfo {
   std::string arc, net;
   bool on_path = false;
-  std::string driver;   // on the path: the net before it; its Miller capacitance couples to that net
-  double cn0 = 0, cm0 = 0;   // on the path: the fit's start (F); off the path: cn0 is the device estimate that one shared factor scales
+  std::string driver;   // on the path: the net before it
   bool preset_rise = false, preset_fall = false;  // level before the measured edge of each output edge
 };
 struct PinCap {
@@ -113,6 +118,7 @@ struct Plan {
   std::vector<PinCap> pincaps;
   std::vector<Stage> stages;
   std::vector<BranchTable> branches;
+  std::vector<BranchTable> capacitances;  // a graph's device groups for templates/cap.sp: node and gates are its axes
   std::vector<GraphNodeInfo> graph_nodes;
   std::vector<Constraint> constraints;
   int budget = 10;
@@ -120,8 +126,9 @@ struct Plan {
   std::map<std::string, std::string> netlist_texts;  // cell -> subcircuit text, written by write()
 
   size_t transients() const;   // two per fit point (one per edge), two per pin capacitance, the constraints' trials at most
-  size_t verify_transients() const;
-  size_t dc_points() const;    // every stage sweep and branch table  // verify --dense at most: two per written point and cell centre of the 13 x 13 candidates
+  size_t verify_transients() const;  // verify --dense at most: two per written point and cell centre of the 13 x 13 candidates
+  size_t dc_points() const;    // every stage sweep and branch table
+  size_t capacitance_runs() const;  // one small-signal run per axis at every point of each capacitance sweep
   void write(const std::string& plan_dir) const;
   static Plan read(const std::string& plan_dir);
   const CellInfo& cell(const std::string& name) const;

@@ -26,6 +26,7 @@ size_t Results::failed() const {
   for (const auto& p : pincaps) n += !p.failure.empty();
   for (const auto& p : ivs) n += !p.failure.empty();
   for (const auto& p : branches) n += !p.failure.empty();
+  for (const auto& p : capacitances) n += !p.failure.empty();
   for (const auto& p : constraints) n += !p.failure.empty();
   return n;
 }
@@ -46,6 +47,7 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
   for (const auto& pc : plan.pincaps) groups.push_back(pincap_group(plan, pc, templates));
   for (const auto& st : plan.stages) groups.push_back(iv_group(plan, st, templates));
   for (const auto& b : plan.branches) groups.push_back(branch_group(plan, b, templates));
+  for (const auto& b : plan.capacitances) groups.push_back(capacitance_group(plan, b, templates));
   for (const auto& c : plan.constraints) groups.push_back(constraint_group(plan, c, templates));
 
   jobs::RunOptions o;
@@ -108,6 +110,11 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
     if (it == by_id.end()) throw std::logic_error("run_points lost the DC table " + b.id + " of " + b.arc);
     res.branches.push_back(branch_values(b, *it->second));
   }
+  for (const auto& b : plan.capacitances) {
+    auto it = by_id.find({capacitance_group_name(b), b.id});
+    if (it == by_id.end()) throw std::logic_error("run_points lost the capacitance sweep " + b.id + " of " + b.arc);
+    res.capacitances.push_back(capacitance_values(b, *it->second));
+  }
   for (const auto& c : plan.constraints)
     for (const auto& run : constraint_runs(c)) {
       auto it = by_id.find({constraint_group_name(c), run.id()});
@@ -132,6 +139,33 @@ BranchValues branch_values(const BranchTable& b, const jobs::PointResult& r) {
       v.current.push_back(m->second);
     }
   if (!v.failure.empty()) v.current.clear();
+  return v;
+}
+
+CapValues capacitance_values(const BranchTable& c, const jobs::PointResult& r) {
+  CapValues v{c.arc, c.id, c.dims(), c.vlow, c.vstep, c.count, {}, r.key, r.failure};
+  if (!v.failure.empty()) return v;
+  const size_t n = size_t(c.dims());
+  size_t points = 1;
+  for (size_t d = 0; d < n; ++d) points *= size_t(c.count);
+  v.capacitance.assign(points * n * n, 0.0);
+  for (size_t p = 0; p < points && v.failure.empty(); ++p)
+    for (size_t j = 0; j < n && v.failure.empty(); ++j)
+      for (size_t i = 0; i < n; ++i) {
+        const std::string name = "e" + std::to_string(j + 1) + "p" + std::to_string(p) + "." + std::to_string(i);
+        auto m = r.values.find(name);
+        if (m == r.values.end()) {
+          v.failure = "no value " + name;
+          break;
+        }
+        if (i == j && !(m->second > 0)) {
+          v.failure = "the self capacitance of net " + std::to_string(i + 1) + " at point " + std::to_string(p) + " is " +
+                      format_number(m->second) + " F, not positive";
+          break;
+        }
+        v.capacitance[(p * n + i) * n + j] = m->second;
+      }
+  if (!v.failure.empty()) v.capacitance.clear();
   return v;
 }
 
@@ -164,6 +198,12 @@ const BranchValues& Results::branch(const std::string& arc, const std::string& i
   for (const auto& v : branches)
     if (v.arc == arc && v.branch == id) return v;
   throw std::runtime_error("the results hold no DC table " + id + " of " + arc);
+}
+
+const CapValues& Results::capacitance(const std::string& arc, const std::string& id) const {
+  for (const auto& v : capacitances)
+    if (v.arc == arc && v.group == id) return v;
+  throw std::runtime_error("the results hold no capacitance sweep " + id + " of " + arc);
 }
 
 const ConstraintValues& Results::constraint(const std::string& id, bool data_rises) const {
@@ -243,6 +283,33 @@ void Results::write(const std::string& dir, const std::string& corner) const {
     data.write(dir + "/" + file);
   }
   br.write(dir + "/" + corner + ".branch.tsv");
+
+  Tsv cap({"arc", "group", "dims", "vlow", "vstep", "count", "file", "key", "failure"});
+  for (const auto& v : capacitances) {
+    std::string file = corner + ".cap/" + file_name(v.arc + "." + v.group) + ".tsv";
+    cap.add({v.arc, v.group, std::to_string(v.dims), format_number(v.vlow), format_number(v.vstep), std::to_string(v.count),
+             v.failure.empty() ? file : "-", v.key.empty() ? "-" : v.key, v.failure.empty() ? "-" : v.failure});
+    if (!v.failure.empty()) continue;
+    const size_t n = size_t(v.dims), count = size_t(v.count);
+    std::vector<std::string> cols;
+    for (size_t a = 1; a <= n; ++a) cols.push_back("v_" + std::to_string(a));
+    for (size_t i = 1; i <= n; ++i)
+      for (size_t j = 1; j <= n; ++j) cols.push_back("c_" + std::to_string(i) + "_" + std::to_string(j));
+    Tsv data(cols);
+    const size_t points = v.capacitance.size() / (n * n);
+    for (size_t p = 0; p < points; ++p) {
+      std::vector<std::string> row;
+      for (size_t a = 0; a < n; ++a) {
+        size_t stride = 1;
+        for (size_t b = a + 1; b < n; ++b) stride *= count;
+        row.push_back(format_number(std::round((v.vlow + double((p / stride) % count) * v.vstep) * 1e9) / 1e9));
+      }
+      for (size_t k = 0; k < n * n; ++k) row.push_back(format_number(v.capacitance[p * n * n + k]));
+      data.add(row);
+    }
+    data.write(dir + "/" + file);
+  }
+  cap.write(dir + "/" + corner + ".cap.tsv");
 
   Tsv con({"constraint", "run", "i", "j", "value", "unconstrained", "key", "failure"});
   for (const auto& v : constraints) {
@@ -327,6 +394,30 @@ Results Results::read(const std::string& dir, const std::string& corner) {
       for (const auto& d : data.rows()) v.current.push_back(data.number(d, "current"));
     }
     r.branches.push_back(v);
+  }
+  Tsv cap = Tsv::read(dir + "/" + corner + ".cap.tsv");
+  for (const auto& row : cap.rows()) {
+    CapValues v;
+    v.arc = cap.at(row, "arc");
+    v.group = cap.at(row, "group");
+    v.dims = int(cap.number(row, "dims"));
+    v.vlow = cap.number(row, "vlow");
+    v.vstep = cap.number(row, "vstep");
+    v.count = int(cap.number(row, "count"));
+    v.key = cap.at(row, "key");
+    v.failure = cap.at(row, "failure") == "-" ? "" : cap.at(row, "failure");
+    if (v.dims != 2 && v.dims != 3) throw std::runtime_error(cap.path() + ":" + std::to_string(row.line) + ": dims must be 2 or 3");
+    if (v.failure.empty()) {
+      Tsv data = Tsv::read(dir + "/" + cap.at(row, "file"));
+      size_t expect = 1;
+      for (int d = 0; d < v.dims; ++d) expect *= size_t(v.count);
+      if (data.rows().size() != expect)
+        throw std::runtime_error(data.path() + ": " + std::to_string(data.rows().size()) + " rows, not " + std::to_string(expect));
+      for (const auto& d : data.rows())
+        for (int i = 1; i <= v.dims; ++i)
+          for (int j = 1; j <= v.dims; ++j) v.capacitance.push_back(data.number(d, "c_" + std::to_string(i) + "_" + std::to_string(j)));
+    }
+    r.capacitances.push_back(v);
   }
   Tsv con = Tsv::read(dir + "/" + corner + ".constraint.tsv");
   for (const auto& row : con.rows()) {

@@ -44,6 +44,18 @@ struct BranchValues {
   std::vector<double> current;   // amperes into the node
   std::string key, failure;
 };
+// One capacitance sweep of a graph's device group (Plan::capacitances):
+// dims nets (its gates, then its node), count points per axis from vlow in
+// steps of vstep, row-major as BranchValues;
+// capacitance[point * dims^2 + i * dims + j] = dQ(net i) / dV(net j), farads.
+struct CapValues {
+  std::string arc, group;
+  int dims = 2;
+  double vlow = 0, vstep = 0;
+  int count = 0;
+  std::vector<double> capacitance;
+  std::string key, failure;
+};
 // One bisection run of a constraint (latch_decks.h, ConstraintRun).
 struct ConstraintValues {
   std::string constraint;    // Constraint::id()
@@ -57,9 +69,11 @@ struct Results {
   std::vector<PinCapValues> pincaps;
   std::vector<IvValues> ivs;
   std::vector<BranchValues> branches;
+  std::vector<CapValues> capacitances;
   std::vector<ConstraintValues> constraints;
   const IvValues& iv(const std::string& arc, const std::string& stage) const;
   const BranchValues& branch(const std::string& arc, const std::string& id) const;
+  const CapValues& capacitance(const std::string& arc, const std::string& id) const;
   const ConstraintValues& constraint(const std::string& id, bool data_rises) const;
   size_t failed() const;
   void write(const std::string& results_dir, const std::string& corner) const;
@@ -75,6 +89,9 @@ struct RunSettings {
 Results run_plan(const Plan& plan, const RunSettings& settings);
 // One DC table's currents from its point's rows, or the point's failure.
 BranchValues branch_values(const BranchTable& b, const jobs::PointResult& r);
+// One capacitance sweep's grid from its point's runs, or the point's
+// failure; a self capacitance C(i, i) that is not positive fails it.
+CapValues capacitance_values(const BranchTable& c, const jobs::PointResult& r);
 // One bisection run's grid, in library time units, or its failure.
 ConstraintValues constraint_values(const Constraint& c, bool data_rises, const jobs::PointResult& r, const units::LibraryUnits& u);
 

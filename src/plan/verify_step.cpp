@@ -214,6 +214,8 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
     sc.arc = a.id();
     sc.fit_points = fit_ids.size();
     for (const auto& st : plan.stages) sc.dc_sweeps += st.arc == a.id();
+    for (const auto* tables : {&plan.branches, &plan.capacitances})
+      for (const auto& b : *tables) sc.dc_sweeps += b.arc == a.id();
     sc.kit_grid = a.kit_index_1.size() * a.kit_index_2.size();
     sc.written_points = at.points.size();
     sc.centres = at.centres.size();

@@ -302,3 +302,132 @@ TEST(GraphForm, SurrogateOfAnEdgeTriggeredArcTakesBothEdgesFromTheTrigger) {
   const EdgeResult rise = g.simulate({std::log(5e-15)}, Edge{true, true}, 0.3 * s.slew_to_tramp, 0.03e-12);
   EXPECT_NEAR(q.q[obra::fit::kCellRise], rise.delay_s * 1e9, 1e-6);
 }
+
+// ---- CAPACITANCE TABLES -------------------------------------------------------
+
+namespace {
+
+// A table over two nets whose four entries follow `law(i, j, v)`, v the
+// two axis voltages.
+GraphForm::CapTable cap_table(const std::string& name, std::vector<int> nets,
+                              const std::function<double(int, int, const double*)>& law, int factor = -1) {
+  GraphForm::CapTable t;
+  t.name = name;
+  t.nets = std::move(nets);
+  t.factor = factor;
+  for (int i = 0; i < 2; ++i)
+    for (int j = 0; j < 2; ++j)
+      t.entries.push_back(GridTable::sample(name, 2, -0.4, kVdd + 0.4, 0.1, [&](const double* v) { return law(i, j, v); }));
+  return t;
+}
+
+// A constant node capacitance cn plus a Miller capacitance cm to the
+// driver, as the charge per volt that a table holds.
+GraphForm::CapTable constant_table(const std::string& name, std::vector<int> nets, double cn_driver, double cn, double cm) {
+  return cap_table(name, std::move(nets), [=](int i, int j, const double*) {
+    if (i != j) return -cm;
+    return (i == 0 ? cn_driver : cn) + cm;
+  });
+}
+
+}  // namespace
+
+TEST(GraphForm, ConstantCapacitanceTablesEqualTheFittedConstants) {
+  // The two-stage graph with capacitances 2 fF and 3 fF and Miller 0.5 fF
+  // and 0.7 fF, then the same charges as tables: node 0's row in the input
+  // table holds its own 2 fF and the 0.5 fF to the input, the second table
+  // the 0.7 fF between the nodes and the output's 3 fF.
+  auto law = [](double vin, double v) { return inverter_law(vin, v, 5e3); };
+  const GraphForm constant = two_stage_graph(law, law, kVdd, 0.0);
+  const std::vector<double> theta = {std::log(2e-15), std::log(0.5e-15), std::log(3e-15), std::log(0.7e-15)};
+  GraphForm tabled = constant;
+  tabled.millers.clear();
+  tabled.nodes = {{"n1", GraphForm::kTablesOnly, 0}, {"out", GraphForm::kTablesOnly, 0}};
+  tabled.rise.caps = {constant_table("input", {GraphForm::kInput, 0}, 0.0, 2e-15, 0.5e-15), constant_table("nodes", {0, 1}, 0.0, 3e-15, 0.7e-15)};
+  tabled.fall.caps = tabled.rise.caps;
+  EXPECT_EQ(tabled.parameter_count(), 0u);
+  for (bool rises : {true, false}) {
+    const EdgeResult a = constant.simulate(theta, Edge{rises, rises}, 30e-12, 5e-15);
+    const EdgeResult b = tabled.simulate({}, Edge{rises, rises}, 30e-12, 5e-15);
+    EXPECT_NEAR(a.delay_s, b.delay_s, 1e-4 * a.delay_s) << rises;
+    EXPECT_NEAR(a.transition_s, b.transition_s, 1e-4 * a.transition_s) << rises;
+  }
+}
+
+TEST(GraphForm, AVoltageDependentCapacitanceFollowsItsChargeLaw) {
+  // A buffer through R into C(v) = C0 + k v after a step: the time to reach v
+  // is R ((C0 + k Vdd) ln(Vdd / (Vdd - v)) - k v). Bilinear in v is exact;
+  // the 0.5% allows for the step and the linear crossing.
+  const double r = 5e3, c0 = 2e-15, k = 1e-15;
+  GraphForm g;
+  g.nodes = {{"out", GraphForm::kTablesOnly, 0}};
+  g.output = 0;
+  g.rise.tables = {{grid2("buffer", [&](double a, double b) { return buffer_law(a, b, r); }), {GraphForm::kInput}, 0}};
+  g.rise.preset = {0.0};
+  g.rise.caps = {cap_table("c(v)", {GraphForm::kInput, 0}, [&](int i, int j, const double* v) {
+    return i == 1 && j == 1 ? c0 + k * v[1] : (i == j ? 1e-15 : 0.0);
+  })};
+  g.fall = g.rise;
+  auto t = [&](double v) { return r * ((c0 + k * kVdd) * std::log(kVdd / (kVdd - v)) - k * v); };
+  const double tramp = 1e-14;
+  const EdgeResult e = g.simulate({}, Edge{true, true}, tramp, 0.0);
+  EXPECT_NEAR(e.delay_s, t(0.9) - tramp / 2, 0.005 * t(0.9));
+  EXPECT_NEAR(e.transition_s, t(1.44) - t(0.36), 0.005 * (t(1.44) - t(0.36)));
+  // Against the constant C0 the edge is slower by the charge k v.
+  GraphForm flat = g;
+  flat.rise.caps = {constant_table("c0", {GraphForm::kInput, 0}, 0.0, c0, 0.0)};
+  const EdgeResult f = flat.simulate({}, Edge{true, true}, tramp, 0.0);
+  EXPECT_NEAR(f.delay_s, r * c0 * std::log(2.0) - tramp / 2, 0.005 * r * c0 * std::log(2.0));
+  EXPECT_GT(e.delay_s, f.delay_s * 1.2);
+}
+
+TEST(GraphForm, OneFactorScalesEveryEntryOfItsTables) {
+  auto law = [](double vin, double v) { return inverter_law(vin, v, 5e3); };
+  GraphForm g = two_stage_graph(law, law, kVdd, 0.0);
+  g.millers.clear();
+  g.nodes = {{"n1", GraphForm::kTablesOnly, 0}, {"out", GraphForm::kTablesOnly, 0}};
+  GraphForm twice = g;
+  g.rise.caps = {constant_table("input", {GraphForm::kInput, 0}, 0.0, 2e-15, 0.5e-15), constant_table("nodes", {0, 1}, 0.0, 3e-15, 0.7e-15)};
+  for (auto& c : g.rise.caps) c.factor = 0;
+  g.fall.caps = g.rise.caps;
+  twice.rise.caps = {constant_table("input", {GraphForm::kInput, 0}, 0.0, 4e-15, 1e-15), constant_table("nodes", {0, 1}, 0.0, 6e-15, 1.4e-15)};
+  twice.fall.caps = twice.rise.caps;
+  EXPECT_EQ(g.parameter_count(), 1u);
+  const double b = GraphForm::kSharedBound, two = b * std::atanh(std::log(2.0) / b);
+  EXPECT_NEAR(GraphForm::bounded_factor(two), 2.0, 1e-12);
+  const EdgeResult x = g.simulate({two}, Edge{true, true}, 30e-12, 0.0);
+  const EdgeResult y = twice.simulate({}, Edge{true, true}, 30e-12, 0.0);
+  EXPECT_NEAR(x.delay_s, y.delay_s, 1e-9 * y.delay_s);
+  EXPECT_NEAR(x.transition_s, y.transition_s, 1e-9 * y.transition_s);
+}
+
+TEST(GraphForm, BadCapacitanceTablesFail) {
+  auto law = [](double vin, double v) { return inverter_law(vin, v, 5e3); };
+  GraphForm ok = two_stage_graph(law, law, kVdd, 0.0);
+  ok.millers.clear();
+  ok.nodes = {{"n1", GraphForm::kTablesOnly, 0}, {"out", GraphForm::kTablesOnly, 0}};
+  ok.rise.caps = {constant_table("input", {GraphForm::kInput, 0}, 0.0, 2e-15, 0.5e-15), constant_table("nodes", {0, 1}, 0.0, 3e-15, 0.7e-15)};
+  ok.fall.caps = ok.rise.caps;
+  EXPECT_NO_THROW(ok.validate());
+  auto fails = [&](const std::function<void(GraphForm&)>& garble, const std::string& says) {
+    GraphForm g = ok;
+    garble(g);
+    try {
+      g.validate();
+      ADD_FAILURE() << "no error for: " << says;
+    } catch (const FitError& e) {
+      EXPECT_NE(std::string(e.what()).find(says), std::string::npos) << e.what();
+    }
+  };
+  fails([](GraphForm& g) { g.rise.caps[1].entries.pop_back(); }, "has 3 entries for 2 nets");
+  fails([](GraphForm& g) { g.rise.caps[1].nets = {0}; g.rise.caps[1].entries.resize(1); }, "has 1 nets; a table has 2 or 3");
+  fails([](GraphForm& g) { g.rise.caps[1].nets = {0, 1, GraphForm::kInput, 0}; }, "has 4 nets; a table has 2 or 3");
+  fails([](GraphForm& g) { g.rise.caps[1].nets = {1, 1}; }, "names a net twice");
+  fails([](GraphForm& g) { g.rise.caps[1].nets = {0, 7}; }, "has a net that names no node");
+  fails([](GraphForm& g) { g.rise.caps[1].entries[2] = GridTable::sample("cube", 3, -0.4, kVdd + 0.4, 0.2, [](const double*) { return 1e-15; }); },
+        "capacitance table nodes has an entry of 3 axes");
+  fails([](GraphForm& g) { g.fall.caps.pop_back(); }, "node out takes its capacitance from tables, but an edge has no table of it");
+  fails([](GraphForm& g) { g.rise.caps[0].factor = -2; }, "names parameter -2");
+  // A table with a bad entry is named by its own name.
+  fails([](GraphForm& g) { g.rise.caps[0].entries[3].current[5] = NAN; }, "current number 5 is not finite");
+}

@@ -8,14 +8,18 @@
 #include <functional>
 #include <map>
 #include <regex>
+#include <set>
 #include <sstream>
 
 #include "jobs/point_runner.h"
 #include "liberty/parser.h"
+#include "netlist/graph.h"
 #include "netlist/subckt.h"
+#include "plan/branch_decks.h"
 #include "plan/decks.h"
 #include "plan/latch_decks.h"
 #include "plan/plan.h"
+#include "plan/results.h"
 #include "spice/measures.h"
 #include "support.h"
 
@@ -597,4 +601,96 @@ TEST(ConstraintDeck, SetupSearchAgreesWithAScanOfSingleTrials) {
     ASSERT_EQ(scan[k + 1].failure, "") << scan_ids[k];
     EXPECT_EQ(scan[k + 1].values.at("pass"), scan_x[k] >= v ? 1 : 0) << scan_ids[k] << " at " << scan_x[k] << " s, search " << v;
   }
+}
+
+// ---- Capacitance sweeps -------------------------------------------------------
+
+namespace {
+
+// A capacitance group of the kit latch's devices, its subcircuit in `work`.
+plan::BranchTable latch_group(const plan::Plan& p, const fs::path& work, const std::string& id, const netlist::GraphBranch& b,
+                              int count, double vstep) {
+  netlist::Subckt sub = netlist::read_subckt(p.corner.spice_path, kLatch);
+  const std::set<std::string> rails = {"VGND", "VNB", "VPB", "VPWR"};
+  netlist::Variant v = netlist::branch_subckt(sub, b, rails, std::string(kLatch) + "_" + id, "the capacitance sweep of their group");
+  plan::BranchTable t;
+  t.arc = p.arcs[0].id();
+  t.id = id;
+  t.edges = "rise fall";
+  t.node = b.node;
+  t.gates = b.gates;
+  t.held = b.held;
+  t.devices = b.devices;
+  t.subckt = v.name;
+  t.ports = v.ports;
+  t.netlist = (work / (id + ".spice")).string();
+  std::ofstream(t.netlist) << v.text;
+  t.vlow = -0.4;
+  t.vstep = vstep;
+  t.vhigh = t.vlow + (count - 1) * vstep;
+  t.count = count;
+  return t;
+}
+
+}  // namespace
+
+// The output inverter on a 3 x 3 grid and the feedback pull-up stack, three
+// nets on a 2 x 2 x 2 grid. At (-0.4 V, -0.4 V) a hand run of four ac
+// analyses on X1 X6 alone gave C(a_476_47#) 1.7702 fF, C(Q) 0.5553 fF,
+// dQ(Q)/dV(a_476_47#) -0.5831 fF and dQ(a_476_47#)/dV(Q) -0.2432 fF.
+TEST(CapacitanceDeck, OutputInverterAndAThreeNetStack) {
+  fs::path d = test::scratch("latch_decks", "capacitance");
+  plan::Plan p = latch_plan(d);
+  const plan::BranchTable two = latch_group(p, d, "c1", {"Q", {"a_476_47#"}, {}, {"X1", "X6"}}, 3, 1.3);
+  const plan::BranchTable three = latch_group(p, d, "c2", {"a_476_47#", {"a_629_21#", "a_193_47#"}, {}, {"X0", "X3"}}, 2, 2.6);
+  for (const auto* t : {&two, &three}) {
+    auto g = plan::capacitance_group(p, *t, templates());
+    ASSERT_EQ(g.points.size(), 1u);
+    const auto names = plan::capacitance_measures(*t);
+    EXPECT_EQ(names.size(), t == &two ? 18u : 24u);
+    std::string log = run_ngspice(d, g.head + g.points[0].stanza + g.tail);
+    auto out = spice::parse_points(log, 0, {t->id}, names);
+    ASSERT_EQ(out[0].failure, "") << log;
+    jobs::PointResult r;
+    r.values = out[0].values;
+    const plan::CapValues v = plan::capacitance_values(*t, r);
+    ASSERT_EQ(v.failure, "");
+    const size_t n = size_t(t->dims());
+    ASSERT_EQ(v.capacitance.size(), (t == &two ? 9u : 8u) * n * n);
+    if (t == &two) {
+      EXPECT_NEAR(v.capacitance[0], 1.7702e-15, 0.002e-15);
+      EXPECT_NEAR(v.capacitance[1], -0.2432e-15, 0.002e-15);
+      EXPECT_NEAR(v.capacitance[2], -0.5831e-15, 0.002e-15);
+      EXPECT_NEAR(v.capacitance[3], 0.5553e-15, 0.002e-15);
+    }
+    // Every self capacitance is positive (the couplings need not be: the
+    // charge model is not reciprocal).
+    for (size_t point = 0; point < v.capacitance.size() / (n * n); ++point)
+      for (size_t i = 0; i < n; ++i) EXPECT_GT(v.capacitance[(point * n + i) * n + i], 0) << point << " " << i;
+  }
+}
+
+TEST(CapacitanceDeck, GarbledOrMissingValuesFailThePoint) {
+  fs::path d = test::scratch("latch_decks", "capacitance_garbled");
+  plan::Plan p = latch_plan(d);
+  plan::BranchTable t = latch_group(p, d, "c1", {"Q", {"a_476_47#"}, {}, {"X1", "X6"}}, 2, 2.6);
+  jobs::PointResult r;
+  for (const auto& name : plan::capacitance_measures(t)) {
+    const std::string base = name.substr(0, name.find('['));
+    for (int i = 0; i < 2; ++i) r.values[base + "." + std::to_string(i)] = (base[1] - '1' == i) ? 1e-15 : -0.2e-15;
+  }
+  EXPECT_EQ(plan::capacitance_values(t, r).failure, "");
+  jobs::PointResult missing = r;
+  missing.values.erase("e2p3.0");
+  EXPECT_EQ(plan::capacitance_values(t, missing).failure, "no value e2p3.0");
+  jobs::PointResult negative = r;
+  negative.values["e1p2.0"] = -1e-18;
+  EXPECT_EQ(plan::capacitance_values(t, negative).failure, "the self capacitance of net 1 at point 2 is -1e-18 F, not positive");
+  jobs::PointResult failed = r;
+  failed.failure = "the deck exited 1";
+  EXPECT_EQ(plan::capacitance_values(t, failed).failure, "the deck exited 1");
+  EXPECT_TRUE(plan::capacitance_values(t, failed).capacitance.empty());
+  plan::BranchTable lone = t;
+  lone.gates.clear();
+  EXPECT_THROW(plan::capacitance_group(p, lone, templates()), std::runtime_error);
 }

@@ -81,6 +81,17 @@ void expect_tables(const NodeGraph& g, const std::vector<Table>& want) {
   }
 }
 
+void expect_groups(const NodeGraph& g, const std::vector<Table>& want) {
+  ASSERT_EQ(g.capacitances.size(), want.size());
+  for (size_t k = 0; k < want.size(); ++k) {
+    SCOPED_TRACE("capacitance group " + std::to_string(k));
+    EXPECT_EQ(g.capacitances[k].node, want[k].node);
+    EXPECT_EQ(g.capacitances[k].devices, want[k].devices);
+    EXPECT_EQ(g.capacitances[k].gates, want[k].gates);
+    EXPECT_EQ(g.capacitances[k].held, want[k].held);
+  }
+}
+
 void expect_latch_nodes(const NodeGraph& g) {
   ASSERT_EQ(g.nodes.size(), 5u);
   const Names nets{"a_27_47#", "a_193_47#", "a_476_47#", "Q", "a_629_21#"};
@@ -171,6 +182,11 @@ TEST(NodeGraph, KitLatchEnableArcOutputRises) {
                     {"a_629_21#", {"X10", "X14"}, {"a_476_47#"}, {}}});
   EXPECT_EQ(g.preset, (Levels{{"a_27_47#", true}, {"a_193_47#", false}, {"a_476_47#", true}, {"Q", false},
                               {"a_629_21#", false}}));
+  // The tables' devices, then D's pruned pull-up, still a load on a_476_47#.
+  std::vector<Table> groups;
+  for (const auto& b : g.branches) groups.push_back({b.node, b.devices, b.gates, b.held});
+  groups.push_back({"a_476_47#", {"X7", "X15"}, {"a_27_47#"}, {{"D", true}}});
+  expect_groups(g, groups);
 }
 
 TEST(NodeGraph, KitLatchEnableArcOutputFalls) {
@@ -188,7 +204,44 @@ TEST(NodeGraph, KitLatchEnableArcOutputFalls) {
                               {"a_629_21#", true}}));
 }
 
+// ---- NODE GRAPH: THE KIT LATCH'S DATA ARC --------------------------------------
+
+TEST(NodeGraph, KitLatchDataArcKeepsTheFeedbackInverterAsALoad) {
+  // With SLEEP_B high the feedback stacks are pruned, so a_629_21# reaches Q
+  // no more; it stays a node off the path, and the pruned stacks stay as
+  // capacitance groups between it and a_476_47#.
+  const auto g = node_graph(kit_latch(), "D", "Q", {{"SLEEP_B", true}}, {{{"SLEEP_B", true}, {"D", false}}}, rails);
+  EXPECT_EQ(g.pruned, (Names{"X3", "X4", "X8", "X11", "X0", "X2"}));
+  ASSERT_EQ(g.nodes.size(), 3u);
+  EXPECT_EQ(g.nodes[0].net, "a_476_47#");
+  EXPECT_EQ(g.nodes[0].driver, "D");
+  EXPECT_EQ(g.nodes[1].net, "Q");
+  EXPECT_TRUE(g.nodes[1].on_path);
+  EXPECT_EQ(g.nodes[2].net, "a_629_21#");
+  EXPECT_FALSE(g.nodes[2].on_path);
+  const std::vector<Table> tables = {{"a_476_47#", {"X5", "X7", "X13", "X15"}, {"D"}, {{"a_193_47#", true}, {"a_27_47#", false}}},
+                                     {"Q", {"X1", "X6"}, {"a_476_47#"}, {}},
+                                     {"a_629_21#", {"X10", "X14"}, {"a_476_47#"}, {}}};
+  expect_tables(g, tables);
+  std::vector<Table> groups = tables;
+  groups.push_back({"a_476_47#", {"X0", "X3"}, {"a_629_21#"}, {{"a_193_47#", true}}});
+  groups.push_back({"a_476_47#", {"X2", "X4"}, {"a_629_21#"}, {{"a_27_47#", false}}});
+  expect_groups(g, groups);
+  EXPECT_EQ(g.preset, (Levels{{"a_476_47#", true}, {"Q", false}, {"a_629_21#", false}}));
+}
+
 // ---- NODE GRAPH: WHAT IS REFUSED ---------------------------------------------
+
+TEST(NodeGraph, CapacitanceGroupOverOneNodeOrFourOrSharingAnInnerNet) {
+  const Steps a_low = {{{"A", false}, {"B", false}}}, a_high = {{{"A", true}, {"B", false}}};
+  auto m = error_of([&] { node_graph(hand_cell("graph.spice", "lone_group"), "A", "Y", {{"B", false}}, a_low, rails); });
+  EXPECT_TRUE(says(m, "lone_group, arc A -> Y: a capacitance group over 1 node(s): the devices X2 touch Y; a group has two or three")) << m;
+  m = error_of([&] { node_graph(hand_cell("graph.spice", "wide_group"), "A", "Y", {{"B", false}}, a_low, rails); });
+  EXPECT_TRUE(says(m, "a capacitance group over 4 node(s): the devices X8 X9 X10 touch n1, n2, n3, Y")) << m;
+  m = error_of([&] { node_graph(hand_cell("graph.spice", "shared_inner"), "A", "Y", {{"B", false}}, a_high, rails); });
+  EXPECT_TRUE(says(m, "inner net a_1# of the capacitance group X5 X6 is also on X3")) << m;
+}
+
 
 TEST(NodeGraph, TableOverThreeSwitchingGates) {
   const auto m = error_of([] {

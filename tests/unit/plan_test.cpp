@@ -12,6 +12,7 @@
 #include "plan/grid.h"
 #include "plan/kit.h"
 #include "plan/plan.h"
+#include "plan/results.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
@@ -136,7 +137,7 @@ TEST(Plan, BufferHasTwoStagesAndItsSweepVariant) {
   EXPECT_THROW(make_plan(r), std::runtime_error);
 }
 
-TEST(Plan, LatchHasATwoStageDataArcAGraphEnableArcAndThreeConstraints) {
+TEST(Plan, LatchArcsAreNodeGraphsWithCapacitanceGroupsAndThreeConstraints) {
   fs::path d = obra::test::scratch("plan_test", "latch");
   PlanRequest r = inverter(d);
   r.cells = {"sky130_fd_sc_hd__lpflow_inputisolatch_1"};
@@ -149,21 +150,32 @@ TEST(Plan, LatchHasATwoStageDataArcAGraphEnableArcAndThreeConstraints) {
   EXPECT_EQ(enable.id(), "sky130_fd_sc_hd__lpflow_inputisolatch_1:SLEEP_B->Q");
   EXPECT_EQ(enable.timing_type, "rising_edge");
   EXPECT_EQ(enable.unresolved, "");
-  // D->Q after pruning: D's clocked inverter, then the output inverter.
-  std::vector<std::pair<std::string, std::string>> stages;
-  for (const auto& st : p.stages)
-    if (st.arc == data.id()) stages.push_back({st.input, st.output});
-  EXPECT_EQ(stages, (std::vector<std::pair<std::string, std::string>>{{"D", "a_476_47#"}, {"a_476_47#", "Q"}}));
-  // SLEEP_B->Q: four nodes on the path, the feedback node off it; nine
-  // fitted parameters, so the budget of 10 is just enough (R1).
-  size_t on_path = 0, off_path = 0, points = 0, three_axes = 0;
+  // Both arcs are node graphs, no stage chains. D->Q after pruning: D's
+  // clocked inverter onto a_476_47#, the output inverter, and the feedback
+  // inverter's a_629_21# as a load off the path.
+  for (const auto& st : p.stages) EXPECT_NE(st.arc, data.id());
+  std::vector<std::string> data_nodes;
+  for (const auto& n : p.graph_nodes)
+    if (n.arc == data.id()) data_nodes.push_back(n.net + (n.on_path ? "" : " (off)"));
+  EXPECT_EQ(data_nodes, (std::vector<std::string>{"a_476_47#", "Q", "a_629_21# (off)"}));
+  // SLEEP_B->Q: four nodes on the path, the feedback node off it. Each arc
+  // fits one factor of its device capacitances, so 10 points are plenty.
+  size_t on_path = 0, off_path = 0, points = 0, three_axes = 0, data_groups = 0, enable_groups = 0, three_axis_groups = 0;
   for (const auto& n : p.graph_nodes) (n.on_path ? on_path : off_path) += n.arc == enable.id();
   for (const auto& pt : p.points) points += pt.arc == enable.id();
   for (const auto& b : p.branches) three_axes += b.dims() == 3;
+  for (const auto& c : p.capacitances) {
+    (c.arc == data.id() ? data_groups : enable_groups) += 1;
+    three_axis_groups += c.dims() == 3;
+  }
   EXPECT_EQ(on_path, 4u);
   EXPECT_EQ(off_path, 1u);
   EXPECT_EQ(points, 10u);
-  EXPECT_EQ(three_axes, 2u);  // the feedback inverter's two stacks
+  EXPECT_EQ(three_axes, 2u);         // the feedback inverter's two stacks
+  EXPECT_EQ(data_groups, 5u);        // three tables' devices and the two pruned feedback stacks
+  EXPECT_EQ(enable_groups, 10u);     // eight tables' devices, D's pruned stack at each edge
+  EXPECT_EQ(three_axis_groups, 2u);
+  EXPECT_LE(p.capacitance_runs(), kMaxCapacitanceRuns);
   ASSERT_EQ(p.constraints.size(), 3u);
   EXPECT_EQ(p.constraints[0].timing_type, "setup_falling");
   EXPECT_EQ(p.constraints[1].timing_type, "hold_falling");
@@ -187,10 +199,21 @@ TEST(Plan, LatchHasATwoStageDataArcAGraphEnableArcAndThreeConstraints) {
     EXPECT_EQ(q.branches[k].edges, p.branches[k].edges);
     EXPECT_TRUE(fs::exists(q.branches[k].netlist)) << q.branches[k].netlist;
   }
+  ASSERT_EQ(q.capacitances.size(), p.capacitances.size());
+  for (size_t k = 0; k < p.capacitances.size(); ++k) {
+    EXPECT_EQ(q.capacitances[k].gates, p.capacitances[k].gates);
+    EXPECT_EQ(q.capacitances[k].held, p.capacitances[k].held);
+    EXPECT_EQ(q.capacitances[k].edges, p.capacitances[k].edges);
+    EXPECT_EQ(q.capacitances[k].count, p.capacitances[k].count);
+    EXPECT_TRUE(fs::exists(q.capacitances[k].netlist)) << q.capacitances[k].netlist;
+  }
   ASSERT_EQ(q.graph_nodes.size(), p.graph_nodes.size());
-  EXPECT_EQ(q.graph_nodes[2].net, "a_476_47#");
-  EXPECT_TRUE(q.graph_nodes[2].preset_rise);
-  EXPECT_FALSE(q.graph_nodes[2].preset_fall);
+  EXPECT_EQ(q.graph_nodes[0].net, "a_476_47#");  // D->Q: high before D rises
+  EXPECT_TRUE(q.graph_nodes[0].preset_rise);
+  EXPECT_FALSE(q.graph_nodes[0].preset_fall);
+  EXPECT_EQ(q.graph_nodes[5].net, "a_476_47#");  // SLEEP_B->Q: D at 0 before Q rises
+  EXPECT_TRUE(q.graph_nodes[5].preset_rise);
+  EXPECT_FALSE(q.graph_nodes[5].preset_fall);
   ASSERT_EQ(q.constraints.size(), 3u);
   EXPECT_TRUE(q.constraints[2].kit_index_2.empty());
   EXPECT_EQ(q.constraints[0].kit_index_2, p.constraints[0].kit_index_2);
@@ -211,6 +234,12 @@ TEST(Plan, GarbledGraphAndConstraintTablesFail) {
   EXPECT_THROW(Plan::read((d / "plan").string()), std::runtime_error);
   make_plan(r).write((d / "plan").string());
   garble("constraints.tsv", ":setup_falling\t", ":setup_rising\t");  // its name no longer matches its fields
+  EXPECT_THROW(Plan::read((d / "plan").string()), std::runtime_error);
+  make_plan(r).write((d / "plan").string());
+  garble("capacitances.tsv", "\tc1\trise fall\t", "\tc1\tup\t");  // edges none of rise, fall, rise fall
+  EXPECT_THROW(Plan::read((d / "plan").string()), std::runtime_error);
+  make_plan(r).write((d / "plan").string());
+  garble("capacitances.tsv", "\tc2\trise fall\tQ\ta_476_47#\t", "\tc2\trise fall\tQ\ta_476_47# D SLEEP_B\t");  // four nets
   EXPECT_THROW(Plan::read((d / "plan").string()), std::runtime_error);
 }
 
@@ -311,4 +340,34 @@ TEST(Query, CommandLineRefusesExtrapolation) {
   EXPECT_EQ(run_obra(base + "0.2000001", d / "past"), 1);
   EXPECT_NE(obra::test::slurp(d / "past").find("extrapolated"), std::string::npos) << obra::test::slurp(d / "past");
   EXPECT_EQ(run_obra(base + "0.2", d / "edge"), 0);
+}
+
+TEST(Results, CapacitanceSweepsReadBackAndGarbledFilesFail) {
+  fs::path d = obra::test::scratch("plan_test", "capacitance_results");
+  Results r;
+  CapValues v{"cell:A->Y", "c1", 3, -0.4, 2.6, 2, {}, "key", ""};
+  for (int k = 0; k < 8 * 9; ++k) v.capacitance.push_back((k % 4 == 0 ? 1.0 : -0.1) * (1 + k) * 1e-16);
+  r.capacitances.push_back(v);
+  r.capacitances.push_back({"cell:A->Y", "c2", 2, -0.4, 2.6, 2, {}, "-", "the deck exited 1"});
+  r.write(d.string(), "tt");
+  Results q = Results::read(d.string(), "tt");
+  ASSERT_EQ(q.capacitances.size(), 2u);
+  EXPECT_EQ(q.capacitance("cell:A->Y", "c1").capacitance, v.capacitance);
+  EXPECT_EQ(q.capacitance("cell:A->Y", "c2").failure, "the deck exited 1");
+  EXPECT_THROW(q.capacitance("cell:A->Y", "c3"), std::runtime_error);
+  // Axes written as volts, one row per point: the last point is (2.2, 2.2, 2.2).
+  const std::string table = obra::test::slurp(d / "tt.cap" / "cell_A-_Y.c1.tsv");
+  EXPECT_NE(table.find("\n2.2\t2.2\t2.2\t"), std::string::npos) << table;
+  auto garble = [&](const fs::path& file, const std::string& from, const std::string& to) {
+    std::string text = obra::test::slurp(file);
+    auto at = text.find(from);
+    ASSERT_NE(at, std::string::npos) << from;
+    std::ofstream(file) << text.replace(at, from.size(), to);
+  };
+  garble(d / "tt.cap.tsv", "\tc1\t3\t", "\tc1\t4\t");
+  EXPECT_THROW(Results::read(d.string(), "tt"), std::runtime_error);
+  r.write(d.string(), "tt");
+  std::string rows = obra::test::slurp(d / "tt.cap" / "cell_A-_Y.c1.tsv");
+  std::ofstream(d / "tt.cap" / "cell_A-_Y.c1.tsv") << rows.substr(0, rows.rfind('\n', rows.size() - 2) + 1);  // one row short
+  EXPECT_THROW(Results::read(d.string(), "tt"), std::runtime_error);
 }

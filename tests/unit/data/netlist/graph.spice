@@ -81,3 +81,40 @@ X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
 X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X2 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=150000u l=150000u
 .ends
+
+* A's inverter drives Y; X2, held off by B, hangs on Y with its other end
+* free: a capacitance group over one node.
+.subckt lone_group A B VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X2 a_1# B Y VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+
+* Four inverters in a row; the stack X8 X9 X10, held off by B, joins n1, n2,
+* n3 and Y: a capacitance group over four nodes.
+.subckt wide_group A B VGND VNB VPB VPWR Y
+X0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X2 n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X3 n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X4 n3 n2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X5 n3 n2 VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X6 Y n3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X7 Y n3 VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X8 n1 B a_1# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X9 a_1# n2 a_2# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X10 a_2# n3 Y VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+
+* X5, held off by B, and its series partner X6 hang on the inner net a_1#
+* of Y's pull-down stack X3 X4: their capacitance group shares a net with
+* a branch table.
+.subckt shared_inner A B VGND VNB VPB VPWR Y
+X0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X2 Y n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X3 Y n1 a_1# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X4 a_1# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X5 a_3# B a_1# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X6 Y n1 a_3# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
