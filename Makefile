@@ -100,7 +100,8 @@ merge:
 # The committed Liberty samples, regenerated from the built cells.
 samples:
 	@mkdir -p $(SAMPLES)
-	cp $(LIBDIR)/cells/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib $(LIBDIR)/cells/sky130_fd_sc_hd__lpflow_clkbufkapwr_8.lib $(SAMPLES)/
+	cp $(LIBDIR)/cells/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib $(LIBDIR)/cells/sky130_fd_sc_hd__lpflow_clkbufkapwr_8.lib \
+	  $(LIBDIR)/cells/sky130_fd_sc_hd__lpflow_inputisolatch_1.lib $(SAMPLES)/
 
 signoff:
 	signoff run signoff/obra-plain.toml
@@ -115,10 +116,10 @@ RESULTS := $(WORK)/results/$(VIEW)/$(CORNER_NAME)
 fixtures:
 	@mkdir -p tests/study
 	@test -f $(DENSE) || { echo "make fixtures: no $(DENSE): run make lib first"; exit 1; }
-	@test -f $(RESULTS).iv.tsv && test -f $(RESULTS).branch.tsv || { echo "make fixtures: no $(RESULTS).iv.tsv or .branch.tsv: run make lib first"; exit 1; }
+	@test -f $(RESULTS).iv.tsv && test -f $(RESULTS).branch.tsv && test -f $(RESULTS).cap.tsv || { echo "make fixtures: no $(RESULTS).iv.tsv, .branch.tsv or .cap.tsv: run make lib first"; exit 1; }
 	keys='NR > 1 && index($$1, cell ":") == 1 { \
-	  if ($$(key + 1) != "-") { print "make fixtures: " FILENAME ":" NR ": DC " kind " " $$2 " of " $$1 " failed: " $$(key + 1) > "/dev/stderr"; exit 1 } \
-	  print "dc " kind ": " $$1 " " $$2 " key " $$key }'; \
+	  if ($$(key + 1) != "-") { print "make fixtures: " FILENAME ":" NR ": " head " " $$2 " of " $$1 " failed: " $$(key + 1) > "/dev/stderr"; exit 1 } \
+	  print head ": " $$1 " " $$2 " key " $$key }'; \
 	for c in $(CELLS); do \
 	  f=tests/study/$$c.$(CORNER_NAME).$(VIEW); \
 	  awk -F'\t' -v cell=sky130_fd_sc_hd__$$c 'NR == 1 || $$1 == cell' $(DENSE) > $$f.tsv; \
@@ -126,8 +127,9 @@ fixtures:
 	  { echo "fixture: sky130_fd_sc_hd__$$c, corner $(CORNER_NAME), view $(VIEW)"; \
 	    echo "generator: make lib CELLS=\"$(CELLS)\" CORNER=$(CORNER) BUDGET=$(BUDGET) && make fixtures (obra verify --dense, then this copy)"; \
 	    echo "rows: $$f.tsv, one per written point or cell centre; sim values in ns"; \
-	    awk -F'\t' -v cell=sky130_fd_sc_hd__$$c -v kind=sweep -v key=7 "$$keys" $(RESULTS).iv.tsv && \
-	    awk -F'\t' -v cell=sky130_fd_sc_hd__$$c -v kind=table -v key=8 "$$keys" $(RESULTS).branch.tsv; \
+	    awk -F'\t' -v cell=sky130_fd_sc_hd__$$c -v head="dc sweep" -v key=7 "$$keys" $(RESULTS).iv.tsv && \
+	    awk -F'\t' -v cell=sky130_fd_sc_hd__$$c -v head="dc table" -v key=8 "$$keys" $(RESULTS).branch.tsv && \
+	    awk -F'\t' -v cell=sky130_fd_sc_hd__$$c -v head="cap table" -v key=8 "$$keys" $(RESULTS).cap.tsv; \
 	  } > $$f.meta || { rm -f $$f.meta; exit 1; }; \
 	done
 

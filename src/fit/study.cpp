@@ -70,7 +70,9 @@ void read_meta(Fixture& f) {
     std::string prefix, what, part;
     std::vector<SweepKey>* keys;
   };
-  const Kind kinds[] = {{"dc sweep:", "DC sweep", "stage", &f.sweeps}, {"dc table:", "DC table", "table", &f.tables}};
+  const Kind kinds[] = {{"dc sweep:", "DC sweep", "stage", &f.sweeps},
+                        {"dc table:", "DC table", "table", &f.tables},
+                        {"cap table:", "capacitance sweep", "group", &f.capacitances}};
   int line = 0;
   for (std::string s; std::getline(in, s);) {
     ++line;
@@ -176,6 +178,10 @@ Fixture read_fixture(const std::string& path) {
 
 void check_sweep_key(const Fixture& f, const std::string& arc, const std::string& stage, const std::string& key) {
   check_key(f, f.sweeps, "DC sweep", arc, stage, key);
+}
+
+void check_capacitance_key(const Fixture& f, const std::string& arc, const std::string& group, const std::string& key) {
+  check_key(f, f.capacitances, "capacitance sweep", arc, group, key);
 }
 
 void check_table_key(const Fixture& f, const std::string& arc, const std::string& table, const std::string& key) {

@@ -50,6 +50,7 @@ struct Fixture {
   std::vector<FixtureRow> rows;
   std::vector<SweepKey> sweeps;  // "dc sweep:" lines
   std::vector<SweepKey> tables;  // "dc table:" lines
+  std::vector<SweepKey> capacitances;  // "cap table:" lines: a node graph's capacitance sweeps
 
   std::vector<std::string> arcs() const;  // in order of first appearance
 };
@@ -61,7 +62,7 @@ extern const std::vector<std::string> kFixtureColumns;
 // <cell>.<corner>.<view>.tsv, a wrong header, a row with the wrong field
 // count, a field that is not a finite number, a seen flag other than 0 or 1,
 // an unknown kind, another cell's row, or a garbled or repeated "dc sweep:"
-// or "dc table:" line throws naming the file and line.
+// "dc table:" or "cap table:" line throws naming the file and line.
 Fixture read_fixture(const std::string& path);
 
 // Throws unless the .meta records `key` for the DC sweep `stage` of `arc`, or
@@ -69,6 +70,7 @@ Fixture read_fixture(const std::string& path);
 // other decks, models or ngspice, and the surrogate refitted here would not
 // be verify's.
 void check_sweep_key(const Fixture& f, const std::string& arc, const std::string& stage, const std::string& key);
+void check_capacitance_key(const Fixture& f, const std::string& arc, const std::string& group, const std::string& key);
 void check_table_key(const Fixture& f, const std::string& arc, const std::string& table, const std::string& key);
 
 // (index_1, index_2) of a budget point, ns and pF, as the plan holds it.

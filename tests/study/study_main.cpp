@@ -83,8 +83,8 @@ struct Options {
 };
 
 // The arcs' DC runs through the cache, as obra run makes them: a stage
-// chain's sweeps and a node graph's branch tables, each held to the key the
-// fixture recorded.
+// chain's sweeps and a node graph's branch tables and capacitance sweeps,
+// each held to the key the fixture recorded.
 plan::Results dc_runs(const plan::Plan& p, const fit::Fixture& f, const Options& o) {
   const std::string templates = fs::absolute(o.templates).string();
   const auto arcs = f.arcs();
@@ -101,6 +101,12 @@ plan::Results dc_runs(const plan::Plan& p, const fit::Fixture& f, const Options&
     if (!of_fixture(b.arc)) continue;
     tables.push_back(&b);
     groups.push_back(plan::branch_group(p, b, templates));
+  }
+  std::vector<const plan::BranchTable*> caps;
+  for (const auto& c : p.capacitances) {
+    if (!of_fixture(c.arc)) continue;
+    caps.push_back(&c);
+    groups.push_back(plan::capacitance_group(p, c, templates));
   }
   for (const auto& arc : arcs) {
     const bool planned = std::any_of(stages.begin(), stages.end(), [&](const plan::Stage* st) { return st->arc == arc; }) ||
@@ -140,6 +146,13 @@ plan::Results dc_runs(const plan::Plan& p, const fit::Fixture& f, const Options&
     if (!v.failure.empty()) throw std::runtime_error("DC table " + b->id + " of " + b->arc + " failed: " + v.failure);
     fit::check_table_key(f, b->arc, b->id, run.key);
     res.branches.push_back(v);
+  }
+  for (const auto* c : caps) {
+    const auto& run = result(plan::capacitance_group_name(*c), c->id, "capacitance sweep " + c->id + " of " + c->arc);
+    plan::CapValues v = plan::capacitance_values(*c, run);
+    if (!v.failure.empty()) throw std::runtime_error("capacitance sweep " + c->id + " of " + c->arc + " failed: " + v.failure);
+    fit::check_capacitance_key(f, c->arc, c->id, run.key);
+    res.capacitances.push_back(v);
   }
   return res;
 }

@@ -251,6 +251,26 @@ TEST(StudyFixture, ReadsAndChecksBranchTableKeys) {
   EXPECT_NE(e.find("no key for DC table b1 of " + kArc), std::string::npos) << e;
 }
 
+TEST(StudyFixture, ReadsAndChecksCapacitanceSweepKeys) {
+  Scratch s("capacitances");
+  const std::string enable = kCell + ":SLEEP_B->Q";
+  const std::string text = meta() + "dc table: " + enable + " c1 key " + std::string(64, 'c') + "\n" +
+                           "cap table: " + enable + " c1 key " + std::string(64, 'f') + "\n";
+  const Fixture f = read_fixture(s.fixture(synthetic_rows(), text));
+  ASSERT_EQ(f.capacitances.size(), 1u);
+  EXPECT_EQ(f.capacitances[0].line, 4);
+  EXPECT_NO_THROW(obra::fit::check_capacitance_key(f, enable, "c1", std::string(64, 'f')));
+  // A branch table of the same name is another key.
+  std::string e = error_of([&] { obra::fit::check_capacitance_key(f, enable, "c1", std::string(64, 'c')); });
+  EXPECT_NE(e.find(f.meta_path + ":4:"), std::string::npos) << e;
+  EXPECT_NE(e.find("capacitance sweep c1 of " + enable), std::string::npos) << e;
+  e = error_of([&] { obra::fit::check_capacitance_key(f, enable, "c2", std::string(64, 'f')); });
+  EXPECT_NE(e.find("no key for capacitance sweep c2 of " + enable), std::string::npos) << e;
+  // A garbled line fails naming its line.
+  e = error_of([&] { read_fixture(s.fixture(synthetic_rows(), meta() + "cap table: " + enable + " c1 key 123\n")); });
+  EXPECT_NE(e.find(".meta:3:"), std::string::npos) << e;
+}
+
 TEST(StudyFixture, GarbledBranchTableLinesFailNamingFileAndLine) {
   Scratch s("garbled_tables");
   const std::string enable = kCell + ":SLEEP_B->Q";

@@ -8,15 +8,20 @@ against it, so every number in its Liberty traces to one of its own runs.
 The plan is architecture.md in the shared folder; the findings against it and
 what covers each are in [REVIEW.md](REVIEW.md).
 
-State: the five combinational cells of the first release at tt (plain
-view). `lpflow_clkinvkapwr_2` (one stage), `lpflow_clkbufkapwr_8` (two
-stages), `lpflow_inputiso1p_1` and `lpflow_inputiso0n_1` (two stages, each
-arc with its `when`) are in the library: each arc's four tables are predicted
-by a current-source surrogate from 10 transient points and one DC sweep per
-stage, and `verify --dense` holds every unseen written point and cell centre
-to 5% or 2 ps against a direct ngspice run. `lpflow_isobufsrc_4` is left out
-and listed in `signoff/pending` with its measured error: its SLEEP->X arc
-misses. The latch, the extracted view and the other corners are not built
+State: the six cells of the first release at tt (plain view).
+`lpflow_clkinvkapwr_2` (one stage), `lpflow_clkbufkapwr_8` (two stages),
+`lpflow_inputiso1p_1` and `lpflow_inputiso0n_1` (two stages, each arc with
+its `when`) and the isolation latch `lpflow_inputisolatch_1` (its latch
+group, D->Q when SLEEP_B, SLEEP_B->Q `rising_edge`, setup, hold and pulse
+width) are in the library. Each combinational arc's four tables are
+predicted by a current-source surrogate from 10 transient points and one DC
+sweep per stage; the latch's two arcs by a node graph of the devices' DC
+and capacitance tables from the same 10 points; and `verify --dense` holds
+every unseen written point and cell centre to 5% or 2 ps against a direct
+ngspice run. The latch's constraint tables are bisection results, each
+written value checked by a fresh trial on each side. `lpflow_isobufsrc_4`
+is left out and listed in `signoff/pending` with its measured error: its
+SLEEP->X arc misses. The extracted view and the other corners are not built
 yet; `signoff/pending` lists each part not built.
 
 ## On a fresh machine
@@ -71,10 +76,10 @@ Every command reads and writes one work folder, `build/obra/` (`--work`).
   active-low enable), and the constraints `setup_falling`, `hold_falling`
   and the enable's `min_pulse_width`, each checked against the kit's group.
   Devices that the static levels hold off are pruned before the netlist is
-  split, so the data arc is a chain of stages; the enable arc, whose path
-  holds the feedback loop, is a node graph whose branch tables plan lists
-  (one DC table per group of series branches into a node, over at most two
-  switching gates and the node). `tt`, `ss`, `ff` are short for `tt_025C_1v80`,
+  split; both latch arcs are node graphs whose branch tables plan lists (one
+  DC table per group of series branches into a node, over at most two
+  switching gates and the node) with their device groups for the
+  capacitance tables (at most 100,000 small-signal runs). `tt`, `ss`, `ff` are short for `tt_025C_1v80`,
   `ss_100C_1v40`, `ff_n40C_1v95`. An unknown kit, corner or cell is an error
   naming the known ones, and nothing is written.
 - `run` renders `templates/arc.sp` (two transients per point, one per input
@@ -92,7 +97,8 @@ Every command reads and writes one work folder, `build/obra/` (`--work`).
   closing it, changing D while closed and opening it with the point's slew;
   a Q that was not within 10% of the opposite rail before the opening edge
   fails the point), `templates/branch.sp` (the node graph's DC tables, from
-  a subcircuit of each table's devices alone) and `templates/constraint.sp`
+  a subcircuit of each table's devices alone), `templates/cap.sp` (their
+  capacitance tables) and `templates/constraint.sp`
   (setup, hold and pulse width by bisection inside `.control`, one run per
   table and data edge: the bracket checked at both ends first, an
   unbracketed grid point a failed run, then a fixed count of steps to 1 ps;
@@ -102,11 +108,14 @@ Every command reads and writes one work folder, `build/obra/` (`--work`).
 - `fit` fits each arc's current-source form (architecture section 5: the
   stage's DC current, its node and Miller capacitances as exp(theta), fitted
   by Levenberg-Marquardt to all four quantities of the budget points) and
-  its Gaussian-process residual. The node graph of an enable arc fits a
-  capacitance and a Miller capacitance for each node on the path from the
-  enable to the output, and one factor, bounded to 1/4 .. 4, of the device
-  estimate of each node off it; its state before the edge is the DC solution
-  nearest the preset's levels. `obra fit` prints each parameter by name. It judges no accuracy; a fit fails only on
+  its Gaussian-process residual. A latch's arcs are node graphs: every net
+  that switches is a state, its current the sum of its branch tables, and
+  its capacitances the devices' own small-signal matrices (`templates/cap.sp`:
+  an AC run at every point of a grid over each device group's nets, 0.1 V
+  steps for two nets and 0.2 V for three), taken at the state of every
+  integration step; the fit keeps one factor of them, bounded to 1/4 .. 4.
+  The state before the edge is the DC solution nearest the preset's levels.
+  `obra fit` prints each parameter by name and flags one at its limit. It judges no accuracy; a fit fails only on
   non-physical output, and the arc is left out.
 - `write` writes `lib/<view>/<corner>/cells/<cell>.lib`, `header.lib`,
   `grid.tsv` and `left_out.tsv`. A latch gets its `latch` group, `clock :

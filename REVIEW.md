@@ -24,7 +24,7 @@ Test names are GoogleTest `Suite.Test` in tests/unit/ (`make check`).
 | B5 | growth multiplies CI time | one signoff configuration per corner | not yet: corners |
 | P1 | no closed form holds 5% / 2 ps | `make study` (reports/fit_study.md): on the dense fixtures of clkinvkapwr_2 and clkbufkapwr_8 with the plan's 10 points, the surrogate fails 0 of 1,212 and 0 of 684 unseen checks, the closed-form baseline 287 and 185 (worst 11.08% and 15.91%); the baseline on its own truth: `ClosedForm.*` in fit_closed_form_test.cpp | covered |
 | P2 | multi-stage traps (start values, sweep range) | each node starts at its steady value for the input's starting level: `StageChain.TwoInvertersStartAtTheirSteadyLevels`; the Miller-coupled pair against the 2x2 answer: `StageChain.MillerCoupledPairMatchesTheTwoByTwoAnswer`; sweeps 0.4 V past each rail of voltage_map and a lookup outside them an error: `StageChain.LookupOutsideTheSweepFails`; stages from the netlist: `StagePath.*` and `Components.*` in netlist_stages_test.cpp; fixed starts from the device sizes (`Plan.BufferHasTwoStagesAndItsSweepVariant`), without which LM left clkbufkapwr_8's inner node past its sweep at 0.01 ns, 0.0218 pF; run: `make lib`, clkbufkapwr_8's 684 unseen checks within 5% / 2 ps | covered |
-| S1 | the latch is no stage chain | devices held off by static levels pruned before the split, dead-end components loads: `Prune.*`, `StagePath.KitLatchDataArcIsTwoStages`, `StagePath.CombinationalCellsKeepTheirStages`; the enable arc a node graph of branch tables with the feedback node as a state and its preset from the deck's sequence: `NodeGraph.KitLatchEnableArcOutputRises`, `NodeGraph.KitLatchEnableArcOutputFalls`, `BranchSubckt.*`, `GraphForm.*` (a chain as a graph equals the chain form; the preset picks a bistable pair's state); run: `make lib`, SLEEP_B->Q cell_rise and cell_fall within 1.2% at every unseen point | covered |
+| S1 | the latch is no stage chain | devices held off by static levels pruned before the split, dead-end components loads: `Prune.*`, `StagePath.KitLatchDataArcIsTwoStages`, `StagePath.CombinationalCellsKeepTheirStages`; both latch arcs are node graphs of branch tables with the feedback node a_629_21# as a state and the preset from the edge deck's sequence (the data arc from the related pin's level before its edge): `NodeGraph.KitLatchEnableArcOutputRises`, `NodeGraph.KitLatchEnableArcOutputFalls`, `BranchSubckt.*`, `GraphForm.*` (a chain as a graph equals the chain form; the preset picks a bistable pair's state); run: `make lib`, every unseen point of both latch arcs within 1.98% | covered |
 | S2 | the second edge did not start at the rail | two `tran` per point, each from its own operating point (templates/arc.sp): `ArcDeck.OneEdgeAloneEqualsTheSameEdgeInThePair` (within 0.1%, at 1.5 ns / 0.3955 pF); an unsettled run fails the point (`plan::unsettled`, 1% of the supply) | covered |
 | S3 | fixed-step RK4 on a stiff coupled system | capacitance matrix solved at every step, capacitances as exp(theta), step from the tables under a count limit: `StageChain.MillerCoupledPairMatchesTheTwoByTwoAnswer`, `StageChain.OnePicosecondNodeOverA17nsWindowStaysFiniteAndExact`, `StageChain.StepFollowsEachNodesOwnTimeConstant`, `StageChain.MillerTiedLightNodesGetAStepForTheirCommonMode`, `StageChain.TooFewStepsIsAFailureNotANumber`; sweep range from voltage_map +- 0.4 V (`Plan.InverterHasOneNegativeUnateArcOnTheWrittenGrid`) | covered |
 | S4 | the first work item was too large | split into issues 2 to 6 | covered by the issue split |
@@ -32,11 +32,11 @@ Test names are GoogleTest `Suite.Test` in tests/unit/ (`make check`).
 | extra | deck `.temp` | `ArcDeck.LoadIsWrittenInFaradsWithItsSuffix` (`.temp 25`), `ArcDeck.SsCornerRendersItsSectionAndTemperature` (`.temp 100`) | covered |
 | extra | KAPWR pg_pin (OpenSTA reads a cell without it without a word) | `Write.KapwrCellHasBackupPowerAndRelatedPowerPinKapwr` (pg_pin KAPWR backup_power; related_power_pin KAPWR on A and Y, derived from the netlist's pull-up) | covered |
 | extra | trigger edge of a rising_edge arc from timing_type | edge.sp and constraint.sp: `LatchDecks.ActiveLowEnableTurnsEveryLevelAndEdge`; derived from the latch group: `KitLatch.ActiveLowEnableOpensOnItsFallingEdge` | covered |
-| R1 | the enable arc needs more parameters than the budget | nodes off the path take a device estimate under one shared factor; the budget counts fitted parameters: `Plan.LatchHasATwoStageDataArcAGraphEnableArcAndThreeConstraints` (9 parameters, 10 points); an arc needing more than its budget still stops plan | partly: leaving such an arc out and planning the rest comes with issue 12 |
+| R1 | the enable arc needs more parameters than the budget | a latch arc's graph takes its devices' capacitance tables (N3) and fits one bounded factor of them, so it needs 2 points: `Plan.LatchArcsAreNodeGraphsWithCapacitanceGroupsAndThreeConstraints`; an arc needing more than its budget still stops plan | partly: leaving such an arc out and planning the rest comes with issue 12 |
 | N1 | the shared factor of the nodes off the path ran to 0.003 | the latch's feedback node became an 8 aF node: a 4 fs step, obra fit 3 min 20 s and obra write 5 min 30 s for one arc. The factor is now exp(B tanh(theta/B)), never beyond 1/4 or 4: `GraphForm.NodesOffThePathShareOneFactorOfTheirDeviceEstimate`; fit 35 s, write 10 s | covered |
 | N2 | ngspice's echo takes about ten thousand words | a two-axis branch table echoed as one line of 11,025 currents failed with "echo: too many args"; each line now holds the node's sweep at one gate setting: `ParsePoints.VectorMeasureTakesExactlyItsCount`; run: `make lib`, every branch table swept | covered |
-| N3 | the latch's Q fall transition misses at light loads | both delay arcs share the output inverter and the weakly driven node a_476_47#; the form's fall_transition error changes sign along the load (-4% at 1.3 to 3.4 fF, +4% at 9 fF) and the residual overshoots between the design's points. The enable arc's fit also leaves two parameters at their limits: the Miller capacitance of a_476_47# vanishes (5.7e-14 fF) and the shared factor sits at its bound of 1/4; `obra fit` names both (`Plan.FitParametersArePrintedByNameWithTheirLimits`) | open: the cell is left out and listed with its measured error |
-| N5 | inner nets of series stacks are no states | the architecture's series-stack rule makes them states with device capacitances; here each table holds its stack's inner net at DC. On D->Q the inner net a_381_369# of D's pull-up swings 0.5 to 1.8 V, and 0.5 fF more on it moves cell_fall 4.3% at 0.4286 ns, 0.5 fF (a review probe) | not yet: issue 12 (series stacks) |
+| N3 | the latch's Q fall transition missed at light loads with fitted constant capacitances | both delay arcs missed fall_transition on 8 and 10 unseen points (worst 7.71%); the fit left the Miller capacitance of a_476_47# vanished and the shared factor at its bound. A probe against ngspice waveforms found Q's own stage off by up to 11% even when fed the exact input, fixed by the devices' small-signal capacitance matrices over two voltages, not by one-voltage alpha C_dev(V) + beta (S5), and found that the feedback node and the pruned stacks still load a_476_47#. Both latch arcs are now node graphs whose capacitances are the devices' own dQ_i/dV_j (templates/cap.sp: AC at every point of a grid over each device group's nets), under one fitted factor (0.998 and 1.000): `GraphForm.ConstantCapacitanceTablesEqualTheFittedConstants`, `GraphForm.AVoltageDependentCapacitanceFollowsItsChargeLaw`, `GraphForm.OneFactorScalesEveryEntryOfItsTables`, `CapacitanceDeck.OutputInverterAndAThreeNetStack` (against hand AC runs), `NodeGraph.KitLatchDataArcKeepsTheFeedbackInverterAsALoad`, `Plan.LatchArcsAreNodeGraphsWithCapacitanceGroupsAndThreeConstraints`; run: `make lib`, worst unseen error 1.98%, `obra fit` names a parameter at its limit (`Plan.FitParametersArePrintedByNameWithTheirLimits`) | covered for the latch; the combinational cells keep the constant form |
+| N5 | inner nets of series stacks are no states | the architecture's series-stack rule makes them states with device capacitances; here each branch table holds its stack's inner net at DC and each capacitance table takes its charge quasi-statically. On D->Q, 0.5 fF more on the inner net a_381_369# moves cell_fall 4.3% at 0.4286 ns, 0.5 fF (a review probe); with the capacitance tables both latch arcs hold without it | not yet for isobufsrc_4: issue 12 (series stacks) |
 | N6 | verify tried one grid point per constraint table | a written setup table with rows 0 and 2 off by 0.5 ns still passed verify (a review probe). Every written value now gets its trial inside and outside: `LatchDecks.ChecksOfSeveralGridPointsShareOneGroup`, `ConstraintVerdict.*`; run: `make lib`, verify's constraint trials | covered |
 | N7 | a pulse narrower than its ramps was written | min_pulse_width accepted runt pulses that peak below the rail (0.179 ns at a 1.5 ns transition, peaking at 54% of the supply). A pulse now passes only when it is at least as wide as its full ramp: `ConstraintSearch.FindsNegativeConstraintsAndRefusesAMissingBracket` | covered |
 | N8 | a bisection that ended by its step count wrote a coarser value | the written value is now a failed grid point where the bracket is still wider than 1 ps: `ConstraintSearch.FindsNegativeConstraintsAndRefusesAMissingBracket` (`count_short`) | covered |
