@@ -1,6 +1,6 @@
 # verify: plain, tt_025C_1v80
 
-Run: 2026-12-20 17:18 UTC, commit 30af21e with uncommitted changes, `obra verify --dense -j 2 --work build/obra`
+Run: 2026-12-20 22:27 UTC, commit dfc5c26 with uncommitted changes, `obra verify --dense -j 6`
 
 ## Unseen points
 
@@ -40,6 +40,14 @@ Every written point but the fit's own, and every written cell's centre (the bili
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | cell_fall | 190 | 0 | 1.14 | 1.75 | 0.185946 ns, 0.0005 pF (point) | 0.21 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | rise_transition | 190 | 0 | 3.38 | 0.72 | 0.282311 ns, 0.0005 pF (point) | 0.27 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | fall_transition | 190 | 0 | 3.06 | 1.55 | 1.24399 ns, 0.00235698 pF (centre) | 0.61 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | cell_rise | 190 | 0 | 1.10 | 2.76 | 1.24399 ns, 0.000905225 pF (centre) | 0.08 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | cell_fall | 190 | 0 | 0.53 | 1.76 | 0.355464 ns, 0.000905225 pF (centre) | 0.15 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | rise_transition | 190 | 0 | 1.01 | 0.45 | 1.24399 ns, 0.000905225 pF (centre) | 0.11 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | fall_transition | 190 | 0 | 1.90 | 1.29 | 0.01 ns, 0.00556026 pF (point) | 0.43 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | cell_rise | 171 | 0 | 0.80 | 1.69 | 1.24399 ns, 0.000905225 pF (centre) | 0.10 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | cell_fall | 171 | 0 | 0.84 | 4.22 | 1.24399 ns, 0.0427127 pF (centre) | 0.11 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | rise_transition | 171 | 0 | 1.80 | 0.46 | 0.15421 ns, 0.000905225 pF (centre) | 0.14 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | fall_transition | 171 | 0 | 1.98 | 1.35 | 0.01 ns, 0.00556026 pF (point) | 0.43 |
 
 ## Against the kit
 
@@ -55,8 +63,10 @@ Relative error `|ours - kit| / |kit|` at each kit grid point of the same corner,
 | sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A | 12.43 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 13.68 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B | 13.06 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1:D->Q:SLEEP_B | 14.03 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1:SLEEP_B->Q | 19.27 |
 
-Library median: 13.18% over 1568 entries.
+Library median: 13.93% over 1960 entries.
 
 Entries per bin of the relative error, by arc class:
 
@@ -64,8 +74,10 @@ Entries per bin of the relative error, by arc class:
 |---|---|--:|--:|--:|--:|--:|--:|
 | combinational negative_unate | delay | 39 | 51 | 29 | 50 | 22 | 5 |
 | combinational negative_unate | transition | 34 | 61 | 44 | 34 | 23 | 0 |
-| combinational positive_unate | delay | 71 | 126 | 135 | 193 | 63 | 0 |
-| combinational positive_unate | transition | 29 | 110 | 155 | 179 | 115 | 0 |
+| combinational positive_unate | delay | 85 | 150 | 157 | 227 | 67 | 0 |
+| combinational positive_unate | transition | 37 | 130 | 183 | 206 | 130 | 0 |
+| rising_edge non_unate | delay | 7 | 5 | 6 | 39 | 41 | 0 |
+| rising_edge non_unate | transition | 9 | 19 | 26 | 23 | 21 | 0 |
 
 ## Simulation count per arc
 
@@ -81,6 +93,8 @@ The method's cost, information only: saved = kit-grid brute force - fit points.
 | sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A | 10 | 1 | 49 | 39 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 10 | 2 | 49 | 39 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B | 10 | 2 | 49 | 39 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1:D->Q:SLEEP_B | 10 | 8 | 49 | 39 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1:SLEEP_B->Q | 10 | 18 | 49 | 39 |
 
 The check's cost, not the method's: verify's direct runs.
 
@@ -94,12 +108,14 @@ The check's cost, not the method's: verify's direct runs.
 | sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A | 156 | 132 | 288 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 99 | 80 | 179 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B | 110 | 90 | 200 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1:D->Q:SLEEP_B | 110 | 90 | 200 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1:SLEEP_B->Q | 100 | 81 | 181 |
 
-Wall time of verify's direct runs, all arcs in one pool, cache hits included: 1.9 s.
+Wall time of verify's direct runs, all arcs in one pool, cache hits included: 2.6 s.
 
 ## Cells
 
-4 listed in cells.list, 1 left out.
+5 listed in cells.list, 1 left out.
 
 | cell | cells.list | worst |
 |---|---|---|
@@ -108,3 +124,27 @@ Wall time of verify's direct runs, all arcs in one pool, cache hits included: 1.
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | listed | worst unseen error 3.02% (1.24 ps) at SLEEP->X:!A fall_transition 0.01 ns, 0.00345385 pF (point) |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | left out | worst unseen error 13.44% (5.25 ps) at SLEEP->X:A rise_transition 0.185946 ns, 0.0005 pF (point), 32 unseen points miss |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | listed | worst unseen error 3.91% (1.91 ps) at SLEEP_B->X:A fall_transition 1.24399 ns, 0.00235698 pF (centre) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | listed | worst unseen error 1.98% (1.35 ps) at SLEEP_B->Q fall_transition 0.01 ns, 0.00556026 pF (point) |
+
+## Constraints
+
+Setup, hold and pulse width are bisection results (templates/constraint.sp) and are not bisected again. Every written value gets one fresh trial on each side, moved by max(5%, 2 ps): inside must pass and outside must fail (a pulse width, written as the larger of its two data levels' widths: inside for both, outside for at least one).
+
+| cell | constraint | table | data | values | inside pass | outside fail | first that does not hold (a pulse width level passing outside where the other fails counts as holding) |
+|---|---|---|---|--:|--:|--:|---|
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D:setup_falling | rise_constraint | rise | 9 | 9 | 9 | - |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D:setup_falling | fall_constraint | fall | 9 | 9 | 9 | - |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D:hold_falling | rise_constraint | rise | 9 | 9 | 9 | - |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D:hold_falling | fall_constraint | fall | 9 | 9 | 9 | - |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B:min_pulse_width | rise_constraint | rise | 3 | 3 | 2 | - |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B:min_pulse_width | rise_constraint | fall | 3 | 3 | 3 | - |
+
+Against the kit's table of the same corner at its grid points (absolute difference; the values lie near zero, where a relative error says little).
+
+| cell | constraint | table | entries | median ps | worst ps |
+|---|---|---|--:|--:|--:|
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D:setup_falling | fall_constraint | 9 | 132.97 | 176.57 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D:setup_falling | rise_constraint | 9 | 17.25 | 44.26 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D:hold_falling | fall_constraint | 9 | 59.31 | 74.17 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D:hold_falling | rise_constraint | 9 | 23.42 | 65.87 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B:min_pulse_width | rise_constraint | 3 | 0.78 | 145.91 |
