@@ -5,7 +5,10 @@
 * small-signal run per net drives that net with 1 V and the others with none.
 * The charge per volt that net i takes when net j moves is then
 * C(i, j) = -Im(i(Vaxis_i)) / (2 pi f): ngspice's own charge model,
-* linearised at that DC point. f is far below the devices' own bandwidth.
+* linearised at that DC point. At 1 MHz an inner net of a weakly-on stack
+* still follows only in part (C(a_476_47#, D) of the latch is -0.30 fF at
+* 1 kHz and -0.20 fF at 1 MHz); held nets are ideal sources here. A sample on
+* a rail is taken 1 mV inside it.
 * Each line echoes one run: e<j>p<point> and the column C(1..n, j).
 .lib "{models}" {section}
 .include "{netlist}"

@@ -61,11 +61,57 @@ double GridTable::at(const double* v) const {
   return sum;
 }
 
+GridTable::Stencil GridTable::stencil(const double* v) const {
+  int cell[3];
+  double frac[3];
+  for (int d = 0; d < dims; ++d) {
+    const double u = (v[d] - v0) / dv;
+    if (!(u >= -1e-9 && u <= (n - 1) + 1e-9)) {
+      std::string at_text;
+      for (int e = 0; e < dims; ++e) at_text += (e ? ", " : "") + num(v[e]);
+      throw FitError("table '" + name + "': lookup at (" + at_text + ") V is outside the sweep " + num(v0) + ".." + num(v_max()) + " V");
+    }
+    const double c = std::clamp(u, 0.0, static_cast<double>(n - 1));
+    cell[d] = std::min(static_cast<int>(c), n - 2);
+    frac[d] = c - cell[d];
+  }
+  Stencil s;
+  const size_t nn = static_cast<size_t>(n);
+  for (int corner = 0; corner < (1 << dims); ++corner) {
+    size_t offset = 0;
+    double weight = 1;
+    for (int d = 0; d < dims; ++d) {
+      const int up = (corner >> (dims - 1 - d)) & 1;
+      offset = offset * nn + static_cast<size_t>(cell[d] + up);
+      weight *= up ? frac[d] : 1 - frac[d];
+    }
+    s.offset[s.count] = offset;
+    s.weight[s.count] = weight;
+    ++s.count;
+  }
+  return s;
+}
+
+double GridTable::at(const Stencil& s) const {
+  double sum = 0;
+  for (int k = 0; k < s.count; ++k) sum += s.weight[k] * current[s.offset[k]];
+  return sum;
+}
+
+double GridTable::least() const {
+  if (!least_known_) {
+    least_ = current.empty() ? 0.0 : *std::min_element(current.begin(), current.end());
+    least_known_ = true;
+  }
+  return least_;
+}
+
 double GridTable::max_abs_slope() const {
+  if (slope_ >= 0) return slope_;
   double m = 0;
   for (size_t k = 0; k + 1 < current.size(); ++k)
     if ((k + 1) % static_cast<size_t>(n) != 0) m = std::max(m, std::fabs(current[k + 1] - current[k]) / dv);
-  return m;
+  return slope_ = m;
 }
 
 GridTable GridTable::sample(std::string name, int dims, double lo, double hi, double step,

@@ -131,11 +131,13 @@ void add_tables(const GraphForm::Variant& var, const std::vector<double>& factor
     const auto& table = var.caps[t];
     const size_t k = table.nets.size();
     for (size_t a = 0; a < k; ++a) at[a] = table.nets[a] == GraphForm::kInput ? vin : v[table.nets[a]];
+    // Every entry of a table shares its grid: the corners and weights once.
+    GridTable::Stencil stencil = table.entries.front().stencil(at);
     for (size_t i = 0; i < k; ++i) {
       const int row = table.nets[i];
       if (row == GraphForm::kInput) continue;
       for (size_t j = 0; j < k; ++j) {
-        const double value = factors[t] * table.entries[i * k + j].at(at);
+        const double value = factors[t] * table.entries[i * k + j].at(stencil);
         const int col = table.nets[j];
         if (col == GraphForm::kInput) b[row] -= value;
         else m(row, col) += value;
@@ -198,8 +200,8 @@ double GraphForm::step_s(const std::vector<double>& theta, bool output_rises, do
   const Eigen::Index n = m.rows();
   // A capacitance table adds the least of its self capacitances over its
   // grid, so the step holds wherever the state goes. Its couplings are left
-  // out; a step they made unstable ends in a voltage that is not finite,
-  // which fails the point.
+  // out; a step they made unstable ends in a voltage that is not finite or
+  // in a lookup outside a sweep, and either fails the point.
   const Variant& var = output_rises ? rise : fall;
   const std::vector<double> factors = table_factors(var, theta);
   for (size_t t = 0; t < var.caps.size(); ++t) {
@@ -208,8 +210,7 @@ double GraphForm::step_s(const std::vector<double>& theta, bool output_rises, do
     for (size_t i = 0; i < k; ++i) {
       const int row = table.nets[i];
       if (row == kInput) continue;
-      const auto& values = table.entries[i * k + i].current;
-      m(row, row) += factors[t] * std::max(0.0, *std::min_element(values.begin(), values.end()));
+      m(row, row) += factors[t] * std::max(0.0, table.entries[i * k + i].least());
     }
   }
   // As ChainForm::step_s: the largest row sum of G^1/2 M^-1 G^1/2 bounds the
@@ -298,6 +299,7 @@ EdgeResult GraphForm::simulate(const std::vector<double>& theta, const Edge& e, 
 
     Eigen::VectorXd current(n), k1(n), k2(n), k3(n), k4(n), tmp(n), b_now(n);
     Eigen::MatrixXd m_now(n, n);
+    Eigen::PartialPivLU<Eigen::MatrixXd> lu(n);  // allocated once, refactorised at every stage
     auto derivative = [&](double vin, double slope, const Eigen::VectorXd& x, Eigen::VectorXd& out) {
       node_currents(var, vin, x, current);
       if (!tabled) {
@@ -309,7 +311,8 @@ EdgeResult GraphForm::simulate(const std::vector<double>& theta, const Edge& e, 
       b_now = b;
       add_tables(var, factors, vin, x, m_now, b_now);
       current += b_now * slope;
-      out = m_now.partialPivLu().solve(current);
+      lu.compute(m_now);
+      out = lu.solve(current);
     };
 
     OutputCrossings out(th, e.output_rises);

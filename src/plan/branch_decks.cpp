@@ -1,6 +1,7 @@
 #include "plan/branch_decks.h"
 
 #include <algorithm>
+#include <set>
 #include <stdexcept>
 
 #include "plan/deck_parts.h"
@@ -104,7 +105,15 @@ jobs::DeckGroup capacitance_group(const Plan& plan, const BranchTable& b, const 
   std::string axis_sources;
   for (int a = 1; a <= n; ++a) axis_sources += (a > 1 ? "\n" : "") + std::string("Vaxis") + std::to_string(a) + " " + nets[a - 1] + " 0 0 ac 0";
 
-  // One loop per axis, then one small-signal run per axis at the point.
+  // One loop per axis, then one small-signal run per axis at the point. A
+  // sample that falls on a rail is taken 1 mV inside it: with a net at a
+  // rail, the devices between them sit at Vds = 0, where the model swaps
+  // drain and source and its capacitances jump (X1/X6's C(Q,Q) is 1.25 fF
+  // just below 1.8 V and 0.74 fF just above), and which side a grid point
+  // lands on would follow the rounding of vlow + i * vstep.
+  std::set<double> rails;
+  for (const auto& [name, level] : c.voltage_map) rails.insert(level);
+  const double top = rails.empty() ? 0.0 : *rails.rbegin();
   const std::string count = std::to_string(b.count);
   std::string sweep, indent;
   std::string point = "i1";
@@ -114,8 +123,14 @@ jobs::DeckGroup capacitance_group(const Plan& plan, const BranchTable& b, const 
     sweep += indent + "let " + i + " = 0\n";
     sweep += indent + "while " + i + " < " + count + "\n";
     indent += "  ";
-    sweep += indent + "let v" + std::to_string(a) + " = " + volts(b.vlow) + " + " + i + " * " + volts(b.vstep) + "\n";
-    sweep += indent + "alter Vaxis" + std::to_string(a) + " dc = v" + std::to_string(a) + "\n";
+    const std::string v = "v" + std::to_string(a);
+    sweep += indent + "let " + v + " = " + volts(b.vlow) + " + " + i + " * " + volts(b.vstep) + "\n";
+    for (double r : rails) {
+      sweep += indent + "if abs(" + v + " - " + volts(r) + ") < 1e-6\n";
+      sweep += indent + "  let " + v + " = " + volts(r == top ? r - 1e-3 : r + 1e-3) + "\n";
+      sweep += indent + "end\n";
+    }
+    sweep += indent + "alter Vaxis" + std::to_string(a) + " dc = " + v + "\n";
   }
   sweep += indent + "let point = " + point + "\n";
   sweep += indent + "set name = \"$&point\"\n";

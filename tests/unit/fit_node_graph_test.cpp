@@ -99,6 +99,24 @@ TEST(GridTable, TrilinearOffTheGridInEveryAxis) {
   EXPECT_DOUBLE_EQ(t.current[7], 112);   // (1, 1, 1)
 }
 
+TEST(GridTable, AStencilGivesTheSameValueForEveryTableOnItsGrid) {
+  // Two tables on one 3-D grid, their corners all different.
+  GridTable a = GridTable::sample("a", 3, 0.0, 1.0, 0.5, [](const double* v) { return 100 * v[0] + 10 * v[1] + v[2] + v[0] * v[1] * v[2]; });
+  GridTable b = GridTable::sample("b", 3, 0.0, 1.0, 0.5, [](const double* v) { return 7 * v[0] * v[0] - 3 * v[1] + 2 * v[2] * v[0]; });
+  for (const auto& at : {std::vector<double>{0.3, 0.6, 0.9}, std::vector<double>{0.95, 0.55, 0.05}, std::vector<double>{1.0, 1.0, 1.0}}) {
+    const GridTable::Stencil s = a.stencil(at.data());
+    EXPECT_EQ(s.count, 8);
+    EXPECT_DOUBLE_EQ(a.at(s), a.at(at.data()));
+    EXPECT_DOUBLE_EQ(b.at(s), b.at(at.data()));
+  }
+  GridTable c = GridTable::sample("c", 2, 0.0, 1.0, 0.5, [](const double* v) { return 3 * v[0] - v[1] + v[0] * v[1]; });
+  const double at2[2] = {0.7, 0.2};
+  EXPECT_EQ(c.stencil(at2).count, 4);
+  EXPECT_DOUBLE_EQ(c.at(c.stencil(at2)), c.at(at2));
+  const double past[2] = {0.7, 1.0 + 1e-6};
+  EXPECT_THROW(c.stencil(past), FitError);
+}
+
 TEST(GridTable, SlopeAlongTheNodeAxisOnly) {
   // Steep along the gate (100 A/V), gentle along the node (3 A/V).
   GridTable t = GridTable::sample("slopes", 2, 0.0, 1.0, 0.5, [](const double* v) { return 100 * v[0] + 3 * v[1]; });

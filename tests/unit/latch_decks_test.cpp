@@ -719,3 +719,15 @@ TEST(CapacitanceDeck, GarbledOrMissingValuesFailThePoint) {
   lone.gates.clear();
   EXPECT_THROW(plan::capacitance_group(p, lone, templates()), std::runtime_error);
 }
+
+// A grid point on a rail is sampled 1 mV inside it, where the devices between
+// the net and that rail are off Vds = 0 (the model's drain-source swap).
+TEST(CapacitanceDeck, SamplesOnARailAreTakenInsideIt) {
+  fs::path d = test::scratch("latch_decks", "capacitance_rails");
+  plan::Plan p = latch_plan(d);
+  const plan::BranchTable t = latch_group(p, d, "c1", {"Q", {"a_476_47#"}, {}, {"X1", "X6"}}, 27, 0.1);
+  const std::string stanza = plan::capacitance_group(p, t, templates()).points[0].stanza;
+  for (const char* line : {"if abs(v1 - 0) < 1e-6", "  let v1 = 0.001", "if abs(v1 - 1.8) < 1e-6", "  let v1 = 1.799",
+                           "if abs(v2 - 1.8) < 1e-6", "  let v2 = 1.799", "alter Vaxis2 dc = v2"})
+    EXPECT_NE(stanza.find(line), std::string::npos) << line << "\n" << stanza;
+}

@@ -42,3 +42,7 @@ Test names are GoogleTest `Suite.Test` in tests/unit/ (`make check`).
 | N8 | a bisection that ended by its step count wrote a coarser value | the written value is now a failed grid point where the bracket is still wider than 1 ps: `ConstraintSearch.FindsNegativeConstraintsAndRefusesAMissingBracket` (`count_short`) | covered |
 | N9 | a latch group's clear or preset was dropped | the kit's dlrtp_1 failed on an unrelated pin; a clear or preset is now refused by name: `KitLatch.AClearOrPresetIsRefusedByName` | covered |
 | N4 | a PWL whose time points do not increase only warns | ngspice runs on with a broken waveform; "non-increasing" is a trouble word of the measures parser: `ParsePoints.EveryTroubleWordFails` | covered |
+| N10 | capacitance samples on a rail fell on the model's drain-source swap | X1/X6's C(Q,Q) is 1.25 fF just below 1.8 V and 0.74 fF just above, and the grid point "1.8" came out as 1.8 + 2e-16 (a second review, against transient ramps); a sample on a rail is now taken 1 mV inside it: `CapacitanceDeck.SamplesOnARailAreTakenInsideIt`; run: `make lib`, the latch's worst unseen error 1.98% before, 2.23% after | covered |
+| N11 | the 0.2 V grid of three-net capacitance tables is coarse | along a_629_21# in X0/X3 interpolation misses up to 26% of a coupling; at 0.1 V the latch's verify errors moved by 0.02 points at most, but 137,000 small-signal runs pass the limit of 100,000 | open: no check compares a table with a finer grid; named in the closing note |
+| N12 | the step rule takes only the tables' least self capacitances | their couplings are left out and the matrix is not checked to be positive definite; on the latch its symmetric part's least eigenvalue stays at 0.40 fF or more over 4,000 random states (a second review), and an unstable step ends in a non-finite voltage or a lookup outside a sweep, failing the point | open: a check of the matrix is not built |
+| N13 | a capacitance group over one net is refused | a device whose only signal net is one node is a grounded capacitance, but plan refuses the cell; no cell of the six has one | open: not built |
