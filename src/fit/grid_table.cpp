@@ -28,38 +28,7 @@ void GridTable::validate() const {
     if (!std::isfinite(current[k])) fail("current number " + std::to_string(k) + " is not finite");
 }
 
-double GridTable::at(const double* v) const {
-  int cell[3];
-  double frac[3];
-  for (int d = 0; d < dims; ++d) {
-    const double u = (v[d] - v0) / dv;
-    // A rounding error of a billionth of a step at either end is still inside.
-    if (!(u >= -1e-9 && u <= (n - 1) + 1e-9)) {
-      std::string at_text;
-      for (int e = 0; e < dims; ++e) at_text += (e ? ", " : "") + num(v[e]);
-      throw FitError("branch table '" + name + "': lookup at (" + at_text + ") V is outside the sweep " + num(v0) + ".." +
-                     num(v_max()) + " V");
-    }
-    const double c = std::clamp(u, 0.0, static_cast<double>(n - 1));
-    cell[d] = std::min(static_cast<int>(c), n - 2);  // the last grid point belongs to the last interval
-    frac[d] = c - cell[d];
-  }
-  const size_t nn = static_cast<size_t>(n);
-  if (dims == 2) {
-    const double* r0 = &current[cell[0] * nn + cell[1]];
-    const double* r1 = r0 + nn;
-    const double f = frac[1];
-    return (1 - frac[0]) * ((1 - f) * r0[0] + f * r0[1]) + frac[0] * ((1 - f) * r1[0] + f * r1[1]);
-  }
-  double sum = 0;
-  for (int a = 0; a < 2; ++a)
-    for (int b = 0; b < 2; ++b) {
-      const double* r = &current[((cell[0] + a) * nn + (cell[1] + b)) * nn + cell[2]];
-      const double w = (a ? frac[0] : 1 - frac[0]) * (b ? frac[1] : 1 - frac[1]);
-      sum += w * ((1 - frac[2]) * r[0] + frac[2] * r[1]);
-    }
-  return sum;
-}
+double GridTable::at(const double* v) const { return at(stencil(v)); }
 
 GridTable::Stencil GridTable::stencil(const double* v) const {
   int cell[3];
@@ -69,7 +38,7 @@ GridTable::Stencil GridTable::stencil(const double* v) const {
     if (!(u >= -1e-9 && u <= (n - 1) + 1e-9)) {
       std::string at_text;
       for (int e = 0; e < dims; ++e) at_text += (e ? ", " : "") + num(v[e]);
-      throw FitError("table '" + name + "': lookup at (" + at_text + ") V is outside the sweep " + num(v0) + ".." + num(v_max()) + " V");
+      throw FitError("branch table '" + name + "': lookup at (" + at_text + ") V is outside the sweep " + num(v0) + ".." + num(v_max()) + " V");
     }
     const double c = std::clamp(u, 0.0, static_cast<double>(n - 1));
     cell[d] = std::min(static_cast<int>(c), n - 2);
