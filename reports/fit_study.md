@@ -1,6 +1,6 @@
 # Fit study: the surrogate and the closed-form baseline
 
-Run: 2026-12-20 22:36 UTC, commit 45363fc, `./build/study/study --work build/obra --design spread first --budget 10 8 6 --report reports/fit_study.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv tests/study/lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv`
+Run: 2026-12-20 23:18 UTC, commit 1a539fb, `./build/study/study --work build/obra --design spread first --budget 10 8 6 --report reports/fit_study.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv tests/study/lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv`
 
 The fixtures (tests/study/, `make fixtures`) are verify's dense direct runs of the arcs whose unseen points verify reports: nothing here is held out. The plan's point design and residual were chosen on these same arcs, so no arc here is one they were not tuned on. Each model is refitted on the 10 fit points per arc of the point design `spread` (obra plan --explain), its tables written on the fixture's grid as Liberty holds them (7 significant digits), and every other row judged as verify judges it: the written value at a point, the bilinear value STA reads at a cell centre; failing is beyond 5% or 2 ps, whichever is larger. Worst: the check nearest its limit.
 
@@ -22,9 +22,9 @@ Surrogate: the current-source form with its Gaussian-process residual (architect
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | 10 | 760 | 137 | 20.88 | 5.30 | fall_transition 0.282311 ns, 0.0005 pF (point) | 1.77 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | 10 | 844 | 0 | 3.02 | 1.24 | fall_transition 0.01 ns, 0.00345385 pF (point) | 0.38 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | 10 | 844 | 131 | 12.14 | 27.72 | cell_fall 0.01 ns, 0.0147165 pF (point) | 1.54 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | 10 | 760 | 0 | 1.90 | 1.29 | fall_transition 0.01 ns, 0.00556026 pF (point) | 0.17 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | 10 | 760 | 0 | 2.20 | 1.49 | fall_transition 0.01 ns, 0.00556026 pF (point) | 0.18 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | baseline | 10 | 760 | 217 | 15.31 | 8.94 | fall_transition 0.01 ns, 0.00343455 pF (point) | 2.59 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | 10 | 684 | 0 | 1.98 | 1.35 | fall_transition 0.01 ns, 0.00556026 pF (point) | 0.18 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | 10 | 684 | 0 | 2.23 | 1.51 | fall_transition 0.01 ns, 0.00556026 pF (point) | 0.19 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | 10 | 684 | 214 | 15.40 | 8.98 | fall_transition 0.01 ns, 0.00343455 pF (point) | 2.53 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | 10 | 684 | 0 | 4.42 | 2.90 | fall_transition 0.650743 ns, 0.0318771 pF (point) | 0.36 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | 10 | 684 | 87 | 10.68 | 15.05 | cell_fall 0.01 ns, 0.0318771 pF (point) | 1.63 |
@@ -83,18 +83,18 @@ Surrogate: the current-source form with its Gaussian-process residual (architect
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | cell_fall | 211 | 71 | 12.14 | 27.72 | 0.01 ns, 0.0147165 pF (point) | 3.75 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | rise_transition | 211 | 1 | 6.58 | 2.09 | 0.819364 ns, 0.000907065 pF (centre) | 0.76 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | fall_transition | 211 | 52 | 9.71 | 4.93 | 0.01 ns, 0.00559934 pF (point) | 3.00 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | cell_rise | 190 | 0 | 1.10 | 2.76 | 1.24399 ns, 0.000905225 pF (centre) | 0.08 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | cell_fall | 190 | 0 | 0.53 | 1.76 | 0.355464 ns, 0.000905225 pF (centre) | 0.15 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | rise_transition | 190 | 0 | 1.01 | 0.45 | 1.24399 ns, 0.000905225 pF (centre) | 0.11 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | fall_transition | 190 | 0 | 1.90 | 1.29 | 0.01 ns, 0.00556026 pF (point) | 0.43 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | cell_rise | 190 | 0 | 1.11 | 2.78 | 1.24399 ns, 0.000905225 pF (centre) | 0.10 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | cell_fall | 190 | 0 | 0.47 | 1.82 | 0.53968 ns, 0.000905225 pF (centre) | 0.14 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | rise_transition | 190 | 0 | 2.04 | 0.44 | 0.122474 ns, 0.0005 pF (point) | 0.15 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | fall_transition | 190 | 0 | 2.20 | 1.49 | 0.01 ns, 0.00556026 pF (point) | 0.48 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | baseline | cell_rise | 190 | 29 | 7.91 | 10.96 | 0.01 ns, 0.00556026 pF (point) | 2.07 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | baseline | cell_fall | 190 | 90 | 13.65 | 43.39 | 0.01 ns, 0.0145729 pF (point) | 4.78 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | baseline | rise_transition | 190 | 8 | 7.34 | 4.60 | 1.5 ns, 0.00212151 pF (point) | 1.40 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | baseline | fall_transition | 190 | 90 | 15.31 | 8.94 | 0.01 ns, 0.00343455 pF (point) | 4.77 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | cell_rise | 171 | 0 | 0.80 | 1.69 | 1.24399 ns, 0.000905225 pF (centre) | 0.10 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | cell_fall | 171 | 0 | 0.84 | 4.22 | 1.24399 ns, 0.0427127 pF (centre) | 0.11 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | rise_transition | 171 | 0 | 1.80 | 0.46 | 0.15421 ns, 0.000905225 pF (centre) | 0.14 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | fall_transition | 171 | 0 | 1.98 | 1.35 | 0.01 ns, 0.00556026 pF (point) | 0.43 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | cell_rise | 171 | 0 | 0.82 | 1.73 | 1.24399 ns, 0.000905225 pF (centre) | 0.10 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | cell_fall | 171 | 0 | 0.85 | 3.75 | 0.0878035 ns, 0.0427127 pF (centre) | 0.10 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | rise_transition | 171 | 0 | 2.07 | 0.53 | 0.15421 ns, 0.000905225 pF (centre) | 0.19 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | fall_transition | 171 | 0 | 2.23 | 1.51 | 0.01 ns, 0.00556026 pF (point) | 0.45 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | cell_rise | 171 | 26 | 6.62 | 15.51 | 0.15421 ns, 0.00728094 pF (centre) | 2.56 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | cell_fall | 171 | 97 | 12.02 | 42.59 | 0.0878035 ns, 0.0190826 pF (centre) | 5.73 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | rise_transition | 171 | 0 | 2.28 | 3.06 | 0.819364 ns, 0.0117872 pF (centre) | 1.30 |
@@ -128,8 +128,8 @@ Unseen checks failing per arc (of the unseen checks), worst error, for every des
 | spread | 10 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | 760 | 0 | 3.06 | 104 | 11.75 |
 | spread | 10 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 760 | 0 | 2.63 | 137 | 20.88 |
 | spread | 10 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | 844 | 0 | 3.02 | 131 | 12.14 |
-| spread | 10 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | 760 | 0 | 1.90 | 217 | 15.31 |
-| spread | 10 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | 684 | 0 | 1.98 | 214 | 15.40 |
+| spread | 10 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | 760 | 0 | 2.20 | 217 | 15.31 |
+| spread | 10 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | 684 | 0 | 2.23 | 214 | 15.40 |
 | spread | 10 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 684 | 0 | 4.42 | 87 | 10.68 |
 | spread | 10 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | 1112 | 32 | 13.44 | 137 | 13.36 |
 | spread | 8 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | 692 | 0 | 3.96 | 198 | 17.37 |
@@ -138,8 +138,8 @@ Unseen checks failing per arc (of the unseen checks), worst error, for every des
 | spread | 8 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | 768 | 0 | 2.71 | 169 | 14.61 |
 | spread | 8 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 768 | 0 | 2.41 | 235 | 16.02 |
 | spread | 8 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | 852 | 0 | 4.28 | 225 | 15.15 |
-| spread | 8 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | 768 | 0 | 2.21 | 252 | 18.24 |
-| spread | 8 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | 692 | 0 | 2.32 | 222 | 18.72 |
+| spread | 8 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | 768 | 0 | 2.54 | 252 | 18.24 |
+| spread | 8 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | 692 | 0 | 2.59 | 222 | 18.72 |
 | spread | 8 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 692 | 0 | 3.74 | 100 | 13.12 |
 | spread | 8 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | 1120 | 78 | 15.27 | 389 | 189.57 |
 | spread | 6 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | 700 | 1 | 5.25 | 215 | 17.29 |
@@ -148,8 +148,8 @@ Unseen checks failing per arc (of the unseen checks), worst error, for every des
 | spread | 6 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | 776 | 0 | 2.49 | 209 | 16.39 |
 | spread | 6 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 776 | 0 | 2.41 | 266 | 15.64 |
 | spread | 6 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | 860 | 0 | 4.57 | 261 | 14.23 |
-| spread | 6 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | 776 | 0 | 1.72 | 268 | 19.29 |
-| spread | 6 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | 700 | 0 | 1.57 | 228 | 21.00 |
+| spread | 6 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | 776 | 0 | 1.78 | 268 | 19.29 |
+| spread | 6 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | 700 | 0 | 1.80 | 228 | 21.00 |
 | spread | 6 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 700 | 0 | 3.26 | 103 | 13.00 |
 | spread | 6 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | 1128 | 133 | 18.07 | 360 | 264.69 |
 | first | 10 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | 684 | 10 | 6.77 | 185 | 15.91 |
@@ -158,8 +158,8 @@ Unseen checks failing per arc (of the unseen checks), worst error, for every des
 | first | 10 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | 760 | 2 | 5.03 | 72 | 11.32 |
 | first | 10 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 760 | 12 | 5.61 | 169 | 13.38 |
 | first | 10 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | 844 | 4 | 5.43 | 155 | 13.59 |
-| first | 10 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | 760 | 0 | 1.70 | 234 | 20.73 |
-| first | 10 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | 684 | 0 | 2.50 | 206 | 21.64 |
+| first | 10 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | 760 | 0 | 2.12 | 234 | 20.73 |
+| first | 10 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | 684 | 0 | 2.41 | 206 | 21.64 |
 | first | 10 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 684 | 5 | 6.05 | 72 | 12.23 |
 | first | 10 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | 1112 | 138 | 14.25 | 187 | 17.61 |
 | first | 8 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | 692 | 3 | 5.64 | 208 | 17.69 |
@@ -168,8 +168,8 @@ Unseen checks failing per arc (of the unseen checks), worst error, for every des
 | first | 8 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | 768 | 4 | 5.22 | 114 | 12.34 |
 | first | 8 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 768 | 0 | 4.23 | 155 | 14.21 |
 | first | 8 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | 852 | 2 | 5.16 | 150 | 14.03 |
-| first | 8 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | 768 | 0 | 1.76 | 253 | 23.31 |
-| first | 8 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | 692 | 0 | 2.13 | 214 | 27.97 |
+| first | 8 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | 768 | 0 | 2.26 | 253 | 23.31 |
+| first | 8 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | 692 | 0 | 2.47 | 214 | 27.97 |
 | first | 8 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 692 | 2 | 5.28 | 86 | 12.48 |
 | first | 8 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | 1120 | 142 | 11.03 | 185 | 17.58 |
 | first | 6 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | 700 | 1 | 5.25 | 215 | 17.29 |
@@ -178,7 +178,7 @@ Unseen checks failing per arc (of the unseen checks), worst error, for every des
 | first | 6 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | 776 | 0 | 2.49 | 209 | 16.39 |
 | first | 6 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 776 | 0 | 2.41 | 266 | 15.64 |
 | first | 6 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | 860 | 0 | 4.57 | 261 | 14.23 |
-| first | 6 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | 776 | 0 | 1.72 | 268 | 19.29 |
-| first | 6 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | 700 | 0 | 1.57 | 228 | 21.00 |
+| first | 6 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | 776 | 0 | 1.78 | 268 | 19.29 |
+| first | 6 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | 700 | 0 | 1.80 | 228 | 21.00 |
 | first | 6 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 700 | 0 | 3.26 | 103 | 13.00 |
 | first | 6 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | 1128 | 133 | 18.07 | 360 | 264.69 |

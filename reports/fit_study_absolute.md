@@ -1,6 +1,6 @@
 # Fit study: the surrogate and the closed-form baseline
 
-Run: 2026-12-20 22:37 UTC, commit 45363fc, `./build/study/study --work build/obra --residual absolute --report reports/fit_study_absolute.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv tests/study/lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv`
+Run: 2026-12-20 23:19 UTC, commit 1a539fb, `./build/study/study --work build/obra --residual absolute --report reports/fit_study_absolute.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv tests/study/lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv`
 
 The fixtures (tests/study/, `make fixtures`) are verify's dense direct runs of the arcs whose unseen points verify reports: nothing here is held out. The plan's point design and residual were chosen on these same arcs, so no arc here is one they were not tuned on. Each model is refitted on the 10 fit points per arc of the point design `spread` (obra plan --explain), its tables written on the fixture's grid as Liberty holds them (7 significant digits), and every other row judged as verify judges it: the written value at a point, the bilinear value STA reads at a cell centre; failing is beyond 5% or 2 ps, whichever is larger. Worst: the check nearest its limit.
 
@@ -22,9 +22,9 @@ Surrogate: the current-source form with its Gaussian-process residual (architect
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | 10 | 760 | 137 | 20.88 | 5.30 | fall_transition 0.282311 ns, 0.0005 pF (point) | 1.77 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | 10 | 844 | 0 | 4.92 | 1.38 | fall_transition 0.428616 ns, 0.0005 pF (point) | 0.26 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | 10 | 844 | 131 | 12.14 | 27.72 | cell_fall 0.01 ns, 0.0147165 pF (point) | 1.54 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | 10 | 760 | 0 | 2.08 | 0.77 | fall_transition 0.428616 ns, 0.0005 pF (point) | 0.11 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | 10 | 760 | 0 | 1.92 | 1.31 | fall_transition 0.01 ns, 0.00556026 pF (point) | 0.11 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | baseline | 10 | 760 | 217 | 15.31 | 8.94 | fall_transition 0.01 ns, 0.00343455 pF (point) | 2.59 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | 10 | 684 | 0 | 2.17 | 0.77 | fall_transition 0.282311 ns, 0.0005 pF (point) | 0.14 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | 10 | 684 | 0 | 1.96 | 1.33 | fall_transition 0.01 ns, 0.00556026 pF (point) | 0.14 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | 10 | 684 | 214 | 15.40 | 8.98 | fall_transition 0.01 ns, 0.00343455 pF (point) | 2.53 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | 10 | 684 | 0 | 4.61 | 3.03 | fall_transition 0.650743 ns, 0.0318771 pF (point) | 0.30 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | 10 | 684 | 87 | 10.68 | 15.05 | cell_fall 0.01 ns, 0.0318771 pF (point) | 1.63 |
@@ -83,18 +83,18 @@ Surrogate: the current-source form with its Gaussian-process residual (architect
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | cell_fall | 211 | 71 | 12.14 | 27.72 | 0.01 ns, 0.0147165 pF (point) | 3.75 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | rise_transition | 211 | 1 | 6.58 | 2.09 | 0.819364 ns, 0.000907065 pF (centre) | 0.76 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | fall_transition | 211 | 52 | 9.71 | 4.93 | 0.01 ns, 0.00559934 pF (point) | 3.00 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | cell_rise | 190 | 0 | 1.11 | 2.77 | 1.24399 ns, 0.000905225 pF (centre) | 0.07 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | cell_fall | 190 | 0 | 0.48 | 2.96 | 1.24399 ns, 0.00449741 pF (centre) | 0.10 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | rise_transition | 190 | 0 | 1.06 | 0.47 | 1.24399 ns, 0.000905225 pF (centre) | 0.07 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | fall_transition | 190 | 0 | 2.08 | 0.77 | 0.428616 ns, 0.0005 pF (point) | 0.29 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | cell_rise | 190 | 0 | 1.12 | 2.79 | 1.24399 ns, 0.000905225 pF (centre) | 0.09 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | cell_fall | 190 | 0 | 0.49 | 2.97 | 1.24399 ns, 0.00449741 pF (centre) | 0.10 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | rise_transition | 190 | 0 | 1.08 | 0.48 | 1.24399 ns, 0.000905225 pF (centre) | 0.07 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | fall_transition | 190 | 0 | 1.92 | 1.31 | 0.01 ns, 0.00556026 pF (point) | 0.28 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | baseline | cell_rise | 190 | 29 | 7.91 | 10.96 | 0.01 ns, 0.00556026 pF (point) | 2.07 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | baseline | cell_fall | 190 | 90 | 13.65 | 43.39 | 0.01 ns, 0.0145729 pF (point) | 4.78 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | baseline | rise_transition | 190 | 8 | 7.34 | 4.60 | 1.5 ns, 0.00212151 pF (point) | 1.40 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | baseline | fall_transition | 190 | 90 | 15.31 | 8.94 | 0.01 ns, 0.00343455 pF (point) | 4.77 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | cell_rise | 171 | 0 | 0.79 | 1.67 | 1.24399 ns, 0.000905225 pF (centre) | 0.07 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | cell_fall | 171 | 0 | 0.83 | 3.65 | 0.0878035 ns, 0.0427127 pF (centre) | 0.16 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | rise_transition | 171 | 0 | 1.84 | 0.47 | 0.15421 ns, 0.000905225 pF (centre) | 0.07 |
-| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | fall_transition | 171 | 0 | 2.17 | 0.77 | 0.282311 ns, 0.0005 pF (point) | 0.30 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | cell_rise | 171 | 0 | 0.80 | 1.69 | 1.24399 ns, 0.000905225 pF (centre) | 0.08 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | cell_fall | 171 | 0 | 0.83 | 3.67 | 0.0878035 ns, 0.0427127 pF (centre) | 0.14 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | rise_transition | 171 | 0 | 1.91 | 0.49 | 0.15421 ns, 0.000905225 pF (centre) | 0.08 |
+| lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | fall_transition | 171 | 0 | 1.96 | 1.33 | 0.01 ns, 0.00556026 pF (point) | 0.32 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | cell_rise | 171 | 26 | 6.62 | 15.51 | 0.15421 ns, 0.00728094 pF (centre) | 2.56 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | cell_fall | 171 | 97 | 12.02 | 42.59 | 0.0878035 ns, 0.0190826 pF (centre) | 5.73 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | rise_transition | 171 | 0 | 2.28 | 3.06 | 0.819364 ns, 0.0117872 pF (centre) | 1.30 |

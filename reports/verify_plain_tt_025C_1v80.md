@@ -1,6 +1,6 @@
 # verify: plain, tt_025C_1v80
 
-Run: 2026-12-20 22:27 UTC, commit dfc5c26 with uncommitted changes, `obra verify --dense -j 6`
+Run: 2026-12-20 23:13 UTC, commit 1a539fb, `obra verify --dense -j 6 --work build/obra`
 
 ## Unseen points
 
@@ -40,14 +40,14 @@ Every written point but the fit's own, and every written cell's centre (the bili
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | cell_fall | 190 | 0 | 1.14 | 1.75 | 0.185946 ns, 0.0005 pF (point) | 0.21 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | rise_transition | 190 | 0 | 3.38 | 0.72 | 0.282311 ns, 0.0005 pF (point) | 0.27 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | fall_transition | 190 | 0 | 3.06 | 1.55 | 1.24399 ns, 0.00235698 pF (centre) | 0.61 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | cell_rise | 190 | 0 | 1.10 | 2.76 | 1.24399 ns, 0.000905225 pF (centre) | 0.08 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | cell_fall | 190 | 0 | 0.53 | 1.76 | 0.355464 ns, 0.000905225 pF (centre) | 0.15 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | rise_transition | 190 | 0 | 1.01 | 0.45 | 1.24399 ns, 0.000905225 pF (centre) | 0.11 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | fall_transition | 190 | 0 | 1.90 | 1.29 | 0.01 ns, 0.00556026 pF (point) | 0.43 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | cell_rise | 171 | 0 | 0.80 | 1.69 | 1.24399 ns, 0.000905225 pF (centre) | 0.10 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | cell_fall | 171 | 0 | 0.84 | 4.22 | 1.24399 ns, 0.0427127 pF (centre) | 0.11 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | rise_transition | 171 | 0 | 1.80 | 0.46 | 0.15421 ns, 0.000905225 pF (centre) | 0.14 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | fall_transition | 171 | 0 | 1.98 | 1.35 | 0.01 ns, 0.00556026 pF (point) | 0.43 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | cell_rise | 190 | 0 | 1.11 | 2.78 | 1.24399 ns, 0.000905225 pF (centre) | 0.10 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | cell_fall | 190 | 0 | 0.47 | 1.82 | 0.53968 ns, 0.000905225 pF (centre) | 0.14 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | rise_transition | 190 | 0 | 2.04 | 0.44 | 0.122474 ns, 0.0005 pF (point) | 0.15 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | fall_transition | 190 | 0 | 2.20 | 1.49 | 0.01 ns, 0.00556026 pF (point) | 0.48 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | cell_rise | 171 | 0 | 0.82 | 1.73 | 1.24399 ns, 0.000905225 pF (centre) | 0.10 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | cell_fall | 171 | 0 | 0.85 | 3.75 | 0.0878035 ns, 0.0427127 pF (centre) | 0.10 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | rise_transition | 171 | 0 | 2.07 | 0.53 | 0.15421 ns, 0.000905225 pF (centre) | 0.19 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q | fall_transition | 171 | 0 | 2.23 | 1.51 | 0.01 ns, 0.00556026 pF (point) | 0.45 |
 
 ## Against the kit
 
@@ -63,10 +63,10 @@ Relative error `|ours - kit| / |kit|` at each kit grid point of the same corner,
 | sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A | 12.43 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 13.68 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B | 13.06 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1:D->Q:SLEEP_B | 14.03 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1:SLEEP_B->Q | 19.27 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1:D->Q:SLEEP_B | 14.06 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1:SLEEP_B->Q | 19.18 |
 
-Library median: 13.93% over 1960 entries.
+Library median: 13.94% over 1960 entries.
 
 Entries per bin of the relative error, by arc class:
 
@@ -111,7 +111,7 @@ The check's cost, not the method's: verify's direct runs.
 | sky130_fd_sc_hd__lpflow_inputisolatch_1:D->Q:SLEEP_B | 110 | 90 | 200 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1:SLEEP_B->Q | 100 | 81 | 181 |
 
-Wall time of verify's direct runs, all arcs in one pool, cache hits included: 2.6 s.
+Wall time of verify's direct runs, all arcs in one pool, cache hits included: 2.1 s.
 
 ## Cells
 
@@ -124,7 +124,7 @@ Wall time of verify's direct runs, all arcs in one pool, cache hits included: 2.
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | listed | worst unseen error 3.02% (1.24 ps) at SLEEP->X:!A fall_transition 0.01 ns, 0.00345385 pF (point) |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | left out | worst unseen error 13.44% (5.25 ps) at SLEEP->X:A rise_transition 0.185946 ns, 0.0005 pF (point), 32 unseen points miss |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | listed | worst unseen error 3.91% (1.91 ps) at SLEEP_B->X:A fall_transition 1.24399 ns, 0.00235698 pF (centre) |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | listed | worst unseen error 1.98% (1.35 ps) at SLEEP_B->Q fall_transition 0.01 ns, 0.00556026 pF (point) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | listed | worst unseen error 2.23% (1.51 ps) at SLEEP_B->Q fall_transition 0.01 ns, 0.00556026 pF (point) |
 
 ## Constraints
 
