@@ -158,12 +158,13 @@ BUDGET=10` does a subset; `make samples` refreshes the committed sample under
 
 ## Figures
 
-From the clean-clone `.ci/run` of commit 2d26385 (2026-12-20, an 8-core
-machine; `make lib` on 2 ngspice workers), tt, plain view, design `spread`,
-budget 10 (reports/verify_plain_tt_025C_1v80.md and reports/fit_study.md as
-that run wrote them; the committed copies are from the same code):
+From the clean-clone `.ci/run` of commit b191178 (2026-12-20, an 8-core
+machine, HOME empty; `make lib` on 2 ngspice workers), tt, plain view, design
+`spread`, budget 10 (reports/verify_plain_tt_025C_1v80.md and
+reports/fit_study.md as that run wrote them; the committed copies are equal
+to them but for verify's wall time):
 
-| arc | fit points, DC sweeps, saved of 49 | written grid (index_1 x index_2) | unseen checks | worst unseen error (table) | kit median |
+| arc | fit points, DC runs, saved of 49 | written grid (index_1 x index_2) | unseen checks | worst unseen error (table) | kit median |
 |---|---|---|--:|---|--:|
 | clkinvkapwr_2 A->Y | 10, 1, 39 | 13 x 13 | 1,212 | 3.48% (cell_fall) | 8.57% |
 | clkbufkapwr_8 A->X | 10, 2, 39 | 10 x 10 | 684 | 4.35% (fall_transition) | 17.35% |
@@ -173,11 +174,25 @@ that run wrote them; the committed copies are from the same code):
 | inputiso0n_1 A->X when SLEEP_B | 10, 2, 39 | 11 x 10 | 760 | 3.38% (rise_transition) | 13.06% |
 | isobufsrc_4 A->X when !SLEEP | 10, 2, 39 | 10 x 10 | 684 | 4.42% (fall_transition) | 10.81% |
 | isobufsrc_4 SLEEP->X when A (left out) | 10, 1, 39 | 13 x 12 | 1,112 | 13.44% (rise_transition), 32 misses | 12.43% |
+| inputisolatch_1 D->Q when SLEEP_B | 10, 8 (3 DC tables, 5 capacitance sweeps), 39 | 10 x 11 | 760 | 2.20% (fall_transition) | 14.06% |
+| inputisolatch_1 SLEEP_B->Q rising_edge | 10, 18 (8 DC tables, 10 capacitance sweeps), 39 | 10 x 10 | 684 | 2.23% (fall_transition) | 19.18% |
+
+The latch's constraints, by bisection on the kit's 3 x 3 grid (1-D for the
+pulse width), each written value checked by one fresh trial on each side
+(42 of 42 hold), against the kit's tables:
+
+| constraint | table | median and worst difference from the kit |
+|---|---|---|
+| D setup_falling | rise_constraint | 17.3 ps, 44.3 ps |
+| D setup_falling | fall_constraint | 133.0 ps, 176.6 ps (ours need less setup) |
+| D hold_falling | rise_constraint | 23.4 ps, 65.9 ps |
+| D hold_falling | fall_constraint | 59.3 ps, 74.2 ps |
+| SLEEP_B min_pulse_width | rise_constraint | 0.8 ps, 145.9 ps (at 0.5 and 1.5 ns both are the full ramp; at 0.01 ns ours is 0.166 ns) |
 
 | figure | value |
 |---|---|
-| library median against the kit's tt tables | 13.18% (verify, 1,568 entries), 12.70% (signoff's reference) |
-| signoff | SIGNOFF OPEN: arcs 54 of 54, logic 4 of 4, rebuilt 2 of 2, reference, faults 1 of 1 (the plane caught); liberty open on isobufsrc_4 and the latch |
-| the study at budget 8 (design spread) | every unseen check of the seven passing arcs still within bound; at 6 not |
-| closed-form baseline, same 10 points | 72 to 345 failing checks per arc (reports/fit_study.md) |
-| CI wall time: install, build, make check, make lib, make study, signoff | 6 s, 153 s, 102 s, 648 s, 109 s, 36 s (1,054 s in all) |
+| library median against the kit's tt tables | 13.94% (verify, 1,960 entries, left-out cells included), 13.58% (signoff's reference); constraints 21.5% (signoff, not judged) |
+| signoff | SIGNOFF OPEN: arcs 77 of 77 (the latch's setup, hold and pulse width among them), logic 5 of 5, rebuilt 3 of 3, reference, faults 3 of 3 (the plane, the fF/pF slip, the swapped constraint tables); liberty open on isobufsrc_4 alone |
+| the study at budgets 8 and 6 | the latch's two arcs hold every unseen check at both, with either design (reports/fit_study.md); the combinational arcs as before |
+| closed-form baseline, same 10 points | 72 to 345 failing checks per arc, 214 and 217 on the latch's (reports/fit_study.md) |
+| CI wall time: install, build, make check, make lib, make study, signoff | 4 s, 154 s, 133 s, 972 s, 534 s, 121 s (1,918 s in all; 325 unit tests) |
