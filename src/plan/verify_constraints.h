@@ -51,8 +51,9 @@ struct ConstraintVerify {
 std::string constraint_verdict(const Constraint& c, const std::vector<ConstraintCheck>& checks);
 
 // Our written table against the kit's at the kit's grid points (a 1-D
-// table's values are its one row); points outside our grid are skipped.
-// No comparable point throws.
+// table's values are its one row). A kit point outside our grid is not
+// compared, since reading it would extrapolate; our constraint tables lie on
+// the kit's grid, so on this kit every point is. No comparable point throws.
 ConstraintKit compare_with_kit(const std::string& cell, const std::string& constraint, const std::string& table,
                                const liberty::Table& ours, const liberty::Table& kit);
 
