@@ -293,11 +293,11 @@ EdgeResult GraphForm::simulate(const std::vector<double>& theta, const Edge& e, 
       throw FitError("the window of " + num(t_end * 1e9) + " ns at a step of " + num(h * 1e12) + " ps needs " + num(steps) +
                      " steps, more than the limit of " + std::to_string(max_steps));
 
-    const double v_start = e.input_rises ? 0.0 : th.vdd, v_end = e.input_rises ? th.vdd : 0.0;
+    const double v_start = e.input_rises ? 0.0 : th.vdd;
     const std::vector<double> start = steady_state(e.output_rises, v_start);
     Eigen::VectorXd v = Eigen::Map<const Eigen::VectorXd>(start.data(), n);
 
-    Eigen::VectorXd current(n), k1(n), k2(n), k3(n), k4(n), tmp(n), b_now(n);
+    Eigen::VectorXd current(n), b_now(n);
     Eigen::MatrixXd m_now(n, n);
     Eigen::PartialPivLU<Eigen::MatrixXd> lu(n);  // allocated once, refactorised at every stage
     auto derivative = [&](double vin, double slope, const Eigen::VectorXd& x, Eigen::VectorXd& out) {
@@ -315,49 +315,7 @@ EdgeResult GraphForm::simulate(const std::vector<double>& theta, const Edge& e, 
       out = lu.solve(current);
     };
 
-    OutputCrossings out(th, e.output_rises);
-    struct Piece { double t0, t1, vin0, slope; };
-    const Piece pieces[2] = {{t_edge_s, t_edge_s + tramp_s, v_start, (v_end - v_start) / tramp_s},
-                             {t_edge_s + tramp_s, t_end, v_end, 0.0}};
-    bool stopped = false;
-    for (const Piece& p : pieces) {
-      if (stopped) break;
-      const long count = std::max(1L, static_cast<long>(std::ceil((p.t1 - p.t0) / h)));
-      const double hp = (p.t1 - p.t0) / count;
-      auto vin_at = [&](double t) {
-        const double s = std::clamp((t - p.t0) / (p.t1 - p.t0), 0.0, 1.0);
-        return p.vin0 + p.slope * (p.t1 - p.t0) * s;
-      };
-      for (long i = 0; i < count; ++i) {
-        const double t = p.t0 + i * hp, t_next = p.t0 + (i + 1) * hp;
-        derivative(vin_at(t), p.slope, v, k1);
-        tmp = v + 0.5 * hp * k1;
-        derivative(vin_at(t + 0.5 * hp), p.slope, tmp, k2);
-        tmp = v + 0.5 * hp * k2;
-        derivative(vin_at(t + 0.5 * hp), p.slope, tmp, k3);
-        tmp = v + hp * k3;
-        derivative(vin_at(t_next), p.slope, tmp, k4);
-        const double v_out_before = v[output];
-        v += (hp / 6.0) * (k1 + 2.0 * k2 + 2.0 * k3 + k4);
-        if (!v.allFinite()) throw FitError("a node voltage is not finite at t = " + num(t_next * 1e9) + " ns");
-        out.step(t, v_out_before, t_next, v[output]);
-        if (out.done(v[output])) {
-          stopped = true;
-          break;
-        }
-      }
-    }
-    for (int q = 0; q < 3; ++q)
-      if (std::isnan(out.at[q]))
-        throw FitError("the output never crossed " + num(out.level[q]) + " V " + (e.output_rises ? "rising" : "falling") + " by " +
-                       num(t_end * 1e9) + " ns (it ended at " + num(v[output]) + " V)");
-
-    const double in_fraction = e.input_rises ? th.in_rise : 1.0 - th.in_fall;
-    const double t_in = t_edge_s + tramp_s * in_fraction;
-    EdgeResult r;
-    r.delay_s = out.at[0] - t_in;
-    r.transition_s = (out.at[2] - out.at[1]) / th.slew_derate;
-    return r;
+    return integrate_edge(th, e, t_edge_s, tramp_s, t_end, h, output, v, derivative);
   } catch (const FitError& err) {
     throw FitError(point + ": " + err.what());
   }

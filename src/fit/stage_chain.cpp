@@ -98,7 +98,7 @@ EdgeResult ChainForm::simulate(const std::vector<double>& theta, const Edge& e, 
       throw FitError("the window of " + num(t_end * 1e9) + " ns at a step of " + num(h * 1e12) + " ps needs " +
                      num(steps) + " steps, more than the limit of " + std::to_string(max_steps));
 
-    const double v_start = e.input_rises ? 0.0 : th.vdd, v_end = e.input_rises ? th.vdd : 0.0;
+    const double v_start = e.input_rises ? 0.0 : th.vdd;
     // Every node starts at its steady value for the input's starting level;
     // a wrong start relaxes into the measurement at fast inputs.
     Eigen::VectorXd v(n);
@@ -108,7 +108,7 @@ EdgeResult ChainForm::simulate(const std::vector<double>& theta, const Edge& e, 
     const Eigen::LDLT<Eigen::MatrixXd> ldlt(capacitance_matrix(caps, load_f));
     if (ldlt.info() != Eigen::Success) throw FitError("the capacitance matrix could not be factorised");
 
-    Eigen::VectorXd rhs(n), k1(n), k2(n), k3(n), k4(n), tmp(n);
+    Eigen::VectorXd rhs(n);
     // dV/dt at time t in a piece of the input where vin = vin_at(t), dVin/dt = slope.
     auto derivative = [&](double vin, double slope, const Eigen::VectorXd& x, Eigen::VectorXd& out) {
       double drive_v = vin;
@@ -120,54 +120,7 @@ EdgeResult ChainForm::simulate(const std::vector<double>& theta, const Edge& e, 
       out = ldlt.solve(rhs);
     };
 
-    OutputCrossings out(th, e.output_rises);
-    // Nothing moves before the edge (the nodes are steady), so integration starts
-    // there, in two pieces that meet at the ramp's end as ngspice's breakpoints do:
-    // a step never straddles the corner of the input.
-    struct Piece { double t0, t1, vin0, slope; };
-    const Piece pieces[2] = {{t_edge_s, t_edge_s + tramp_s, v_start, (v_end - v_start) / tramp_s},
-                             {t_edge_s + tramp_s, t_end, v_end, 0.0}};
-    bool stopped = false;
-    for (const Piece& p : pieces) {
-      if (stopped) break;
-      const long count = std::max(1L, static_cast<long>(std::ceil((p.t1 - p.t0) / h)));
-      const double hp = (p.t1 - p.t0) / count;
-      auto vin_at = [&](double t) {
-        double s = std::clamp((t - p.t0) / (p.t1 - p.t0), 0.0, 1.0);
-        return p.vin0 + p.slope * (p.t1 - p.t0) * s;
-      };
-      for (long i = 0; i < count; ++i) {
-        const double t = p.t0 + i * hp, t_next = p.t0 + (i + 1) * hp;
-        derivative(vin_at(t), p.slope, v, k1);
-        tmp = v + 0.5 * hp * k1;
-        derivative(vin_at(t + 0.5 * hp), p.slope, tmp, k2);
-        tmp = v + 0.5 * hp * k2;
-        derivative(vin_at(t + 0.5 * hp), p.slope, tmp, k3);
-        tmp = v + hp * k3;
-        derivative(vin_at(t_next), p.slope, tmp, k4);
-        const double v_out_before = v[n - 1];
-        v += (hp / 6.0) * (k1 + 2.0 * k2 + 2.0 * k3 + k4);
-        if (!v.allFinite()) throw FitError("a node voltage is not finite at t = " + num(t_next * 1e9) + " ns");
-        out.step(t, v_out_before, t_next, v[n - 1]);
-        if (out.done(v[n - 1])) {
-          stopped = true;
-          break;
-        }
-      }
-    }
-    for (int q = 0; q < 3; ++q)
-      if (std::isnan(out.at[q]))
-        throw FitError("the output never crossed " + num(out.level[q]) + " V " + (e.output_rises ? "rising" : "falling") +
-                       " by " + num(t_end * 1e9) + " ns (it ended at " + num(v[n - 1]) + " V)");
-
-    const double in_fraction = e.input_rises ? th.in_rise : 1.0 - th.in_fall;
-    // The input is a straight ramp with its corners on step boundaries, so its
-    // interpolated crossing is exact.
-    const double t_in = t_edge_s + tramp_s * in_fraction;
-    EdgeResult r;
-    r.delay_s = out.at[0] - t_in;
-    r.transition_s = (out.at[2] - out.at[1]) / th.slew_derate;
-    return r;
+    return integrate_edge(th, e, t_edge_s, tramp_s, t_end, h, n - 1, v, derivative);
   } catch (const FitError& err) {
     throw FitError(point + ": " + err.what());
   }

@@ -157,16 +157,6 @@ class SwitchLevel {
 
 // ---- DEVICE LINES ---------------------------------------------------------
 
-bool is_comment_or_blank(const std::string& line) {
-  const size_t start = line.find_first_not_of(" \t\r");
-  return start == std::string::npos || line[start] == '*';
-}
-
-bool is_continuation(const std::string& line) {
-  const size_t start = line.find_first_not_of(" \t");
-  return start != std::string::npos && line[start] == '+';
-}
-
 std::vector<std::string> lines_of(const std::string& text) {
   std::vector<std::string> lines;
   std::istringstream in(text);

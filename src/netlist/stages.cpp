@@ -468,8 +468,6 @@ StagePath stage_path(const Subckt& s, const std::string& related_pin, const std:
   return Arc(pruned, related_pin, output, side, rails).path();
 }
 
-namespace {
-
 bool is_comment_or_blank(const std::string& line) {
   const size_t start = line.find_first_not_of(" \t\r");
   return start == std::string::npos || line[start] == '*';
@@ -479,8 +477,6 @@ bool is_continuation(const std::string& line) {
   const size_t start = line.find_first_not_of(" \t");
   return start != std::string::npos && line[start] == '+';
 }
-
-}  // namespace
 
 Variant variant_subckt(const Subckt& s, const std::vector<std::string>& exposed) {
   const std::string what = "variant of " + s.name;

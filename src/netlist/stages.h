@@ -86,6 +86,11 @@ struct StagePath {
 StagePath stage_path(const Subckt& s, const std::string& related_pin, const std::string& output,
                      const std::map<std::string, bool>& side, const std::set<std::string>& rails);
 
+// A netlist text line that is blank or a '*' comment; one that continues the
+// statement above with '+'.
+bool is_comment_or_blank(const std::string& line);
+bool is_continuation(const std::string& line);
+
 // The variant subcircuit for DC sweeps: the kit's devices and sizes
 // unchanged, each net of `exposed` appended as a port, named
 // <cell>__obra_stages; the text reads like the kit's (the same device lines,

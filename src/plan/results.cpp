@@ -5,6 +5,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <optional>
 #include <stdexcept>
 
 #include "jobs/point_runner.h"
@@ -219,6 +220,28 @@ const IvValues& Results::iv(const std::string& arc, const std::string& stage) co
 }
 
 namespace {
+// The grid of a branch or capacitance row (dims, vlow, vstep, count, key,
+// failure) and its data file, whose row count must be count^dims; no file
+// for a failed run.
+std::optional<Tsv> read_grid(const std::string& dir, const Tsv& t, const TsvRow& row, std::string& arc, int& dims, double& vlow,
+                             double& vstep, int& count, std::string& key, std::string& failure) {
+  arc = t.at(row, "arc");
+  dims = int(t.number(row, "dims"));
+  vlow = t.number(row, "vlow");
+  vstep = t.number(row, "vstep");
+  count = int(t.number(row, "count"));
+  key = t.at(row, "key");
+  failure = t.at(row, "failure") == "-" ? "" : t.at(row, "failure");
+  if (dims != 2 && dims != 3) throw std::runtime_error(t.path() + ":" + std::to_string(row.line) + ": dims must be 2 or 3");
+  if (!failure.empty()) return std::nullopt;
+  Tsv data = Tsv::read(dir + "/" + t.at(row, "file"));
+  size_t expect = 1;
+  for (int d = 0; d < dims; ++d) expect *= size_t(count);
+  if (data.rows().size() != expect)
+    throw std::runtime_error(data.path() + ": " + std::to_string(data.rows().size()) + " rows, not " + std::to_string(expect));
+  return data;
+}
+
 // A file name from an arc's name: letters, digits, '.', '-', '_' kept, the rest '_'.
 std::string file_name(const std::string& s) {
   std::string out;
@@ -375,47 +398,21 @@ Results Results::read(const std::string& dir, const std::string& corner) {
   Tsv br = Tsv::read(dir + "/" + corner + ".branch.tsv");
   for (const auto& row : br.rows()) {
     BranchValues v;
-    v.arc = br.at(row, "arc");
     v.branch = br.at(row, "table");
-    v.dims = int(br.number(row, "dims"));
-    v.vlow = br.number(row, "vlow");
-    v.vstep = br.number(row, "vstep");
-    v.count = int(br.number(row, "count"));
-    v.key = br.at(row, "key");
-    v.failure = br.at(row, "failure") == "-" ? "" : br.at(row, "failure");
-    if (v.dims != 2 && v.dims != 3) throw std::runtime_error(br.path() + ":" + std::to_string(row.line) + ": dims must be 2 or 3");
-    if (v.failure.empty()) {
-      Tsv data = Tsv::read(dir + "/" + br.at(row, "file"));
-      size_t expect = 1;
-      for (int d = 0; d < v.dims; ++d) expect *= size_t(v.count);
-      if (data.rows().size() != expect)
-        throw std::runtime_error(data.path() + ": " + std::to_string(data.rows().size()) + " rows, not " + std::to_string(expect));
-      v.current.reserve(expect);
-      for (const auto& d : data.rows()) v.current.push_back(data.number(d, "current"));
+    if (auto data = read_grid(dir, br, row, v.arc, v.dims, v.vlow, v.vstep, v.count, v.key, v.failure)) {
+      v.current.reserve(data->rows().size());
+      for (const auto& d : data->rows()) v.current.push_back(data->number(d, "current"));
     }
     r.branches.push_back(v);
   }
   Tsv cap = Tsv::read(dir + "/" + corner + ".cap.tsv");
   for (const auto& row : cap.rows()) {
     CapValues v;
-    v.arc = cap.at(row, "arc");
     v.group = cap.at(row, "group");
-    v.dims = int(cap.number(row, "dims"));
-    v.vlow = cap.number(row, "vlow");
-    v.vstep = cap.number(row, "vstep");
-    v.count = int(cap.number(row, "count"));
-    v.key = cap.at(row, "key");
-    v.failure = cap.at(row, "failure") == "-" ? "" : cap.at(row, "failure");
-    if (v.dims != 2 && v.dims != 3) throw std::runtime_error(cap.path() + ":" + std::to_string(row.line) + ": dims must be 2 or 3");
-    if (v.failure.empty()) {
-      Tsv data = Tsv::read(dir + "/" + cap.at(row, "file"));
-      size_t expect = 1;
-      for (int d = 0; d < v.dims; ++d) expect *= size_t(v.count);
-      if (data.rows().size() != expect)
-        throw std::runtime_error(data.path() + ": " + std::to_string(data.rows().size()) + " rows, not " + std::to_string(expect));
-      for (const auto& d : data.rows())
+    if (auto data = read_grid(dir, cap, row, v.arc, v.dims, v.vlow, v.vstep, v.count, v.key, v.failure)) {
+      for (const auto& d : data->rows())
         for (int i = 1; i <= v.dims; ++i)
-          for (int j = 1; j <= v.dims; ++j) v.capacitance.push_back(data.number(d, "c_" + std::to_string(i) + "_" + std::to_string(j)));
+          for (int j = 1; j <= v.dims; ++j) v.capacitance.push_back(data->number(d, "c_" + std::to_string(i) + "_" + std::to_string(j)));
     }
     r.capacitances.push_back(v);
   }
