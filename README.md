@@ -195,4 +195,4 @@ pulse width), each written value checked by one fresh trial on each side
 | signoff | SIGNOFF OPEN: arcs 77 of 77 (the latch's setup, hold and pulse width among them), logic 5 of 5, rebuilt 3 of 3, reference, faults 3 of 3 (the plane, the fF/pF slip, the swapped constraint tables); liberty open on isobufsrc_4 alone |
 | the study at budgets 8 and 6 | the latch's two arcs hold every unseen check at both, with either design (reports/fit_study.md); the combinational arcs as before |
 | closed-form baseline, same 10 points | 72 to 345 failing checks per arc, 214 and 217 on the latch's (reports/fit_study.md) |
-| CI wall time: install, build, make check, make lib, make study, signoff | 4 s, 154 s, 133 s, 972 s, 534 s, 121 s (1,918 s in all; 325 unit tests) |
+| CI wall time: install, build, make check, make lib, make study, signoff | 4 s, 154 s, 133 s, 972 s, 534 s, 121 s (1,918 s in all; 325 unit tests). The clean-clone run of b8eda6f, which only moved shared code into one place, wrote the same report tables and took 4, 167, 157, 1,021, 569 and 158 s (2,076 s) |
