@@ -1,42 +1,571 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review
+=============
 
-Cases found by reading the plan and its specification (issue 8) that held
-for the plan, in the project's words, with what answers each now. REVIEW.md
-holds the first review's findings.
+The table holds one row per finding against the plan and per case found
+since: the first review's rounds in design-review.md of the shared folder
+(O, L and B, the surrogate probe P, the second look S and the first project
+review R), the second review of the plan (V), the smaller notes of the first
+round (X), cases found while building (N) and the review of the landed work
+(W). Severity is high where a wrong number or model could ship or a gate
+could pass wrongly, medium where a run fails loudly, costs time or lacks a
+check that a later step would still make, and low for documents and layout.
 
-1. Constraints and pin capacitance had no independent check
-------------------------------------------------------------
+A row is "covered" when the named test or run exists and passes, "partly"
+when part of the case is covered and the rest waits for the part named,
+"not yet" when a later part of the plan will cover it, and "open" when no
+fix is built and the row gives the reason. Test names are GoogleTest
+``Suite.Test`` in tests/unit/, run by ``make check``.
 
-Signoff simulates delay and slew tables and compares the kit median; it
-compares pin capacitance only roughly (within a factor of 1.35) and takes
-setup, hold and pulse width from the written tables for the chain, so a
-swapped ``rise_constraint`` / ``fall_constraint`` or a pin capacitance a
-factor of 2 off would pass everything.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 28 8
 
-* Pin capacitance: ``PinCapDeck.ChargeOverSwingMatchesAHandIntegration``
-  integrates the same source current by trapezoids outside ngspice and holds
-  the deck's ``INTEG`` to it within 1%; the rise and fall values of
-  clkinvkapwr_2 differ by more than 3%, so a swap fails it, and the value is
-  bounded to a few fF, so a factor of 1000 fails it too.
-* Constraints: not built yet. The rule for the latch's issue: for each
-  constraint type and data edge, one point is simulated in a separate deck
-  with unequal related and constrained slews, just inside the written value
-  (the latch must capture) and just outside it (it must not). Listed as
-  ``obra:constraint-check`` in signoff/pending.
-
-2. One failed point or unlisted miss stopped make lib before the merge
-----------------------------------------------------------------------
-
-``obra run`` exiting non-zero stopped make, so fit, write, verify and the
-merge never ran and an older merged library could stay for signoff to judge.
-
-* ``make lib`` deletes the merged library first; records the exit status of
-  ``obra run`` and ``obra verify`` instead of stopping; fit and write leave
-  out the arcs and cells that lack values (``left_out.tsv`` says why); verify
-  writes ``cells.list`` of the cells whose every arc passed; the merge takes
-  those; and ``make lib`` exits non-zero at the end where run failed or a
-  left-out cell lacks its pending row (or a passing cell still has one).
-  Tests: ``Write.ACellWithAFailedPointIsLeftOutAndNamed``,
-  ``Write.AStaleCellFileNeverReachesTheMerge`` and the verify decision tests
-  (``VerifyDecide.*``).
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - O1 / L3a
+     - A deck that ramps SLEEP_B with D static cannot measure
+       inputisolatch_1's SLEEP_B->Q ``rising_edge`` arc, because ``.op``
+       picks the loop's start state and Q makes one edge or none.
+     - medium
+     - templates/edge.sp runs two transients per point, each presetting Q
+       through the open latch, changing D while closed and opening with the
+       point's slew, with a guard on Q before each opening edge. The trigger
+       edge comes from ``timing_type``.
+     - ``EdgeDeck.BothEdgesMeasuredAndAMidRailPresetFailsTheGuard`` (a copy
+       that never closes leaves Q at 1.04 V and fails its point),
+       ``GuardFailure.QMustSitNearTheOppositeRail``,
+       ``LatchDecks.ActiveLowEnableTurnsEveryLevelAndEdge``. Run: ``make
+       lib``, where every fit and dense point of the enable arc passes its
+       guards.
+     - covered
+   * - O2 / L1
+     - A verify miss could not leave a cell out. With one unseen cell_fall
+       miss on clkinvkapwr_2 the merged library already held the cell, and a
+       stale cells/\*.lib could be merged back.
+     - high
+     - verify writes cells.list of the cells whose every arc passed and make
+       merges only those. write empties cells/ and leaves out a cell with a
+       failed fit, point or capacitance.
+     - ``VerifyVerdict.PassFailMissingAndUnchecked``,
+       ``VerifyDecide.FailWithoutRowNamesTheKeyAndTheWorstError``,
+       ``VerifyDecide.PassWithRowAsksForItsRemoval``,
+       ``VerifyDecide.TwoCellsInBothOrders``,
+       ``Write.ACellWithAFailedPointIsLeftOutAndNamed``,
+       ``Write.AFailedFitLeavesTheCellOut``,
+       ``Write.AStaleCellFileNeverReachesTheMerge``. Run: the plane fault's
+       copy, where verify left clkinvkapwr_2 out and exited 1 for want of its
+       pending row.
+     - covered
+   * - O3
+     - The chain's OpenSTA run saw another launch slew, edge and load than
+       our own sum. Without ``set_clock_transition`` SLEEP_B had slew 0, 11%
+       apart at stage 1.
+     - high
+     - ``create_clock`` and ``set_clock_transition`` set the launch slew, both
+       edges are reported and simulated, and loads take the rise or fall
+       capacitance of the driver's edge.
+     - The chain: stage load against OpenSTA's Cap within 0.1 fF.
+     - not yet: the chain
+   * - O4
+     - verify checked written points only, so a cell_fall 3.9% off at a point
+       plus 1% of interpolation could pass verify and fail signoff between
+       points.
+     - medium
+     - verify --dense also simulates the centre of every written cell and
+       compares the bilinear value STA reads.
+     - ``VerifyCentres.MiddleOfEachCellAndTheBilinearValue``. Run: ``make
+       lib`` (reports/verify_plain_tt_025C_1v80.md), 144 centres of
+       clkinvkapwr_2's A->Y all within 5% or 2 ps.
+     - covered
+   * - O5
+     - The chain printed a period half the true one, because ``Tclk2q + sum +
+       Tsetup`` on a ``setup_falling`` latch is the SLEEP_B high time.
+     - high
+     - Print the high time and the period at the stated duty, checked against
+       OpenSTA's time-borrow figure.
+     - The chain: a hand calculation at one point.
+     - not yet: the chain
+   * - L2
+     - The faults could not reach the checks. fit rejected the plane
+       surrogate on its own residual, and loads 1000x heavier left every
+       measure missing, so verify and signoff had nothing to fail.
+     - high
+     - fit fails only on non-physical output and accuracy is verify's alone.
+       The unit fault writes loads 1000x lighter. Both are ``[[fault]]``
+       entries of signoff/obra-plain.toml, each run once on a copy before
+       commit.
+     - ``Surrogate.TooFewStepsFailsTheFitNamingThePoint``,
+       ``StageChain.TooFewStepsIsAFailureNotANumber``. Run: signoff's faults
+       check, with verify's plane miss at 0.0531329 ns, 0.395518 pF (exit 1)
+       and the arcs check failing clkinvkapwr_2's fall slew (6.27 ps written,
+       9.06 ps in ngspice).
+     - covered
+   * - L3b
+     - Constraint bisection had no bracket check. The kit's tt setup_falling
+       reaches -0.34 ns and hold_falling -0.58 ns, and a bisection on [0, x]
+       returns 0 without an error.
+     - high
+     - templates/constraint.sp checks both bracket ends before stepping and
+       echoes an unbracketed grid point as failed.
+     - ``ConstraintSearch.FindsNegativeConstraintsAndRefusesAMissingBracket``
+       (setup -0.17 ns and hold -0.58 ns within 1 ps),
+       ``ConstraintSearch.PassCriterionAtItsLimits`` (9% late passes, 11%
+       fails), ``ConstraintDeck.SetupSearchAgreesWithAScanOfSingleTrials``.
+       Run: verify's trial on each side of every written value.
+     - covered
+   * - L4
+     - Corner switches were silently wrong. ``operating_conditions.process``
+       is 1.0 at tt, ss and ff, a deck without ``.temp`` runs at 27 C, and
+       ss grids run to 10 ns and 1.1 pF.
+     - high
+     - The model section comes from the corner name, ``.temp`` and supply
+       from operating_conditions, and each point's window from its slew and
+       load (``plan::edge_timing``). ss and ff fixtures join the study before
+       those corners.
+     - ``Plan.CornerSetsSectionTemperatureAndSupply``,
+       ``Plan.SectionComesFromTheCornerNameNotOperatingConditions``,
+       ``ArcDeck.SsCornerRendersItsSectionAndTemperature`` (``.temp 100``,
+       1.4 V), ``Plan.NokitIsAnErrorNamingTheKnownKitsAndWritesNothing``,
+       ``Plan.UnknownCornerNamesTheKnownCornersAndWritesNothing``.
+     - partly: the ss and ff fixtures come with the corners
+   * - L5
+     - Grid refinement had no floor and no count limit. isobufsrc_4's
+       SLEEP->X cell_fall lies near 8.8 ps and crosses zero at ff, where 1% of
+       it never stops inserting rows.
+     - medium
+     - Candidates are fixed (geometric midpoints of the kit's values, at most
+       2n - 1 per axis of n), and the tolerance at the centres they split is
+       max(1%, 0.5 ps).
+     - ``RefineGrid.JustInsideAndJustPastTheRule``,
+       ``RefineGrid.ATableCrossingZeroStopsWithinTheCandidates``,
+       ``RefineGrid.CurvatureInOneAxisInsertsOnlyThere``.
+     - covered
+   * - B1
+     - One ngspice process per verify point blew the CI budget: 800 points at
+       about 6 s on 2 workers take 40 min per view.
+     - medium
+     - Points are batched into at most two decks per arc, and plan counts
+       transient points and refuses a plan above a fixed count.
+     - ``RunPoints.AtMostDecksPerGroupContiguousAndBalanced``,
+       ``Plan.TransientLimitIsACount``,
+       ``Plan.TooManyCellsAreRefusedBeforeAnythingIsWritten``. Run: CI wall
+       time per step, printed by .ci/run.
+     - covered
+   * - B2
+     - Ten points could not cover the slow-input, light-load quadrant where
+       cell_fall missed by 37%, and 7x7 study fixtures would not see it.
+     - medium
+     - Fixtures at written density. Design ``spread`` with the residual's
+       length scale 0.4 was chosen on them (``plan::kDefaultDesign``,
+       ``fit::ArcSetup::length_scale``), from the same arcs that verify
+       reports, none held out.
+     - Run: ``make study`` (reports/fit_study.md), both designs at budgets
+       10, 8 and 6 on all eight combinational arcs. Seven arcs hold every
+       unseen check down to budget 8, not at 6, and the plan keeps 10.
+     - covered
+   * - B3
+     - Every change to the fit re-ran the whole dense grid, because the cache
+       was keyed by whole batch decks.
+     - medium
+     - A cache key per point, and point names from their values
+       (``plan::point_id``), so a point keeps its key in any grid.
+     - ``RunPoints.SecondRunIsAllCacheHitsAndRunsNoDeck``,
+       ``RunPoints.DamagedEntryReRunsExactlyThatPoint``,
+       ``RunPoints.ChangedIncludeOrStanzaMissesTheCache``,
+       ``PointKey.ChangesWithAnIncludedFileAndWithTheStanza``,
+       ``PointKey.AliasesMakeTheKeyIndependentOfTheFolder``.
+     - covered
+   * - B4
+     - The savings figure rewarded curvature (496 "saved" on clkinvkapwr_2)
+       and hid verify's cost of five times a brute-force run.
+     - medium
+     - Saved is the kit grid less the fit points, and verify's cost is printed
+       in its own table as the check's.
+     - ``VerifySimCount.SavedIsKitGridLessFitPoints`` (hand count, 10 points:
+       39). Run: reports/verify_plain_tt_025C_1v80.md.
+     - covered
+   * - B5
+     - ss and ff triple every count, and signoff judges every cell at every
+       corner of a configuration.
+     - medium
+     - One signoff configuration per corner, study fixtures first, and CI
+       within the transient count.
+     - The corners: CI time per step for each corner added.
+     - not yet: the corners
+   * - P1
+     - No closed form of delay and transition holds 5% or 2 ps from 10 points.
+       On clkinvkapwr_2 seven forms left 100 to 250 of 1,212 checks outside
+       even with points chosen by an oracle.
+     - high
+     - A current-source surrogate (DC sweeps of each stage, fitted node and
+       Miller capacitances, a Gaussian-process residual). The closed form
+       stays as the study's baseline.
+     - Run: ``make study`` (reports/fit_study.md). With 10 points the
+       surrogate fails 0 of 1,212 and 0 of 684 unseen checks on
+       clkinvkapwr_2 and clkbufkapwr_8, the baseline 287 and 185 (worst
+       11.08% and 15.91%). ``ClosedForm.*`` holds the baseline to its own
+       truth.
+     - covered
+   * - P2
+     - Nodes of clkbufkapwr_8 started at the wrong rail gave no threshold
+       crossing in 261 of 1,252 predictions, and sweeps bounded at the rails
+       let a Miller-coupled node run away.
+     - high
+     - Each node starts at its steady value for the input's starting level,
+       and sweeps run 0.4 V past each rail of voltage_map. Capacitances start
+       from the device sizes, without which LM left the inner node past its
+       sweep at 0.01 ns, 0.0218 pF.
+     - ``StageChain.TwoInvertersStartAtTheirSteadyLevels``,
+       ``StageChain.MillerCoupledPairMatchesTheTwoByTwoAnswer``,
+       ``StageChain.LookupOutsideTheSweepFails``, ``StagePath.*``,
+       ``ChannelConnectedComponents.*``,
+       ``Plan.BufferHasTwoStagesAndItsSweepVariant``. Run: ``make lib``,
+       clkbufkapwr_8's 684 unseen checks within 5% or 2 ps.
+     - covered
+   * - S1
+     - The latch is no stage chain. One channel-connected component holds D's
+       clocked inverter, the enable's transmission devices and the feedback
+       (a_629_21#), so a structural rule rejected D->Q.
+     - medium
+     - Devices held off by the static levels are pruned before the split.
+       Both latch arcs are node graphs of branch tables, with a_629_21# as a
+       state and the preset from the edge deck's sequence.
+     - ``Prune.*``, ``StagePath.KitLatchDataArcIsTwoStages``,
+       ``StagePath.CombinationalCellsKeepTheirStages``,
+       ``NodeGraph.KitLatchEnableArcOutputRises``,
+       ``NodeGraph.KitLatchEnableArcOutputFalls``, ``BranchSubckt.*``,
+       ``GraphForm.*``. Run: ``make lib``, every unseen point of both latch
+       arcs within 2.23%.
+     - covered
+   * - S2
+     - The deck's second edge did not start at the rail. On clkinvkapwr_2 at
+       1.5 ns, 0.3955 pF, Y was still about 56 mV off VGND when A fell, so
+       cell_rise read 1-3% short and verify could not see it.
+     - high
+     - Two ``tran`` per point, each from its own operating point
+       (templates/arc.sp). A run left unsettled by more than 1% of the supply
+       fails its point (``plan::unsettled``).
+     - ``ArcDeck.OneEdgeAloneEqualsTheSameEdgeInThePair`` (within 0.1% at
+       1.5 ns, 0.3955 pF).
+     - covered
+   * - S3
+     - Fixed-step RK4 on a stiff coupled system. An explicit node-by-node
+       update lags the Miller coupling, and a 1-2 ps output node over a
+       16.7 ns ss ramp goes unstable.
+     - medium
+     - The capacitance matrix is solved at every step, capacitances are
+       exp(theta), the step comes from the tables under a count limit, and
+       sweeps span voltage_map +- 0.4 V.
+     - ``StageChain.MillerCoupledPairMatchesTheTwoByTwoAnswer``,
+       ``StageChain.OnePicosecondNodeOverA17nsWindowStaysFiniteAndExact``,
+       ``StageChain.StepFollowsEachNodesOwnTimeConstant``,
+       ``StageChain.MillerTiedLightNodesGetAStepForTheirCommonMode``,
+       ``StageChain.TooFewStepsIsAFailureNotANumber``,
+       ``Plan.InverterHasOneNegativeUnateArcOnTheWrittenGrid``.
+     - covered
+   * - S4
+     - The first work item was two or three times its size, so whatever had
+       no visible output would have been skipped.
+     - low
+     - Split into the pipeline with a direct-run library, then the surrogate
+       and verify's gate, then the closed-form baseline with the study.
+     - The issue split (issues 2 to 6).
+     - covered
+   * - S5
+     - Constant capacitances shared by both edges. clkbufkapwr_8's inner
+       node, loaded by 8 pfet and 8 nfet gates, left 13 fall_transition
+       misses (up to 6.6%).
+     - high
+     - The study chose the residual relative to the form, (y - y0) /
+       max(\|y0\|, 2 ps), with length scale 0.4 and design ``spread``
+       (``fit::ArcSetup::relative_residual``). The node model alpha *
+       C_dev(V) + beta was not needed for these arcs and is not built.
+     - Run: ``make study``. reports/fit_study.md holds every unseen check of
+       seven arcs at budgets 10 and 8, while the absolute residual
+       (reports/fit_study_absolute.md) and length scales 0.3 and 0.5
+       (reports/fit_study_length_*.md) leave misses. Fixtures record their
+       sweeps' keys (tests/study/\*.meta).
+     - covered
+   * - R1
+     - ``obra plan --budget 10`` with inputisolatch_1 stopped. SLEEP_B->Q's
+       graph had five switching and four inner stack nodes, needing 19
+       points, and ``design_points`` threw inside the arc loop.
+     - medium
+     - A latch arc's graph takes its devices' capacitance tables and fits one
+       bounded factor of them, so it needs 2 points. An arc still over its
+       budget stops plan.
+     - ``Plan.LatchArcsAreNodeGraphsWithCapacitanceGroupsAndThreeConstraints``
+       (the enable arc planned with 10 points). Leaving an over-budget arc
+       out by name and planning the rest comes with issue 12 (series
+       stacks).
+     - partly: the rest with issue 12
+   * - R2
+     - A missing latch silently removed the timed-path gate. With the latch
+       left out no path figure exists, and the ``obra:chain`` row does not
+       match CI's guard for accuracy gates.
+     - high
+     - The combinational path through the cells in cells.list is timed on
+       every run, only the latch ends stay pending while it is out, and CI
+       fails when the chain report holds no path figure.
+     - The chain and Yosys mapping work: CI's chain step.
+     - not yet: the chain
+   * - R3
+     - The path gate was 5% in one sentence and 10% in another, and 5% had no
+       margin against the 4.8% between OpenSTA and ngspice on the probe's
+       five-stage chain.
+     - medium
+     - One figure, the specification's 10%, with the margin printed. 5% is
+       our aim, not a gate.
+     - The chain and Yosys mapping work: the chain report.
+     - not yet: the chain
+   * - R4
+     - The 60-minute CI limit was not budgeted. Both views of six cells, the
+       latch, the study, the chain and samples at ss, ff and hdll add up to
+       54 to 59 minutes on 8 cores.
+     - medium
+     - A measured per-step budget for 2 cores. The run-cost levers (a model
+       file reduced to the cells' devices, one ``wrdata`` per DC sweep, fewer
+       processes) come before the second view, and CI characterises a fixed
+       sample beyond tt.
+     - The run-cost work: CI time per step, printed by .ci/run.
+     - not yet: the run-cost work
+   * - R5
+     - The mapping check failed a correct library. On the kit's six cells the
+       Yosys log holds "Latch inferred", ABC's "network is combinational"
+       and unmapped flip-flop types, and ``synth`` removes the buffer.
+     - medium
+     - Unmapped is judged from ``stat`` (no ``$_`` cell left), warnings
+       against a stated list of expected ones, and clkbufkapwr_8
+       instantiated by name.
+     - The chain and Yosys mapping work (``obra:yosys-map``): the check
+       passes on the kit's library and fails on a design left with a ``$_``
+       cell.
+     - not yet: Yosys mapping
+   * - V1
+     - Constraints and pin capacitance had no independent check. Signoff
+       compares pin capacitance only within a factor of 1.35, so a swapped
+       ``rise_constraint`` and ``fall_constraint`` or a pin capacitance 2x
+       off would pass everything.
+     - high
+     - Pin capacitance is held to a trapezoid integration of the same source
+       current outside ngspice. verify runs one fresh trial inside and one
+       outside every written constraint value.
+     - ``PinCapDeck.ChargeOverSwingMatchesAHandIntegration`` (within 1%,
+       and clkinvkapwr_2's rise and fall differ by more than 3%, so a swap
+       fails), ``ConstraintVerdict.*``,
+       ``VerifyConstraints.AWrittenCellWithoutItsConstraintGroupFails``. Run:
+       signoff's fault ``constraint_edges_swapped``, which verify names.
+     - covered
+   * - V2
+     - One failed point or unlisted miss stopped ``make lib`` before the
+       merge, so fit, write, verify and the merge never ran and an older
+       merged library could stay for signoff to judge.
+     - high
+     - ``make lib`` deletes the merged library first and records the exit
+       status of ``obra run`` and ``obra verify`` instead of stopping. Left-out
+       cells are named in left_out.tsv, the merge takes cells.list, and make
+       exits non-zero at the end where run failed or a left-out cell lacks its
+       pending row.
+     - ``Write.ACellWithAFailedPointIsLeftOutAndNamed``,
+       ``Write.AStaleCellFileNeverReachesTheMerge``, ``VerifyDecide.*``.
+     - covered
+   * - X1
+     - A deck without ``.temp`` runs at 27 C, whatever the corner.
+     - high
+     - Every deck writes ``.temp`` from the corner's operating_conditions.
+     - ``ArcDeck.LoadIsWrittenInFaradsWithItsSuffix`` (``.temp 25``),
+       ``ArcDeck.SsCornerRendersItsSectionAndTemperature`` (``.temp 100``).
+     - covered
+   * - X2
+     - OpenSTA reads a kapwr cell without its KAPWR ``pg_pin`` without a
+       word.
+     - high
+     - write emits ``pg_pin`` KAPWR as ``backup_power``, and
+       ``related_power_pin`` KAPWR on the pins that the netlist's pull-up
+       ties to it.
+     - ``Write.KapwrCellHasBackupPowerAndRelatedPowerPinKapwr`` (A and Y of
+       clkinvkapwr_2).
+     - covered
+   * - X3
+     - The trigger edge of a ``rising_edge`` arc taken without its
+       ``timing_type`` measures the wrong edge of an active-low enable.
+     - high
+     - edge.sp and constraint.sp take the trigger edge from ``timing_type``
+       and the latch group.
+     - ``LatchDecks.ActiveLowEnableTurnsEveryLevelAndEdge``,
+       ``KitLatch.ActiveLowEnableOpensOnItsFallingEdge``.
+     - covered
+   * - N1
+     - The shared factor of the nodes off the path ran to 0.003 and made the
+       latch's feedback node 8 aF, a 4 fs step: ``obra fit`` took 3 min 20 s
+       and ``obra write`` 5 min 30 s for one arc.
+     - medium
+     - The factor is exp(B tanh(theta / B)), never beyond 1/4 or 4. fit now
+       takes 35 s and write 10 s.
+     - ``GraphForm.NodesOffThePathShareOneFactorOfTheirDeviceEstimate``.
+     - covered
+   * - N2
+     - A two-axis branch table echoed as one line of 11,025 currents failed
+       with "echo: too many args", since ngspice's echo takes about ten
+       thousand words.
+     - medium
+     - Each echoed line holds the node's sweep at one gate setting.
+     - ``ParsePoints.VectorMeasureTakesExactlyItsCount``. Run: ``make lib``,
+       every branch table swept.
+     - covered
+   * - N3
+     - With fitted constant capacitances the latch's Q fall_transition missed
+       on 8 and 10 unseen points of its two delay arcs (worst 7.71%), and Q's
+       own stage was up to 11% off even when fed the exact input.
+     - high
+     - Both latch arcs take the devices' small-signal capacitances dQ_i/dV_j
+       over a voltage grid (templates/cap.sp) under one fitted factor (0.998
+       and 1.000). The combinational cells keep the constant form.
+     - ``GraphForm.ConstantCapacitanceTablesEqualTheFittedConstants``,
+       ``GraphForm.AVoltageDependentCapacitanceFollowsItsChargeLaw``,
+       ``GraphForm.OneFactorScalesEveryEntryOfItsTables``,
+       ``CapacitanceDeck.OutputInverterAndAThreeNetStack``,
+       ``NodeGraph.KitLatchDataArcKeepsTheFeedbackInverterAsALoad``,
+       ``Plan.FitParametersArePrintedByNameWithTheirLimits``. Run: ``make
+       lib``, the latch's worst unseen error 2.23%.
+     - covered
+   * - N4
+     - A PWL whose time points do not increase only warns, and ngspice runs
+       on with a broken waveform.
+     - high
+     - "non-increasing" is a trouble word of the measures parser, so the
+       point fails.
+     - ``ParsePoints.EveryTroubleWordFails``.
+     - covered
+   * - N5
+     - Inner nets of series stacks are no states. On D->Q, 0.5 fF more on
+       a_381_369# moves cell_fall 4.3% at 0.4286 ns, 0.5 fF (a review
+       probe).
+     - high
+     - The latch holds without them, because each branch table holds its
+       stack's inner net at DC and the capacitance tables take its charge
+       quasi-statically. isobufsrc_4's SLEEP->X needs the series-stack rule.
+     - Issue 12 (series stacks). isobufsrc_4 stays on the pending list
+       meanwhile (worst unseen error 13.44%).
+     - not yet: issue 12
+   * - N6
+     - verify tried one grid point per constraint table, so a written setup
+       table with rows 0 and 2 off by 0.5 ns still passed (a review probe).
+     - high
+     - Every written value gets one trial inside and one outside it.
+     - ``LatchDecks.ChecksOfSeveralGridPointsShareOneGroup``,
+       ``ConstraintVerdict.*``. Run: ``make lib``, verify's constraint
+       trials.
+     - covered
+   * - N7
+     - min_pulse_width accepted runt pulses that peak below the rail: 0.179 ns
+       at a 1.5 ns transition, peaking at 54% of the supply.
+     - high
+     - A pulse passes only when it is at least as wide as its full ramp.
+     - ``ConstraintSearch.FindsNegativeConstraintsAndRefusesAMissingBracket``.
+     - covered
+   * - N8
+     - A bisection that ended by its step count wrote a coarser value.
+     - high
+     - Where the bracket is still wider than 1 ps, the grid point is written
+       as failed.
+     - ``ConstraintSearch.FindsNegativeConstraintsAndRefusesAMissingBracket``
+       (``count_short``, 1.51 ps).
+     - covered
+   * - N9
+     - A latch group's clear or preset was dropped. The kit's dlrtp_1 failed
+       on an unrelated pin instead.
+     - high
+     - A clear or preset is refused by name.
+     - ``KitLatch.AClearOrPresetIsRefusedByName``.
+     - covered
+   * - N10
+     - Capacitance samples on a rail fell on the model's drain-source swap.
+       X1/X6's C(Q,Q) is 1.25 fF just below 1.8 V and 0.74 fF just above, and
+       the grid point "1.8" came out as 1.8 + 2e-16.
+     - high
+     - A sample on a rail is taken 1 mV inside it.
+     - ``CapacitanceDeck.SamplesOnARailAreTakenInsideIt``. Run: ``make lib``,
+       the latch's worst unseen error 1.98% before and 2.23% after.
+     - covered
+   * - N11
+     - The 0.2 V grid of three-net capacitance tables is coarse. Along
+       a_629_21# in X0/X3 interpolation misses up to 26% of a coupling.
+     - medium
+     - None built. At 0.1 V the latch's verify errors moved by 0.02 points at
+       most, but 137,000 small-signal runs pass the limit of 100,000.
+     - No check compares a table with a finer grid.
+     - open
+   * - N12
+     - The step rule takes only the tables' least self capacitances, leaving
+       out the couplings, and the matrix is not checked to be positive
+       definite.
+     - medium
+     - None built. On the latch the symmetric part's least eigenvalue stays
+       at 0.40 fF or more over 4,000 random states, and an unstable step ends
+       in a non-finite voltage or a lookup outside a sweep, which fails the
+       point.
+     - No check of the matrix.
+     - open
+   * - N13
+     - A capacitance group over one net is refused, although a device whose
+       only signal net is one node is a grounded capacitance.
+     - medium
+     - None built. plan refuses such a cell, naming the arc and the group,
+       and no cell of the six has one.
+     - None.
+     - open
+   * - W1
+     - The design review is kept as REVIEW.md, without severity, beside a
+       prose design_review.rst of the second review's two cases, where the
+       brief asks for one short table.
+     - low
+     - One table in doc/design_review.rst with a row per finding: id, failing
+       case, severity, fix and the test or run with its state. REVIEW.md is
+       removed and the README points at the table.
+     - Issue 10.
+     - open
+   * - W2
+     - signoff/pending lacks the Yosys mapping of a small design with each
+       written library, the patch that drops the KAPWR pg_pin and the hdll
+       twins of the next release.
+     - medium
+     - Rows ``obra:yosys-map``, ``obra:fault:drop-kapwr`` and ``obra:hdll``,
+       each with its reason, and any other unbuilt part that is not listed.
+     - Issue 10.
+     - open
+   * - W3
+     - The written Liberty drops the kit's ``is_isolation_cell``,
+       ``isolation_cell_enable_pin``, ``isolation_cell_data_pin``,
+       ``always_on`` and ``power_down_function``, so Yosys's abc builds
+       ordinary AND and OR logic from isolation cells.
+     - high
+     - plan reads the five attributes at cell and pin level where the kit
+       states them, as it reads ``function``, and write emits them. They are
+       attributes, never table values.
+     - Issue 10.
+     - open
+   * - W4
+     - ``obra fit`` drives clkinvkapwr_2's node capacitance to 8.5e-254 fF
+       (exp(-583)) and prints it unlabelled, while the Miller capacitance
+       carries the node and the residual hides the rest.
+     - medium
+     - fit prints each capacitance by name. The two are merged where the
+       points cannot tell them apart, or start from the device sizes with a
+       bound on how far they move, as the study decides.
+     - Issue 10.
+     - open
+   * - W5
+     - src/plan/ holds 27% of the lines and all five commands' steps
+       (fit_step, write_step, verify_step, results), so a reader looking for
+       the fit or the verify step is misled.
+     - low
+     - The steps move to src/steps/ and src/plan/ keeps planning, with no
+       change of behaviour. ``make lib`` is then all cache hits and the
+       committed samples are unchanged.
+     - Issue 10.
+     - open

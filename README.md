@@ -6,7 +6,7 @@ sky130A kit, from its own ngspice runs, and measures the error of what it
 writes. Its users test delay calculators, STA engines and Liberty table code
 against it, so every number in its Liberty traces to one of its own runs.
 The plan is architecture.md in the shared folder; the findings against it and
-what covers each are in [REVIEW.md](REVIEW.md).
+what covers each are in [doc/design_review.rst](doc/design_review.rst).
 
 State: the six cells of the first release at tt (plain view).
 `lpflow_clkinvkapwr_2` (one stage), `lpflow_clkbufkapwr_8` (two stages),
