@@ -157,6 +157,8 @@ Group header_group(const HeaderOut& h) {
 Group cell_group(const CellOut& c) {
   Group cell = group("cell", {c.name});
   cell.attributes.push_back(number_attr("area", c.area));
+  if (!c.is_isolation_cell.empty()) cell.attributes.push_back(word("is_isolation_cell", c.is_isolation_cell));
+  if (!c.always_on.empty()) cell.attributes.push_back(word("always_on", c.always_on));
   if (c.latch) {
     const LatchOut& l = *c.latch;
     if (l.iq.empty() || l.data_in.empty() || l.enable.empty())
@@ -178,6 +180,9 @@ Group cell_group(const CellOut& c) {
     g.attributes.push_back(word("direction", p.direction));
     if (p.clock) g.attributes.push_back(word("clock", "true"));
     if (!p.function.empty()) g.attributes.push_back(quoted("function", p.function));
+    if (!p.isolation_cell_data_pin.empty()) g.attributes.push_back(word("isolation_cell_data_pin", p.isolation_cell_data_pin));
+    if (!p.isolation_cell_enable_pin.empty()) g.attributes.push_back(word("isolation_cell_enable_pin", p.isolation_cell_enable_pin));
+    if (!p.power_down_function.empty()) g.attributes.push_back(quoted("power_down_function", p.power_down_function));
     if (p.rise_capacitance && p.fall_capacitance) {
       g.attributes.push_back(number_attr("capacitance", (*p.rise_capacitance + *p.fall_capacitance) / 2));
       g.attributes.push_back(number_attr("rise_capacitance", *p.rise_capacitance));

@@ -42,6 +42,8 @@ struct TimingOut {
 struct PinOut {
   std::string name, direction, function, related_power_pin, related_ground_pin;
   bool clock = false;                                       // clock : true
+  std::string isolation_cell_data_pin, isolation_cell_enable_pin;  // "true", "false" or "" (not written)
+  std::string power_down_function;
   std::optional<double> rise_capacitance, fall_capacitance;  // inputs
   std::optional<double> max_capacitance, max_transition;
   std::vector<TimingOut> timings;
@@ -55,6 +57,7 @@ struct LatchOut {
 struct CellOut {
   std::string name;
   double area = 0;
+  std::string is_isolation_cell, always_on;   // "true", "false" or "" (not written)
   std::optional<LatchOut> latch;
   std::vector<PgPinOut> pg_pins;
   std::vector<PinOut> pins;

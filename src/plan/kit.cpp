@@ -8,6 +8,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "logic/function.h"
+
 namespace fs = std::filesystem;
 
 namespace obra::plan {
@@ -166,6 +168,38 @@ void read_header(const liberty::Group& lib, Corner& c) {
     throw std::runtime_error(c.lib_path + ": slew_lower_threshold is not below slew_upper_threshold");
 }
 
+// POWER-INTENT ATTRIBUTES
+namespace {
+
+std::string flag(const liberty::Group& g, const std::string& name, const std::string& cell) {
+  auto text = g.simple(name);
+  if (!text) return "";
+  std::string level = unquote(*text);
+  if (level != "true" && level != "false")
+    throw std::runtime_error(g.attribute(name)->where() + ": " + name + " of " + cell + " is '" + level + "', not true or false");
+  return level;
+}
+
+// The expression may name only the cell's own supplies.
+std::string power_down_function(const liberty::Group& pin, const std::vector<KitPgPin>& pg_pins, const std::string& cell) {
+  auto text = pin.simple("power_down_function");
+  if (!text) return "";
+  const std::string expr = unquote(*text);
+  const std::string where = pin.attribute("power_down_function")->where() + ": power_down_function of " + cell + " pin " + pin.args.at(0);
+  logic::Function f;
+  try {
+    f = logic::Function::parse(expr);
+  } catch (const logic::LogicError& e) {
+    throw std::runtime_error(where + ": " + e.what());
+  }
+  for (const auto& name : f.inputs())
+    if (std::none_of(pg_pins.begin(), pg_pins.end(), [&](const KitPgPin& pg) { return pg.name == name; }))
+      throw std::runtime_error(where + " names " + name + ", which is not a pg_pin of the cell");
+  return expr;
+}
+
+}  // namespace
+
 KitCell read_cell(const liberty::Group& lib, const std::string& full_name) {
   const liberty::Group* cell = lib.child("cell", full_name);
   if (!cell) {
@@ -211,6 +245,8 @@ KitCell read_cell(const liberty::Group& lib, const std::string& full_name) {
 
   for (const auto* pg : cell->children("pg_pin"))
     k.pg_pins.push_back({pg->args.at(0), unquote(pg->require("pg_type")), unquote(pg->require("voltage_name"))});
+  k.is_isolation_cell = flag(*cell, "is_isolation_cell", full_name);
+  k.always_on = flag(*cell, "always_on", full_name);
   for (const auto* p : cell->children("pin")) {
     KitPin pin;
     pin.name = p->args.at(0);
@@ -223,6 +259,9 @@ KitCell read_cell(const liberty::Group& lib, const std::string& full_name) {
                                  ": clock is '" + level + "', not true or false");
       pin.clock = level == "true";
     }
+    pin.isolation_cell_data_pin = flag(*p, "isolation_cell_data_pin", full_name);
+    pin.isolation_cell_enable_pin = flag(*p, "isolation_cell_enable_pin", full_name);
+    pin.power_down_function = power_down_function(*p, k.pg_pins, full_name);
     k.pins.push_back(pin);
     for (const auto* t : p->children("timing")) {
       KitTiming kt;

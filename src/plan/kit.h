@@ -41,9 +41,14 @@ struct Corner {
   std::string lef_path;       // the kit's cell LEF (area)
 };
 
+// The kit's power-intent attributes, kept as the kit writes them: "true" or
+// "false" for the flags, the expression for power_down_function, "" where the
+// kit states none.
 struct KitPin {
   std::string name, direction, function;
   bool clock = false;                     // clock : true
+  std::string isolation_cell_data_pin, isolation_cell_enable_pin;
+  std::string power_down_function;        // (!VPWR+VGND)
 };
 struct KitPgPin {
   std::string name, pg_type, voltage_name;
@@ -66,6 +71,7 @@ struct KitCell {
   std::vector<KitTiming> timings;
   bool has_latch = false;
   KitLatch latch;             // when has_latch
+  std::string is_isolation_cell, always_on;
 };
 
 // $PDK_ROOT, or an error saying it is unset.

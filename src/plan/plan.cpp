@@ -31,6 +31,9 @@ std::string join_numbers(const std::vector<double>& v) {
   return s;
 }
 
+std::string dash(const std::string& s) { return s.empty() ? "-" : s; }
+std::string undash(const std::string& s) { return s == "-" ? "" : s; }
+
 bool flag(const Tsv& t, const TsvRow& row, const std::string& col) {
   const std::string& v = t.at(row, col);
   if (v != "0" && v != "1") throw std::runtime_error(t.path() + ":" + std::to_string(row.line) + ": " + col + " is '" + v + "', not 0 or 1");
@@ -229,13 +232,16 @@ Plan make_plan(const PlanRequest& req) {
     for (const auto& p : kit.pins) {
       if (std::find(sub.ports.begin(), sub.ports.end(), p.name) == sub.ports.end())
         throw std::runtime_error(name + ": pin " + p.name + " is not a port of its netlist");
-      PinInfo pin{p.name, p.direction, p.function, "", "", p.clock};
+      PinInfo pin{p.name, p.direction, p.function, "", "", p.clock,
+                  p.isolation_cell_data_pin, p.isolation_cell_enable_pin, p.power_down_function};
       bool gate = p.direction == "input";
       pin.related_power_pin = netlist::pullup_supply(sub, p.name, gate, cell_supplies);
       pin.related_ground_pin = netlist::pulldown_supply(sub, p.name, gate, cell_grounds);
       info.pins.push_back(pin);
     }
     if (kit.has_latch) info.latch = kit.latch;
+    info.is_isolation_cell = kit.is_isolation_cell;
+    info.always_on = kit.always_on;
     auto arcs = derive_arcs(kit);
     for (const auto& c : derive_constraints(kit)) plan.constraints.push_back(c);
     double vmin = 0, vmax = 0;
@@ -369,17 +375,19 @@ void Plan::write(const std::string& dir) const {
   kv("lef", corner.lef_path);
   for (const auto& [name, volts] : corner.voltage_map) kv("voltage_map:" + name, format_number(volts));
 
-  Tsv cells_t({"cell", "area", "netlist", "ports", "sweep_subckt", "sweep_netlist", "sweep_ports", "latch"});
-  Tsv pins_t({"cell", "pin", "direction", "function", "related_power_pin", "related_ground_pin", "clock"});
+  Tsv cells_t({"cell", "area", "netlist", "ports", "sweep_subckt", "sweep_netlist", "sweep_ports", "latch", "is_isolation_cell", "always_on"});
+  Tsv pins_t({"cell", "pin", "direction", "function", "related_power_pin", "related_ground_pin", "clock", "isolation_cell_data_pin",
+              "isolation_cell_enable_pin", "power_down_function"});
   Tsv pg_t({"cell", "pg_pin", "pg_type", "voltage_name"});
   for (const auto& c : cells) {
     // Netlist paths relative to the plan's folder, so a copied work folder
     // (signoff's fault copies) reads its own netlists and keeps its cache keys.
     const std::string latch = c.has_latch() ? c.latch.iq + "," + c.latch.iq_n + "," + c.latch.data_in + "," + c.latch.enable : "-";
     cells_t.add({c.name, format_number(c.area), relative_to(c.netlist, dir), join_words(c.ports), c.sweep_subckt,
-                 relative_to(c.sweep_netlist, dir), join_words(c.sweep_ports), latch});
+                 relative_to(c.sweep_netlist, dir), join_words(c.sweep_ports), latch, dash(c.is_isolation_cell), dash(c.always_on)});
     for (const auto& p : c.pins)
-      pins_t.add({c.name, p.name, p.direction, p.function.empty() ? "-" : p.function, p.related_power_pin, p.related_ground_pin, p.clock ? "1" : "0"});
+      pins_t.add({c.name, p.name, p.direction, dash(p.function), p.related_power_pin, p.related_ground_pin, p.clock ? "1" : "0",
+                  dash(p.isolation_cell_data_pin), dash(p.isolation_cell_enable_pin), dash(p.power_down_function)});
     for (const auto& g : c.pg_pins) pg_t.add({c.name, g.name, g.pg_type, g.voltage_name});
   }
   Tsv arcs_t({"arc", "cell", "output", "related_pin", "timing_sense", "arc_sense", "timing_type", "when", "side", "data_pin", "kit_index_1",
@@ -523,6 +531,8 @@ Plan Plan::read(const std::string& dir) {
         throw std::runtime_error(cells_t.path() + ":" + std::to_string(r.line) + ": latch '" + cells_t.at(r, "latch") + "' is not IQ,IQ_N,data_in,enable");
       ci.latch = {parts[0], parts[1], parts[2], parts[3]};
     }
+    ci.is_isolation_cell = undash(cells_t.at(r, "is_isolation_cell"));
+    ci.always_on = undash(cells_t.at(r, "always_on"));
     p.cells.push_back(ci);
   }
   auto cell_of = [&](const Tsv& t, const TsvRow& r) -> CellInfo& {
@@ -532,9 +542,10 @@ Plan Plan::read(const std::string& dir) {
   };
   Tsv pins_t = Tsv::read(dir + "/pins.tsv");
   for (const auto& r : pins_t.rows()) {
-    std::string f = pins_t.at(r, "function");
-    cell_of(pins_t, r).pins.push_back({pins_t.at(r, "pin"), pins_t.at(r, "direction"), f == "-" ? "" : f,
-                                        pins_t.at(r, "related_power_pin"), pins_t.at(r, "related_ground_pin"), flag(pins_t, r, "clock")});
+    cell_of(pins_t, r).pins.push_back({pins_t.at(r, "pin"), pins_t.at(r, "direction"), undash(pins_t.at(r, "function")),
+                                        pins_t.at(r, "related_power_pin"), pins_t.at(r, "related_ground_pin"), flag(pins_t, r, "clock"),
+                                        undash(pins_t.at(r, "isolation_cell_data_pin")), undash(pins_t.at(r, "isolation_cell_enable_pin")),
+                                        undash(pins_t.at(r, "power_down_function"))});
   }
   Tsv pg_t = Tsv::read(dir + "/pg_pins.tsv");
   for (const auto& r : pg_t.rows())

@@ -44,6 +44,7 @@ struct PinInfo {
   std::string name, direction, function;
   std::string related_power_pin, related_ground_pin;
   bool clock = false;   // clock : true (a latch's enable)
+  std::string isolation_cell_data_pin, isolation_cell_enable_pin, power_down_function;  // as the kit states them, "" where it does not
 };
 struct PgPinInfo {
   std::string name, pg_type, voltage_name;
@@ -59,6 +60,7 @@ struct CellInfo {
   std::vector<PinInfo> pins;
   std::vector<PgPinInfo> pg_pins;
   KitLatch latch;                 // the latch group as the kit writes it; empty names for a combinational cell
+  std::string is_isolation_cell, always_on;   // "true", "false", or "" where the kit states none
   bool has_latch() const { return !latch.data_in.empty(); }
 };
 struct Point {

@@ -86,6 +86,8 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
     liberty::CellOut out;
     out.name = cell.name;
     out.area = cell.area;
+    out.is_isolation_cell = cell.is_isolation_cell;
+    out.always_on = cell.always_on;
     if (cell.has_latch()) out.latch = liberty::LatchOut{cell.latch.iq, cell.latch.iq_n, cell.latch.data_in, cell.latch.enable};
     for (const auto& pg : cell.pg_pins) out.pg_pins.push_back({pg.name, pg.pg_type, pg.voltage_name});
     for (const auto& pin : cell.pins) {
@@ -96,6 +98,9 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
       po.related_power_pin = pin.related_power_pin;
       po.related_ground_pin = pin.related_ground_pin;
       po.clock = pin.clock;
+      po.isolation_cell_data_pin = pin.isolation_cell_data_pin;
+      po.isolation_cell_enable_pin = pin.isolation_cell_enable_pin;
+      po.power_down_function = pin.power_down_function;
       if (pin.direction == "input") {
         auto it = caps.find({cell.name, pin.name});
         if (it == caps.end()) missing.push_back(pin.name + " capacitance: not run");

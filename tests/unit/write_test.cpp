@@ -78,6 +78,10 @@ TEST(Write, KapwrCellHasBackupPowerAndRelatedPowerPinKapwr) {
   EXPECT_EQ(a->simple("related_power_pin").value_or(""), "KAPWR");
   EXPECT_EQ(y->simple("related_ground_pin").value_or(""), "VGND");
   EXPECT_FALSE(y->simple("capacitance").has_value()) << "no output capacitance: the tables hold it";
+  // The kit's power intent, carried from plan
+  EXPECT_EQ(cell->simple("always_on").value_or(""), "true");
+  EXPECT_FALSE(cell->simple("is_isolation_cell").has_value());
+  EXPECT_EQ(y->simple("power_down_function").value_or(""), "(!KAPWR+VGND)");
   EXPECT_EQ(y->simple("max_capacitance").value_or(""), "0.395518");
   EXPECT_EQ(a->simple("rise_capacitance").value_or(""), "0.0045");
   EXPECT_EQ(a->simple("fall_capacitance").value_or(""), "0.0042");
