@@ -45,7 +45,7 @@ unit-%:
 # The study's evaluation in src/fit judges as verify does and reads Liberty.
 unit-fit: EXTRA += src/verify/checks.cpp src/liberty/table.cpp src/liberty/writer.cpp src/liberty/parser.cpp
 
--include $(LIB_OBJ:.o=.d) $(TEST_OBJ:.o=.d) $(STUDY_OBJ:.o=.d) $(BUILD)/src/obra.d
+-include $(LIB_OBJ:.o=.d) $(TEST_OBJ:.o=.d) $(BUILD)/src/obra.d
 
 clean:
 	rm -rf build bin
@@ -139,6 +139,9 @@ fixtures:
 # error of each; reports/fit_study.md holds its output and names its run.
 STUDY_SRC := $(sort $(wildcard tests/study/*.cpp))
 STUDY_OBJ := $(STUDY_SRC:%.cpp=$(BUILD)/%.o)
+# Here, not with the others above: STUDY_OBJ is empty until this point, and
+# without its dependencies the driver keeps objects built on older headers.
+-include $(STUDY_OBJ:.o=.d)
 build/study/study: $(LIB_OBJ) $(STUDY_OBJ)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(LDLIBS)

@@ -16,20 +16,12 @@ struct Capacitances {
   std::vector<double> node, miller;  // Cn_k, Cm_k, farads
 };
 
-Capacitances capacitances(const ChainForm& f, const std::vector<double>& theta) {
-  if (f.stages.empty()) throw FitError("the chain has no stage");
-  if (theta.size() != f.parameter_count())
-    throw FitError("theta has " + std::to_string(theta.size()) + " values for " + std::to_string(f.stages.size()) +
-                   " stage(s), needs " + std::to_string(f.parameter_count()));
+Capacitances split_capacitances(const ChainForm& f, const std::vector<double>& theta) {
+  const std::vector<double> all = f.capacitances(theta);
   Capacitances c;
   for (size_t k = 0; k < f.stages.size(); ++k) {
-    double cn = std::exp(theta[2 * k]), cm = std::exp(theta[2 * k + 1]);
-    // exp keeps them positive, but not from overflowing or vanishing.
-    if (!(std::isfinite(cn) && cn > 0 && std::isfinite(cm) && cm > 0))
-      throw FitError("stage " + std::to_string(k + 1) + ": capacitances exp(" + num(theta[2 * k]) + "), exp(" +
-                     num(theta[2 * k + 1]) + ") are not positive finite farads");
-    c.node.push_back(cn);
-    c.miller.push_back(cm);
+    c.node.push_back(all[2 * k]);
+    c.miller.push_back(all[2 * k + 1]);
   }
   return c;
 }
@@ -53,7 +45,7 @@ double ChainForm::window_s(double tramp_s, double load_f) const {
 }
 
 double ChainForm::step_s(const std::vector<double>& theta, double tramp_s, double load_f) const {
-  const Eigen::MatrixXd m = capacitance_matrix(capacitances(*this, theta), load_f);
+  const Eigen::MatrixXd m = capacitance_matrix(split_capacitances(*this, theta), load_f);
   const Eigen::Index n = m.rows();
   // The fastest rate of the linearised chain is the largest eigenvalue of
   // M^-1 G, G = diag(g_k), g_k = max|dI_k/dV_k| of stage k's table; it equals
@@ -72,6 +64,34 @@ double ChainForm::step_s(const std::vector<double>& theta, double tramp_s, doubl
   return h;
 }
 
+std::vector<double> ChainForm::capacitances(const std::vector<double>& theta) const {
+  if (stages.empty()) throw FitError("the chain has no stage");
+  if (theta.size() != parameter_count())
+    throw FitError("theta has " + std::to_string(theta.size()) + " values for " + std::to_string(stages.size()) +
+                   " stage(s), needs " + std::to_string(parameter_count()));
+  if (!start_f.empty() && start_f.size() != parameter_count())
+    throw FitError("the chain has " + std::to_string(start_f.size()) + " capacitance starts, needs " + std::to_string(parameter_count()));
+  std::vector<double> c;
+  for (size_t i = 0; i < theta.size(); ++i) {
+    const double start = start_f.empty() ? 0.0 : start_f[i];
+    if (!start_f.empty() && !(std::isfinite(start) && start > 0))
+      throw FitError("stage " + std::to_string(i / 2 + 1) + ": the start " + num(start) + " F is not a positive capacitance");
+    // exp keeps it positive, but not from overflowing or vanishing.
+    const double v = capacitance(theta[i], start);
+    if (!(std::isfinite(v) && v > 0))
+      throw FitError("stage " + std::to_string(i / 2 + 1) + ": " + (i % 2 ? "Miller" : "node") + " capacitance " + num(v) +
+                     " F from theta " + num(theta[i]) + " is not a positive finite farad value");
+    c.push_back(v);
+  }
+  return c;
+}
+
+double ChainForm::capacitance(double theta, double start_f) {
+  if (start_f <= 0) return std::exp(theta);
+  const double bound = std::log(kStartFactor), log_start = std::log(start_f);
+  return std::exp(log_start + bound * std::tanh((theta - log_start) / bound));
+}
+
 EdgeResult ChainForm::simulate(const std::vector<double>& theta, const Edge& e, double tramp_s, double load_f) const {
   const std::string point = std::string("chain form, input ") + (e.input_rises ? "rise" : "fall") + " / output " +
                             (e.output_rises ? "rise" : "fall") + ", tramp " + num(tramp_s * 1e9) + " ns, load " +
@@ -87,7 +107,7 @@ EdgeResult ChainForm::simulate(const std::vector<double>& theta, const Edge& e, 
     if (!(th.slew_lower_rise < th.slew_upper_rise && th.slew_lower_fall < th.slew_upper_fall))
       throw FitError("a slew_lower threshold is not below its slew_upper");
     for (const auto& s : stages) s.validate();
-    const Capacitances caps = capacitances(*this, theta);
+    const Capacitances caps = split_capacitances(*this, theta);
     const int n = static_cast<int>(stages.size());
 
     const double t_end = window_s(tramp_s, load_f);

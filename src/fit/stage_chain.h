@@ -63,7 +63,20 @@ struct ChainForm {
   static constexpr long kMaxSteps = 4000000;
   long max_steps = kMaxSteps;  // tests lower it
 
+  // The starts of Cn_1, Cm_1, Cn_2, ... (farads), from the device sizes. Where
+  // given, each capacitance stays within kStartFactor of its start:
+  //   log C = log C0 + B tanh((theta - log C0) / B),  B = log kStartFactor
+  // so a parameter the points cannot tell from another stops near the bound
+  // instead of vanishing. Without starts, C = exp(theta).
+  std::vector<double> start_f;
+  static constexpr double kStartFactor = 10;
+
   size_t parameter_count() const { return 2 * stages.size(); }
+  // Cn_1, Cm_1, Cn_2, ... in farads; a wrong theta size or a capacitance that
+  // is not positive and finite throws FitError naming the stage.
+  std::vector<double> capacitances(const std::vector<double>& theta) const;
+  // One capacitance from its theta and start, as above (start 0: exp(theta)).
+  static double capacitance(double theta, double start_f);
 
   // One edge of the input ramp (full 0-100% ramp tramp_s, seconds) into
   // load_f (farads). theta: 2 per stage, (log Cn_k, log Cm_k), farads.

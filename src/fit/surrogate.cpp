@@ -110,6 +110,20 @@ void check_training(const std::vector<TrainingPoint>& points) {
 
 }  // namespace
 
+void check_capacitance_starts(const ArcSetup& setup, const std::vector<double>& theta) {
+  if (setup.graph) return;
+  const std::vector<double> c = setup.form.capacitances(theta);
+  std::vector<double> start = setup.form.start_f;
+  if (start.empty())
+    for (double t : setup.theta0) start.push_back(std::exp(t));
+  if (start.size() != c.size()) return;
+  for (size_t i = 0; i < c.size(); ++i)
+    if (c[i] < kVanishedFraction * start[i])
+      throw FitError("stage " + std::to_string(i / 2 + 1) + " " + (i % 2 ? "Miller" : "node") + " capacitance " + num(c[i] * 1e15) +
+                     " fF is below " + num(kVanishedFraction) + " of its start " + num(start[i] * 1e15) +
+                     " fF: the points cannot set it apart from the other capacitances");
+}
+
 Surrogate Surrogate::fit(const ArcSetup& setup, const std::vector<TrainingPoint>& points) {
   check_setup(setup);
   check_training(points);
@@ -131,6 +145,7 @@ Surrogate Surrogate::fit(const ArcSetup& setup, const std::vector<TrainingPoint>
     throw FitError("surrogate: theta0 has " + std::to_string(theta0.size()) + " values, the form needs " +
                    std::to_string(setup.parameter_count()));
   const LmResult lm = levenberg_marquardt(relative_errors, theta0, setup.lm_iterations);
+  check_capacitance_starts(setup, lm.theta);
   Surrogate s(shared, lm.theta);
   s.attach(points);
   return s;
@@ -145,6 +160,7 @@ Surrogate Surrogate::rebuild(const ArcSetup& setup, const std::vector<double>& t
                    std::to_string(setup.parameter_count()));
   for (double t : theta)
     if (!std::isfinite(t)) throw FitError("surrogate: theta is not finite");
+  check_capacitance_starts(setup, theta);
   Surrogate s(std::make_shared<const ArcSetup>(setup), theta);
   s.attach(points);
   return s;

@@ -73,6 +73,11 @@ struct ArcSetup {
   }
 };
 
+// A chain capacitance below this fraction of its start (form.start_f, else
+// exp(theta0)) is one the points cannot set: the fit fails naming it.
+constexpr double kVanishedFraction = 1e-3;
+void check_capacitance_starts(const ArcSetup& setup, const std::vector<double>& theta);
+
 class Surrogate {
  public:
   // Fits theta by LM over all four quantities of all points at once, on

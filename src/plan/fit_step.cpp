@@ -112,6 +112,8 @@ fit::ArcSetup arc_setup(const Plan& plan, const Arc& arc, const Results& results
     t.current = v.current;
     t.validate();
     s.form.stages.push_back(t);
+    s.form.start_f.push_back(st.cn0);
+    s.form.start_f.push_back(st.cm0);
     s.theta0.push_back(std::log(st.cn0));
     s.theta0.push_back(std::log(st.cm0));
   }
@@ -227,18 +229,19 @@ std::vector<ArcFit> read_fits(const std::string& path) {
 }
 
 std::string theta_text(const Plan& plan, const Arc& arc, const std::vector<double>& theta) {
-  // A capacitance below a zeptofarad is one the points cannot tell from
-  // another parameter: it is named so.
-  auto ff = [](double t) {
-    char buf[48];
-    std::snprintf(buf, sizeof buf, "%.3g fF", std::exp(t) * 1e15);
-    return std::string(buf) + (std::exp(t) < 1e-21 ? " (vanished)" : "");
-  };
   std::string out;
   size_t k = 0;
   auto next = [&]() -> double {
     if (k >= theta.size()) throw std::runtime_error(arc.id() + ": theta has " + std::to_string(theta.size()) + " values, fewer than its form");
     return theta[k++];
+  };
+  // A capacitance within 1% of a factor kStartFactor from its start is at its bound.
+  auto capacitance = [&](double start_f) {
+    const double c = fit::ChainForm::capacitance(next(), start_f), ratio = c / start_f;
+    const double f = fit::ChainForm::kStartFactor;
+    char buf[96];
+    std::snprintf(buf, sizeof buf, "%.3g fF (start %.3g fF)", c * 1e15, start_f * 1e15);
+    return std::string(buf) + (ratio < 1.01 / f || ratio > 0.99 * f ? " (at its bound)" : "");
   };
   if (std::any_of(plan.graph_nodes.begin(), plan.graph_nodes.end(), [&](const GraphNodeInfo& n) { return n.arc == arc.id(); })) {
     const double factor = fit::GraphForm::bounded_factor(next());
@@ -250,8 +253,8 @@ std::string theta_text(const Plan& plan, const Arc& arc, const std::vector<doubl
   } else {
     for (const auto& st : plan.stages) {
       if (st.arc != arc.id()) continue;
-      out += (out.empty() ? "" : "; ") + st.id + " (" + st.output + ") node " + ff(next());
-      out += ", Miller " + ff(next());
+      out += (out.empty() ? "" : "; ") + st.id + " (" + st.output + ") node " + capacitance(st.cn0);
+      out += ", Miller " + capacitance(st.cm0);
     }
   }
   if (k != theta.size()) throw std::runtime_error(arc.id() + ": theta has " + std::to_string(theta.size()) + " values, its form " + std::to_string(k));

@@ -238,3 +238,31 @@ TEST(StageChain, BadArgumentsFail) {
   ChainForm empty;
   EXPECT_THROW(empty.simulate({}, Edge{true, true}, 1e-11, 1e-15), FitError);
 }
+
+TEST(StageChain, CapacitancesStayWithinAFactorOfTenOfTheirStarts) {
+  ChainForm f = chain({linear_buffer(1e4)});
+  f.start_f = {2e-15, 0.5e-15};
+  // At the start, and far past it either way: the bound, never beyond.
+  std::vector<double> c = f.capacitances({std::log(2e-15), std::log(0.5e-15)});
+  EXPECT_NEAR(c[0], 2e-15, 1e-27);
+  EXPECT_NEAR(c[1], 0.5e-15, 1e-27);
+  c = f.capacitances({-200.0, 200.0});
+  EXPECT_NEAR(c[0], 0.2e-15, 1e-24);
+  EXPECT_NEAR(c[1], 5e-15, 1e-24);
+  c = f.capacitances({200.0, -200.0});
+  EXPECT_NEAR(c[0], 20e-15, 1e-24);
+  EXPECT_NEAR(c[1], 0.05e-15, 1e-24);
+  // Near its start a capacitance follows exp(theta): a step of 0.01 moves it 1%.
+  c = f.capacitances({std::log(2e-15) + 0.01, std::log(0.5e-15)});
+  EXPECT_NEAR(c[0] / 2e-15, std::exp(0.01), 1e-5);
+  // Without starts, exp(theta) unbounded.
+  f.start_f.clear();
+  EXPECT_NEAR(f.capacitances({std::log(1e-21), 0.0})[0], 1e-21, 1e-30);
+  // A start list of the wrong size, or a start that is no capacitance, fails.
+  f.start_f = {2e-15};
+  EXPECT_THROW(f.capacitances({0.0, 0.0}), FitError);
+  f.start_f = {2e-15, -1e-15};
+  EXPECT_THROW(f.capacitances({0.0, 0.0}), FitError);
+  f.start_f = {2e-15, std::nan("")};
+  EXPECT_THROW(f.simulate({std::log(2e-15), std::log(kTiny)}, Edge{true, true}, 1e-11, 1e-15), FitError);
+}

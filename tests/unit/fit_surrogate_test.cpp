@@ -229,3 +229,28 @@ TEST(Surrogate, BothResidualsAreExactAtTheirPointsThroughZero) {
     }
   }
 }
+
+TEST(Surrogate, ACapacitanceFarBelowItsStartFailsNamingIt) {
+  ArcSetup s = inverter_arc();
+  s.theta0 = {std::log(3e-15), std::log(1e-15)};
+  TrainingPoint p{0.1, 0.005, {{0.02, 0.02, 0.03, 0.03}}};
+  // Just inside 1e-3 of the start, then just past it, node and Miller.
+  EXPECT_NO_THROW(check_capacitance_starts(s, {std::log(3.01e-18), std::log(1e-15)}));
+  try {
+    check_capacitance_starts(s, {std::log(2.99e-18), std::log(1e-15)});
+    ADD_FAILURE() << "a node capacitance below 1e-3 of its start passed";
+  } catch (const FitError& e) {
+    EXPECT_NE(std::string(e.what()).find("stage 1 node capacitance"), std::string::npos) << e.what();
+  }
+  try {
+    check_capacitance_starts(s, {std::log(3e-15), std::log(0.99e-18)});
+    ADD_FAILURE() << "a Miller capacitance below 1e-3 of its start passed";
+  } catch (const FitError& e) {
+    EXPECT_NE(std::string(e.what()).find("stage 1 Miller capacitance"), std::string::npos) << e.what();
+  }
+  // A fit table read back with the inverter's vanished node (8.5e-254 fF) fails to rebuild.
+  EXPECT_THROW(Surrogate::rebuild(s, {-583.4 + std::log(1e-15), std::log(1e-15)}, {p}), FitError);
+  // With the starts in the form the bound keeps it at a tenth of its start.
+  s.form.start_f = {3e-15, 1e-15};
+  EXPECT_NO_THROW(Surrogate::rebuild(s, {-583.4 + std::log(1e-15), std::log(1e-15)}, {p}));
+}

@@ -346,8 +346,10 @@ TEST(Query, CommandLineRefusesExtrapolation) {
 TEST(Plan, FitParametersArePrintedByNameWithTheirLimits) {
   fs::path d = obra::test::scratch("plan_test", "theta_text");
   Plan inv = make_plan(inverter(d));
-  const std::string chain = theta_text(inv, inv.arcs[0], {std::log(2e-15), std::log(1e-30)});
-  EXPECT_NE(chain.find("s1 (Y) node 2 fF, Miller 1e-15 fF (vanished)"), std::string::npos) << chain;
+  // Each chain capacitance beside its size-based start (3.84 fF, 1.15 fF),
+  // and at its bound a factor of 10 below it however far theta runs.
+  const std::string chain = theta_text(inv, inv.arcs[0], {std::log(3.84e-15), -50});
+  EXPECT_EQ(chain, "s1 (Y) node 3.84 fF (start 3.84 fF), Miller 0.115 fF (start 1.15 fF) (at its bound)");
   EXPECT_THROW(theta_text(inv, inv.arcs[0], {0.0}), std::runtime_error);  // fewer values than the form
   PlanRequest r = inverter(d);
   r.cells = {"sky130_fd_sc_hd__lpflow_inputisolatch_1"};
