@@ -44,6 +44,8 @@ unit-%:
 
 # The study's evaluation in src/fit judges as verify does and reads Liberty.
 unit-fit: EXTRA += src/verify/checks.cpp src/liberty/table.cpp src/liberty/writer.cpp src/liberty/parser.cpp
+# The steps drive every other room.
+unit-steps: EXTRA += $(filter-out src/steps/% src/units/%,$(LIB_SRC))
 
 -include $(LIB_OBJ:.o=.d) $(TEST_OBJ:.o=.d) $(STUDY_OBJ:.o=.d) $(BUILD)/src/obra.d
 

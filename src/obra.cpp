@@ -10,11 +10,11 @@
 #include "liberty/parser.h"
 #include "liberty/query.h"
 #include "plan/design.h"
-#include "plan/fit_step.h"
 #include "plan/plan.h"
-#include "plan/results.h"
-#include "plan/verify_step.h"
-#include "plan/write_step.h"
+#include "steps/fit_step.h"
+#include "steps/results.h"
+#include "steps/verify_step.h"
+#include "steps/write_step.h"
 
 namespace po = boost::program_options;
 namespace fs = std::filesystem;
@@ -90,12 +90,12 @@ int cmd_run(const std::vector<std::string>& args) {
   if (j < 1) throw std::runtime_error("-j must be at least 1");
   std::string work = vm["work"].as<std::string>();
   plan::Plan p = plan::Plan::read(work + "/plan");
-  plan::RunSettings s;
+  steps::RunSettings s;
   s.workers = j;
   s.work = work;
   s.templates_dir = vm["templates"].as<std::string>();
   s.progress = &std::cerr;
-  plan::Results r = plan::run_plan(p, s);
+  steps::Results r = steps::run_plan(p, s);
   r.write(work + "/results/" + p.view, p.corner.name);
   size_t failed = r.failed();
   for (const auto& pt : r.points)
@@ -122,14 +122,14 @@ int cmd_fit(const std::vector<std::string>& args) {
   if (vm.count("help")) { std::cout << opts; return 0; }
   std::string work = vm["work"].as<std::string>();
   plan::Plan p = plan::Plan::read(work + "/plan");
-  plan::Results r = plan::Results::read(work + "/results/" + p.view, p.corner.name);
-  auto fits = plan::fit_arcs(p, r);
+  steps::Results r = steps::Results::read(work + "/results/" + p.view, p.corner.name);
+  auto fits = steps::fit_arcs(p, r);
   std::string path = work + "/fit/" + p.view + "/" + p.corner.name + ".tsv";
-  plan::write_fits(path, fits);
+  steps::write_fits(path, fits);
   size_t failed = 0;
   for (const auto& f : fits) {
     if (f.failure.empty()) {
-      std::cout << "fit: " << f.arc << ": " << plan::theta_text(p, p.arc(f.arc), f.theta) << "\n";
+      std::cout << "fit: " << f.arc << ": " << steps::theta_text(p, p.arc(f.arc), f.theta) << "\n";
     } else {
       ++failed;
       std::cerr << "fit: " << f.arc << " failed (the arc is left out): " << f.failure << "\n";
@@ -155,8 +155,8 @@ int cmd_verify(const std::vector<std::string>& args) {
   if (vm.count("extracted")) throw std::runtime_error("the extracted view is not built yet (signoff/pending: obra-extracted:*)");
   std::string work = vm["work"].as<std::string>();
   plan::Plan p = plan::Plan::read(work + "/plan");
-  plan::Results r = plan::Results::read(work + "/results/" + p.view, p.corner.name);
-  plan::VerifySettings s;
+  steps::Results r = steps::Results::read(work + "/results/" + p.view, p.corner.name);
+  steps::VerifySettings s;
   s.workers = vm["jobs"].as<int>();
   s.work = work;
   s.templates_dir = vm["templates"].as<std::string>();
@@ -171,7 +171,7 @@ int cmd_verify(const std::vector<std::string>& args) {
   for (const auto& a : args)
     if (a != "--dense") cmd += " " + a;
   s.command = cmd;
-  auto o = plan::verify_dense(p, r, s);
+  auto o = steps::verify_dense(p, r, s);
   return o.ok() ? 0 : 1;
 }
 
@@ -225,9 +225,9 @@ int cmd_write(const std::vector<std::string>& args) {
   if (vm.count("help")) { std::cout << opts; return 0; }
   std::string work = vm["work"].as<std::string>();
   plan::Plan p = plan::Plan::read(work + "/plan");
-  plan::Results r = plan::Results::read(work + "/results/" + p.view, p.corner.name);
-  auto fits = plan::read_fits(work + "/fit/" + p.view + "/" + p.corner.name + ".tsv");
-  auto s = plan::write_library(p, r, fits, vm["output"].as<std::string>());
+  steps::Results r = steps::Results::read(work + "/results/" + p.view, p.corner.name);
+  auto fits = steps::read_fits(work + "/fit/" + p.view + "/" + p.corner.name + ".tsv");
+  auto s = steps::write_library(p, r, fits, vm["output"].as<std::string>());
   for (const auto& c : s.written) std::cout << "write: " << s.dir << "/cells/" << c << ".lib\n";
   for (const auto& l : s.left_out) std::cerr << "write: left out " << l.cell << ": " << l.reason << "\n";
   std::cout << "write: " << s.written.size() << " cell(s) in " << s.dir << "/cells.list, " << s.left_out.size() << " left out\n";

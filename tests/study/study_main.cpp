@@ -24,12 +24,12 @@
 #include "jobs/point_runner.h"
 #include "plan/branch_decks.h"
 #include "plan/decks.h"
-#include "plan/fit_step.h"
 #include "plan/grid.h"
 #include "plan/kit.h"
 #include "plan/design.h"
 #include "plan/plan.h"
-#include "plan/results.h"
+#include "steps/fit_step.h"
+#include "steps/results.h"
 #include "units/units.h"
 #include "verify/checks.h"
 #include "verify/report.h"
@@ -85,7 +85,7 @@ struct Options {
 // The arcs' DC runs through the cache, as obra run makes them: a stage
 // chain's sweeps and a node graph's branch tables and capacitance sweeps,
 // each held to the key the fixture recorded.
-plan::Results dc_runs(const plan::Plan& p, const fit::Fixture& f, const Options& o) {
+steps::Results dc_runs(const plan::Plan& p, const fit::Fixture& f, const Options& o) {
   const std::string templates = fs::absolute(o.templates).string();
   const auto arcs = f.arcs();
   auto of_fixture = [&](const std::string& arc) { return std::find(arcs.begin(), arcs.end(), arc) != arcs.end(); };
@@ -127,12 +127,12 @@ plan::Results dc_runs(const plan::Plan& p, const fit::Fixture& f, const Options&
     return *it;
   };
 
-  plan::Results res;
+  steps::Results res;
   for (const auto* st : stages) {
     const auto& run = result(plan::iv_group_name(*st), st->id, "DC sweep " + st->id + " of " + st->arc);
     if (!run.failure.empty()) throw std::runtime_error("DC sweep " + st->id + " of " + st->arc + " failed: " + run.failure);
     fit::check_sweep_key(f, st->arc, st->id, run.key);
-    plan::IvValues v{st->arc, st->id, st->vlow, st->vstep, st->count, {}, run.key, ""};
+    steps::IvValues v{st->arc, st->id, st->vlow, st->vstep, st->count, {}, run.key, ""};
     const size_t n = size_t(st->count) * size_t(st->count);
     if (run.values.at("points") != double(n))
       throw std::runtime_error("DC sweep " + st->id + " of " + st->arc + " gave " + std::to_string(run.values.at("points")) +
@@ -142,14 +142,14 @@ plan::Results dc_runs(const plan::Plan& p, const fit::Fixture& f, const Options&
   }
   for (const auto* b : tables) {
     const auto& run = result(plan::branch_group_name(*b), b->id, "DC table " + b->id + " of " + b->arc);
-    plan::BranchValues v = plan::branch_values(*b, run);
+    steps::BranchValues v = steps::branch_values(*b, run);
     if (!v.failure.empty()) throw std::runtime_error("DC table " + b->id + " of " + b->arc + " failed: " + v.failure);
     fit::check_table_key(f, b->arc, b->id, run.key);
     res.branches.push_back(v);
   }
   for (const auto* c : caps) {
     const auto& run = result(plan::capacitance_group_name(*c), c->id, "capacitance sweep " + c->id + " of " + c->arc);
-    plan::CapValues v = plan::capacitance_values(*c, run);
+    steps::CapValues v = steps::capacitance_values(*c, run);
     if (!v.failure.empty()) throw std::runtime_error("capacitance sweep " + c->id + " of " + c->arc + " failed: " + v.failure);
     fit::check_capacitance_key(f, c->arc, c->id, run.key);
     res.capacitances.push_back(v);
@@ -183,7 +183,7 @@ std::vector<fit::StudyResult> study_fixture(const std::string& path, const Optio
     throw NotPlanned(path + ": " + e.what());
   }
   p.write(o.work + "/study/plan");  // the netlists the DC runs include; make lib's plan stays as it is
-  const plan::Results dc = dc_runs(p, f, o);
+  const steps::Results dc = dc_runs(p, f, o);
 
   const auto& c = p.corner;
   const auto u = units::LibraryUnits::from_header(c.time_unit, c.cap_scale, c.cap_unit, c.voltage_unit);
@@ -202,7 +202,7 @@ std::vector<fit::StudyResult> study_fixture(const std::string& path, const Optio
       if (pt.arc == id && pt.role == "fit") fit_points.push_back({pt.index_1, pt.index_2});
     const auto training = fit::fixture_training_points(f, id, fit_points);
 
-    fit::ArcSetup setup = plan::arc_setup(p, *arc, dc);
+    fit::ArcSetup setup = steps::arc_setup(p, *arc, dc);
     setup.length_scale = o.length_scale;
     setup.relative_residual = o.residual == "relative";
     const fit::Surrogate surrogate = fit::Surrogate::fit(setup, training);

@@ -19,8 +19,8 @@
 #include "plan/decks.h"
 #include "plan/latch_decks.h"
 #include "plan/plan.h"
-#include "plan/results.h"
 #include "spice/measures.h"
+#include "steps/results.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
@@ -678,7 +678,7 @@ TEST(CapacitanceDeck, OutputInverterAndAThreeNetStack) {
     ASSERT_EQ(out[0].failure, "") << log;
     jobs::PointResult r;
     r.values = out[0].values;
-    const plan::CapValues v = plan::capacitance_values(*t, r);
+    const steps::CapValues v = steps::capacitance_values(*t, r);
     ASSERT_EQ(v.failure, "");
     const size_t n = size_t(t->dims());
     ASSERT_EQ(v.capacitance.size(), (t == &two ? 9u : 8u) * n * n);
@@ -704,17 +704,17 @@ TEST(CapacitanceDeck, GarbledOrMissingValuesFailThePoint) {
     const std::string base = name.substr(0, name.find('['));
     for (int i = 0; i < 2; ++i) r.values[base + "." + std::to_string(i)] = (base[1] - '1' == i) ? 1e-15 : -0.2e-15;
   }
-  EXPECT_EQ(plan::capacitance_values(t, r).failure, "");
+  EXPECT_EQ(steps::capacitance_values(t, r).failure, "");
   jobs::PointResult missing = r;
   missing.values.erase("e2p3.0");
-  EXPECT_EQ(plan::capacitance_values(t, missing).failure, "no value e2p3.0");
+  EXPECT_EQ(steps::capacitance_values(t, missing).failure, "no value e2p3.0");
   jobs::PointResult negative = r;
   negative.values["e1p2.0"] = -1e-18;
-  EXPECT_EQ(plan::capacitance_values(t, negative).failure, "the self capacitance of net 1 at point 2 is -1e-18 F, not positive");
+  EXPECT_EQ(steps::capacitance_values(t, negative).failure, "the self capacitance of net 1 at point 2 is -1e-18 F, not positive");
   jobs::PointResult failed = r;
   failed.failure = "the deck exited 1";
-  EXPECT_EQ(plan::capacitance_values(t, failed).failure, "the deck exited 1");
-  EXPECT_TRUE(plan::capacitance_values(t, failed).capacitance.empty());
+  EXPECT_EQ(steps::capacitance_values(t, failed).failure, "the deck exited 1");
+  EXPECT_TRUE(steps::capacitance_values(t, failed).capacitance.empty());
   plan::BranchTable lone = t;
   lone.gates.clear();
   EXPECT_THROW(plan::capacitance_group(p, lone, templates()), std::runtime_error);

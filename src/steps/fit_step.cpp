@@ -1,4 +1,4 @@
-#include "plan/fit_step.h"
+#include "steps/fit_step.h"
 
 #include <algorithm>
 #include <map>
@@ -12,7 +12,9 @@
 #include "plan/tsv.h"
 #include "units/units.h"
 
-namespace obra::plan {
+namespace obra::steps {
+
+using namespace plan;
 
 namespace {
 
@@ -263,4 +265,4 @@ fit::Surrogate rebuild(const Plan& plan, const Arc& arc, const Results& results,
   return fit::Surrogate::rebuild(arc_setup(plan, arc, results), f.theta, training_points(plan, arc, results));
 }
 
-}  // namespace obra::plan
+}  // namespace obra::steps

@@ -1,10 +1,10 @@
-#include "plan/refine.h"
+#include "steps/refine.h"
 
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
-namespace obra::plan {
+namespace obra::steps {
 
 namespace {
 
@@ -64,4 +64,4 @@ RefinedGrid refine_grid(const std::vector<double>& k1, const std::vector<double>
   return g;
 }
 
-}  // namespace obra::plan
+}  // namespace obra::steps

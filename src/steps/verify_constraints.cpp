@@ -1,4 +1,4 @@
-#include "plan/verify_constraints.h"
+#include "steps/verify_constraints.h"
 
 #include <algorithm>
 #include <cmath>
@@ -15,7 +15,9 @@
 
 namespace fs = std::filesystem;
 
-namespace obra::plan {
+namespace obra::steps {
+
+using namespace plan;
 
 namespace {
 
@@ -233,4 +235,4 @@ ConstraintVerify verify_constraints(const Plan& plan, const std::vector<std::str
   return out;
 }
 
-}  // namespace obra::plan
+}  // namespace obra::steps

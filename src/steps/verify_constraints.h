@@ -13,7 +13,7 @@
 #include "liberty/table.h"
 #include "plan/plan.h"
 
-namespace obra::plan {
+namespace obra::steps {
 
 // The trials' margin: max(5% of the written value, 2 ps), as the arcs' bound.
 double constraint_margin_s(double written_s);
@@ -48,7 +48,7 @@ struct ConstraintVerify {
 // inside passes and outside fails. A pulse width, written as the larger of
 // its two data levels' widths: inside passes for both and outside fails for
 // at least one. A trial that gave no answer never holds.
-std::string constraint_verdict(const Constraint& c, const std::vector<ConstraintCheck>& checks);
+std::string constraint_verdict(const plan::Constraint& c, const std::vector<ConstraintCheck>& checks);
 
 // Our written table against the kit's at the kit's grid points (a 1-D
 // table's values are its one row). A kit point outside our grid is not
@@ -59,7 +59,7 @@ ConstraintKit compare_with_kit(const std::string& cell, const std::string& const
 
 // For every constraint of a written cell. A written table that is missing or
 // of the wrong shape, or a trial that cannot run, fails its cell.
-ConstraintVerify verify_constraints(const Plan& plan, const std::vector<std::string>& written_cells, const std::string& lib_dir,
+ConstraintVerify verify_constraints(const plan::Plan& plan, const std::vector<std::string>& written_cells, const std::string& lib_dir,
                                     const liberty::Group& kit_lib, const jobs::RunOptions& options, const std::string& templates_dir);
 
-}  // namespace obra::plan
+}  // namespace obra::steps

@@ -11,11 +11,11 @@
 #include <vector>
 
 #include "liberty/writer.h"
-#include "plan/fit_step.h"
 #include "plan/plan.h"
-#include "plan/results.h"
+#include "steps/fit_step.h"
+#include "steps/results.h"
 
-namespace obra::plan {
+namespace obra::steps {
 
 struct LeftOut {
   std::string cell, reason;
@@ -28,16 +28,16 @@ struct WriteSummary {
 
 // The first line of every file OBRA writes into lib/: what made it, and for a
 // cell with constraints, that those tables are bisection results.
-std::string generator_line(const Plan& plan, bool constraints = false);
+std::string generator_line(const plan::Plan& plan, bool constraints = false);
 
 // A constraint's timing group from its two bisection runs: setup and hold by
 // the data edge (rise_constraint from the rising run, fall_constraint from
 // the falling one); a pulse width the larger of the two runs' widths at each
 // index_1, as one 1-D table on the enable's open edge. A failed or missing run
 // adds to `missing` and gives nothing.
-std::optional<liberty::TimingOut> constraint_timing(const Constraint& c, const Results& results, std::vector<std::string>& missing);
+std::optional<liberty::TimingOut> constraint_timing(const plan::Constraint& c, const Results& results, std::vector<std::string>& missing);
 
-// Tables from each arc's fitted surrogate on its refined grid (plan/refine.h).
-WriteSummary write_library(const Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root);
+// Tables from each arc's fitted surrogate on its refined grid (steps/refine.h).
+WriteSummary write_library(const plan::Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root);
 
-}  // namespace obra::plan
+}  // namespace obra::steps

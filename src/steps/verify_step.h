@@ -11,9 +11,9 @@
 #include <vector>
 
 #include "plan/plan.h"
-#include "plan/results.h"
+#include "steps/results.h"
 
-namespace obra::plan {
+namespace obra::steps {
 
 struct VerifySettings {
   int workers = 2;
@@ -34,6 +34,6 @@ struct VerifyOutcome {
   bool ok() const { return problems.empty(); }
 };
 
-VerifyOutcome verify_dense(const Plan& plan, const Results& results, const VerifySettings& settings);
+VerifyOutcome verify_dense(const plan::Plan& plan, const Results& results, const VerifySettings& settings);
 
-}  // namespace obra::plan
+}  // namespace obra::steps

@@ -1,4 +1,4 @@
-#include "plan/results.h"
+#include "steps/results.h"
 
 #include <algorithm>
 #include <cctype>
@@ -17,7 +17,9 @@
 
 namespace fs = std::filesystem;
 
-namespace obra::plan {
+namespace obra::steps {
+
+using namespace plan;
 
 const std::vector<std::string> kTables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 
@@ -445,4 +447,4 @@ Results Results::read(const std::string& dir, const std::string& corner) {
   return r;
 }
 
-}  // namespace obra::plan
+}  // namespace obra::steps

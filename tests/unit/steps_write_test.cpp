@@ -10,8 +10,8 @@
 #include "liberty/parser.h"
 #include "liberty/table.h"
 #include "plan/plan.h"
-#include "plan/results.h"
-#include "plan/write_step.h"
+#include "steps/results.h"
+#include "steps/write_step.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
@@ -25,21 +25,21 @@ namespace {
 // Liberty's structure, not its numbers.
 struct Fixture {
   plan::Plan plan;
-  plan::Results results;
-  std::vector<plan::ArcFit> fits;
+  steps::Results results;
+  std::vector<steps::ArcFit> fits;
   explicit Fixture(const fs::path& work) {
     plan::PlanRequest r;
     r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2"};
     r.work = work.string();
     plan = plan::make_plan(r);
     for (const auto& p : plan.points) {
-      plan::PointValues v{p.arc, p.id, p.index_1, p.index_2, {}, "k", ""};
+      steps::PointValues v{p.arc, p.id, p.index_1, p.index_2, {}, "k", ""};
       double x = 0.01 + p.index_1 + 3 * p.index_2;
       v.values = {{"cell_rise", x}, {"cell_fall", 1.1 * x}, {"rise_transition", 1.2 * x}, {"fall_transition", 1.3 * x}};
       results.points.push_back(v);
     }
     for (const auto& st : plan.stages) {
-      plan::IvValues iv{st.arc, st.id, st.vlow, st.vstep, st.count, {}, "k", ""};
+      steps::IvValues iv{st.arc, st.id, st.vlow, st.vstep, st.count, {}, "k", ""};
       for (int i = 0; i < st.count; ++i)
         for (int j = 0; j < st.count; ++j) {
           double vin = st.vlow + i * st.vstep, vout = st.vlow + j * st.vstep;
@@ -58,7 +58,7 @@ struct Fixture {
 TEST(Write, KapwrCellHasBackupPowerAndRelatedPowerPinKapwr) {
   fs::path d = test::scratch("write_test", "kapwr");
   Fixture f(d / "work");
-  auto s = plan::write_library(f.plan, f.results, f.fits, (d / "lib").string());
+  auto s = steps::write_library(f.plan, f.results, f.fits, (d / "lib").string());
   ASSERT_EQ(s.written.size(), 1u);
   ASSERT_TRUE(s.left_out.empty());
   liberty::Group g = liberty::parse_file(s.dir + "/cells/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib");
@@ -111,7 +111,7 @@ TEST(Write, ACellWithAFailedPointIsLeftOutAndNamed) {
   Fixture f(d / "work");
   f.results.points[4].failure = "output did not settle";
   f.results.points[4].values.clear();
-  auto s = plan::write_library(f.plan, f.results, f.fits, (d / "lib").string());
+  auto s = steps::write_library(f.plan, f.results, f.fits, (d / "lib").string());
   EXPECT_TRUE(s.written.empty());
   ASSERT_EQ(s.left_out.size(), 1u);
   EXPECT_EQ(s.left_out[0].cell, "sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
@@ -127,7 +127,7 @@ TEST(Write, AFailedFitLeavesTheCellOut) {
   Fixture f(d / "work");
   f.fits[0].theta.clear();
   f.fits[0].failure = "no crossing within the step count";
-  auto s = plan::write_library(f.plan, f.results, f.fits, (d / "lib").string());
+  auto s = steps::write_library(f.plan, f.results, f.fits, (d / "lib").string());
   EXPECT_TRUE(s.written.empty());
   ASSERT_EQ(s.left_out.size(), 1u);
   EXPECT_NE(s.left_out[0].reason.find("no crossing"), std::string::npos);
@@ -137,10 +137,10 @@ TEST(Write, AnUnresolvedStagePathIsAFailedFitAndLeavesTheCellOut) {
   fs::path d = test::scratch("write_test", "unresolved");
   Fixture f(d / "work");
   f.plan.arcs[0].unresolved = "feedback: n1 -> n2 -> n1";
-  auto fits = plan::fit_arcs(f.plan, f.results);
+  auto fits = steps::fit_arcs(f.plan, f.results);
   ASSERT_EQ(fits.size(), 1u);
   EXPECT_NE(fits[0].failure.find("stage path not resolved: feedback"), std::string::npos) << fits[0].failure;
-  auto s = plan::write_library(f.plan, f.results, fits, (d / "lib").string());
+  auto s = steps::write_library(f.plan, f.results, fits, (d / "lib").string());
   EXPECT_TRUE(s.written.empty());
   ASSERT_EQ(s.left_out.size(), 1u);
   EXPECT_NE(s.left_out[0].reason.find("feedback"), std::string::npos);
@@ -150,7 +150,7 @@ TEST(Write, AFailedCapacitanceLeavesTheCellOut) {
   fs::path d = test::scratch("write_test", "cap");
   Fixture f(d / "work");
   f.results.pincaps[0].failure = "non-positive input capacitance";
-  auto s = plan::write_library(f.plan, f.results, f.fits, (d / "lib").string());
+  auto s = steps::write_library(f.plan, f.results, f.fits, (d / "lib").string());
   EXPECT_TRUE(s.written.empty());
   ASSERT_EQ(s.left_out.size(), 1u);
 }
@@ -161,6 +161,6 @@ TEST(Write, AStaleCellFileNeverReachesTheMerge) {
   std::string dir = (d / "lib" / "plain" / "tt_025C_1v80" / "cells").string();
   fs::create_directories(dir);
   std::ofstream(dir + "/sky130_fd_sc_hd__stale_1.lib") << "cell (stale) { }\n";
-  plan::write_library(f.plan, f.results, f.fits, (d / "lib").string());
+  steps::write_library(f.plan, f.results, f.fits, (d / "lib").string());
   EXPECT_FALSE(fs::exists(dir + "/sky130_fd_sc_hd__stale_1.lib"));
 }

@@ -10,7 +10,7 @@
 #include <functional>
 #include <vector>
 
-namespace obra::plan {
+namespace obra::steps {
 
 using Predict = std::function<std::array<double, 4>(double index_1, double index_2)>;
 
@@ -26,4 +26,4 @@ struct RefinedGrid {
 RefinedGrid refine_grid(const std::vector<double>& kit_1, const std::vector<double>& kit_2, const Predict& predict,
                         const RefineRule& rule = {});
 
-}  // namespace obra::plan
+}  // namespace obra::steps

@@ -7,12 +7,13 @@
 #include <fstream>
 
 #include "liberty/parser.h"
-#include "plan/verify_constraints.h"
-#include "plan/write_step.h"
+#include "steps/verify_constraints.h"
+#include "steps/write_step.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
 using namespace obra::plan;
+using namespace obra::steps;
 
 namespace {
 

@@ -1,4 +1,4 @@
-#include "plan/verify_step.h"
+#include "steps/verify_step.h"
 
 #include <algorithm>
 #include <chrono>
@@ -15,10 +15,10 @@
 #include "liberty/parser.h"
 #include "liberty/table.h"
 #include "plan/decks.h"
-#include "plan/latch_decks.h"
-#include "plan/verify_constraints.h"
 #include "plan/kit.h"
+#include "plan/latch_decks.h"
 #include "plan/tsv.h"
+#include "steps/verify_constraints.h"
 #include "units/units.h"
 #include "verify/checks.h"
 #include "verify/kit_compare.h"
@@ -27,7 +27,9 @@
 
 namespace fs = std::filesystem;
 
-namespace obra::plan {
+namespace obra::steps {
+
+using namespace plan;
 
 namespace {
 
@@ -330,4 +332,4 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   return res;
 }
 
-}  // namespace obra::plan
+}  // namespace obra::steps

@@ -12,7 +12,7 @@
 #include "plan/plan.h"
 #include "units/units.h"
 
-namespace obra::plan {
+namespace obra::steps {
 
 struct PointValues {
   std::string arc, point;
@@ -56,7 +56,7 @@ struct CapValues {
   std::vector<double> capacitance;
   std::string key, failure;
 };
-// One bisection run of a constraint (latch_decks.h, ConstraintRun).
+// One bisection run of a constraint (plan/latch_decks.h, ConstraintRun).
 struct ConstraintValues {
   std::string constraint;    // Constraint::id()
   bool data_rises = true;
@@ -86,15 +86,15 @@ struct RunSettings {
   std::string templates_dir = "templates";
   std::ostream* progress = nullptr;
 };
-Results run_plan(const Plan& plan, const RunSettings& settings);
+Results run_plan(const plan::Plan& plan, const RunSettings& settings);
 // One DC table's currents from its point's rows, or the point's failure.
-BranchValues branch_values(const BranchTable& b, const jobs::PointResult& r);
+BranchValues branch_values(const plan::BranchTable& b, const jobs::PointResult& r);
 // One capacitance sweep's grid from its point's runs, or the point's
 // failure; a self capacitance C(i, i) that is not positive fails it.
-CapValues capacitance_values(const BranchTable& c, const jobs::PointResult& r);
+CapValues capacitance_values(const plan::BranchTable& c, const jobs::PointResult& r);
 // One bisection run's grid, in library time units, or its failure.
-ConstraintValues constraint_values(const Constraint& c, bool data_rises, const jobs::PointResult& r, const units::LibraryUnits& u);
+ConstraintValues constraint_values(const plan::Constraint& c, bool data_rises, const jobs::PointResult& r, const units::LibraryUnits& u);
 
 extern const std::vector<std::string> kTables;  // cell_rise, cell_fall, rise_transition, fall_transition
 
-}  // namespace obra::plan
+}  // namespace obra::steps

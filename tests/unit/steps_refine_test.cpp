@@ -4,9 +4,9 @@
 
 #include <cmath>
 
-#include "plan/refine.h"
+#include "steps/refine.h"
 
-using namespace obra::plan;
+using namespace obra::steps;
 
 namespace {
 const std::vector<double> k1 = {0.01, 0.05, 0.2, 1.0};

@@ -10,9 +10,9 @@
 
 #include "fit/surrogate.h"
 #include "plan/plan.h"
-#include "plan/results.h"
+#include "steps/results.h"
 
-namespace obra::plan {
+namespace obra::steps {
 
 struct ArcFit {
   std::string arc;
@@ -20,21 +20,21 @@ struct ArcFit {
   std::string failure;   // "" when fitted
 };
 
-fit::ArcSetup arc_setup(const Plan& plan, const Arc& arc, const Results& results);
+fit::ArcSetup arc_setup(const plan::Plan& plan, const plan::Arc& arc, const Results& results);
 // The arc's budget points with their four simulated values (ns); a failed
 // point is an error naming it (the arc cannot be fitted without it).
-std::vector<fit::TrainingPoint> training_points(const Plan& plan, const Arc& arc, const Results& results);
+std::vector<fit::TrainingPoint> training_points(const plan::Plan& plan, const plan::Arc& arc, const Results& results);
 
-std::vector<ArcFit> fit_arcs(const Plan& plan, const Results& results);
+std::vector<ArcFit> fit_arcs(const plan::Plan& plan, const Results& results);
 void write_fits(const std::string& path, const std::vector<ArcFit>& fits);
 std::vector<ArcFit> read_fits(const std::string& path);
 // The fitted parameters as `obra fit` prints them, each named: "s1 node
 // 2.10 fF, Miller 0.31 fF; ..." for a chain; for a node graph each node on
 // the path with its Miller capacitance to its driver, then the factor of the
 // device estimates off the path.
-std::string theta_text(const Plan& plan, const Arc& arc, const std::vector<double>& theta);
+std::string theta_text(const plan::Plan& plan, const plan::Arc& arc, const std::vector<double>& theta);
 
 // The fitted surrogate of `arc`, rebuilt from its theta and training points.
-fit::Surrogate rebuild(const Plan& plan, const Arc& arc, const Results& results, const ArcFit& f);
+fit::Surrogate rebuild(const plan::Plan& plan, const plan::Arc& arc, const Results& results, const ArcFit& f);
 
-}  // namespace obra::plan
+}  // namespace obra::steps

@@ -14,7 +14,7 @@ Test names are GoogleTest `Suite.Test` in tests/unit/ (`make check`).
 | O4 | verify must check cell centres | verify --dense simulates the centre of every written cell and compares the bilinear value STA reads: `VerifyCentres.MiddleOfEachCellAndTheBilinearValue`; run: `make lib` (reports/verify_plain_tt_025C_1v80.md: 144 centres of clkinvkapwr_2's A->Y, all within 5% / 2 ps) | covered |
 | O5 | chain printed half the period | hand calculation at one point | not yet: the chain |
 | L2 | fit judges no accuracy; the faults must reach the checks | fit fails only on non-physical output: `Surrogate.TooFewStepsFailsTheFitNamingThePoint`, `StageChain.TooFewStepsIsAFailureNotANumber`. Both faults are `[[fault]]`s of signoff/obra-plain.toml, each run on a copy before commit and caught by signoff's faults check: the plane (tests/faults/plane_surrogate.patch; verify printed the unseen miss at 0.0531329 ns, 0.395518 pF and exited 1) and the loads 1000x lighter (tests/faults/load_unit_fF.patch; caught by arcs: clkinvkapwr_2 fall slew 6.27 ps in the table against 9.06 ps in ngspice) | covered |
-| L3b | bisection without a bracket returns 0 | templates/constraint.sp checks both bracket ends before stepping and echoes an unbracketed grid point as `failed`: `ConstraintSearch.FindsNegativeConstraintsAndRefusesAMissingBracket` (setup -0.17 ns and hold -0.58 ns found within 1 ps; passing everywhere is a failed point; one step fewer ends by count at 1.51 ps), `ConstraintSearch.PassCriterionAtItsLimits` (9% late passes, 11% fails), `ConstraintDeck.SetupSearchAgreesWithAScanOfSingleTrials`; a written table checked by one fresh trial each side (verify, `plan/verify_constraints`) | covered |
+| L3b | bisection without a bracket returns 0 | templates/constraint.sp checks both bracket ends before stepping and echoes an unbracketed grid point as `failed`: `ConstraintSearch.FindsNegativeConstraintsAndRefusesAMissingBracket` (setup -0.17 ns and hold -0.58 ns found within 1 ps; passing everywhere is a failed point; one step fewer ends by count at 1.51 ps), `ConstraintSearch.PassCriterionAtItsLimits` (9% late passes, 11% fails), `ConstraintDeck.SetupSearchAgreesWithAScanOfSingleTrials`; a written table checked by one fresh trial each side (verify, `steps/verify_constraints`) | covered |
 | L4 | corner switches silently wrong | `Plan.CornerSetsSectionTemperatureAndSupply`, `Plan.SectionComesFromTheCornerNameNotOperatingConditions`, `ArcDeck.SsCornerRendersItsSectionAndTemperature` (`.lib ... ss`, `.temp 100`, 1.4 V), `Plan.NokitIsAnErrorNamingTheKnownKitsAndWritesNothing`, `Plan.UnknownCornerNamesTheKnownCornersAndWritesNothing`; tstop per point from its slew and load (`plan::edge_timing`) | covered for plan and decks; ss/ff study fixtures not yet (corners) |
 | L5 | grid refinement without floor or count limit | fixed candidates (geometric midpoints of kit values) and max(1%, 0.5 ps) at the centres they split: `RefineGrid.JustInsideAndJustPastTheRule`, `RefineGrid.ATableCrossingZeroStopsWithinTheCandidates`, `RefineGrid.CurvatureInOneAxisInsertsOnlyThere` | covered |
 | B1 | one process per point blew CI | points batched into at most two decks per arc: `RunPoints.AtMostDecksPerGroupContiguousAndBalanced`; the count limit: `Plan.TransientLimitIsACount`, `Plan.TooManyCellsAreRefusedBeforeAnythingIsWritten`; CI wall time per step printed by .ci/run | covered |
