@@ -42,10 +42,9 @@ unit-%:
 	  $(wildcard tests/unit/$*_*.cpp) -lgtest -lgtest_main $(LDLIBS)
 	./build/unit/$*
 
-# The study's evaluation in src/fit judges as verify does and reads Liberty.
-unit-fit: EXTRA += src/verify/checks.cpp src/liberty/table.cpp src/liberty/writer.cpp src/liberty/parser.cpp
-# The steps drive every other room.
-unit-steps: EXTRA += $(filter-out src/steps/% src/units/%,$(LIB_SRC))
+# The rooms call one another (the study's evaluation in src/fit judges as
+# verify does, the steps drive every room), so the others are linked too.
+unit-%: EXTRA += $(filter-out src/$*/% src/units/%,$(LIB_SRC))
 
 -include $(LIB_OBJ:.o=.d) $(TEST_OBJ:.o=.d) $(BUILD)/src/obra.d
 

@@ -519,6 +519,16 @@ fix is built and the row gives the reason. Test names are GoogleTest
        and no cell of the six has one.
      - None.
      - open
+   * - N14
+     - ``make study`` kept driver objects built on older headers: the
+       Makefile included their dependency files before the list of them was
+       set, so a changed ``fit::ArcSetup`` crashed the study in its
+       destructor.
+     - medium
+     - The study's dependency files are included after the list is set.
+     - Run: ``make study`` after the change of ``fit::ChainForm``, all
+       fixtures studied.
+     - covered
    * - W1
      - The design review is kept as REVIEW.md, without severity, beside a
        prose design_review.rst of the second review's two cases, where the
@@ -527,17 +537,20 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - One table in doc/design_review.rst with a row per finding: id, failing
        case, severity, fix and the test or run with its state. REVIEW.md is
        removed and the README points at the table.
-     - Issue 10.
-     - open
+     - This table.
+     - covered
    * - W2
      - signoff/pending lacks the Yosys mapping of a small design with each
        written library, the patch that drops the KAPWR pg_pin and the hdll
        twins of the next release.
      - medium
      - Rows ``obra:yosys-map``, ``obra:fault:drop-kapwr`` and ``obra:hdll``,
-       each with its reason, and any other unbuilt part that is not listed.
-     - Issue 10.
-     - open
+       each with its reason, and any other unbuilt part that is not listed:
+       ``obra:provenance`` (step manifests, the work-folder lock, reports in
+       the work folder), ``obra:install`` (templates next to the binary,
+       ``make install``) and ``obra:bench``.
+     - signoff/pending, printed by every CI run.
+     - covered
    * - W3
      - The written Liberty drops the kit's ``is_isolation_cell``,
        ``isolation_cell_enable_pin``, ``isolation_cell_data_pin``,
@@ -546,19 +559,42 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - high
      - plan reads the five attributes at cell and pin level where the kit
        states them, as it reads ``function``, and write emits them. They are
-       attributes, never table values.
-     - Issue 10.
-     - open
+       attributes, never table values. A flag other than true or false, or a
+       ``power_down_function`` that names anything but the cell's pg_pins,
+       stops plan naming the line. Yosys 0.69's abc still maps AND and OR onto
+       the isolation cells with the attributes present (a small design mapped
+       by hand onto clkinvkapwr_2, inputiso0n_1 and inputiso1p_1), because it
+       does not read them; a flow that must keep them out marks them
+       ``dont_use``.
+     - ``PowerIntent.KitIsolationAndAlwaysOnCellsAsTheKitStatesThem``,
+       ``PowerIntent.PlanCarriesThemToTheWrittenCellAndACellWithoutGetsNone``,
+       ``PowerIntent.AFalseFlagIsKeptAndGarbledOnesFail``,
+       ``Write.KapwrCellHasBackupPowerAndRelatedPowerPinKapwr``; run:
+       ``make lib``, OpenSTA reads the merged library without a warning.
+     - covered
    * - W4
      - ``obra fit`` drives clkinvkapwr_2's node capacitance to 8.5e-254 fF
        (exp(-583)) and prints it unlabelled, while the Miller capacitance
        carries the node and the residual hides the rest.
      - medium
-     - fit prints each capacitance by name. The two are merged where the
-       points cannot tell them apart, or start from the device sizes with a
-       bound on how far they move, as the study decides.
-     - Issue 10.
-     - open
+     - The kit's netlists carry no drain areas, so the node holds no junction:
+       AC runs of the inverter's and clkbufkapwr_8's output devices give 0.19
+       to 0.20 fF/um of drain against the 1 fF/um of the size rule, and the
+       fit took the Miller capacitance for the rest. Drains now start at
+       0.2 fF/um, every chain capacitance stays within a factor of 10 of its
+       start (a tanh bound on its log), a capacitance below 1e-3 of its start
+       fails the fit by name, and fit prints each as node or Miller per stage
+       beside its start. The inverter's node now sits at its bound, 0.0768 fF
+       against 0.768 fF. Against the study before the change (reports/fit_study.md
+       of e420234) at budget 10 and design ``spread``, the seven passing arcs
+       keep 0 failing checks, but the inverter's worst rises from 3.48% to
+       3.57% and inputiso0n_1 SLEEP_B->X's from 3.91% to 3.98%, and the
+       left-out isobufsrc_4 SLEEP->X goes from 32 to 49 failing checks.
+     - ``StageChain.CapacitancesStayWithinAFactorOfTenOfTheirStarts``,
+       ``Surrogate.ACapacitanceFarBelowItsStartFailsNamingIt``,
+       ``Plan.FitParametersArePrintedByNameWithTheirLimits``; runs:
+       ``make lib`` (fit's printout), ``make study`` (reports/fit_study.md).
+     - partly: the unseen figures are not all kept
    * - W5
      - src/plan/ holds 27% of the lines and all five commands' steps
        (fit_step, write_step, verify_step, results), so a reader looking for
@@ -567,5 +603,6 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - The steps move to src/steps/ and src/plan/ keeps planning, with no
        change of behaviour. ``make lib`` is then all cache hits and the
        committed samples are unchanged.
-     - Issue 10.
-     - open
+     - Run: ``make lib`` on the moved tree took every point from the cache and
+       wrote the same samples; the unit tests keep their names.
+     - covered
