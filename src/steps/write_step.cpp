@@ -68,6 +68,30 @@ std::optional<liberty::TimingOut> constraint_timing(const Constraint& c, const R
   return t;
 }
 
+liberty::CellOut cell_attributes(const plan::CellInfo& cell) {
+  liberty::CellOut out;
+  out.name = cell.name;
+  out.area = cell.area;
+  out.is_isolation_cell = cell.is_isolation_cell;
+  out.always_on = cell.always_on;
+  if (cell.has_latch()) out.latch = liberty::LatchOut{cell.latch.iq, cell.latch.iq_n, cell.latch.data_in, cell.latch.enable};
+  for (const auto& pg : cell.pg_pins) out.pg_pins.push_back({pg.name, pg.pg_type, pg.voltage_name});
+  for (const auto& pin : cell.pins) {
+    liberty::PinOut po;
+    po.name = pin.name;
+    po.direction = pin.direction;
+    po.function = pin.function;
+    po.related_power_pin = pin.related_power_pin;
+    po.related_ground_pin = pin.related_ground_pin;
+    po.clock = pin.clock;
+    po.isolation_cell_data_pin = pin.isolation_cell_data_pin;
+    po.isolation_cell_enable_pin = pin.isolation_cell_enable_pin;
+    po.power_down_function = pin.power_down_function;
+    out.pins.push_back(po);
+  }
+  return out;
+}
+
 WriteSummary write_library(const Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root) {
   WriteSummary s;
   s.dir = lib_root + "/" + plan.view + "/" + plan.corner.name;
@@ -85,24 +109,10 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
   std::string cells_list;
   for (const auto& cell : plan.cells) {
     std::vector<std::string> missing;
-    liberty::CellOut out;
-    out.name = cell.name;
-    out.area = cell.area;
-    out.is_isolation_cell = cell.is_isolation_cell;
-    out.always_on = cell.always_on;
-    if (cell.has_latch()) out.latch = liberty::LatchOut{cell.latch.iq, cell.latch.iq_n, cell.latch.data_in, cell.latch.enable};
-    for (const auto& pg : cell.pg_pins) out.pg_pins.push_back({pg.name, pg.pg_type, pg.voltage_name});
-    for (const auto& pin : cell.pins) {
-      liberty::PinOut po;
-      po.name = pin.name;
-      po.direction = pin.direction;
-      po.function = pin.function;
-      po.related_power_pin = pin.related_power_pin;
-      po.related_ground_pin = pin.related_ground_pin;
-      po.clock = pin.clock;
-      po.isolation_cell_data_pin = pin.isolation_cell_data_pin;
-      po.isolation_cell_enable_pin = pin.isolation_cell_enable_pin;
-      po.power_down_function = pin.power_down_function;
+    liberty::CellOut out = cell_attributes(cell);
+    for (size_t k = 0; k < cell.pins.size(); ++k) {
+      const plan::PinInfo& pin = cell.pins[k];
+      liberty::PinOut& po = out.pins[k];
       if (pin.direction == "input") {
         auto it = caps.find({cell.name, pin.name});
         if (it == caps.end()) missing.push_back(pin.name + " capacitance: not run");
@@ -175,7 +185,6 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
         auto t = constraint_timing(c, results, missing);
         if (t) po.timings.push_back(*t);
       }
-      out.pins.push_back(po);
     }
     if (!missing.empty()) {
       std::string reason = std::to_string(missing.size()) + " missing value(s), first: " + missing.front();

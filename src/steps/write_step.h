@@ -38,6 +38,9 @@ std::string generator_line(const plan::Plan& plan, bool constraints = false);
 std::optional<liberty::TimingOut> constraint_timing(const plan::Constraint& c, const Results& results, std::vector<std::string>& missing);
 
 // Tables from each arc's fitted surrogate on its refined grid (steps/refine.h).
+// The cell as plan states it: name, area, power intent, latch, pg_pins and
+// each pin's own attributes, without capacitances or timing groups.
+liberty::CellOut cell_attributes(const plan::CellInfo& cell);
 WriteSummary write_library(const plan::Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root);
 
 }  // namespace obra::steps

@@ -9,6 +9,7 @@
 #include "liberty/parser.h"
 #include "plan/arcs.h"
 #include "plan/kit.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace obra;
@@ -18,17 +19,6 @@ namespace {
 
 const std::string kLatch = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
 const std::vector<double> kConstraintGrid = {0.01, 0.5, 1.5};
-
-// The kit's tt Liberty, parsed once for the whole file.
-const liberty::Group& kit_library() {
-  static const liberty::Group lib = [] {
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set: the kit's Liberty cannot be read");
-    return liberty::parse_file((fs::path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" /
-                                "sky130_fd_sc_hd__tt_025C_1v80.lib").string());
-  }();
-  return lib;
-}
 
 // A latch transparent while G is low, with the kit's group layout. Table
 // values are left out because the reader takes only the grids.
@@ -99,7 +89,7 @@ std::string error_of(F f) {
 }  // namespace
 
 TEST(KitLatch, ReaderTakesTheLatchGroupClockAndConstraintGrids) {
-  KitCell k = read_cell(kit_library(), kLatch);
+  KitCell k = read_cell(test::kit_library(), kLatch);
   ASSERT_TRUE(k.has_latch);
   EXPECT_EQ(k.latch.iq, "IQ");
   EXPECT_EQ(k.latch.iq_n, "IQ_N");
@@ -128,7 +118,7 @@ TEST(KitLatch, ReaderTakesTheLatchGroupClockAndConstraintGrids) {
 }
 
 TEST(KitLatch, ArcsOfTheKitLatch) {
-  std::vector<Arc> arcs = derive_arcs(read_cell(kit_library(), kLatch));
+  std::vector<Arc> arcs = derive_arcs(read_cell(test::kit_library(), kLatch));
   ASSERT_EQ(arcs.size(), 2u);
 
   const Arc& data = arcs[0];
@@ -163,7 +153,7 @@ TEST(KitLatch, ArcsOfTheKitLatch) {
 }
 
 TEST(KitLatch, ConstraintsOfTheKitLatch) {
-  std::vector<Constraint> cs = derive_constraints(read_cell(kit_library(), kLatch));
+  std::vector<Constraint> cs = derive_constraints(read_cell(test::kit_library(), kLatch));
   ASSERT_EQ(cs.size(), 3u);
   EXPECT_EQ(cs[0].id(), kLatch + ":D:setup_falling");
   EXPECT_EQ(cs[1].id(), kLatch + ":D:hold_falling");
@@ -222,7 +212,7 @@ TEST(KitLatch, AClearOrPresetIsRefusedByName) {
     EXPECT_NE(m.find("not built"), std::string::npos) << m;
   }
   // The kit's own latch with a reset, dlrtp_1, is refused for its clear, not for an unrelated pin.
-  std::string kit = error_of([] { read_cell(kit_library(), "sky130_fd_sc_hd__dlrtp_1"); });
+  std::string kit = error_of([] { read_cell(test::kit_library(), "sky130_fd_sc_hd__dlrtp_1"); });
   EXPECT_NE(kit.find("has a clear"), std::string::npos) << kit;
 }
 
@@ -301,7 +291,7 @@ TEST(KitLatch, CombinationalCellsKeepTheirArcsAndHaveNoConstraints) {
   };
   for (const auto& e : cells) {
     const std::string name = std::string(kCellPrefix) + e.cell;
-    KitCell k = read_cell(kit_library(), name);
+    KitCell k = read_cell(test::kit_library(), name);
     EXPECT_FALSE(k.has_latch) << name;
     std::vector<std::string> got;
     for (const Arc& a : derive_arcs(k)) {

@@ -9,6 +9,7 @@
 #include "liberty/writer.h"
 #include "plan/kit.h"
 #include "plan/plan.h"
+#include "steps/write_step.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
@@ -16,16 +17,6 @@ using namespace obra;
 using namespace obra::plan;
 
 namespace {
-
-const liberty::Group& kit_library() {
-  static const liberty::Group lib = [] {
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set: the kit's Liberty cannot be read");
-    return liberty::parse_file((fs::path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" /
-                                "sky130_fd_sc_hd__tt_025C_1v80.lib").string());
-  }();
-  return lib;
-}
 
 const KitPin& pin_of(const KitCell& c, const std::string& name) {
   for (const auto& p : c.pins)
@@ -58,7 +49,7 @@ const char* const kNames[] = {"is_isolation_cell", "isolation_cell_enable_pin", 
 }  // namespace
 
 TEST(PowerIntent, KitIsolationAndAlwaysOnCellsAsTheKitStatesThem) {
-  const KitCell iso = read_cell(kit_library(), "sky130_fd_sc_hd__lpflow_inputiso1p_1");
+  const KitCell iso = read_cell(test::kit_library(), "sky130_fd_sc_hd__lpflow_inputiso1p_1");
   EXPECT_EQ(iso.is_isolation_cell, "true");
   EXPECT_EQ(iso.always_on, "");
   EXPECT_EQ(pin_of(iso, "A").isolation_cell_data_pin, "true");
@@ -68,7 +59,7 @@ TEST(PowerIntent, KitIsolationAndAlwaysOnCellsAsTheKitStatesThem) {
   EXPECT_EQ(pin_of(iso, "X").power_down_function, "(!VPWR+VGND)");
   EXPECT_EQ(pin_of(iso, "A").power_down_function, "");
 
-  const KitCell inv = read_cell(kit_library(), "sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
+  const KitCell inv = read_cell(test::kit_library(), "sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
   EXPECT_EQ(inv.always_on, "true");
   EXPECT_EQ(inv.is_isolation_cell, "");
   EXPECT_EQ(pin_of(inv, "Y").power_down_function, "(!KAPWR+VGND)");
@@ -84,26 +75,7 @@ TEST(PowerIntent, PlanCarriesThemToTheWrittenCellAndACellWithoutGetsNone) {
   const Plan p = Plan::read((d / "plan").string());
   ASSERT_EQ(p.cells.size(), 2u);
 
-  // The cell as write builds it from the plan's tables.
-  auto out_of = [](const CellInfo& c) {
-    liberty::CellOut o;
-    o.name = c.name;
-    o.area = c.area;
-    o.is_isolation_cell = c.is_isolation_cell;
-    o.always_on = c.always_on;
-    for (const auto& pin : c.pins) {
-      liberty::PinOut po;
-      po.name = pin.name;
-      po.direction = pin.direction;
-      po.function = pin.function;
-      po.isolation_cell_data_pin = pin.isolation_cell_data_pin;
-      po.isolation_cell_enable_pin = pin.isolation_cell_enable_pin;
-      po.power_down_function = pin.power_down_function;
-      o.pins.push_back(po);
-    }
-    return o;
-  };
-  const liberty::Group iso = liberty::parse_text(written(out_of(p.cells[0])), "iso.lib");
+  const liberty::Group iso = liberty::parse_text(written(steps::cell_attributes(p.cells[0])), "iso.lib");
   EXPECT_EQ(iso.simple("is_isolation_cell").value_or(""), "true");
   EXPECT_FALSE(iso.simple("always_on").has_value());
   EXPECT_EQ(iso.child("pin", "A")->simple("isolation_cell_data_pin").value_or(""), "true");
@@ -111,27 +83,21 @@ TEST(PowerIntent, PlanCarriesThemToTheWrittenCellAndACellWithoutGetsNone) {
   EXPECT_FALSE(iso.child("pin", "SLEEP")->simple("isolation_cell_data_pin").has_value());
   EXPECT_EQ(iso.child("pin", "X")->simple("power_down_function").value_or(""), "(!VPWR+VGND)");
 
-  const liberty::Group inv = liberty::parse_text(written(out_of(p.cells[1])), "inv.lib");
+  const liberty::Group inv = liberty::parse_text(written(steps::cell_attributes(p.cells[1])), "inv.lib");
   EXPECT_EQ(inv.simple("always_on").value_or(""), "true");
   EXPECT_FALSE(inv.simple("is_isolation_cell").has_value());
   EXPECT_EQ(inv.child("pin", "Y")->simple("power_down_function").value_or(""), "(!KAPWR+VGND)");
 
   // A kit cell with none of them: none written.
   const KitCell plain = small_cell();
-  liberty::CellOut o;
-  o.name = "buf";
-  o.is_isolation_cell = plain.is_isolation_cell;
-  o.always_on = plain.always_on;
-  for (const auto& pin : plain.pins) {
-    liberty::PinOut po;
-    po.name = pin.name;
-    po.direction = pin.direction;
-    po.isolation_cell_data_pin = pin.isolation_cell_data_pin;
-    po.isolation_cell_enable_pin = pin.isolation_cell_enable_pin;
-    po.power_down_function = pin.power_down_function;
-    o.pins.push_back(po);
-  }
-  const std::string text = written(o);
+  plan::CellInfo info;
+  info.name = "buf";
+  info.is_isolation_cell = plain.is_isolation_cell;
+  info.always_on = plain.always_on;
+  for (const auto& pin : plain.pins)
+    info.pins.push_back({pin.name, pin.direction, pin.function, "", "", pin.clock, pin.isolation_cell_data_pin,
+                         pin.isolation_cell_enable_pin, pin.power_down_function});
+  const std::string text = written(steps::cell_attributes(info));
   for (const char* name : kNames) EXPECT_EQ(text.find(name), std::string::npos) << name << " in\n" << text;
 }
 

@@ -1,12 +1,15 @@
 // Small helpers shared by the unit tests: a scratch folder per test, a file's
-// text, and a SPICE number with its scale suffix.
+// text, a SPICE number with its scale suffix, and the kit's tt Liberty.
 #pragma once
 #include <cctype>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
 #include <string>
+
+#include "liberty/parser.h"
 
 namespace obra::test {
 
@@ -46,6 +49,17 @@ inline double spice_value(const std::string& text) {
     case 'k': return v * 1e3;
   }
   throw std::runtime_error("not a SPICE number: " + text);
+}
+
+// The kit's tt Liberty, parsed once per test binary.
+inline const liberty::Group& kit_library() {
+  static const liberty::Group lib = [] {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set: the kit's Liberty cannot be read");
+    return liberty::parse_file((std::filesystem::path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" /
+                                "sky130_fd_sc_hd__tt_025C_1v80.lib").string());
+  }();
+  return lib;
 }
 
 }  // namespace obra::test

@@ -142,6 +142,8 @@ CellOut cell_out(const liberty::Group& g) {
   CellOut c;
   c.name = g.args.at(0);
   c.area = number(g, "area");
+  c.is_isolation_cell = g.simple("is_isolation_cell").value_or("");
+  c.always_on = g.simple("always_on").value_or("");
   for (const auto* latch : g.children("latch"))
     c.latch = liberty::LatchOut{latch->args.at(0), latch->args.size() > 1 ? latch->args[1] : "", latch->require("data_in"),
                                 latch->require("enable")};
@@ -151,6 +153,9 @@ CellOut cell_out(const liberty::Group& g) {
     po.related_power_pin = p->simple("related_power_pin").value_or("");
     po.related_ground_pin = p->simple("related_ground_pin").value_or("");
     po.clock = p->simple("clock").value_or("") == "true";
+    po.isolation_cell_data_pin = p->simple("isolation_cell_data_pin").value_or("");
+    po.isolation_cell_enable_pin = p->simple("isolation_cell_enable_pin").value_or("");
+    po.power_down_function = p->simple("power_down_function").value_or("");
     po.rise_capacitance = optional_number(*p, "rise_capacitance");
     po.fall_capacitance = optional_number(*p, "fall_capacitance");
     po.max_transition = optional_number(*p, "max_transition");

@@ -19,7 +19,10 @@ sweep per stage; the latch's two arcs by a node graph of the devices' DC
 and capacitance tables from the same 10 points; and `verify --dense` holds
 every unseen written point and cell centre to 5% or 2 ps against a direct
 ngspice run. The latch's constraint tables are bisection results, each
-written value checked by a fresh trial on each side. `lpflow_isobufsrc_4`
+written value checked by a fresh trial on each side. Each cell carries the
+kit's power intent as the kit states it (`is_isolation_cell`, `always_on`,
+`isolation_cell_data_pin`, `isolation_cell_enable_pin`,
+`power_down_function`). `lpflow_isobufsrc_4`
 is left out and listed in `signoff/pending` with its measured error: its
 SLEEP->X arc misses. The extracted view and the other corners are not built
 yet; `signoff/pending` lists each part not built.
