@@ -577,24 +577,33 @@ fix is built and the row gives the reason. Test names are GoogleTest
        (exp(-583)) and prints it unlabelled, while the Miller capacitance
        carries the node and the residual hides the rest.
      - medium
-     - The kit's netlists carry no drain areas, so the node holds no junction:
-       AC runs of the inverter's and clkbufkapwr_8's output devices give 0.19
-       to 0.20 fF/um of drain against the 1 fF/um of the size rule, and the
-       fit took the Miller capacitance for the rest. Drains now start at
-       0.2 fF/um, every chain capacitance stays within a factor of 10 of its
-       start (a tanh bound on its log), a capacitance below 1e-3 of its start
-       fails the fit by name, and fit prints each as node or Miller per stage
-       beside its start. The inverter's node now sits at its bound, 0.0768 fF
-       against 0.768 fF. Against the study before the change (reports/fit_study.md
-       of e420234) at budget 10 and design ``spread``, the seven passing arcs
-       keep 0 failing checks, but the inverter's worst rises from 3.48% to
-       3.57% and inputiso0n_1 SLEEP_B->X's from 3.91% to 3.98%, and the
-       left-out isobufsrc_4 SLEEP->X goes from 32 to 49 failing checks.
+     - Every chain capacitance is held within a factor of 10 of its
+       size-based start. A node capacitance that the fit drives to its lower
+       bound is merged into its stage's Miller capacitance and the rest is
+       fitted again, so that stage takes one parameter. A capacitance below
+       1e-3 of its start fails the fit by name, and fit prints each as node
+       or Miller per stage beside its start. The inverter's output node is
+       merged (Miller 1.21 fF against a start of 1.15 fF); every other fitted
+       capacitance lies inside its bounds, where the clamp leaves the fit as
+       it was. Against the run before (reports/verify_plain_tt_025C_1v80.md
+       of e420234) every other arc's figures are unchanged, and the
+       inverter's worst unseen error moves from 3.48% to 3.50% (cell_fall)
+       and from 2.89% to 2.90% (rise_transition), the refit of its one
+       parameter ending 0.02 points from where the unbounded fit stopped. The kit's netlists carry no drain
+       areas, so the node holds no junction: AC runs of the output devices
+       give 0.19 to 0.20 fF/um of drain against the start rule's 1 fF/um.
+       Drains started at 0.2 fF/um moved isobufsrc_4's SLEEP->X to another
+       minimum (32 to 49 failing unseen checks), so the rule stays.
      - ``StageChain.CapacitancesStayWithinAFactorOfTenOfTheirStarts``,
+       ``StageChain.AMergedNodeHasNoCapacitanceAndTakesNoParameter``,
+       ``Surrogate.ANodeDrivenToItsBoundIsMergedIntoItsMillerCapacitance``,
        ``Surrogate.ACapacitanceFarBelowItsStartFailsNamingIt``,
+       ``FitTable.MergedStagesReadBackAndAGarbledListFails``,
        ``Plan.FitParametersArePrintedByNameWithTheirLimits``; runs:
-       ``make lib`` (fit's printout), ``make study`` (reports/fit_study.md).
-     - partly: the unseen figures are not all kept
+       ``make lib`` (fit's printout, reports/verify_plain_tt_025C_1v80.md),
+       ``make study`` (reports/fit_study.md against the same report of
+       e420234)
+     - covered
    * - W5
      - src/plan/ holds 27% of the lines and all five commands' steps
        (fit_step, write_step, verify_step, results), so a reader looking for

@@ -129,7 +129,7 @@ int cmd_fit(const std::vector<std::string>& args) {
   size_t failed = 0;
   for (const auto& f : fits) {
     if (f.failure.empty()) {
-      std::cout << "fit: " << f.arc << ": " << steps::theta_text(p, p.arc(f.arc), f.theta) << "\n";
+      std::cout << "fit: " << f.arc << ": " << steps::theta_text(p, p.arc(f.arc), f.theta, f.merged) << "\n";
     } else {
       ++failed;
       std::cerr << "fit: " << f.arc << " failed (the arc is left out): " << f.failure << "\n";

@@ -64,24 +64,39 @@ double ChainForm::step_s(const std::vector<double>& theta, double tramp_s, doubl
   return h;
 }
 
+size_t ChainForm::parameter_count() const {
+  size_t n = 2 * stages.size();
+  for (size_t k = 0; k < stages.size(); ++k)
+    if (is_merged(k)) --n;
+  return n;
+}
+
 std::vector<double> ChainForm::capacitances(const std::vector<double>& theta) const {
   if (stages.empty()) throw FitError("the chain has no stage");
+  if (merged.size() > stages.size())
+    throw FitError("the chain merges " + std::to_string(merged.size()) + " stage(s) of " + std::to_string(stages.size()));
   if (theta.size() != parameter_count())
     throw FitError("theta has " + std::to_string(theta.size()) + " values for " + std::to_string(stages.size()) +
                    " stage(s), needs " + std::to_string(parameter_count()));
-  if (!start_f.empty() && start_f.size() != parameter_count())
-    throw FitError("the chain has " + std::to_string(start_f.size()) + " capacitance starts, needs " + std::to_string(parameter_count()));
+  if (!start_f.empty() && start_f.size() != 2 * stages.size())
+    throw FitError("the chain has " + std::to_string(start_f.size()) + " capacitance starts, needs " + std::to_string(2 * stages.size()));
   std::vector<double> c;
-  for (size_t i = 0; i < theta.size(); ++i) {
+  size_t t = 0;
+  for (size_t i = 0; i < 2 * stages.size(); ++i) {
+    if (i % 2 == 0 && is_merged(i / 2)) {
+      c.push_back(0.0);
+      continue;
+    }
     const double start = start_f.empty() ? 0.0 : start_f[i];
     if (!start_f.empty() && !(std::isfinite(start) && start > 0))
       throw FitError("stage " + std::to_string(i / 2 + 1) + ": the start " + num(start) + " F is not a positive capacitance");
     // exp keeps it positive, but not from overflowing or vanishing.
-    const double v = capacitance(theta[i], start);
+    const double v = capacitance(theta[t], start);
     if (!(std::isfinite(v) && v > 0))
       throw FitError("stage " + std::to_string(i / 2 + 1) + ": " + (i % 2 ? "Miller" : "node") + " capacitance " + num(v) +
-                     " F from theta " + num(theta[i]) + " is not a positive finite farad value");
+                     " F from theta " + num(theta[t]) + " is not a positive finite farad value");
     c.push_back(v);
+    ++t;
   }
   return c;
 }
@@ -89,7 +104,7 @@ std::vector<double> ChainForm::capacitances(const std::vector<double>& theta) co
 double ChainForm::capacitance(double theta, double start_f) {
   if (start_f <= 0) return std::exp(theta);
   const double bound = std::log(kStartFactor), log_start = std::log(start_f);
-  return std::exp(log_start + bound * std::tanh((theta - log_start) / bound));
+  return std::exp(std::clamp(theta, log_start - bound, log_start + bound));
 }
 
 EdgeResult ChainForm::simulate(const std::vector<double>& theta, const Edge& e, double tramp_s, double load_f) const {

@@ -64,22 +64,31 @@ struct ChainForm {
   long max_steps = kMaxSteps;  // tests lower it
 
   // The starts of Cn_1, Cm_1, Cn_2, ... (farads), from the device sizes. Where
-  // given, each capacitance stays within kStartFactor of its start:
-  //   log C = log C0 + B tanh((theta - log C0) / B),  B = log kStartFactor
-  // so a parameter the points cannot tell from another stops near the bound
-  // instead of vanishing. Without starts, C = exp(theta).
+  // given, each capacitance is held within kStartFactor of its start
+  // (C = exp(theta) clamped to [C0 / kStartFactor, C0 * kStartFactor]), so a
+  // parameter the points cannot tell from another stops at the bound instead
+  // of vanishing. Inside the bounds the fit is the unbounded one. Without
+  // starts, C = exp(theta).
   std::vector<double> start_f;
   static constexpr double kStartFactor = 10;
+  // Stages whose node capacitance is merged into their Miller capacitance
+  // (empty: none). Such a node has no capacitance of its own, its Miller
+  // capacitance carries the node's charge, and the stage takes one parameter.
+  std::vector<bool> merged;
 
-  size_t parameter_count() const { return 2 * stages.size(); }
-  // Cn_1, Cm_1, Cn_2, ... in farads; a wrong theta size or a capacitance that
-  // is not positive and finite throws FitError naming the stage.
+  bool is_merged(size_t stage) const { return stage < merged.size() && merged[stage]; }
+  size_t parameter_count() const;
+  // Cn_1, Cm_1, Cn_2, ... in farads (Cn_k = 0 for a merged stage) from theta,
+  // which holds the parameters in that order without the merged nodes. A
+  // wrong theta size or a capacitance that is not positive and finite throws
+  // FitError naming the stage.
   std::vector<double> capacitances(const std::vector<double>& theta) const;
   // One capacitance from its theta and start, as above (start 0: exp(theta)).
   static double capacitance(double theta, double start_f);
 
   // One edge of the input ramp (full 0-100% ramp tramp_s, seconds) into
-  // load_f (farads). theta: 2 per stage, (log Cn_k, log Cm_k), farads.
+  // load_f (farads). theta: (log Cn_k, log Cm_k) per stage, farads, as
+  // capacitances() reads it.
   // Throws FitError naming the point on: no crossing of an output threshold
   // within the window, a step count past max_steps, a lookup outside a sweep,
   // a stage with no steady start, a bad argument.

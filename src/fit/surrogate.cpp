@@ -112,13 +112,18 @@ void check_training(const std::vector<TrainingPoint>& points) {
 
 void check_capacitance_starts(const ArcSetup& setup, const std::vector<double>& theta) {
   if (setup.graph) return;
-  const std::vector<double> c = setup.form.capacitances(theta);
-  std::vector<double> start = setup.form.start_f;
-  if (start.empty())
-    for (double t : setup.theta0) start.push_back(std::exp(t));
-  if (start.size() != c.size()) return;
+  const ChainForm& form = setup.form;
+  const std::vector<double> c = form.capacitances(theta);
+  // The starts: the form's own, else LM's (theta0 holds none for a merged node).
+  std::vector<double> start = form.start_f;
+  if (start.empty()) {
+    if (setup.theta0.size() != form.parameter_count()) return;
+    size_t t = 0;
+    for (size_t i = 0; i < c.size(); ++i)
+      start.push_back(i % 2 == 0 && form.is_merged(i / 2) ? 0.0 : std::exp(setup.theta0[t++]));
+  }
   for (size_t i = 0; i < c.size(); ++i)
-    if (c[i] < kVanishedFraction * start[i])
+    if (!(i % 2 == 0 && form.is_merged(i / 2)) && c[i] < kVanishedFraction * start[i])
       throw FitError("stage " + std::to_string(i / 2 + 1) + " " + (i % 2 ? "Miller" : "node") + " capacitance " + num(c[i] * 1e15) +
                      " fF is below " + num(kVanishedFraction) + " of its start " + num(start[i] * 1e15) +
                      " fF: the points cannot set it apart from the other capacitances");
@@ -127,7 +132,7 @@ void check_capacitance_starts(const ArcSetup& setup, const std::vector<double>& 
 Surrogate Surrogate::fit(const ArcSetup& setup, const std::vector<TrainingPoint>& points) {
   check_setup(setup);
   check_training(points);
-  auto shared = std::make_shared<const ArcSetup>(setup);
+  std::shared_ptr<const ArcSetup> shared = std::make_shared<const ArcSetup>(setup);
   const double floor = setup.floor_ns;
   auto relative_errors = [&](const std::vector<double>& theta) {
     const Surrogate trial(shared, theta);
@@ -144,8 +149,38 @@ Surrogate Surrogate::fit(const ArcSetup& setup, const std::vector<TrainingPoint>
   if (theta0.size() != setup.parameter_count())
     throw FitError("surrogate: theta0 has " + std::to_string(theta0.size()) + " values, the form needs " +
                    std::to_string(setup.parameter_count()));
-  const LmResult lm = levenberg_marquardt(relative_errors, theta0, setup.lm_iterations);
-  check_capacitance_starts(setup, lm.theta);
+  LmResult lm = levenberg_marquardt(relative_errors, theta0, setup.lm_iterations);
+
+  // A node capacitance at its lower bound is one the points cannot tell from
+  // the stage's Miller capacitance: merge the two and fit again.
+  if (!setup.graph && !setup.form.start_f.empty()) {
+    const ChainForm& form = setup.form;
+    const std::vector<double> c = form.capacitances(lm.theta);
+    ArcSetup merged = setup;
+    merged.form.merged.resize(form.stages.size(), false);
+    bool any = false;
+    for (size_t k = 0; k < form.stages.size(); ++k)
+      if (!form.is_merged(k) && c[2 * k] < kAtBound * form.start_f[2 * k] / ChainForm::kStartFactor) {
+        merged.form.merged[k] = true;
+        any = true;
+      }
+    if (any) {
+      std::vector<double> kept, kept0;
+      size_t t = 0;
+      for (size_t i = 0; i < 2 * form.stages.size(); ++i) {
+        if (i % 2 == 0 && form.is_merged(i / 2)) continue;
+        if (!(i % 2 == 0 && merged.form.is_merged(i / 2))) {
+          kept.push_back(lm.theta[t]);
+          kept0.push_back(theta0[t]);
+        }
+        ++t;
+      }
+      merged.theta0 = kept0;
+      shared = std::make_shared<const ArcSetup>(merged);
+      lm = levenberg_marquardt(relative_errors, kept, setup.lm_iterations);
+    }
+  }
+  check_capacitance_starts(*shared, lm.theta);
   Surrogate s(shared, lm.theta);
   s.attach(points);
   return s;

@@ -76,13 +76,19 @@ struct ArcSetup {
 // A chain capacitance below this fraction of its start (form.start_f, else
 // exp(theta0)) is one the points cannot set: the fit fails naming it.
 constexpr double kVanishedFraction = 1e-3;
+// A node capacitance within 1% of its lower bound (start / kStartFactor) is
+// at it: fit merges it into its stage's Miller capacitance and fits again.
+constexpr double kAtBound = 1.01;
 void check_capacitance_starts(const ArcSetup& setup, const std::vector<double>& theta);
 
 class Surrogate {
  public:
   // Fits theta by LM over all four quantities of all points at once, on
   // relative error with the floor, r = (y0 - y_sim) / max(|y_sim|, floor),
-  // from theta0 = log(1 fF) for every capacitance; then the residual per quantity.
+  // from theta0 (log(1 fF) for every capacitance where empty); a chain node
+  // that ends at its lower bound is merged into its Miller capacitance and
+  // the rest fitted again (setup().form.merged says which); then the
+  // residual per quantity.
   static Surrogate fit(const ArcSetup& setup, const std::vector<TrainingPoint>& points);
   // A fitted surrogate from its theta and training points: the same
   // predictions as fit() gave, bit for bit.

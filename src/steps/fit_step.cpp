@@ -186,6 +186,9 @@ std::vector<ArcFit> fit_arcs(const Plan& plan, const Results& results) {
     try {
       auto s = fit::Surrogate::fit(arc_setup(plan, a, results), training_points(plan, a, results));
       f.theta = s.theta();
+      size_t k = 0;
+      for (const auto& st : plan.stages)
+        if (st.arc == a.id() && s.setup().form.is_merged(k++)) f.merged.push_back(st.id);
     } catch (const std::exception& e) {
       f.failure = e.what();
     }
@@ -195,14 +198,15 @@ std::vector<ArcFit> fit_arcs(const Plan& plan, const Results& results) {
 }
 
 void write_fits(const std::string& path, const std::vector<ArcFit>& fits) {
-  Tsv t({"arc", "theta", "failure"});
+  Tsv t({"arc", "theta", "merged", "failure"});
   for (const auto& f : fits) {
-    std::string th;
+    std::string th, merged;
     for (double v : f.theta) th += (th.empty() ? "" : ",") + format_number(v);
+    for (const auto& id : f.merged) merged += (merged.empty() ? "" : ",") + id;
     std::string why = f.failure;
     for (auto& ch : why)
       if (ch == '\t' || ch == '\n') ch = ' ';
-    t.add({f.arc, th.empty() ? "-" : th, why.empty() ? "-" : why});
+    t.add({f.arc, th.empty() ? "-" : th, merged.empty() ? "-" : merged, why.empty() ? "-" : why});
   }
   t.write(path);
 }
@@ -224,13 +228,20 @@ std::vector<ArcFit> read_fits(const std::string& path) {
         f.theta.push_back(v);
       }
     }
+    if (t.at(r, "merged") != "-") {
+      std::stringstream ms(t.at(r, "merged"));
+      for (std::string id; std::getline(ms, id, ',');) {
+        if (id.empty()) throw std::runtime_error(path + ":" + std::to_string(r.line) + ": an empty stage in merged '" + t.at(r, "merged") + "'");
+        f.merged.push_back(id);
+      }
+    }
     if (f.failure.empty() && f.theta.empty()) throw std::runtime_error(path + ":" + std::to_string(r.line) + ": neither theta nor a failure");
     out.push_back(f);
   }
   return out;
 }
 
-std::string theta_text(const Plan& plan, const Arc& arc, const std::vector<double>& theta) {
+std::string theta_text(const Plan& plan, const Arc& arc, const std::vector<double>& theta, const std::vector<std::string>& merged) {
   std::string out;
   size_t k = 0;
   auto next = [&]() -> double {
@@ -255,7 +266,9 @@ std::string theta_text(const Plan& plan, const Arc& arc, const std::vector<doubl
   } else {
     for (const auto& st : plan.stages) {
       if (st.arc != arc.id()) continue;
-      out += (out.empty() ? "" : "; ") + st.id + " (" + st.output + ") node " + capacitance(st.cn0);
+      const bool node_merged = std::find(merged.begin(), merged.end(), st.id) != merged.end();
+      out += (out.empty() ? "" : "; ") + st.id + " (" + st.output + ") node ";
+      out += node_merged ? std::string("merged into Miller") : capacitance(st.cn0);
       out += ", Miller " + capacitance(st.cm0);
     }
   }
@@ -265,7 +278,16 @@ std::string theta_text(const Plan& plan, const Arc& arc, const std::vector<doubl
 
 fit::Surrogate rebuild(const Plan& plan, const Arc& arc, const Results& results, const ArcFit& f) {
   if (!f.failure.empty()) throw std::runtime_error(arc.id() + ": its fit failed: " + f.failure);
-  return fit::Surrogate::rebuild(arc_setup(plan, arc, results), f.theta, training_points(plan, arc, results));
+  fit::ArcSetup setup = arc_setup(plan, arc, results);
+  std::vector<std::string> unknown = f.merged;
+  for (const auto& st : plan.stages) {
+    if (st.arc != arc.id()) continue;
+    auto it = std::find(unknown.begin(), unknown.end(), st.id);
+    setup.form.merged.push_back(it != unknown.end());
+    if (it != unknown.end()) unknown.erase(it);
+  }
+  if (!unknown.empty()) throw std::runtime_error(arc.id() + ": the fit merged stage " + unknown.front() + ", which the plan does not have");
+  return fit::Surrogate::rebuild(setup, f.theta, training_points(plan, arc, results));
 }
 
 }  // namespace obra::steps

@@ -18,6 +18,7 @@ struct ArcFit {
   std::string arc;
   std::vector<double> theta;
   std::string failure;   // "" when fitted
+  std::vector<std::string> merged;  // stages whose node capacitance the fit merged into their Miller capacitance
 };
 
 fit::ArcSetup arc_setup(const plan::Plan& plan, const plan::Arc& arc, const Results& results);
@@ -32,7 +33,8 @@ std::vector<ArcFit> read_fits(const std::string& path);
 // 2.10 fF, Miller 0.31 fF; ..." for a chain; for a node graph each node on
 // the path with its Miller capacitance to its driver, then the factor of the
 // device estimates off the path.
-std::string theta_text(const plan::Plan& plan, const plan::Arc& arc, const std::vector<double>& theta);
+std::string theta_text(const plan::Plan& plan, const plan::Arc& arc, const std::vector<double>& theta,
+                       const std::vector<std::string>& merged = {});
 
 // The fitted surrogate of `arc`, rebuilt from its theta and training points.
 fit::Surrogate rebuild(const plan::Plan& plan, const plan::Arc& arc, const Results& results, const ArcFit& f);

@@ -266,3 +266,26 @@ TEST(StageChain, CapacitancesStayWithinAFactorOfTenOfTheirStarts) {
   f.start_f = {2e-15, std::nan("")};
   EXPECT_THROW(f.simulate({std::log(2e-15), std::log(kTiny)}, Edge{true, true}, 1e-11, 1e-15), FitError);
 }
+
+TEST(StageChain, AMergedNodeHasNoCapacitanceAndTakesNoParameter) {
+  ChainForm f = chain({linear_buffer(1e4), linear_buffer(1e4)});
+  f.start_f = {2e-15, 0.5e-15, 3e-15, 0.4e-15};
+  f.merged = {true};
+  EXPECT_EQ(f.parameter_count(), 3u);
+  const std::vector<double> c = f.capacitances({std::log(0.5e-15), std::log(3e-15), std::log(0.4e-15)});
+  ASSERT_EQ(c.size(), 4u);
+  EXPECT_EQ(c[0], 0.0);
+  EXPECT_NEAR(c[1], 0.5e-15, 1e-27);
+  EXPECT_NEAR(c[2], 3e-15, 1e-27);
+  EXPECT_THROW(f.capacitances({0.0, 0.0, 0.0, 0.0}), FitError);  // four values, three parameters
+  f.merged = {false, false, true};
+  EXPECT_THROW(f.capacitances({0.0, 0.0, 0.0, 0.0}), FitError);  // merges a stage the chain lacks
+
+  // Merged, the chain equals the unmerged one with a node far below a femtofarad.
+  ChainForm open = chain({linear_buffer(1e4)}), merged = chain({linear_buffer(1e4)});
+  merged.merged = {true};
+  const EdgeResult a = open.simulate({std::log(1e-22), std::log(2e-15)}, Edge{true, true}, 50e-12, 5e-15);
+  const EdgeResult b = merged.simulate({std::log(2e-15)}, Edge{true, true}, 50e-12, 5e-15);
+  EXPECT_NEAR(a.delay_s, b.delay_s, 1e-6 * a.delay_s);
+  EXPECT_NEAR(a.transition_s, b.transition_s, 1e-6 * a.transition_s);
+}

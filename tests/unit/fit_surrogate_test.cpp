@@ -254,3 +254,38 @@ TEST(Surrogate, ACapacitanceFarBelowItsStartFailsNamingIt) {
   s.form.start_f = {3e-15, 1e-15};
   EXPECT_NO_THROW(Surrogate::rebuild(s, {-583.4 + std::log(1e-15), std::log(1e-15)}, {p}));
 }
+
+TEST(Surrogate, ANodeDrivenToItsBoundIsMergedIntoItsMillerCapacitance) {
+  // The truth: an inverter whose output node holds nothing of its own.
+  ArcSetup truth_setup = inverter_arc();
+  truth_setup.c_range = {0.002, 0.05};  // a Miller kick at lighter loads leaves the sweep
+  TrainingPoint dummy{0.1, 0.005, {{0.1, 0.1, 0.1, 0.1}}};
+  const Surrogate truth = Surrogate::rebuild(truth_setup, {std::log(1e-22), std::log(0.3e-15)}, {dummy});
+  std::vector<TrainingPoint> points;
+  for (double xs : {0.0, 0.5, 1.0})
+    for (double xc : {0.0, 0.5, 1.0}) {
+      auto [slew, load] = at_scaled(truth_setup, xs, xc);
+      points.push_back({slew, load, truth.form(slew, load)});
+    }
+
+  // Started from 4 fF and 0.4 fF, the node runs to 0.4 fF and is merged.
+  ArcSetup s = truth_setup;
+  s.form.start_f = {4e-15, 0.4e-15};
+  s.theta0 = {std::log(4e-15), std::log(0.4e-15)};
+  const Surrogate fitted = Surrogate::fit(s, points);
+  ASSERT_TRUE(fitted.setup().form.is_merged(0));
+  ASSERT_EQ(fitted.theta().size(), 1u);
+  EXPECT_NEAR(fitted.setup().form.capacitances(fitted.theta())[1], 0.3e-15, 0.003e-15);
+  for (const auto& p : points) {
+    const Quantities y = fitted.form(p.slew_ns, p.load_pf);
+    for (int q = 0; q < kQuantities; ++q) EXPECT_NEAR(y.q[q], p.sim.q[q], 1e-4 * std::fabs(p.sim.q[q]) + 1e-7);
+  }
+
+  // A node the points hold at 3 fF stays its own.
+  const Surrogate held = Surrogate::rebuild(truth_setup, {std::log(3e-15), std::log(0.3e-15)}, {dummy});
+  for (auto& p : points) p.sim = held.form(p.slew_ns, p.load_pf);
+  const Surrogate kept = Surrogate::fit(s, points);
+  EXPECT_FALSE(kept.setup().form.is_merged(0));
+  EXPECT_EQ(kept.theta().size(), 2u);
+  EXPECT_NEAR(kept.setup().form.capacitances(kept.theta())[0], 3e-15, 0.05e-15);
+}

@@ -1,6 +1,6 @@
 # Fit study: the surrogate and the closed-form baseline
 
-Run: 2026-12-21 02:04 UTC, commit d7647de with uncommitted changes, `./build/study/study --work build/obra --residual absolute --report reports/fit_study_absolute.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv tests/study/lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv`
+Run: 2026-12-21 02:49 UTC, commit eb3e56a with uncommitted changes, `./build/study/study --work build/obra --residual absolute --report reports/fit_study_absolute.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv tests/study/lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv`
 
 The fixtures (tests/study/, `make fixtures`) are verify's dense direct runs of the arcs whose unseen points verify reports: nothing here is held out. The plan's point design and residual were chosen on these same arcs, so no arc here is one they were not tuned on. Each model is refitted on the 10 fit points per arc of the point design `spread` (obra plan --explain), its tables written on the fixture's grid as Liberty holds them (7 significant digits), and every other row judged as verify judges it: the written value at a point, the bilinear value STA reads at a cell centre; failing is beyond 5% or 2 ps, whichever is larger. Worst: the check nearest its limit.
 
@@ -10,75 +10,75 @@ Surrogate: the current-source form with its Gaussian-process residual (architect
 
 | fixture | arc | model | fit points | unseen | failing | worst % | worst ps | where | median % |
 |---|---|---|--:|--:|--:|--:|--:|---|--:|
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | 10 | 684 | 1 | 5.14 | 5.39 | fall_transition 1.5 ns, 0.0767194 pF (point) | 0.46 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | 10 | 684 | 1 | 5.21 | 5.46 | fall_transition 1.5 ns, 0.0767194 pF (point) | 0.45 |
 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | 10 | 684 | 182 | 16.01 | 20.75 | rise_transition 1.5 ns, 0.0767194 pF (point) | 3.24 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | 10 | 1212 | 0 | 2.80 | 0.96 | cell_fall 0.355464 ns, 0.00068597 pF (centre) | 0.20 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | 10 | 1212 | 0 | 2.77 | 0.95 | cell_fall 0.355464 ns, 0.00068597 pF (centre) | 0.20 |
 | lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | 10 | 1212 | 345 | 22.24 | 10.47 | cell_fall 1.5 ns, 0.00265167 pF (point) | 2.87 |
-| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | 10 | 676 | 6 | 11.01 | 2.46 | fall_transition 0.428616 ns, 0.0005 pF (point) | 0.39 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | 10 | 676 | 6 | 11.57 | 2.59 | fall_transition 0.428616 ns, 0.0005 pF (point) | 0.37 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | baseline | 10 | 676 | 72 | 9.65 | 12.50 | cell_fall 0.01 ns, 0.00889933 pF (point) | 1.63 |
-| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | 10 | 760 | 0 | 3.84 | 1.94 | fall_transition 1.24399 ns, 0.00235698 pF (centre) | 0.21 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | 10 | 760 | 0 | 3.84 | 1.95 | fall_transition 1.24399 ns, 0.00235698 pF (centre) | 0.21 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | 10 | 760 | 104 | 11.75 | 20.94 | fall_transition 1.5 ns, 0.0375449 pF (point) | 1.82 |
-| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | 10 | 760 | 0 | 6.08 | 1.82 | fall_transition 0.428616 ns, 0.0005 pF (point) | 0.26 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | 10 | 760 | 0 | 6.06 | 1.81 | fall_transition 0.428616 ns, 0.0005 pF (point) | 0.26 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | 10 | 760 | 137 | 20.88 | 5.30 | fall_transition 0.282311 ns, 0.0005 pF (point) | 1.77 |
-| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | 10 | 844 | 0 | 4.89 | 1.37 | fall_transition 0.428616 ns, 0.0005 pF (point) | 0.25 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | 10 | 844 | 0 | 4.92 | 1.38 | fall_transition 0.428616 ns, 0.0005 pF (point) | 0.26 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | 10 | 844 | 131 | 12.14 | 27.72 | cell_fall 0.01 ns, 0.0147165 pF (point) | 1.54 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | surrogate | 10 | 760 | 0 | 1.92 | 1.31 | fall_transition 0.01 ns, 0.00556026 pF (point) | 0.11 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | D->Q:SLEEP_B | baseline | 10 | 760 | 217 | 15.31 | 8.94 | fall_transition 0.01 ns, 0.00343455 pF (point) | 2.59 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | surrogate | 10 | 684 | 0 | 1.96 | 1.33 | fall_transition 0.01 ns, 0.00556026 pF (point) | 0.14 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | 10 | 684 | 214 | 15.40 | 8.98 | fall_transition 0.01 ns, 0.00343455 pF (point) | 2.53 |
-| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | 10 | 684 | 0 | 4.58 | 3.00 | fall_transition 0.650743 ns, 0.0318771 pF (point) | 0.30 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | 10 | 684 | 0 | 4.61 | 3.03 | fall_transition 0.650743 ns, 0.0318771 pF (point) | 0.30 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | 10 | 684 | 87 | 10.68 | 15.05 | cell_fall 0.01 ns, 0.0318771 pF (point) | 1.63 |
-| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | 10 | 1112 | 12 | 9.56 | 3.73 | rise_transition 0.185946 ns, 0.0005 pF (point) | 0.76 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | 10 | 1112 | 14 | 9.66 | 3.77 | rise_transition 0.185946 ns, 0.0005 pF (point) | 0.76 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | baseline | 10 | 1112 | 137 | 13.36 | 40.06 | fall_transition 0.428616 ns, 0.254527 pF (point) | 1.86 |
 
 ## Per table
 
 | fixture | arc | model | table | unseen | failing | worst % | worst ps | where | median % |
 |---|---|---|---|--:|--:|--:|--:|---|--:|
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | cell_rise | 171 | 0 | 1.31 | 1.06 | 0.01 ns, 0.0116193 pF (point) | 0.22 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | cell_fall | 171 | 0 | 2.66 | 2.64 | 0.0230506 ns, 0.00619352 pF (point) | 0.64 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | rise_transition | 171 | 0 | 5.00 | 0.78 | 0.122474 ns, 0.0005 pF (point) | 0.50 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | fall_transition | 171 | 1 | 5.14 | 5.39 | 1.5 ns, 0.0767194 pF (point) | 0.81 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | cell_rise | 171 | 0 | 1.22 | 0.99 | 0.01 ns, 0.0116193 pF (point) | 0.22 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | cell_fall | 171 | 0 | 2.56 | 2.54 | 0.0230506 ns, 0.00619352 pF (point) | 0.64 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | rise_transition | 171 | 0 | 4.93 | 0.77 | 0.122474 ns, 0.0005 pF (point) | 0.53 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | fall_transition | 171 | 1 | 5.21 | 5.46 | 1.5 ns, 0.0767194 pF (point) | 0.83 |
 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | cell_rise | 171 | 52 | 11.01 | 36.01 | 1.24399 ns, 0.0588069 pF (centre) | 3.27 |
 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | cell_fall | 171 | 54 | 11.42 | 14.54 | 0.01 ns, 0.0408943 pF (point) | 3.44 |
 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | rise_transition | 171 | 39 | 16.01 | 20.75 | 1.5 ns, 0.0767194 pF (point) | 2.98 |
 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | fall_transition | 171 | 37 | 13.06 | 19.53 | 1.5 ns, 0.143929 pF (point) | 3.18 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | cell_rise | 303 | 0 | 1.44 | 9.27 | 1.24399 ns, 0.0586727 pF (centre) | 0.10 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | cell_fall | 303 | 0 | 2.80 | 0.96 | 0.355464 ns, 0.00068597 pF (centre) | 0.23 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | rise_transition | 303 | 0 | 2.75 | 0.70 | 0.122474 ns, 0.00087194 pF (point) | 0.18 |
-| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | fall_transition | 303 | 0 | 2.83 | 0.88 | 0.0349964 ns, 0.00806403 pF (point) | 0.39 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | cell_rise | 303 | 0 | 1.44 | 9.28 | 1.24399 ns, 0.0586727 pF (centre) | 0.09 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | cell_fall | 303 | 0 | 2.77 | 0.95 | 0.355464 ns, 0.00068597 pF (centre) | 0.21 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | rise_transition | 303 | 0 | 2.70 | 0.68 | 0.122474 ns, 0.00087194 pF (point) | 0.19 |
+| lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | surrogate | fall_transition | 303 | 0 | 4.56 | 0.89 | 0.0230506 ns, 0.00462419 pF (point) | 0.37 |
 | lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | cell_rise | 303 | 8 | 7.20 | 3.64 | 0.185946 ns, 0.0005 pF (point) | 1.20 |
 | lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | cell_fall | 303 | 42 | 22.24 | 10.47 | 1.5 ns, 0.00265167 pF (point) | 1.61 |
 | lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | rise_transition | 303 | 160 | 10.97 | 4.38 | 0.282311 ns, 0.0005 pF (point) | 6.27 |
 | lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | baseline | fall_transition | 303 | 135 | 12.02 | 39.91 | 1.24399 ns, 0.0336449 pF (centre) | 5.64 |
-| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | cell_rise | 169 | 0 | 1.61 | 2.37 | 0.819364 ns, 0.000902735 pF (centre) | 0.21 |
-| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | cell_fall | 169 | 0 | 2.71 | 2.89 | 0.01 ns, 0.00340849 pF (point) | 0.65 |
-| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | rise_transition | 169 | 0 | 1.83 | 1.22 | 1.5 ns, 0.00340849 pF (point) | 0.31 |
-| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | fall_transition | 169 | 6 | 11.01 | 2.46 | 0.428616 ns, 0.0005 pF (point) | 0.49 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | cell_rise | 169 | 0 | 1.61 | 2.37 | 0.819364 ns, 0.000902735 pF (centre) | 0.20 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | cell_fall | 169 | 0 | 2.63 | 2.80 | 0.01 ns, 0.00340849 pF (point) | 0.65 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | rise_transition | 169 | 0 | 1.98 | 1.32 | 1.5 ns, 0.00340849 pF (point) | 0.31 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | surrogate | fall_transition | 169 | 6 | 11.57 | 2.59 | 0.428616 ns, 0.0005 pF (point) | 0.41 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | baseline | cell_rise | 169 | 16 | 8.43 | 16.83 | 1.5 ns, 0.00550756 pF (point) | 1.28 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | baseline | cell_fall | 169 | 20 | 9.65 | 12.50 | 0.01 ns, 0.00889933 pF (point) | 2.57 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | baseline | rise_transition | 169 | 1 | 5.06 | 2.07 | 0.987985 ns, 0.00130547 pF (point) | 1.00 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | baseline | fall_transition | 169 | 35 | 8.60 | 15.17 | 1.5 ns, 0.0375449 pF (point) | 2.72 |
-| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | cell_rise | 190 | 0 | 2.02 | 3.31 | 1.24399 ns, 0.00235698 pF (centre) | 0.16 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | cell_rise | 190 | 0 | 2.02 | 3.30 | 1.24399 ns, 0.00235698 pF (centre) | 0.16 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | cell_fall | 190 | 0 | 1.50 | 1.40 | 0.01 ns, 0.00340849 pF (point) | 0.31 |
-| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | rise_transition | 190 | 0 | 1.40 | 0.50 | 0.987985 ns, 0.0005 pF (point) | 0.14 |
-| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | fall_transition | 190 | 0 | 3.84 | 1.94 | 1.24399 ns, 0.00235698 pF (centre) | 0.33 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | rise_transition | 190 | 0 | 1.39 | 0.49 | 0.987985 ns, 0.0005 pF (point) | 0.14 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | fall_transition | 190 | 0 | 3.84 | 1.95 | 1.24399 ns, 0.00235698 pF (centre) | 0.33 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | cell_rise | 190 | 16 | 8.92 | 17.10 | 1.5 ns, 0.00550756 pF (point) | 1.31 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | cell_fall | 190 | 36 | 10.50 | 12.24 | 0.01 ns, 0.00889933 pF (point) | 2.97 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | rise_transition | 190 | 4 | 6.63 | 2.43 | 0.819364 ns, 0.000902735 pF (centre) | 1.06 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | fall_transition | 190 | 48 | 11.75 | 20.94 | 1.5 ns, 0.0375449 pF (point) | 3.21 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_rise | 190 | 0 | 2.05 | 2.22 | 1.24399 ns, 0.000907065 pF (centre) | 0.16 |
-| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_fall | 190 | 0 | 1.22 | 2.98 | 0.282311 ns, 0.0005 pF (point) | 0.28 |
-| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | rise_transition | 190 | 0 | 1.46 | 0.39 | 0.650743 ns, 0.0005 pF (point) | 0.09 |
-| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | fall_transition | 190 | 0 | 6.08 | 1.82 | 0.428616 ns, 0.0005 pF (point) | 0.44 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_fall | 190 | 0 | 1.21 | 2.98 | 0.282311 ns, 0.0005 pF (point) | 0.28 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | rise_transition | 190 | 0 | 1.44 | 0.39 | 0.650743 ns, 0.0005 pF (point) | 0.09 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | fall_transition | 190 | 0 | 6.06 | 1.81 | 0.428616 ns, 0.0005 pF (point) | 0.45 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | cell_rise | 190 | 15 | 10.56 | 16.05 | 1.5 ns, 0.00559934 pF (point) | 1.36 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | cell_fall | 190 | 61 | 12.62 | 24.31 | 0.01 ns, 0.00907758 pF (point) | 3.66 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | rise_transition | 190 | 5 | 7.15 | 2.41 | 0.819364 ns, 0.000907065 pF (centre) | 0.80 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | fall_transition | 190 | 56 | 20.88 | 5.30 | 0.282311 ns, 0.0005 pF (point) | 3.36 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | cell_rise | 211 | 0 | 1.94 | 2.77 | 1.24399 ns, 0.00172229 pF (centre) | 0.24 |
-| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | cell_fall | 211 | 0 | 1.02 | 2.26 | 0.185946 ns, 0.00131413 pF (point) | 0.22 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | cell_fall | 211 | 0 | 1.02 | 2.25 | 0.185946 ns, 0.00131413 pF (point) | 0.22 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | rise_transition | 211 | 0 | 1.91 | 1.18 | 1.5 ns, 0.00345385 pF (point) | 0.20 |
-| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | fall_transition | 211 | 0 | 4.89 | 1.37 | 0.428616 ns, 0.0005 pF (point) | 0.47 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | surrogate | fall_transition | 211 | 0 | 4.92 | 1.38 | 0.428616 ns, 0.0005 pF (point) | 0.48 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | cell_rise | 211 | 7 | 7.64 | 13.39 | 1.5 ns, 0.00559934 pF (point) | 1.03 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | cell_fall | 211 | 71 | 12.14 | 27.72 | 0.01 ns, 0.0147165 pF (point) | 3.75 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | baseline | rise_transition | 211 | 1 | 6.58 | 2.09 | 0.819364 ns, 0.000907065 pF (centre) | 0.76 |
@@ -99,18 +99,18 @@ Surrogate: the current-source form with its Gaussian-process residual (architect
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | cell_fall | 171 | 97 | 12.02 | 42.59 | 0.0878035 ns, 0.0190826 pF (centre) | 5.73 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | rise_transition | 171 | 0 | 2.28 | 3.06 | 0.819364 ns, 0.0117872 pF (centre) | 1.30 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | fall_transition | 171 | 91 | 15.40 | 8.98 | 0.01 ns, 0.00343455 pF (point) | 5.90 |
-| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_rise | 171 | 0 | 1.51 | 3.35 | 1.24399 ns, 0.00270258 pF (centre) | 0.21 |
-| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_fall | 171 | 0 | 2.43 | 2.65 | 0.0230506 ns, 0.00399231 pF (point) | 0.51 |
-| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | rise_transition | 171 | 0 | 2.34 | 0.64 | 0.122474 ns, 0.0005 pF (point) | 0.14 |
-| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | fall_transition | 171 | 0 | 4.58 | 3.00 | 0.650743 ns, 0.0318771 pF (point) | 0.91 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_rise | 171 | 0 | 1.51 | 3.35 | 1.24399 ns, 0.00270258 pF (centre) | 0.22 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_fall | 171 | 0 | 2.42 | 2.63 | 0.0230506 ns, 0.00399231 pF (point) | 0.51 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | rise_transition | 171 | 0 | 2.30 | 0.63 | 0.122474 ns, 0.0005 pF (point) | 0.14 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | fall_transition | 171 | 0 | 4.61 | 3.03 | 0.650743 ns, 0.0318771 pF (point) | 0.91 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | cell_rise | 171 | 23 | 6.37 | 8.01 | 0.15421 ns, 0.00270258 pF (centre) | 1.81 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | cell_fall | 171 | 35 | 10.68 | 15.05 | 0.01 ns, 0.0318771 pF (point) | 2.93 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | rise_transition | 171 | 0 | 3.63 | 4.83 | 1.5 ns, 0.0189634 pF (point) | 0.42 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | fall_transition | 171 | 29 | 9.16 | 5.29 | 0.987985 ns, 0.0112811 pF (point) | 2.12 |
-| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | cell_rise | 278 | 0 | 4.75 | 4.17 | 0.122474 ns, 0.00141285 pF (point) | 0.71 |
-| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | cell_fall | 278 | 0 | 4.90 | 1.31 | 1.24399 ns, 0.00270258 pF (centre) | 0.53 |
-| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | rise_transition | 278 | 4 | 9.56 | 3.73 | 0.185946 ns, 0.0005 pF (point) | 0.41 |
-| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | fall_transition | 278 | 8 | 8.45 | 2.75 | 0.185946 ns, 0.00141285 pF (point) | 1.59 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | cell_rise | 278 | 1 | 5.13 | 4.51 | 0.122474 ns, 0.00141285 pF (point) | 0.73 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | cell_fall | 278 | 0 | 4.53 | 1.21 | 1.24399 ns, 0.00270258 pF (centre) | 0.44 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | rise_transition | 278 | 5 | 9.66 | 3.77 | 0.185946 ns, 0.0005 pF (point) | 0.38 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | surrogate | fall_transition | 278 | 8 | 9.01 | 2.93 | 0.185946 ns, 0.00141285 pF (point) | 1.61 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | baseline | cell_rise | 278 | 0 | 3.22 | 2.84 | 0.01 ns, 0.0112811 pF (point) | 0.93 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | baseline | cell_fall | 278 | 56 | 11.12 | 28.29 | 1.5 ns, 0.0535849 pF (point) | 3.19 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | baseline | rise_transition | 278 | 30 | 9.29 | 21.68 | 1.24399 ns, 0.0151222 pF (centre) | 1.96 |

@@ -1,6 +1,6 @@
 # verify: plain, tt_025C_1v80
 
-Run: 2026-12-21 02:21 UTC, commit a5b1deb with uncommitted changes, `obra verify --dense -j 6 --work build/obra`
+Run: 2026-12-21 02:48 UTC, commit eb3e56a with uncommitted changes, `obra verify --dense -j 3 --work build/obra`
 
 ## Unseen points
 
@@ -8,37 +8,37 @@ Every written point but the fit's own, and every written cell's centre (the bili
 
 | cell | arc | table | unseen | misses | worst % | worst ps | where | median % |
 |---|---|---|--:|--:|--:|--:|---|--:|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | cell_rise | 303 | 0 | 1.27 | 5.17 | 1.24399 ns, 0.0192932 pF (centre) | 0.14 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | cell_fall | 303 | 0 | 3.57 | 1.50 | 1.24399 ns, 0.00208612 pF (centre) | 0.62 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | rise_transition | 303 | 0 | 2.86 | 1.14 | 0.282311 ns, 0.0005 pF (point) | 0.44 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | fall_transition | 303 | 0 | 3.51 | 1.09 | 0.0230506 ns, 0.00806403 pF (point) | 0.58 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | cell_rise | 303 | 0 | 1.27 | 5.18 | 1.24399 ns, 0.0192932 pF (centre) | 0.14 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | cell_fall | 303 | 0 | 3.50 | 1.48 | 1.24399 ns, 0.00208612 pF (centre) | 0.60 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | rise_transition | 303 | 0 | 2.90 | 1.16 | 0.282311 ns, 0.0005 pF (point) | 0.45 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | fall_transition | 303 | 0 | 3.42 | 1.07 | 0.0349964 ns, 0.00806403 pF (point) | 0.56 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | cell_rise | 171 | 0 | 1.09 | 3.21 | 1.24399 ns, 0.0313463 pF (centre) | 0.17 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | cell_fall | 171 | 0 | 0.98 | 1.64 | 0.185946 ns, 0.00175976 pF (point) | 0.26 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | rise_transition | 171 | 0 | 2.21 | 3.61 | 1.24399 ns, 0.110324 pF (centre) | 0.62 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | fall_transition | 171 | 0 | 4.34 | 4.55 | 1.5 ns, 0.0767194 pF (point) | 1.14 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | cell_fall | 171 | 0 | 0.96 | 1.61 | 0.185946 ns, 0.00175976 pF (point) | 0.26 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | rise_transition | 171 | 0 | 2.16 | 3.52 | 1.24399 ns, 0.110324 pF (centre) | 0.61 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | fall_transition | 171 | 0 | 4.35 | 4.57 | 1.5 ns, 0.0767194 pF (point) | 1.09 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | cell_rise | 190 | 0 | 2.08 | 2.25 | 1.24399 ns, 0.000907065 pF (centre) | 0.23 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | cell_fall | 190 | 0 | 1.26 | 3.10 | 0.282311 ns, 0.0005 pF (point) | 0.21 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | rise_transition | 190 | 0 | 1.33 | 0.63 | 0.428616 ns, 0.00345385 pF (point) | 0.28 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | rise_transition | 190 | 0 | 1.32 | 0.63 | 0.428616 ns, 0.00345385 pF (point) | 0.28 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | fall_transition | 190 | 0 | 2.63 | 1.67 | 1.24399 ns, 0.00279215 pF (centre) | 0.75 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | cell_rise | 211 | 0 | 1.72 | 1.43 | 0.01 ns, 0.00559934 pF (point) | 0.39 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | cell_fall | 211 | 0 | 0.90 | 2.05 | 0.01 ns, 0.0147165 pF (point) | 0.23 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | rise_transition | 211 | 0 | 2.83 | 1.92 | 0.428616 ns, 0.00559934 pF (point) | 0.53 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | fall_transition | 211 | 0 | 3.00 | 1.23 | 0.01 ns, 0.00345385 pF (point) | 0.49 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | cell_fall | 211 | 0 | 0.88 | 2.02 | 0.01 ns, 0.0147165 pF (point) | 0.23 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | rise_transition | 211 | 0 | 2.85 | 1.94 | 0.428616 ns, 0.00559934 pF (point) | 0.54 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | fall_transition | 211 | 0 | 3.02 | 1.24 | 0.01 ns, 0.00345385 pF (point) | 0.49 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | cell_rise | 171 | 0 | 1.51 | 3.35 | 1.24399 ns, 0.00270258 pF (centre) | 0.22 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | cell_fall | 171 | 0 | 1.08 | 2.19 | 0.0878035 ns, 0.0609762 pF (centre) | 0.31 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | rise_transition | 171 | 0 | 2.34 | 1.37 | 0.01 ns, 0.00671101 pF (point) | 0.44 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | fall_transition | 171 | 0 | 4.41 | 2.89 | 0.650743 ns, 0.0318771 pF (point) | 0.73 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X:A | cell_rise | 255 | 0 | 1.97 | 1.38 | 0.01 ns, 0.00671101 pF (point) | 0.40 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X:A | cell_fall | 255 | 35 | 389.99 | 4.96 | 1.5 ns, 0.00141285 pF (point) | 1.83 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X:A | rise_transition | 255 | 14 | 13.27 | 5.18 | 0.185946 ns, 0.0005 pF (point) | 0.57 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X:A | fall_transition | 255 | 0 | 4.37 | 1.73 | 0.282311 ns, 0.0005 pF (point) | 0.78 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | cell_rise | 169 | 0 | 1.63 | 2.41 | 0.819364 ns, 0.000902735 pF (centre) | 0.24 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | cell_fall | 169 | 0 | 1.66 | 2.80 | 0.185946 ns, 0.0005 pF (point) | 0.36 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | rise_transition | 169 | 0 | 2.43 | 1.61 | 1.5 ns, 0.00340849 pF (point) | 0.54 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | fall_transition | 169 | 0 | 3.98 | 1.95 | 1.24399 ns, 0.00235698 pF (centre) | 1.19 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | cell_fall | 171 | 0 | 1.07 | 2.18 | 0.0878035 ns, 0.0609762 pF (centre) | 0.31 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | rise_transition | 171 | 0 | 2.35 | 1.38 | 0.01 ns, 0.00671101 pF (point) | 0.43 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | fall_transition | 171 | 0 | 4.42 | 2.90 | 0.650743 ns, 0.0318771 pF (point) | 0.75 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X:A | cell_rise | 278 | 0 | 2.21 | 1.55 | 0.01 ns, 0.00671101 pF (point) | 0.44 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X:A | cell_fall | 278 | 18 | 8.90 | 3.29 | 0.650743 ns, 0.0005 pF (point) | 1.49 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X:A | rise_transition | 278 | 14 | 13.44 | 5.25 | 0.185946 ns, 0.0005 pF (point) | 0.58 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X:A | fall_transition | 278 | 0 | 4.79 | 1.90 | 0.282311 ns, 0.0005 pF (point) | 0.78 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | cell_rise | 169 | 0 | 1.63 | 2.41 | 0.819364 ns, 0.000902735 pF (centre) | 0.26 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | cell_fall | 169 | 0 | 1.68 | 2.83 | 0.185946 ns, 0.0005 pF (point) | 0.36 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | rise_transition | 169 | 0 | 2.52 | 1.68 | 1.5 ns, 0.00340849 pF (point) | 0.57 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | fall_transition | 169 | 0 | 3.91 | 1.91 | 1.24399 ns, 0.00235698 pF (centre) | 1.25 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | cell_rise | 190 | 0 | 2.07 | 3.38 | 1.24399 ns, 0.00235698 pF (centre) | 0.21 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | cell_fall | 190 | 0 | 1.14 | 1.74 | 0.185946 ns, 0.0005 pF (point) | 0.21 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | rise_transition | 190 | 0 | 3.42 | 0.73 | 0.282311 ns, 0.0005 pF (point) | 0.27 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | cell_fall | 190 | 0 | 1.14 | 1.75 | 0.185946 ns, 0.0005 pF (point) | 0.21 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | rise_transition | 190 | 0 | 3.38 | 0.72 | 0.282311 ns, 0.0005 pF (point) | 0.27 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | fall_transition | 190 | 0 | 3.06 | 1.55 | 1.24399 ns, 0.00235698 pF (centre) | 0.61 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | cell_rise | 190 | 0 | 1.11 | 2.78 | 1.24399 ns, 0.000905225 pF (centre) | 0.10 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | cell_fall | 190 | 0 | 0.47 | 1.82 | 0.53968 ns, 0.000905225 pF (centre) | 0.14 |
@@ -55,27 +55,27 @@ Relative error `|ours - kit| / |kit|` at each kit grid point of the same corner,
 
 | arc | median % |
 |---|--:|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y | 8.59 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8:A->X | 17.33 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y | 8.57 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8:A->X | 17.35 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1:A->X:!SLEEP | 13.92 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1:SLEEP->X:!A | 14.54 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4:A->X:!SLEEP | 10.82 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A | 12.56 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 13.62 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4:A->X:!SLEEP | 10.81 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A | 12.43 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 13.68 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B | 13.06 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1:D->Q:SLEEP_B | 14.06 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1:SLEEP_B->Q | 19.18 |
 
-Library median: 13.92% over 1960 entries.
+Library median: 13.94% over 1960 entries.
 
 Entries per bin of the relative error, by arc class:
 
 | arc class | tables | < 5% | 5-10% | 10-15% | 15-25% | 25-50% | >= 50% |
 |---|---|--:|--:|--:|--:|--:|--:|
-| combinational negative_unate | delay | 38 | 51 | 29 | 51 | 22 | 5 |
-| combinational negative_unate | transition | 34 | 60 | 45 | 34 | 23 | 0 |
+| combinational negative_unate | delay | 39 | 51 | 29 | 50 | 22 | 5 |
+| combinational negative_unate | transition | 34 | 61 | 44 | 34 | 23 | 0 |
 | combinational positive_unate | delay | 85 | 150 | 157 | 227 | 67 | 0 |
-| combinational positive_unate | transition | 37 | 130 | 183 | 205 | 131 | 0 |
+| combinational positive_unate | transition | 37 | 130 | 183 | 206 | 130 | 0 |
 | rising_edge non_unate | delay | 7 | 5 | 6 | 39 | 41 | 0 |
 | rising_edge non_unate | transition | 9 | 19 | 26 | 23 | 21 | 0 |
 
@@ -105,13 +105,13 @@ The check's cost, not the method's: verify's direct runs.
 | sky130_fd_sc_hd__lpflow_inputiso1p_1:A->X:!SLEEP | 110 | 90 | 200 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1:SLEEP->X:!A | 121 | 100 | 221 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4:A->X:!SLEEP | 100 | 81 | 181 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A | 144 | 121 | 265 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A | 156 | 132 | 288 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A | 99 | 80 | 179 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B | 110 | 90 | 200 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1:D->Q:SLEEP_B | 110 | 90 | 200 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1:SLEEP_B->Q | 100 | 81 | 181 |
 
-Wall time of verify's direct runs, all arcs in one pool, cache hits included: 4.2 s.
+Wall time of verify's direct runs, all arcs in one pool, cache hits included: 3.6 s.
 
 ## Cells
 
@@ -119,11 +119,11 @@ Wall time of verify's direct runs, all arcs in one pool, cache hits included: 4.
 
 | cell | cells.list | worst |
 |---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | listed | worst unseen error 3.57% (1.50 ps) at A->Y cell_fall 1.24399 ns, 0.00208612 pF (centre) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | listed | worst unseen error 4.34% (4.55 ps) at A->X fall_transition 1.5 ns, 0.0767194 pF (point) |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | listed | worst unseen error 3.00% (1.23 ps) at SLEEP->X:!A fall_transition 0.01 ns, 0.00345385 pF (point) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | left out | worst unseen error 13.27% (5.18 ps) at SLEEP->X:A rise_transition 0.185946 ns, 0.0005 pF (point), 49 unseen points miss |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | listed | worst unseen error 3.98% (1.95 ps) at SLEEP_B->X:A fall_transition 1.24399 ns, 0.00235698 pF (centre) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | listed | worst unseen error 3.50% (1.48 ps) at A->Y cell_fall 1.24399 ns, 0.00208612 pF (centre) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | listed | worst unseen error 4.35% (4.57 ps) at A->X fall_transition 1.5 ns, 0.0767194 pF (point) |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | listed | worst unseen error 3.02% (1.24 ps) at SLEEP->X:!A fall_transition 0.01 ns, 0.00345385 pF (point) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | left out | worst unseen error 13.44% (5.25 ps) at SLEEP->X:A rise_transition 0.185946 ns, 0.0005 pF (point), 32 unseen points miss |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | listed | worst unseen error 3.91% (1.91 ps) at SLEEP_B->X:A fall_transition 1.24399 ns, 0.00235698 pF (centre) |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | listed | worst unseen error 2.23% (1.51 ps) at SLEEP_B->Q fall_transition 0.01 ns, 0.00556026 pF (point) |
 
 ## Constraints
