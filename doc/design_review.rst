@@ -5,8 +5,8 @@ The table holds one row per finding against the plan and per case found
 since: the first review's rounds in design-review.md of the shared folder
 (O, L and B, the surrogate probe P, the second look S and the first project
 review R), the second review of the plan (V), the smaller notes of the first
-round (X), cases found while building (N) and the review of the landed work
-(W). Severity is high where a wrong number or model could ship or a gate
+round (X), cases found while building (N), the review of the landed work
+(W) and the review of its repairs (Q). Severity is high where a wrong number or model could ship or a gate
 could pass wrongly, medium where a run fails loudly, costs time or lacks a
 check that a later step would still make, and low for documents and layout.
 
@@ -571,39 +571,43 @@ fix is built and the row gives the reason. Test names are GoogleTest
        ``PowerIntent.AFalseFlagIsKeptAndGarbledOnesFail``,
        ``Write.KapwrCellHasBackupPowerAndRelatedPowerPinKapwr``; run:
        ``make lib``, OpenSTA reads the merged library without a warning.
-     - covered
+     - partly: the attributes are written; abc still maps onto the cells
+       (``obra:yosys-map``)
    * - W4
      - ``obra fit`` drives clkinvkapwr_2's node capacitance to 8.5e-254 fF
        (exp(-583)) and prints it unlabelled, while the Miller capacitance
        carries the node and the residual hides the rest.
      - medium
-     - Every chain capacitance is held within a factor of 10 of its
-       size-based start. A node capacitance that the fit drives to its lower
-       bound is merged into its stage's Miller capacitance and the rest is
-       fitted again, so that stage takes one parameter. A capacitance below
-       1e-3 of its start fails the fit by name, and fit prints each as node
-       or Miller per stage beside its start. The inverter's output node is
-       merged (Miller 1.21 fF against a start of 1.15 fF); every other fitted
-       capacitance lies inside its bounds, where the clamp leaves the fit as
-       it was. Against the run before (reports/verify_plain_tt_025C_1v80.md
-       of e420234) every other arc's figures are unchanged, and the
-       inverter's worst unseen error moves from 3.48% to 3.50% (cell_fall)
-       and from 2.89% to 2.90% (rise_transition), the refit of its one
-       parameter ending 0.02 points from where the unbounded fit stopped. The kit's netlists carry no drain
+     - LM runs inside a box that holds every chain capacitance within a
+       factor of 10 of its size-based start. A node capacitance that ends on
+       its lower bound is merged into its stage's Miller capacitance and the
+       rest fitted again; the merge is kept where it fits the points no
+       worse, and the bounds are checked again after each refit. fit prints
+       each capacitance as node or Miller per stage beside its start, and a
+       theta below 1e-3 of its start fails by name. The inverter's output
+       node is merged (Miller 1.21 fF against a start of 1.15 fF); every other
+       fitted capacitance lies inside its bounds, where the fit is the
+       unbounded one bit for bit. Against the run before
+       (reports/verify_plain_tt_025C_1v80.md and reports/fit_study.md of
+       e420234) every other arc's figures are unchanged, and the inverter's
+       worst unseen error moves from 3.48% to 3.50% (cell_fall) and from
+       2.89% to 2.90% (rise_transition). The kit's netlists carry no drain
        areas, so the node holds no junction: AC runs of the output devices
        give 0.19 to 0.20 fF/um of drain against the start rule's 1 fF/um.
        Drains started at 0.2 fF/um moved isobufsrc_4's SLEEP->X to another
        minimum (32 to 49 failing unseen checks), so the rule stays.
      - ``StageChain.CapacitancesStayWithinAFactorOfTenOfTheirStarts``,
        ``StageChain.AMergedNodeHasNoCapacitanceAndTakesNoParameter``,
+       ``LevenbergMarquardt.BoundsHoldEachParameterInsideItsBox``,
        ``Surrogate.ANodeDrivenToItsBoundIsMergedIntoItsMillerCapacitance``,
+       ``Surrogate.AMergeThatFitsThePointsWorseIsNotKept``,
+       ``Surrogate.AParameterPastItsUpperBoundStopsThereWithThetaInside``,
        ``Surrogate.ACapacitanceFarBelowItsStartFailsNamingIt``,
        ``FitTable.MergedStagesReadBackAndAGarbledListFails``,
        ``Plan.FitParametersArePrintedByNameWithTheirLimits``; runs:
        ``make lib`` (fit's printout, reports/verify_plain_tt_025C_1v80.md),
-       ``make study`` (reports/fit_study.md against the same report of
-       e420234)
-     - covered
+       ``make study`` (reports/fit_study.md)
+     - covered; the inverter 0.02 points worse
    * - W5
      - src/plan/ holds 27% of the lines and all five commands' steps
        (fit_step, write_step, verify_step, results), so a reader looking for
@@ -614,4 +618,75 @@ fix is built and the row gives the reason. Test names are GoogleTest
        committed samples are unchanged.
      - Run: ``make lib`` on the moved tree took every point from the cache and
        wrote the same samples; the unit tests keep their names.
+     - covered
+   * - Q1
+     - A node at its lower bound was always merged, though the bound only
+       says its start was 10 times too high: a true node of 0.35 fF under a
+       3.84 fF start merged to a Miller 27% high and a form 5.79% off (a
+       review probe on the inverter's DC table).
+     - medium
+     - The merge is kept only where it fits the points no worse than the
+       bounded fit.
+     - ``Surrogate.AMergeThatFitsThePointsWorseIsNotKept``
+     - covered
+   * - Q2
+     - The clamp left a parameter that LM stepped past it with no gradient,
+       so it could never come back, and a capacitance at a bound passed
+       unmarked.
+     - medium
+     - LM projects each step into the box and takes the backward difference
+       on an upper bound. A capacitance on a bound is printed so by
+       ``obra fit``; fit does not fail on it, because fit judges no accuracy
+       (L2) and verify judges the tables.
+     - ``LevenbergMarquardt.BoundsHoldEachParameterInsideItsBox``,
+       ``Surrogate.AParameterPastItsUpperBoundStopsThereWithThetaInside``
+     - covered
+   * - Q3
+     - The check that a capacitance below 1e-3 of its start fails could not
+       fire in the product, because the bound holds every capacitance at a
+       tenth of its start or more.
+     - low
+     - The check reads theta as given, before the clamp: a fit table with
+       such a theta fails to rebuild, naming the parameter. No fit inside
+       the bounds can reach it, which is the point of the bound.
+     - ``Surrogate.ACapacitanceFarBelowItsStartFailsNamingIt``
+     - covered
+   * - Q4
+     - ``steps::rebuild`` marked the merged stages but kept two starts per
+       stage, so a refit from a rebuilt setup threw.
+     - low
+     - rebuild keeps the starts of the parameters only
+       (``ChainForm::parameters_of``, shared with the fit).
+     - ``StageChain.AMergedNodeHasNoCapacitanceAndTakesNoParameter``
+     - covered
+   * - Q5
+     - ``Plan::read`` took any text in the power-intent columns:
+       ``always_on : maybe`` and ``power_down_function : "(!NOSUCH+VGND"``
+       reached the written Liberty.
+     - medium
+     - The flags must be true, false or -, and power_down_function is parsed
+       against the cell's pg_pins, as plan does on the kit.
+     - ``PowerIntent.GarbledPlanTablesFailNamingTheLine``
+     - covered
+   * - Q6
+     - ``always_on`` was read at cell level only; the kit's bleeder_1 states
+       it on its SHORT pin.
+     - low
+     - Read and written at pin level too.
+     - ``PowerIntent.APinsAlwaysOnIsReadAsTheCells``
+     - covered
+   * - Q7
+     - The study's report shows the new figures only, not beside the old.
+     - low
+     - The figures before are the same report of e420234; this table and
+       the closing note give both. The report holds no column of its own
+       for them.
+     - reports/fit_study.md here and at e420234
+     - open
+   * - Q8
+     - W3 was marked covered while abc still maps AND and OR onto the
+       isolation cells.
+     - low
+     - W3 is now partly, with the mapping check left to ``obra:yosys-map``.
+     - W3
      - covered

@@ -34,11 +34,17 @@ bool try_residuals(const ResidualFn& f, const std::vector<double>& theta, Eigen:
 
 }  // namespace
 
-LmResult levenberg_marquardt(const ResidualFn& residuals, std::vector<double> theta0, int iterations) {
+LmResult levenberg_marquardt(const ResidualFn& residuals, std::vector<double> theta0, int iterations,
+                             const std::vector<std::pair<double, double>>& bounds) {
   if (theta0.empty()) throw FitError("levenberg_marquardt: no parameter");
   if (iterations < 0) throw FitError("levenberg_marquardt: negative iteration count");
   for (double t : theta0)
     if (!std::isfinite(t)) throw FitError("levenberg_marquardt: the start is not finite");
+  if (!bounds.empty() && bounds.size() != theta0.size())
+    throw FitError("levenberg_marquardt: " + std::to_string(bounds.size()) + " bounds for " + std::to_string(theta0.size()) + " parameters");
+  for (size_t j = 0; j < bounds.size(); ++j)
+    if (!(bounds[j].first <= theta0[j] && theta0[j] <= bounds[j].second))
+      throw FitError("levenberg_marquardt: parameter " + std::to_string(j) + " starts outside its bounds");
   const std::vector<double> r0 = residuals(theta0);
   if (r0.empty()) throw FitError("levenberg_marquardt: no residual");
   Eigen::VectorXd r = as_vector(r0);
@@ -57,7 +63,8 @@ LmResult levenberg_marquardt(const ResidualFn& residuals, std::vector<double> th
       for (Eigen::Index j = 0; j < n; ++j) {
         std::vector<double> tp = theta;
         tp[j] += kJacobianStep;
-        if (try_residuals(residuals, tp, m, trial_r)) {
+        const bool past_upper = !bounds.empty() && tp[j] > bounds[j].second;
+        if (!past_upper && try_residuals(residuals, tp, m, trial_r)) {
           jac.col(j) = (trial_r - r) / kJacobianStep;
           continue;
         }
@@ -82,7 +89,10 @@ LmResult levenberg_marquardt(const ResidualFn& residuals, std::vector<double> th
 
     std::vector<double> trial = theta;
     bool finite_step = delta.allFinite();
-    for (Eigen::Index j = 0; j < n && finite_step; ++j) trial[j] += delta[j];
+    for (Eigen::Index j = 0; j < n && finite_step; ++j) {
+      trial[j] += delta[j];
+      if (!bounds.empty()) trial[j] = std::clamp(trial[j], bounds[j].first, bounds[j].second);
+    }
     if (finite_step && try_residuals(residuals, trial, m, trial_r) && trial_r.squaredNorm() < cost) {
       theta = std::move(trial);
       r = trial_r;

@@ -5,6 +5,7 @@
 #pragma once
 
 #include <functional>
+#include <utility>
 #include <vector>
 
 namespace obra::fit {
@@ -22,7 +23,13 @@ struct LmResult {
 // FitError or are not finite is a rejected step; at theta0 the same is an
 // error and propagates, as does anything at the Jacobian's points both ways.
 // The residual count must not change with theta.
+//
+// With bounds (one [lower, upper] per parameter, or none), every trial step is
+// projected into the box and a parameter on its upper bound takes the backward
+// difference, so a parameter never leaves the box and never loses its
+// gradient. Inside the box the steps are those of the unbounded method.
 LmResult levenberg_marquardt(const std::function<std::vector<double>(const std::vector<double>&)>& residuals,
-                             std::vector<double> theta0, int iterations);
+                             std::vector<double> theta0, int iterations,
+                             const std::vector<std::pair<double, double>>& bounds = {});
 
 }  // namespace obra::fit

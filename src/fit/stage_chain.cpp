@@ -101,6 +101,23 @@ std::vector<double> ChainForm::capacitances(const std::vector<double>& theta) co
   return c;
 }
 
+std::vector<std::pair<double, double>> ChainForm::theta_bounds() const {
+  std::vector<std::pair<double, double>> box;
+  if (start_f.empty()) return box;
+  const double bound = std::log(kStartFactor);
+  for (double start : parameters_of(start_f)) box.push_back({std::log(start) - bound, std::log(start) + bound});
+  return box;
+}
+
+std::vector<double> ChainForm::parameters_of(const std::vector<double>& per_capacitance) const {
+  if (per_capacitance.size() != 2 * stages.size())
+    throw FitError(std::to_string(per_capacitance.size()) + " values for the " + std::to_string(2 * stages.size()) + " capacitances of the chain");
+  std::vector<double> out;
+  for (size_t i = 0; i < per_capacitance.size(); ++i)
+    if (!(i % 2 == 0 && is_merged(i / 2))) out.push_back(per_capacitance[i]);
+  return out;
+}
+
 double ChainForm::capacitance(double theta, double start_f) {
   if (start_f <= 0) return std::exp(theta);
   const double bound = std::log(kStartFactor), log_start = std::log(start_f);

@@ -20,6 +20,7 @@
 
 #include "spice/edge_window.h"
 
+#include <utility>
 #include <vector>
 
 #include "fit/fit_error.h"
@@ -85,6 +86,11 @@ struct ChainForm {
   std::vector<double> capacitances(const std::vector<double>& theta) const;
   // One capacitance from its theta and start, as above (start 0: exp(theta)).
   static double capacitance(double theta, double start_f);
+  // The box of theta that the clamp leaves free, one pair per parameter;
+  // empty without starts.
+  std::vector<std::pair<double, double>> theta_bounds() const;
+  // Of one value per capacitance (Cn_1, Cm_1, ...), those that are parameters.
+  std::vector<double> parameters_of(const std::vector<double>& per_capacitance) const;
 
   // One edge of the input ramp (full 0-100% ramp tramp_s, seconds) into
   // load_f (farads). theta: (log Cn_k, log Cm_k) per stage, farads, as

@@ -1,5 +1,6 @@
 #include "fit/surrogate.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -113,20 +114,25 @@ void check_training(const std::vector<TrainingPoint>& points) {
 void check_capacitance_starts(const ArcSetup& setup, const std::vector<double>& theta) {
   if (setup.graph) return;
   const ChainForm& form = setup.form;
-  const std::vector<double> c = form.capacitances(theta);
-  // The starts: the form's own, else LM's (theta0 holds none for a merged node).
-  std::vector<double> start = form.start_f;
-  if (start.empty()) {
-    if (setup.theta0.size() != form.parameter_count()) return;
-    size_t t = 0;
-    for (size_t i = 0; i < c.size(); ++i)
-      start.push_back(i % 2 == 0 && form.is_merged(i / 2) ? 0.0 : std::exp(setup.theta0[t++]));
-  }
-  for (size_t i = 0; i < c.size(); ++i)
-    if (!(i % 2 == 0 && form.is_merged(i / 2)) && c[i] < kVanishedFraction * start[i])
-      throw FitError("stage " + std::to_string(i / 2 + 1) + " " + (i % 2 ? "Miller" : "node") + " capacitance " + num(c[i] * 1e15) +
-                     " fF is below " + num(kVanishedFraction) + " of its start " + num(start[i] * 1e15) +
+  if (theta.size() != form.parameter_count()) return;  // the form's own check names it
+  // The starts: the form's own, else LM's.
+  std::vector<double> start;
+  if (!form.start_f.empty()) start = form.parameters_of(form.start_f);
+  else if (setup.theta0.size() == form.parameter_count())
+    for (double t : setup.theta0) start.push_back(std::exp(t));
+  else
+    return;
+  // theta as given, before any clamp: one the fit ran down or a table garbled
+  size_t t = 0;
+  for (size_t i = 0; i < 2 * form.stages.size(); ++i) {
+    if (i % 2 == 0 && form.is_merged(i / 2)) continue;
+    const double c = std::exp(theta[t]);
+    if (c < kVanishedFraction * start[t])
+      throw FitError("stage " + std::to_string(i / 2 + 1) + " " + (i % 2 ? "Miller" : "node") + " capacitance " + num(c * 1e15) +
+                     " fF is below " + num(kVanishedFraction) + " of its start " + num(start[t] * 1e15) +
                      " fF: the points cannot set it apart from the other capacitances");
+    ++t;
+  }
 }
 
 Surrogate Surrogate::fit(const ArcSetup& setup, const std::vector<TrainingPoint>& points) {
@@ -146,39 +152,49 @@ Surrogate Surrogate::fit(const ArcSetup& setup, const std::vector<TrainingPoint>
   };
   const std::vector<double> theta0 =
       setup.theta0.empty() ? std::vector<double>(setup.parameter_count(), std::log(1e-15)) : setup.theta0;
+  if (setup.theta0.empty() && !setup.graph && !setup.form.start_f.empty()) {
+    ArcSetup started = setup;
+    for (double c : setup.form.parameters_of(setup.form.start_f)) started.theta0.push_back(std::log(c));
+    return fit(started, points);
+  }
   if (theta0.size() != setup.parameter_count())
     throw FitError("surrogate: theta0 has " + std::to_string(theta0.size()) + " values, the form needs " +
                    std::to_string(setup.parameter_count()));
-  LmResult lm = levenberg_marquardt(relative_errors, theta0, setup.lm_iterations);
+  LmResult lm = levenberg_marquardt(relative_errors, theta0, setup.lm_iterations, setup.form.theta_bounds());
 
-  // A node capacitance at its lower bound is one the points cannot tell from
-  // the stage's Miller capacitance: merge the two and fit again.
-  if (!setup.graph && !setup.form.start_f.empty()) {
-    const ChainForm& form = setup.form;
-    const std::vector<double> c = form.capacitances(lm.theta);
-    ArcSetup merged = setup;
-    merged.form.merged.resize(form.stages.size(), false);
+  // A node capacitance at its lower bound may be one the points cannot tell
+  // from the stage's Miller capacitance: merge the two and fit again, and keep
+  // the merge where it fits the points no worse.
+  while (!setup.graph && !setup.form.start_f.empty()) {
+    const ArcSetup& now = *shared;
+    const std::vector<double> c = now.form.capacitances(lm.theta);
+    ArcSetup merged = now;
+    merged.form.merged.resize(now.form.stages.size(), false);
     bool any = false;
-    for (size_t k = 0; k < form.stages.size(); ++k)
-      if (!form.is_merged(k) && c[2 * k] < kAtBound * form.start_f[2 * k] / ChainForm::kStartFactor) {
+    for (size_t k = 0; k < now.form.stages.size(); ++k)
+      if (!now.form.is_merged(k) && c[2 * k] < kAtBound * now.form.start_f[2 * k] / ChainForm::kStartFactor) {
         merged.form.merged[k] = true;
         any = true;
       }
-    if (any) {
-      std::vector<double> kept, kept0;
-      size_t t = 0;
-      for (size_t i = 0; i < 2 * form.stages.size(); ++i) {
-        if (i % 2 == 0 && form.is_merged(i / 2)) continue;
-        if (!(i % 2 == 0 && merged.form.is_merged(i / 2))) {
-          kept.push_back(lm.theta[t]);
-          kept0.push_back(theta0[t]);
-        }
-        ++t;
-      }
-      merged.theta0 = kept0;
-      shared = std::make_shared<const ArcSetup>(merged);
-      lm = levenberg_marquardt(relative_errors, kept, setup.lm_iterations);
+    if (!any) break;
+    std::vector<double> full_theta, full_theta0;
+    size_t t = 0;
+    for (size_t i = 0; i < 2 * now.form.stages.size(); ++i) {
+      const bool parameter = !(i % 2 == 0 && now.form.is_merged(i / 2));
+      full_theta.push_back(parameter ? lm.theta[t] : 0.0);
+      full_theta0.push_back(parameter ? now.theta0[t] : 0.0);
+      if (parameter) ++t;
     }
+    merged.theta0 = merged.form.parameters_of(full_theta0);
+    auto trial_setup = std::make_shared<const ArcSetup>(merged);
+    std::swap(shared, trial_setup);
+    const LmResult refit = levenberg_marquardt(relative_errors, merged.form.parameters_of(full_theta), setup.lm_iterations,
+                                               merged.form.theta_bounds());
+    if (refit.cost > lm.cost) {
+      std::swap(shared, trial_setup);
+      break;
+    }
+    lm = refit;
   }
   check_capacitance_starts(*shared, lm.theta);
   Surrogate s(shared, lm.theta);

@@ -85,10 +85,11 @@ class Surrogate {
  public:
   // Fits theta by LM over all four quantities of all points at once, on
   // relative error with the floor, r = (y0 - y_sim) / max(|y_sim|, floor),
-  // from theta0 (log(1 fF) for every capacitance where empty); a chain node
-  // that ends at its lower bound is merged into its Miller capacitance and
-  // the rest fitted again (setup().form.merged says which); then the
-  // residual per quantity.
+  // from theta0 (the starts, else log(1 fF) for every capacitance where
+  // empty), inside the chain's bounds; a chain node that ends at its lower
+  // bound is merged into its Miller capacitance and the rest fitted again,
+  // and the merge is kept where it fits the points no worse
+  // (setup().form.merged says which); then the residual per quantity.
   static Surrogate fit(const ArcSetup& setup, const std::vector<TrainingPoint>& points);
   // A fitted surrogate from its theta and training points: the same
   // predictions as fit() gave, bit for bit.

@@ -182,6 +182,7 @@ Group cell_group(const CellOut& c) {
     if (!p.function.empty()) g.attributes.push_back(quoted("function", p.function));
     if (!p.isolation_cell_data_pin.empty()) g.attributes.push_back(word("isolation_cell_data_pin", p.isolation_cell_data_pin));
     if (!p.isolation_cell_enable_pin.empty()) g.attributes.push_back(word("isolation_cell_enable_pin", p.isolation_cell_enable_pin));
+    if (!p.always_on.empty()) g.attributes.push_back(word("always_on", p.always_on));
     if (!p.power_down_function.empty()) g.attributes.push_back(quoted("power_down_function", p.power_down_function));
     if (p.rise_capacitance && p.fall_capacitance) {
       g.attributes.push_back(number_attr("capacitance", (*p.rise_capacitance + *p.fall_capacitance) / 2));

@@ -42,7 +42,7 @@ struct TimingOut {
 struct PinOut {
   std::string name, direction, function, related_power_pin, related_ground_pin;
   bool clock = false;                                       // clock : true
-  std::string isolation_cell_data_pin, isolation_cell_enable_pin;  // "true", "false" or "" (not written)
+  std::string isolation_cell_data_pin, isolation_cell_enable_pin, always_on;  // "true", "false" or "" (not written)
   std::string power_down_function;
   std::optional<double> rise_capacitance, fall_capacitance;  // inputs
   std::optional<double> max_capacitance, max_transition;

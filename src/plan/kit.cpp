@@ -180,25 +180,33 @@ std::string flag(const liberty::Group& g, const std::string& name, const std::st
   return level;
 }
 
-// The expression may name only the cell's own supplies.
 std::string power_down_function(const liberty::Group& pin, const std::vector<KitPgPin>& pg_pins, const std::string& cell) {
   auto text = pin.simple("power_down_function");
   if (!text) return "";
   const std::string expr = unquote(*text);
-  const std::string where = pin.attribute("power_down_function")->where() + ": power_down_function of " + cell + " pin " + pin.args.at(0);
-  logic::Function f;
-  try {
-    f = logic::Function::parse(expr);
-  } catch (const logic::LogicError& e) {
-    throw std::runtime_error(where + ": " + e.what());
-  }
-  for (const auto& name : f.inputs())
-    if (std::none_of(pg_pins.begin(), pg_pins.end(), [&](const KitPgPin& pg) { return pg.name == name; }))
-      throw std::runtime_error(where + " names " + name + ", which is not a pg_pin of the cell");
+  std::vector<std::string> names;
+  for (const auto& pg : pg_pins) names.push_back(pg.name);
+  const std::string problem = power_down_function_problem(expr, names);
+  if (!problem.empty())
+    throw std::runtime_error(pin.attribute("power_down_function")->where() + ": power_down_function of " + cell + " pin " + pin.args.at(0) +
+                             ": " + problem);
   return expr;
 }
 
 }  // namespace
+
+// The expression may name only the cell's own supplies.
+std::string power_down_function_problem(const std::string& expr, const std::vector<std::string>& pg_pins) {
+  logic::Function f;
+  try {
+    f = logic::Function::parse(expr);
+  } catch (const logic::LogicError& e) {
+    return e.what();
+  }
+  for (const auto& name : f.inputs())
+    if (std::find(pg_pins.begin(), pg_pins.end(), name) == pg_pins.end()) return "names " + name + ", which is not a pg_pin of the cell";
+  return "";
+}
 
 KitCell read_cell(const liberty::Group& lib, const std::string& full_name) {
   const liberty::Group* cell = lib.child("cell", full_name);
@@ -261,6 +269,7 @@ KitCell read_cell(const liberty::Group& lib, const std::string& full_name) {
     }
     pin.isolation_cell_data_pin = flag(*p, "isolation_cell_data_pin", full_name);
     pin.isolation_cell_enable_pin = flag(*p, "isolation_cell_enable_pin", full_name);
+    pin.always_on = flag(*p, "always_on", full_name);
     pin.power_down_function = power_down_function(*p, k.pg_pins, full_name);
     k.pins.push_back(pin);
     for (const auto* t : p->children("timing")) {

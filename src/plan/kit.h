@@ -47,7 +47,7 @@ struct Corner {
 struct KitPin {
   std::string name, direction, function;
   bool clock = false;                     // clock : true
-  std::string isolation_cell_data_pin, isolation_cell_enable_pin;
+  std::string isolation_cell_data_pin, isolation_cell_enable_pin, always_on;
   std::string power_down_function;        // (!VPWR+VGND)
 };
 struct KitPgPin {
@@ -94,6 +94,9 @@ void read_header(const liberty::Group& library, Corner& c);
 // sequential group (ff, ff_bank, latch_bank, statetable) is an error naming
 // the cell and the line.
 KitCell read_cell(const liberty::Group& library, const std::string& full_name);
+// What is wrong with a power_down_function over a cell's pg_pins: a garbled
+// expression or a name that is no pg_pin; "" where it is sound.
+std::string power_down_function_problem(const std::string& expr, const std::vector<std::string>& pg_pins);
 // SIZE w BY h of a MACRO in a LEF file, in um^2.
 double lef_area(const std::string& lef_path, const std::string& macro);
 

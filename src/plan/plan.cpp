@@ -34,6 +34,14 @@ std::string join_numbers(const std::vector<double>& v) {
 std::string dash(const std::string& s) { return s.empty() ? "-" : s; }
 std::string undash(const std::string& s) { return s == "-" ? "" : s; }
 
+// A power-intent flag as the kit wrote it: true, false, or "-" for none.
+std::string power_flag(const Tsv& t, const TsvRow& row, const std::string& col) {
+  const std::string v = t.at(row, col);
+  if (v != "true" && v != "false" && v != "-")
+    throw std::runtime_error(t.path() + ":" + std::to_string(row.line) + ": " + col + " is '" + v + "', not true, false or -");
+  return undash(v);
+}
+
 bool flag(const Tsv& t, const TsvRow& row, const std::string& col) {
   const std::string& v = t.at(row, col);
   if (v != "0" && v != "1") throw std::runtime_error(t.path() + ":" + std::to_string(row.line) + ": " + col + " is '" + v + "', not 0 or 1");
@@ -243,7 +251,7 @@ Plan make_plan(const PlanRequest& req) {
       if (std::find(sub.ports.begin(), sub.ports.end(), p.name) == sub.ports.end())
         throw std::runtime_error(name + ": pin " + p.name + " is not a port of its netlist");
       PinInfo pin{p.name, p.direction, p.function, "", "", p.clock,
-                  p.isolation_cell_data_pin, p.isolation_cell_enable_pin, p.power_down_function};
+                  p.isolation_cell_data_pin, p.isolation_cell_enable_pin, p.power_down_function, p.always_on};
       bool gate = p.direction == "input";
       pin.related_power_pin = netlist::pullup_supply(sub, p.name, gate, cell_supplies);
       pin.related_ground_pin = netlist::pulldown_supply(sub, p.name, gate, cell_grounds);
@@ -387,7 +395,7 @@ void Plan::write(const std::string& dir) const {
 
   Tsv cells_t({"cell", "area", "netlist", "ports", "sweep_subckt", "sweep_netlist", "sweep_ports", "latch", "is_isolation_cell", "always_on"});
   Tsv pins_t({"cell", "pin", "direction", "function", "related_power_pin", "related_ground_pin", "clock", "isolation_cell_data_pin",
-              "isolation_cell_enable_pin", "power_down_function"});
+              "isolation_cell_enable_pin", "power_down_function", "always_on"});
   Tsv pg_t({"cell", "pg_pin", "pg_type", "voltage_name"});
   for (const auto& c : cells) {
     // Netlist paths relative to the plan's folder, so a copied work folder
@@ -397,7 +405,7 @@ void Plan::write(const std::string& dir) const {
                  relative_to(c.sweep_netlist, dir), join_words(c.sweep_ports), latch, dash(c.is_isolation_cell), dash(c.always_on)});
     for (const auto& p : c.pins)
       pins_t.add({c.name, p.name, p.direction, dash(p.function), p.related_power_pin, p.related_ground_pin, p.clock ? "1" : "0",
-                  dash(p.isolation_cell_data_pin), dash(p.isolation_cell_enable_pin), dash(p.power_down_function)});
+                  dash(p.isolation_cell_data_pin), dash(p.isolation_cell_enable_pin), dash(p.power_down_function), dash(p.always_on)});
     for (const auto& g : c.pg_pins) pg_t.add({c.name, g.name, g.pg_type, g.voltage_name});
   }
   Tsv arcs_t({"arc", "cell", "output", "related_pin", "timing_sense", "arc_sense", "timing_type", "when", "side", "data_pin", "kit_index_1",
@@ -541,8 +549,8 @@ Plan Plan::read(const std::string& dir) {
         throw std::runtime_error(cells_t.path() + ":" + std::to_string(r.line) + ": latch '" + cells_t.at(r, "latch") + "' is not IQ,IQ_N,data_in,enable");
       ci.latch = {parts[0], parts[1], parts[2], parts[3]};
     }
-    ci.is_isolation_cell = undash(cells_t.at(r, "is_isolation_cell"));
-    ci.always_on = undash(cells_t.at(r, "always_on"));
+    ci.is_isolation_cell = power_flag(cells_t, r, "is_isolation_cell");
+    ci.always_on = power_flag(cells_t, r, "always_on");
     p.cells.push_back(ci);
   }
   auto cell_of = [&](const Tsv& t, const TsvRow& r) -> CellInfo& {
@@ -550,16 +558,25 @@ Plan Plan::read(const std::string& dir) {
       if (ci.name == t.at(r, "cell")) return ci;
     throw std::runtime_error(t.path() + ":" + std::to_string(r.line) + ": cell " + t.at(r, "cell") + " is not in cells.tsv");
   };
-  Tsv pins_t = Tsv::read(dir + "/pins.tsv");
-  for (const auto& r : pins_t.rows()) {
-    cell_of(pins_t, r).pins.push_back({pins_t.at(r, "pin"), pins_t.at(r, "direction"), undash(pins_t.at(r, "function")),
-                                        pins_t.at(r, "related_power_pin"), pins_t.at(r, "related_ground_pin"), flag(pins_t, r, "clock"),
-                                        undash(pins_t.at(r, "isolation_cell_data_pin")), undash(pins_t.at(r, "isolation_cell_enable_pin")),
-                                        undash(pins_t.at(r, "power_down_function"))});
-  }
   Tsv pg_t = Tsv::read(dir + "/pg_pins.tsv");
   for (const auto& r : pg_t.rows())
     cell_of(pg_t, r).pg_pins.push_back({pg_t.at(r, "pg_pin"), pg_t.at(r, "pg_type"), pg_t.at(r, "voltage_name")});
+  Tsv pins_t = Tsv::read(dir + "/pins.tsv");
+  for (const auto& r : pins_t.rows()) {
+    CellInfo& ci = cell_of(pins_t, r);
+    const std::string pdf = undash(pins_t.at(r, "power_down_function"));
+    if (!pdf.empty()) {
+      std::vector<std::string> supplies;
+      for (const auto& pg : ci.pg_pins) supplies.push_back(pg.name);
+      const std::string problem = power_down_function_problem(pdf, supplies);
+      if (!problem.empty())
+        throw std::runtime_error(pins_t.path() + ":" + std::to_string(r.line) + ": power_down_function '" + pdf + "': " + problem);
+    }
+    ci.pins.push_back({pins_t.at(r, "pin"), pins_t.at(r, "direction"), undash(pins_t.at(r, "function")),
+                       pins_t.at(r, "related_power_pin"), pins_t.at(r, "related_ground_pin"), flag(pins_t, r, "clock"),
+                       power_flag(pins_t, r, "isolation_cell_data_pin"), power_flag(pins_t, r, "isolation_cell_enable_pin"), pdf,
+                       power_flag(pins_t, r, "always_on")});
+  }
   Tsv arcs_t = Tsv::read(dir + "/arcs.tsv");
   for (const auto& r : arcs_t.rows()) {
     Arc a;

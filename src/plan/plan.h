@@ -45,6 +45,7 @@ struct PinInfo {
   std::string related_power_pin, related_ground_pin;
   bool clock = false;   // clock : true (a latch's enable)
   std::string isolation_cell_data_pin, isolation_cell_enable_pin, power_down_function;  // as the kit states them, "" where it does not
+  std::string always_on;
 };
 struct PgPinInfo {
   std::string name, pg_type, voltage_name;

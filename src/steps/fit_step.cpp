@@ -287,6 +287,7 @@ fit::Surrogate rebuild(const Plan& plan, const Arc& arc, const Results& results,
     if (it != unknown.end()) unknown.erase(it);
   }
   if (!unknown.empty()) throw std::runtime_error(arc.id() + ": the fit merged stage " + unknown.front() + ", which the plan does not have");
+  if (!setup.graph) setup.theta0 = setup.form.parameters_of(setup.theta0);
   return fit::Surrogate::rebuild(setup, f.theta, training_points(plan, arc, results));
 }
 

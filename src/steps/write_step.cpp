@@ -87,6 +87,7 @@ liberty::CellOut cell_attributes(const plan::CellInfo& cell) {
     po.isolation_cell_data_pin = pin.isolation_cell_data_pin;
     po.isolation_cell_enable_pin = pin.isolation_cell_enable_pin;
     po.power_down_function = pin.power_down_function;
+    po.always_on = pin.always_on;
     out.pins.push_back(po);
   }
   return out;

@@ -37,10 +37,10 @@ std::string generator_line(const plan::Plan& plan, bool constraints = false);
 // adds to `missing` and gives nothing.
 std::optional<liberty::TimingOut> constraint_timing(const plan::Constraint& c, const Results& results, std::vector<std::string>& missing);
 
-// Tables from each arc's fitted surrogate on its refined grid (steps/refine.h).
 // The cell as plan states it: name, area, power intent, latch, pg_pins and
 // each pin's own attributes, without capacitances or timing groups.
 liberty::CellOut cell_attributes(const plan::CellInfo& cell);
+// Tables from each arc's fitted surrogate on its refined grid (steps/refine.h).
 WriteSummary write_library(const plan::Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root);
 
 }  // namespace obra::steps

@@ -116,3 +116,20 @@ TEST(LevenbergMarquardt, AFailedStartIsAnError) {
   EXPECT_THROW(levenberg_marquardt(fine, {}, 10), FitError);
   EXPECT_THROW(levenberg_marquardt(fine, {0.0}, -1), FitError);
 }
+
+TEST(LevenbergMarquardt, BoundsHoldEachParameterInsideItsBox) {
+  // (theta0 - 3)^2 + (theta1 + 1)^2 with theta0 <= 2 and theta1 >= -0.5: the
+  // box's corner (2, -0.5), reached by projection.
+  auto r = [](const std::vector<double>& t) { return std::vector<double>{t[0] - 3, t[1] + 1}; };
+  const LmResult bounded = levenberg_marquardt(r, {0.0, 0.0}, 40, {{-5, 2}, {-0.5, 5}});
+  EXPECT_NEAR(bounded.theta[0], 2.0, 1e-9);
+  EXPECT_NEAR(bounded.theta[1], -0.5, 1e-9);
+  EXPECT_NEAR(bounded.cost, 1.0 + 0.25, 1e-9);
+  // Unequal bounds in the other order: the free optimum inside the box is the unbounded one, bit for bit.
+  const LmResult inside = levenberg_marquardt(r, {0.0, 0.0}, 40, {{-5, 4}, {-2, 5}});
+  const LmResult free = levenberg_marquardt(r, {0.0, 0.0}, 40);
+  EXPECT_EQ(inside.theta, free.theta);
+  // A start outside its box, or a box per wrong count, is an error.
+  EXPECT_THROW(levenberg_marquardt(r, {3.0, 0.0}, 40, {{-5, 2}, {-0.5, 5}}), FitError);
+  EXPECT_THROW(levenberg_marquardt(r, {0.0, 0.0}, 40, {{-5, 2}}), FitError);
+}

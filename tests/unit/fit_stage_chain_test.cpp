@@ -278,6 +278,12 @@ TEST(StageChain, AMergedNodeHasNoCapacitanceAndTakesNoParameter) {
   EXPECT_NEAR(c[1], 0.5e-15, 1e-27);
   EXPECT_NEAR(c[2], 3e-15, 1e-27);
   EXPECT_THROW(f.capacitances({0.0, 0.0, 0.0, 0.0}), FitError);  // four values, three parameters
+  // The parameters of one value per capacitance: the merged node's is dropped.
+  EXPECT_EQ(f.parameters_of({1.0, 2.0, 3.0, 4.0}), (std::vector<double>{2.0, 3.0, 4.0}));
+  EXPECT_THROW(f.parameters_of({1.0, 2.0, 3.0}), FitError);
+  ASSERT_EQ(f.theta_bounds().size(), 3u);
+  EXPECT_NEAR(f.theta_bounds()[0].first, std::log(0.05e-15), 1e-12);
+  EXPECT_NEAR(f.theta_bounds()[2].second, std::log(4e-15), 1e-12);
   f.merged = {false, false, true};
   EXPECT_THROW(f.capacitances({0.0, 0.0, 0.0, 0.0}), FitError);  // merges a stage the chain lacks
 

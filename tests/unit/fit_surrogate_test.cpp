@@ -250,9 +250,11 @@ TEST(Surrogate, ACapacitanceFarBelowItsStartFailsNamingIt) {
   }
   // A fit table read back with the inverter's vanished node (8.5e-254 fF) fails to rebuild.
   EXPECT_THROW(Surrogate::rebuild(s, {-583.4 + std::log(1e-15), std::log(1e-15)}, {p}), FitError);
-  // With the starts in the form the bound keeps it at a tenth of its start.
+  // With the starts in the form too: no fit can write such a theta, so a
+  // table that holds one fails to rebuild, though the clamp would hold it.
   s.form.start_f = {3e-15, 1e-15};
-  EXPECT_NO_THROW(Surrogate::rebuild(s, {-583.4 + std::log(1e-15), std::log(1e-15)}, {p}));
+  EXPECT_THROW(Surrogate::rebuild(s, {-583.4 + std::log(1e-15), std::log(1e-15)}, {p}), FitError);
+  EXPECT_NO_THROW(Surrogate::rebuild(s, {std::log(0.3e-15), std::log(1e-15)}, {p}));  // on its bound
 }
 
 TEST(Surrogate, ANodeDrivenToItsBoundIsMergedIntoItsMillerCapacitance) {
@@ -288,4 +290,48 @@ TEST(Surrogate, ANodeDrivenToItsBoundIsMergedIntoItsMillerCapacitance) {
   EXPECT_FALSE(kept.setup().form.is_merged(0));
   EXPECT_EQ(kept.theta().size(), 2u);
   EXPECT_NEAR(kept.setup().form.capacitances(kept.theta())[0], 3e-15, 0.05e-15);
+}
+
+TEST(Surrogate, AParameterPastItsUpperBoundStopsThereWithThetaInside) {
+  ArcSetup truth_setup = inverter_arc();
+  truth_setup.c_range = {0.002, 0.05};
+  TrainingPoint dummy{0.1, 0.005, {{0.1, 0.1, 0.1, 0.1}}};
+  const Surrogate truth = Surrogate::rebuild(truth_setup, {std::log(3e-15), std::log(0.3e-15)}, {dummy});
+  std::vector<TrainingPoint> points;
+  for (double xs : {0.0, 0.5, 1.0})
+    for (double xc : {0.0, 0.5, 1.0}) {
+      auto [slew, load] = at_scaled(truth_setup, xs, xc);
+      points.push_back({slew, load, truth.form(slew, load)});
+    }
+  // The Miller capacitance wants 0.3 fF, past ten times its start of 0.02 fF.
+  ArcSetup s = truth_setup;
+  s.form.start_f = {3e-15, 0.02e-15};
+  s.theta0 = {std::log(3e-15), std::log(0.02e-15)};
+  const Surrogate fitted = Surrogate::fit(s, points);
+  ASSERT_EQ(fitted.theta().size(), 2u);
+  EXPECT_NEAR(fitted.theta()[1], std::log(0.2e-15), 1e-12);
+  EXPECT_LE(fitted.theta()[0], std::log(30e-15));
+  EXPECT_GE(fitted.theta()[0], std::log(0.3e-15));
+}
+
+TEST(Surrogate, AMergeThatFitsThePointsWorseIsNotKept) {
+  // A node of 0.35 fF below a tenth of its 4 fF start: the points set it, so
+  // merging it into the Miller capacitance would fit them worse.
+  ArcSetup truth_setup = inverter_arc();
+  truth_setup.c_range = {0.002, 0.05};
+  TrainingPoint dummy{0.1, 0.005, {{0.1, 0.1, 0.1, 0.1}}};
+  const Surrogate truth = Surrogate::rebuild(truth_setup, {std::log(0.35e-15), std::log(0.3e-15)}, {dummy});
+  std::vector<TrainingPoint> points;
+  for (double xs : {0.0, 0.5, 1.0})
+    for (double xc : {0.0, 0.5, 1.0}) {
+      auto [slew, load] = at_scaled(truth_setup, xs, xc);
+      points.push_back({slew, load, truth.form(slew, load)});
+    }
+  ArcSetup s = truth_setup;
+  s.form.start_f = {3.5e-15 / 0.9, 0.3e-15};  // the node's lower bound, 0.389 fF, just above the truth
+  s.theta0 = {std::log(s.form.start_f[0]), std::log(0.3e-15)};
+  const Surrogate fitted = Surrogate::fit(s, points);
+  EXPECT_FALSE(fitted.setup().form.is_merged(0));
+  ASSERT_EQ(fitted.theta().size(), 2u);
+  EXPECT_NEAR(fitted.setup().form.capacitances(fitted.theta())[0], s.form.start_f[0] / 10, 1e-21);
 }

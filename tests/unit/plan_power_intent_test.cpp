@@ -2,6 +2,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <string>
 
 #include "liberty/parser.h"
@@ -122,4 +123,44 @@ TEST(PowerIntent, AFalseFlagIsKeptAndGarbledOnesFail) {
   }
   EXPECT_THROW(small_cell("", "      power_down_function : \"(!VPWR+\";\n"), std::runtime_error);
   EXPECT_THROW(small_cell("", "      power_down_function : \"A\";\n"), std::runtime_error);  // a signal pin
+}
+
+TEST(PowerIntent, APinsAlwaysOnIsReadAsTheCells) {
+  // The kit's bleeder states always_on on its SHORT pin, not on the cell.
+  const KitCell bleeder = read_cell(obra::test::kit_library(), "sky130_fd_sc_hd__lpflow_bleeder_1");
+  EXPECT_EQ(pin_of(bleeder, "SHORT").always_on, "true");
+  EXPECT_EQ(bleeder.always_on, "");
+  EXPECT_EQ(small_cell("", "      always_on : true;\n").pins[1].always_on, "true");
+  EXPECT_THROW(small_cell("", "      always_on : 1;\n"), std::runtime_error);
+  plan::CellInfo info;
+  info.name = "buf";
+  info.pins.push_back({"X", "output", "A", "", "", false, "", "", "", "true"});
+  const liberty::Group g = liberty::parse_text(written(steps::cell_attributes(info)), "buf.lib");
+  EXPECT_EQ(g.child("pin", "X")->simple("always_on").value_or(""), "true");
+}
+
+TEST(PowerIntent, GarbledPlanTablesFailNamingTheLine) {
+  fs::path d = test::scratch("power_intent_test", "garbled");
+  PlanRequest r;
+  r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2"};
+  r.work = (d / "work").string();
+  const std::string dir = (d / "plan").string();
+  auto garbled = [&](const std::string& file, const std::string& from, const std::string& to) {
+    make_plan(r).write(dir);
+    std::string text = test::slurp(dir + "/" + file);
+    const auto at = text.find(from);
+    if (at == std::string::npos) throw std::runtime_error(from + " not in " + file);
+    std::ofstream(dir + "/" + file) << text.replace(at, from.size(), to);
+    try {
+      Plan::read(dir);
+    } catch (const std::exception& e) {
+      return std::string(e.what());
+    }
+    return std::string("read without an error");
+  };
+  EXPECT_NE(garbled("cells.tsv", "\ttrue", "\tmaybe").find("always_on is 'maybe'"), std::string::npos);
+  EXPECT_NE(garbled("pins.tsv", "(!KAPWR+VGND)", "(!NOSUCH+VGND").find("pins.tsv:"), std::string::npos);
+  EXPECT_NE(garbled("pins.tsv", "(!KAPWR+VGND)", "(!VDD+VGND)").find("names VDD, which is not a pg_pin"), std::string::npos);
+  make_plan(r).write(dir);
+  EXPECT_NO_THROW(Plan::read(dir));
 }

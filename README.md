@@ -169,7 +169,7 @@ to them but for verify's wall time):
 
 | arc | fit points, DC runs, saved of 49 | written grid (index_1 x index_2) | unseen checks | worst unseen error (table) | kit median |
 |---|---|---|--:|---|--:|
-| clkinvkapwr_2 A->Y | 10, 1, 39 | 13 x 13 | 1,212 | 3.48% (cell_fall) | 8.57% |
+| clkinvkapwr_2 A->Y | 10, 1, 39 | 13 x 13 | 1,212 | 3.50% (cell_fall) | 8.57% |
 | clkbufkapwr_8 A->X | 10, 2, 39 | 10 x 10 | 684 | 4.35% (fall_transition) | 17.35% |
 | inputiso1p_1 A->X when !SLEEP | 10, 2, 39 | 11 x 10 | 760 | 2.63% (fall_transition) | 13.92% |
 | inputiso1p_1 SLEEP->X when !A | 10, 2, 39 | 11 x 11 | 844 | 3.02% (fall_transition) | 14.54% |

@@ -1,6 +1,6 @@
 # Fit study: the surrogate and the closed-form baseline
 
-Run: 2026-12-21 02:48 UTC, commit eb3e56a with uncommitted changes, `./build/study/study --work build/obra --design spread first --budget 10 8 6 --report reports/fit_study.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv tests/study/lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv`
+Run: 2026-12-21 03:33 UTC, commit af5687e with uncommitted changes, `./build/study/study --work build/obra --design spread first --budget 10 8 6 --report reports/fit_study.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv tests/study/lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv`
 
 The fixtures (tests/study/, `make fixtures`) are verify's dense direct runs of the arcs whose unseen points verify reports: nothing here is held out. The plan's point design and residual were chosen on these same arcs, so no arc here is one they were not tuned on. Each model is refitted on the 10 fit points per arc of the point design `spread` (obra plan --explain), its tables written on the fixture's grid as Liberty holds them (7 significant digits), and every other row judged as verify judges it: the written value at a point, the bilinear value STA reads at a cell centre; failing is beyond 5% or 2 ps, whichever is larger. Worst: the check nearest its limit.
 
@@ -154,7 +154,7 @@ Unseen checks failing per arc (of the unseen checks), worst error, for every des
 | spread | 6 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | 1128 | 133 | 18.07 | 360 | 264.69 |
 | first | 10 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | 684 | 10 | 6.77 | 185 | 15.91 |
 | first | 10 | lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | 1212 | 0 | 3.65 | 287 | 11.08 |
-| first | 10 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | 676 | 9 | 6.36 | 49 | 10.40 |
+| first | 10 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | 676 | 10 | 6.37 | 49 | 10.40 |
 | first | 10 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | 760 | 2 | 5.03 | 72 | 11.32 |
 | first | 10 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 760 | 12 | 5.61 | 169 | 13.38 |
 | first | 10 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | SLEEP->X:!A | 844 | 4 | 5.43 | 155 | 13.59 |
@@ -163,7 +163,7 @@ Unseen checks failing per arc (of the unseen checks), worst error, for every des
 | first | 10 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 684 | 5 | 6.05 | 72 | 12.23 |
 | first | 10 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | SLEEP->X:A | 1112 | 138 | 14.25 | 187 | 17.61 |
 | first | 8 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | 692 | 3 | 5.64 | 208 | 17.69 |
-| first | 8 | lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | 1220 | 0 | 7.14 | 315 | 11.01 |
+| first | 8 | lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv | A->Y | 1220 | 0 | 7.15 | 315 | 11.01 |
 | first | 8 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | 684 | 11 | 5.67 | 80 | 11.45 |
 | first | 8 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | 768 | 4 | 5.22 | 114 | 12.34 |
 | first | 8 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | 768 | 0 | 4.23 | 155 | 14.21 |

@@ -1,6 +1,6 @@
 # verify: plain, tt_025C_1v80
 
-Run: 2026-12-21 02:48 UTC, commit eb3e56a with uncommitted changes, `obra verify --dense -j 3 --work build/obra`
+Run: 2026-12-21 03:28 UTC, commit af5687e with uncommitted changes, `obra verify --dense -j 4 --work build/obra`
 
 ## Unseen points
 
