@@ -529,6 +529,18 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - Run: ``make study`` after the change of ``fit::ChainForm``, all
        fixtures studied.
      - covered
+   * - N15
+     - plane_surrogate.patch stopped applying after surrogate.cpp's includes
+       changed, so signoff's faults check ended in ERROR on the clean-clone
+       CI run of 3cfcffd.
+     - medium
+     - The patch's context is taken from the file as it stands, and it was
+       run once on a copy: verify still reports the miss at 0.0531329 ns,
+       0.395518 pF. A change to a file that a fault patch touches must run
+       that fault again before commit; whether a patch applies is signoff's
+       own check, so no test of ours repeats it.
+     - Run: signoff's faults check in the clean-clone CI run of 50ed609.
+     - covered
    * - W1
      - The design review is kept as REVIEW.md, without severity, beside a
        prose design_review.rst of the second review's two cases, where the

@@ -161,11 +161,10 @@ BUDGET=10` does a subset; `make samples` refreshes the committed sample under
 
 ## Figures
 
-From the clean-clone `.ci/run` of commit b191178 (2026-12-20, an 8-core
+From the clean-clone `.ci/run` of commit 50ed609 (2026-12-21, an 8-core
 machine, HOME empty; `make lib` on 2 ngspice workers), tt, plain view, design
 `spread`, budget 10 (reports/verify_plain_tt_025C_1v80.md and
-reports/fit_study.md as that run wrote them; the committed copies are equal
-to them but for verify's wall time):
+reports/fit_study.md are the copies that run wrote):
 
 | arc | fit points, DC runs, saved of 49 | written grid (index_1 x index_2) | unseen checks | worst unseen error (table) | kit median |
 |---|---|---|--:|---|--:|
@@ -198,4 +197,5 @@ pulse width), each written value checked by one fresh trial on each side
 | signoff | SIGNOFF OPEN: arcs 77 of 77 (the latch's setup, hold and pulse width among them), logic 5 of 5, rebuilt 3 of 3, reference, faults 3 of 3 (the plane, the fF/pF slip, the swapped constraint tables); liberty open on isobufsrc_4 alone |
 | the study at budgets 8 and 6 | the latch's two arcs hold every unseen check at both, with either design (reports/fit_study.md); the combinational arcs as before |
 | closed-form baseline, same 10 points | 72 to 345 failing checks per arc, 214 and 217 on the latch's (reports/fit_study.md) |
-| CI wall time: install, build, make check, make lib, make study, signoff | 4 s, 154 s, 133 s, 972 s, 534 s, 121 s (1,918 s in all; 325 unit tests). The clean-clone run of b8eda6f, which only moved shared code into one place, wrote the same report tables and took 4, 167, 157, 1,021, 569 and 158 s (2,076 s) |
+| CI wall time: install, build, make check, make lib, make study, signoff | 5 s, 178 s, 168 s, 1,293 s, 629 s, 200 s (2,473 s in all; 338 unit tests) |
+| fitted chain capacitances | within a factor of 10 of their size-based starts; clkinvkapwr_2's output node merged into its Miller capacitance (1.21 fF), the fit's printout (`make lib`) |

@@ -1,6 +1,6 @@
 # Fit study: the surrogate and the closed-form baseline
 
-Run: 2026-12-21 03:33 UTC, commit af5687e with uncommitted changes, `./build/study/study --work build/obra --design spread first --budget 10 8 6 --report reports/fit_study.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv tests/study/lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv`
+Run: 2026-12-21 05:07 UTC, commit 50ed609, `./build/study/study --work build/obra --design spread first --budget 10 8 6 --report reports/fit_study.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv tests/study/lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv`
 
 The fixtures (tests/study/, `make fixtures`) are verify's dense direct runs of the arcs whose unseen points verify reports: nothing here is held out. The plan's point design and residual were chosen on these same arcs, so no arc here is one they were not tuned on. Each model is refitted on the 10 fit points per arc of the point design `spread` (obra plan --explain), its tables written on the fixture's grid as Liberty holds them (7 significant digits), and every other row judged as verify judges it: the written value at a point, the bilinear value STA reads at a cell centre; failing is beyond 5% or 2 ps, whichever is larger. Worst: the check nearest its limit.
 

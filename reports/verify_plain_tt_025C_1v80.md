@@ -1,6 +1,6 @@
 # verify: plain, tt_025C_1v80
 
-Run: 2026-12-21 03:28 UTC, commit af5687e with uncommitted changes, `obra verify --dense -j 4 --work build/obra`
+Run: 2026-12-21 05:01 UTC, commit 50ed609, `obra verify --dense -j 2 --work build/obra`
 
 ## Unseen points
 
@@ -111,7 +111,7 @@ The check's cost, not the method's: verify's direct runs.
 | sky130_fd_sc_hd__lpflow_inputisolatch_1:D->Q:SLEEP_B | 110 | 90 | 200 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1:SLEEP_B->Q | 100 | 81 | 181 |
 
-Wall time of verify's direct runs, all arcs in one pool, cache hits included: 3.6 s.
+Wall time of verify's direct runs, all arcs in one pool, cache hits included: 586.2 s.
 
 ## Cells
 
