@@ -61,6 +61,27 @@ Quantities truth(const Surrogate& true_form, const ArcSetup& s, double slew, dou
   return y;
 }
 
+// The inverter's arc at loads of 2 fF and up, where a Miller kick stays
+// inside the sweep, and the exact form of it at nine points for the given
+// node and Miller capacitances.
+ArcSetup heavy_inverter_arc() {
+  ArcSetup s = inverter_arc();
+  s.c_range = {0.002, 0.05};
+  return s;
+}
+std::vector<TrainingPoint> exact_points(double node_f, double miller_f) {
+  const ArcSetup s = heavy_inverter_arc();
+  TrainingPoint dummy{0.1, 0.005, {{0.1, 0.1, 0.1, 0.1}}};
+  const Surrogate truth = Surrogate::rebuild(s, {std::log(node_f), std::log(miller_f)}, {dummy});
+  std::vector<TrainingPoint> points;
+  for (double xs : {0.0, 0.5, 1.0})
+    for (double xc : {0.0, 0.5, 1.0}) {
+      auto [slew, load] = at_scaled(s, xs, xc);
+      points.push_back({slew, load, truth.form(slew, load)});
+    }
+  return points;
+}
+
 class SurrogateFit : public ::testing::Test {
  protected:
   static void SetUpTestSuite() {
@@ -259,19 +280,10 @@ TEST(Surrogate, ACapacitanceFarBelowItsStartFailsNamingIt) {
 
 TEST(Surrogate, ANodeDrivenToItsBoundIsMergedIntoItsMillerCapacitance) {
   // The truth: an inverter whose output node holds nothing of its own.
-  ArcSetup truth_setup = inverter_arc();
-  truth_setup.c_range = {0.002, 0.05};  // a Miller kick at lighter loads leaves the sweep
-  TrainingPoint dummy{0.1, 0.005, {{0.1, 0.1, 0.1, 0.1}}};
-  const Surrogate truth = Surrogate::rebuild(truth_setup, {std::log(1e-22), std::log(0.3e-15)}, {dummy});
-  std::vector<TrainingPoint> points;
-  for (double xs : {0.0, 0.5, 1.0})
-    for (double xc : {0.0, 0.5, 1.0}) {
-      auto [slew, load] = at_scaled(truth_setup, xs, xc);
-      points.push_back({slew, load, truth.form(slew, load)});
-    }
+  std::vector<TrainingPoint> points = exact_points(1e-22, 0.3e-15);
 
   // Started from 4 fF and 0.4 fF, the node runs to 0.4 fF and is merged.
-  ArcSetup s = truth_setup;
+  ArcSetup s = heavy_inverter_arc();
   s.form.start_f = {4e-15, 0.4e-15};
   s.theta0 = {std::log(4e-15), std::log(0.4e-15)};
   const Surrogate fitted = Surrogate::fit(s, points);
@@ -284,27 +296,16 @@ TEST(Surrogate, ANodeDrivenToItsBoundIsMergedIntoItsMillerCapacitance) {
   }
 
   // A node the points hold at 3 fF stays its own.
-  const Surrogate held = Surrogate::rebuild(truth_setup, {std::log(3e-15), std::log(0.3e-15)}, {dummy});
-  for (auto& p : points) p.sim = held.form(p.slew_ns, p.load_pf);
-  const Surrogate kept = Surrogate::fit(s, points);
+  const Surrogate kept = Surrogate::fit(s, exact_points(3e-15, 0.3e-15));
   EXPECT_FALSE(kept.setup().form.is_merged(0));
   EXPECT_EQ(kept.theta().size(), 2u);
   EXPECT_NEAR(kept.setup().form.capacitances(kept.theta())[0], 3e-15, 0.05e-15);
 }
 
 TEST(Surrogate, AParameterPastItsUpperBoundStopsThereWithThetaInside) {
-  ArcSetup truth_setup = inverter_arc();
-  truth_setup.c_range = {0.002, 0.05};
-  TrainingPoint dummy{0.1, 0.005, {{0.1, 0.1, 0.1, 0.1}}};
-  const Surrogate truth = Surrogate::rebuild(truth_setup, {std::log(3e-15), std::log(0.3e-15)}, {dummy});
-  std::vector<TrainingPoint> points;
-  for (double xs : {0.0, 0.5, 1.0})
-    for (double xc : {0.0, 0.5, 1.0}) {
-      auto [slew, load] = at_scaled(truth_setup, xs, xc);
-      points.push_back({slew, load, truth.form(slew, load)});
-    }
+  const std::vector<TrainingPoint> points = exact_points(3e-15, 0.3e-15);
   // The Miller capacitance wants 0.3 fF, past ten times its start of 0.02 fF.
-  ArcSetup s = truth_setup;
+  ArcSetup s = heavy_inverter_arc();
   s.form.start_f = {3e-15, 0.02e-15};
   s.theta0 = {std::log(3e-15), std::log(0.02e-15)};
   const Surrogate fitted = Surrogate::fit(s, points);
@@ -317,17 +318,8 @@ TEST(Surrogate, AParameterPastItsUpperBoundStopsThereWithThetaInside) {
 TEST(Surrogate, AMergeThatFitsThePointsWorseIsNotKept) {
   // A node of 0.35 fF below a tenth of its 4 fF start: the points set it, so
   // merging it into the Miller capacitance would fit them worse.
-  ArcSetup truth_setup = inverter_arc();
-  truth_setup.c_range = {0.002, 0.05};
-  TrainingPoint dummy{0.1, 0.005, {{0.1, 0.1, 0.1, 0.1}}};
-  const Surrogate truth = Surrogate::rebuild(truth_setup, {std::log(0.35e-15), std::log(0.3e-15)}, {dummy});
-  std::vector<TrainingPoint> points;
-  for (double xs : {0.0, 0.5, 1.0})
-    for (double xc : {0.0, 0.5, 1.0}) {
-      auto [slew, load] = at_scaled(truth_setup, xs, xc);
-      points.push_back({slew, load, truth.form(slew, load)});
-    }
-  ArcSetup s = truth_setup;
+  const std::vector<TrainingPoint> points = exact_points(0.35e-15, 0.3e-15);
+  ArcSetup s = heavy_inverter_arc();
   s.form.start_f = {3.5e-15 / 0.9, 0.3e-15};  // the node's lower bound, 0.389 fF, just above the truth
   s.theta0 = {std::log(s.form.start_f[0]), std::log(0.3e-15)};
   const Surrogate fitted = Surrogate::fit(s, points);
