@@ -15,7 +15,7 @@ TEST_SRC := $(sort $(wildcard tests/unit/*.cpp))
 TEST_OBJ := $(TEST_SRC:%.cpp=$(BUILD)/%.o)
 
 
-.PHONY: all check model lib merge samples signoff clean fixtures study
+.PHONY: all check model lib merge samples signoff clean fixtures study install
 all: bin/obra
 
 bin/obra: $(LIB_OBJ) $(BUILD)/src/obra.o
@@ -71,24 +71,38 @@ SAMPLES  := samples/$(VIEW)/$(CORNER_NAME)
 # for signoff to judge. A failed point or a verify miss does not stop the
 # merge: run records it, fit and write leave its arc's cell out, verify lists
 # the cells whose every arc passed, the merge takes those, and lib fails at
-# the end where run failed or verify found a pending row missing or stale.
+# the end where run, fit or write failed or verify found a pending row
+# missing or stale.
 # The model without verify or merge: plan, run, fit, write. The plane fault
 # builds this on its copy, then runs verify.
 model: bin/obra
 	@mkdir -p $(WORK)
+	rm -f $(WORK)/run.status $(WORK)/fit.status $(WORK)/write.status
 	printf '%s\n' $(CELLS) > $(WORK)/cells.txt
 	./bin/obra plan --kit $(KIT) --corner $(CORNER) --cells $(WORK)/cells.txt --budget $(BUDGET) --work $(WORK)
 	./bin/obra run -j $(JOBS) --work $(WORK); echo $$? > $(WORK)/run.status
-	./bin/obra fit --work $(WORK)
-	./bin/obra write -o lib --work $(WORK)
+	./bin/obra fit --work $(WORK); echo $$? > $(WORK)/fit.status
+	./bin/obra write -o lib --work $(WORK); echo $$? > $(WORK)/write.status
 
+# The report is written into the work folder and copied here for commit.
 lib: bin/obra
-	rm -f $(MERGED)
+	rm -f $(MERGED) $(WORK)/verify.status
 	$(MAKE) --no-print-directory model
-	./bin/obra verify --dense -j $(JOBS) --work $(WORK); echo $$? > $(WORK)/verify.status
+	./bin/obra verify --dense -j $(JOBS) --pending signoff/pending --work $(WORK); echo $$? > $(WORK)/verify.status
+	@mkdir -p reports
+	cp $(WORK)/reports/verify_$(VIEW)_$(CORNER_NAME).md reports/
 	$(MAKE) --no-print-directory merge
 	@test "$$(cat $(WORK)/run.status)" = 0 || { echo "make lib: obra run had failed points (see above); their arcs are left out"; exit 1; }
+	@test "$$(cat $(WORK)/fit.status)" = 0 || { echo "make lib: obra fit failed on some arcs (see above); they are left out"; exit 1; }
+	@test "$$(cat $(WORK)/write.status)" = 0 || { echo "make lib: obra write left cells out (see above)"; exit 1; }
 	@test "$$(cat $(WORK)/verify.status)" = 0 || { echo "make lib: obra verify found a left-out cell without its pending row, or a listed cell that passes (see above)"; exit 1; }
+
+# bin/obra and its deck templates, laid out as obra looks for them.
+PREFIX ?= /usr/local
+install: bin/obra
+	install -d $(DESTDIR)$(PREFIX)/bin $(DESTDIR)$(PREFIX)/share/obra/templates
+	install -m 755 bin/obra $(DESTDIR)$(PREFIX)/bin/obra
+	install -m 644 templates/* $(DESTDIR)$(PREFIX)/share/obra/templates/
 
 # header.lib and the cells of cells.list (verify's, after make lib; write's,
 # after make model alone) into the merged library.

@@ -1,18 +1,22 @@
 // obra: the command line. Each command reads and writes one work folder
 // (build/obra by default); see README.md.
 #include <boost/program_options.hpp>
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <iostream>
 #include <string>
 #include <vector>
 
+#include "jobs/work_lock.h"
 #include "liberty/parser.h"
 #include "liberty/query.h"
 #include "plan/design.h"
 #include "plan/plan.h"
 #include "steps/fit_step.h"
+#include "steps/provenance.h"
 #include "steps/results.h"
+#include "steps/templates_dir.h"
 #include "steps/verify_step.h"
 #include "steps/write_step.h"
 
@@ -41,6 +45,40 @@ po::variables_map parse(const std::vector<std::string>& args, po::options_descri
   return vm;
 }
 
+// The command line as the lock file and the report name it.
+std::string command_line(const std::string& cmd, const std::vector<std::string>& args) {
+  std::string line = "obra " + cmd;
+  for (const auto& a : args) line += " " + a;
+  return line;
+}
+
+std::string templates_option(const po::variables_map& vm) {
+  return vm.count("templates") ? vm["templates"].as<std::string>() : steps::default_templates();
+}
+
+// Every regular file of a folder, sorted: the templates a run reads.
+std::vector<std::string> files_in(const std::string& dir) {
+  std::vector<std::string> out;
+  for (const auto& e : fs::directory_iterator(dir))
+    if (e.is_regular_file()) out.push_back(e.path().string());
+  std::sort(out.begin(), out.end());
+  return out;
+}
+
+std::vector<std::string> joined(std::vector<std::string> a, const std::vector<std::string>& b) {
+  a.insert(a.end(), b.begin(), b.end());
+  return a;
+}
+
+// The work folder's plan, after its manifest and those of the steps before
+// `reader` are checked, so nothing stale or changed is read.
+plan::Plan checked_plan(const std::string& work, const std::string& reader) {
+  steps::check_plan(work);
+  plan::Plan p = plan::Plan::read(work + "/plan");
+  steps::check_before(work, reader, p.view, p.corner.name);
+  return p;
+}
+
 int cmd_plan(const std::vector<std::string>& args) {
   po::options_description opts("obra plan");
   opts.add_options()("kit", po::value<std::string>()->default_value("sky130A"), "process kit under $PDK_ROOT")(
@@ -60,9 +98,14 @@ int cmd_plan(const std::vector<std::string>& args) {
   req.budget = vm["budget"].as<int>();
   req.design = vm["design"].as<std::string>();
   plan::Plan p = plan::make_plan(req);  // every check before anything is written
+  fs::create_directories(req.work);
+  jobs::WorkLock lock(req.work, command_line("plan", args));
   std::string dir = req.work + "/plan";
   fs::remove_all(dir);
   p.write(dir);
+  steps::record(req.work, "plan", p.view, p.corner.name,
+                {vm["cells"].as<std::string>(), p.corner.lib_path, p.corner.spice_path, p.corner.lef_path, p.corner.models_path},
+                steps::work_outputs(req.work, "plan", p.view, p.corner.name));
   std::cout << "plan: kit " << p.corner.kit << ", corner " << p.corner.name << " (models section " << p.corner.section
             << ", .temp " << p.corner.temp << ", supply " << p.corner.vdd << " V), view " << p.view << "\n";
   for (const auto& a : p.arcs) {
@@ -83,20 +126,24 @@ int cmd_plan(const std::vector<std::string>& args) {
 int cmd_run(const std::vector<std::string>& args) {
   po::options_description opts("obra run");
   opts.add_options()("jobs,j", po::value<int>()->default_value(2), "ngspice workers, one thread each")(
-      "templates", po::value<std::string>()->default_value("templates"), "deck templates");
+      "templates", po::value<std::string>(), "deck templates (default: beside the obra binary)");
   auto vm = parse(args, opts);
   if (vm.count("help")) { std::cout << opts; return 0; }
   int j = vm["jobs"].as<int>();
   if (j < 1) throw std::runtime_error("-j must be at least 1");
   std::string work = vm["work"].as<std::string>();
-  plan::Plan p = plan::Plan::read(work + "/plan");
+  std::string templates = templates_option(vm);
+  jobs::WorkLock lock(work, command_line("run", args));
+  plan::Plan p = checked_plan(work, "run");
   steps::RunSettings s;
   s.workers = j;
   s.work = work;
-  s.templates_dir = vm["templates"].as<std::string>();
+  s.templates_dir = templates;
   s.progress = &std::cerr;
   steps::Results r = steps::run_plan(p, s);
   r.write(work + "/results/" + p.view, p.corner.name);
+  steps::record(work, "run", p.view, p.corner.name, joined(steps::work_outputs(work, "plan", p.view, p.corner.name), files_in(templates)),
+                steps::work_outputs(work, "run", p.view, p.corner.name));
   size_t failed = r.failed();
   for (const auto& pt : r.points)
     if (!pt.failure.empty()) std::cerr << "run: failed point " << pt.arc << " " << pt.point << " (" << pt.index_1 << " ns, " << pt.index_2 << " pF): " << pt.failure << "\n";
@@ -121,47 +168,60 @@ int cmd_fit(const std::vector<std::string>& args) {
   auto vm = parse(args, opts);
   if (vm.count("help")) { std::cout << opts; return 0; }
   std::string work = vm["work"].as<std::string>();
-  plan::Plan p = plan::Plan::read(work + "/plan");
+  jobs::WorkLock lock(work, command_line("fit", args));
+  plan::Plan p = checked_plan(work, "fit");
   steps::Results r = steps::Results::read(work + "/results/" + p.view, p.corner.name);
   auto fits = steps::fit_arcs(p, r);
   std::string path = work + "/fit/" + p.view + "/" + p.corner.name + ".tsv";
   steps::write_fits(path, fits);
-  size_t failed = 0;
+  steps::record(work, "fit", p.view, p.corner.name,
+                joined(steps::work_outputs(work, "plan", p.view, p.corner.name), steps::work_outputs(work, "run", p.view, p.corner.name)),
+                steps::work_outputs(work, "fit", p.view, p.corner.name));
+  std::vector<std::string> failed;
   for (const auto& f : fits) {
     if (f.failure.empty()) {
       std::cout << "fit: " << f.arc << ": " << steps::theta_text(p, p.arc(f.arc), f.theta, f.merged) << "\n";
     } else {
-      ++failed;
+      failed.push_back(f.arc);
       std::cerr << "fit: " << f.arc << " failed (the arc is left out): " << f.failure << "\n";
     }
   }
-  std::cout << "fit: " << fits.size() << " arc(s), " << failed << " failed; " << path << "\n";
-  return 0;
+  std::cout << "fit: " << fits.size() << " arc(s), " << failed.size() << " failed; " << path << "\n";
+  if (failed.empty()) return 0;
+  std::string names;
+  for (const auto& a : failed) names += (names.empty() ? "" : ", ") + a;
+  std::cerr << "fit: " << failed.size() << " arc(s) failed and are left out: " << names << "\n";
+  return 1;
 }
 
 int cmd_verify(const std::vector<std::string>& args) {
   po::options_description opts("obra verify");
   opts.add_options()("dense", "simulate every written point and cell centre (the only mode)")(
       "extracted", "also the extracted view (not built yet)")("jobs,j", po::value<int>()->default_value(2), "ngspice workers")(
-      "templates", po::value<std::string>()->default_value("templates"), "deck templates")(
-      "lib", po::value<std::string>()->default_value("lib"), "library root")(
-      "pending", po::value<std::string>()->default_value("signoff/pending"), "the pending list")(
+      "templates", po::value<std::string>(), "deck templates (default: beside the obra binary)")(
+      "pending", po::value<std::string>(), "the pending list whose rows excuse left-out cells (none by default)")(
       "config", po::value<std::string>()->default_value("obra-plain"), "signoff configuration of the pending rows")(
       "signoff-corner", po::value<std::string>()->default_value("tt"), "its corner name")(
-      "report", po::value<std::string>()->default_value(""), "report path (default reports/verify_<view>_<corner>.md)");
+      "report", po::value<std::string>()->default_value(""), "report path (default <work>/reports/verify_<view>_<corner>.md)");
   auto vm = parse(args, opts);
   if (vm.count("help")) { std::cout << opts; return 0; }
   if (!vm.count("dense")) throw std::runtime_error("verify checks every written point and centre: give --dense");
   if (vm.count("extracted")) throw std::runtime_error("the extracted view is not built yet (signoff/pending: obra-extracted:*)");
   std::string work = vm["work"].as<std::string>();
-  plan::Plan p = plan::Plan::read(work + "/plan");
+  std::string templates = templates_option(vm);
+  if (vm["jobs"].as<int>() < 1) throw std::runtime_error("-j must be at least 1");
+  jobs::WorkLock lock(work, command_line("verify", args));
+  plan::Plan p = checked_plan(work, "verify");
+  // The library that write wrote, and no other.
+  steps::Manifest written = steps::check(work, "write", p.view, p.corner.name);
+  if (written.library.empty()) throw std::runtime_error(steps::manifest_path(work, "write", p.view, p.corner.name) + ": no library row: run obra write");
   steps::Results r = steps::Results::read(work + "/results/" + p.view, p.corner.name);
   steps::VerifySettings s;
   s.workers = vm["jobs"].as<int>();
   s.work = work;
-  s.templates_dir = vm["templates"].as<std::string>();
-  s.lib_root = vm["lib"].as<std::string>();
-  s.pending = vm["pending"].as<std::string>();
+  s.templates_dir = templates;
+  s.lib_dir = written.library;
+  if (vm.count("pending")) s.pending = vm["pending"].as<std::string>();
   s.config = vm["config"].as<std::string>();
   s.signoff_corner = vm["signoff-corner"].as<std::string>();
   s.report = vm["report"].as<std::string>();
@@ -172,6 +232,10 @@ int cmd_verify(const std::vector<std::string>& args) {
     if (a != "--dense") cmd += " " + a;
   s.command = cmd;
   auto o = steps::verify_dense(p, r, s);
+  std::vector<std::string> read = joined(steps::work_outputs(work, "plan", p.view, p.corner.name), steps::work_outputs(work, "run", p.view, p.corner.name));
+  for (const auto& f : written.outputs) read.push_back(f.path);
+  steps::record(work, "verify", p.view, p.corner.name, read,
+                joined(steps::work_outputs(work, "verify", p.view, p.corner.name), {o.report, written.library + "/cells.list"}));
   return o.ok() ? 0 : 1;
 }
 
@@ -224,14 +288,21 @@ int cmd_write(const std::vector<std::string>& args) {
   auto vm = parse(args, opts);
   if (vm.count("help")) { std::cout << opts; return 0; }
   std::string work = vm["work"].as<std::string>();
-  plan::Plan p = plan::Plan::read(work + "/plan");
+  jobs::WorkLock lock(work, command_line("write", args));
+  plan::Plan p = checked_plan(work, "write");
   steps::Results r = steps::Results::read(work + "/results/" + p.view, p.corner.name);
   auto fits = steps::read_fits(work + "/fit/" + p.view + "/" + p.corner.name + ".tsv");
   auto s = steps::write_library(p, r, fits, vm["output"].as<std::string>());
+  std::vector<std::string> read = joined(steps::work_outputs(work, "plan", p.view, p.corner.name), steps::work_outputs(work, "run", p.view, p.corner.name));
+  steps::record(work, "write", p.view, p.corner.name, joined(read, steps::work_outputs(work, "fit", p.view, p.corner.name)), s.files, s.dir);
   for (const auto& c : s.written) std::cout << "write: " << s.dir << "/cells/" << c << ".lib\n";
   for (const auto& l : s.left_out) std::cerr << "write: left out " << l.cell << ": " << l.reason << "\n";
   std::cout << "write: " << s.written.size() << " cell(s) in " << s.dir << "/cells.list, " << s.left_out.size() << " left out\n";
-  return 0;
+  if (s.left_out.empty()) return 0;
+  std::string names;
+  for (const auto& l : s.left_out) names += (names.empty() ? "" : ", ") + l.cell;
+  std::cerr << "write: " << s.left_out.size() << " cell(s) left out of the library: " << names << "\n";
+  return 1;
 }
 
 }  // namespace

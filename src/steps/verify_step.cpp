@@ -85,8 +85,15 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   std::ostream& out = s.out ? *s.out : std::cout;
   const Corner& c = plan.corner;
   auto u = units::LibraryUnits::from_header(c.time_unit, c.cap_scale, c.cap_unit, c.voltage_unit);
-  std::string lib_dir = s.lib_root + "/" + plan.view + "/" + c.name;
+  if (s.lib_dir.empty()) throw std::runtime_error("verify: no library folder given");
+  const std::string& lib_dir = s.lib_dir;
   std::string templates = fs::absolute(s.templates_dir).string();
+
+  // Every input before the first simulation.
+  std::vector<verify::PendingRow> pending;
+  if (!s.pending.empty()) pending = verify::read_pending(s.pending);
+  const std::string spiceinit = read_text(templates + "/spiceinit");
+  liberty::Group kit_lib = liberty::parse_file(c.lib_path);
   verify::Bound bound;
   bound.abs = u.time_from_seconds(2e-12);
 
@@ -164,7 +171,7 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   jobs::RunOptions o;
   o.workers = s.workers;
   o.work_dir = fs::absolute(s.work).string();
-  o.spiceinit_text = read_text(templates + "/spiceinit");
+  o.spiceinit_text = spiceinit;
   o.aliases = {{pdk_root(), "$PDK_ROOT"}, {o.work_dir, "$WORK"}, {templates, "$TEMPLATES"}};
   o.progress = s.progress;
   auto runs = groups.empty() ? std::vector<jobs::PointResult>{} : jobs::run_points(groups, o);
@@ -229,7 +236,6 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
 
   auto verdicts = verify::cell_verdicts(written, checks, missing, bound);
   // The latch's constraints: one trial each side of each written table.
-  liberty::Group kit_lib = liberty::parse_file(c.lib_path);
   std::vector<std::string> written_names;
   for (const auto& w : written) written_names.push_back(w.cell);
   ConstraintVerify constraints = verify_constraints(plan, written_names, lib_dir, kit_lib, o, templates);
@@ -245,10 +251,16 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   for (const auto& cell : plan.cells)
     for (const auto& v : verdicts)
       if (v.cell == cell.name) ordered.push_back(v);
-  auto pending = verify::read_pending(s.pending);
   auto decision = verify::decide(ordered, pending, s.config, s.signoff_corner);
-  // A left-out cell's row states its error as this run measured it.
-  for (const auto& p : verify::stale_rows(ordered, pending, s.config, s.signoff_corner)) decision.problems.push_back(p);
+  if (s.pending.empty()) {
+    // No pending list excuses a left-out cell.
+    decision.problems.clear();
+    for (const auto& v : ordered)
+      if (!v.passed) decision.problems.push_back("left out " + v.cell + ": " + v.worst + " (no pending list was given with --pending)");
+  } else {
+    // A left-out cell's row states its error as this run measured it.
+    for (const auto& p : verify::stale_rows(ordered, pending, s.config, s.signoff_corner)) decision.problems.push_back(p);
+  }
 
   // The written tables against the kit's, at the kit's grid points.
   std::vector<verify::KitEntry> kit;
@@ -276,7 +288,7 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
 
   auto tables = verify::summarise(checks, bound);
   verify::RunInfo run{verify::utc_date(std::time(nullptr)), head_commit(), s.command, plan.view, c.name};
-  std::string report_path = s.report.empty() ? verify::report_path(plan.view, c.name) : s.report;
+  std::string report_path = s.report.empty() ? s.work + "/" + verify::report_path(plan.view, c.name) : s.report;
   if (fs::path(report_path).has_parent_path()) fs::create_directories(fs::path(report_path).parent_path());
   {
     std::ofstream r(report_path);
@@ -329,6 +341,7 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   res.listed = decision.listed;
   res.left_out = decision.left_out;
   res.problems = decision.problems;
+  res.report = report_path;
   return res;
 }
 

@@ -3,7 +3,7 @@
 // unseen one held to max(5%, 2 ps) against the written table (the bilinear
 // value STA reads at a centre); cells.list of the cells whose every arc
 // passed; the pending-row rule; the comparison with the kit's tables; the
-// simulation count; reports/verify_<view>_<corner>.md and the dense results
+// simulation count; <work>/reports/verify_<view>_<corner>.md and the dense results
 // under <work>/verify/<view>/<corner>.tsv.
 #pragma once
 #include <ostream>
@@ -19,11 +19,11 @@ struct VerifySettings {
   int workers = 2;
   std::string work = "build/obra";
   std::string templates_dir = "templates";
-  std::string lib_root = "lib";
-  std::string pending = "signoff/pending";
+  std::string lib_dir;                   // the folder write wrote: <root>/<view>/<corner>
+  std::string pending;                   // the pending list; "" for none, so every left-out cell is a problem
   std::string config = "obra-plain";     // signoff configuration whose pending rows list left-out cells
   std::string signoff_corner = "tt";     // that configuration's corner name
-  std::string report;                    // default reports/verify_<view>_<corner>.md
+  std::string report;                    // default <work>/reports/verify_<view>_<corner>.md
   std::string command = "obra verify --dense";
   std::ostream* out = nullptr;           // summary lines
   std::ostream* progress = nullptr;
@@ -31,6 +31,7 @@ struct VerifySettings {
 
 struct VerifyOutcome {
   std::vector<std::string> listed, left_out, problems;
+  std::string report;
   bool ok() const { return problems.empty(); }
 };
 

@@ -95,7 +95,7 @@ liberty::CellOut cell_attributes(const plan::CellInfo& cell) {
 
 WriteSummary write_library(const Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root) {
   WriteSummary s;
-  s.dir = lib_root + "/" + plan.view + "/" + plan.corner.name;
+  s.dir = (fs::path(lib_root) / plan.view / plan.corner.name).lexically_normal().generic_string();
   fs::create_directories(s.dir);
   fs::remove_all(s.dir + "/cells");
   fs::create_directories(s.dir + "/cells");
@@ -231,6 +231,8 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
     left.add({l.cell, why});
   }
   left.write(s.dir + "/left_out.tsv");
+  for (const auto& c : s.written) s.files.push_back(s.dir + "/cells/" + c + ".lib");
+  for (const char* f : {"/header.lib", "/grid.tsv", "/left_out.tsv"}) s.files.push_back(s.dir + f);
   return s;
 }
 

@@ -24,6 +24,7 @@ struct WriteSummary {
   std::string dir;                  // lib/<view>/<corner>
   std::vector<std::string> written; // cells in cells.list
   std::vector<LeftOut> left_out;
+  std::vector<std::string> files;   // every file written but cells.list, which verify narrows
 };
 
 // The first line of every file OBRA writes into lib/: what made it, and for a

@@ -56,6 +56,28 @@ unchanged from the shared lock.
 ## Commands
 
 Every command reads and writes one work folder, `build/obra/` (`--work`).
+The commands run from any folder. `obra` finds its deck templates beside
+its own binary: `bin/../templates` in the checkout, or
+`<prefix>/share/obra/templates` after `make install PREFIX=<prefix>`, which
+installs `<prefix>/bin/obra` with them (`--templates` names another folder).
+From anywhere else:
+
+    make install PREFIX=$HOME/.local
+    cd /some/project
+    obra plan --cells cells.txt --work build/obra
+    obra run -j 2 --work build/obra   # then fit, write -o lib, verify --dense
+
+Each step writes a manifest beside its tables with the SHA-256 of every
+file it read and wrote (`plan/plan.manifest`, `results/<view>/<corner>.manifest`,
+and the same under `fit/`, `write/` and `verify/`). Before it reads
+anything, a step checks the manifests of the steps before it: a table
+changed since its step wrote it, or written from inputs that have changed
+since (a new plan, another kit file), is refused with the step to run again
+(`results/plain/tt_025C_1v80.tsv is older than plan/points.tsv: run obra
+run`). `write` records the library folder it wrote, and `verify` checks that
+folder and no other. A command holds an exclusive lock on the work folder
+(`obra.lock`) for its whole run; a second command on the same folder fails
+at once and names the holder's command and process id.
 
     obra plan --kit sky130A --corner tt --cells cells.txt --budget 10
     obra run -j 2
@@ -93,8 +115,12 @@ Every command reads and writes one work folder, `build/obra/` (`--work`).
   while the input ramps), takes each point from the cache
   (`build/obra/cache/<SHA-256 key>/`) or batches the misses into at most two
   decks per arc, and runs them on `-j` workers, one run folder and one
-  ngspice thread each, with a progress line. A failed point gets no value,
-  its deck and log are kept under `build/obra/failed/`, and `run` exits 1
+  ngspice thread each, with a progress line that counts the cache hits. A
+  point is stored in the cache as its end line arrives, so a run stopped by
+  SIGINT or SIGTERM keeps every point that finished and ends its ngspice
+  runs with it (each runs in a process group of its own, which also dies
+  with `run`). A failed point gets no value, its deck and log are kept under
+  `build/obra/failed/` until a later run passes them, and `run` exits 1
   naming it. For a latch it also renders `templates/edge.sp` (the enable
   arc: per point two transients, each presetting Q through the open latch,
   closing it, changing D while closed and opening it with the point's slew;
@@ -119,9 +145,10 @@ Every command reads and writes one work folder, `build/obra/` (`--work`).
   integration step; the fit keeps one factor of them, bounded to 1/4 .. 4.
   The state before the edge is the DC solution nearest the preset's levels.
   `obra fit` prints each parameter by name and flags one at its limit. It judges no accuracy; a fit fails only on
-  non-physical output, and the arc is left out.
+  non-physical output, and the arc is left out: `fit` then exits 1 naming
+  the arcs.
 - `write` writes `lib/<view>/<corner>/cells/<cell>.lib`, `header.lib`,
-  `grid.tsv` and `left_out.tsv`. A latch gets its `latch` group, `clock :
+  `grid.tsv` and `left_out.tsv`, and exits 1 naming each cell it left out. A latch gets its `latch` group, `clock :
   true` on the enable, and its constraint tables on the kit's grid as the
   bisection found them (`vio_3_3` and the 1-D `constraint_3` templates); a
   pulse width is the larger of the two data levels' widths. Every table value is a prediction; the
@@ -133,12 +160,14 @@ Every command reads and writes one work folder, `build/obra/` (`--work`).
   centre directly, through the same cache, and holds each unseen one to 5%
   or 2 ps (at a centre, the bilinear value STA reads). It writes
   `cells.list` (the cells whose every arc passed), the dense results under
-  `build/obra/verify/`, and `reports/verify_plain_tt_025C_1v80.md` (unseen
-  errors per table, the median against the kit's tables, the simulation
-  count per arc), with histograms of the error against the kit per arc
-  class and kind (delay, transition). A left-out cell needs its row
-  `obra-plain:liberty:<cell>/tt/present` in `signoff/pending` with its
-  measured error, and a listed cell must have none: verify exits 1 otherwise.
+  `build/obra/verify/`, and `build/obra/reports/verify_plain_tt_025C_1v80.md`
+  (unseen errors per table, the median against the kit's tables, the
+  simulation count per arc), with histograms of the error against the kit
+  per arc class and kind (delay, transition). It reads every input before
+  the first simulation. A left-out cell makes it exit 1, unless
+  `--pending` names a pending list that holds the cell's row
+  `obra-plain:liberty:<cell>/tt/present` with its measured error; a listed
+  cell must have no row.
   A latch's constraint tables are not bisected again: each gets one fresh
   trial on each side of its written value at the middle grid point, moved
   by max(5%, 2 ps), which must pass inside and fail outside (a trial that
@@ -150,11 +179,13 @@ Every command reads and writes one work folder, `build/obra/` (`--work`).
   exits 1: no answer outside the characterised range (the seed *Cell
   characterization data*, "Common Characterization Pitfalls", pitfall 1).
 
-`make lib` runs the first five and merges `header.lib` and the cells of
-`cells.list` into `lib/plain/tt_025C_1v80/obra_sky130_fd_sc_hd__tt_025C_1v80.lib`.
-It deletes the old merged file first; a failed point or a verify miss leaves
-its cell out of the merge, and `make lib` fails at the end where run failed
-or a pending row is missing or stale. `make lib CELLS="..." CORNER=tt
+`make lib` runs the first five (verify with `--pending signoff/pending`),
+copies verify's report to `reports/` for commit, and merges `header.lib`
+and the cells of `cells.list` into
+`lib/plain/tt_025C_1v80/obra_sky130_fd_sc_hd__tt_025C_1v80.lib`. It deletes
+the old merged file first; a failed point, a failed fit or a verify miss
+leaves its cell out of the merge, and `make lib` fails at the end where run,
+fit or write failed or a pending row is missing or stale. `make lib CELLS="..." CORNER=tt
 BUDGET=10` does a subset; `make samples` refreshes the committed sample under
 `samples/`; `make fixtures` copies verify's dense runs into `tests/study/`;
 `make signoff` runs `signoff run signoff/obra-plain.toml`.
