@@ -6,7 +6,8 @@ since: the first review's rounds in design-review.md of the shared folder
 (O, L and B, the surrogate probe P, the second look S and the first project
 review R), the second review of the plan (V), the smaller notes of the first
 round (X), cases found while building (N), the review of the landed work
-(W) and the review of its repairs (Q). Severity is high where a wrong number or model could ship or a gate
+(W), the review of its repairs (Q) and two walkthroughs as a new user
+would run the commands (U). Severity is high where a wrong number or model could ship or a gate
 could pass wrongly, medium where a run fails loudly, costs time or lacks a
 check that a later step would still make, and low for documents and layout.
 
@@ -701,4 +702,101 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - low
      - W3 is now partly, with the mapping check left to ``obra:yosys-map``.
      - W3
+     - covered
+   * - U1
+     - ``obra run -j 2`` killed by SIGTERM after 5 of 12 points left 0
+       entries in the cache, and both ngspice children ran on after obra
+       died.
+     - high
+     - A point is stored as its end line arrives. ngspice runs in a process
+       group of its own, ended on SIGINT and SIGTERM and killed with
+       ``run`` (``PR_SET_PDEATHSIG``).
+     - @KILL@
+     - covered
+   * - U2
+     - Two ``obra run`` on one work folder shared ``runs/w1``; the results
+       table was whichever ended last, and a failed deck stayed in
+       ``failed/`` after a clean rerun.
+     - high
+     - An exclusive ``flock`` on ``<work>/obra.lock`` for the whole
+       command; a second fails at once naming the holder. Old ``failed/``
+       entries of points that now pass are removed.
+     - ``WorkLock.ASecondHolderFailsAtOnceNamingTheFirst``,
+       ``Cli.ASecondCommandOnAHeldFolderFailsAtOnceAndChangesNothing``,
+       @FAILED@
+     - covered
+   * - U3
+     - ``obra plan --budget 3`` over a budget-10 fit, then ``obra write``,
+       exited 0 with a model rebuilt from the old fit and the new points.
+     - high
+     - Each step writes a manifest of the SHA-256 of its inputs and
+       outputs and checks those of the steps before it, naming the
+       earliest step to run again.
+     - ``Cli.ANewPlanMakesFitAndWriteRefuseNamingRun``,
+       ``Provenance.ANewPlanMakesRunStaleAndTheEarliestStepIsNamed``,
+       ``Provenance.AChangedKitFileMakesThePlanStale``
+     - covered
+   * - U4
+     - ``obra verify --dense`` checked the old ``lib/`` after ``write -o
+       lib3`` and passed.
+     - high
+     - ``write`` records its library folder; ``verify`` reads it from that
+       manifest and has no ``--lib``.
+     - ``Cli.VerifyChecksTheLibraryThatWriteWroteAndNoOther``,
+       ``Provenance.WriteRecordsItsLibraryFolder``
+     - covered
+   * - U5
+     - One digit changed in the results table went through ``fit`` and
+       ``write``, giving a negative cell_rise.
+     - high
+     - The run's manifest holds the table's SHA-256; fit refuses a table
+       changed since.
+     - ``Cli.ADigitChangedInTheResultsFailsFit``,
+       ``Provenance.AChangedResultsDigitIsRefusedNamingRun``
+     - covered
+   * - U6
+     - ``fit`` with a failed arc and ``write`` with a left-out cell exited 0.
+     - medium
+     - Both exit 1 naming the arcs or cells; ``make lib`` records their
+       statuses and fails at the end.
+     - ``Cli.AFailedArcFailsFitAndItsLeftOutCellFailsWrite``
+     - covered
+   * - U7
+     - From another folder ``obra run`` could not find its templates, and
+       ``verify`` simulated 313 points before failing on a missing
+       ``signoff/pending``.
+     - medium
+     - Templates are found beside the binary (checkout or ``make install``
+       layout). A pending list is read only where ``--pending`` names one,
+       and verify reads every input before it simulates.
+     - ``TemplatesDir.TheCheckoutLayoutThenTheInstalledOneElseBothNamed``,
+       ``Cli.RunFromAnotherFolderFindsTheTemplatesBesideTheBinary``,
+       ``Cli.VerifyReadsThePendingListBeforeItSimulates``, and the CI step
+       "installed obra outside the checkout"
+     - covered
+   * - U8
+     - ``obra verify --dense`` on a one-cell plan overwrote the committed
+       ``reports/verify_plain_tt_025C_1v80.md``.
+     - medium
+     - verify writes its report under ``<work>/reports/``; ``make lib``
+       copies it to ``reports/``.
+     - ``make lib`` in CI (its copy fails when verify wrote no report
+       there); no unit test, as it needs a dense run
+     - covered
+   * - U9
+     - ``obra query --load -0.01`` printed a delay before refusing, and a
+       library in ps answered in ns.
+     - medium
+     - query reads ``time_unit`` and ``capacitive_load_unit``, refuses a
+       slew or load not above zero, prints no number off the grid and
+       exits 3 there.
+     - @QUERY@
+     - covered
+   * - U10
+     - A garbled number in the kit's ``cell_fall`` index_1 was accepted, as
+       plan read the grid from ``cell_rise`` only.
+     - medium
+     - plan reads the index of every table of an arc and refuses a
+       disagreement, naming file, cell and table.
+     - @INDEX@
      - covered
