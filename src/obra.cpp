@@ -204,17 +204,20 @@ int cmd_query(const std::vector<std::string>& args) {
   q.edge = vm["edge"].as<std::string>();
   q.slew = vm["slew"].as<double>();
   q.load = vm["load"].as<double>();
+  liberty::check_query(q);
   liberty::Group lib = liberty::parse_file(vm["lib"].as<std::string>());
   liberty::Answer a = liberty::query(lib, q);
-  std::cout << "query: " << q.cell << " " << arc << (q.when.empty() ? "" : " when " + q.when) << " at " << q.slew << " ns, "
-            << q.load << " pF: cell_" << q.edge << " " << a.delay.value << " ns, " << q.edge << "_transition " << a.transition.value
-            << " ns\n";
-  if (a.extrapolated()) {
-    // The seed's first pitfall: outside the characterised grid is no answer.
-    std::cerr << "query: extrapolated outside the written grid on " << a.delay.axis << " (index_1 by " << a.delay.distance_1
-              << " ns, index_2 by " << a.delay.distance_2 << " pF): not an answer\n";
-    return 1;
+  const std::string asked = q.cell + " " + arc + (q.when.empty() ? "" : " when " + q.when);
+  std::cout.precision(10);
+  std::cerr.precision(10);
+  // The seed's first pitfall: outside the characterised grid is no answer, so nothing goes to stdout.
+  if (a.extrapolated) {
+    std::cerr << "query: " << asked << " at " << q.slew << " ns, " << q.load << " pF is outside the written grid on "
+              << liberty::extrapolation_text(a) << ": not an answer\n";
+    return 3;
   }
+  std::cout << "query: " << asked << " at " << q.slew << " ns, " << q.load << " pF: cell_" << q.edge << " " << a.delay << " ns, "
+            << q.edge << "_transition " << a.transition << " ns\n";
   return 0;
 }
 

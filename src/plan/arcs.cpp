@@ -108,6 +108,22 @@ std::string text_of(const std::vector<std::string>& items) {
   return s.empty() ? "none" : s;
 }
 
+// GRID AGREEMENT
+
+// The kit groups that judge one arc or constraint: the tables of each, and the
+// groups among themselves, must share one grid. It runs after the point-count
+// checks of the first grid, so those keep their own messages.
+void check_grids(const std::string& cell, const std::vector<const KitTiming*>& groups) {
+  for (const auto* t : groups) {
+    const std::string problem = grid_disagreement(cell, *t);
+    if (!problem.empty()) throw std::runtime_error(problem);
+  }
+  for (size_t i = 1; i < groups.size(); ++i)
+    if (groups[i]->index_1 != groups[0]->index_1 || groups[i]->index_2 != groups[0]->index_2)
+      throw std::runtime_error(groups[i]->where + ": " + timing_group_name(cell, *groups[i]) + " has another grid than " +
+                               timing_group_name(cell, *groups[0]) + " (" + groups[0]->where + "), and both judge the same arc");
+}
+
 // LATCH ARCS
 
 std::vector<Arc> latch_arcs(const KitCell& cell) {
@@ -136,6 +152,7 @@ std::vector<Arc> latch_arcs(const KitCell& cell) {
   std::vector<Arc> arcs = {data, enable};
   for (auto& a : arcs) {
     const std::string name = cell.name + " " + a.related_pin + "->" + a.output;
+    std::vector<const KitTiming*> judges;
     for (const auto& t : cell.timings) {
       if (t.output != a.output || t.related_pin != a.related_pin) continue;
       if (!t.when.empty() && t.when != a.when) continue;
@@ -148,9 +165,11 @@ std::vector<Arc> latch_arcs(const KitCell& cell) {
         a.kit_index_1 = t.index_1;
         a.kit_index_2 = t.index_2;
       }
+      judges.push_back(&t);
     }
     if (a.kit_index_1.size() < 2 || a.kit_index_2.size() < 2)
       throw std::runtime_error(name + ": the kit has no delay table to take index_1 / index_2 from");
+    check_grids(cell.name, judges);
   }
   return arcs;
 }
@@ -180,6 +199,7 @@ std::vector<Arc> derive_arcs(const KitCell& cell) {
         a.timing_type = "combinational";
         a.when = state.when();
         a.side = state.levels;
+        std::vector<const KitTiming*> judges;
         for (const auto* t : kit) {
           // A kit group with a when judges that state's sense; one without judges the arc's.
           if (!t->when.empty() && t->when != a.when) continue;
@@ -191,10 +211,12 @@ std::vector<Arc> derive_arcs(const KitCell& cell) {
             a.kit_index_1 = t->index_1;
             a.kit_index_2 = t->index_2;
           }
+          judges.push_back(t);
         }
         if (a.kit_index_1.size() < 2 || a.kit_index_2.size() < 2)
           throw std::runtime_error(cell.name + " " + input + "->" + pin.name +
                                    ": the kit has no delay table to take index_1 / index_2 from");
+        check_grids(cell.name, judges);
         arcs.push_back(a);
       }
     }
@@ -248,6 +270,7 @@ std::vector<Constraint> derive_constraints(const KitCell& cell) {
     if (pulse ? !kit->index_2.empty() : kit->index_2.size() < 2)
       throw std::runtime_error(name + ": the kit's table has " + std::to_string(kit->index_2.size()) +
                                " index_2 value(s); " + (pulse ? "a pulse width is 1-D" : "setup and hold need at least 2"));
+    check_grids(cell.name, {kit});
     c.kit_index_1 = kit->index_1;
     c.kit_index_2 = kit->index_2;
     out.push_back(c);

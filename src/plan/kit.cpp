@@ -1,12 +1,14 @@
 #include "plan/kit.h"
 
 #include <algorithm>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include "logic/function.h"
 
@@ -193,7 +195,65 @@ std::string power_down_function(const liberty::Group& pin, const std::vector<Kit
   return expr;
 }
 
+// TABLE GRIDS
+
+std::string number_text(double x) {
+  char buf[32];
+  std::snprintf(buf, sizeof buf, "%.10g", x);
+  return buf;
+}
+
+// One index of a table, empty where the table has none. A garbled number or
+// an axis that is not positive and strictly increasing names the file and
+// line, the group and the table. Too few points are left to the arc's checks.
+std::vector<double> read_axis(const liberty::Group& table, const char* index, const std::string& group) {
+  const liberty::Attribute* a = table.attribute(index);
+  if (!a) return {};
+  const std::string where = a->where() + ": " + group + ", " + table.type + " " + index + ": ";
+  std::vector<double> axis;
+  try {
+    axis = liberty::numbers(*a);
+  } catch (const liberty::Error& e) {
+    throw std::runtime_error(where + e.message);
+  }
+  if (!axis.empty() && !(axis.front() > 0)) throw std::runtime_error(where + "starts at " + number_text(axis.front()) + ", not above 0");
+  for (size_t i = 1; i < axis.size(); ++i)
+    if (!(axis[i] > axis[i - 1]))
+      throw std::runtime_error(where + "not increasing at " + number_text(axis[i]) + " after " + number_text(axis[i - 1]));
+  return axis;
+}
+
+// The first way in which `axis` differs from `reference`, or "" where they are equal.
+std::string axis_difference(const std::vector<double>& axis, const std::vector<double>& reference) {
+  if (axis.size() != reference.size())
+    return std::to_string(axis.size()) + " point(s) against " + std::to_string(reference.size());
+  for (size_t i = 0; i < axis.size(); ++i)
+    if (axis[i] != reference[i])
+      return number_text(axis[i]) + " against " + number_text(reference[i]) + " at point " + std::to_string(i + 1);
+  return "";
+}
+
 }  // namespace
+
+std::string timing_group_name(const std::string& cell, const KitTiming& t) {
+  std::string name = "cell " + cell + ", " + t.related_pin + "->" + t.output;
+  if (!t.when.empty()) name += " when " + t.when;
+  if (t.timing_type != "combinational") name += " (" + t.timing_type + ")";
+  return name;
+}
+
+std::string grid_disagreement(const std::string& cell, const KitTiming& t) {
+  if (t.grids.empty()) return "";
+  const KitGrid& first = t.grids.front();
+  for (const KitGrid& g : t.grids)
+    for (const auto& [index, axis, reference] : {std::tuple{"index_1", &g.index_1, &first.index_1}, std::tuple{"index_2", &g.index_2, &first.index_2}}) {
+      const std::string difference = axis_difference(*axis, *reference);
+      if (!difference.empty())
+        return g.where + ": " + timing_group_name(cell, t) + ", " + g.table + " " + index + " disagrees with " + first.table + " " +
+               index + " (" + first.where + "): " + difference;
+    }
+  return "";
+}
 
 // The expression may name only the cell's own supplies.
 std::string power_down_function_problem(const std::string& expr, const std::vector<std::string>& pg_pins) {
@@ -281,15 +341,16 @@ KitCell read_cell(const liberty::Group& lib, const std::string& full_name) {
       kt.when = unquote(t->simple("when").value_or(""));
       kt.related_output_pin = unquote(t->simple("related_output_pin").value_or(""));
       for (const auto& sub : t->groups) kt.tables.push_back(sub.type);
-      // The grid: a delay table's, else a constraint table's (1-D for a pulse width).
-      const liberty::Group* table = nullptr;
-      for (const char* name : {"cell_rise", "cell_fall", "rise_constraint", "fall_constraint"}) {
-        auto tables = t->children(name);
-        if (!tables.empty()) { table = tables.front(); break; }
-      }
-      if (table) {
-        if (const auto* a = table->attribute("index_1")) kt.index_1 = liberty::numbers(*a);
-        if (const auto* a = table->attribute("index_2")) kt.index_2 = liberty::numbers(*a);
+      kt.where = t->where();
+
+      // Grids
+      const std::string group = timing_group_name(full_name, kt);
+      for (const char* type : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint"})
+        for (const liberty::Group* table : t->children(type))
+          kt.grids.push_back({type, table->where(), read_axis(*table, "index_1", group), read_axis(*table, "index_2", group)});
+      if (!kt.grids.empty()) {
+        kt.index_1 = kt.grids.front().index_1;
+        kt.index_2 = kt.grids.front().index_2;
       }
       k.timings.push_back(kt);
     }

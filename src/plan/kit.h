@@ -53,12 +53,21 @@ struct KitPin {
 struct KitPgPin {
   std::string name, pg_type, voltage_name;
 };
+// The axes of one delay or constraint table, each positive and strictly
+// increasing; empty where the table has none.
+struct KitGrid {
+  std::string table;    // cell_rise, cell_fall, rise_transition, fall_transition, rise_constraint, fall_constraint
+  std::string where;    // file:line of the table group
+  std::vector<double> index_1, index_2;
+};
 struct KitTiming {
   std::string output;   // the pin whose group holds it: the output of a delay arc, the constrained pin of a constraint
   std::string related_pin, timing_sense, timing_type, when;
   std::string related_output_pin;         // min_pulse_width: the output that judges the pulse
   std::vector<std::string> tables;        // its table groups, in file order (cell_rise, rise_constraint, ...)
-  std::vector<double> index_1, index_2;   // of its cell_rise table, else of its rise_constraint / fall_constraint (index_2 empty for a 1-D table)
+  std::string where;                      // file:line of the timing group
+  std::vector<KitGrid> grids;             // in the order of KitGrid::table's list, not file order
+  std::vector<double> index_1, index_2;   // of the first of its grids (index_2 empty for a 1-D table)
 };
 struct KitLatch {
   std::string iq, iq_n;       // latch ("IQ","IQ_N")
@@ -92,8 +101,17 @@ void read_header(const liberty::Group& library, Corner& c);
 // One cell (full name); an unknown one is an error naming the lpflow cells.
 // A latch group without data_in or enable, a second latch group, or another
 // sequential group (ff, ff_bank, latch_bank, statetable) is an error naming
-// the cell and the line.
+// the cell and the line. So is an index_1 or index_2 of a delay or
+// constraint table that is garbled, not positive or not strictly increasing,
+// naming also the timing group and the table.
 KitCell read_cell(const liberty::Group& library, const std::string& full_name);
+// "cell X, A->Y when B" or "cell X, SLEEP_B->D (setup_falling)": a timing
+// group in messages.
+std::string timing_group_name(const std::string& cell, const KitTiming& t);
+// The first table of the group whose index_1 or index_2 differs from that of
+// its first table, named with its file and line, the group and both tables;
+// "" where they all agree.
+std::string grid_disagreement(const std::string& cell, const KitTiming& t);
 // What is wrong with a power_down_function over a cell's pg_pins: a garbled
 // expression or a name that is no pg_pin; "" where it is sound.
 std::string power_down_function_problem(const std::string& expr, const std::vector<std::string>& pg_pins);

@@ -13,17 +13,6 @@ std::string lower(std::string s) {
   return s;
 }
 
-// Liberty allows only these unit strings; a value outside them is a typo or a
-// library this code was never checked against, so it stops the run.
-double time_unit_seconds(const std::string& text) {
-  const std::string t = lower(text);
-  if (t == "1ns") return 1e-9;
-  if (t == "100ps") return 100e-12;
-  if (t == "10ps") return 10e-12;
-  if (t == "1ps") return 1e-12;
-  throw UnitError("time_unit \"" + text + "\": expected 1ns, 100ps, 10ps or 1ps");
-}
-
 double voltage_unit_volts(const std::string& text) {
   const std::string v = lower(text);
   if (v == "1v") return 1.0;
@@ -44,21 +33,32 @@ std::string spice_number(double value, char suffix, const char* what, double lib
 
 }  // namespace
 
+// Liberty allows only these unit strings; a value outside them is a typo or a
+// library this code was never checked against, so it stops the run.
+double time_unit_seconds(const std::string& text) {
+  const std::string t = lower(text);
+  if (t == "1ns") return 1e-9;
+  if (t == "100ps") return 100e-12;
+  if (t == "10ps") return 10e-12;
+  if (t == "1ps") return 1e-12;
+  throw UnitError("time_unit \"" + text + "\": expected 1ns, 100ps, 10ps or 1ps");
+}
+
+double capacitive_load_unit_farads(double scale, const std::string& unit) {
+  if (!(std::isfinite(scale) && scale > 0))
+    throw UnitError("capacitive_load_unit scale " + std::to_string(scale) + ": expected a positive number");
+  const std::string c = lower(unit);
+  if (c == "pf") return scale * 1e-12;
+  if (c == "ff") return scale * 1e-15;
+  throw UnitError("capacitive_load_unit unit \"" + unit + "\": expected pf or ff");
+}
+
 LibraryUnits LibraryUnits::from_header(const std::string& time_unit, double cap_scale,
                                        const std::string& cap_unit,
                                        const std::string& voltage_unit) {
   LibraryUnits u;
   u.time_s = time_unit_seconds(time_unit);
-  if (!(std::isfinite(cap_scale) && cap_scale > 0))
-    throw UnitError("capacitive_load_unit scale " + std::to_string(cap_scale) +
-                    ": expected a positive number");
-  const std::string c = lower(cap_unit);
-  if (c == "pf")
-    u.cap_f = cap_scale * 1e-12;
-  else if (c == "ff")
-    u.cap_f = cap_scale * 1e-15;
-  else
-    throw UnitError("capacitive_load_unit unit \"" + cap_unit + "\": expected pf or ff");
+  u.cap_f = capacitive_load_unit_farads(cap_scale, cap_unit);
   u.volt_v = voltage_unit_volts(voltage_unit);
   return u;
 }

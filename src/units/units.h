@@ -33,6 +33,12 @@ struct LibraryUnits {
   double cap_from_farads(double f) const;  // 5.187e-15 F -> 0.005187 (pF library)
 };
 
+// One unit of a Liberty time_unit ("1ns", "100ps", "10ps", "1ps"), in
+// seconds; and one unit of capacitive_load_unit (scale, "pf" or "ff"), in
+// farads. Anything else throws UnitError naming the attribute.
+double time_unit_seconds(const std::string& time_unit);
+double capacitive_load_unit_farads(double scale, const std::string& unit);
+
 // A SPICE number with its scale suffix (f p n u m k meg, case-insensitive;
 // letters after the suffix are units and ignored, as ngspice does):
 // "1e+06u" -> 1, "0.0005p" -> 5e-16. Anything else throws naming the text.

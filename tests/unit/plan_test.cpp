@@ -323,20 +323,31 @@ TEST(Plan, WrittenAxisRefusesANonIncreasingKitAxis) {
   EXPECT_EQ(written_axis({0.01, 0.04}).size(), 3u);
 }
 
-// obra query on a written library: an answer inside the grid exits 0, one
-// just past its last index_1 is reported as extrapolation and exits 1.
-TEST(Query, CommandLineRefusesExtrapolation) {
+// obra query from the command line on the ps and fF fixture: an answer
+// inside the grid goes to stdout in ns and exits 0; just past the grid exits
+// 3 with the refusal alone; a negative load exits 1 before the library is read.
+TEST(Query, CommandLineAnswersInNsAndRefusesExtrapolation) {
   fs::path d = obra::test::scratch("plan_test", "query");
-  std::ofstream(d / "q.lib") << "library (q) { cell (sky130_fd_sc_hd__q1) { pin (A) { direction : input ; }\n"
-                                "pin (Y) { direction : output ; function : \"(!A)\" ; timing () { related_pin : \"A\" ;\n"
-                                "cell_fall (t) { index_1 (\"0.1, 0.2\") ; index_2 (\"0.01, 0.02\") ; values (\"1.0, 2.0\", \"3.0, 5.0\") ; }\n"
-                                "fall_transition (t) { index_1 (\"0.1, 0.2\") ; index_2 (\"0.01, 0.02\") ; values (\"0.5, 0.7\", \"0.6, 0.9\") ; }\n"
-                                "} } } }\n";
-  std::string base = "query --lib " + (d / "q.lib").string() + " --cell q1 --arc 'A->Y' --edge fall --load 0.015 --slew ";
-  EXPECT_EQ(run_obra(base + "0.15", d / "inside"), 0) << obra::test::slurp(d / "inside");
-  // (1 - 0.5)(0.5*1 + 0.5*2) + 0.5(0.5*3 + 0.5*5) = 0.75 + 2 = 2.75
-  EXPECT_NE(obra::test::slurp(d / "inside").find("cell_fall 2.75 ns"), std::string::npos) << obra::test::slurp(d / "inside");
-  EXPECT_EQ(run_obra(base + "0.2000001", d / "past"), 1);
-  EXPECT_NE(obra::test::slurp(d / "past").find("extrapolated"), std::string::npos) << obra::test::slurp(d / "past");
-  EXPECT_EQ(run_obra(base + "0.2", d / "edge"), 0);
+  auto query = [&](const std::string& lib, const std::string& point, const std::string& name) {
+    std::string cmd = "./bin/obra query --lib " + lib + " --cell q1 --arc 'A->Y' --when '!B' --edge rise " + point + " > " +
+                      (d / (name + ".out")).string() + " 2> " + (d / (name + ".err")).string();
+    int rc = std::system(cmd.c_str());
+    return WIFEXITED(rc) ? WEXITSTATUS(rc) : -1;
+  };
+  const std::string lib = "tests/unit/data/liberty/query_ps_ff.lib";
+
+  EXPECT_EQ(query(lib, "--slew 0.25 --load 0.03878", "inside"), 0) << obra::test::slurp(d / "inside.err");
+  EXPECT_NE(obra::test::slurp(d / "inside.out").find("cell_rise 0.05425 ns, rise_transition 0.043625 ns"), std::string::npos)
+      << obra::test::slurp(d / "inside.out");
+
+  EXPECT_EQ(query(lib, "--slew 0.4000004 --load 0.03878", "past"), 3);
+  EXPECT_EQ(obra::test::slurp(d / "past.out"), "");
+  EXPECT_NE(obra::test::slurp(d / "past.err").find("at 0.4000004 ns, 0.03878 pF is outside the written grid on index_1"),
+            std::string::npos)
+      << obra::test::slurp(d / "past.err");
+
+  EXPECT_EQ(query("nowhere.lib", "--slew 0.25 --load -0.01", "negative"), 1);
+  EXPECT_EQ(obra::test::slurp(d / "negative.out"), "");
+  EXPECT_NE(obra::test::slurp(d / "negative.err").find("--load -0.01 is refused"), std::string::npos)
+      << obra::test::slurp(d / "negative.err");
 }
