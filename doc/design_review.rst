@@ -790,7 +790,11 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - query reads ``time_unit`` and ``capacitive_load_unit``, refuses a
        slew or load not above zero, prints no number off the grid and
        exits 3 there.
-     - @QUERY@
+     - ``Query.PicosecondFemtofaradLibraryAnswersAsTheNanosecondPicofaradOne``,
+       ``Query.JustPastEachEndOfEachAxisIsNoAnswer``,
+       ``Query.NegativeOrZeroSlewOrLoadIsRefusedWithoutALibrary``,
+       ``Query.MissingOrUnknownLibraryUnitIsRefusedNamingIt``,
+       ``Query.CommandLineAnswersInNsAndRefusesExtrapolation
      - covered
    * - U10
      - A garbled number in the kit's ``cell_fall`` index_1 was accepted, as
@@ -798,5 +802,8 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - medium
      - plan reads the index of every table of an arc and refuses a
        disagreement, naming file, cell and table.
-     - @INDEX@
+     - ``KitGrid.GarbledCellFallIndexNamesFileCellGroupAndTable``,
+       ``KitGrid.UnorderedOrNonPositiveAxisNamesTheTable``,
+       ``KitGrid.EachTableOffTheGridOfCellRiseIsRefusedNamingBoth``,
+       ``KitGrid.BothTablesOfAConstraintShareOneGrid``
      - covered

@@ -34,7 +34,7 @@ const char* kUsage =
     "  fit                                                  fit each arc's surrogate to its points and DC sweeps\n"
     "  write  -o lib                                        write Liberty from the surrogates, header.lib, grid.tsv\n"
     "  verify --dense                                       simulate every written point and centre; cells.list, report\n"
-    "  query  --cell C --arc A->Y --edge rise --slew S --load L   read a delay and transition; extrapolation fails\n"
+    "  query  --cell C --arc A->Y --edge rise --slew S --load L   read a delay and transition (ns, pF); exit 3 off the grid\n"
     "common: --work build/obra (the work folder); obra <command> --help for its options\n";
 
 po::variables_map parse(const std::vector<std::string>& args, po::options_description& opts) {

@@ -67,11 +67,11 @@ double snap(double x, const std::vector<double>& axis) {
 }  // namespace
 
 void check_query(const Query& q) {
-  if (q.edge != "rise" && q.edge != "fall") throw std::runtime_error("query: the edge is rise or fall, not '" + q.edge + "'");
+  if (q.edge != "rise" && q.edge != "fall") throw std::runtime_error("the edge is rise or fall, not '" + q.edge + "'");
   if (!(std::isfinite(q.slew) && q.slew > 0))
-    throw std::runtime_error("query: --slew " + num(q.slew) + " is refused: the input transition must be a positive number of ns");
+    throw std::runtime_error("--slew " + num(q.slew) + " is refused: the input transition must be a positive number of ns");
   if (!(std::isfinite(q.load) && q.load > 0))
-    throw std::runtime_error("query: --load " + num(q.load) + " is refused: the output load must be a positive number of pF");
+    throw std::runtime_error("--load " + num(q.load) + " is refused: the output load must be a positive number of pF");
 }
 
 Answer query(const Group& lib, const Query& q) {
@@ -80,9 +80,9 @@ Answer query(const Group& lib, const Query& q) {
 
   // Timing group
   const Group* cell = lib.child("cell", q.cell);
-  if (!cell) throw std::runtime_error("query: the library has no cell " + q.cell);
+  if (!cell) throw std::runtime_error("the library has no cell " + q.cell);
   const Group* pin = cell->child("pin", q.output);
-  if (!pin) throw std::runtime_error("query: cell " + q.cell + " has no pin " + q.output);
+  if (!pin) throw std::runtime_error("cell " + q.cell + " has no pin " + q.output);
   const Group* timing = nullptr;
   int candidates = 0;
   for (const auto* t : pin->children("timing")) {
@@ -95,12 +95,12 @@ Answer query(const Group& lib, const Query& q) {
     for (const auto* t : pin->children("timing"))
       if (t->simple("related_pin").value_or("") == q.related_pin) timing = t;
   if (!timing)
-    throw std::runtime_error("query: " + q.cell + " has no timing group " + q.related_pin + "->" + q.output +
+    throw std::runtime_error(q.cell + " has no timing group " + q.related_pin + "->" + q.output +
                              (q.when.empty() ? std::string() : " when " + q.when) +
                              (candidates > 1 ? " (it has " + std::to_string(candidates) + " with when: give --when)" : ""));
   auto table = [&](const std::string& type) {
     auto groups = timing->children(type);
-    if (groups.size() != 1) throw std::runtime_error("query: " + q.cell + " " + q.related_pin + "->" + q.output + " has no single " + type);
+    if (groups.size() != 1) throw std::runtime_error(q.cell + " " + q.related_pin + "->" + q.output + " has no single " + type);
     return table_from_group(*groups[0]);
   };
 

@@ -1,6 +1,8 @@
 // Small helpers shared by the unit tests: a scratch folder per test, a file's
 // text, a SPICE number with its scale suffix, and the kit's tt Liberty.
 #pragma once
+#include <unistd.h>
+
 #include <cctype>
 #include <cstdlib>
 #include <filesystem>
@@ -14,9 +16,11 @@
 namespace obra::test {
 
 // A fresh, empty folder under the system's temporary folder, named by the
-// suite and the test, so tests never share one.
+// suite, the test and the process, so tests never share one, not even
+// between two test runs at once.
 inline std::filesystem::path scratch(const std::string& suite, const std::string& name) {
-  std::filesystem::path d = std::filesystem::temp_directory_path() / ("obra_" + suite + "_" + name);
+  std::filesystem::path d =
+      std::filesystem::temp_directory_path() / ("obra_" + suite + "_" + name + "_" + std::to_string(::getpid()));
   std::filesystem::remove_all(d);
   std::filesystem::create_directories(d);
   return d;

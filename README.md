@@ -174,10 +174,16 @@ at once and names the holder's command and process id.
   does not leaves the cell out), and the report sets them beside the kit's.
 
 - `query` reads cell_<edge> and <edge>_transition from the written library
-  as STA does (bilinear in the written table). A slew or load outside the
-  written grid is reported as extrapolation, with its axis and distance, and
-  exits 1: no answer outside the characterised range (the seed *Cell
-  characterization data*, "Common Characterization Pitfalls", pitfall 1).
+  as STA does (bilinear in the written table). `--slew` is in ns and
+  `--load` in pF whatever the library's units; the library's `time_unit`
+  and `capacitive_load_unit` convert them, and a slew or load that is not
+  above zero is refused. A slew or load outside the written grid prints no
+  number, only the axis and distance, and exits 3: no answer outside the
+  characterised range (the seed *Cell characterization data*, "Common
+  Characterization Pitfalls", pitfall 1). Errors exit 1.
+- `plan` reads the index of all four tables of each arc (both tables of a
+  constraint) and refuses a disagreement or an axis that is garbled or not
+  increasing, naming the kit file, the cell, the timing group and the table.
 
 `make lib` runs the first five (verify with `--pending signoff/pending`),
 copies verify's report to `reports/` for commit, and merges `header.lib`
