@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "jobs/interrupt.h"
 #include "liberty/parser.h"
 #include "liberty/query.h"
 #include "plan/design.h"
@@ -95,7 +96,14 @@ int cmd_run(const std::vector<std::string>& args) {
   s.work = work;
   s.templates_dir = vm["templates"].as<std::string>();
   s.progress = &std::cerr;
-  steps::Results r = steps::run_plan(p, s);
+  jobs::InterruptGuard interrupts;
+  steps::Results r;
+  try {
+    r = steps::run_plan(p, s);
+  } catch (const jobs::Interrupted& e) {
+    std::cerr << "run: " << e.what() << ", run obra run again for the rest\n";
+    return 128 + e.signal();
+  }
   r.write(work + "/results/" + p.view, p.corner.name);
   size_t failed = r.failed();
   for (const auto& pt : r.points)

@@ -360,4 +360,11 @@ void Cache::store(const std::string& key, const std::string& stanza,
   }
 }
 
+void Cache::remove(const std::string& key) const {
+  if (!is_key(key)) throw std::invalid_argument("cache: '" + key + "' is not a point key");
+  std::error_code ec;
+  fs::remove_all(fs::path(root_) / key, ec);
+  if (ec) throw std::runtime_error("cache: cannot remove entry " + key + " under " + root_ + ": " + ec.message());
+}
+
 }  // namespace obra::jobs

@@ -1,5 +1,6 @@
 #include "jobs/point_runner.h"
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -7,6 +8,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "jobs/interrupt.h"
 #include "jobs/pool.h"
 #include "spice/measures.h"
 
@@ -20,6 +22,14 @@ struct BatchDeck {
   size_t group = 0;
   std::vector<size_t> results;  // indices into the run's results, in stanza order
 };
+
+std::string read_text(const fs::path& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw std::runtime_error(path.string() + ": cannot read");
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
 
 void write_file(const fs::path& path, const std::string& text) {
   std::ofstream out(path, std::ios::binary);
@@ -49,19 +59,52 @@ std::vector<spice::PointOutcome> parse_deck(const std::string& log, int exit_cod
   return out;
 }
 
+// The ids a deck's "@obra begin <id>" lines name, quoted or not.
+std::set<std::string> begin_ids(const std::string& text) {
+  const std::string marker = "@obra begin ";
+  std::set<std::string> ids;
+  std::istringstream in(text);
+  std::string line;
+  while (std::getline(in, line)) {
+    size_t at = line.find(marker);
+    if (at == std::string::npos) continue;
+    at += marker.size();
+    const size_t end = line.find_first_of(" \t\r\"'", at);
+    std::string id = line.substr(at, end == std::string::npos ? std::string::npos : end - at);
+    if (!id.empty()) ids.insert(id);
+  }
+  return ids;
+}
+
+// <group>.<k>.sp: the group's name, else empty.
+std::string failed_deck_group(const std::string& file) {
+  const std::string suffix = ".sp";
+  if (file.size() <= suffix.size() || file.compare(file.size() - suffix.size(), suffix.size(), suffix) != 0) return "";
+  const std::string stem = file.substr(0, file.size() - suffix.size());
+  const size_t dot = stem.rfind('.');
+  if (dot == std::string::npos || dot == 0 || dot + 1 == stem.size()) return "";
+  for (size_t i = dot + 1; i < stem.size(); ++i)
+    if (stem[i] < '0' || stem[i] > '9') return "";
+  return stem.substr(0, dot);
+}
+
 class Progress {
  public:
-  Progress(std::ostream* out, size_t total) : out_(out), total_(total) {}
+  Progress(std::ostream* out, const std::string& label, size_t total, size_t hits)
+      : out_(out), label_(label), total_(total), hits_(hits) {}
   void set(size_t done, size_t failed) {
     if (!out_ || (done == done_ && failed == failed_)) return;
     done_ = done;
     failed_ = failed;
-    *out_ << "[run] " << done << "/" << total_ << " points, " << failed << " failed\n" << std::flush;
+    *out_ << "[" << label_ << "] " << done << "/" << total_ << " points and sweeps, " << failed << " failed, " << hits_
+          << " from the cache\n"
+          << std::flush;
   }
 
  private:
   std::ostream* out_;
-  size_t total_, done_ = 0, failed_ = 0;
+  std::string label_;
+  size_t total_, hits_, done_ = 0, failed_ = 0;
 };
 
 }  // namespace
@@ -91,7 +134,7 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
 
   // Keys and cache hits. Each input file is hashed once for the whole run.
   std::vector<PointResult> results;
-  std::vector<std::vector<size_t>> misses(groups.size());
+  std::vector<std::vector<size_t>> of_group(groups.size()), misses(groups.size());
   std::vector<const PointJob*> jobs;
   std::map<std::string, std::string> hashed;
   size_t hits = 0;
@@ -116,11 +159,12 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
       } else {
         misses[g].push_back(results.size());
       }
+      of_group[g].push_back(results.size());
       results.push_back(r);
       jobs.push_back(&p);
     }
   }
-  Progress progress(options.progress, results.size());
+  Progress progress(options.progress, options.label, results.size(), hits);
   progress.set(hits, 0);
 
   // Misses into at most decks_per_group contiguous decks per group, sizes
@@ -150,9 +194,10 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
   }
 
   // Each point counts as done when its end line arrives, judged on the
-  // deck's log so far; the deck's exit can still fail it afterwards.
+  // deck's log so far, and a good one is stored at once; the deck's exit
+  // can still fail it afterwards.
   std::vector<std::string> logs(decks.size());
-  std::vector<char> reported(results.size(), 0);
+  std::vector<char> reported(results.size(), 0), stored(results.size(), 0);
   size_t done = hits, failed = 0;
   std::vector<std::map<std::string, size_t>> id_index(decks.size());
   for (size_t d = 0; d < batches.size(); ++d)
@@ -170,7 +215,14 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
     for (size_t x : batches[d].results) deck_jobs.push_back(jobs[x]);
     reported[r] = 1;
     ++done;
-    if (!parse_deck(logs[d], 0, deck_jobs)[it->second].failure.empty()) ++failed;
+    const spice::PointOutcome outcome = parse_deck(logs[d], 0, deck_jobs)[it->second];
+    if (outcome.failure.empty()) {
+      cache.store(results[r].key, jobs[r]->stanza, outcome.values);
+      results[r].values = outcome.values;
+      stored[r] = 1;
+    } else {
+      ++failed;
+    }
     progress.set(done, failed);
   };
   std::vector<DeckRun> runs;
@@ -178,31 +230,76 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
     runs = run_decks(decks, options.workers, (work / "runs").string(), options.spiceinit_text, on_line,
                      options.ngspice);
 
-  // The final word on each point: its deck's whole log and exit status.
+  // The final word on each point: its deck's whole log and exit status. A
+  // deck the pool ended keeps what it stored and fails nothing.
   size_t final_failed = 0;
+  std::vector<size_t> failed_decks;
+  std::set<std::string> unstore;
   for (size_t d = 0; d < batches.size(); ++d) {
+    if (runs[d].interrupted) continue;
     std::vector<const PointJob*> deck_jobs;
     for (size_t x : batches[d].results) deck_jobs.push_back(jobs[x]);
     auto outcomes = parse_deck(runs[d].log, runs[d].exit_code, deck_jobs);
     bool keep_log = false;
     for (size_t i = 0; i < outcomes.size(); ++i) {
-      PointResult& r = results[batches[d].results[i]];
+      const size_t x = batches[d].results[i];
+      PointResult& r = results[x];
       if (outcomes[i].failure.empty()) {
         r.values = outcomes[i].values;
-        cache.store(r.key, deck_jobs[i]->stanza, r.values);
+        if (!stored[x]) cache.store(r.key, deck_jobs[i]->stanza, r.values);
+        stored[x] = 1;
       } else {
         r.failure = outcomes[i].failure;
+        r.values.clear();
+        if (stored[x]) unstore.insert(r.key);
+        stored[x] = 0;
         keep_log = true;
         ++final_failed;
       }
     }
-    if (keep_log) {
-      fs::create_directories(work / "failed");
-      write_file(work / "failed" / decks[d].name, decks[d].text);
-      write_file(work / "failed" / (decks[d].name + ".log"), runs[d].log);
+    if (keep_log) failed_decks.push_back(d);
+  }
+
+  // An entry that a good point of the same key stored too stays.
+  std::vector<char> valued(results.size(), 0);
+  for (size_t x = 0; x < results.size(); ++x) {
+    valued[x] = results[x].from_cache || stored[x];
+    if (valued[x]) unstore.erase(results[x].key);
+  }
+  for (const std::string& key : unstore) cache.remove(key);
+
+  // Old failed decks whose points all hold values now.
+  const fs::path failed_dir = work / "failed";
+  if (fs::is_directory(failed_dir)) {
+    std::map<std::string, size_t> group_of;
+    for (size_t g = 0; g < groups.size(); ++g) group_of[groups[g].name] = g;
+    std::vector<fs::path> stale;
+    for (const auto& entry : fs::directory_iterator(failed_dir)) {
+      auto g = group_of.find(failed_deck_group(entry.path().filename().string()));
+      if (g == group_of.end() || !entry.is_regular_file()) continue;
+      std::set<std::string> now_valued;
+      for (size_t x : of_group[g->second])
+        if (valued[x]) now_valued.insert(results[x].id);
+      const std::set<std::string> named = begin_ids(read_text(entry.path()));
+      if (!named.empty() && std::includes(now_valued.begin(), now_valued.end(), named.begin(), named.end()))
+        stale.push_back(entry.path());
+    }
+    for (const fs::path& deck : stale) {
+      fs::remove(deck);
+      fs::remove(deck.string() + ".log");
     }
   }
-  progress.set(results.size(), final_failed);
+
+  for (size_t d : failed_decks) {
+    fs::create_directories(failed_dir);
+    write_file(failed_dir / decks[d].name, decks[d].text);
+    write_file(failed_dir / (decks[d].name + ".log"), runs[d].log);
+  }
+
+  size_t kept = 0;
+  for (char v : valued) kept += v;
+  progress.set(kept + final_failed, final_failed);
+  if (const int signal = interrupt_signal()) throw Interrupted(signal, kept, results.size());
   return results;
 }
 

@@ -42,18 +42,37 @@ struct RunOptions {
   std::vector<PathAlias> aliases;
   std::string ngspice = "ngspice";
   std::ostream* progress = nullptr;
+  std::string label = "run";  // of the progress line
 };
 
 // For each group: keys; cache hits taken as they are; misses split into at
 // most decks_per_group batch decks (head + their stanzas + tail),
-// contiguous and balanced; all decks of all groups run through one pool;
-// outcomes parsed; good points stored in the cache; a failed point gets no
-// values, its reason in failure, and its deck is kept as
+// contiguous and balanced; all decks of all groups run through one pool.
+//
+// A point is stored in the cache as soon as its end line arrives and its
+// measures are good on the deck's log so far, so a killed run keeps every
+// point that ended. The deck's whole log and exit status have the last
+// word: a point they fail gets no value and its reason in failure, an entry
+// stored for it early is removed again, and its deck is kept as
 // work_dir/failed/<deck name> with its log beside it as <deck name>.log.
-// Progress on *progress as "[run] 37/120 points, 2 failed", one line as each
-// point ends (cache hits counted first, in one line), and one closing line
-// when the decks' exits change the count. Results in the order of groups
-// and their points.
+//
+// Old failed decks are removed by what they hold: a deck in failed/ named
+// after one of these groups (<group>.<k>.sp) goes with its log once every
+// point its "@obra begin" lines name is a point of that group that now
+// holds a value, from the cache or from this run. A failed deck that names
+// a point this call does not know (verify runs other points under the same
+// group names) is kept, as is one that names a point that still fails.
+//
+// Progress on *progress as "[run] 37/120 points and sweeps, 2 failed, 12
+// from the cache", one line as each point ends (cache hits counted first,
+// in one line), and one closing line when the decks' exits change the
+// count. Every result counts as a point, a DC sweep's too.
+//
+// After SIGINT or SIGTERM under an InterruptGuard, the decks the pool ended
+// fail none of their points and leave nothing in failed/, every point
+// stored so far stays in the cache, and Interrupted is thrown with the
+// count of points that hold a value. Otherwise results come in the order
+// of groups and their points.
 std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const RunOptions& options);
 
 }  // namespace obra::jobs

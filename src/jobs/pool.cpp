@@ -1,7 +1,8 @@
 #include "jobs/pool.h"
 
 #include <fcntl.h>
-#include <spawn.h>
+#include <signal.h>
+#include <sys/prctl.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -17,6 +18,8 @@
 #include <sstream>
 #include <stdexcept>
 #include <thread>
+
+#include "jobs/interrupt.h"
 
 extern char** environ;
 
@@ -51,59 +54,149 @@ std::vector<char*> c_strings(std::vector<std::string>& v) {
   return out;
 }
 
-struct FileActions {
-  posix_spawn_file_actions_t fa;
-  FileActions() { posix_spawn_file_actions_init(&fa); }
-  ~FileActions() { posix_spawn_file_actions_destroy(&fa); }
-};
+[[noreturn]] void child_failed(int status_fd) {
+  const int error = errno;
+  ssize_t ignored = ::write(status_fd, &error, sizeof error);
+  (void)ignored;
+  ::_exit(127);
+}
 
-// Spawns argv[0] (a full path) with stdin from /dev/null and stdout and
-// stderr into one pipe, in `cwd` when given; reads the pipe to its end line
-// by line and waits. Returns the exit status (128 + signal when killed).
-int spawn_and_read(std::vector<std::string> argv, const std::string& cwd, std::vector<std::string> env,
-                   const std::function<void(const std::string&)>& on_line, std::string& output) {
-  int fds[2];
-  // Close-on-exec: a child spawned by another worker must not hold this
-  // pipe's write end, or this reader would wait for that child too.
-  if (::pipe2(fds, O_CLOEXEC) != 0) throw std::runtime_error(std::string("pipe2: ") + std::strerror(errno));
-  FileActions actions;
-  posix_spawn_file_actions_addopen(&actions.fa, 0, "/dev/null", O_RDONLY, 0);
-  posix_spawn_file_actions_adddup2(&actions.fa, fds[1], 1);
-  posix_spawn_file_actions_adddup2(&actions.fa, fds[1], 2);
-  if (!cwd.empty()) posix_spawn_file_actions_addchdir_np(&actions.fa, cwd.c_str());
-  auto args = c_strings(argv);
-  auto envp = c_strings(env);
-  pid_t pid = 0;
-  int err = ::posix_spawn(&pid, argv[0].c_str(), &actions.fa, nullptr, args.data(), envp.data());
-  ::close(fds[1]);
-  if (err != 0) {
-    ::close(fds[0]);
-    throw std::runtime_error("cannot run " + argv[0] + ": " + std::strerror(err));
-  }
-  std::string pending;
-  char buf[8192];
-  for (;;) {
-    ssize_t got = ::read(fds[0], buf, sizeof buf);
-    if (got < 0 && errno == EINTR) continue;
-    if (got <= 0) break;
-    output.append(buf, static_cast<size_t>(got));
-    pending.append(buf, static_cast<size_t>(got));
-    size_t nl;
-    while ((nl = pending.find('\n')) != std::string::npos) {
-      std::string line = pending.substr(0, nl);
-      if (!line.empty() && line.back() == '\r') line.pop_back();
-      pending.erase(0, nl + 1);
-      if (on_line) on_line(line);
-    }
-  }
+// The child's side of the fork: async-signal-safe calls only, everything
+// it needs built before the fork. Any failure reports errno on status_fd.
+[[noreturn]] void exec_child(const char* path, char* const* args, char* const* envp, const char* cwd, int out_fd,
+                             int status_fd, pid_t parent) {
+  auto fail = [status_fd]() { child_failed(status_fd); };
+  ::setpgid(0, 0);
+  // The signal comes when the thread that forked exits, not the process.
+  // A pool worker lives until it has reaped its child, so this holds.
+  if (::prctl(PR_SET_PDEATHSIG, SIGKILL) != 0) fail();
+  if (::getppid() != parent) ::_exit(127);
+
+  struct sigaction fallback;
+  std::memset(&fallback, 0, sizeof fallback);
+  fallback.sa_handler = SIG_DFL;
+  ::sigaction(SIGINT, &fallback, nullptr);
+  ::sigaction(SIGTERM, &fallback, nullptr);
+  sigset_t none;
+  sigemptyset(&none);
+  ::sigprocmask(SIG_SETMASK, &none, nullptr);
+
+  // dup2 onto itself would keep close-on-exec, so the pipe is moved above 2 first.
+  if (out_fd < 3 && (out_fd = ::fcntl(out_fd, F_DUPFD_CLOEXEC, 3)) < 0) fail();
+  const int null_fd = ::open("/dev/null", O_RDONLY);
+  if (null_fd < 0 || ::dup2(null_fd, 0) < 0 || ::dup2(out_fd, 1) < 0 || ::dup2(out_fd, 2) < 0) fail();
+  if (cwd && ::chdir(cwd) != 0) fail();
+  ::execve(path, args, envp);
+  child_failed(status_fd);
+}
+
+void close_pair(int fds[2]) {
   ::close(fds[0]);
-  if (!pending.empty() && on_line) on_line(pending);
-  int status = 0;
-  while (::waitpid(pid, &status, 0) < 0)
-    if (errno != EINTR) throw std::runtime_error("waitpid for " + argv[0] + ": " + std::strerror(errno));
+  ::close(fds[1]);
+}
+
+// Exit status of a reaped child: 128 + signal when it was killed.
+int exit_status(int status) {
   if (WIFEXITED(status)) return WEXITSTATUS(status);
   if (WIFSIGNALED(status)) return 128 + WTERMSIG(status);
   return -1;
+}
+
+// Starts argv[0] (a full path) in a process group of its own, with stdin
+// from /dev/null and stdout and stderr into one pipe, in `cwd` when given;
+// reads the pipe to its end line by line and reaps the leader. The pipe
+// ends only when every process of the group that holds it has closed it.
+// A caught signal ends the group only when `interruptible`.
+int spawn_and_read(std::vector<std::string> argv, const std::string& cwd, std::vector<std::string> env,
+                   const std::function<void(const std::string&)>& on_line, std::string& output,
+                   bool interruptible) {
+  auto args = c_strings(argv);
+  auto envp = c_strings(env);
+  const pid_t parent = ::getpid();
+
+  // Close-on-exec: a child started by another worker must not hold this
+  // pipe's write end, or this reader would wait for that child too.
+  int out[2], status[2];
+  if (::pipe2(out, O_CLOEXEC) != 0) throw std::runtime_error(std::string("pipe2: ") + std::strerror(errno));
+  if (::pipe2(status, O_CLOEXEC) != 0) {
+    const int error = errno;
+    close_pair(out);
+    throw std::runtime_error(std::string("pipe2: ") + std::strerror(error));
+  }
+  int slot = -1;
+  try {
+    if (interruptible) slot = reserve_group_slot();
+  } catch (...) {
+    close_pair(out);
+    close_pair(status);
+    throw;
+  }
+  const pid_t pid = ::fork();
+  if (pid == 0) exec_child(argv[0].c_str(), args.data(), envp.data(), cwd.empty() ? nullptr : cwd.c_str(), out[1],
+                           status[1], parent);
+  if (pid < 0) {
+    const int error = errno;
+    close_pair(out);
+    close_pair(status);
+    if (slot >= 0) release_group_slot(slot);
+    throw std::runtime_error("fork for " + argv[0] + ": " + std::strerror(error));
+  }
+  ::close(out[1]);
+  ::close(status[1]);
+  // Both sides set the group, so it exists whichever runs first.
+  ::setpgid(pid, pid);
+  if (slot >= 0) hold_group(slot, pid);
+
+  auto reap = [&]() {
+    // Wait without reaping, then free the slot: until the leader is reaped
+    // its id cannot be reused, so the handler never signals a stranger.
+    siginfo_t info;
+    while (::waitid(P_PID, static_cast<id_t>(pid), &info, WEXITED | WNOWAIT) != 0 && errno == EINTR) {
+    }
+    if (slot >= 0) release_group_slot(slot);
+    int wait_status = 0;
+    while (::waitpid(pid, &wait_status, 0) < 0)
+      if (errno != EINTR) throw std::runtime_error("waitpid for " + argv[0] + ": " + std::strerror(errno));
+    return exit_status(wait_status);
+  };
+
+  int exec_error = 0;
+  ssize_t got_status;
+  while ((got_status = ::read(status[0], &exec_error, sizeof exec_error)) < 0 && errno == EINTR) {
+  }
+  ::close(status[0]);
+  if (got_status > 0) {
+    ::close(out[0]);
+    reap();
+    throw std::runtime_error("cannot run " + argv[0] + ": " + std::strerror(exec_error));
+  }
+
+  try {
+    std::string pending;
+    char buf[8192];
+    for (;;) {
+      ssize_t got = ::read(out[0], buf, sizeof buf);
+      if (got < 0 && errno == EINTR) continue;
+      if (got <= 0) break;
+      output.append(buf, static_cast<size_t>(got));
+      pending.append(buf, static_cast<size_t>(got));
+      size_t nl;
+      while ((nl = pending.find('\n')) != std::string::npos) {
+        std::string line = pending.substr(0, nl);
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        pending.erase(0, nl + 1);
+        if (on_line) on_line(line);
+      }
+    }
+    if (!pending.empty() && on_line) on_line(pending);
+  } catch (...) {
+    ::kill(-pid, SIGKILL);
+    ::close(out[0]);
+    reap();
+    throw;
+  }
+  ::close(out[0]);
+  return reap();
 }
 
 void write_file(const fs::path& path, const std::string& text) {
@@ -136,7 +229,9 @@ CommandRun run_command(const std::vector<std::string>& argv) {
   std::vector<std::string> args = argv;
   args[0] = find_program(argv[0]);
   CommandRun run;
-  run.exit_code = spawn_and_read(args, "", environment({}), nullptr, run.output);
+  // Not ended by a caught signal: `ngspice -v` is short, and run_points
+  // needs the version to count the points it keeps.
+  run.exit_code = spawn_and_read(args, "", environment({}), nullptr, run.output, false);
   return run;
 }
 
@@ -153,6 +248,7 @@ std::vector<DeckRun> run_decks(const std::vector<Deck>& decks, int workers, cons
   const std::vector<std::string> env = environment({"OMP_NUM_THREADS=1"});
 
   std::vector<DeckRun> runs(decks.size());
+  std::vector<char> started(decks.size(), 0);
   std::atomic<size_t> next{0};
   std::atomic<bool> stop{false};
   std::mutex line_mutex, error_mutex;
@@ -161,9 +257,10 @@ std::vector<DeckRun> run_decks(const std::vector<Deck>& decks, int workers, cons
   auto work = [&](int w) {
     try {
       fs::path dir = fs::absolute(fs::path(runs_dir) / ("w" + std::to_string(w)));
-      while (!stop) {
+      while (!stop && !interrupt_signal()) {
         const size_t i = next++;
         if (i >= decks.size()) break;
+        started[i] = 1;
         fs::remove_all(dir);
         fs::create_directories(dir);
         write_file(dir / ".spiceinit", spiceinit_text);
@@ -174,7 +271,10 @@ std::vector<DeckRun> run_decks(const std::vector<Deck>& decks, int workers, cons
           on_line(i, line);
         };
         runs[i].exit_code = spawn_and_read({stdbuf_path, "-oL", ngspice_path, "-b", decks[i].name}, dir.string(),
-                                           env, forward, runs[i].log);
+                                           env, forward, runs[i].log, true);
+        // Only a deck ended by the handler's SIGTERM counts as interrupted;
+        // one that ended of its own accord keeps its exit status and log.
+        runs[i].interrupted = interrupt_signal() != 0 && runs[i].exit_code == 128 + SIGTERM;
       }
     } catch (...) {
       std::lock_guard<std::mutex> lock(error_mutex);
@@ -188,6 +288,8 @@ std::vector<DeckRun> run_decks(const std::vector<Deck>& decks, int workers, cons
   for (size_t w = 1; w <= count; ++w) threads.emplace_back(work, static_cast<int>(w));
   for (auto& t : threads) t.join();
   if (error) std::rethrow_exception(error);
+  for (size_t i = 0; i < runs.size(); ++i)
+    if (!started[i]) runs[i].interrupted = true;
   return runs;
 }
 

@@ -3,7 +3,11 @@
 // runs in a fraction of a second.
 #include <gtest/gtest.h>
 
+#include <signal.h>
+#include <sys/prctl.h>
 #include <sys/stat.h>
+#include <sys/wait.h>
+#include <unistd.h>
 
 #include <algorithm>
 #include <cmath>
@@ -13,6 +17,7 @@
 #include <sstream>
 
 #include "jobs/cache.h"
+#include "jobs/interrupt.h"
 #include "jobs/point_runner.h"
 #include "jobs/pool.h"
 #include "jobs/sha256.h"
@@ -250,6 +255,12 @@ TEST(Cache, StoresAndLoadsBitEqual) {
   EXPECT_EQ(obra::test::slurp(b.work() / "cache" / key / "stanza.sp"), "echo @obra begin p1\n");
   EXPECT_THROW(cache.store(key, "", {{"bad", std::nan("")}}), std::invalid_argument);
   EXPECT_THROW(cache.load("../x", log), std::invalid_argument);
+  cache.remove(key);
+  EXPECT_FALSE(cache.load(key, log));
+  EXPECT_FALSE(fs::exists(b.work() / "cache" / key));
+  cache.remove(key);
+  EXPECT_THROW(cache.remove("../x"), std::invalid_argument);
+  EXPECT_EQ(log.str(), "");
 }
 
 // ---- pool
@@ -324,7 +335,7 @@ TEST(RunPoints, SecondRunIsAllCacheHitsAndRunsNoDeck) {
     EXPECT_EQ(second[i].values, first[i].values);
     EXPECT_EQ(second[i].key, first[i].key);
   }
-  EXPECT_EQ(b.progress.str(), "[run] 3/3 points, 0 failed\n");
+  EXPECT_EQ(b.progress.str(), "[run] 3/3 points and sweeps, 0 failed, 3 from the cache\n");
 }
 
 TEST(RunPoints, DamagedEntryReRunsExactlyThatPoint) {
@@ -396,7 +407,10 @@ TEST(RunPoints, FailedMeasureFailsOnlyItsPointAndKeepsTheLog) {
   ASSERT_TRUE(fs::is_regular_file(log));
   EXPECT_NE(obra::test::slurp(log).find("@obra begin slow"), std::string::npos);
   EXPECT_TRUE(fs::is_regular_file(b.work() / "failed" / "rc.1.sp"));
-  EXPECT_EQ(b.progress.str(), "[run] 1/3 points, 0 failed\n[run] 2/3 points, 1 failed\n[run] 3/3 points, 1 failed\n");
+  EXPECT_EQ(b.progress.str(),
+            "[run] 1/3 points and sweeps, 0 failed, 0 from the cache\n"
+            "[run] 2/3 points and sweeps, 1 failed, 0 from the cache\n"
+            "[run] 3/3 points and sweeps, 1 failed, 0 from the cache\n");
   // A failed point is never cached: the next run runs it alone.
   b.forget_decks_run();
   auto again = run_points({g}, b.options(1));
@@ -445,4 +459,244 @@ TEST(RunPoints, BadOptionsAndGroupsThrow) {
   EXPECT_THROW(run_points({b.group("rc", kThree), b.group("rc", kThree)}, b.options()), std::invalid_argument);
   EXPECT_THROW(run_points({b.group("rc", {kThree[0], kThree[0]})}, b.options()), std::invalid_argument);
   EXPECT_THROW(run_points({b.group("a/b", kThree)}, b.options()), std::invalid_argument);
+}
+
+// ---- the stand-in ngspice: kills, early stores, old failed decks
+
+namespace {
+
+fs::path standin_dir(const Bench& b) {
+  fs::path dir = b.root() / "standin";
+  fs::create_directories(dir);
+  return dir;
+}
+
+// Points p1..pn for the stand-in, each with one measure; `lines` go into
+// the head, where the stand-in reads its *standin commands.
+DeckGroup standin_group(const Bench& b, const std::string& name, size_t n, const std::string& lines = "") {
+  DeckGroup g;
+  g.name = name;
+  g.head = "* stand-in deck\n*standin record " + standin_dir(b).string() + "\n" + lines;
+  g.tail = "quit\n.end\n";
+  g.deck_dir = b.decks().string();
+  for (size_t i = 1; i <= n; ++i) {
+    const std::string id = "p" + std::to_string(i);
+    g.points.push_back({id,
+                        "echo @obra begin " + id + "\necho @obra " + id + " tpd " + std::to_string(i) +
+                            "e-12\necho @obra end " + id + "\n",
+                        {"tpd"}});
+  }
+  return g;
+}
+
+RunOptions standin_options(const Bench& b) {
+  RunOptions o = b.options(1);
+  o.ngspice = (b.decks() / "standin_ngspice").string();
+  return o;
+}
+
+size_t cache_entries(const Bench& b) {
+  size_t n = 0;
+  std::error_code ec;
+  for (const auto& e : fs::directory_iterator(b.work() / "cache", ec)) {
+    const std::string name = e.path().filename().string();
+    n += name.size() == 64 && name.find_first_not_of("0123456789abcdef") == std::string::npos;
+  }
+  return n;
+}
+
+// Polls every 10 ms, at most `polls` times.
+bool poll_until(const std::function<bool()>& done, int polls = 1000) {
+  for (int i = 0; i < polls; ++i) {
+    if (done()) return true;
+    ::usleep(10000);
+  }
+  return done();
+}
+
+// run_points in a child process under an InterruptGuard, the stand-in
+// stopping after `hang_after` points. The child's exit status: 128 + the
+// signal when Interrupted came with `kept` points kept, else 2 to 4.
+pid_t run_in_child(const std::vector<DeckGroup>& groups, const RunOptions& options, size_t hang_after, size_t kept) {
+  const pid_t pid = ::fork();
+  if (pid != 0) return pid;
+  int status = 3;
+  try {
+    ::setenv("STANDIN_HANG_AFTER", std::to_string(hang_after).c_str(), 1);
+    InterruptGuard guard;
+    run_points(groups, options);
+    status = 2;
+  } catch (const Interrupted& e) {
+    status = e.kept() == kept ? 128 + e.signal() : 4;
+  } catch (...) {
+  }
+  ::_exit(status);
+}
+
+// The stand-in's process id once it is hanging, else 0.
+pid_t hanging_standin(const Bench& b) {
+  const fs::path file = standin_dir(b) / "pid";
+  if (!fs::is_regular_file(file)) return 0;
+  const std::string text = obra::test::slurp(file);
+  return !text.empty() && text.back() == '\n' ? static_cast<pid_t>(std::stol(text)) : 0;
+}
+
+bool group_gone(pid_t group) { return ::kill(-group, 0) != 0 && errno == ESRCH; }
+
+// The child's wait status once it has ended; a child still running after
+// the polls is killed, and -1 returned.
+int reap(pid_t child, int polls = 500) {
+  int status = 0;
+  if (poll_until([&] { return ::waitpid(child, &status, WNOHANG) == child; }, polls)) return status;
+  ::kill(child, SIGKILL);
+  ::waitpid(child, &status, 0);
+  return -1;
+}
+
+}  // namespace
+
+TEST(Interrupt, SigtermKeepsEveryEndedPointAndEndsTheGroup) {
+  Bench b;
+  const size_t n = 6, k = 4;
+  auto g = standin_group(b, "g", n);
+  const pid_t child = run_in_child({g}, standin_options(b), k, k);
+  ASSERT_GT(child, 0);
+  if (!poll_until([&] { return cache_entries(b) == k && hanging_standin(b) != 0; })) {
+    reap(child, 0);
+    FAIL() << "the cache never held " << k << " entries with the stand-in hanging";
+  }
+  const pid_t group = hanging_standin(b);
+  ASSERT_EQ(::kill(child, SIGTERM), 0);
+  const int status = reap(child);
+  ASSERT_TRUE(status != -1 && WIFEXITED(status)) << status;
+  EXPECT_EQ(WEXITSTATUS(status), 128 + SIGTERM);
+  EXPECT_EQ(cache_entries(b), k);
+  EXPECT_FALSE(fs::exists(b.work() / "failed"));
+  EXPECT_TRUE(poll_until([&] { return group_gone(group); }, 100));
+
+  // The rerun simulates only the points the kill cut off.
+  fs::remove(standin_dir(b) / "decks");
+  b.progress.str("");
+  auto rs = run_points({g}, standin_options(b));
+  EXPECT_EQ(count_of(obra::test::slurp(standin_dir(b) / "decks"), "echo @obra begin"), n - k);
+  for (size_t i = 0; i < n; ++i) {
+    EXPECT_EQ(rs[i].failure, "") << rs[i].id;
+    EXPECT_EQ(rs[i].from_cache, i < k) << rs[i].id;
+    EXPECT_EQ(rs[i].values.at("tpd"), (i + 1) * 1e-12) << rs[i].id;
+  }
+  EXPECT_EQ(b.progress.str(),
+            "[run] 4/6 points and sweeps, 0 failed, 4 from the cache\n"
+            "[run] 5/6 points and sweeps, 0 failed, 4 from the cache\n"
+            "[run] 6/6 points and sweeps, 0 failed, 4 from the cache\n");
+}
+
+TEST(Interrupt, KilledRunTakesItsNgspiceGroupAlong) {
+  Bench b;
+  const size_t n = 5, k = 2;
+  // The orphaned stand-in comes to this process, which reaps it, so a
+  // zombie cannot pass for a live group.
+  struct Subreaper {
+    Subreaper() { EXPECT_EQ(::prctl(PR_SET_CHILD_SUBREAPER, 1), 0); }
+    ~Subreaper() { ::prctl(PR_SET_CHILD_SUBREAPER, 0); }
+  } subreaper;
+  const pid_t child = run_in_child({standin_group(b, "g", n)}, standin_options(b), k, k);
+  ASSERT_GT(child, 0);
+  if (!poll_until([&] { return cache_entries(b) == k && hanging_standin(b) != 0; })) {
+    reap(child, 0);
+    FAIL() << "the cache never held " << k << " entries with the stand-in hanging";
+  }
+  const pid_t group = hanging_standin(b);
+  ASSERT_EQ(::kill(child, SIGKILL), 0);
+  const int status = reap(child);
+  EXPECT_TRUE(WIFSIGNALED(status) && WTERMSIG(status) == SIGKILL);
+  int standin_status = 0;
+  EXPECT_TRUE(poll_until([&] { return ::waitpid(group, &standin_status, WNOHANG) == group; }, 500));
+  EXPECT_TRUE(WIFSIGNALED(standin_status) && WTERMSIG(standin_status) == SIGKILL);
+  EXPECT_TRUE(group_gone(group));
+  EXPECT_EQ(cache_entries(b), k);
+}
+
+TEST(Interrupt, GuardKeepsTheFirstSignalStartsNoDeckAndRestoresTheHandlers) {
+  Bench b;
+  struct sigaction before_int, before_term, after_int, after_term;
+  ::sigaction(SIGINT, nullptr, &before_int);
+  ::sigaction(SIGTERM, nullptr, &before_term);
+  {
+    InterruptGuard guard;
+    EXPECT_EQ(interrupt_signal(), 0);
+    ::raise(SIGINT);
+    ::raise(SIGTERM);
+    EXPECT_EQ(interrupt_signal(), SIGINT);
+    std::string what;
+    try {
+      run_points({standin_group(b, "g", 3)}, standin_options(b));
+      ADD_FAILURE() << "run_points returned";
+    } catch (const Interrupted& e) {
+      EXPECT_EQ(e.signal(), SIGINT);
+      EXPECT_EQ(e.kept(), 0u);
+      EXPECT_EQ(e.total(), 3u);
+      what = e.what();
+    }
+    EXPECT_EQ(what, "interrupted by SIGINT; 0 of 3 points kept in the cache");
+    EXPECT_FALSE(fs::exists(standin_dir(b) / "decks"));
+    EXPECT_FALSE(fs::exists(b.work() / "failed"));
+  }
+  EXPECT_EQ(interrupt_signal(), 0);
+  ::sigaction(SIGINT, nullptr, &after_int);
+  ::sigaction(SIGTERM, nullptr, &after_term);
+  EXPECT_EQ(after_int.sa_handler, before_int.sa_handler);
+  EXPECT_EQ(after_term.sa_handler, before_term.sa_handler);
+  EXPECT_EQ(signal_name(SIGTERM), "SIGTERM");
+  EXPECT_EQ(signal_name(SIGHUP), "signal " + std::to_string(SIGHUP));
+}
+
+TEST(RunPoints, PointStoredEarlyLeavesTheCacheWhenItsDeckFails) {
+  Bench b;
+  // The stand-in exits 1 only once the cache holds all three points.
+  auto g = standin_group(b, "g", 3, "*standin exit 1\n*standin await-cache " + (b.work() / "cache").string() + " 3\n");
+  auto rs = run_points({g}, standin_options(b));
+  for (const auto& r : rs) {
+    EXPECT_NE(r.failure, "") << r.id;
+    EXPECT_TRUE(r.values.empty()) << r.id;
+  }
+  EXPECT_NE(obra::test::slurp(b.work() / "failed" / "g.1.sp.log").find("the cache holds 3 entries"), std::string::npos);
+  EXPECT_EQ(cache_entries(b), 0u);
+  EXPECT_EQ(count_of(b.progress.str(), "\n"), 4u) << b.progress.str();
+  EXPECT_NE(b.progress.str().find("[run] 3/3 points and sweeps, 3 failed, 0 from the cache\n"), std::string::npos);
+}
+
+TEST(RunPoints, OldFailedDeckGoesOnceEveryPointItNamesHoldsAValue) {
+  Bench b;
+  auto once = standin_group(b, "once", 2, "*standin fail-once " + (b.root() / "failed_once").string() + "\n");
+  auto always = standin_group(b, "always", 1, "*standin exit 1\n");
+  run_points({once, always}, standin_options(b));
+  const fs::path failed = b.work() / "failed";
+  ASSERT_TRUE(fs::is_regular_file(failed / "once.1.sp"));
+  ASSERT_TRUE(fs::is_regular_file(failed / "once.1.sp.log"));
+  ASSERT_TRUE(fs::is_regular_file(failed / "always.1.sp"));
+  // An older split's deck of p2 alone, and a deck of a point outside the group.
+  spit(failed / "once.2.sp", "* old\necho \"@obra begin p2\"\n");
+  spit(failed / "once.2.sp.log", "old log\n");
+  spit(failed / "once.3.sp", "* verify's\necho \"@obra begin p2\"\necho \"@obra begin centre\"\n");
+
+  auto again = run_points({once, always}, standin_options(b));
+  EXPECT_EQ(again[0].failure, "");
+  EXPECT_EQ(again[1].failure, "");
+  EXPECT_NE(again[2].failure, "");
+  EXPECT_FALSE(fs::exists(failed / "once.1.sp"));
+  EXPECT_FALSE(fs::exists(failed / "once.1.sp.log"));
+  EXPECT_FALSE(fs::exists(failed / "once.2.sp"));
+  EXPECT_FALSE(fs::exists(failed / "once.2.sp.log"));
+  EXPECT_TRUE(fs::exists(failed / "once.3.sp"));
+  EXPECT_TRUE(fs::is_regular_file(failed / "always.1.sp"));
+  EXPECT_TRUE(fs::is_regular_file(failed / "always.1.sp.log"));
+}
+
+TEST(Pool, ProgramThatCannotStartIsAnError) {
+  Bench b;
+  spit(b.root() / "bad_interpreter", "#!/no/such/shell\n");
+  fs::permissions(b.root() / "bad_interpreter", fs::perms::owner_all);
+  std::string e = error_of([&] { run_command({(b.root() / "bad_interpreter").string()}); });
+  EXPECT_NE(e.find("cannot run"), std::string::npos) << e;
+  EXPECT_NE(e.find("bad_interpreter"), std::string::npos) << e;
 }
