@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "jobs/interrupt.h"
 #include "jobs/work_lock.h"
 #include "liberty/parser.h"
 #include "liberty/query.h"
@@ -140,7 +141,14 @@ int cmd_run(const std::vector<std::string>& args) {
   s.work = work;
   s.templates_dir = templates;
   s.progress = &std::cerr;
-  steps::Results r = steps::run_plan(p, s);
+  jobs::InterruptGuard interrupts;
+  steps::Results r;
+  try {
+    r = steps::run_plan(p, s);
+  } catch (const jobs::Interrupted& e) {
+    std::cerr << "run: " << e.what() << ", run obra run again for the rest\n";
+    return 128 + e.signal();
+  }
   r.write(work + "/results/" + p.view, p.corner.name);
   steps::record(work, "run", p.view, p.corner.name, joined(steps::work_outputs(work, "plan", p.view, p.corner.name), files_in(templates)),
                 steps::work_outputs(work, "run", p.view, p.corner.name));
@@ -231,7 +239,14 @@ int cmd_verify(const std::vector<std::string>& args) {
   for (const auto& a : args)
     if (a != "--dense") cmd += " " + a;
   s.command = cmd;
-  auto o = steps::verify_dense(p, r, s);
+  jobs::InterruptGuard interrupts;
+  steps::VerifyOutcome o;
+  try {
+    o = steps::verify_dense(p, r, s);
+  } catch (const jobs::Interrupted& e) {
+    std::cerr << "verify: " << e.what() << ", run obra verify again for the rest\n";
+    return 128 + e.signal();
+  }
   std::vector<std::string> read = joined(steps::work_outputs(work, "plan", p.view, p.corner.name), steps::work_outputs(work, "run", p.view, p.corner.name));
   for (const auto& f : written.outputs) read.push_back(f.path);
   steps::record(work, "verify", p.view, p.corner.name, read,

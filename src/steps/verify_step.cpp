@@ -174,6 +174,7 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   o.spiceinit_text = spiceinit;
   o.aliases = {{pdk_root(), "$PDK_ROOT"}, {o.work_dir, "$WORK"}, {templates, "$TEMPLATES"}};
   o.progress = s.progress;
+  o.label = "verify";
   auto runs = groups.empty() ? std::vector<jobs::PointResult>{} : jobs::run_points(groups, o);
   std::map<std::pair<std::string, std::string>, const jobs::PointResult*> by_id;
   for (const auto& r : runs) by_id[{r.group, r.id}] = &r;
