@@ -711,7 +711,10 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - A point is stored as its end line arrives. ngspice runs in a process
        group of its own, ended on SIGINT and SIGTERM and killed with
        ``run`` (``PR_SET_PDEATHSIG``).
-     - @KILL@
+     - ``Interrupt.SigtermKeepsEveryEndedPointAndEndsTheGroup`` (6 points,
+       the stand-in ngspice hangs after 4: 4 entries kept, the rerun runs
+       2), ``Interrupt.KilledRunTakesItsNgspiceGroupAlong``,
+       ``RunPoints.PointStoredEarlyLeavesTheCacheWhenItsDeckFails
      - covered
    * - U2
      - Two ``obra run`` on one work folder shared ``runs/w1``; the results
@@ -723,7 +726,7 @@ fix is built and the row gives the reason. Test names are GoogleTest
        entries of points that now pass are removed.
      - ``WorkLock.ASecondHolderFailsAtOnceNamingTheFirst``,
        ``Cli.ASecondCommandOnAHeldFolderFailsAtOnceAndChangesNothing``,
-       @FAILED@
+       ``RunPoints.OldFailedDeckGoesOnceEveryPointItNamesHoldsAValue
      - covered
    * - U3
      - ``obra plan --budget 3`` over a budget-10 fit, then ``obra write``,

@@ -1,6 +1,9 @@
 #include "jobs/cache.h"
 
+#include <signal.h>
 #include <unistd.h>
+
+#include <cerrno>
 
 #include <algorithm>
 #include <atomic>
@@ -365,6 +368,26 @@ void Cache::remove(const std::string& key) const {
   std::error_code ec;
   fs::remove_all(fs::path(root_) / key, ec);
   if (ec) throw std::runtime_error("cache: cannot remove entry " + key + " under " + root_ + ": " + ec.message());
+}
+
+size_t Cache::remove_leftovers() const {
+  size_t removed = 0;
+  std::error_code ec;
+  if (!fs::is_directory(root_, ec)) return 0;
+  for (const auto& e : fs::directory_iterator(root_)) {
+    // .tmp.<key>.<pid>.<count>
+    const std::string name = e.path().filename().string();
+    if (name.rfind(".tmp.", 0) != 0) continue;
+    const size_t last = name.rfind('.'), pid_at = last == std::string::npos ? last : name.rfind('.', last - 1);
+    if (pid_at == std::string::npos || pid_at < 5) continue;
+    const std::string pid_text = name.substr(pid_at + 1, last - pid_at - 1);
+    if (pid_text.empty() || pid_text.find_first_not_of("0123456789") != std::string::npos) continue;
+    const pid_t pid = pid_t(std::stol(pid_text));
+    if (pid == ::getpid() || ::kill(pid, 0) == 0 || errno != ESRCH) continue;
+    fs::remove_all(e.path());
+    ++removed;
+  }
+  return removed;
 }
 
 }  // namespace obra::jobs

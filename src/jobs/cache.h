@@ -78,6 +78,10 @@ class Cache {
   // entry already in place is kept: its key says it holds the same values.
   void store(const std::string& key, const std::string& stanza, const std::map<std::string, double>& values) const;
 
+  // Removes the temporary folders of stores whose process no longer runs
+  // (a run killed by SIGKILL in the middle of one); returns how many.
+  size_t remove_leftovers() const;
+
   // Removes the entry of `key` when there is one. A point is stored as its
   // end line arrives, and its deck can still fail it afterwards.
   void remove(const std::string& key) const;

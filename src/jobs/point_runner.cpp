@@ -130,6 +130,7 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
   const std::string version = ngspice_version(options.ngspice);
   const fs::path work(options.work_dir);
   Cache cache((work / "cache").string());
+  cache.remove_leftovers();
   std::ostream& log = options.progress ? *options.progress : std::cerr;
 
   // Keys and cache hits. Each input file is hashed once for the whole run.

@@ -240,6 +240,25 @@ TEST(PointKey, AliasesReplaceWholePathStartsOnly) {
 
 // ---- cache
 
+TEST(Cache, LeftoversOfADeadStoreGoAndALiveOnesStay) {
+  Bench b;
+  Cache cache((b.work() / "cache").string());
+  pid_t child = ::fork();
+  if (child == 0) _exit(0);
+  ASSERT_GT(child, 0);
+  int status = 0;
+  ASSERT_EQ(::waitpid(child, &status, 0), child);
+  const std::string key = sha256_hex("left over");
+  const fs::path dead = b.work() / "cache" / (".tmp." + key + "." + std::to_string(child) + ".0");
+  const fs::path live = b.work() / "cache" / (".tmp." + key + "." + std::to_string(::getpid()) + ".0");
+  const fs::path odd = b.work() / "cache" / ".tmp.no-pid";
+  for (const auto& d : {dead, live, odd}) fs::create_directories(d);
+  EXPECT_EQ(cache.remove_leftovers(), 1u);
+  EXPECT_FALSE(fs::exists(dead));
+  EXPECT_TRUE(fs::exists(live));
+  EXPECT_TRUE(fs::exists(odd));
+}
+
 TEST(Cache, StoresAndLoadsBitEqual) {
   Bench b;
   Cache cache((b.work() / "cache").string());
