@@ -89,6 +89,7 @@ lib: bin/obra
 	rm -f $(MERGED) $(WORK)/verify.status
 	$(MAKE) --no-print-directory model
 	./bin/obra verify --dense -j $(JOBS) --pending signoff/pending --work $(WORK); echo $$? > $(WORK)/verify.status
+	@test -f $(WORK)/reports/verify_$(VIEW)_$(CORNER_NAME).md || { echo "make lib: obra verify stopped before it wrote its report and cells.list (see above)"; exit 1; }
 	@mkdir -p reports
 	cp $(WORK)/reports/verify_$(VIEW)_$(CORNER_NAME).md reports/
 	$(MAKE) --no-print-directory merge

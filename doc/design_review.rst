@@ -6,8 +6,8 @@ since: the first review's rounds in design-review.md of the shared folder
 (O, L and B, the surrogate probe P, the second look S and the first project
 review R), the second review of the plan (V), the smaller notes of the first
 round (X), cases found while building (N), the review of the landed work
-(W), the review of its repairs (Q) and two walkthroughs as a new user
-would run the commands (U). Severity is high where a wrong number or model could ship or a gate
+(W), the review of its repairs (Q), two walkthroughs as a new user
+would run the commands (U) and the review of their repairs (R11). Severity is high where a wrong number or model could ship or a gate
 could pass wrongly, medium where a run fails loudly, costs time or lacks a
 check that a later step would still make, and low for documents and layout.
 
@@ -783,8 +783,9 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - medium
      - verify writes its report under ``<work>/reports/``; ``make lib``
        copies it to ``reports/``.
-     - ``make lib`` in CI (its copy fails when verify wrote no report
-       there); no unit test, as it needs a dense run
+     - ``make lib`` in CI, whose copy fails when verify wrote no report;
+       verify removes its old report and ``cells.list`` before it starts
+       (R11-1). No unit test, as it needs a dense run.
      - covered
    * - U9
      - ``obra query --load -0.01`` printed a delay before refusing, and a
@@ -797,7 +798,7 @@ fix is built and the row gives the reason. Test names are GoogleTest
        ``Query.JustPastEachEndOfEachAxisIsNoAnswer``,
        ``Query.NegativeOrZeroSlewOrLoadIsRefusedWithoutALibrary``,
        ``Query.MissingOrUnknownLibraryUnitIsRefusedNamingIt``,
-       ``Query.CommandLineAnswersInNsAndRefusesExtrapolation
+       ``Query.CommandLineAnswersInNsAndRefusesExtrapolation``
      - covered
    * - U10
      - A garbled number in the kit's ``cell_fall`` index_1 was accepted, as
@@ -809,4 +810,105 @@ fix is built and the row gives the reason. Test names are GoogleTest
        ``KitGrid.UnorderedOrNonPositiveAxisNamesTheTable``,
        ``KitGrid.EachTableOffTheGridOfCellRiseIsRefusedNamingBoth``,
        ``KitGrid.BothTablesOfAConstraintShareOneGrid``
+     - covered
+   * - U11
+     - A run killed after a point's end line keeps that point's value even
+       where its deck would have failed later of its own accord (an error
+       after the last end line, or a non-zero exit); the same holds when a
+       worker stops on an error of its own, such as a full disk.
+     - low
+     - None: the plan stores each point as its end line arrives, so that a
+       killed run keeps what finished. The point's own measures are whole
+       and checked when it is stored; a deck that fails in a later run
+       still fails its points there.
+     - ``RunPoints.PointStoredEarlyLeavesTheCacheWhenItsDeckFails`` (the
+       case without a kill)
+     - open
+   * - R11-1
+     - A verify that stopped before it wrote (a garbled pending list, an
+       interrupt) left write's ``cells.list`` and an older report, so
+       ``make lib`` merged an unverified cell and copied the old report.
+     - medium
+     - verify removes ``cells.list``, its report and its manifest before
+       it reads anything else; ``make lib`` stops when verify wrote no
+       report.
+     - ``make lib`` in CI; a run by hand with a garbled pending list on a
+       copy of the work folder
+     - covered
+   * - R11-2
+     - query read index_1 as the slew whatever the template said; a
+       library whose template names the load first gave 0.077 ns where
+       OpenSTA gives 0.258 ns.
+     - medium
+     - query reads the table's ``lu_table_template`` and its
+       ``variable_1``/``variable_2``, and refuses other variables or a
+       missing template.
+     - ``Query.ATemplateThatNamesTheLoadFirstIsReadByItsVariables``,
+       ``Query.ATableWithoutItsTemplateOrOverOtherVariablesIsRefused``
+     - covered
+   * - R11-3
+     - query's default is the merged library, which only ``make merge``
+       builds, so an installed obra could not query what it wrote.
+     - medium
+     - ``--lib`` also takes the folder write wrote (``header.lib`` and
+       ``cells/<cell>.lib``).
+     - ``Cli.QueryReadsTheFolderWriteWrote``; the CI step "installed obra
+       outside the checkout"
+     - covered
+   * - R11-4
+     - verify read ``constraint.sp`` and the written constraint tables only
+       after the dense runs.
+     - medium
+     - The constraint trials are built (and run) before the dense runs.
+     - ``make lib`` in CI (the latch's trials before its dense runs)
+     - covered
+   * - R11-5
+     - verify in a copied work folder checks and rewrites the original's
+       library, whose lock it does not hold.
+     - low
+     - verify prints the library it checks before anything else. A library
+       may lie anywhere, so it is not refused.
+     - none
+     - open
+   * - R11-6
+     - A row taken out of a manifest left its file unchecked, and the
+       netlists plan writes were in no manifest.
+     - low
+     - Every file a step leaves must be in its manifest; ``netlists/`` is
+       plan's.
+     - ``Provenance.AFileTheManifestDoesNotHoldIsRefused``
+     - covered
+   * - R11-7
+     - The report's commit came from the folder verify ran in, which may be
+       another project's repository.
+     - low
+     - The commit is read from the checkout that built the binary
+       (``bin/..``), else "unknown".
+     - the CI report's run line
+     - covered
+   * - R11-8
+     - Review rows U1, U2 and U9 had place-holders or broken markup.
+     - low
+     - Filled in.
+     - this table
+     - covered
+   * - R11-9
+     - query exited 2 on a bad option, where errors exit 1 and 3 means off
+       the grid.
+     - low
+     - query's option errors exit 1.
+     - a run by hand (``--load abc``)
+     - covered
+   * - R11-10
+     - The CI step that installs obra left its two scratch folders.
+     - low
+     - Removed when the step ends.
+     - .ci/run
+     - covered
+   * - R11-11
+     - A second Ctrl-C sent SIGTERM again, so an ngspice that outlives
+       SIGTERM held the run.
+     - low
+     - A second signal sends SIGKILL to every group.
+     - ``Interrupt.ASecondSignalKillsANgspiceThatOutlivesSigterm``
      - covered

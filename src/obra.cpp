@@ -103,6 +103,7 @@ int cmd_plan(const std::vector<std::string>& args) {
   jobs::WorkLock lock(req.work, command_line("plan", args));
   std::string dir = req.work + "/plan";
   fs::remove_all(dir);
+  fs::remove_all(req.work + "/netlists/" + p.view);
   p.write(dir);
   steps::record(req.work, "plan", p.view, p.corner.name,
                 {vm["cells"].as<std::string>(), p.corner.lib_path, p.corner.spice_path, p.corner.lef_path, p.corner.models_path},
@@ -239,6 +240,7 @@ int cmd_verify(const std::vector<std::string>& args) {
   for (const auto& a : args)
     if (a != "--dense") cmd += " " + a;
   s.command = cmd;
+  fs::remove(steps::manifest_path(work, "verify", p.view, p.corner.name));
   jobs::InterruptGuard interrupts;
   steps::VerifyOutcome o;
   try {
@@ -257,7 +259,7 @@ int cmd_verify(const std::vector<std::string>& args) {
 int cmd_query(const std::vector<std::string>& args) {
   po::options_description opts("obra query");
   opts.add_options()("lib", po::value<std::string>()->default_value("lib/plain/tt_025C_1v80/obra_sky130_fd_sc_hd__tt_025C_1v80.lib"),
-                     "the written library")("cell", po::value<std::string>()->required(), "cell (the prefix sky130_fd_sc_hd__ is added)")(
+                     "a merged library, or the folder obra write wrote (header.lib and cells/)")("cell", po::value<std::string>()->required(), "cell (the prefix sky130_fd_sc_hd__ is added)")(
       "arc", po::value<std::string>()->required(), "related_pin->output, e.g. A->Y")("when", po::value<std::string>()->default_value(""),
                                                                                       "the timing group's when")(
       "edge", po::value<std::string>()->required(), "the output's edge: rise or fall")("slew", po::value<double>()->required(),
@@ -284,7 +286,20 @@ int cmd_query(const std::vector<std::string>& args) {
   q.slew = vm["slew"].as<double>();
   q.load = vm["load"].as<double>();
   liberty::check_query(q);
-  liberty::Group lib = liberty::parse_file(vm["lib"].as<std::string>());
+  const std::string path = vm["lib"].as<std::string>();
+  liberty::Group lib;
+  if (fs::is_directory(path)) {
+    // The folder write wrote: its header and the one cell's file.
+    lib = liberty::parse_file(path + "/header.lib");
+    const std::string cell_path = path + "/cells/" + q.cell + ".lib";
+    if (!fs::exists(cell_path)) throw std::runtime_error(path + " holds no written cell " + q.cell + " (" + cell_path + ")");
+    liberty::Group cell = liberty::parse_file(cell_path);
+    if (cell.type == "cell") lib.groups.push_back(cell);
+    else
+      for (const auto* c : cell.children("cell")) lib.groups.push_back(*c);
+  } else {
+    lib = liberty::parse_file(path);
+  }
   liberty::Answer a = liberty::query(lib, q);
   const std::string asked = q.cell + " " + arc + (q.when.empty() ? "" : " when " + q.when);
   std::cout.precision(10);
@@ -343,8 +358,9 @@ int main(int argc, char** argv) {
     std::cerr << "obra: unknown command '" << cmd << "'\n" << kUsage;
     return 2;
   } catch (const po::error& e) {
+    // query keeps 3 for an answer off the grid, so its option errors are errors like any other.
     std::cerr << "obra " << cmd << ": " << e.what() << "\n";
-    return 2;
+    return cmd == "query" ? 1 : 2;
   } catch (const std::exception& e) {
     std::cerr << "obra " << cmd << ": error: " << e.what() << "\n";
     return 1;

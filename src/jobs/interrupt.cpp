@@ -16,16 +16,19 @@ static_assert(std::atomic<pid_t>::is_always_lock_free, "the signal handler needs
 constexpr pid_t kReserved = -1;  // a slot taken before its fork
 
 std::atomic<int> caught{0};
+std::atomic<int> signals{0};
 std::atomic<pid_t> groups[kGroupSlots];
 
-// Async-signal-safe only: atomics and kill.
+// Async-signal-safe only: atomics and kill. A second signal kills outright,
+// for an ngspice that does not end on SIGTERM.
 void on_signal(int signal) {
   const int saved_errno = errno;
   int none = 0;
   caught.compare_exchange_strong(none, signal);
+  const int kill_with = ++signals > 1 ? SIGKILL : SIGTERM;
   for (auto& group : groups) {
     const pid_t pgid = group.load();
-    if (pgid > 0) ::kill(-pgid, SIGTERM);
+    if (pgid > 0) ::kill(-pgid, kill_with);
   }
   errno = saved_errno;
 }
@@ -34,13 +37,14 @@ void on_signal(int signal) {
 
 Interrupted::Interrupted(int signal, size_t kept, size_t total)
     : std::runtime_error("interrupted by " + signal_name(signal) + "; " + std::to_string(kept) + " of " +
-                         std::to_string(total) + " points kept in the cache"),
+                         std::to_string(total) + " points and sweeps kept in the cache"),
       signal_(signal),
       kept_(kept),
       total_(total) {}
 
 InterruptGuard::InterruptGuard() {
   caught = 0;
+  signals = 0;
   struct sigaction action;
   std::memset(&action, 0, sizeof action);
   action.sa_handler = on_signal;
@@ -54,6 +58,7 @@ InterruptGuard::~InterruptGuard() {
   ::sigaction(SIGINT, &old_int_, nullptr);
   ::sigaction(SIGTERM, &old_term_, nullptr);
   caught = 0;
+  signals = 0;
 }
 
 int interrupt_signal() { return caught.load(); }

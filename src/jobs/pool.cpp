@@ -272,9 +272,11 @@ std::vector<DeckRun> run_decks(const std::vector<Deck>& decks, int workers, cons
         };
         runs[i].exit_code = spawn_and_read({stdbuf_path, "-oL", ngspice_path, "-b", decks[i].name}, dir.string(),
                                            env, forward, runs[i].log, true);
-        // Only a deck ended by the handler's SIGTERM counts as interrupted;
-        // one that ended of its own accord keeps its exit status and log.
-        runs[i].interrupted = interrupt_signal() != 0 && runs[i].exit_code == 128 + SIGTERM;
+        // Only a deck ended by the handler's SIGTERM (SIGKILL on a second
+        // signal) counts as interrupted; one that ended of its own accord
+        // keeps its exit status and log.
+        runs[i].interrupted =
+            interrupt_signal() != 0 && (runs[i].exit_code == 128 + SIGTERM || runs[i].exit_code == 128 + SIGKILL);
       }
     } catch (...) {
       std::lock_guard<std::mutex> lock(error_mutex);

@@ -64,6 +64,37 @@ double snap(double x, const std::vector<double>& axis) {
   return x;
 }
 
+// A table read by its template's variables: index_1 is the input slew
+// unless the template names the load first, as Liberty allows.
+struct SlewLoadTable {
+  Table table;
+  bool load_first = false;
+
+  Table::Lookup lookup(double slew, double load) const {
+    if (!load_first) return table.lookup(snap(slew, table.index_1), snap(load, table.index_2));
+    Table::Lookup l = table.lookup(snap(load, table.index_1), snap(slew, table.index_2));
+    std::swap(l.distance_1, l.distance_2);
+    return l;
+  }
+};
+
+SlewLoadTable slew_load_table(const Group& lib, const Group& g) {
+  const std::string what = g.where() + ": " + g.type;
+  if (g.args.empty()) throw std::runtime_error(what + " names no lu_table_template");
+  const Group* tmpl = lib.child("lu_table_template", g.args[0]);
+  if (!tmpl) throw std::runtime_error(what + ": the library has no lu_table_template " + g.args[0]);
+  const std::string v1 = tmpl->simple("variable_1").value_or("");
+  const std::string v2 = tmpl->simple("variable_2").value_or("");
+  SlewLoadTable t{table_from_group(g), false};
+  if (v1 == "input_net_transition" && v2 == "total_output_net_capacitance") return t;
+  if (v1 == "total_output_net_capacitance" && v2 == "input_net_transition") {
+    t.load_first = true;
+    return t;
+  }
+  throw std::runtime_error(tmpl->where() + ": lu_table_template " + g.args[0] + " is over " + (v1.empty() ? "-" : v1) + " and " +
+                           (v2.empty() ? "-" : v2) + ", not input_net_transition and total_output_net_capacitance");
+}
+
 }  // namespace
 
 void check_query(const Query& q) {
@@ -101,16 +132,16 @@ Answer query(const Group& lib, const Query& q) {
   auto table = [&](const std::string& type) {
     auto groups = timing->children(type);
     if (groups.size() != 1) throw std::runtime_error(q.cell + " " + q.related_pin + "->" + q.output + " has no single " + type);
-    return table_from_group(*groups[0]);
+    return slew_load_table(lib, *groups[0]);
   };
 
   // Lookup in library units
   Answer a;
-  const Table delay = table("cell_" + q.edge);
-  const Table transition = table(q.edge + "_transition");
+  const SlewLoadTable delay = table("cell_" + q.edge);
+  const SlewLoadTable transition = table(q.edge + "_transition");
   const double slew = q.slew / scale.time_ns, load = q.load / scale.cap_pf;
-  const Table::Lookup d = delay.lookup(snap(slew, delay.index_1), snap(load, delay.index_2));
-  const Table::Lookup t = transition.lookup(snap(slew, transition.index_1), snap(load, transition.index_2));
+  const Table::Lookup d = delay.lookup(slew, load);
+  const Table::Lookup t = transition.lookup(slew, load);
 
   const bool out_1 = d.distance_1 > 0 || t.distance_1 > 0;
   const bool out_2 = d.distance_2 > 0 || t.distance_2 > 0;

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <filesystem>
+#include <set>
 #include <stdexcept>
 
 #include "jobs/sha256.h"
@@ -58,7 +59,11 @@ std::string manifest_path(const std::string& work, const std::string& step, cons
 
 std::vector<std::string> work_outputs(const std::string& work, const std::string& step, const std::string& view,
                                       const std::string& corner) {
-  if (step == "plan") return files_under(fs::path(work) / "plan", "", "plan.manifest");
+  if (step == "plan") {
+    auto files = files_under(fs::path(work) / "plan", "", "plan.manifest");
+    for (const auto& f : files_under(fs::path(work) / "netlists", "", "")) files.push_back(f);
+    return files;
+  }
   if (step == "run") {
     // The points table first: messages name a step's first output.
     auto files = files_under(fs::path(work) / "results" / view, corner + ".", corner + ".manifest");
@@ -128,11 +133,24 @@ Manifest check(const std::string& work, const std::string& step, const std::stri
     if (jobs::sha256_file(file) != f.sha256)
       throw std::runtime_error(f.path + " was changed after obra " + step + " wrote it: " + again);
   }
+  // A file the step leaves that its manifest does not hold was put there
+  // since, or its row was taken out.
+  std::set<std::string> recorded;
+  for (const auto& f : m.outputs) recorded.insert(f.path);
+  std::vector<std::string> now = work_outputs(work, step, view, corner);
+  if (step == "write" && !m.library.empty()) now = files_under(fs::path(m.library), "cells/", "");
+  for (const auto& f : now) {
+    std::string path = recorded_path(work, f);
+    if (!recorded.count(path)) throw std::runtime_error(path + " is not in the manifest of obra " + step + ": " + again);
+  }
+
   const std::string& first = m.outputs.front().path;
   for (const auto& f : m.inputs) {
     std::string file = on_disk(work, f.path);
     if (!fs::exists(file)) throw std::runtime_error(f.path + ", read by obra " + step + ", is missing: " + again);
-    if (jobs::sha256_file(file) != f.sha256) throw std::runtime_error(first + " is older than " + f.path + ": " + again);
+    if (jobs::sha256_file(file) == f.sha256) continue;
+    const bool planned = f.path.rfind("plan/", 0) == 0 || f.path.rfind("netlists/", 0) == 0;
+    throw std::runtime_error(first + " is older than " + (planned ? "the plan (" + f.path + ")" : f.path) + ": " + again);
   }
   return m;
 }

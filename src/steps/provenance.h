@@ -26,7 +26,7 @@ struct Manifest {
 // verify/... under the work folder.
 std::string manifest_path(const std::string& work, const std::string& step, const std::string& view, const std::string& corner);
 
-// Every file a step leaves in the work folder: plan/ whole; results/<view>/
+// Every file a step leaves in the work folder: plan/ and netlists/ whole; results/<view>/
 // and its subfolders, the files of this corner; the fit table; verify's
 // dense table. Write's files lie in the library and are named by write.
 std::vector<std::string> work_outputs(const std::string& work, const std::string& step, const std::string& view,
@@ -37,8 +37,9 @@ void record(const std::string& work, const std::string& step, const std::string&
             const std::vector<std::string>& inputs, const std::vector<std::string>& outputs, const std::string& library = "");
 
 // A step's manifest, or an error naming the step that makes it. Every
-// recorded output must be on disk as the step wrote it, and every recorded
-// input as the step read it; the first that is not throws, naming the file
+// recorded output must be on disk as the step wrote it, every file the step
+// leaves must be recorded, and every recorded input must be as the step
+// read it; the first that is not throws, naming the file
 // and the step to run again ("results/plain/tt_025C_1v80.tsv is older than
 // plan/points.tsv: run obra run").
 Manifest check(const std::string& work, const std::string& step, const std::string& view, const std::string& corner);

@@ -12,6 +12,7 @@
 #include <set>
 
 #include "jobs/point_runner.h"
+#include "jobs/pool.h"
 #include "liberty/parser.h"
 #include "liberty/table.h"
 #include "plan/decks.h"
@@ -39,18 +40,32 @@ std::string read_text(const std::string& path) {
   return std::string((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
 }
 
-// The commit of the checkout, for the report's run line.
+// The commit of the checkout that built this binary (bin/..), for the
+// report's run line; not of the folder verify runs in, which may be another
+// project's repository.
 std::string head_commit() {
-  FILE* p = popen("git rev-parse --short HEAD 2>/dev/null", "r");
-  if (!p) return "unknown (no git)";
-  char buf[64] = {0};
-  std::string s = fgets(buf, sizeof buf, p) ? buf : "";
-  int rc = pclose(p);
-  while (!s.empty() && (s.back() == '\n' || s.back() == ' ')) s.pop_back();
-  if (rc != 0 || s.empty()) return "unknown (not a git checkout)";
+  std::error_code ec;
+  fs::path exe = fs::read_symlink("/proc/self/exe", ec);
+  if (ec) return "unknown (no binary path)";
+  const std::string root = fs::weakly_canonical(exe.parent_path() / "..").string();
+  auto git = [&](std::vector<std::string> args, std::string& out) {
+    args.insert(args.begin(), {"git", "-C", root});
+    try {
+      jobs::CommandRun r = jobs::run_command(args);
+      out = r.output;
+      while (!out.empty() && (out.back() == '\n' || out.back() == ' ')) out.pop_back();
+      return r.exit_code;
+    } catch (const std::exception&) {
+      return -1;
+    }
+  };
+  std::string top, commit, ignored;
+  if (git({"rev-parse", "--show-toplevel"}, top) != 0 || fs::weakly_canonical(top, ec).string() != root)
+    return "unknown (obra was not built in a git checkout)";
+  if (git({"rev-parse", "--short", "HEAD"}, commit) != 0 || commit.empty()) return "unknown (no commit)";
   // A run on a changed work tree says so: its figures are not the commit's alone.
-  int dirty = std::system("git diff --quiet HEAD -- . ':(exclude)reports' ':(exclude)samples' ':(exclude)tests/study' 2>/dev/null");
-  return dirty == 0 ? s : s + " with uncommitted changes";
+  int dirty = git({"diff", "--quiet", "HEAD", "--", ".", ":(exclude)reports", ":(exclude)samples", ":(exclude)tests/study"}, ignored);
+  return dirty == 0 ? commit : commit + " with uncommitted changes";
 }
 
 // The timing group of `arc` in a cell group: same output pin, related_pin and when.
@@ -81,13 +96,18 @@ const liberty::Group* kit_timing_group(const liberty::Group& cell, const Arc& ar
 }  // namespace
 
 VerifyOutcome verify_dense(const Plan& plan, const Results& results, const VerifySettings& s) {
-  auto t0 = std::chrono::steady_clock::now();
   std::ostream& out = s.out ? *s.out : std::cout;
   const Corner& c = plan.corner;
   auto u = units::LibraryUnits::from_header(c.time_unit, c.cap_scale, c.cap_unit, c.voltage_unit);
   if (s.lib_dir.empty()) throw std::runtime_error("verify: no library folder given");
   const std::string& lib_dir = s.lib_dir;
   std::string templates = fs::absolute(s.templates_dir).string();
+  const std::string report_path = s.report.empty() ? s.work + "/" + verify::report_path(plan.view, c.name) : s.report;
+
+  // A verify that stops early leaves no list or report for make to merge.
+  fs::remove(lib_dir + "/cells.list");
+  fs::remove(report_path);
+  out << "verify: the library obra write wrote, " << lib_dir << "\n";
 
   // Every input before the first simulation.
   std::vector<verify::PendingRow> pending;
@@ -175,6 +195,14 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   o.aliases = {{pdk_root(), "$PDK_ROOT"}, {o.work_dir, "$WORK"}, {templates, "$TEMPLATES"}};
   o.progress = s.progress;
   o.label = "verify";
+
+  // The latch's constraints, one trial each side of each written table;
+  // first, so their template and tables are read before any simulation.
+  std::vector<std::string> written_names;
+  for (const auto& w : written) written_names.push_back(w.cell);
+  ConstraintVerify constraints = verify_constraints(plan, written_names, lib_dir, kit_lib, o, templates);
+
+  auto t0 = std::chrono::steady_clock::now();
   auto runs = groups.empty() ? std::vector<jobs::PointResult>{} : jobs::run_points(groups, o);
   std::map<std::pair<std::string, std::string>, const jobs::PointResult*> by_id;
   for (const auto& r : runs) by_id[{r.group, r.id}] = &r;
@@ -236,10 +264,6 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   dense.write(s.work + "/verify/" + plan.view + "/" + c.name + ".tsv");
 
   auto verdicts = verify::cell_verdicts(written, checks, missing, bound);
-  // The latch's constraints: one trial each side of each written table.
-  std::vector<std::string> written_names;
-  for (const auto& w : written) written_names.push_back(w.cell);
-  ConstraintVerify constraints = verify_constraints(plan, written_names, lib_dir, kit_lib, o, templates);
   for (auto& v : verdicts) {
     auto f = constraints.failed.find(v.cell);
     if (f == constraints.failed.end()) continue;
@@ -289,7 +313,6 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
 
   auto tables = verify::summarise(checks, bound);
   verify::RunInfo run{verify::utc_date(std::time(nullptr)), head_commit(), s.command, plan.view, c.name};
-  std::string report_path = s.report.empty() ? s.work + "/" + verify::report_path(plan.view, c.name) : s.report;
   if (fs::path(report_path).has_parent_path()) fs::create_directories(fs::path(report_path).parent_path());
   {
     std::ofstream r(report_path);

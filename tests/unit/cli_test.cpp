@@ -65,7 +65,7 @@ TEST(Cli, ANewPlanMakesFitAndWriteRefuseNamingRun) {
   for (const char* step : {"fit --work w", "write -o lib --work w"}) {
     Outcome o = run_obra(d, step);
     EXPECT_EQ(o.status, 1) << step;
-    EXPECT_NE(o.output.find("results/plain/tt_025C_1v80.tsv is older than plan/"), std::string::npos) << o.output;
+    EXPECT_NE(o.output.find("results/plain/tt_025C_1v80.tsv is older than the plan (plan/"), std::string::npos) << o.output;
     EXPECT_NE(o.output.find(": run obra run"), std::string::npos) << o.output;
   }
   EXPECT_FALSE(fs::exists(d / "lib"));
@@ -147,4 +147,17 @@ TEST(Cli, VerifyReadsThePendingListBeforeItSimulates) {
   EXPECT_EQ(o.status, 1);
   EXPECT_NE(o.output.find("no-such-pending"), std::string::npos) << o.output;
   EXPECT_EQ(o.output.find("[run]"), std::string::npos) << o.output;
+}
+
+TEST(Cli, QueryReadsTheFolderWriteWrote) {
+  const std::string lib = "--lib lib/plain/tt_025C_1v80 --arc 'A->Y' --edge rise ";
+  Outcome in = run_obra(base(), "query " + lib + "--cell lpflow_clkinvkapwr_2 --slew 0.1 --load 0.01");
+  EXPECT_EQ(in.status, 0) << in.output;
+  EXPECT_NE(in.output.find("cell_rise "), std::string::npos) << in.output;
+  Outcome off = run_obra(base(), "query " + lib + "--cell lpflow_clkinvkapwr_2 --slew 9 --load 0.01");
+  EXPECT_EQ(off.status, 3) << off.output;
+  EXPECT_EQ(off.output.find("cell_rise "), std::string::npos) << off.output;
+  Outcome none = run_obra(base(), "query " + lib + "--cell lpflow_isobufsrc_4 --slew 0.1 --load 0.01");
+  EXPECT_EQ(none.status, 1);
+  EXPECT_NE(none.output.find("holds no written cell sky130_fd_sc_hd__lpflow_isobufsrc_4"), std::string::npos) << none.output;
 }

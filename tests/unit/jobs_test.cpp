@@ -609,6 +609,30 @@ TEST(Interrupt, SigtermKeepsEveryEndedPointAndEndsTheGroup) {
             "[run] 6/6 points and sweeps, 0 failed, 4 from the cache\n");
 }
 
+TEST(Interrupt, ASecondSignalKillsANgspiceThatOutlivesSigterm) {
+  Bench b;
+  const size_t n = 4, k = 2;
+  ::setenv("STANDIN_IGNORE_TERM", "1", 1);
+  const pid_t child = run_in_child({standin_group(b, "g", n)}, standin_options(b), k, k);
+  ::unsetenv("STANDIN_IGNORE_TERM");
+  ASSERT_GT(child, 0);
+  if (!poll_until([&] { return cache_entries(b) == k && hanging_standin(b) != 0; })) {
+    reap(child, 0);
+    FAIL() << "the cache never held " << k << " entries with the stand-in hanging";
+  }
+  const pid_t group = hanging_standin(b);
+  ASSERT_EQ(::kill(child, SIGTERM), 0);
+  int status = 0;
+  EXPECT_FALSE(poll_until([&] { return ::waitpid(child, &status, WNOHANG) == child; }, 20)) << "SIGTERM alone ended the hang";
+  ASSERT_EQ(::kill(child, SIGINT), 0);
+  status = reap(child);
+  ASSERT_TRUE(status != -1 && WIFEXITED(status)) << status;
+  EXPECT_EQ(WEXITSTATUS(status), 128 + SIGTERM);  // the first signal is the one reported
+  EXPECT_TRUE(poll_until([&] { return group_gone(group); }, 100));
+  EXPECT_EQ(cache_entries(b), k);
+  EXPECT_FALSE(fs::exists(b.work() / "failed"));
+}
+
 TEST(Interrupt, KilledRunTakesItsNgspiceGroupAlong) {
   Bench b;
   const size_t n = 5, k = 2;
@@ -656,7 +680,7 @@ TEST(Interrupt, GuardKeepsTheFirstSignalStartsNoDeckAndRestoresTheHandlers) {
       EXPECT_EQ(e.total(), 3u);
       what = e.what();
     }
-    EXPECT_EQ(what, "interrupted by SIGINT; 0 of 3 points kept in the cache");
+    EXPECT_EQ(what, "interrupted by SIGINT; 0 of 3 points and sweeps kept in the cache");
     EXPECT_FALSE(fs::exists(standin_dir(b) / "decks"));
     EXPECT_FALSE(fs::exists(b.work() / "failed"));
   }

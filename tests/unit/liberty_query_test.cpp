@@ -170,3 +170,47 @@ TEST(Query, MissingCellPinGroupOrBadEdgeFails) {
   q.load = 0.0323;
   EXPECT_NEAR(query(lib, q).delay, 0.040, 1e-12);
 }
+
+// The same tables written load first, as a template may order them: each
+// index and value row transposed, so STA reads the same numbers.
+TEST(Query, ATemplateThatNamesTheLoadFirstIsReadByItsVariables) {
+  std::string text = obra::test::slurp(kNsPf);
+  auto replace = [&](const std::string& from, const std::string& to) {
+    size_t at = 0, count = 0;
+    while ((at = text.find(from, at)) != std::string::npos) {
+      text.replace(at, from.size(), to);
+      at += to.size();
+      ++count;
+    }
+    return count;
+  };
+  ASSERT_EQ(replace("variable_1 : input_net_transition ;\n    variable_2 : total_output_net_capacitance ;",
+                    "variable_1 : total_output_net_capacitance ;\n    variable_2 : input_net_transition ;"),
+            1u);
+  ASSERT_EQ(replace("index_1 (\"0.043, 0.2, 0.4\") ;\n          index_2 (\"0.01, 0.0323, 0.0539\") ;",
+                    "index_1 (\"0.01, 0.0323, 0.0539\") ;\n          index_2 (\"0.043, 0.2, 0.4\") ;"),
+            4u);
+  ASSERT_EQ(replace("\"0.020, 0.031, 0.060\", \"0.027, 0.040, 0.071\", \"0.041, 0.058, 0.095\"",
+                    "\"0.020, 0.027, 0.041\", \"0.031, 0.040, 0.058\", \"0.060, 0.071, 0.095\""),
+            1u);
+  ASSERT_EQ(replace("\"0.012, 0.025, 0.061\", \"0.018, 0.030, 0.066\", \"0.030, 0.041, 0.078\"",
+                    "\"0.012, 0.018, 0.030\", \"0.025, 0.030, 0.041\", \"0.061, 0.066, 0.078\""),
+            1u);
+  const Group transposed = parse_text(text, kNsPf);
+  const Answer rise = query(transposed, at(0.25, 0.03878));
+  EXPECT_NEAR(rise.delay, 0.05425, 1e-12);
+  EXPECT_NEAR(rise.transition, 0.043625, 1e-12);
+  // Just past the slew axis is reported on the slew, though it is index_2 here.
+  const Answer past = query(transposed, at(0.41, 0.03));
+  EXPECT_TRUE(past.extrapolated);
+  EXPECT_NEAR(past.slew_past, 0.01, 1e-12);
+  EXPECT_EQ(past.load_past, 0.0);
+}
+
+TEST(Query, ATableWithoutItsTemplateOrOverOtherVariablesIsRefused) {
+  const Group other = edited(kNsPf, "variable_2 : total_output_net_capacitance", "variable_2 : related_out_total_output_net_capacitance");
+  EXPECT_NE(error_of(other, at(0.2, 0.02)).find("not input_net_transition and total_output_net_capacitance"), std::string::npos)
+      << error_of(other, at(0.2, 0.02));
+  const Group none = edited(kNsPf, "lu_table_template (t)", "lu_table_template (u)");
+  EXPECT_NE(error_of(none, at(0.2, 0.02)).find("no lu_table_template t"), std::string::npos) << error_of(none, at(0.2, 0.02));
+}

@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <sstream>
 
 #include "jobs/work_lock.h"
 #include "steps/provenance.h"
@@ -72,11 +73,11 @@ TEST(Provenance, ANewPlanMakesRunStaleAndTheEarliestStepIsNamed) {
   put(w / "plan" / "points.tsv", "arc\tpoint\nA->Y\tp2\n");
   record(w.string(), "plan", "plain", "tt", {(w / "kit.lib").string()}, work_outputs(w.string(), "plan", "plain", "tt"));
   std::string e = error_of([&] { check_before(w.string(), "write", "plain", "tt"); });
-  EXPECT_EQ(e, "results/plain/tt.tsv is older than plan/points.tsv: run obra run");
+  EXPECT_EQ(e, "results/plain/tt.tsv is older than the plan (plan/points.tsv): run obra run");
   // The fit, one step on, is stale too; with run done again, it is the one named.
   record(w.string(), "run", "plain", "tt", work_outputs(w.string(), "plan", "plain", "tt"), work_outputs(w.string(), "run", "plain", "tt"));
   e = error_of([&] { check_before(w.string(), "write", "plain", "tt"); });
-  EXPECT_EQ(e, "fit/plain/tt.tsv is older than plan/points.tsv: run obra fit");
+  EXPECT_EQ(e, "fit/plain/tt.tsv is older than the plan (plan/points.tsv): run obra fit");
 }
 
 TEST(Provenance, AChangedKitFileMakesThePlanStale) {
@@ -142,4 +143,22 @@ TEST(TemplatesDir, TheCheckoutLayoutThenTheInstalledOneElseBothNamed) {
   EXPECT_NE(e.find("bare/templates"), std::string::npos) << e;
   EXPECT_NE(e.find("bare/share/obra/templates"), std::string::npos) << e;
   EXPECT_NE(e.find("give --templates"), std::string::npos) << e;
+}
+
+TEST(Provenance, AFileTheManifestDoesNotHoldIsRefused) {
+  fs::path w = chain("unlisted");
+  // A row taken out of the run's manifest by hand.
+  fs::path m = w / "results" / "plain" / "tt.manifest";
+  std::string text = obra::test::slurp(m), kept;
+  std::istringstream lines(text);
+  for (std::string line; std::getline(lines, line);)
+    if (line.find("tt.iv/s1.tsv") == std::string::npos) kept += line + "\n";
+  put(m, kept);
+  EXPECT_EQ(error_of([&] { check(w.string(), "run", "plain", "tt"); }),
+            "results/plain/tt.iv/s1.tsv is not in the manifest of obra run: run obra run");
+  // A netlist plan did not write.
+  fs::path n = chain("netlist");
+  put(n / "netlists" / "plain" / "extra.spice", ".subckt extra a b\n.ends\n");
+  EXPECT_EQ(error_of([&] { check(n.string(), "plan", "plain", "tt"); }),
+            "netlists/plain/extra.spice is not in the manifest of obra plan: run obra plan");
 }

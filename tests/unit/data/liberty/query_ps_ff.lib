@@ -1,6 +1,10 @@
 library (query_ps_ff) {
   time_unit : "1ps" ;
   capacitive_load_unit (1, ff) ;
+  lu_table_template (t) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+  }
   cell (sky130_fd_sc_hd__q1) {
     pin (A) { direction : input ; }
     pin (B) { direction : input ; }

@@ -163,8 +163,9 @@ at once and names the holder's command and process id.
   `build/obra/verify/`, and `build/obra/reports/verify_plain_tt_025C_1v80.md`
   (unseen errors per table, the median against the kit's tables, the
   simulation count per arc), with histograms of the error against the kit
-  per arc class and kind (delay, transition). It reads every input before
-  the first simulation. A left-out cell makes it exit 1, unless
+  per arc class and kind (delay, transition). It first removes its old
+  report and `cells.list`, so a verify that stops early leaves none for the
+  merge, and it reads every input before the first simulation. A left-out cell makes it exit 1, unless
   `--pending` names a pending list that holds the cell's row
   `obra-plain:liberty:<cell>/tt/present` with its measured error; a listed
   cell must have no row.
@@ -174,13 +175,17 @@ at once and names the holder's command and process id.
   does not leaves the cell out), and the report sets them beside the kit's.
 
 - `query` reads cell_<edge> and <edge>_transition from the written library
-  as STA does (bilinear in the written table). `--slew` is in ns and
+  as STA does (bilinear in the written table, its axes taken from the
+  table's `lu_table_template`). `--lib` is a merged library or the folder
+  `write` wrote (`--lib lib/plain/tt_025C_1v80`, its `header.lib` and the
+  cell's file under `cells/`). `--slew` is in ns and
   `--load` in pF whatever the library's units; the library's `time_unit`
   and `capacitive_load_unit` convert them, and a slew or load that is not
   above zero is refused. A slew or load outside the written grid prints no
   number, only the axis and distance, and exits 3: no answer outside the
   characterised range (the seed *Cell characterization data*, "Common
-  Characterization Pitfalls", pitfall 1). Errors exit 1.
+  Characterization Pitfalls", pitfall 1). Errors, a bad option among them,
+  exit 1.
 - `plan` reads the index of all four tables of each arc (both tables of a
   constraint) and refuses a disagreement or an axis that is garbled or not
   increasing, naming the kit file, the cell, the timing group and the table.
