@@ -912,3 +912,12 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - A second signal sends SIGKILL to every group.
      - ``Interrupt.ASecondSignalKillsANgspiceThatOutlivesSigterm``
      - covered
+   * - U12
+     - Once verify read a pending list only by ``--pending``, signoff's run
+       of each fault command on the clean tree failed: the clean library
+       leaves isobufsrc_4 out, and nothing excused it.
+     - medium
+     - The fault commands pass ``--pending signoff/pending``, as ``make
+       lib`` does; the faulted copies still exit 1 for want of a row.
+     - signoff's faults check in CI
+     - covered
