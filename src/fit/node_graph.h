@@ -43,6 +43,7 @@ struct GraphForm {
     GridTable table;
     std::vector<int> gates;  // node index (or kInput) of each gate axis, in the table's order
     int node = 0;            // the node it drives (its last axis)
+    int source = -1;         // a branch between two nodes: the node its current leaves (also the last of gates); -1 for a rail
   };
   // A node's theta: no constant capacitance, only what its capacitance tables give.
   static constexpr int kTablesOnly = -2;

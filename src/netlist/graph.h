@@ -37,12 +37,14 @@ struct GraphBranch {
   std::vector<std::string> gates;    // switching gate nets, 1 or 2, from the rail side: the table's axes before the node
   std::map<std::string, bool> held;  // gate nets at a static level (ports, or nets they set), held there by the sweep
   std::vector<std::string> devices;  // device names, in netlist order
+  std::string source;                // a branch between two nodes: the other node, also the last of gates; "" for a rail
 };
 
 struct GraphNode {
   std::string net;
   bool on_path = false;  // on the longest simple path from the related pin to the output
   std::string driver;    // on the path: the net before it (the related pin for the first); "" off the path
+  bool stack = false;    // an inner net of a series stack that switches with the related pin
 };
 
 struct NodeGraph {

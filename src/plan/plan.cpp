@@ -423,17 +423,18 @@ void Plan::write(const std::string& dir) const {
     constraints_t.add({c.id(), c.cell, c.pin, c.related_pin, c.timing_type, c.data_pin, c.output, c.enable_high ? "1" : "0",
                        join_numbers(c.kit_index_1), c.kit_index_2.empty() ? "-" : join_numbers(c.kit_index_2)});
   auto table_rows = [&](const std::vector<BranchTable>& tables) {
-    Tsv t({"arc", "table", "edges", "node", "gates", "held", "devices", "subckt", "netlist", "ports", "vlow", "vhigh", "vstep", "count"});
+    Tsv t({"arc", "table", "edges", "node", "gates", "source", "held", "devices", "subckt", "netlist", "ports", "vlow", "vhigh", "vstep", "count"});
     for (const auto& b : tables)
-      t.add({b.arc, b.id, b.edges, b.node, join_words(b.gates), side_text(b.held), join_words(b.devices), b.subckt,
+      t.add({b.arc, b.id, b.edges, b.node, join_words(b.gates), dash(b.source), side_text(b.held), join_words(b.devices), b.subckt,
              relative_to(b.netlist, dir), join_words(b.ports), format_number(b.vlow), format_number(b.vhigh), format_number(b.vstep),
              std::to_string(b.count)});
     return t;
   };
   Tsv branches_t = table_rows(branches), capacitances_t = table_rows(capacitances);
-  Tsv nodes_t({"arc", "node", "on_path", "driver", "preset_rise", "preset_fall"});
+  Tsv nodes_t({"arc", "node", "on_path", "driver", "preset_rise", "preset_fall", "stack"});
   for (const auto& n : graph_nodes)
-    nodes_t.add({n.arc, n.net, n.on_path ? "1" : "0", n.driver.empty() ? "-" : n.driver, n.preset_rise ? "1" : "0", n.preset_fall ? "1" : "0"});
+    nodes_t.add({n.arc, n.net, n.on_path ? "1" : "0", n.driver.empty() ? "-" : n.driver, n.preset_rise ? "1" : "0", n.preset_fall ? "1" : "0",
+                 n.stack ? "1" : "0"});
   Tsv points_t({"arc", "point", "i", "j", "index_1", "index_2", "role"});
   for (const auto& p : points)
     points_t.add({p.arc, p.id, std::to_string(p.i), std::to_string(p.j), format_number(p.index_1), format_number(p.index_2), p.role});
@@ -654,6 +655,7 @@ Plan Plan::read(const std::string& dir) {
       b.edges = br_t.at(r, "edges");
       b.node = br_t.at(r, "node");
       b.gates = split_words(br_t.at(r, "gates"));
+      b.source = br_t.at(r, "source") == "-" ? "" : br_t.at(r, "source");
       b.held = parse_side(br_t.at(r, "held"));
       b.devices = split_words(br_t.at(r, "devices"));
       b.subckt = br_t.at(r, "subckt");
@@ -665,6 +667,8 @@ Plan Plan::read(const std::string& dir) {
       b.count = int(br_t.number(r, "count"));
       if (b.gates.empty() || b.gates.size() > 2)
         throw std::runtime_error(br_t.path() + ":" + std::to_string(r.line) + ": a table has one or two gates besides its node");
+      if (!b.source.empty() && b.source != b.gates.back())
+        throw std::runtime_error(br_t.path() + ":" + std::to_string(r.line) + ": source " + b.source + " is not the table's last gate axis");
       if (b.edges != "rise" && b.edges != "fall" && b.edges != "rise fall")
         throw std::runtime_error(br_t.path() + ":" + std::to_string(r.line) + ": edges '" + b.edges + "' is none of rise, fall, rise fall");
       p.arc(b.arc);  // must exist
@@ -682,6 +686,7 @@ Plan Plan::read(const std::string& dir) {
     n.driver = gn_t.at(r, "driver") == "-" ? "" : gn_t.at(r, "driver");
     n.preset_rise = flag(gn_t, r, "preset_rise");
     n.preset_fall = flag(gn_t, r, "preset_fall");
+    n.stack = flag(gn_t, r, "stack");
     p.arc(n.arc);  // must exist
     p.graph_nodes.push_back(n);
   }

@@ -90,7 +90,7 @@ struct BranchTable {
   std::string id;       // b1, b2, ...
   std::string edges;    // the output edges whose graph uses it: "rise", "fall" or "rise fall"
   std::string node;
-  std::vector<std::string> gates;    // 1 or 2 switching gate nets
+  std::vector<std::string> gates;    // 1 or 2 switching gate nets, the source last where there is one
   std::map<std::string, bool> held;  // gate nets at a static level (ports, or inner nets the statics set), held by the sweep
   std::vector<std::string> devices;  // the kit netlist's device names
   std::string subckt;                // its devices alone, in `netlist`
@@ -98,6 +98,7 @@ struct BranchTable {
   std::vector<std::string> ports;
   double vlow = 0, vhigh = 0, vstep = 0;
   int count = 0;        // sweep points per axis
+  std::string source;                // a series branch between two nodes: the node it draws from (the last of gates); "" for a rail
   int dims() const { return int(gates.size()) + 1; }
 };
 // A node of an arc's node graph.
@@ -106,6 +107,7 @@ struct GraphNodeInfo {
   bool on_path = false;
   std::string driver;   // on the path: the net before it
   bool preset_rise = false, preset_fall = false;  // level before the measured edge of each output edge
+  bool stack = false;   // an inner net of a series stack that switches with the related pin
 };
 struct PinCap {
   std::string cell, pin, output;
