@@ -38,7 +38,14 @@ GridTable::Stencil GridTable::stencil(const double* v) const {
     if (!(u >= -1e-9 && u <= (n - 1) + 1e-9)) {
       std::string at_text;
       for (int e = 0; e < dims; ++e) at_text += (e ? ", " : "") + num(v[e]);
-      throw FitError("branch table '" + name + "': lookup at (" + at_text + ") V is outside the sweep " + num(v0) + ".." + num(v_max()) + " V");
+      // Six digits can print a voltage just past an end as the end itself,
+      // so the axis and its excess are named as well.
+      const std::string axis = d == dims - 1 ? "the node" : "gate " + std::to_string(d + 1);
+      const std::string past = std::isnan(v[d]) ? " is not a number"
+                               : u < 0          ? " is " + num(v0 - v[d]) + " V below it"
+                                                : " is " + num(v[d] - v_max()) + " V above it";
+      throw FitError("branch table '" + name + "': lookup at (" + at_text + ") V is outside the sweep " + num(v0) + ".." + num(v_max()) +
+                     " V: " + axis + past);
     }
     const double c = std::clamp(u, 0.0, static_cast<double>(n - 1));
     cell[d] = std::min(static_cast<int>(c), n - 2);
@@ -75,12 +82,16 @@ double GridTable::least() const {
   return least_;
 }
 
-double GridTable::max_abs_slope() const {
-  if (slope_ >= 0) return slope_;
+double GridTable::max_abs_slope(int axis) const {
+  if (axis < 0 || axis >= dims || axis > 2)
+    throw FitError("branch table '" + name + "': no axis " + std::to_string(axis) + " of " + std::to_string(dims));
+  double& slope = slope_[axis];
+  if (slope >= 0) return slope;
+  const size_t stride = power(n, dims - 1 - axis), span = stride * static_cast<size_t>(n);
   double m = 0;
-  for (size_t k = 0; k + 1 < current.size(); ++k)
-    if ((k + 1) % static_cast<size_t>(n) != 0) m = std::max(m, std::fabs(current[k + 1] - current[k]) / dv);
-  return slope_ = m;
+  for (size_t k = 0; k + stride < current.size(); ++k)
+    if (k % span < span - stride) m = std::max(m, std::fabs(current[k + stride] - current[k]) / dv);
+  return slope = m;
 }
 
 GridTable GridTable::sample(std::string name, int dims, double lo, double hi, double step,

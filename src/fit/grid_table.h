@@ -18,7 +18,7 @@ struct GridTable {
   int n = 0;                        // points per axis: v0 + i*dv
   std::vector<double> current;      // amperes into the node, row-major over (gate 1, gate 2, node): [(i1 * n + i2) * n + j]
  private:
-  mutable double slope_ = -1, least_ = 0;
+  mutable double slope_[3] = {-1, -1, -1}, least_ = 0;
   mutable bool least_known_ = false;
  public:
 
@@ -35,10 +35,11 @@ struct GridTable {
   };
   Stencil stencil(const double* v) const;
   double at(const Stencil& s) const;
-  // max |dI/dV_node| over the grid (neighbouring points along the node axis), S.
-  // Both are computed once, from `current` as it is at the first call: the
-  // step rule asks for them at every edge.
-  double max_abs_slope() const;
+  // max |dI/dV| along one axis over the grid (neighbouring points), S; without
+  // an axis, along the node's. Both are computed once per axis, from `current`
+  // as it is at the first call: the step rule asks for them at every edge.
+  double max_abs_slope(int axis) const;
+  double max_abs_slope() const { return max_abs_slope(dims - 1); }
   double least() const;  // the least value of the grid, computed once
 
   double v_max() const { return v0 + (n - 1) * dv; }

@@ -46,11 +46,18 @@ void GraphForm::validate() const {
       if (c.factor < -1 || c.factor >= static_cast<int>(count)) fail("capacitance table " + c.name + " names parameter " + std::to_string(c.factor));
     }
   }
+  auto node_name = [&](int k) {
+    const Node& node = nodes[static_cast<size_t>(k)];
+    return (node.stack ? "stack node " : "node ") + node.name;
+  };
   for (size_t k = 0; k < nodes.size(); ++k) {
     const auto& node = nodes[k];
     if (node.theta >= static_cast<int>(count)) fail("node " + node.name + " names parameter " + std::to_string(node.theta));
     if (node.theta == kTablesOnly) {
-      if (!tabled[0][k] || !tabled[1][k]) fail("node " + node.name + " takes its capacitance from tables, but an edge has no table of it");
+      for (int e = 0; e < 2; ++e)
+        if (!tabled[e][k])
+          fail(node_name(static_cast<int>(k)) + " takes its capacitance from tables, but the " + (e == 0 ? "rise" : "fall") +
+               " edge has no capacitance table of it");
     } else if (node.theta < 0) {
       uses_shared = true;
       if (!(std::isfinite(node.device_f) && node.device_f > 0))
@@ -76,9 +83,15 @@ void GraphForm::validate() const {
       for (int g : t.gates)
         if (g < kInput || g >= n) fail("table " + t.table.name + " has a gate that names no node");
       driven[static_cast<size_t>(t.node)] = true;
+      if (t.source == -1) continue;
+      if (t.source < 0 || t.source >= n) fail("table " + t.table.name + " draws from source " + std::to_string(t.source) + ", which names no node");
+      if (t.source == t.node) fail("table " + t.table.name + " draws from its own " + node_name(t.node));
+      if (t.gates.empty() || t.gates.back() != t.source)
+        fail("table " + t.table.name + " draws from " + node_name(t.source) + ", which is not its last gate axis");
+      driven[static_cast<size_t>(t.source)] = true;
     }
     for (int k = 0; k < n; ++k)
-      if (!driven[static_cast<size_t>(k)]) fail(std::string("node ") + nodes[static_cast<size_t>(k)].name + " has no table in the " + edge + " graph");
+      if (!driven[static_cast<size_t>(k)]) fail(node_name(k) + " has no table in the " + edge + " graph");
   }
 }
 
@@ -175,7 +188,9 @@ void node_currents(const GraphForm::Variant& var, double vin, const Eigen::Vecto
     size_t a = 0;
     for (int g : t.gates) at[a++] = g == GraphForm::kInput ? vin : v[g];
     at[a] = v[t.node];
-    out[t.node] += t.table.at(at);
+    const double i = t.table.at(at);
+    out[t.node] += i;
+    if (t.source >= 0) out[t.source] -= i;
   }
 }
 
@@ -215,9 +230,22 @@ double GraphForm::step_s(const std::vector<double>& theta, bool output_rises, do
   }
   // As ChainForm::step_s: the largest row sum of G^1/2 M^-1 G^1/2 bounds the
   // fastest rate of the linearised graph, G = diag(sum of max|dI/dV_k| of
-  // the tables into node k).
+  // the tables at node k).
+  // A branch between two nodes stiffens both. Alone it decays at
+  // |dI/dV_node| / C_node + |dI/dV_source| / C_source, so the slope along each
+  // of those two axes counts at that node. Sorted sums keep the step
+  // independent of the order of the tables.
+  std::vector<std::vector<double>> slopes(static_cast<size_t>(n));
+  for (const auto& t : var.tables) {
+    slopes[static_cast<size_t>(t.node)].push_back(t.table.max_abs_slope());
+    if (t.source >= 0) slopes[static_cast<size_t>(t.source)].push_back(t.table.max_abs_slope(t.table.dims - 2));
+  }
   Eigen::VectorXd g = Eigen::VectorXd::Zero(n);
-  for (const auto& t : (output_rises ? rise : fall).tables) g[t.node] += t.table.max_abs_slope();
+  for (Eigen::Index k = 0; k < n; ++k) {
+    auto& at_node = slopes[static_cast<size_t>(k)];
+    std::sort(at_node.begin(), at_node.end());
+    for (double slope : at_node) g[k] += slope;
+  }
   const Eigen::VectorXd root_g = g.cwiseSqrt();
   const Eigen::MatrixXd m_inverse = m.ldlt().solve(Eigen::MatrixXd::Identity(n, n));
   const Eigen::MatrixXd s = root_g.asDiagonal() * m_inverse * root_g.asDiagonal();
@@ -300,7 +328,12 @@ EdgeResult GraphForm::simulate(const std::vector<double>& theta, const Edge& e, 
     Eigen::VectorXd current(n), b_now(n);
     Eigen::MatrixXd m_now(n, n);
     Eigen::PartialPivLU<Eigen::MatrixXd> lu(n);  // allocated once, refactorised at every stage
+    std::vector<double> observed;
     auto derivative = [&](double vin, double slope, const Eigen::VectorXd& x, Eigen::VectorXd& out) {
+      if (observer) {
+        observed.assign(x.data(), x.data() + n);
+        observer(vin, observed);
+      }
       node_currents(var, vin, x, current);
       if (!tabled) {
         current += b * slope;

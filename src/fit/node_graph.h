@@ -1,7 +1,10 @@
 // The physical form of an arc whose path has feedback, series stacks that
 // switch together, or loads that switch (a latch's arcs): a node graph. Every node is a state;
 // its current is the sum of its branch tables (GridTable), each over its
-// gate voltages (the input ramp or other nodes) and the node itself:
+// gate voltages (the input ramp or other nodes) and the node itself. A
+// branch from a rail drives one node. A branch between two nodes (a series
+// stack's inner node and the node below it) has the other node as its last
+// gate axis, and its current leaves that source node as it enters its own:
 //
 //   M dV/dt = I(V, Vin) + b dVin/dt
 //
@@ -26,6 +29,7 @@
 // measurement are those of ChainForm.
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <utility>
@@ -62,6 +66,7 @@ struct GraphForm {
     std::string name;
     int theta = -1;          // >= 0: fitted, exp(theta[this]) F; -1: device_f * exp(theta[shared]); kTablesOnly: 0
     double device_f = 0;     // the device estimate of a node off the path, F
+    bool stack = false;      // an inner node of a series stack (messages name it so)
   };
   struct Miller {
     int node = 0, source = kInput;  // between the two; source kInput couples to the input ramp
@@ -89,6 +94,10 @@ struct GraphForm {
   // Newton iterations for the state before the edge; a DC solution of a few
   // nodes from rail levels converges in well under 20 on real tables.
   static constexpr int kMaxNewton = 60;
+
+  // Called with the input and the state at every evaluation of the edge's
+  // derivative, RK4's inner stages included; empty: none.
+  std::function<void(double vin, const std::vector<double>& v)> observer;
 
   // Checks the indices, tables and presets; throws FitError naming the fault.
   void validate() const;

@@ -31,16 +31,16 @@ fit::GridTable grid_of(const std::string& name, int dims, double vlow, double vs
 }
 
 // The node graph of an arc from the plan's nodes, tables and capacitance
-// groups and the run's sweeps. Every node takes its capacitance from the
-// groups' tables, all scaled by the one fitted factor (theta0: 0, a factor
-// of 1).
+// groups and the run's sweeps. Every node, a series stack's inner node
+// included, takes its capacitance from the groups' tables, all scaled by the
+// one fitted factor (theta0: 0, a factor of 1).
 std::shared_ptr<const fit::GraphForm> graph_form(const Plan& plan, const Arc& arc, const Results& results, std::vector<double>& theta0) {
   auto g = std::make_shared<fit::GraphForm>();
   std::map<std::string, int> index;
   for (const auto& n : plan.graph_nodes)
     if (n.arc == arc.id()) {
       index[n.net] = int(g->nodes.size());
-      g->nodes.push_back({n.net, fit::GraphForm::kTablesOnly, 0});
+      g->nodes.push_back({n.net, fit::GraphForm::kTablesOnly, 0, n.stack});
       g->rise.preset.push_back(n.preset_rise ? plan.corner.vdd : 0.0);
       g->fall.preset.push_back(n.preset_fall ? plan.corner.vdd : 0.0);
     }
@@ -61,6 +61,11 @@ std::shared_ptr<const fit::GraphForm> graph_form(const Plan& plan, const Arc& ar
     t.table = grid_of(arc.id() + " " + b.id, v.dims, v.vlow, v.vstep, v.count, v.current);
     for (const auto& gate : b.gates) t.gates.push_back(node_of(gate));
     t.node = node_of(b.node);
+    if (!b.source.empty()) {
+      t.source = node_of(b.source);
+      if (t.source == fit::GraphForm::kInput)
+        throw std::runtime_error(arc.id() + ": DC table " + b.id + " draws from the related pin " + b.source + ", not from a node of the graph");
+    }
     if (b.edges.find("rise") != std::string::npos) g->rise.tables.push_back(t);
     if (b.edges.find("fall") != std::string::npos) g->fall.tables.push_back(t);
   }

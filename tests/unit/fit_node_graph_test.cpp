@@ -1,11 +1,14 @@
 // The node graph form: its tables off the grid, the graph of a chain against
 // the chain form itself, a latch-like bistable pair whose preset picks its
-// state, the shared factor of the nodes off the path, and bad graphs.
+// state, the shared factor of the nodes off the path, series stacks whose
+// inner node is a state, and bad graphs.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <string>
+#include <vector>
 
 #include "fit/node_graph.h"
 #include "fit/stage_chain.h"
@@ -121,6 +124,45 @@ TEST(GridTable, SlopeAlongTheNodeAxisOnly) {
   // Steep along the gate (100 A/V), gentle along the node (3 A/V).
   GridTable t = GridTable::sample("slopes", 2, 0.0, 1.0, 0.5, [](const double* v) { return 100 * v[0] + 3 * v[1]; });
   EXPECT_NEAR(t.max_abs_slope(), 3, 1e-12);
+}
+
+TEST(GridTable, SlopeAlongEachAxis) {
+  // Quadratic along each axis, so each axis has its steepest interval at
+  // one end: 150 A/V along the first gate, 10 along the second, 3 along the node.
+  GridTable t = GridTable::sample("axes", 3, 0.0, 1.0, 0.5, [](const double* v) {
+    return 100 * v[0] * v[0] + 10 * (1 - v[1]) * (1 - v[1]) / 1.5 + 3 * v[2] * v[2] / 1.5;
+  });
+  EXPECT_NEAR(t.max_abs_slope(0), 150, 1e-9);
+  EXPECT_NEAR(t.max_abs_slope(1), 10, 1e-9);
+  EXPECT_NEAR(t.max_abs_slope(2), 3, 1e-9);
+  EXPECT_DOUBLE_EQ(t.max_abs_slope(), t.max_abs_slope(2));
+  EXPECT_THROW(t.max_abs_slope(3), FitError);
+  EXPECT_THROW(t.max_abs_slope(-1), FitError);
+}
+
+TEST(GridTable, ALookupJustPastEitherEndNamesTheBranchAndTheVoltage) {
+  // The node at -0.400003 V is the two-stage buffer's case of issue 12.
+  GridTable t = GridTable::sample("b2 a_27_297#", 2, -0.4, kVdd + 0.4, 0.05, [](const double* v) { return v[0] - v[1]; });
+  const double low[2] = {0.9, -0.4}, high[2] = {0.9, kVdd + 0.4};
+  EXPECT_NO_THROW(t.at(low));
+  EXPECT_NO_THROW(t.at(high));
+  auto message = [&](double gate, double node) {
+    const double at[2] = {gate, node};
+    try {
+      t.at(at);
+    } catch (const FitError& e) {
+      return std::string(e.what());
+    }
+    return std::string("no error");
+  };
+  EXPECT_EQ(message(0.9, -0.400003),
+            "branch table 'b2 a_27_297#': lookup at (0.9, -0.400003) V is outside the sweep -0.4..2.2 V: the node is 3e-06 V below it");
+  // 2.200003 V prints as 2.2 V in six digits; the excess shows it is past.
+  EXPECT_EQ(message(0.9, 2.200003),
+            "branch table 'b2 a_27_297#': lookup at (0.9, 2.2) V is outside the sweep -0.4..2.2 V: the node is 3e-06 V above it");
+  EXPECT_EQ(message(-0.400003, 0.9),
+            "branch table 'b2 a_27_297#': lookup at (-0.400003, 0.9) V is outside the sweep -0.4..2.2 V: gate 1 is 3e-06 V below it");
+  EXPECT_EQ(message(0.9, NAN), "branch table 'b2 a_27_297#': lookup at (0.9, nan) V is outside the sweep -0.4..2.2 V: the node is not a number");
 }
 
 TEST(GridTable, GarbledTablesFail) {
@@ -444,8 +486,251 @@ TEST(GraphForm, BadCapacitanceTablesFail) {
   fails([](GraphForm& g) { g.rise.caps[1].nets = {0, 7}; }, "has a net that names no node");
   fails([](GraphForm& g) { g.rise.caps[1].entries[2] = GridTable::sample("cube", 3, -0.4, kVdd + 0.4, 0.2, [](const double*) { return 1e-15; }); },
         "capacitance table nodes has an entry of 3 axes");
-  fails([](GraphForm& g) { g.fall.caps.pop_back(); }, "node out takes its capacitance from tables, but an edge has no table of it");
+  fails([](GraphForm& g) { g.fall.caps.pop_back(); }, "node out takes its capacitance from tables, but the fall edge has no capacitance table of it");
   fails([](GraphForm& g) { g.rise.caps[0].factor = -2; }, "names parameter -2");
   // A table with a bad entry is named by its own name.
   fails([](GraphForm& g) { g.rise.caps[0].entries[3].current[5] = NAN; }, "current number 5 is not finite");
+}
+
+// ---- SERIES STACKS ------------------------------------------------------------
+
+namespace {
+
+double logistic(double x) { return 1 / (1 + std::exp(-x)); }
+
+// A pull-up stack into the output: an upper pfet from vdd into the stack node
+// s, gated by the input, and a lower pfet held on between s and the output;
+// an nfet pulls the output down. The upper device saturates in vs, the lower
+// one's current depends on both of its terminals unequally, and both gated
+// devices leak when off, so the DC levels sit off the rails.
+struct Stack {
+  static double up(double vin, double vs) { return 300e-6 * logistic((0.9 - vin) / 0.15) * std::tanh((kVdd - vs) / 0.3); }
+  static double series(double vs, double vo) { return 5e-4 * (vs - vo) * (1 + 0.3 * (vs + vo) / kVdd); }
+  static double down(double vin, double vo) { return -4e-4 * logistic((vin - 0.9) / 0.15) * vo; }
+  static constexpr double kStack = 3e-15, kOut = 2e-15, kMiller = 0.5e-15;  // node s, node out, input to s
+
+  GraphForm form;
+  std::vector<double> theta = {std::log(kStack), std::log(kOut), std::log(kMiller)};
+
+  Stack() {
+    form.nodes = {{"s", 0, 0, true}, {"out", 1, 0}};
+    form.millers = {{0, GraphForm::kInput, 2}};
+    form.output = 1;
+    GraphForm::Variant v;
+    v.tables = {{grid2("up", up), {GraphForm::kInput}, 0},
+                {grid2("series", series), {0}, 1, 0},
+                {grid2("down", down), {GraphForm::kInput}, 1}};
+    v.preset = {0.0, 0.0};  // input high before the output rises
+    form.rise = v;
+    v.preset = {kVdd, kVdd};
+    form.fall = v;
+  }
+};
+
+}  // namespace
+
+TEST(GraphForm, TheStackNodeStartsAtTheDcSolutionOfEitherStartingLevel) {
+  Stack stack;
+  stack.form.validate();
+  const auto& tables = stack.form.rise.tables;
+  for (bool rises : {true, false}) {
+    const double vin = rises ? kVdd : 0.0;
+    const std::vector<double> v = stack.form.steady_state(rises, vin);
+    const double in_up[2] = {vin, v[0]}, in_series[2] = {v[0], v[1]}, in_down[2] = {vin, v[1]};
+    const double up = tables[0].table.at(in_up), series = tables[1].table.at(in_series), down = tables[2].table.at(in_down);
+    // Kirchhoff's current law of the tables: the series current leaves s and
+    // reaches the output (leakage of about 1 uA flows through both).
+    EXPECT_NEAR(up - series, 0.0, 1e-14) << rises;
+    EXPECT_NEAR(series + down, 0.0, 1e-14) << rises;
+    EXPECT_GT(std::fabs(series), 5e-7) << rises;
+    // The leakage through the stack holds s above the output, and both off
+    // the rails.
+    EXPECT_GT(v[0], v[1]) << rises;
+    EXPECT_GT(v[1], 0.001) << rises;
+    EXPECT_LT(v[0], kVdd - 0.001) << rises;
+  }
+}
+
+TEST(GraphForm, AStackAgreesWithAFineExplicitEuler) {
+  // The falling input turns the upper pfet on: s rises first and the output
+  // follows through the series pfet. Euler integrates the laws themselves at
+  // 1 fs, a thousandth of the form's step.
+  Stack stack;
+  const double tramp = 40e-12, load = 10e-15;
+  const EdgeResult form = stack.form.simulate(stack.theta, Edge{false, true}, tramp, load);
+
+  const std::vector<double> start = stack.form.steady_state(true, kVdd);
+  double vs = start[0], vo = start[1];
+  const double h = 1e-15, slope = -kVdd / tramp;
+  double t = 0, crossed[3] = {NAN, NAN, NAN};
+  const double levels[3] = {0.5 * kVdd, 0.2 * kVdd, 0.8 * kVdd};
+  while (std::isnan(crossed[2]) && t < 2e-9) {
+    const double vin = std::max(0.0, kVdd + slope * t), ramp = t < tramp ? slope : 0.0;
+    const double series = Stack::series(vs, vo);
+    const double dvs = (Stack::up(vin, vs) - series + Stack::kMiller * ramp) / (Stack::kStack + Stack::kMiller);
+    const double dvo = (series + Stack::down(vin, vo)) / (Stack::kOut + load);
+    const double vo_next = vo + h * dvo;
+    for (int q = 0; q < 3; ++q)
+      if (std::isnan(crossed[q]) && vo < levels[q] && vo_next >= levels[q]) crossed[q] = t + h * (levels[q] - vo) / (vo_next - vo);
+    vs += h * dvs;
+    vo = vo_next;
+    t += h;
+  }
+  ASSERT_FALSE(std::isnan(crossed[2]));
+  const double half = form.delay_s + tramp / 2;  // the 50% crossing from the edge's start
+  EXPECT_NEAR(half, crossed[0], 0.005 * crossed[0]);
+  EXPECT_NEAR(form.transition_s, crossed[2] - crossed[1], 0.005 * (crossed[2] - crossed[1]));
+}
+
+TEST(GraphForm, ABranchBetweenNodesMovesItsChargeFromSourceToNode) {
+  // Charge sharing: s is precharged to vdd and the output discharged while
+  // the input is low; as it rises both keepers turn off by 0.3 V and a pass
+  // device between s and the output turns on from 0.5 V. No rail current
+  // flows once the nodes move, so the charge s loses through the pass device
+  // must reach the output, at every state the integration visits.
+  auto keeper = [](double vin) { return 1e-3 * std::max(0.0, 1 - vin / 0.3); };
+  auto pass = [](double vin) { return 1e-3 * std::max(0.0, vin - 0.5) / 1.3; };
+  const double cs = 30e-15, co = 2e-15, cm = 0.3e-15;
+  GraphForm g;
+  g.nodes = {{"s", 0, 0, true}, {"out", 1, 0}};
+  g.millers = {{1, 0, 2}};
+  g.output = 1;
+  GraphForm::Variant v;
+  v.tables = {{GridTable::sample("pass", 3, -0.4, kVdd + 0.4, 0.05, [&](const double* x) { return pass(x[0]) * (x[1] - x[2]); }),
+               {GraphForm::kInput, 0},
+               1,
+               0},
+              {grid2("precharge", [&](double vin, double vs) { return keeper(vin) * (kVdd - vs); }, 0.05), {GraphForm::kInput}, 0},
+              {grid2("discharge", [&](double vin, double vo) { return -keeper(vin) * vo; }, 0.05), {GraphForm::kInput}, 1}};
+  v.preset = {kVdd, 0.0};
+  g.rise = g.fall = v;
+  const std::vector<double> theta = {std::log(cs), std::log(co), std::log(cm)};
+  // The charge on each node's capacitors, Miller included.
+  auto charge_s = [&](const std::vector<double>& x) { return cs * x[0] + cm * (x[0] - x[1]); };
+  auto charge_out = [&](const std::vector<double>& x) { return co * x[1] + cm * (x[1] - x[0]); };
+  const std::vector<double> start = g.steady_state(true, 0.0);
+  double worst = 0, moved = 0;
+  long visits = 0;
+  g.observer = [&](double, const std::vector<double>& x) {
+    const double lost = charge_s(start) - charge_s(x), gained = charge_out(x) - charge_out(start);
+    worst = std::max(worst, std::fabs(lost - gained));
+    moved = std::max(moved, gained);
+    ++visits;
+  };
+  g.simulate(theta, Edge{true, true}, 50e-12, 0.0);
+  EXPECT_GT(visits, 40);
+  // Past the output's 80% level, over 3 fC has moved through the pass device.
+  EXPECT_GT(moved, 3e-15);
+  EXPECT_LT(worst, 1e-9 * moved);
+}
+
+TEST(GraphForm, TheStepDoesNotDependOnTheOrderOfTheTables) {
+  // Two pull-ups of unequal conductance into s, a series branch from s into
+  // the output whose slope along s (4 mS) is four times its slope along the
+  // output, and a pull-down: every order of the four gives one step. The
+  // series branch counts 4 mS at s, so s limits the step at
+  // 0.5 x 1 fF / (1 + 0.5 + 4) mS; counted at its node's slope it would be 0.5 x 1 fF / 3 mS.
+  auto linear = [](double g) { return [g](double, double v) { return -g * v; }; };
+  std::vector<GraphForm::Table> tables = {{grid2("weak up", linear(0.5e-3)), {GraphForm::kInput}, 0},
+                                          {grid2("strong up", linear(1e-3)), {GraphForm::kInput}, 0},
+                                          {grid2("series", [](double vs, double vo) { return 4e-3 * vs - 1e-3 * vo; }), {0}, 1, 0},
+                                          {grid2("down", linear(2e-3)), {GraphForm::kInput}, 1}};
+  GraphForm g;
+  g.nodes = {{"s", 0, 0, true}, {"out", 1, 0}};
+  g.output = 1;
+  g.rise.preset = g.fall.preset = {0.0, 0.0};
+  const std::vector<double> theta = {std::log(1e-15), std::log(1e-15)};
+  const double expected = 0.5 * 1e-15 / 5.5e-3;
+  std::vector<int> order = {0, 1, 2, 3};
+  double first = 0;
+  int orders = 0;
+  do {
+    g.rise.tables.clear();
+    for (int k : order) g.rise.tables.push_back(tables[static_cast<size_t>(k)]);
+    g.fall.tables = g.rise.tables;
+    g.validate();
+    const double h = g.step_s(theta, true, 1e-10, 0.0);
+    if (orders++ == 0) first = h;
+    EXPECT_EQ(h, first) << order[0] << order[1] << order[2] << order[3];
+  } while (std::next_permutation(order.begin(), order.end()));
+  EXPECT_EQ(orders, 24);
+  EXPECT_NEAR(first, expected, 1e-9 * expected);
+}
+
+TEST(GraphForm, ABranchBetweenNodesMustDrawFromItsLastGate) {
+  Stack stack;
+  auto fails = [&](const std::function<void(GraphForm&)>& garble, const std::string& says) {
+    GraphForm g = stack.form;
+    garble(g);
+    try {
+      g.validate();
+      ADD_FAILURE() << "no error for: " << says;
+    } catch (const FitError& e) {
+      EXPECT_NE(std::string(e.what()).find(says), std::string::npos) << e.what();
+    }
+  };
+  EXPECT_NO_THROW(stack.form.validate());
+  fails([](GraphForm& g) { g.rise.tables[1].source = 1; }, "table series draws from its own node out");
+  fails([](GraphForm& g) { g.fall.tables[1].source = 5; }, "table series draws from source 5, which names no node");
+  fails([](GraphForm& g) { g.rise.tables[1].source = -3; }, "table series draws from source -3, which names no node");
+  fails([](GraphForm& g) { g.rise.tables[1].gates.assign(1, GraphForm::kInput); }, "table series draws from stack node s, which is not its last gate axis");
+  // A stack node with no table of its own but the source of a series branch
+  // is driven through it.
+  GraphForm only_source = stack.form;
+  only_source.fall.tables.erase(only_source.fall.tables.begin());
+  EXPECT_NO_THROW(only_source.validate());
+  // With neither, the stack node is named as one.
+  only_source.fall.tables.erase(only_source.fall.tables.begin());
+  fails([&](GraphForm& g) { g = only_source; }, "stack node s has no table in the fall graph");
+}
+
+TEST(GraphForm, AStackNodeWithoutACapacitanceTableIsNamedAsOne) {
+  Stack stack;
+  GraphForm g = stack.form;
+  g.millers.clear();
+  g.nodes = {{"s", GraphForm::kTablesOnly, 0, true}, {"out", GraphForm::kTablesOnly, 0}};
+  g.rise.caps = {constant_table("stack", {GraphForm::kInput, 0}, 0.0, 3e-15, 0.5e-15), constant_table("output", {0, 1}, 0.0, 2e-15, 0.3e-15)};
+  g.fall.caps = g.rise.caps;
+  EXPECT_NO_THROW(g.validate());
+  EXPECT_EQ(g.parameter_count(), 0u);
+  g.fall.caps = {constant_table("output", {GraphForm::kInput, 1}, 0.0, 2e-15, 0.3e-15)};
+  try {
+    g.validate();
+    ADD_FAILURE() << "no error";
+  } catch (const FitError& e) {
+    EXPECT_EQ(std::string(e.what()), "node graph: stack node s takes its capacitance from tables, but the fall edge has no capacitance table of it");
+  }
+}
+
+TEST(GraphForm, ANodePushedPastTheSweepFailsNamingTheBranch) {
+  // A node held at a rail through 10 kOhm, swept from 0 to vdd only, and a
+  // Miller capacitance twice its own to a 10 ps input: the input's rise
+  // pushes it above vdd and its fall below 0.
+  GraphForm g;
+  g.nodes = {{"n", 0, 0}};
+  g.millers = {{0, GraphForm::kInput, 1}};
+  g.output = 0;
+  auto held = [](const std::string& name, double level) {
+    return GridTable::sample(name, 2, 0.0, kVdd, 0.05, [=](const double* v) { return (level - v[1]) / 1e4; });
+  };
+  g.rise.tables = {{held("held high", kVdd), {GraphForm::kInput}, 0}};
+  g.rise.preset = {kVdd};
+  g.fall.tables = {{held("held low", 0.0), {GraphForm::kInput}, 0}};
+  g.fall.preset = {0.0};
+  const std::vector<double> theta = {std::log(1e-15), std::log(2e-15)};
+  auto message = [&](const Edge& e) {
+    try {
+      g.simulate(theta, e, 10e-12, 0.0);
+    } catch (const FitError& err) {
+      return std::string(err.what());
+    }
+    return std::string("no error");
+  };
+  const std::string above = message(Edge{true, true}), below = message(Edge{false, false});
+  EXPECT_NE(above.find("node graph, input rise / output rise"), std::string::npos) << above;
+  EXPECT_NE(above.find("branch table 'held high': lookup at (0"), std::string::npos) << above;
+  EXPECT_NE(above.find("V is outside the sweep 0..1.8 V"), std::string::npos) << above;
+  EXPECT_NE(below.find("node graph, input fall / output fall"), std::string::npos) << below;
+  EXPECT_NE(below.find("branch table 'held low': lookup at ("), std::string::npos) << below;
+  EXPECT_NE(below.find(", -0."), std::string::npos) << below;
 }
