@@ -5,6 +5,7 @@
 #include <functional>
 #include <numeric>
 #include <sstream>
+#include <tuple>
 
 namespace obra::netlist {
 
@@ -214,13 +215,16 @@ Pruned prune_cell(const Subckt& s, const std::map<std::string, bool>& levels,
     p.removed.push_back(s.devices[i].name);
   }
 
-  // Series partners left with no path, until none is left.
+  // Series partners left with no path, until none is left. Parallel
+  // fingers into one dead-end net go too: their channels lead back to the
+  // same net.
   const std::set<std::string> ports(s.ports.begin(), s.ports.end());
-  auto reached_by_other = [&](const std::string& net, size_t self) {
+  auto reached_by_other = [&](const std::string& net, const std::string& back, size_t self) {
     for (size_t j = 0; j < switches.size(); ++j) {
       if (j == self || gone[j] || switches[j].kind == Switch::none) continue;
       const Switch& w = switches[j];
-      if (w.a == net || w.b == net || (w.kind == Switch::fet && w.gate == net)) return true;
+      if (w.kind == Switch::fet && w.gate == net) return true;
+      if ((w.a == net && w.b != back) || (w.b == net && w.a != back)) return true;
     }
     return false;
   };
@@ -229,7 +233,8 @@ Pruned prune_cell(const Subckt& s, const std::map<std::string, bool>& levels,
     for (size_t i = 0; i < switches.size(); ++i) {
       if (gone[i] || switches[i].kind == Switch::none) continue;
       for (const std::string* n : {&switches[i].a, &switches[i].b}) {
-        if (rails.count(*n) || ports.count(*n) || reached_by_other(*n, i)) continue;
+        const std::string& back = n == &switches[i].a ? switches[i].b : switches[i].a;
+        if (rails.count(*n) || ports.count(*n) || reached_by_other(*n, back, i)) continue;
         gone[i] = again = true;
         p.removed.push_back(s.devices[i].name);
         break;
@@ -267,11 +272,13 @@ class Graph {
         const std::map<std::string, bool>& statics, const std::set<std::string>& rails)
       : s_(s), pin_(related_pin), out_(output), statics_(statics), rails_(rails) {}
 
-  NodeGraph build(const std::vector<std::map<std::string, bool>>& preset) {
+  // Pruning, the nodes, the path and the stack nodes.
+  void analyse() {
     check_pins();
     Pruned pruned = prune_cell(s_, statics_, rails_);
     cell_ = std::move(pruned.cell);
     levels_ = std::move(pruned.levels);
+    removed_ = std::move(pruned.removed);
     switches_ = switches_of(cell_);
     comps_ = channel_connected_components(cell_, rails_);
     for (size_t c = 0; c < comps_.size(); ++c) {
@@ -281,21 +288,44 @@ class Graph {
     for (const auto& w : switches_of(s_))
       if (w.kind == Switch::fet) gates_in_cell_.insert(w.gate);
 
-    NodeGraph g;
-    g.pruned = pruned.removed;
     find_nodes();
-    const std::vector<std::string> path = longest_path();
-    for (size_t k = 1; k < path.size(); ++k) g.nodes.push_back({path[k], true, path[k - 1]});
+    path_ = longest_path();
     for (const auto& n : netlist_order())
-      if (nodes_.count(n) && !contains(path, n)) g.nodes.push_back({n, false, ""});
-    for (const auto& node : g.nodes) check_component(node.net);
+      if (nodes_.count(n)) check_component(n);
+    find_stacks();
+  }
+
+  NodeGraph build(const std::vector<std::map<std::string, bool>>& preset) {
+    analyse();
+    NodeGraph g;
+    g.pruned = removed_;
+    for (size_t k = 1; k < path_.size(); ++k) g.nodes.push_back({path_[k], true, path_[k - 1]});
+    for (const auto& n : netlist_order())
+      if (nodes_.count(n) && !contains(path_, n)) g.nodes.push_back({n, false, "", stacks_.count(n) > 0});
+
+    std::vector<GraphBranch> tables;
     for (const auto& node : g.nodes) {
-      auto tables = branches(node.net);
-      g.branches.insert(g.branches.end(), tables.begin(), tables.end());
+      if (node.stack) continue;
+      auto cut = branches(node.net);
+      tables.insert(tables.end(), cut.begin(), cut.end());
     }
+    for (const auto& node : g.nodes)
+      for (const auto& t : tables)
+        if (t.node == node.net) g.branches.push_back(t);
     g.capacitances = capacitance_groups(g.branches);
     g.preset = run_preset(preset);
     return g;
+  }
+
+  // The stack nodes owned by a node on the path, in netlist order.
+  std::vector<std::string> path_stacks() {
+    analyse();
+    std::vector<std::string> out;
+    for (const auto& n : netlist_order()) {
+      auto st = stacks_.find(n);
+      if (st != stacks_.end() && contains(path_, st->second.owner)) out.push_back(n);
+    }
+    return out;
   }
 
  private:
@@ -409,7 +439,8 @@ class Graph {
     return best;
   }
 
-  // A node's component may hold no other node and no port but rails.
+  // A node's component may hold no other node and no port but rails. It
+  // runs before the stack nodes are added.
   void check_component(const std::string& node) const {
     const Component& c = comps_[driver_.at(node)];
     for (const auto& n : c.channel_nets) {
@@ -423,10 +454,9 @@ class Graph {
     }
   }
 
-  // The pieces of the node's component with the node cut out, grouped by
-  // their switching gates.
-  std::vector<GraphBranch> branches(const std::string& node) const {
-    const Component& c = comps_[driver_.at(node)];
+  // The devices of a component joined through their channel nets, where the
+  // rails and the nets of `cut` join nothing; pieces ordered by first device.
+  std::vector<std::vector<size_t>> pieces(const Component& c, const std::set<std::string>& cut) const {
     std::vector<size_t> parent(cell_.devices.size());
     std::iota(parent.begin(), parent.end(), size_t{0});
     std::function<size_t(size_t)> root = [&](size_t i) {
@@ -436,29 +466,133 @@ class Graph {
     std::map<std::string, size_t> first_on_net;
     for (size_t i : c.devices)
       for (const std::string* n : {&switches_[i].a, &switches_[i].b}) {
-        if (*n == node || rails_.count(*n)) continue;
+        if (cut.count(*n) || rails_.count(*n)) continue;
         auto [it, fresh] = first_on_net.emplace(*n, i);
         if (!fresh) parent[root(i)] = root(it->second);
       }
-    std::map<size_t, std::vector<size_t>> pieces;  // keyed by root; devices ascending
-    for (size_t i : c.devices) pieces[root(i)].push_back(i);
+    std::map<size_t, std::vector<size_t>> by_root;  // devices ascending
+    for (size_t i : c.devices) by_root[root(i)].push_back(i);
     std::vector<std::vector<size_t>> ordered;
-    for (auto& [r, devices] : pieces) ordered.push_back(devices);
+    for (auto& [r, devices] : by_root) ordered.push_back(devices);
     std::sort(ordered.begin(), ordered.end());
+    return ordered;
+  }
+
+  // A channel that no switching net controls: a conductor, or a fet whose
+  // gate is a rail or a net at a static level.
+  bool held_on(size_t i, const std::set<std::string>& switching) const {
+    const Switch& w = switches_[i];
+    if (w.kind == Switch::conductor) return true;
+    if (w.kind != Switch::fet || w.gate == pin_ || switching.count(w.gate)) return false;
+    if (rails_.count(w.gate)) return true;
+    auto l = levels_.find(w.gate);
+    return l != levels_.end() && l->second != unknown;
+  }
+
+  // ---- SERIES STACKS ------------------------------------------------------
+
+  // Every inner net of a node's pieces that the stack rule (graph.h) makes
+  // a node, with the count of held devices between it and its owner.
+  void find_stacks() {
+    const std::set<std::string> switching = nodes_;
+    for (const auto& node : netlist_order()) {
+      if (!switching.count(node)) continue;
+      for (const auto& piece : pieces(comps_[driver_.at(node)], {node})) {
+        std::vector<std::string> inner;
+        for (size_t i : piece)
+          for (const std::string* n : {&switches_[i].a, &switches_[i].b})
+            if (*n != node && !rails_.count(*n) && !contains(inner, *n)) inner.push_back(*n);
+        for (const auto& net : inner) {
+          bool gated = false;
+          for (size_t i : piece) {
+            const Switch& w = switches_[i];
+            if (w.kind == Switch::fet && (w.a == net || w.b == net) && (w.gate == pin_ || switching.count(w.gate)))
+              gated = true;
+          }
+          if (!gated) continue;
+          const size_t hops = held_hops(piece, net, node, switching);
+          if (hops != SIZE_MAX) stacks_[net] = {node, hops};
+        }
+      }
+    }
+    for (const auto& [net, stack] : stacks_) nodes_.insert(net);
+  }
+
+  // Breadth first from `net` to `node` through the piece's held devices,
+  // never through a rail; SIZE_MAX where it does not get there.
+  size_t held_hops(const std::vector<size_t>& piece, const std::string& net, const std::string& node,
+                   const std::set<std::string>& switching) const {
+    std::set<std::string> seen{net};
+    std::vector<std::string> frontier{net};
+    for (size_t hops = 1; !frontier.empty(); ++hops) {
+      std::vector<std::string> next;
+      for (const auto& at : frontier)
+        for (size_t i : piece) {
+          const Switch& w = switches_[i];
+          if ((w.a != at && w.b != at) || !held_on(i, switching)) continue;
+          const std::string& other = w.a == at ? w.b : w.a;
+          if (other == node) return hops;
+          if (rails_.count(other) || !seen.insert(other).second) continue;
+          next.push_back(other);
+        }
+      frontier = std::move(next);
+    }
+    return SIZE_MAX;
+  }
+
+  struct Stack {
+    std::string owner;  // the node it follows
+    size_t hops = 0;    // held devices between them
+  };
+
+  // ---- BRANCHES -------------------------------------------------------------
+
+  // The pieces of the node's component with the node and its stack nodes cut
+  // out, grouped by their switching gates and source.
+  std::vector<GraphBranch> branches(const std::string& node) const {
+    const Component& c = comps_[driver_.at(node)];
+    std::set<std::string> cut{node};
+    for (const auto& [net, stack] : stacks_)
+      if (stack.owner == node) cut.insert(net);
 
     std::vector<GraphBranch> tables;
-    std::vector<std::set<std::string>> keys;
+    std::vector<std::tuple<std::string, std::set<std::string>, std::string>> keys;
     std::vector<std::vector<size_t>> members;
-    for (const auto& piece : ordered) {
+    for (const auto& piece : pieces(c, cut)) {
+      std::vector<std::string> touched;
+      bool rail = false;
+      for (size_t i : piece)
+        for (const std::string* n : {&switches_[i].a, &switches_[i].b}) {
+          if (cut.count(*n) && !contains(touched, *n)) touched.push_back(*n);
+          rail = rail || rails_.count(*n) > 0;
+        }
+      if (touched.size() > 2 || (touched.size() == 2 && rail))
+        fail("the branch " + names(piece) + " touches nodes " + join(touched, ", ") + (rail ? " and a rail" : "") +
+             "; a branch runs from a rail to one node or between two nodes");
+
       GraphBranch b;
-      b.node = node;
-      b.gates = gates_of(node, piece, b.held);
-      if (b.gates.empty())
-        fail("the branch " + names(piece) + " of " + node + " has no switching gate");
-      if (b.gates.size() > 2)
-        fail("a table over " + std::to_string(b.gates.size()) + " switching gates: the branch " + names(piece) +
-             " of " + node + " has gates " + join(b.gates, ", ") + "; at most two");
-      const std::set<std::string> key(b.gates.begin(), b.gates.end());
+      if (touched.size() == 2) {
+        // The node farther from the output is the source.
+        auto distance = [&](const std::string& n) { return n == node ? size_t{0} : stacks_.at(n).hops; };
+        const bool first_farther = distance(touched[0]) > distance(touched[1]) ||
+                                   (distance(touched[0]) == distance(touched[1]) && rank(touched[0]) < rank(touched[1]));
+        b.source = first_farther ? touched[0] : touched[1];
+        b.node = first_farther ? touched[1] : touched[0];
+        b.gates = gates_of(b.node, b.source, piece, b.held);
+        if (b.gates.size() > 1)
+          fail("the branch " + names(piece) + " between nodes " + b.source + " and " + b.node + " has switching gates " +
+               join(b.gates, ", ") + "; a branch between nodes has at most one");
+        b.gates.push_back(b.source);
+      } else {
+        b.node = touched.at(0);
+        b.gates = gates_of(b.node, "", piece, b.held);
+        if (b.gates.empty())
+          fail("the branch " + names(piece) + " of " + b.node + " has no switching gate");
+        if (b.gates.size() > 2)
+          fail("a table over " + std::to_string(b.gates.size()) + " switching gates: the branch " + names(piece) +
+               " of " + b.node + " has gates " + join(b.gates, ", ") + "; at most two");
+      }
+      const std::tuple<std::string, std::set<std::string>, std::string> key{b.node, {b.gates.begin(), b.gates.end()}, b.source};
       auto same = std::find(keys.begin(), keys.end(), key);
       if (same == keys.end()) {
         keys.push_back(key);
@@ -477,15 +611,17 @@ class Graph {
     return tables;
   }
 
-  // A piece's switching gates from the rail side to the node side, and its
-  // static gates with their levels.
-  std::vector<std::string> gates_of(const std::string& node, const std::vector<size_t>& piece,
+  // A piece's switching gates from the rail side (or from `source`, for a
+  // branch between nodes) to the node side, and its static gates with their
+  // levels.
+  std::vector<std::string> gates_of(const std::string& node, const std::string& source, const std::vector<size_t>& piece,
                                     std::map<std::string, bool>& held) const {
     std::vector<size_t> depth(cell_.devices.size(), SIZE_MAX);
     std::set<std::string> frontier;
+    if (!source.empty()) frontier.insert(source);
     for (size_t i : piece)
       for (const std::string* n : {&switches_[i].a, &switches_[i].b})
-        if (rails_.count(*n)) frontier.insert(*n);
+        if (source.empty() && rails_.count(*n)) frontier.insert(*n);
     if (frontier.empty()) fail("the branch " + names(piece) + " of " + node + " reaches no rail");
     for (size_t level = 0; !frontier.empty(); ++level) {
       std::set<std::string> next;
@@ -518,6 +654,11 @@ class Graph {
       held[w.gate] = l->second == high;
     }
     return gates;
+  }
+
+  size_t rank(const std::string& net) const {
+    const auto order = netlist_order();
+    return size_t(std::find(order.begin(), order.end(), net) - order.begin());
   }
 
   // ---- CAPACITANCE GROUPS --------------------------------------------------
@@ -573,20 +714,61 @@ class Graph {
           }
         }
       if (axes.empty()) continue;
-      if (axes.size() < 2 || axes.size() > 3)
-        fail("a capacitance group over " + std::to_string(axes.size()) + " node(s): the devices " + join(g.devices, " ") +
-             " touch " + join(axes, ", ") + "; a group has two or three");
+      const std::string over = "a capacitance group over " + std::to_string(axes.size()) + " node(s): the devices " +
+                               join(g.devices, " ") + " touch " + join(axes, ", ") + "; a group has two or three";
+      if (axes.size() > 3) fail(over);
       for (size_t j = 0; j < s_.devices.size(); ++j) {
         if (std::find(piece.begin(), piece.end(), j) != piece.end()) continue;
         for (const auto& n : s_.devices[j].nodes)
           if (own.count(n) && is_inner(n))
             fail("inner net " + n + " of the capacitance group " + join(g.devices, " ") + " is also on " + s_.devices[j].name);
       }
+      if (axes.size() == 1) {
+        for (const auto& n : own)
+          if (is_inner(n)) fail(over + ", and they cannot join another group on " + axes[0] + " while inner net " + n + " floats");
+        join_group(groups, axes[0], piece, g.held, over);
+        continue;
+      }
       g.node = axes.back();
       g.gates.assign(axes.begin(), axes.end() - 1);
       groups.push_back(g);
     }
     return groups;
+  }
+
+  // Puts devices whose only switching net is `net` into the first group
+  // over `net` that shares a rail with them, or else the first over `net`.
+  void join_group(std::vector<GraphBranch>& groups, const std::string& net, const std::vector<size_t>& piece,
+                  const std::map<std::string, bool>& held, const std::string& over) const {
+    std::set<std::string> their_rails;
+    for (size_t i : piece)
+      for (const auto& n : s_.devices[i].nodes)
+        if (rails_.count(n)) their_rails.insert(n);
+    GraphBranch* pick = nullptr;
+    for (auto& g : groups) {
+      if (g.node != net && !contains(g.gates, net)) continue;
+      if (!pick) pick = &g;
+      bool shares = false;
+      for (const auto& d : g.devices)
+        for (const auto& n : device_named(d).nodes) shares = shares || their_rails.count(n) > 0;
+      if (shares) {
+        pick = &g;
+        break;
+      }
+    }
+    if (!pick) fail(over + ", and no other group is over " + net + " for them to join");
+    pick->held.insert(held.begin(), held.end());
+    std::vector<std::string> devices = pick->devices;
+    for (size_t i : piece) devices.push_back(s_.devices[i].name);
+    pick->devices.clear();
+    for (const auto& d : s_.devices)
+      if (contains(devices, d.name)) pick->devices.push_back(d.name);
+  }
+
+  const Device& device_named(const std::string& name) const {
+    for (const auto& d : s_.devices)
+      if (d.name == name) return d;
+    fail("no device " + name + " in the cell");
   }
 
   // ---- PRESET -------------------------------------------------------------
@@ -654,6 +836,9 @@ class Graph {
   std::map<std::string, std::set<std::string>> edges_;  // switching net -> nets it switches
   std::set<std::string> gates_in_cell_;                 // gate nets of the whole cell, pruned devices' too
   std::set<std::string> nodes_, loads_;
+  std::vector<std::string> path_;        // the related pin, then the path's nodes
+  std::map<std::string, Stack> stacks_;  // stack node -> its owner
+  std::vector<std::string> removed_;     // by prune, in its order
 };
 
 }  // namespace
@@ -668,10 +853,17 @@ NodeGraph node_graph(const Subckt& s, const std::string& related_pin, const std:
   return Graph(s, related_pin, output, statics, rails).build(preset);
 }
 
+std::vector<std::string> path_stack_nodes(const Subckt& s, const std::string& related_pin, const std::string& output,
+                                          const std::map<std::string, bool>& statics, const std::set<std::string>& rails) {
+  return Graph(s, related_pin, output, statics, rails).path_stacks();
+}
+
 Variant branch_subckt(const Subckt& s, const GraphBranch& b, const std::set<std::string>& rails,
                       const std::string& name, const std::string& purpose) {
   const std::string what = "branch subcircuit " + name + " of " + s.name;
   if (b.devices.empty()) throw NetlistError(what + ": no devices");
+  if (!b.source.empty() && (b.gates.empty() || b.gates.back() != b.source))
+    throw NetlistError(what + ": source " + b.source + " is not the last of its gates " + join(b.gates, ", "));
   std::vector<size_t> picked;
   for (const auto& d : b.devices) {
     auto it = std::find_if(s.devices.begin(), s.devices.end(), [&](const Device& x) { return x.name == d; });

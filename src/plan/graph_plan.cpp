@@ -14,10 +14,12 @@ namespace {
 
 // Tables shared by both edges are swept once.
 struct Key {
-  std::string node;
+  std::string node, source;
   std::vector<std::string> gates, devices;
   std::map<std::string, bool> held;
-  bool operator<(const Key& o) const { return std::tie(node, gates, devices, held) < std::tie(o.node, o.gates, o.devices, o.held); }
+  bool operator<(const Key& o) const {
+    return std::tie(node, source, gates, devices, held) < std::tie(o.node, o.source, o.gates, o.devices, o.held);
+  }
 };
 
 class Tables {
@@ -28,7 +30,7 @@ class Tables {
         vhigh_(vhigh), purpose_(purpose) {}
 
   void add(const netlist::GraphBranch& br, bool rises) {
-    Key key{br.node, br.gates, br.devices, br.held};
+    Key key{br.node, br.source, br.gates, br.devices, br.held};
     auto it = index_.find(key);
     if (it != index_.end()) {
       tables[it->second].edges += rises ? " rise" : " fall";
@@ -40,6 +42,7 @@ class Tables {
     t.edges = rises ? "rise" : "fall";
     t.node = br.node;
     t.gates = br.gates;
+    t.source = br.source;
     t.held = br.held;
     t.devices = br.devices;
     t.vstep = br.gates.size() == 2 ? step3_ : step2_;
@@ -101,7 +104,7 @@ size_t plan_node_graph(Plan& plan, const netlist::Subckt& sub, const Arc& arc, c
   for (size_t k = 0; k < nodes.size(); ++k) {
     const auto& a = nodes[k];
     const auto& b = graph[0].nodes[k];
-    if (a.net != b.net || a.on_path != b.on_path || a.driver != b.driver)
+    if (a.net != b.net || a.on_path != b.on_path || a.driver != b.driver || a.stack != b.stack)
       throw std::runtime_error(arc.id() + ": the rising and falling outputs' graphs differ at node " + a.net + " / " + b.net);
   }
 
@@ -121,6 +124,7 @@ size_t plan_node_graph(Plan& plan, const netlist::Subckt& sub, const Arc& arc, c
     g.net = n.net;
     g.on_path = n.on_path;
     g.driver = n.driver;
+    g.stack = n.stack;
     for (bool rises : {true, false}) {
       auto p = graph[rises].preset.find(n.net);
       if (p == graph[rises].preset.end()) throw std::runtime_error(arc.id() + ": node " + n.net + " has no preset level");

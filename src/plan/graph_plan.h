@@ -1,9 +1,10 @@
 // The node graph of an arc in the plan (architecture section 5): one graph
 // per output edge, its branch tables and capacitance groups swept once each,
 // its nodes with their presets. An edge-triggered arc holds the data pin at
-// 1 for the rising output and 0 for the falling one; a combinational arc of
-// a latch (D->Q with the enable open) holds its side inputs, and its preset
-// is the related pin's level before the edge.
+// 1 for the rising output and 0 for the falling one; a combinational arc (a
+// latch's D->Q with the enable open, or an arc whose path has a stack node)
+// holds its side inputs, and its preset is the related pin's level before
+// the edge.
 #pragma once
 #include <set>
 #include <string>

@@ -10,6 +10,7 @@
 #include <stdexcept>
 
 #include "liberty/parser.h"
+#include "netlist/graph.h"
 #include "netlist/stages.h"
 #include "netlist/subckt.h"
 #include "plan/design.h"
@@ -81,6 +82,16 @@ std::vector<std::string> split_words(const std::string& s) {
   std::string w;
   while (in >> w) out.push_back(w);
   return out;
+}
+
+// The budget counts fitted parameters and must exceed them. An arc whose
+// form has too many is left out and named, and the other arcs are still
+// planned.
+bool within_budget(Arc& a, int budget, size_t params) {
+  if (size_t(std::max(budget, 0)) > params) return true;
+  a.unresolved = "budget " + std::to_string(budget) + " is below the form's " + std::to_string(params) +
+                 " fitted parameter(s) plus one; the arc is left out";
+  return false;
 }
 
 }  // namespace
@@ -272,13 +283,27 @@ Plan make_plan(const PlanRequest& req) {
     std::vector<std::string> exposed;  // internal stage nets the DC sweeps drive
     for (auto& a : arcs) {
       // A latch is no stage chain: every arc of the cell is a node graph,
-      // since its feedback inverter stays a state that loads the path.
-      if (a.edge_triggered() || info.has_latch()) {
+      // since its feedback inverter stays a state that loads the path. So is
+      // an arc whose path holds a series stack with a stack node.
+      bool graph = a.edge_triggered() || info.has_latch();
+      try {
+        graph = graph || !netlist::path_stack_nodes(sub, a.related_pin, a.output, a.side, rails).empty();
+      } catch (const std::exception& e) {
+        a.unresolved = e.what();
+        plan.arcs.push_back(a);
+        continue;
+      }
+      if (graph) {
+        Plan part;
         size_t params = 0;
         try {
-          params = plan_node_graph(plan, sub, a, rails, vmin, vmax, netlist_dir);
+          params = plan_node_graph(part, sub, a, rails, vmin, vmax, netlist_dir);
         } catch (const std::exception& e) {
           a.unresolved = e.what();
+          plan.arcs.push_back(a);
+          continue;
+        }
+        if (!within_budget(a, req.budget, params)) {
           plan.arcs.push_back(a);
           continue;
         }
@@ -286,6 +311,10 @@ Plan make_plan(const PlanRequest& req) {
           double s = a.kit_index_1[d.i], c = a.kit_index_2[d.j];
           plan.points.push_back({a.id(), point_id(s, c), d.i, d.j, s, c, "fit"});
         }
+        plan.graph_nodes.insert(plan.graph_nodes.end(), part.graph_nodes.begin(), part.graph_nodes.end());
+        plan.branches.insert(plan.branches.end(), part.branches.begin(), part.branches.end());
+        plan.capacitances.insert(plan.capacitances.end(), part.capacitances.begin(), part.capacitances.end());
+        plan.netlist_texts.insert(part.netlist_texts.begin(), part.netlist_texts.end());
         plan.arcs.push_back(a);
         continue;
       }
@@ -298,6 +327,13 @@ Plan make_plan(const PlanRequest& req) {
         plan.arcs.push_back(a);
         continue;
       }
+      // Two capacitances per stage.
+      const size_t params = 2 * path.stages.size();
+      if (!within_budget(a, req.budget, params)) {
+        plan.arcs.push_back(a);
+        continue;
+      }
+      auto design = design_points(req.design, req.budget, int(params + 1), int(a.kit_index_1.size()), int(a.kit_index_2.size()));
       for (size_t k = 0; k < path.stages.size(); ++k) {
         Stage st;
         st.arc = a.id();
@@ -315,8 +351,6 @@ Plan make_plan(const PlanRequest& req) {
             exposed.push_back(net);
         plan.stages.push_back(st);
       }
-      // Two capacitances per stage: a budget must exceed their count.
-      auto design = design_points(req.design, req.budget, int(2 * path.stages.size() + 1), int(a.kit_index_1.size()), int(a.kit_index_2.size()));
       for (const auto& d : design) {
         double s = a.kit_index_1[d.i], c = a.kit_index_2[d.j];
         plan.points.push_back({a.id(), point_id(s, c), d.i, d.j, s, c, "fit"});

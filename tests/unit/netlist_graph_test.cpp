@@ -22,6 +22,13 @@ std::string fixture(const std::string& name) {
 
 Subckt hand_cell(const std::string& file, const std::string& cell) { return read_subckt(fixture(file), cell); }
 
+Subckt case_cell(const std::string& file, const std::string& cell) {
+  const std::string path = "tests/cases/" + file;
+  if (!std::filesystem::exists(path))
+    ADD_FAILURE() << "case " << path << " missing: run the tests from the repository root";
+  return read_subckt(path, cell);
+}
+
 // PDK_ROOT unset is a failure, not a skip.
 Subckt kit_cell(const std::string& cell) {
   const char* root = std::getenv("PDK_ROOT");
@@ -68,6 +75,7 @@ struct Table {
   std::string node;
   Names devices, gates;
   Levels held;
+  std::string source = {};
 };
 
 void expect_tables(const NodeGraph& g, const std::vector<Table>& want) {
@@ -78,6 +86,7 @@ void expect_tables(const NodeGraph& g, const std::vector<Table>& want) {
     EXPECT_EQ(g.branches[k].devices, want[k].devices);
     EXPECT_EQ(g.branches[k].gates, want[k].gates);
     EXPECT_EQ(g.branches[k].held, want[k].held);
+    EXPECT_EQ(g.branches[k].source, want[k].source);
   }
 }
 
@@ -90,6 +99,14 @@ void expect_groups(const NodeGraph& g, const std::vector<Table>& want) {
     EXPECT_EQ(g.capacitances[k].gates, want[k].gates);
     EXPECT_EQ(g.capacitances[k].held, want[k].held);
   }
+}
+
+// Each node as "net <- driver" on the path, "net (stack)" or "net (off)".
+Names node_list(const NodeGraph& g) {
+  Names out;
+  for (const auto& n : g.nodes)
+    out.push_back(n.net + (n.stack ? " (stack)" : n.on_path ? " <- " + n.driver : " (off)"));
+  return out;
 }
 
 void expect_latch_nodes(const NodeGraph& g) {
@@ -151,6 +168,13 @@ TEST(Prune, ContinuationLinesGoWithTheirDevice) {
             "X1 X A VGND VNB sky130_fd_pr__special_nfet_01v8 w=420000u l=150000u\n.ends continued\n");
 }
 
+TEST(Prune, ParallelFingersIntoADeadEndGoTooButNotAPathElsewhere) {
+  auto p = prune(case_cell("prune_fingers.spice", "parallel_fingers"), {{"B", false}}, rails);
+  EXPECT_EQ(device_names(p), Names{"X0"});
+  p = prune(case_cell("prune_fingers.spice", "split_fingers"), {{"B", false}}, rails);
+  EXPECT_EQ(device_names(p), (Names{"X0", "X1", "X2"}));
+}
+
 TEST(Prune, LevelsOnlyForPortsThatAreNotRails) {
   const auto s = kit_latch();
   auto m = error_of([&] { prune(s, {{"a_27_47#", true}}, rails); });
@@ -209,25 +233,143 @@ TEST(NodeGraph, KitLatchEnableArcOutputFalls) {
 TEST(NodeGraph, KitLatchDataArcKeepsTheFeedbackInverterAsALoad) {
   // With SLEEP_B high the feedback stacks are pruned, so a_629_21# reaches Q
   // no more; it stays a node off the path, and the pruned stacks stay as
-  // capacitance groups between it and a_476_47#.
+  // capacitance groups between it and a_476_47#. D's clocked inverter is two
+  // series stacks whose inner nets follow a_476_47# through the open X5 and
+  // X15: two stack nodes.
   const auto g = node_graph(kit_latch(), "D", "Q", {{"SLEEP_B", true}}, {{{"SLEEP_B", true}, {"D", false}}}, rails);
   EXPECT_EQ(g.pruned, (Names{"X3", "X4", "X8", "X11", "X0", "X2"}));
-  ASSERT_EQ(g.nodes.size(), 3u);
-  EXPECT_EQ(g.nodes[0].net, "a_476_47#");
-  EXPECT_EQ(g.nodes[0].driver, "D");
-  EXPECT_EQ(g.nodes[1].net, "Q");
-  EXPECT_TRUE(g.nodes[1].on_path);
-  EXPECT_EQ(g.nodes[2].net, "a_629_21#");
-  EXPECT_FALSE(g.nodes[2].on_path);
-  const std::vector<Table> tables = {{"a_476_47#", {"X5", "X7", "X13", "X15"}, {"D"}, {{"a_193_47#", true}, {"a_27_47#", false}}},
+  EXPECT_EQ(node_list(g), (Names{"a_476_47# <- D", "Q <- a_476_47#", "a_629_21# (off)", "a_381_47# (stack)", "a_381_369# (stack)"}));
+  const std::vector<Table> tables = {{"a_476_47#", {"X5"}, {"a_381_47#"}, {{"a_193_47#", true}}, "a_381_47#"},
+                                     {"a_476_47#", {"X15"}, {"a_381_369#"}, {{"a_27_47#", false}}, "a_381_369#"},
                                      {"Q", {"X1", "X6"}, {"a_476_47#"}, {}},
-                                     {"a_629_21#", {"X10", "X14"}, {"a_476_47#"}, {}}};
+                                     {"a_629_21#", {"X10", "X14"}, {"a_476_47#"}, {}},
+                                     {"a_381_47#", {"X13"}, {"D"}, {}},
+                                     {"a_381_369#", {"X7"}, {"D"}, {}}};
   expect_tables(g, tables);
   std::vector<Table> groups = tables;
   groups.push_back({"a_476_47#", {"X0", "X3"}, {"a_629_21#"}, {{"a_193_47#", true}}});
   groups.push_back({"a_476_47#", {"X2", "X4"}, {"a_629_21#"}, {{"a_27_47#", false}}});
   expect_groups(g, groups);
-  EXPECT_EQ(g.preset, (Levels{{"a_476_47#", true}, {"Q", false}, {"a_629_21#", false}}));
+  EXPECT_EQ(g.preset, (Levels{{"a_476_47#", true}, {"Q", false}, {"a_629_21#", false}, {"a_381_47#", true}, {"a_381_369#", true}}));
+}
+
+// ---- NODE GRAPH: SERIES STACKS ------------------------------------------------
+
+TEST(NodeGraph, TwoPfetStackHasItsInnerNetAsAStackNode) {
+  const auto s = case_cell("two_pfet_stack.spice", "two_pfet_stack");
+  const Levels held{{"EN_B", false}};
+  for (bool in : {false, true}) {
+    SCOPED_TRACE(in ? "IN high before the edge" : "IN low before the edge");
+    const auto g = node_graph(s, "IN", "OUT", held, {{{"EN_B", false}, {"IN", in}}}, rails);
+    EXPECT_EQ(node_list(g), (Names{"OUT <- IN", "a_1# (stack)"}));
+    expect_tables(g, {{"OUT", {"X1"}, {"a_1#"}, held, "a_1#"}, {"OUT", {"X2"}, {"IN"}, {}}, {"a_1#", {"X0"}, {"IN"}, {}}});
+    // IN high: the nfet pulls OUT low, and a_1# with it through X1.
+    EXPECT_EQ(g.preset, (Levels{{"OUT", !in}, {"a_1#", !in}}));
+    EXPECT_TRUE(g.pruned.empty());
+  }
+  EXPECT_EQ(path_stack_nodes(s, "IN", "OUT", held, rails), Names{"a_1#"});
+}
+
+TEST(NodeGraph, HeldPfetAtTheRailLeavesNoStackNode) {
+  const auto s = case_cell("two_pfet_stack.spice", "two_pfet_stack_swapped");
+  const auto g = node_graph(s, "IN", "OUT", {{"EN_B", false}}, {{{"EN_B", false}, {"IN", false}}}, rails);
+  EXPECT_EQ(node_list(g), Names{"OUT <- IN"});
+  expect_tables(g, {{"OUT", {"X0", "X1", "X2"}, {"IN"}, {{"EN_B", false}}}});
+  EXPECT_TRUE(path_stack_nodes(s, "IN", "OUT", {{"EN_B", false}}, rails).empty());
+}
+
+TEST(NodeGraph, KitIsobufsrcSleepArcHasItsPullUpInnerNetAsAStackNode) {
+  const auto s = kit_cell("lpflow_isobufsrc_4");
+  const Levels a_high{{"A", true}};
+  // SLEEP falls for the rising output and rises for the falling one.
+  const auto rise = node_graph(s, "SLEEP", "X", a_high, {{{"A", true}, {"SLEEP", true}}}, rails);
+  const auto fall = node_graph(s, "SLEEP", "X", a_high, {{{"A", true}, {"SLEEP", false}}}, rails);
+  for (const auto* g : {&rise, &fall}) {
+    EXPECT_EQ(node_list(*g), (Names{"X <- SLEEP", "a_27_297# (stack)"}));
+    EXPECT_EQ(g->pruned, (Names{"X9", "X12", "X13", "X16", "X17"}));
+    const std::vector<Table> tables = {{"X", {"X0", "X4", "X10", "X14"}, {"a_27_297#"}, {{"a_419_21#", false}}, "a_27_297#"},
+                                       {"X", {"X1", "X5", "X8", "X11"}, {"SLEEP"}, {}},
+                                       {"a_27_297#", {"X2", "X3", "X6", "X7"}, {"SLEEP"}, {}}};
+    expect_tables(*g, tables);
+    // The held-off nfets on X join the pull-down's group, which shares VGND.
+    std::vector<Table> groups = tables;
+    groups[1].devices = {"X1", "X5", "X8", "X9", "X11", "X12", "X16", "X17"};
+    groups[1].held = {{"a_419_21#", false}};
+    expect_groups(*g, groups);
+  }
+  EXPECT_EQ(rise.preset, (Levels{{"X", false}, {"a_27_297#", false}}));
+  EXPECT_EQ(fall.preset, (Levels{{"X", true}, {"a_27_297#", true}}));
+  EXPECT_EQ(path_stack_nodes(s, "SLEEP", "X", a_high, rails), Names{"a_27_297#"});
+}
+
+TEST(NodeGraph, StackRuleOnTheKitCells) {
+  // The sleep arcs of the isolation cells have a stack node at their first
+  // stage; their data arcs hold the inner net at a rail instead.
+  EXPECT_TRUE(path_stack_nodes(kit_cell("lpflow_isobufsrc_4"), "A", "X", {{"SLEEP", false}}, rails).empty());
+  EXPECT_EQ(path_stack_nodes(kit_cell("lpflow_inputiso1p_1"), "SLEEP", "X", {{"A", false}}, rails), Names{"a_150_297#"});
+  EXPECT_TRUE(path_stack_nodes(kit_cell("lpflow_inputiso1p_1"), "A", "X", {{"SLEEP", false}}, rails).empty());
+  EXPECT_EQ(path_stack_nodes(kit_cell("lpflow_inputiso0n_1"), "SLEEP_B", "X", {{"A", true}}, rails), Names{"a_145_75#"});
+  EXPECT_TRUE(path_stack_nodes(kit_cell("lpflow_inputiso0n_1"), "A", "X", {{"SLEEP_B", true}}, rails).empty());
+  EXPECT_TRUE(path_stack_nodes(kit_cell("lpflow_clkbufkapwr_8"), "A", "X", {}, rails).empty());
+  EXPECT_TRUE(path_stack_nodes(kit_cell("lpflow_clkinvkapwr_2"), "A", "Y", {}, rails).empty());
+  // The latch's enable arc: every inner net reaches its node through a
+  // switching gate.
+  EXPECT_TRUE(path_stack_nodes(kit_latch(), "SLEEP_B", "Q", {{"D", true}}, rails).empty());
+  EXPECT_TRUE(path_stack_nodes(kit_latch(), "SLEEP_B", "Q", {{"D", false}}, rails).empty());
+}
+
+TEST(NodeGraph, BranchBetweenStackNodesDrawsFromTheFartherInBothOrders) {
+  // stack_chain's X1 names the nearer node first, the reordered X3 the
+  // farther one.
+  const Levels held{{"EN_B", false}};
+  const Steps before{{{"EN_B", false}, {"IN", false}}};
+  const auto g = node_graph(case_cell("stack_shapes.spice", "stack_chain"), "IN", "OUT", held, before, rails);
+  EXPECT_EQ(node_list(g), (Names{"OUT <- IN", "a_2# (stack)", "a_1# (stack)"}));
+  expect_tables(g, {{"OUT", {"X3"}, {"a_1#"}, held, "a_1#"},
+                    {"OUT", {"X4"}, {"IN"}, {}},
+                    {"a_2#", {"X0"}, {"IN"}, {}},
+                    {"a_1#", {"X1"}, {"a_2#"}, held, "a_2#"},
+                    {"a_1#", {"X2"}, {"IN"}, {}}});
+  const auto r = node_graph(case_cell("stack_shapes.spice", "stack_chain_reordered"), "IN", "OUT", held, before, rails);
+  EXPECT_EQ(node_list(r), (Names{"OUT <- IN", "a_2# (stack)", "a_1# (stack)"}));
+  expect_tables(r, {{"OUT", {"X0"}, {"IN"}, {}},
+                    {"OUT", {"X1"}, {"a_2#"}, held, "a_2#"},
+                    {"a_2#", {"X2"}, {"IN"}, {}},
+                    {"a_2#", {"X3"}, {"a_1#"}, held, "a_1#"},
+                    {"a_1#", {"X4"}, {"IN"}, {}}});
+  EXPECT_EQ(r.preset, (Levels{{"OUT", true}, {"a_1#", true}, {"a_2#", true}}));
+
+  // Equally far: the first in netlist order, whichever terminal names it.
+  const auto t = node_graph(case_cell("stack_shapes.spice", "stack_tie"), "IN", "OUT", held, before, rails);
+  EXPECT_EQ(node_list(t), (Names{"OUT <- IN", "a_1# (stack)", "a_2# (stack)"}));
+  expect_tables(t, {{"OUT", {"X1"}, {"a_1#"}, held, "a_1#"},
+                    {"OUT", {"X3"}, {"a_2#"}, held, "a_2#"},
+                    {"OUT", {"X5"}, {"IN"}, {}},
+                    {"a_1#", {"X0"}, {"IN"}, {}},
+                    {"a_2#", {"X2"}, {"IN"}, {}},
+                    {"a_2#", {"X4"}, {"a_1#"}, held, "a_1#"}});
+}
+
+TEST(NodeGraph, BranchTouchingTwoNodesAndARailOrThreeNodes) {
+  const Levels held{{"EN_B", false}};
+  const Steps before{{{"EN_B", false}, {"IN", false}}};
+  auto m = error_of([&] { node_graph(case_cell("stack_shapes.spice", "stack_rail_tap"), "IN", "OUT", held, before, rails); });
+  EXPECT_TRUE(says(m, "stack_rail_tap, arc IN -> OUT: the branch X1 X2 X3 touches nodes a_1#, OUT and a rail; a branch runs "
+                      "from a rail to one node or between two nodes"))
+      << m;
+  m = error_of([&] { node_graph(case_cell("stack_shapes.spice", "stack_three_nodes"), "IN", "OUT", held, before, rails); });
+  EXPECT_TRUE(says(m, "stack_three_nodes, arc IN -> OUT: the branch X1 X2 X4 touches nodes a_1#, OUT, a_3#;")) << m;
+  m = error_of([&] { node_graph(case_cell("stack_shapes.spice", "stack_two_gates"), "IN", "OUT", held, before, rails); });
+  EXPECT_TRUE(says(m, "stack_two_gates, arc IN -> OUT: the branch X4 X5 between nodes a_1# and OUT has switching gates "
+                      "IN, n1; a branch between nodes has at most one"))
+      << m;
+}
+
+TEST(NodeGraph, LoneCapacitanceGroupJoinsTheFirstGroupOnItsNodeWithoutASharedRail) {
+  const Levels held{{"EN_B", false}};
+  const auto g = node_graph(case_cell("stack_shapes.spice", "stack_coupled"), "IN", "OUT", held,
+                            {{{"EN_B", false}, {"IN", true}}}, rails);
+  expect_groups(g, {{"OUT", {"X1", "C0"}, {"a_1#"}, held}, {"OUT", {"X2"}, {"IN"}, {}}, {"a_1#", {"X0"}, {"IN"}, {}}});
 }
 
 // ---- NODE GRAPH: WHAT IS REFUSED ---------------------------------------------
@@ -235,7 +377,9 @@ TEST(NodeGraph, KitLatchDataArcKeepsTheFeedbackInverterAsALoad) {
 TEST(NodeGraph, CapacitanceGroupOverOneNodeOrFourOrSharingAnInnerNet) {
   const Steps a_low = {{{"A", false}, {"B", false}}}, a_high = {{{"A", true}, {"B", false}}};
   auto m = error_of([&] { node_graph(hand_cell("graph.spice", "lone_group"), "A", "Y", {{"B", false}}, a_low, rails); });
-  EXPECT_TRUE(says(m, "lone_group, arc A -> Y: a capacitance group over 1 node(s): the devices X2 touch Y; a group has two or three")) << m;
+  EXPECT_TRUE(says(m, "lone_group, arc A -> Y: a capacitance group over 1 node(s): the devices X2 touch Y; a group has two or "
+                      "three, and they cannot join another group on Y while inner net a_1# floats"))
+      << m;
   m = error_of([&] { node_graph(hand_cell("graph.spice", "wide_group"), "A", "Y", {{"B", false}}, a_low, rails); });
   EXPECT_TRUE(says(m, "a capacitance group over 4 node(s): the devices X8 X9 X10 touch n1, n2, n3, Y")) << m;
   m = error_of([&] { node_graph(hand_cell("graph.spice", "shared_inner"), "A", "Y", {{"B", false}}, a_high, rails); });
@@ -420,6 +564,19 @@ TEST(BranchSubckt, ReadsBackAsTheKitsDevices) {
     }
   }
   std::filesystem::remove_all(dir);
+}
+
+TEST(BranchSubckt, BetweenNodesHasItsSourceBeforeTheNode) {
+  const auto s = kit_cell("lpflow_isobufsrc_4");
+  GraphBranch b{"X", {"a_27_297#"}, {{"a_419_21#", false}}, {"X0", "X4", "X10", "X14"}, "a_27_297#"};
+  const auto v = branch_subckt(s, b, rails, "iso_b1");
+  EXPECT_EQ(v.ports, (Names{"VPB", "a_419_21#", "a_27_297#", "X"}));
+  EXPECT_TRUE(says(v.text, ".subckt iso_b1 VPB a_419_21# a_27_297# X\n"
+                           "X0 a_27_297# a_419_21# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"))
+      << v.text;
+  b.gates = {"a_27_297#", "SLEEP"};
+  const auto m = error_of([&] { branch_subckt(s, b, rails, "iso_b1"); });
+  EXPECT_TRUE(says(m, "source a_27_297# is not the last of its gates a_27_297#, SLEEP")) << m;
 }
 
 TEST(BranchSubckt, NetsOutsideTheTableAreErrors) {

@@ -103,13 +103,19 @@ TEST(Plan, DcSweepLimitIsACount) {
   EXPECT_THROW(check_dc_sweeps(kMaxDcSweeps + 1), std::runtime_error);
 }
 
-TEST(Plan, BudgetOutsideTheDesignIsAnError) {
+TEST(Plan, BudgetBelowTheFormLeavesTheArcOutAndAboveTheDesignIsAnError) {
   fs::path d = obra::test::scratch("plan_test", "budget");
   PlanRequest r = inverter(d);
   r.budget = 2;  // one stage: two capacitances, so at least 3 points
-  EXPECT_THROW(make_plan(r), std::runtime_error);
+  Plan p = make_plan(r);
+  ASSERT_EQ(p.arcs.size(), 1u);
+  EXPECT_EQ(p.arcs[0].unresolved, "budget 2 is below the form's 2 fitted parameter(s) plus one; the arc is left out");
+  EXPECT_TRUE(p.points.empty());
+  EXPECT_TRUE(p.stages.empty());
   r.budget = 3;
-  EXPECT_EQ(make_plan(r).points.size(), 3u);
+  p = make_plan(r);
+  EXPECT_EQ(p.points.size(), 3u);
+  EXPECT_EQ(p.arcs[0].unresolved, "");
   r.budget = 11;
   EXPECT_THROW(make_plan(r), std::runtime_error);
 }
@@ -131,9 +137,11 @@ TEST(Plan, BufferHasTwoStagesAndItsSweepVariant) {
   const CellInfo& c = p.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_8");
   EXPECT_EQ(c.sweep_subckt, "sky130_fd_sc_hd__lpflow_clkbufkapwr_8__obra_stages");
   EXPECT_EQ(c.sweep_ports.back(), "a_110_47#");
-  // Four capacitances: a budget of 4 is one short.
+  // Four capacitances: a budget of 4 is one short, and the arc is left out.
   r.budget = 4;
-  EXPECT_THROW(make_plan(r), std::runtime_error);
+  p = make_plan(r);
+  EXPECT_NE(p.arcs[0].unresolved.find("budget 4 is below the form's 4 fitted parameter(s)"), std::string::npos);
+  EXPECT_TRUE(p.stages.empty());
 }
 
 TEST(Plan, LatchArcsAreNodeGraphsWithCapacitanceGroupsAndThreeConstraints) {
@@ -150,13 +158,14 @@ TEST(Plan, LatchArcsAreNodeGraphsWithCapacitanceGroupsAndThreeConstraints) {
   EXPECT_EQ(enable.timing_type, "rising_edge");
   EXPECT_EQ(enable.unresolved, "");
   // Both arcs are node graphs, no stage chains. D->Q after pruning: D's
-  // clocked inverter onto a_476_47#, the output inverter, and the feedback
-  // inverter's a_629_21# as a load off the path.
+  // clocked inverter onto a_476_47# with its two inner nets as stack nodes,
+  // the output inverter, and the feedback inverter's a_629_21# as a load off
+  // the path.
   for (const auto& st : p.stages) EXPECT_NE(st.arc, data.id());
   std::vector<std::string> data_nodes;
   for (const auto& n : p.graph_nodes)
-    if (n.arc == data.id()) data_nodes.push_back(n.net + (n.on_path ? "" : " (off)"));
-  EXPECT_EQ(data_nodes, (std::vector<std::string>{"a_476_47#", "Q", "a_629_21# (off)"}));
+    if (n.arc == data.id()) data_nodes.push_back(n.net + (n.stack ? " (stack)" : n.on_path ? "" : " (off)"));
+  EXPECT_EQ(data_nodes, (std::vector<std::string>{"a_476_47#", "Q", "a_629_21# (off)", "a_381_47# (stack)", "a_381_369# (stack)"}));
   // SLEEP_B->Q: four nodes on the path, the feedback node off it. Each arc
   // fits one factor of its device capacitances, so 10 points are plenty.
   size_t on_path = 0, off_path = 0, points = 0, three_axes = 0, data_groups = 0, enable_groups = 0, three_axis_groups = 0;
@@ -171,7 +180,7 @@ TEST(Plan, LatchArcsAreNodeGraphsWithCapacitanceGroupsAndThreeConstraints) {
   EXPECT_EQ(off_path, 1u);
   EXPECT_EQ(points, 10u);
   EXPECT_EQ(three_axes, 2u);         // the feedback inverter's two stacks
-  EXPECT_EQ(data_groups, 5u);        // three tables' devices and the two pruned feedback stacks
+  EXPECT_EQ(data_groups, 8u);        // six tables' devices and the two pruned feedback stacks
   EXPECT_EQ(enable_groups, 10u);     // eight tables' devices, D's pruned stack at each edge
   EXPECT_EQ(three_axis_groups, 2u);
   EXPECT_LE(p.capacitance_runs(), kMaxCapacitanceRuns);
@@ -196,6 +205,7 @@ TEST(Plan, LatchArcsAreNodeGraphsWithCapacitanceGroupsAndThreeConstraints) {
     EXPECT_EQ(q.branches[k].gates, p.branches[k].gates);
     EXPECT_EQ(q.branches[k].held, p.branches[k].held);
     EXPECT_EQ(q.branches[k].edges, p.branches[k].edges);
+    EXPECT_EQ(q.branches[k].source, p.branches[k].source);
     EXPECT_TRUE(fs::exists(q.branches[k].netlist)) << q.branches[k].netlist;
   }
   ASSERT_EQ(q.capacitances.size(), p.capacitances.size());
@@ -210,9 +220,12 @@ TEST(Plan, LatchArcsAreNodeGraphsWithCapacitanceGroupsAndThreeConstraints) {
   EXPECT_EQ(q.graph_nodes[0].net, "a_476_47#");  // D->Q: high before D rises
   EXPECT_TRUE(q.graph_nodes[0].preset_rise);
   EXPECT_FALSE(q.graph_nodes[0].preset_fall);
-  EXPECT_EQ(q.graph_nodes[5].net, "a_476_47#");  // SLEEP_B->Q: D at 0 before Q rises
-  EXPECT_TRUE(q.graph_nodes[5].preset_rise);
-  EXPECT_FALSE(q.graph_nodes[5].preset_fall);
+  EXPECT_EQ(q.graph_nodes[3].net, "a_381_47#");
+  EXPECT_TRUE(q.graph_nodes[3].stack);
+  EXPECT_EQ(q.graph_nodes[7].net, "a_476_47#");  // SLEEP_B->Q: D at 0 before Q rises
+  EXPECT_TRUE(q.graph_nodes[7].preset_rise);
+  EXPECT_FALSE(q.graph_nodes[7].preset_fall);
+  EXPECT_FALSE(q.graph_nodes[7].stack);
   ASSERT_EQ(q.constraints.size(), 3u);
   EXPECT_TRUE(q.constraints[2].kit_index_2.empty());
   EXPECT_EQ(q.constraints[0].kit_index_2, p.constraints[0].kit_index_2);
@@ -238,7 +251,7 @@ TEST(Plan, GarbledGraphAndConstraintTablesFail) {
   garble("capacitances.tsv", "\tc1\trise fall\t", "\tc1\tup\t");  // edges none of rise, fall, rise fall
   EXPECT_THROW(Plan::read((d / "plan").string()), std::runtime_error);
   make_plan(r).write((d / "plan").string());
-  garble("capacitances.tsv", "\tc2\trise fall\tQ\ta_476_47#\t", "\tc2\trise fall\tQ\ta_476_47# D SLEEP_B\t");  // four nets
+  garble("capacitances.tsv", "\tc3\trise fall\tQ\ta_476_47#\t", "\tc3\trise fall\tQ\ta_476_47# D SLEEP_B\t");  // four nets
   EXPECT_THROW(Plan::read((d / "plan").string()), std::runtime_error);
 }
 
