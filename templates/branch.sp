@@ -2,10 +2,10 @@
 * Rendered by `obra run` from templates/branch.sp. The table's devices alone,
 * in a subcircuit of their own lines from the kit's netlist, so that the
 * current is theirs and no other branch's. The node is swept inner and the
-* gates outer, each 0.4 V past the rails of voltage_map; with two gates the
-* first is stepped by the .control loop. Each line echoes the node's sweep at
-* one gate setting: ngspice's echo takes no more than about ten thousand
-* words, so a whole sweep does not fit on one.
+* gates outer, each the sweep margin past the rails of voltage_map; with two
+* gates the first is stepped by the .control loop. Each line echoes the node's
+* sweep at one gate setting: ngspice's echo takes no more than about ten
+* thousand words, so a whole sweep does not fit on one.
 .lib "{models}" {section}
 .include "{netlist}"
 .temp {temp}

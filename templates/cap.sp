@@ -1,7 +1,7 @@
 * OBRA capacitance sweep: {cell}, arc {arc}, group {id}: devices {devices} over {nets}, corner {corner}, view {view}.
 * Rendered by `obra run` from templates/cap.sp. The group's devices alone, in
 * a subcircuit of their own lines from the kit's netlist. At every point of a
-* grid over its nets, each 0.4 V past the rails of voltage_map, one
+* grid over its nets, each the sweep margin past the rails of voltage_map, one
 * small-signal run per net drives that net with 1 V and the others with none.
 * The charge per volt that net i takes when net j moves is then
 * C(i, j) = -Im(i(Vaxis_i)) / (2 pi f): ngspice's own charge model,

@@ -1,11 +1,12 @@
 * OBRA DC sweep: {cell}, stage {stage} ({stage_input} -> {stage_output}), corner {corner}, view {view}.
 * Rendered by `obra run` from templates/iv.sp. The stage's output current
 * I({stage_input}, {stage_output}) for the current-source form: both nodes held
-* by sources and swept 0.4 V past each rail of voltage_map, so that a node
-* pushed beyond a rail by Miller coupling stays inside the table. The current
-* is the one the cell drives into {stage_output}: ngspice's i(Vstage_out),
-* positive into the source's + terminal. The sources have names of their own,
-* as inner nets carry characters that ngspice's vector names do not.
+* by sources and swept past each rail of voltage_map by the sweep margin, so
+* that a node pushed beyond a rail by Miller coupling stays inside the table.
+* The current is the one the cell drives into {stage_output}: ngspice's
+* i(Vstage_out), positive into the source's + terminal. The sources have names
+* of their own, as inner nets carry characters that ngspice's vector names do
+* not.
 .lib "{models}" {section}
 .include "{netlist}"
 .temp {temp}

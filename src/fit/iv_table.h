@@ -1,8 +1,8 @@
 // One stage's DC output current I(V_in, V_out): the table that a `.dc` sweep
 // of the stage's input and output voltages gives (templates/iv.sp), on a
-// regular grid that runs 0.4 V past each rail so that a node pushed beyond a
-// rail by Miller coupling is still inside it and is pulled back as the
-// junctions do. A lookup outside the grid is an error, never a clamp.
+// regular grid that runs plan::kSweepMargin past each rail so that a node
+// pushed beyond a rail by Miller coupling is still inside it. A lookup outside
+// the grid is an error, never a clamp.
 #pragma once
 
 #include <functional>

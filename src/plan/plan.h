@@ -35,9 +35,14 @@ void check_dc_points(size_t n);
 constexpr size_t kMaxCapacitanceRuns = 100000;
 void check_capacitance_runs(size_t n);
 
-// The DC sweep of a stage: each node 0.4 V past each rail of voltage_map, in
-// 25 mV steps.
-constexpr double kSweepMargin = 0.4;
+// The DC sweeps of a stage or a node graph's tables: each node 0.6 V past
+// each rail of voltage_map, in 25 mV steps. The fitted forms of the lpflow
+// buffers drive an inner node up to 0.54 V past a rail at the fastest input,
+// which a 0.4 V sweep did not hold (clkbufkapwr_1, isobufsrc_8 and
+// isobufsrc_16 were left out). Past about 0.6 V the drain junctions begin to
+// conduct, so a wider sweep only steepens the table (up to 2.6 times more
+// integration steps at 0.7 V) and spends DC points the three-axis tables need.
+constexpr double kSweepMargin = 0.6;
 constexpr double kSweepStep = 0.025;
 
 struct PinInfo {

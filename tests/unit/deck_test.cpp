@@ -209,3 +209,35 @@ TEST(ArcDeck, SideInputsSitAtTheirWhenLevels) {
     }
   }
 }
+
+// The six cells of cells.txt: every stage sweep, branch table and
+// capacitance sweep runs kSweepMargin past both rails on its own grid, the
+// rendered sweep line carries the range, and the plan stays inside its limits.
+TEST(IvDeck, EverySweepReachesTheMarginPastBothRails) {
+  fs::path d = test::scratch("deck_test", "margin");
+  plan::PlanRequest r;
+  r.cells = plan::read_cell_list("cells.txt");
+  r.work = d.string();
+  plan::Plan p = plan::make_plan(r);
+  const double low = -plan::kSweepMargin, high = 1.8 + plan::kSweepMargin;
+  auto spans = [&](const std::string& what, double vlow, double vhigh, double vstep, int count) {
+    EXPECT_NEAR(vlow, low, 1e-12) << what;
+    EXPECT_NEAR(vhigh, high, 1e-12) << what;
+    EXPECT_NEAR(vlow + (count - 1) * vstep, high, 1e-9) << what << ": the last point is not the upper end";
+  };
+  ASSERT_FALSE(p.stages.empty());
+  ASSERT_FALSE(p.branches.empty());
+  ASSERT_FALSE(p.capacitances.empty());
+  for (const auto& st : p.stages) spans(st.arc + " " + st.id, st.vlow, st.vhigh, st.vstep, st.count);
+  for (const auto& b : p.branches) spans(b.arc + " " + b.id, b.vlow, b.vhigh, b.vstep, b.count);
+  for (const auto& c : p.capacitances) spans(c.arc + " " + c.id, c.vlow, c.vhigh, c.vstep, c.count);
+  EXPECT_EQ(p.stages.front().count, 121);  // -0.6 V to 2.4 V in 25 mV steps
+
+  auto g = plan::iv_group(p, p.stages.front(), templates());
+  EXPECT_NE(g.points[0].stanza.find("dc Vstage_out -0.6 2.4 0.025 Vstage_in -0.6 2.4 0.025\n"), std::string::npos)
+      << g.points[0].stanza;
+
+  EXPECT_LE(p.stages.size() + p.branches.size(), plan::kMaxDcSweeps);
+  EXPECT_LE(p.dc_points(), plan::kMaxDcPoints);
+  EXPECT_LE(p.capacitance_runs(), plan::kMaxCapacitanceRuns);
+}

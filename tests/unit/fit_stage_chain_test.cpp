@@ -1,16 +1,25 @@
 // The integrated stage chain against analytic answers on synthetic linear
 // stages: an RC step, an RC ramp, a 1 ps node over a 17 ns window, and a
-// Miller-coupled pair against the 2 x 2 matrix exponential.
+// Miller-coupled pair against the 2 x 2 matrix exponential; and an inverter
+// kicked past the rails by its Miller capacitor against ngspice.
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
 #include <functional>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include <Eigen/Dense>
 #include <unsupported/Eigen/MatrixFunctions>
 
 #include "fit/stage_chain.h"
+#include "fit/surrogate.h"
+#include "plan/plan.h"
+#include "steps/fit_step.h"
+#include "steps/results.h"
+#include "support.h"
 
 using obra::fit::ChainForm;
 using obra::fit::Edge;
@@ -23,9 +32,24 @@ namespace {
 constexpr double kVdd = 1.8;
 constexpr double kTiny = 1e-21;  // a capacitance that does not count: Cm of an uncoupled node
 
-// The sweep range of a real stage: 0.4 V past each rail, 25 mV steps.
+// The sweep range of a real stage.
 IvTable sweep(const std::string& name, const std::function<double(double, double)>& i) {
-  return IvTable::sample(name, -0.4, kVdd + 0.4, 0.025, i);
+  return IvTable::sample(name, -obra::plan::kSweepMargin, kVdd + obra::plan::kSweepMargin, obra::plan::kSweepStep, i);
+}
+
+// The part of a table from lo to hi on both axes, both grid points of it.
+IvTable cut(const IvTable& t, double lo, double hi) {
+  IvTable c;
+  c.name = t.name + " cut to " + std::to_string(lo) + ".." + std::to_string(hi) + " V";
+  const int first = static_cast<int>(std::lround((lo - t.vout0) / t.dvout));
+  const int n = static_cast<int>(std::lround((hi - lo) / t.dvout)) + 1;
+  c.vin0 = c.vout0 = t.vout0 + first * t.dvout;
+  c.dvin = c.dvout = t.dvout;
+  c.nin = c.nout = n;
+  for (int i = 0; i < n; ++i)
+    for (int j = 0; j < n; ++j) c.current.push_back(t.current[static_cast<size_t>(first + i) * t.nout + (first + j)]);
+  c.validate();
+  return c;
 }
 
 // An ideal inverter through R: I = (V_target - V_out) / R.
@@ -294,4 +318,74 @@ TEST(StageChain, AMergedNodeHasNoCapacitanceAndTakesNoParameter) {
   const EdgeResult b = merged.simulate({std::log(2e-15)}, Edge{true, true}, 50e-12, 5e-15);
   EXPECT_NEAR(a.delay_s, b.delay_s, 1e-6 * a.delay_s);
   EXPECT_NEAR(a.transition_s, b.transition_s, 1e-6 * a.transition_s);
+}
+
+// The inverter of tests/cases/miller_inverter.spice in place of
+// clkinvkapwr_2 (the same ports): its DC sweep and transients from the
+// product's decks, the form fitted on four points, and at the fastest input
+// into a mid load, where its Miller capacitor drives Y past both rails, the
+// form's delays against ngspice's. The same form on a sweep cut to 0.4 V past
+// the rails leaves it there, as the lpflow buffers' forms did.
+TEST(StageChainAgainstNgspice, MillerKickPastTheRailsStaysInsideTheSweep) {
+  namespace fs = std::filesystem;
+  using namespace obra;
+  const fs::path work = test::scratch("fit_stage_chain_test", "miller");
+  plan::PlanRequest request;
+  request.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2"};
+  request.work = work.string();
+  plan::Plan p = plan::make_plan(request);
+  ASSERT_EQ(p.arcs.size(), 1u);
+  ASSERT_EQ(p.stages.size(), 1u);
+
+  plan::CellInfo& cell = p.cells.at(0);
+  cell.name = cell.sweep_subckt = "miller_inverter";
+  cell.netlist = cell.sweep_netlist = fs::absolute("tests/cases/miller_inverter.spice").string();
+  ASSERT_TRUE(fs::exists(cell.netlist)) << cell.netlist;
+  plan::Arc& arc = p.arcs[0];
+  arc.cell = cell.name;
+  plan::Stage& stage = p.stages[0];
+  stage.arc = arc.id();
+  stage.cn0 = 2e-15;  // the devices' junctions and overlaps
+  stage.cm0 = 4e-15;  // the case's capacitor
+  p.pincaps.clear();
+  p.points.clear();
+  for (auto [slew, load] : std::vector<std::pair<double, double>>{{0.01, 0.03}, {0.03, 0.005}, {0.2, 0.01}, {1.0, 0.05}})
+    p.points.push_back({arc.id(), plan::point_id(slew, load), 0, 0, slew, load, "fit"});
+  const double slew = 0.01, load = 0.01;
+  p.points.push_back({arc.id(), plan::point_id(slew, load), 0, 0, slew, load, "check"});
+
+  steps::RunSettings settings;
+  settings.work = work.string();
+  const steps::Results results = steps::run_plan(p, settings);
+  ASSERT_EQ(results.failed(), 0u);
+  const fit::ArcSetup setup = steps::arc_setup(p, arc, results);
+  const IvTable& table = setup.form.stages.at(0);
+  EXPECT_NEAR(table.vout0, -plan::kSweepMargin, 1e-12);
+  EXPECT_NEAR(table.vout_max(), kVdd + plan::kSweepMargin, 1e-9);
+
+  const fit::Surrogate surrogate = fit::Surrogate::fit(setup, steps::training_points(p, arc, results));
+  fit::Quantities form{};
+  try {
+    form = surrogate.form(slew, load);
+  } catch (const FitError& e) {
+    FAIL() << e.what();
+  }
+  const steps::PointValues& direct = results.points.back();
+  ASSERT_EQ(direct.point, plan::point_id(slew, load));
+  for (auto [q, name] : {std::pair{fit::kCellRise, "cell_rise"}, std::pair{fit::kCellFall, "cell_fall"}}) {
+    const double sim = direct.values.at(name);
+    EXPECT_NEAR(form.q[q], sim, 0.02 * sim) << name << ": form " << form.q[q] << " ns, ngspice " << sim << " ns";
+  }
+
+  // Input rising kicks Y above the supply, falling below ground.
+  ChainForm short_sweep = surrogate.setup().form;
+  short_sweep.stages[0] = cut(table, -0.4, kVdd + 0.4);
+  for (bool input_rises : {true, false}) {
+    try {
+      short_sweep.simulate(surrogate.theta(), Edge{input_rises, !input_rises}, slew * setup.slew_to_tramp, load * setup.cap_f);
+      ADD_FAILURE() << "input " << (input_rises ? "rise" : "fall") << ": the form stayed within 0.4 V of the rails";
+    } catch (const FitError& e) {
+      EXPECT_NE(std::string(e.what()).find("outside the sweep"), std::string::npos) << e.what();
+    }
+  }
 }
