@@ -7,7 +7,8 @@ since: the first review's rounds in design-review.md of the shared folder
 review R), the second review of the plan (V), the smaller notes of the first
 round (X), cases found while building (N), the review of the landed work
 (W), the review of its repairs (Q), two walkthroughs as a new user
-would run the commands (U) and the review of their repairs (R11). Severity is high where a wrong number or model could ship or a gate
+would run the commands (U), the review of their repairs (R11) and the
+series stacks (T). Severity is high where a wrong number or model could ship or a gate
 could pass wrongly, medium where a run fails loudly, costs time or lacks a
 check that a later step would still make, and low for documents and layout.
 
@@ -300,10 +301,11 @@ fix is built and the row gives the reason. Test names are GoogleTest
        bounded factor of them, so it needs 2 points. An arc still over its
        budget stops plan.
      - ``Plan.LatchArcsAreNodeGraphsWithCapacitanceGroupsAndThreeConstraints``
-       (the enable arc planned with 10 points). Leaving an over-budget arc
-       out by name and planning the rest comes with issue 12 (series
-       stacks).
-     - partly: the rest with issue 12
+       (the enable arc planned with 10 points),
+       ``PlanStack.ArcsPastTheBudgetAreLeftOutAndTheOthersPlanned`` (an
+       arc over its budget is left out by name and the rest are planned;
+       the six cells plan at budget 10)
+     - covered
    * - R2
      - A missing latch silently removed the timed-path gate. With the latch
        left out no path figure exists, and the ``obra:chain`` row does not
@@ -447,12 +449,12 @@ fix is built and the row gives the reason. Test names are GoogleTest
        a_381_369# moves cell_fall 4.3% at 0.4286 ns, 0.5 fF (a review
        probe).
      - high
-     - The latch holds without them, because each branch table holds its
-       stack's inner net at DC and the capacitance tables take its charge
-       quasi-statically. isobufsrc_4's SLEEP->X needs the series-stack rule.
-     - Issue 12 (series stacks). isobufsrc_4 stays on the pending list
-       meanwhile (worst unseen error 13.44%).
-     - not yet: issue 12
+     - An inner net becomes a stack node, a state of the node graph, where
+       a switching gate touches it and held devices tie it to its node
+       (T1). The latch's D->Q has two, a_381_47# and a_381_369#.
+     - ``NodeGraph.StackRuleOnTheKitCells``; ``make lib`` (D->Q passes,
+       worst 2.23% on the latch)
+     - covered
    * - N6
      - verify tried one grid point per constraint table, so a written setup
        table with rows 0 and 2 off by 0.5 ns still passed (a review probe).
@@ -911,4 +913,66 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - low
      - A second signal sends SIGKILL to every group.
      - ``Interrupt.ASecondSignalKillsANgspiceThatOutlivesSigterm``
+     - covered
+   * - T1
+     - isobufsrc_4's SLEEP->X missed 32 unseen points, worst 13.44% (5.25
+       ps) on rise_transition at 0.185946 ns, 0.0005 pF: its one-node stage
+       left out the pull-up's inner net a_27_297#, which carries charge of
+       its own.
+     - high
+     - An inner net that a switching gate touches and that held devices
+       tie to its node is a stack node. Each series piece is its own DC
+       table, one between two nodes drawing its current from the source
+       node, and the node's charge comes from the devices' capacitance
+       tables under the arc's one fitted factor. Such an arc is a node
+       graph; the others keep their chains.
+     - ``NodeGraph.KitIsobufsrcSleepArcHasItsPullUpInnerNetAsAStackNode``,
+       ``StackGraph.TwoPfetStackAgreesWithADirectTransientAndItsStackNodeStartsAtTheOperatingPoint``
+       (within 2% of ngspice with nothing fitted), ``make lib``
+       (isobufsrc_4 passes)
+     - covered
+   * - T2
+     - A fitted form drove a stage node to -0.400003 V, just past the 0.4 V
+       margin of its DC sweep, at the fastest input of clkbufkapwr_1,
+       isobufsrc_8 and isobufsrc_16, so their points failed; isobufsrc_4's
+       node graph went to -0.4007 V.
+     - medium
+     - Every DC sweep runs 0.6 V past each rail, where the drain junctions
+       begin to hold the node; the forms reach at most 0.54 V past. Plan's
+       DC points stay under the fixed limit (922,474 of 1,000,000 for the
+       six cells).
+     - ``StageChainAgainstNgspice.MillerKickPastTheRailsStaysInsideTheSweep``,
+       ``IvDeck.EverySweepReachesTheMarginPastBothRails``,
+       ``GridTable.ALookupJustPastEitherEndNamesTheBranchAndTheVoltage``
+     - covered
+   * - T3
+     - A stack node held only by leakage (the two-pfet stack with IN high)
+       starts at 0.24 V in the node graph against 0.48 V at ngspice's
+       ``.op``. The table between two nodes measures the current into one
+       node only, and the junction leakage to the body at the other is
+       lost.
+     - low
+     - None yet: both terminal currents would need measuring. The level
+       moves charge of a node that is off, and the transient of that case
+       agrees within 2%. A listed miss.
+     - ``StackGraph.TwoPfetStackAgreesWithADirectTransientAndItsStackNodeStartsAtTheOperatingPoint``
+       (prints "listed miss T3")
+     - open
+   * - T4
+     - Beyond the six cells, the stack rule marks 1,185 arcs of 300 hd
+       cells that build as chains today, and 625 of them do not yet build
+       as node graphs. The causes are a one-node capacitance group whose
+       inner net follows its node (452), a pruned group sharing an inner net
+       with a table (155), and parallel-finger stacks touching two nodes
+       and a rail (18).
+     - medium
+     - None yet: such an arc is left out by name, never guessed. The
+       cells of the first release are not affected.
+     - a probe over the kit's hd cells (plan only)
+     - open
+   * - T5
+     - ``obra plan`` printed a left-out arc only as "0 points".
+     - low
+     - It prints the reason beside the count.
+     - a run by hand (``obra plan --budget 1``)
      - covered

@@ -113,7 +113,8 @@ int cmd_plan(const std::vector<std::string>& args) {
   for (const auto& a : p.arcs) {
     size_t n = 0;
     for (const auto& pt : p.points) n += pt.arc == a.id();
-    std::cout << "  arc " << a.id() << "  " << a.timing_sense << "  " << n << " points\n";
+    std::cout << "  arc " << a.id() << "  " << a.timing_sense << "  " << n << " points"
+              << (a.unresolved.empty() ? std::string() : ", left out: " + a.unresolved) << "\n";
   }
   for (const auto& c : p.constraints) std::cout << "  constraint " << c.id() << "  related_pin " << c.related_pin << "\n";
   std::cout << "plan: " << p.cells.size() << " cell(s), " << p.arcs.size() << " arc(s), " << p.constraints.size() << " constraint(s), design "

@@ -38,10 +38,17 @@ void IvTable::validate() const {
 double IvTable::at(double vin, double vout) const {
   double u = grid_coordinate(vin, vin0, dvin, nin);
   double w = grid_coordinate(vout, vout0, dvout, nout);
-  if (std::isnan(u) || std::isnan(w))
+  if (std::isnan(u) || std::isnan(w)) {
+    // Six digits can print a voltage just past an end as the end itself.
+    auto past = [](double v, double lo, double hi) {
+      if (std::isnan(v)) return std::string(" is not a number");
+      return v < lo ? " is " + num(lo - v) + " V below it" : " is " + num(v - hi) + " V above it";
+    };
+    const std::string which = std::isnan(u) ? "vin" + past(vin, vin0, vin_max()) : "vout" + past(vout, vout0, vout_max());
     throw FitError("iv table '" + name + "': lookup at vin " + num(vin) + " V, vout " + num(vout) +
                    " V is outside the sweep (vin " + num(vin0) + ".." + num(vin_max()) + " V, vout " + num(vout0) +
-                   ".." + num(vout_max()) + " V)");
+                   ".." + num(vout_max()) + " V): " + which);
+  }
   // The last grid point belongs to the last interval.
   int i = std::min(static_cast<int>(u), nin - 2), j = std::min(static_cast<int>(w), nout - 2);
   double fu = u - i, fw = w - j;

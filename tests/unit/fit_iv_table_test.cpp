@@ -2,6 +2,9 @@
 // steady output that starts every edge.
 #include <gtest/gtest.h>
 
+#include <utility>
+#include <vector>
+
 #include <cmath>
 #include <limits>
 
@@ -59,6 +62,17 @@ TEST(IvTable, LookupJustOutsideTheSweepThrowsNamingTheVoltages) {
   } catch (const FitError& e) {
     EXPECT_NE(std::string(e.what()).find("vin 1.25 V"), std::string::npos) << e.what();
     EXPECT_NE(std::string(e.what()).find("uneven"), std::string::npos) << e.what();
+    EXPECT_NE(std::string(e.what()).find("vin is 0.25 V above it"), std::string::npos) << e.what();
+  }
+  // A few microvolts past an end print as the end; the excess says which.
+  for (const auto& [vout, says] : std::vector<std::pair<double, std::string>>{{0.700003, "vout is 3e-06 V above it"},
+                                                                                {-0.200003, "vout is 3e-06 V below it"}}) {
+    try {
+      t.at(0.5, vout);
+      FAIL() << "no throw at " << vout;
+    } catch (const FitError& e) {
+      EXPECT_NE(std::string(e.what()).find(says), std::string::npos) << e.what();
+    }
   }
 }
 

@@ -8,24 +8,24 @@ against it, so every number in its Liberty traces to one of its own runs.
 The plan is architecture.md in the shared folder; the findings against it and
 what covers each are in [doc/design_review.rst](doc/design_review.rst).
 
-State: the six cells of the first release at tt (plain view).
-`lpflow_clkinvkapwr_2` (one stage), `lpflow_clkbufkapwr_8` (two stages),
-`lpflow_inputiso1p_1` and `lpflow_inputiso0n_1` (two stages, each arc with
-its `when`) and the isolation latch `lpflow_inputisolatch_1` (its latch
-group, D->Q when SLEEP_B, SLEEP_B->Q `rising_edge`, setup, hold and pulse
-width) are in the library. Each combinational arc's four tables are
-predicted by a current-source surrogate from 10 transient points and one DC
-sweep per stage; the latch's two arcs by a node graph of the devices' DC
-and capacitance tables from the same 10 points; and `verify --dense` holds
+State: the six cells of the first release at tt (plain view) are all in
+the library: `lpflow_clkinvkapwr_2` (one stage), `lpflow_clkbufkapwr_8`
+(two stages), `lpflow_inputiso1p_1` and `lpflow_inputiso0n_1` (two stages,
+each arc with its `when`), `lpflow_isobufsrc_4` and the isolation latch
+`lpflow_inputisolatch_1` (its latch group, D->Q when SLEEP_B, SLEEP_B->Q
+`rising_edge`, setup, hold and pulse width). Each combinational arc's four
+tables are predicted by a current-source surrogate from 10 transient points
+and one DC sweep per stage. An arc whose path holds a series stack with an
+inner node that switches (the SLEEP arcs of isobufsrc_4, inputiso1p_1 and
+inputiso0n_1, and the latch's D->Q) and both latch arcs are node graphs of
+the devices' DC and capacitance tables from the same 10 points; and `verify --dense` holds
 every unseen written point and cell centre to 5% or 2 ps against a direct
 ngspice run. The latch's constraint tables are bisection results, each
 written value checked by a fresh trial on each side. Each cell carries the
 kit's power intent as the kit states it (`is_isolation_cell`, `always_on`,
 `isolation_cell_data_pin`, `isolation_cell_enable_pin`,
-`power_down_function`). `lpflow_isobufsrc_4`
-is left out and listed in `signoff/pending` with its measured error: its
-SLEEP->X arc misses. The extracted view and the other corners are not built
-yet; `signoff/pending` lists each part not built.
+`power_down_function`). The extracted view and the other corners are not
+built yet; `signoff/pending` lists each part not built.
 
 ## On a fresh machine
 
@@ -104,14 +104,22 @@ at once and names the holder's command and process id.
   split; both latch arcs are node graphs whose branch tables plan lists (one
   DC table per group of series branches into a node, over at most two
   switching gates and the node) with their device groups for the
-  capacitance tables (at most 100,000 small-signal runs). `tt`, `ss`, `ff` are short for `tt_025C_1v80`,
+  capacitance tables (at most 100,000 small-signal runs). Another arc is a
+  node graph where an inner net of a series stack switches: a switching
+  gate touches it and held devices tie it to its node (isobufsrc_4's
+  a_27_297# between SLEEP's pfets and the held-on lower pfets). That net is
+  a stack node, a state of its own; the piece between it and its node is
+  a DC table over both, whose current leaves the stack node. An arc whose
+  form needs more points than its budget is left out and named, and the
+  other arcs are planned. `tt`, `ss`, `ff` are short for `tt_025C_1v80`,
   `ss_100C_1v40`, `ff_n40C_1v95`. An unknown kit, corner or cell is an error
   naming the known ones, and nothing is written.
 - `run` renders `templates/arc.sp` (two transients per point, one per input
   edge, each from the operating point at its starting level; a run whose
   output has not settled within 1% of its rail fails), `templates/iv.sp`
-  (the stage's output current over its input and output voltages, each 0.4 V
-  past the rails, 25 mV steps) and `templates/pincap.sp` (charge over swing
+  (the stage's output current over its input and output voltages, each 0.6 V
+  past the rails, 25 mV steps, so that the drain junctions that hold a
+  node kicked past a rail are in the table) and `templates/pincap.sp` (charge over swing
   while the input ramps), takes each point from the cache
   (`build/obra/cache/<SHA-256 key>/`) or batches the misses into at most two
   decks per arc, and runs them on `-j` workers, one run folder and one
@@ -137,8 +145,8 @@ at once and names the holder's command and process id.
 - `fit` fits each arc's current-source form (architecture section 5: the
   stage's DC current, its node and Miller capacitances as exp(theta), fitted
   by Levenberg-Marquardt to all four quantities of the budget points) and
-  its Gaussian-process residual. A latch's arcs are node graphs: every net
-  that switches is a state, its current the sum of its branch tables, and
+  its Gaussian-process residual. A node graph (a latch's arcs, and an arc
+  with a stack node) has every net that switches as a state, its current the sum of its branch tables, and
   its capacitances the devices' own small-signal matrices (`templates/cap.sp`:
   an AC run at every point of a grid over each device group's nets, 0.1 V
   steps for two nets and 0.2 V for three), taken at the state of every
