@@ -162,15 +162,27 @@ build/study/study: $(LIB_OBJ) $(STUDY_OBJ)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(LDLIBS)
 
-# The study's runs: both point designs at budgets 10, 8 and 6 with the
-# surrogate as built (reports/fit_study.md, detail for the plan's design at
-# 10); the alternatives it weighed at the plan's design and budget: the
-# absolute residual, and residual length scales either side of the chosen 0.4
-# (REVIEW.md, S5). The DC sweeps come from the work folder's cache where make
-# lib left them.
+# The study CI runs: the plan's design and budget on every fixture, the
+# surrogate as built against the closed-form baseline (reports/fit_study.md).
+# The DC sweeps come from the work folder's cache where make lib left them.
 STUDY_FIXTURES := $(sort $(wildcard tests/study/*.tsv))
 study: build/study/study
-	./build/study/study --work $(WORK) --design spread first --budget 10 8 6 --report reports/fit_study.md $(STUDY_FIXTURES)
+	./build/study/study --work $(WORK) --design spread --budget 10 --report reports/fit_study.md $(STUDY_FIXTURES)
+
+# The alternatives the plan weighed: both point designs at budgets 10, 8 and
+# 6, the absolute residual, and residual length scales either side of the
+# chosen 0.4. With five arcs now node graphs these are eleven passes over the
+# fixtures of about 5.7 minutes each (make study's one pass here), an hour of
+# one core, so they are not in CI; run after make lib, four at once, and
+# commit the reports.
+STUDY_ALTERNATIVES := study-designs study-absolute study-length-0.3 study-length-0.5
+.PHONY: study-alternatives $(STUDY_ALTERNATIVES)
+study-alternatives: $(STUDY_ALTERNATIVES)
+study-designs: build/study/study
+	./build/study/study --work $(WORK) --design spread first --budget 10 8 6 --report reports/fit_study_designs.md $(STUDY_FIXTURES)
+study-absolute: build/study/study
 	./build/study/study --work $(WORK) --residual absolute --report reports/fit_study_absolute.md $(STUDY_FIXTURES)
+study-length-0.3: build/study/study
 	./build/study/study --work $(WORK) --length-scale 0.3 --budget 10 8 --report reports/fit_study_length_0.3.md $(STUDY_FIXTURES)
+study-length-0.5: build/study/study
 	./build/study/study --work $(WORK) --length-scale 0.5 --budget 10 8 --report reports/fit_study_length_0.5.md $(STUDY_FIXTURES)

@@ -7,8 +7,8 @@ since: the first review's rounds in design-review.md of the shared folder
 review R), the second review of the plan (V), the smaller notes of the first
 round (X), cases found while building (N), the review of the landed work
 (W), the review of its repairs (Q), two walkthroughs as a new user
-would run the commands (U), the review of their repairs (R11) and the
-series stacks (T). Severity is high where a wrong number or model could ship or a gate
+would run the commands (U), the review of their repairs (R11), the
+series stacks (T) and their review (R12). Severity is high where a wrong number or model could ship or a gate
 could pass wrongly, medium where a run fails loudly, costs time or lacks a
 check that a later step would still make, and low for documents and layout.
 
@@ -165,8 +165,8 @@ fix is built and the row gives the reason. Test names are GoogleTest
        length scale 0.4 was chosen on them (``plan::kDefaultDesign``,
        ``fit::ArcSetup::length_scale``), from the same arcs that verify
        reports, none held out.
-     - Run: ``make study`` (reports/fit_study.md), both designs at budgets
-       10, 8 and 6 on all eight combinational arcs. Seven arcs hold every
+     - Run: ``make study-designs`` (reports/fit_study_designs.md), both
+       designs at budgets 10, 8 and 6 on all eight combinational arcs. Seven arcs hold every
        unseen check down to budget 8, not at 6, and the plan keeps 10.
      - covered
    * - B3
@@ -218,7 +218,7 @@ fix is built and the row gives the reason. Test names are GoogleTest
        let a Miller-coupled node run away.
      - high
      - Each node starts at its steady value for the input's starting level,
-       and sweeps run 0.4 V past each rail of voltage_map. Capacitances start
+       and sweeps run past each rail of voltage_map (0.6 V since T2). Capacitances start
        from the device sizes, without which LM left the inner node past its
        sweep at 0.01 ns, 0.0218 pF.
      - ``StageChain.TwoInvertersStartAtTheirSteadyLevels``,
@@ -261,7 +261,7 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - medium
      - The capacitance matrix is solved at every step, capacitances are
        exp(theta), the step comes from the tables under a count limit, and
-       sweeps span voltage_map +- 0.4 V.
+       sweeps span voltage_map +- 0.6 V (T2).
      - ``StageChain.MillerCoupledPairMatchesTheTwoByTwoAnswer``,
        ``StageChain.OnePicosecondNodeOverA17nsWindowStaysFiniteAndExact``,
        ``StageChain.StepFollowsEachNodesOwnTimeConstant``,
@@ -286,7 +286,7 @@ fix is built and the row gives the reason. Test names are GoogleTest
        max(\|y0\|, 2 ps), with length scale 0.4 and design ``spread``
        (``fit::ArcSetup::relative_residual``). The node model alpha *
        C_dev(V) + beta was not needed for these arcs and is not built.
-     - Run: ``make study``. reports/fit_study.md holds every unseen check of
+     - Run: ``make study-alternatives``. reports/fit_study_designs.md holds every unseen check of
        seven arcs at budgets 10 and 8, while the absolute residual
        (reports/fit_study_absolute.md) and length scales 0.3 and 0.5
        (reports/fit_study_length_*.md) leave misses. Fixtures record their
@@ -297,9 +297,14 @@ fix is built and the row gives the reason. Test names are GoogleTest
        graph had five switching and four inner stack nodes, needing 19
        points, and ``design_points`` threw inside the arc loop.
      - medium
-     - A latch arc's graph takes its devices' capacitance tables and fits one
-       bounded factor of them, so it needs 2 points. An arc still over its
-       budget stops plan.
+     - A node graph takes its devices' capacitance tables, for the nodes on
+       the path as for the stack nodes and those off it, and fits one
+       bounded factor of them, so it needs 2 points whatever its node count.
+       This is stricter than the issue's rule (fitted capacitances on the
+       path nodes): with the tables every graph arc passes, and a fitted
+       capacitance per path node would cost points the budget lacks. An
+       arc still over its budget is left out by name and the others are
+       planned.
      - ``Plan.LatchArcsAreNodeGraphsWithCapacitanceGroupsAndThreeConstraints``
        (the enable arc planned with 10 points),
        ``PlanStack.ArcsPastTheBudgetAreLeftOutAndTheOthersPlanned`` (an
@@ -940,11 +945,15 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - Every DC sweep runs 0.6 V past each rail, where the drain junctions
        begin to hold the node; the forms reach at most 0.54 V past. Plan's
        DC points stay under the fixed limit (922,474 of 1,000,000 for the
-       six cells).
-     - ``StageChainAgainstNgspice.MillerKickPastTheRailsStaysInsideTheSweep``,
+       six cells). The margin is a fixed number, not a bound on where a
+       form can go: fits the LM rejects reach 0.81 V, and a stronger Miller
+       kick than these cells have would meet the table's end again, loudly
+       and by name (R12-5).
+     - ``StageChainAgainstNgspice.MillerKickPastTheRailsStaysInsideTheSweep``
+       (delays and transitions within 2% of ngspice; fails on a 0.4 V table),
        ``IvDeck.EverySweepReachesTheMarginPastBothRails``,
        ``GridTable.ALookupJustPastEitherEndNamesTheBranchAndTheVoltage``
-     - covered
+     - partly: a form bounded by the junctions is not built
    * - T3
      - A stack node held only by leakage (the two-pfet stack with IN high)
        starts at 0.24 V in the node graph against 0.48 V at ngspice's
@@ -952,9 +961,11 @@ fix is built and the row gives the reason. Test names are GoogleTest
        node only, and the junction leakage to the body at the other is
        lost.
      - low
-     - None yet: both terminal currents would need measuring. The level
-       moves charge of a node that is off, and the transient of that case
-       agrees within 2%. A listed miss.
+     - None yet: both terminal currents would need measuring. The same
+       start holds on the shipped SLEEP arcs: isobufsrc_4's a_27_297# starts
+       at 0.244 V against 0.448 V at ``.op``, which moves cell_rise at 0.01
+       ns, 0.0005 pF by 1.4% (0.58 ps) in a direct transient started there
+       (R12-2); verify holds every point of that arc. A listed miss.
      - ``StackGraph.TwoPfetStackAgreesWithADirectTransientAndItsStackNodeStartsAtTheOperatingPoint``
        (prints "listed miss T3")
      - open
@@ -975,4 +986,56 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - low
      - It prints the reason beside the count.
      - a run by hand (``obra plan --budget 1``)
+     - covered
+   * - R12-1
+     - ``obra write -o <work>/lib`` put the library inside the work folder,
+       so write's manifest held its files relative to it, and ``verify``
+       read them from where it ran: it failed after all its runs.
+     - medium
+     - A recorded path is opened through ``steps::on_disk``, relative to the
+       work folder.
+     - ``Provenance.WriteRecordsItsLibraryFolder``
+     - covered
+   * - R12-2
+     - A leakage-held stack node starts away from ``.op`` (T3).
+     - low
+     - See T3.
+     - T3
+     - open
+   * - R12-3
+     - The limits' comments still gave the 0.4 V sweeps' sizes.
+     - low
+     - They give 121 x 121 and 61 cubed, with times scaled by points.
+     - src/plan/plan.h, graph_plan.h
+     - covered
+   * - R12-4
+     - The six cells now plan 922,474 of the 1,000,000 DC points. The limit
+       is over the whole plan, so one more cell with a three-axis table
+       would stop the plan rather than leave one arc out.
+     - medium
+     - None yet: the limit guards run time and is kept. A plan over it stops
+       with the count and the limit named, before anything is written.
+     - ``obra plan`` (prints the count)
+     - open
+   * - R12-5
+     - The wider sweep is a fixed margin; the Miller test asserted delays
+       only.
+     - medium
+     - The test now asserts both transitions too; the margin's limit is
+       stated in T2.
+     - ``StageChainAgainstNgspice.MillerKickPastTheRailsStaysInsideTheSweep``
+     - partly (T2)
+   * - R12-6
+     - The node graph fits one factor for every node, where the issue asks
+       for fitted capacitances on the path nodes.
+     - low
+     - A decision, stated in R1: every graph arc passes with the device
+       tables under one factor.
+     - R1
+     - covered
+   * - R12-7
+     - R1 said an arc over its budget stops plan.
+     - low
+     - The row now says it is left out by name.
+     - R1
      - covered

@@ -251,7 +251,7 @@ int cmd_verify(const std::vector<std::string>& args) {
     return 128 + e.signal();
   }
   std::vector<std::string> read = joined(steps::work_outputs(work, "plan", p.view, p.corner.name), steps::work_outputs(work, "run", p.view, p.corner.name));
-  for (const auto& f : written.outputs) read.push_back(f.path);
+  for (const auto& f : written.outputs) read.push_back(steps::on_disk(work, f.path));
   steps::record(work, "verify", p.view, p.corner.name, read,
                 joined(steps::work_outputs(work, "verify", p.view, p.corner.name), {o.report, written.library + "/cells.list"}));
   return o.ok() ? 0 : 1;

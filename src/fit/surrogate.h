@@ -58,7 +58,7 @@ struct ArcSetup {
   // The Gaussian-process residual's length scale in the scaled (log s, log C)
   // plane. The fit study chose 0.4 with the "spread" design (0.3 in the first
   // plan): every unseen check of the seven arcs that pass holds at budgets 10
-  // and 8 (reports/fit_study.md, fit_study_length_*.md).
+  // and 8 (reports/fit_study_designs.md, fit_study_length_*.md).
   double length_scale = 0.4;
   // The residual interpolates (y - y0) / max(|y0|, floor) (relative, on the
   // fit's own measure: prediction y0 + r max(|y0|, floor)) or y - y0

@@ -1,7 +1,7 @@
 // The point design: which (index_1, index_2) points of the kit's grid an arc's
 // budget of transient points goes to. Fixed tables in the source, printed by
 // `obra plan --explain`; a budget takes a design's first entries. The fit
-// study (architecture section 7, reports/fit_study.md) compares them on the
+// study (architecture section 7, reports/fit_study_designs.md) compares them on the
 // dense fixtures and chose kDefaultDesign.
 #pragma once
 #include <string>

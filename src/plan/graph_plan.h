@@ -15,7 +15,7 @@
 namespace obra::plan {
 
 // The DC tables of a graph: two axes in 25 mV steps as a stage's sweep,
-// three in 50 mV steps (148,877 points against 11,025).
+// three in 50 mV steps (226,981 points against 14,641).
 constexpr double kGraphStep2 = 0.025;
 constexpr double kGraphStep3 = 0.05;
 // The capacitance sweeps: two axes in 100 mV steps, three in 200 mV steps.

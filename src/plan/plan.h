@@ -21,13 +21,15 @@ namespace obra::plan {
 constexpr size_t kMaxTransients = 8000;
 // Throws when n transients are above kMaxTransients.
 void check_transients(size_t n);
-// The most DC sweeps one plan may ask for: each is a 105 x 105 point sweep of
-// one stage, about 15 s with its output; 40 is ten minutes of one core.
+// The most DC sweeps one plan may ask for: each is a 121 x 121 point sweep of
+// one stage, about 20 s with its output; 40 is under fourteen minutes of one
+// core.
 constexpr size_t kMaxDcSweeps = 40;
 void check_dc_sweeps(size_t n);
-// The most DC points: a two-axis table of 11,025 points takes about 1.5 s in
-// ngspice and a three-axis one of 148,877 about 14 s, so a million points is
-// under two minutes of one core.
+// The most DC points: a two-axis table of 14,641 points takes about 2 s in
+// ngspice and a three-axis one of 226,981 about 21 s (the times of the 0.4 V
+// sweeps scaled by their points), so a million points is under two and a
+// half minutes of one core.
 constexpr size_t kMaxDcPoints = 1000000;
 void check_dc_points(size_t n);
 // The most small-signal runs of the capacitance sweeps: one run takes about

@@ -31,10 +31,6 @@ std::string recorded_path(const fs::path& work, const std::string& file) {
   return abs.generic_string();
 }
 
-std::string on_disk(const std::string& work, const std::string& recorded) {
-  return fs::path(recorded).is_absolute() ? recorded : (fs::path(work) / recorded).string();
-}
-
 std::vector<std::string> files_under(const fs::path& dir, const std::string& prefix, const std::string& skip) {
   std::vector<std::string> out;
   if (!fs::is_directory(dir)) return out;
@@ -163,5 +159,9 @@ std::vector<Manifest> check_before(const std::string& work, const std::string& r
 }
 
 Manifest check_plan(const std::string& work) { return check(work, "plan", "", ""); }
+
+std::string on_disk(const std::string& work, const std::string& recorded) {
+  return fs::path(recorded).is_absolute() ? recorded : (fs::path(work) / recorded).string();
+}
 
 }  // namespace obra::steps

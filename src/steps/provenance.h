@@ -55,4 +55,7 @@ Manifest check_plan(const std::string& work);
 
 Manifest read_manifest(const std::string& path);
 
+// A recorded path as a path to open: one inside the work folder is relative to it.
+std::string on_disk(const std::string& work, const std::string& recorded);
+
 }  // namespace obra::steps

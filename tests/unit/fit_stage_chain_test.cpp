@@ -372,7 +372,8 @@ TEST(StageChainAgainstNgspice, MillerKickPastTheRailsStaysInsideTheSweep) {
   }
   const steps::PointValues& direct = results.points.back();
   ASSERT_EQ(direct.point, plan::point_id(slew, load));
-  for (auto [q, name] : {std::pair{fit::kCellRise, "cell_rise"}, std::pair{fit::kCellFall, "cell_fall"}}) {
+  for (auto [q, name] : {std::pair{fit::kCellRise, "cell_rise"}, std::pair{fit::kCellFall, "cell_fall"},
+                         std::pair{fit::kRiseTransition, "rise_transition"}, std::pair{fit::kFallTransition, "fall_transition"}}) {
     const double sim = direct.values.at(name);
     EXPECT_NEAR(form.q[q], sim, 0.02 * sim) << name << ": form " << form.q[q] << " ns, ngspice " << sim << " ns";
   }

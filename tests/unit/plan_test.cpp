@@ -281,8 +281,8 @@ TEST(Plan, InverterHasOneNegativeUnateArcOnTheWrittenGrid) {
   EXPECT_EQ(p.transients(), 2u * 10u + 2u);
   EXPECT_EQ(p.verify_transients(), 2u * (169u + 144u));
   ASSERT_EQ(p.stages.size(), 1u);
-  EXPECT_EQ(p.stages[0].count, 105);  // -0.4 V to 2.2 V in 25 mV steps
-  EXPECT_DOUBLE_EQ(p.stages[0].vlow, -0.4);
+  EXPECT_EQ(p.stages[0].count, 121);  // -0.6 V to 2.4 V in 25 mV steps
+  EXPECT_DOUBLE_EQ(p.stages[0].vlow, -0.6);
   // The design's first point is the kit grid's first corner, its second the last.
   EXPECT_DOUBLE_EQ(p.points[0].index_1, 0.01);
   EXPECT_DOUBLE_EQ(p.points[0].index_2, 0.0005);

@@ -118,6 +118,9 @@ TEST(Provenance, WriteRecordsItsLibraryFolder) {
   Manifest m = check(w.string(), "write", "plain", "tt");
   EXPECT_EQ(m.library, fs::absolute(w / "lib3" / "plain" / "tt").lexically_normal().generic_string());
   EXPECT_EQ(m.outputs.front().path, "lib3/plain/tt/header.lib");
+  // Inside the work folder the path is relative to it, wherever the reader runs.
+  EXPECT_EQ(on_disk(w.string(), m.outputs.front().path), (w / "lib3" / "plain" / "tt" / "header.lib").string());
+  EXPECT_EQ(on_disk(w.string(), "/abs/header.lib"), "/abs/header.lib");
 }
 
 TEST(WorkLock, ASecondHolderFailsAtOnceNamingTheFirst) {

@@ -211,23 +211,31 @@ BUDGET=10` does a subset; `make samples` refreshes the committed sample under
 
 ## Figures
 
-From the clean-clone `.ci/run` of commit 50ed609 (2026-12-21, an 8-core
-machine, HOME empty; `make lib` on 2 ngspice workers), tt, plain view, design
-`spread`, budget 10 (reports/verify_plain_tt_025C_1v80.md and
-reports/fit_study.md are the copies that run wrote):
+From the `make lib JOBS=4` and `make study` runs of commit d90e0e8 on this
+machine (2026-12-21, 8 cores; reports/verify_plain_tt_025C_1v80.md and
+reports/fit_study.md are the copies those runs wrote), tt, plain view,
+design `spread`, budget 10. `make study` refits every arc on its dense
+fixture and holds every unseen check of all ten arcs:
 
 | arc | fit points, DC runs, saved of 49 | written grid (index_1 x index_2) | unseen checks | worst unseen error (table) | kit median |
 |---|---|---|--:|---|--:|
-| clkinvkapwr_2 A->Y | 10, 1, 39 | 13 x 13 | 1,212 | 3.50% (cell_fall) | 8.57% |
-| clkbufkapwr_8 A->X | 10, 2, 39 | 10 x 10 | 684 | 4.35% (fall_transition) | 17.35% |
-| inputiso1p_1 A->X when !SLEEP | 10, 2, 39 | 11 x 10 | 760 | 2.63% (fall_transition) | 13.92% |
-| inputiso1p_1 SLEEP->X when !A | 10, 2, 39 | 11 x 11 | 844 | 3.02% (fall_transition) | 14.54% |
-| inputiso0n_1 SLEEP_B->X when A | 10, 2, 39 | 11 x 9 | 676 | 3.91% (fall_transition) | 13.68% |
-| inputiso0n_1 A->X when SLEEP_B | 10, 2, 39 | 11 x 10 | 760 | 3.38% (rise_transition) | 13.06% |
-| isobufsrc_4 A->X when !SLEEP | 10, 2, 39 | 10 x 10 | 684 | 4.42% (fall_transition) | 10.81% |
-| isobufsrc_4 SLEEP->X when A (left out) | 10, 1, 39 | 13 x 12 | 1,112 | 13.44% (rise_transition), 32 misses | 12.43% |
-| inputisolatch_1 D->Q when SLEEP_B | 10, 8 (3 DC tables, 5 capacitance sweeps), 39 | 10 x 11 | 760 | 2.20% (fall_transition) | 14.06% |
+| clkinvkapwr_2 A->Y | 10, 1, 39 | 13 x 13 | 1,212 | 3.47% (cell_fall) | 8.57% |
+| clkbufkapwr_8 A->X | 10, 2, 39 | 10 x 10 | 684 | 4.35% (fall_transition) | 17.36% |
+| inputiso1p_1 A->X when !SLEEP | 10, 2, 39 | 11 x 10 | 760 | 2.63% (fall_transition) | 13.93% |
+| inputiso1p_1 SLEEP->X when !A | 10, 8 (4 DC tables, 4 capacitance sweeps), 39 | 11 x 9 | 676 | 3.09% (rise_transition) | 14.51% |
+| inputiso0n_1 SLEEP_B->X when A | 10, 8 (4 DC tables, 4 capacitance sweeps), 39 | 11 x 8 | 592 | 1.77% (cell_rise) | 13.70% |
+| inputiso0n_1 A->X when SLEEP_B | 10, 2, 39 | 11 x 10 | 760 | 3.41% (rise_transition) | 13.06% |
+| isobufsrc_4 A->X when !SLEEP | 10, 2, 39 | 10 x 10 | 684 | 4.41% (fall_transition) | 10.81% |
+| isobufsrc_4 SLEEP->X when A | 10, 6 (3 DC tables, 3 capacitance sweeps), 39 | 12 x 11 | 928 | 5.05% (cell_fall, 1.35 ps: under the 2 ps floor) | 13.24% |
+| inputisolatch_1 D->Q when SLEEP_B | 10, 14 (6 DC tables, 8 capacitance sweeps), 39 | 10 x 10 | 684 | 1.10% (cell_rise) | 14.00% |
 | inputisolatch_1 SLEEP_B->Q rising_edge | 10, 18 (8 DC tables, 10 capacitance sweeps), 39 | 10 x 10 | 684 | 2.23% (fall_transition) | 19.18% |
+
+Before the series-stack form (the CI run of 1b1a0ee), isobufsrc_4's SLEEP->X
+missed 32 unseen points, worst 13.44% (rise_transition, 5.25 ps), and was
+left out; the SLEEP arcs of inputiso1p_1 and inputiso0n_1 passed as stage
+chains at 3.02% and 3.91%, and D->Q at 2.20%. The one-node stages moved by
+at most 0.03 points with the wider DC sweep (clkinvkapwr_2 3.50% to 3.47%,
+inputiso0n_1 A->X 3.38% to 3.41%).
 
 The latch's constraints, by bisection on the kit's 3 x 3 grid (1-D for the
 pulse width), each written value checked by one fresh trial on each side
@@ -243,9 +251,9 @@ pulse width), each written value checked by one fresh trial on each side
 
 | figure | value |
 |---|---|
-| library median against the kit's tt tables | 13.94% (verify, 1,960 entries, left-out cells included), 13.58% (signoff's reference); constraints 21.5% (signoff, not judged) |
-| signoff | SIGNOFF OPEN: arcs 77 of 77 (the latch's setup, hold and pulse width among them), logic 5 of 5, rebuilt 3 of 3, reference, faults 3 of 3 (the plane, the fF/pF slip, the swapped constraint tables); liberty open on isobufsrc_4 alone |
-| the study at budgets 8 and 6 | the latch's two arcs hold every unseen check at both, with either design (reports/fit_study.md); the combinational arcs as before |
-| closed-form baseline, same 10 points | 72 to 345 failing checks per arc, 214 and 217 on the latch's (reports/fit_study.md) |
-| CI wall time: install, build, make check, make lib, make study, signoff | 5 s, 178 s, 168 s, 1,293 s, 629 s, 200 s (2,473 s in all; 338 unit tests) |
+| library median against the kit's tt tables | 13.96% (verify of d90e0e8, 1,960 entries); 13.58% (signoff's reference in the CI run of 1b1a0ee, without isobufsrc_4); constraints 21.5% (signoff, not judged) |
+| signoff (the CI run of 1b1a0ee, before the series-stack form) | SIGNOFF OPEN: arcs 77 of 77 (the latch's setup, hold and pulse width among them), logic 5 of 5, rebuilt 3 of 3, reference, faults 3 of 3 (the plane, the fF/pF slip, the swapped constraint tables); liberty open on isobufsrc_4 alone |
+| the study at budgets 8 and 6, and the other residuals | not rerun with the series-stack form: `make study-alternatives` is eleven passes over the fixtures, about an hour of one core now that five arcs are node graphs (one pass took 5.7 minutes here), so it left CI. reports/fit_study_designs.md, fit_study_absolute.md and fit_study_length_*.md are the runs of 50ed609 (the latch's two arcs then held every unseen check at both budgets, with either design) |
+| closed-form baseline, same 10 points | 67 to 345 failing checks per arc, 197 and 214 on the latch's, where the surrogate fails none (reports/fit_study.md) |
+| CI wall time (the CI run of 1b1a0ee): install, build, make check, installed obra, make lib, make study, signoff | 5 s, 244 s, 237 s, 27 s, 1,259 s, 644 s, 175 s (2,591 s in all; 375 unit tests) |
 | fitted chain capacitances | within a factor of 10 of their size-based starts; clkinvkapwr_2's output node merged into its Miller capacitance (1.21 fF), the fit's printout (`make lib`) |
