@@ -7,7 +7,8 @@ since: the first review's rounds in design-review.md of the shared folder
 review R), the second review of the plan (V), the smaller notes of the first
 round (X), cases found while building (N), the review of the landed work
 (W), the review of its repairs (Q), two walkthroughs as a new user
-would run the commands (U) and the review of their repairs (R11). Severity is high where a wrong number or model could ship or a gate
+would run the commands (U), the review of their repairs (R11), the
+series stacks (T) and their review (R12). Severity is high where a wrong number or model could ship or a gate
 could pass wrongly, medium where a run fails loudly, costs time or lacks a
 check that a later step would still make, and low for documents and layout.
 
@@ -164,8 +165,8 @@ fix is built and the row gives the reason. Test names are GoogleTest
        length scale 0.4 was chosen on them (``plan::kDefaultDesign``,
        ``fit::ArcSetup::length_scale``), from the same arcs that verify
        reports, none held out.
-     - Run: ``make study`` (reports/fit_study.md), both designs at budgets
-       10, 8 and 6 on all eight combinational arcs. Seven arcs hold every
+     - Run: ``make study-designs`` (reports/fit_study_designs.md), both
+       designs at budgets 10, 8 and 6 on all eight combinational arcs. Seven arcs hold every
        unseen check down to budget 8, not at 6, and the plan keeps 10.
      - covered
    * - B3
@@ -217,7 +218,7 @@ fix is built and the row gives the reason. Test names are GoogleTest
        let a Miller-coupled node run away.
      - high
      - Each node starts at its steady value for the input's starting level,
-       and sweeps run 0.4 V past each rail of voltage_map. Capacitances start
+       and sweeps run past each rail of voltage_map (0.6 V since T2). Capacitances start
        from the device sizes, without which LM left the inner node past its
        sweep at 0.01 ns, 0.0218 pF.
      - ``StageChain.TwoInvertersStartAtTheirSteadyLevels``,
@@ -260,7 +261,7 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - medium
      - The capacitance matrix is solved at every step, capacitances are
        exp(theta), the step comes from the tables under a count limit, and
-       sweeps span voltage_map +- 0.4 V.
+       sweeps span voltage_map +- 0.6 V (T2).
      - ``StageChain.MillerCoupledPairMatchesTheTwoByTwoAnswer``,
        ``StageChain.OnePicosecondNodeOverA17nsWindowStaysFiniteAndExact``,
        ``StageChain.StepFollowsEachNodesOwnTimeConstant``,
@@ -285,7 +286,7 @@ fix is built and the row gives the reason. Test names are GoogleTest
        max(\|y0\|, 2 ps), with length scale 0.4 and design ``spread``
        (``fit::ArcSetup::relative_residual``). The node model alpha *
        C_dev(V) + beta was not needed for these arcs and is not built.
-     - Run: ``make study``. reports/fit_study.md holds every unseen check of
+     - Run: ``make study-alternatives``. reports/fit_study_designs.md holds every unseen check of
        seven arcs at budgets 10 and 8, while the absolute residual
        (reports/fit_study_absolute.md) and length scales 0.3 and 0.5
        (reports/fit_study_length_*.md) leave misses. Fixtures record their
@@ -296,14 +297,20 @@ fix is built and the row gives the reason. Test names are GoogleTest
        graph had five switching and four inner stack nodes, needing 19
        points, and ``design_points`` threw inside the arc loop.
      - medium
-     - A latch arc's graph takes its devices' capacitance tables and fits one
-       bounded factor of them, so it needs 2 points. An arc still over its
-       budget stops plan.
+     - A node graph takes its devices' capacitance tables, for the nodes on
+       the path as for the stack nodes and those off it, and fits one
+       bounded factor of them, so it needs 2 points whatever its node count.
+       This is stricter than the issue's rule (fitted capacitances on the
+       path nodes): with the tables every graph arc passes, and a fitted
+       capacitance per path node would cost points the budget lacks. An
+       arc still over its budget is left out by name and the others are
+       planned.
      - ``Plan.LatchArcsAreNodeGraphsWithCapacitanceGroupsAndThreeConstraints``
-       (the enable arc planned with 10 points). Leaving an over-budget arc
-       out by name and planning the rest comes with issue 12 (series
-       stacks).
-     - partly: the rest with issue 12
+       (the enable arc planned with 10 points),
+       ``PlanStack.ArcsPastTheBudgetAreLeftOutAndTheOthersPlanned`` (an
+       arc over its budget is left out by name and the rest are planned;
+       the six cells plan at budget 10)
+     - covered
    * - R2
      - A missing latch silently removed the timed-path gate. With the latch
        left out no path figure exists, and the ``obra:chain`` row does not
@@ -447,12 +454,12 @@ fix is built and the row gives the reason. Test names are GoogleTest
        a_381_369# moves cell_fall 4.3% at 0.4286 ns, 0.5 fF (a review
        probe).
      - high
-     - The latch holds without them, because each branch table holds its
-       stack's inner net at DC and the capacitance tables take its charge
-       quasi-statically. isobufsrc_4's SLEEP->X needs the series-stack rule.
-     - Issue 12 (series stacks). isobufsrc_4 stays on the pending list
-       meanwhile (worst unseen error 13.44%).
-     - not yet: issue 12
+     - An inner net becomes a stack node, a state of the node graph, where
+       a switching gate touches it and held devices tie it to its node
+       (T1). The latch's D->Q has two, a_381_47# and a_381_369#.
+     - ``NodeGraph.StackRuleOnTheKitCells``; ``make lib`` (D->Q passes,
+       worst 2.23% on the latch)
+     - covered
    * - N6
      - verify tried one grid point per constraint table, so a written setup
        table with rows 0 and 2 off by 0.5 ns still passed (a review probe).
@@ -920,4 +927,123 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - The fault commands pass ``--pending signoff/pending``, as ``make
        lib`` does; the faulted copies still exit 1 for want of a row.
      - signoff's faults check in CI
+   * - T1
+     - isobufsrc_4's SLEEP->X missed 32 unseen points, worst 13.44% (5.25
+       ps) on rise_transition at 0.185946 ns, 0.0005 pF: its one-node stage
+       left out the pull-up's inner net a_27_297#, which carries charge of
+       its own.
+     - high
+     - An inner net that a switching gate touches and that held devices
+       tie to its node is a stack node. Each series piece is its own DC
+       table, one between two nodes drawing its current from the source
+       node, and the node's charge comes from the devices' capacitance
+       tables under the arc's one fitted factor. Such an arc is a node
+       graph; the others keep their chains.
+     - ``NodeGraph.KitIsobufsrcSleepArcHasItsPullUpInnerNetAsAStackNode``,
+       ``StackGraph.TwoPfetStackAgreesWithADirectTransientAndItsStackNodeStartsAtTheOperatingPoint``
+       (within 2% of ngspice with nothing fitted), ``make lib``
+       (isobufsrc_4 passes)
+     - covered
+   * - T2
+     - A fitted form drove a stage node to -0.400003 V, just past the 0.4 V
+       margin of its DC sweep, at the fastest input of clkbufkapwr_1,
+       isobufsrc_8 and isobufsrc_16, so their points failed; isobufsrc_4's
+       node graph went to -0.4007 V.
+     - medium
+     - Every DC sweep runs 0.6 V past each rail, where the drain junctions
+       begin to hold the node; the forms reach at most 0.54 V past. Plan's
+       DC points stay under the fixed limit (922,474 of 1,000,000 for the
+       six cells). The margin is a fixed number, not a bound on where a
+       form can go: fits the LM rejects reach 0.81 V, and a stronger Miller
+       kick than these cells have would meet the table's end again, loudly
+       and by name (R12-5).
+     - ``StageChainAgainstNgspice.MillerKickPastTheRailsStaysInsideTheSweep``
+       (delays and transitions within 2% of ngspice; fails on a 0.4 V table),
+       ``IvDeck.EverySweepReachesTheMarginPastBothRails``,
+       ``GridTable.ALookupJustPastEitherEndNamesTheBranchAndTheVoltage``
+     - partly: a form bounded by the junctions is not built
+   * - T3
+     - A stack node held only by leakage (the two-pfet stack with IN high)
+       starts at 0.24 V in the node graph against 0.48 V at ngspice's
+       ``.op``. The table between two nodes measures the current into one
+       node only, and the junction leakage to the body at the other is
+       lost.
+     - low
+     - None yet: both terminal currents would need measuring. The same
+       start holds on the shipped SLEEP arcs: isobufsrc_4's a_27_297# starts
+       at 0.244 V against 0.448 V at ``.op``, which moves cell_rise at 0.01
+       ns, 0.0005 pF by 1.4% (0.58 ps) in a direct transient started there
+       (R12-2); verify holds every point of that arc. A listed miss.
+     - ``StackGraph.TwoPfetStackAgreesWithADirectTransientAndItsStackNodeStartsAtTheOperatingPoint``
+       (prints "listed miss T3")
+     - open
+   * - T4
+     - Beyond the six cells, the stack rule marks 1,185 arcs of 300 hd
+       cells that build as chains today, and 625 of them do not yet build
+       as node graphs. The causes are a one-node capacitance group whose
+       inner net follows its node (452), a pruned group sharing an inner net
+       with a table (155), and parallel-finger stacks touching two nodes
+       and a rail (18).
+     - medium
+     - None yet: such an arc is left out by name, never guessed. The
+       cells of the first release are not affected.
+     - a probe over the kit's hd cells (plan only)
+     - open
+   * - T5
+     - ``obra plan`` printed a left-out arc only as "0 points".
+     - low
+     - It prints the reason beside the count.
+     - a run by hand (``obra plan --budget 1``)
+     - covered
+   * - R12-1
+     - ``obra write -o <work>/lib`` put the library inside the work folder,
+       so write's manifest held its files relative to it, and ``verify``
+       read them from where it ran: it failed after all its runs.
+     - medium
+     - A recorded path is opened through ``steps::on_disk``, relative to the
+       work folder.
+     - ``Provenance.WriteRecordsItsLibraryFolder``
+     - covered
+   * - R12-2
+     - A leakage-held stack node starts away from ``.op`` (T3).
+     - low
+     - See T3.
+     - T3
+     - open
+   * - R12-3
+     - The limits' comments still gave the 0.4 V sweeps' sizes.
+     - low
+     - They give 121 x 121 and 61 cubed, with times scaled by points.
+     - src/plan/plan.h, graph_plan.h
+     - covered
+   * - R12-4
+     - The six cells now plan 922,474 of the 1,000,000 DC points. The limit
+       is over the whole plan, so one more cell with a three-axis table
+       would stop the plan rather than leave one arc out.
+     - medium
+     - None yet: the limit guards run time and is kept. A plan over it stops
+       with the count and the limit named, before anything is written.
+     - ``obra plan`` (prints the count)
+     - open
+   * - R12-5
+     - The wider sweep is a fixed margin; the Miller test asserted delays
+       only.
+     - medium
+     - The test now asserts both transitions too; the margin's limit is
+       stated in T2.
+     - ``StageChainAgainstNgspice.MillerKickPastTheRailsStaysInsideTheSweep``
+     - partly (T2)
+   * - R12-6
+     - The node graph fits one factor for every node, where the issue asks
+       for fitted capacitances on the path nodes.
+     - low
+     - A decision, stated in R1: every graph arc passes with the device
+       tables under one factor.
+     - R1
+     - covered
+   * - R12-7
+     - R1 said an arc over its budget stops plan.
+     - low
+     - The row now says it is left out by name.
+     - R1
      - covered

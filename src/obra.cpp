@@ -113,7 +113,8 @@ int cmd_plan(const std::vector<std::string>& args) {
   for (const auto& a : p.arcs) {
     size_t n = 0;
     for (const auto& pt : p.points) n += pt.arc == a.id();
-    std::cout << "  arc " << a.id() << "  " << a.timing_sense << "  " << n << " points\n";
+    std::cout << "  arc " << a.id() << "  " << a.timing_sense << "  " << n << " points"
+              << (a.unresolved.empty() ? std::string() : ", left out: " + a.unresolved) << "\n";
   }
   for (const auto& c : p.constraints) std::cout << "  constraint " << c.id() << "  related_pin " << c.related_pin << "\n";
   std::cout << "plan: " << p.cells.size() << " cell(s), " << p.arcs.size() << " arc(s), " << p.constraints.size() << " constraint(s), design "
@@ -250,7 +251,7 @@ int cmd_verify(const std::vector<std::string>& args) {
     return 128 + e.signal();
   }
   std::vector<std::string> read = joined(steps::work_outputs(work, "plan", p.view, p.corner.name), steps::work_outputs(work, "run", p.view, p.corner.name));
-  for (const auto& f : written.outputs) read.push_back(f.path);
+  for (const auto& f : written.outputs) read.push_back(steps::on_disk(work, f.path));
   steps::record(work, "verify", p.view, p.corner.name, read,
                 joined(steps::work_outputs(work, "verify", p.view, p.corner.name), {o.report, written.library + "/cells.list"}));
   return o.ok() ? 0 : 1;

@@ -1,9 +1,10 @@
 // The node graph of an arc in the plan (architecture section 5): one graph
 // per output edge, its branch tables and capacitance groups swept once each,
 // its nodes with their presets. An edge-triggered arc holds the data pin at
-// 1 for the rising output and 0 for the falling one; a combinational arc of
-// a latch (D->Q with the enable open) holds its side inputs, and its preset
-// is the related pin's level before the edge.
+// 1 for the rising output and 0 for the falling one; a combinational arc (a
+// latch's D->Q with the enable open, or an arc whose path has a stack node)
+// holds its side inputs, and its preset is the related pin's level before
+// the edge.
 #pragma once
 #include <set>
 #include <string>
@@ -14,7 +15,7 @@
 namespace obra::plan {
 
 // The DC tables of a graph: two axes in 25 mV steps as a stage's sweep,
-// three in 50 mV steps (148,877 points against 11,025).
+// three in 50 mV steps (226,981 points against 14,641).
 constexpr double kGraphStep2 = 0.025;
 constexpr double kGraphStep3 = 0.05;
 // The capacitance sweeps: two axes in 100 mV steps, three in 200 mV steps.

@@ -10,6 +10,7 @@
 #include <stdexcept>
 
 #include "liberty/parser.h"
+#include "netlist/graph.h"
 #include "netlist/stages.h"
 #include "netlist/subckt.h"
 #include "plan/design.h"
@@ -81,6 +82,16 @@ std::vector<std::string> split_words(const std::string& s) {
   std::string w;
   while (in >> w) out.push_back(w);
   return out;
+}
+
+// The budget counts fitted parameters and must exceed them. An arc whose
+// form has too many is left out and named, and the other arcs are still
+// planned.
+bool within_budget(Arc& a, int budget, size_t params) {
+  if (size_t(std::max(budget, 0)) > params) return true;
+  a.unresolved = "budget " + std::to_string(budget) + " is below the form's " + std::to_string(params) +
+                 " fitted parameter(s) plus one; the arc is left out";
+  return false;
 }
 
 }  // namespace
@@ -272,13 +283,27 @@ Plan make_plan(const PlanRequest& req) {
     std::vector<std::string> exposed;  // internal stage nets the DC sweeps drive
     for (auto& a : arcs) {
       // A latch is no stage chain: every arc of the cell is a node graph,
-      // since its feedback inverter stays a state that loads the path.
-      if (a.edge_triggered() || info.has_latch()) {
+      // since its feedback inverter stays a state that loads the path. So is
+      // an arc whose path holds a series stack with a stack node.
+      bool graph = a.edge_triggered() || info.has_latch();
+      try {
+        graph = graph || !netlist::path_stack_nodes(sub, a.related_pin, a.output, a.side, rails).empty();
+      } catch (const std::exception& e) {
+        a.unresolved = e.what();
+        plan.arcs.push_back(a);
+        continue;
+      }
+      if (graph) {
+        Plan part;
         size_t params = 0;
         try {
-          params = plan_node_graph(plan, sub, a, rails, vmin, vmax, netlist_dir);
+          params = plan_node_graph(part, sub, a, rails, vmin, vmax, netlist_dir);
         } catch (const std::exception& e) {
           a.unresolved = e.what();
+          plan.arcs.push_back(a);
+          continue;
+        }
+        if (!within_budget(a, req.budget, params)) {
           plan.arcs.push_back(a);
           continue;
         }
@@ -286,6 +311,10 @@ Plan make_plan(const PlanRequest& req) {
           double s = a.kit_index_1[d.i], c = a.kit_index_2[d.j];
           plan.points.push_back({a.id(), point_id(s, c), d.i, d.j, s, c, "fit"});
         }
+        plan.graph_nodes.insert(plan.graph_nodes.end(), part.graph_nodes.begin(), part.graph_nodes.end());
+        plan.branches.insert(plan.branches.end(), part.branches.begin(), part.branches.end());
+        plan.capacitances.insert(plan.capacitances.end(), part.capacitances.begin(), part.capacitances.end());
+        plan.netlist_texts.insert(part.netlist_texts.begin(), part.netlist_texts.end());
         plan.arcs.push_back(a);
         continue;
       }
@@ -298,6 +327,13 @@ Plan make_plan(const PlanRequest& req) {
         plan.arcs.push_back(a);
         continue;
       }
+      // Two capacitances per stage.
+      const size_t params = 2 * path.stages.size();
+      if (!within_budget(a, req.budget, params)) {
+        plan.arcs.push_back(a);
+        continue;
+      }
+      auto design = design_points(req.design, req.budget, int(params + 1), int(a.kit_index_1.size()), int(a.kit_index_2.size()));
       for (size_t k = 0; k < path.stages.size(); ++k) {
         Stage st;
         st.arc = a.id();
@@ -315,8 +351,6 @@ Plan make_plan(const PlanRequest& req) {
             exposed.push_back(net);
         plan.stages.push_back(st);
       }
-      // Two capacitances per stage: a budget must exceed their count.
-      auto design = design_points(req.design, req.budget, int(2 * path.stages.size() + 1), int(a.kit_index_1.size()), int(a.kit_index_2.size()));
       for (const auto& d : design) {
         double s = a.kit_index_1[d.i], c = a.kit_index_2[d.j];
         plan.points.push_back({a.id(), point_id(s, c), d.i, d.j, s, c, "fit"});
@@ -423,17 +457,18 @@ void Plan::write(const std::string& dir) const {
     constraints_t.add({c.id(), c.cell, c.pin, c.related_pin, c.timing_type, c.data_pin, c.output, c.enable_high ? "1" : "0",
                        join_numbers(c.kit_index_1), c.kit_index_2.empty() ? "-" : join_numbers(c.kit_index_2)});
   auto table_rows = [&](const std::vector<BranchTable>& tables) {
-    Tsv t({"arc", "table", "edges", "node", "gates", "held", "devices", "subckt", "netlist", "ports", "vlow", "vhigh", "vstep", "count"});
+    Tsv t({"arc", "table", "edges", "node", "gates", "source", "held", "devices", "subckt", "netlist", "ports", "vlow", "vhigh", "vstep", "count"});
     for (const auto& b : tables)
-      t.add({b.arc, b.id, b.edges, b.node, join_words(b.gates), side_text(b.held), join_words(b.devices), b.subckt,
+      t.add({b.arc, b.id, b.edges, b.node, join_words(b.gates), dash(b.source), side_text(b.held), join_words(b.devices), b.subckt,
              relative_to(b.netlist, dir), join_words(b.ports), format_number(b.vlow), format_number(b.vhigh), format_number(b.vstep),
              std::to_string(b.count)});
     return t;
   };
   Tsv branches_t = table_rows(branches), capacitances_t = table_rows(capacitances);
-  Tsv nodes_t({"arc", "node", "on_path", "driver", "preset_rise", "preset_fall"});
+  Tsv nodes_t({"arc", "node", "on_path", "driver", "preset_rise", "preset_fall", "stack"});
   for (const auto& n : graph_nodes)
-    nodes_t.add({n.arc, n.net, n.on_path ? "1" : "0", n.driver.empty() ? "-" : n.driver, n.preset_rise ? "1" : "0", n.preset_fall ? "1" : "0"});
+    nodes_t.add({n.arc, n.net, n.on_path ? "1" : "0", n.driver.empty() ? "-" : n.driver, n.preset_rise ? "1" : "0", n.preset_fall ? "1" : "0",
+                 n.stack ? "1" : "0"});
   Tsv points_t({"arc", "point", "i", "j", "index_1", "index_2", "role"});
   for (const auto& p : points)
     points_t.add({p.arc, p.id, std::to_string(p.i), std::to_string(p.j), format_number(p.index_1), format_number(p.index_2), p.role});
@@ -654,6 +689,7 @@ Plan Plan::read(const std::string& dir) {
       b.edges = br_t.at(r, "edges");
       b.node = br_t.at(r, "node");
       b.gates = split_words(br_t.at(r, "gates"));
+      b.source = br_t.at(r, "source") == "-" ? "" : br_t.at(r, "source");
       b.held = parse_side(br_t.at(r, "held"));
       b.devices = split_words(br_t.at(r, "devices"));
       b.subckt = br_t.at(r, "subckt");
@@ -665,6 +701,8 @@ Plan Plan::read(const std::string& dir) {
       b.count = int(br_t.number(r, "count"));
       if (b.gates.empty() || b.gates.size() > 2)
         throw std::runtime_error(br_t.path() + ":" + std::to_string(r.line) + ": a table has one or two gates besides its node");
+      if (!b.source.empty() && b.source != b.gates.back())
+        throw std::runtime_error(br_t.path() + ":" + std::to_string(r.line) + ": source " + b.source + " is not the table's last gate axis");
       if (b.edges != "rise" && b.edges != "fall" && b.edges != "rise fall")
         throw std::runtime_error(br_t.path() + ":" + std::to_string(r.line) + ": edges '" + b.edges + "' is none of rise, fall, rise fall");
       p.arc(b.arc);  // must exist
@@ -682,6 +720,7 @@ Plan Plan::read(const std::string& dir) {
     n.driver = gn_t.at(r, "driver") == "-" ? "" : gn_t.at(r, "driver");
     n.preset_rise = flag(gn_t, r, "preset_rise");
     n.preset_fall = flag(gn_t, r, "preset_fall");
+    n.stack = flag(gn_t, r, "stack");
     p.arc(n.arc);  // must exist
     p.graph_nodes.push_back(n);
   }

@@ -21,13 +21,15 @@ namespace obra::plan {
 constexpr size_t kMaxTransients = 8000;
 // Throws when n transients are above kMaxTransients.
 void check_transients(size_t n);
-// The most DC sweeps one plan may ask for: each is a 105 x 105 point sweep of
-// one stage, about 15 s with its output; 40 is ten minutes of one core.
+// The most DC sweeps one plan may ask for: each is a 121 x 121 point sweep of
+// one stage, about 20 s with its output; 40 is under fourteen minutes of one
+// core.
 constexpr size_t kMaxDcSweeps = 40;
 void check_dc_sweeps(size_t n);
-// The most DC points: a two-axis table of 11,025 points takes about 1.5 s in
-// ngspice and a three-axis one of 148,877 about 14 s, so a million points is
-// under two minutes of one core.
+// The most DC points: a two-axis table of 14,641 points takes about 2 s in
+// ngspice and a three-axis one of 226,981 about 21 s (the times of the 0.4 V
+// sweeps scaled by their points), so a million points is under two and a
+// half minutes of one core.
 constexpr size_t kMaxDcPoints = 1000000;
 void check_dc_points(size_t n);
 // The most small-signal runs of the capacitance sweeps: one run takes about
@@ -35,9 +37,14 @@ void check_dc_points(size_t n);
 constexpr size_t kMaxCapacitanceRuns = 100000;
 void check_capacitance_runs(size_t n);
 
-// The DC sweep of a stage: each node 0.4 V past each rail of voltage_map, in
-// 25 mV steps.
-constexpr double kSweepMargin = 0.4;
+// The DC sweeps of a stage or a node graph's tables: each node 0.6 V past
+// each rail of voltage_map, in 25 mV steps. The fitted forms of the lpflow
+// buffers drive an inner node up to 0.54 V past a rail at the fastest input,
+// which a 0.4 V sweep did not hold (clkbufkapwr_1, isobufsrc_8 and
+// isobufsrc_16 were left out). Past about 0.6 V the drain junctions begin to
+// conduct, so a wider sweep only steepens the table (up to 2.6 times more
+// integration steps at 0.7 V) and spends DC points the three-axis tables need.
+constexpr double kSweepMargin = 0.6;
 constexpr double kSweepStep = 0.025;
 
 struct PinInfo {
@@ -90,7 +97,7 @@ struct BranchTable {
   std::string id;       // b1, b2, ...
   std::string edges;    // the output edges whose graph uses it: "rise", "fall" or "rise fall"
   std::string node;
-  std::vector<std::string> gates;    // 1 or 2 switching gate nets
+  std::vector<std::string> gates;    // 1 or 2 switching gate nets, the source last where there is one
   std::map<std::string, bool> held;  // gate nets at a static level (ports, or inner nets the statics set), held by the sweep
   std::vector<std::string> devices;  // the kit netlist's device names
   std::string subckt;                // its devices alone, in `netlist`
@@ -98,6 +105,7 @@ struct BranchTable {
   std::vector<std::string> ports;
   double vlow = 0, vhigh = 0, vstep = 0;
   int count = 0;        // sweep points per axis
+  std::string source;                // a series branch between two nodes: the node it draws from (the last of gates); "" for a rail
   int dims() const { return int(gates.size()) + 1; }
 };
 // A node of an arc's node graph.
@@ -106,6 +114,7 @@ struct GraphNodeInfo {
   bool on_path = false;
   std::string driver;   // on the path: the net before it
   bool preset_rise = false, preset_fall = false;  // level before the measured edge of each output edge
+  bool stack = false;   // an inner net of a series stack that switches with the related pin
 };
 struct PinCap {
   std::string cell, pin, output;

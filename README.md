@@ -8,24 +8,24 @@ against it, so every number in its Liberty traces to one of its own runs.
 The plan is architecture.md in the shared folder; the findings against it and
 what covers each are in [doc/design_review.rst](doc/design_review.rst).
 
-State: the six cells of the first release at tt (plain view).
-`lpflow_clkinvkapwr_2` (one stage), `lpflow_clkbufkapwr_8` (two stages),
-`lpflow_inputiso1p_1` and `lpflow_inputiso0n_1` (two stages, each arc with
-its `when`) and the isolation latch `lpflow_inputisolatch_1` (its latch
-group, D->Q when SLEEP_B, SLEEP_B->Q `rising_edge`, setup, hold and pulse
-width) are in the library. Each combinational arc's four tables are
-predicted by a current-source surrogate from 10 transient points and one DC
-sweep per stage; the latch's two arcs by a node graph of the devices' DC
-and capacitance tables from the same 10 points; and `verify --dense` holds
+State: the six cells of the first release at tt (plain view) are all in
+the library: `lpflow_clkinvkapwr_2` (one stage), `lpflow_clkbufkapwr_8`
+(two stages), `lpflow_inputiso1p_1` and `lpflow_inputiso0n_1` (two stages,
+each arc with its `when`), `lpflow_isobufsrc_4` and the isolation latch
+`lpflow_inputisolatch_1` (its latch group, D->Q when SLEEP_B, SLEEP_B->Q
+`rising_edge`, setup, hold and pulse width). Each combinational arc's four
+tables are predicted by a current-source surrogate from 10 transient points
+and one DC sweep per stage. An arc whose path holds a series stack with an
+inner node that switches (the SLEEP arcs of isobufsrc_4, inputiso1p_1 and
+inputiso0n_1, and the latch's D->Q) and both latch arcs are node graphs of
+the devices' DC and capacitance tables from the same 10 points; and `verify --dense` holds
 every unseen written point and cell centre to 5% or 2 ps against a direct
 ngspice run. The latch's constraint tables are bisection results, each
 written value checked by a fresh trial on each side. Each cell carries the
 kit's power intent as the kit states it (`is_isolation_cell`, `always_on`,
 `isolation_cell_data_pin`, `isolation_cell_enable_pin`,
-`power_down_function`). `lpflow_isobufsrc_4`
-is left out and listed in `signoff/pending` with its measured error: its
-SLEEP->X arc misses. The extracted view and the other corners are not built
-yet; `signoff/pending` lists each part not built.
+`power_down_function`). The extracted view and the other corners are not
+built yet; `signoff/pending` lists each part not built.
 
 ## On a fresh machine
 
@@ -104,14 +104,22 @@ at once and names the holder's command and process id.
   split; both latch arcs are node graphs whose branch tables plan lists (one
   DC table per group of series branches into a node, over at most two
   switching gates and the node) with their device groups for the
-  capacitance tables (at most 100,000 small-signal runs). `tt`, `ss`, `ff` are short for `tt_025C_1v80`,
+  capacitance tables (at most 100,000 small-signal runs). Another arc is a
+  node graph where an inner net of a series stack switches: a switching
+  gate touches it and held devices tie it to its node (isobufsrc_4's
+  a_27_297# between SLEEP's pfets and the held-on lower pfets). That net is
+  a stack node, a state of its own; the piece between it and its node is
+  a DC table over both, whose current leaves the stack node. An arc whose
+  form needs more points than its budget is left out and named, and the
+  other arcs are planned. `tt`, `ss`, `ff` are short for `tt_025C_1v80`,
   `ss_100C_1v40`, `ff_n40C_1v95`. An unknown kit, corner or cell is an error
   naming the known ones, and nothing is written.
 - `run` renders `templates/arc.sp` (two transients per point, one per input
   edge, each from the operating point at its starting level; a run whose
   output has not settled within 1% of its rail fails), `templates/iv.sp`
-  (the stage's output current over its input and output voltages, each 0.4 V
-  past the rails, 25 mV steps) and `templates/pincap.sp` (charge over swing
+  (the stage's output current over its input and output voltages, each 0.6 V
+  past the rails, 25 mV steps, so that the drain junctions that hold a
+  node kicked past a rail are in the table) and `templates/pincap.sp` (charge over swing
   while the input ramps), takes each point from the cache
   (`build/obra/cache/<SHA-256 key>/`) or batches the misses into at most two
   decks per arc, and runs them on `-j` workers, one run folder and one
@@ -137,8 +145,8 @@ at once and names the holder's command and process id.
 - `fit` fits each arc's current-source form (architecture section 5: the
   stage's DC current, its node and Miller capacitances as exp(theta), fitted
   by Levenberg-Marquardt to all four quantities of the budget points) and
-  its Gaussian-process residual. A latch's arcs are node graphs: every net
-  that switches is a state, its current the sum of its branch tables, and
+  its Gaussian-process residual. A node graph (a latch's arcs, and an arc
+  with a stack node) has every net that switches as a state, its current the sum of its branch tables, and
   its capacitances the devices' own small-signal matrices (`templates/cap.sp`:
   an AC run at every point of a grid over each device group's nets, 0.1 V
   steps for two nets and 0.2 V for three), taken at the state of every
@@ -203,23 +211,31 @@ BUDGET=10` does a subset; `make samples` refreshes the committed sample under
 
 ## Figures
 
-From the clean-clone `.ci/run` of commit 50ed609 (2026-12-21, an 8-core
-machine, HOME empty; `make lib` on 2 ngspice workers), tt, plain view, design
-`spread`, budget 10 (reports/verify_plain_tt_025C_1v80.md and
-reports/fit_study.md are the copies that run wrote):
+From the `make lib JOBS=4` and `make study` runs of commit d90e0e8 on this
+machine (2026-12-21, 8 cores; reports/verify_plain_tt_025C_1v80.md and
+reports/fit_study.md are the copies those runs wrote), tt, plain view,
+design `spread`, budget 10. `make study` refits every arc on its dense
+fixture and holds every unseen check of all ten arcs:
 
 | arc | fit points, DC runs, saved of 49 | written grid (index_1 x index_2) | unseen checks | worst unseen error (table) | kit median |
 |---|---|---|--:|---|--:|
-| clkinvkapwr_2 A->Y | 10, 1, 39 | 13 x 13 | 1,212 | 3.50% (cell_fall) | 8.57% |
-| clkbufkapwr_8 A->X | 10, 2, 39 | 10 x 10 | 684 | 4.35% (fall_transition) | 17.35% |
-| inputiso1p_1 A->X when !SLEEP | 10, 2, 39 | 11 x 10 | 760 | 2.63% (fall_transition) | 13.92% |
-| inputiso1p_1 SLEEP->X when !A | 10, 2, 39 | 11 x 11 | 844 | 3.02% (fall_transition) | 14.54% |
-| inputiso0n_1 SLEEP_B->X when A | 10, 2, 39 | 11 x 9 | 676 | 3.91% (fall_transition) | 13.68% |
-| inputiso0n_1 A->X when SLEEP_B | 10, 2, 39 | 11 x 10 | 760 | 3.38% (rise_transition) | 13.06% |
-| isobufsrc_4 A->X when !SLEEP | 10, 2, 39 | 10 x 10 | 684 | 4.42% (fall_transition) | 10.81% |
-| isobufsrc_4 SLEEP->X when A (left out) | 10, 1, 39 | 13 x 12 | 1,112 | 13.44% (rise_transition), 32 misses | 12.43% |
-| inputisolatch_1 D->Q when SLEEP_B | 10, 8 (3 DC tables, 5 capacitance sweeps), 39 | 10 x 11 | 760 | 2.20% (fall_transition) | 14.06% |
+| clkinvkapwr_2 A->Y | 10, 1, 39 | 13 x 13 | 1,212 | 3.47% (cell_fall) | 8.57% |
+| clkbufkapwr_8 A->X | 10, 2, 39 | 10 x 10 | 684 | 4.35% (fall_transition) | 17.36% |
+| inputiso1p_1 A->X when !SLEEP | 10, 2, 39 | 11 x 10 | 760 | 2.63% (fall_transition) | 13.93% |
+| inputiso1p_1 SLEEP->X when !A | 10, 8 (4 DC tables, 4 capacitance sweeps), 39 | 11 x 9 | 676 | 3.09% (rise_transition) | 14.51% |
+| inputiso0n_1 SLEEP_B->X when A | 10, 8 (4 DC tables, 4 capacitance sweeps), 39 | 11 x 8 | 592 | 1.77% (cell_rise) | 13.70% |
+| inputiso0n_1 A->X when SLEEP_B | 10, 2, 39 | 11 x 10 | 760 | 3.41% (rise_transition) | 13.06% |
+| isobufsrc_4 A->X when !SLEEP | 10, 2, 39 | 10 x 10 | 684 | 4.41% (fall_transition) | 10.81% |
+| isobufsrc_4 SLEEP->X when A | 10, 6 (3 DC tables, 3 capacitance sweeps), 39 | 12 x 11 | 928 | 5.05% (cell_fall, 1.35 ps: under the 2 ps floor) | 13.24% |
+| inputisolatch_1 D->Q when SLEEP_B | 10, 14 (6 DC tables, 8 capacitance sweeps), 39 | 10 x 10 | 684 | 1.10% (cell_rise) | 14.00% |
 | inputisolatch_1 SLEEP_B->Q rising_edge | 10, 18 (8 DC tables, 10 capacitance sweeps), 39 | 10 x 10 | 684 | 2.23% (fall_transition) | 19.18% |
+
+Before the series-stack form (the CI run of 1b1a0ee), isobufsrc_4's SLEEP->X
+missed 32 unseen points, worst 13.44% (rise_transition, 5.25 ps), and was
+left out; the SLEEP arcs of inputiso1p_1 and inputiso0n_1 passed as stage
+chains at 3.02% and 3.91%, and D->Q at 2.20%. The one-node stages moved by
+at most 0.03 points with the wider DC sweep (clkinvkapwr_2 3.50% to 3.47%,
+inputiso0n_1 A->X 3.38% to 3.41%).
 
 The latch's constraints, by bisection on the kit's 3 x 3 grid (1-D for the
 pulse width), each written value checked by one fresh trial on each side
@@ -235,9 +251,9 @@ pulse width), each written value checked by one fresh trial on each side
 
 | figure | value |
 |---|---|
-| library median against the kit's tt tables | 13.94% (verify, 1,960 entries, left-out cells included), 13.58% (signoff's reference); constraints 21.5% (signoff, not judged) |
-| signoff | SIGNOFF OPEN: arcs 77 of 77 (the latch's setup, hold and pulse width among them), logic 5 of 5, rebuilt 3 of 3, reference, faults 3 of 3 (the plane, the fF/pF slip, the swapped constraint tables); liberty open on isobufsrc_4 alone |
-| the study at budgets 8 and 6 | the latch's two arcs hold every unseen check at both, with either design (reports/fit_study.md); the combinational arcs as before |
-| closed-form baseline, same 10 points | 72 to 345 failing checks per arc, 214 and 217 on the latch's (reports/fit_study.md) |
-| CI wall time: install, build, make check, make lib, make study, signoff | 5 s, 178 s, 168 s, 1,293 s, 629 s, 200 s (2,473 s in all; 338 unit tests) |
+| library median against the kit's tt tables | 13.96% (verify of d90e0e8, 1,960 entries); 13.58% (signoff's reference in the CI run of 1b1a0ee, without isobufsrc_4); constraints 21.5% (signoff, not judged) |
+| signoff (the CI run of 1b1a0ee, before the series-stack form) | SIGNOFF OPEN: arcs 77 of 77 (the latch's setup, hold and pulse width among them), logic 5 of 5, rebuilt 3 of 3, reference, faults 3 of 3 (the plane, the fF/pF slip, the swapped constraint tables); liberty open on isobufsrc_4 alone |
+| the study at budgets 8 and 6, and the other residuals | not rerun with the series-stack form: `make study-alternatives` is eleven passes over the fixtures, about an hour of one core now that five arcs are node graphs (one pass took 5.7 minutes here), so it left CI. reports/fit_study_designs.md, fit_study_absolute.md and fit_study_length_*.md are the runs of 50ed609 (the latch's two arcs then held every unseen check at both budgets, with either design) |
+| closed-form baseline, same 10 points | 67 to 345 failing checks per arc, 197 and 214 on the latch's, where the surrogate fails none (reports/fit_study.md) |
+| CI wall time (the CI run of 1b1a0ee): install, build, make check, installed obra, make lib, make study, signoff | 5 s, 244 s, 237 s, 27 s, 1,259 s, 644 s, 175 s (2,591 s in all; 375 unit tests) |
 | fitted chain capacitances | within a factor of 10 of their size-based starts; clkinvkapwr_2's output node merged into its Miller capacitance (1.21 fF), the fit's printout (`make lib`) |
