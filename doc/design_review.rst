@@ -927,6 +927,7 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - The fault commands pass ``--pending signoff/pending``, as ``make
        lib`` does; the faulted copies still exit 1 for want of a row.
      - signoff's faults check in CI
+     - covered
    * - T1
      - isobufsrc_4's SLEEP->X missed 32 unseen points, worst 13.44% (5.25
        ps) on rise_transition at 0.185946 ns, 0.0005 pF: its one-node stage
