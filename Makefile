@@ -15,7 +15,7 @@ TEST_SRC := $(sort $(wildcard tests/unit/*.cpp))
 TEST_OBJ := $(TEST_SRC:%.cpp=$(BUILD)/%.o)
 
 
-.PHONY: all check model lib merge samples signoff clean fixtures study install
+.PHONY: all check model lib merge samples signoff clean fixtures study install bench
 all: bin/obra
 
 bin/obra: $(LIB_OBJ) $(BUILD)/src/obra.o
@@ -121,6 +121,18 @@ samples:
 
 signoff:
 	signoff run signoff/obra-plain.toml
+
+# OBRA's plan, run, fit and write against brute force on the kit's grid, one
+# after the other on the same JOBS workers, each from an empty cache. A
+# benchmark, not a test: nothing gates on its time. Its report is copied to
+# reports/ for commit.
+BENCH := build/bench
+bench: bin/obra
+	@mkdir -p $(BENCH)
+	printf '%s\n' $(CELLS) > $(BENCH)/cells.txt
+	./bin/obra bench --kit $(KIT) --corner $(CORNER) --cells $(BENCH)/cells.txt --budget $(BUDGET) -j $(JOBS) --work $(BENCH)
+	@mkdir -p reports
+	cp $(BENCH)/reports/bench_$(VIEW)_$(CORNER_NAME).md reports/
 
 # The fit study's fixtures (tests/study/): verify's dense direct runs of each
 # built cell (written points and centres, both edges, delay and transition),

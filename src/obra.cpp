@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -14,6 +15,7 @@
 #include "liberty/query.h"
 #include "plan/design.h"
 #include "plan/plan.h"
+#include "steps/bench.h"
 #include "steps/fit_step.h"
 #include "steps/provenance.h"
 #include "steps/results.h"
@@ -36,6 +38,7 @@ const char* kUsage =
     "  write  -o lib                                        write Liberty from the surrogates, header.lib, grid.tsv\n"
     "  verify --dense                                       simulate every written point and centre; cells.list, report\n"
     "  query  --cell C --arc A->Y --edge rise --slew S --load L   read a delay and transition (ns, pF); exit 3 off the grid\n"
+    "  bench  --cells cells.txt -j 2 --work build/bench         time plan to write against brute force on the kit's grid\n"
     "common: --work build/obra (the work folder); obra <command> --help for its options\n";
 
 po::variables_map parse(const std::vector<std::string>& args, po::options_description& opts) {
@@ -339,6 +342,49 @@ int cmd_write(const std::vector<std::string>& args) {
   return 1;
 }
 
+int cmd_bench(const std::vector<std::string>& args) {
+  po::options_description opts("obra bench");
+  opts.add_options()("kit", po::value<std::string>()->default_value("sky130A"), "process kit under $PDK_ROOT")(
+      "corner", po::value<std::string>()->default_value("tt"), "kit corner name")(
+      "cells", po::value<std::string>()->default_value("cells.txt"), "cell list (short names)")(
+      "budget", po::value<int>()->default_value(10), "OBRA's transient points per arc")(
+      "jobs,j", po::value<int>()->default_value(2), "ngspice workers, one thread each, for both runs")(
+      "templates", po::value<std::string>(), "deck templates (default: beside the obra binary)");
+  po::options_description all("obra bench");
+  all.add(opts);
+  all.add_options()("help,h", "this help")("work", po::value<std::string>()->default_value("build/bench"),
+                                           "bench folder, emptied first: obra/ and brute/ below it");
+  po::variables_map vm;
+  po::store(po::command_line_parser(args).options(all).run(), vm);
+  po::notify(vm);
+  if (vm.count("help")) { std::cout << all; return 0; }
+  steps::BenchSettings s;
+  s.kit = vm["kit"].as<std::string>();
+  s.corner = vm["corner"].as<std::string>();
+  s.cells = vm["cells"].as<std::string>();
+  s.budget = vm["budget"].as<int>();
+  s.workers = vm["jobs"].as<int>();
+  s.work = vm["work"].as<std::string>();
+  s.templates_dir = fs::absolute(templates_option(vm)).string();
+  std::error_code ec;
+  s.obra = fs::read_symlink("/proc/self/exe", ec).string();
+  if (ec) throw std::runtime_error("cannot find obra's own binary (/proc/self/exe): " + ec.message());
+  s.command = command_line("bench", args);
+  s.progress = &std::cerr;
+  fs::create_directories(s.work);
+  jobs::WorkLock lock(s.work, s.command);
+  steps::BenchOutcome o = steps::run_bench(s);
+  const std::string report = s.work + "/reports/bench_" + o.view + "_" + o.corner + ".md";
+  fs::create_directories(s.work + "/reports");
+  const std::string text = steps::bench_report(o);
+  std::ofstream out(report);
+  out << text;
+  out.close();
+  if (!out) throw std::runtime_error(report + ": cannot write");
+  std::cout << text << "bench: " << report << "\n";
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -356,6 +402,7 @@ int main(int argc, char** argv) {
     if (cmd == "write") return cmd_write(args);
     if (cmd == "verify") return cmd_verify(args);
     if (cmd == "query") return cmd_query(args);
+    if (cmd == "bench") return cmd_bench(args);
     std::cerr << "obra: unknown command '" << cmd << "'\n" << kUsage;
     return 2;
   } catch (const po::error& e) {

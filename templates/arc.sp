@@ -1,6 +1,8 @@
-* OBRA arc deck: {cell}, {related_pin} -> {output} ({timing_sense}{when_note}), corner {corner}, view {view}.
-* Rendered by `obra run` from templates/arc.sp. Each point runs two transients,
-* one per edge of {related_pin}, each from the DC operating point at that edge's
+* OBRA arc deck: {cell}, its combinational arcs and input capacitances, corner {corner}, view {view}.
+* Rendered by `obra run` from templates/arc.sp. Every input has a source of its
+* own and every output a load, and each point sets all of them, so the points
+* of every arc of the cell share one deck. An arc point runs two transients, one
+* per edge of its related pin, each from the DC operating point at that edge's
 * starting level, so every measured output edge starts at the rail.
 .lib "{models}" {section}
 .include "{netlist}"
@@ -8,26 +10,26 @@
 
 * Supplies at the levels of the kit's voltage_map for this corner.
 {supplies}
-* Side inputs held at their `when` levels.
-{side_inputs}
 
-* Liberty's default driver: a straight ramp. tramp is the full 0-100% ramp, so
-* that its slew_lower..slew_upper time is index_1 x slew_derate_from_library.
-.param vstart=0 vend=0 tedge={tedge} tramp=10p cload=1f
-V{related_pin} {related_pin} 0 PWL(0 'vstart' 'tedge' 'vstart' 'tedge+tramp' 'vend')
-Cload {output} 0 'cload'
+* Liberty's default driver: a straight ramp from v0 to v1 of each input. tramp
+* is the full 0-100% ramp, so that its slew_lower..slew_upper time is index_1 x
+* slew_derate_from_library. A held input has v0 = v1, and shares the ramp's
+* times so that it adds no breakpoint of its own.
+.param tedge={tedge} tramp=10p
+{inputs}
+{loads}
 Xdut {ports} {cell}
 
 .control
 set noaskquit
-*@point
-* Point {id}: {related_pin} transition {slew} ns, {output} load {load} pF.
+*@point arc
+* Point {id}: {related_pin} -> {output}{when_note}, {related_pin} transition {slew} ns, {output} load {load} pF.
 echo "@obra begin {id}"
-alterparam cload={cload}
+{levels}
 * {related_pin} rises; {output} makes its {out_a} edge.
 alterparam tramp={tramp_a}
-alterparam vstart=0
-alterparam vend={vdd}
+alterparam v0_{related_pin}=0
+alterparam v1_{related_pin}={vdd}
 reset
 tran {tstep_a} {tstop_a} 0 {tmax_a}
 meas tran cell_{out_a} TRIG v({related_pin}) VAL={vin_rise} RISE=1 TARG v({output}) VAL={vout_a} {edge_a}=1
@@ -40,8 +42,8 @@ echo "@obra {id} {out_a}_end $&{out_a}_end"
 destroy all
 * {related_pin} falls; {output} makes its {out_b} edge.
 alterparam tramp={tramp_b}
-alterparam vstart={vdd}
-alterparam vend=0
+alterparam v0_{related_pin}={vdd}
+alterparam v1_{related_pin}=0
 reset
 tran {tstep_b} {tstop_b} 0 {tmax_b}
 meas tran cell_{out_b} TRIG v({related_pin}) VAL={vin_fall} FALL=1 TARG v({output}) VAL={vout_b} {edge_b}=1
@@ -51,6 +53,36 @@ let {out_b}_transition = slew_{out_b} / {slew_derate}
 echo "@obra {id} cell_{out_b} $&cell_{out_b}"
 echo "@obra {id} {out_b}_transition $&{out_b}_transition"
 echo "@obra {id} {out_b}_end $&{out_b}_end"
+destroy all
+echo "@obra end {id}"
+*@end point
+*@point pincap
+* Point {id}: input capacitance of {pin}, transition {slew} ns, every output loaded by {load} pF.
+* Charge over swing: the integral of the driving source's current over each
+* edge's ramp, the window in which the pin loads its driver, divided by the
+* swing. The outputs are loaded and may switch (the other inputs at a state
+* that sensitises {pin}), so the Miller charge of the pin is included.
+echo "@obra begin {id}"
+{levels}
+* {pin} rises: the source delivers the charge, so its branch current is negative.
+alterparam tramp={tramp_a}
+alterparam v0_{pin}=0
+alterparam v1_{pin}={vdd}
+reset
+tran {tstep} {tstop} 0 {tmax}
+meas tran q_rise INTEG i(V{pin}) FROM={tedge} TO={ramp_end_a}
+let rise_capacitance = -q_rise / {vdd}
+echo "@obra {id} rise_capacitance $&rise_capacitance"
+destroy all
+* {pin} falls: the charge returns into the source.
+alterparam tramp={tramp_b}
+alterparam v0_{pin}={vdd}
+alterparam v1_{pin}=0
+reset
+tran {tstep} {tstop} 0 {tmax}
+meas tran q_fall INTEG i(V{pin}) FROM={tedge} TO={ramp_end_b}
+let fall_capacitance = q_fall / {vdd}
+echo "@obra {id} fall_capacitance $&fall_capacitance"
 destroy all
 echo "@obra end {id}"
 *@end point

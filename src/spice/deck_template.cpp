@@ -74,28 +74,41 @@ DeckTemplate DeckTemplate::read(const std::string& path) {
   if (!in) throw TemplateError(path + ": cannot read deck template");
   DeckTemplate t;
   t.path = path;
-  std::string line;
-  int number = 0, point_line = 0, end_line = 0;
+  std::string line, name, between;
+  int number = 0, point_line = 0, end_line = 0, stanzas = 0;
+  bool unnamed = false;
   std::string* part = &t.head;
   while (std::getline(in, line)) {
     ++number;
     bool had_newline = !in.eof();
     std::string marker = trim(line);
     if (marker.rfind("*@", 0) == 0) {
-      if (marker == kPointMarker) {
-        if (point_line) fail(path, number, "second *@point (first at line " + std::to_string(point_line) + ")");
-        if (end_line) fail(path, number, "*@point after *@end point (line " + std::to_string(end_line) + ")");
+      const std::string point(kPointMarker);
+      if (marker == point || marker.rfind(point + " ", 0) == 0) {
+        if (point_line > end_line) fail(path, number, "*@point inside the stanza opened at line " + std::to_string(point_line));
+        if (between.find_first_not_of(" \t\r\n") != std::string::npos) fail(path, number, "text between two stanzas (after *@end point at line " + std::to_string(end_line) + ")");
+        name = trim(marker.substr(point.size()));
+        if (stanzas > 0 && (unnamed || name.empty())) fail(path, number, "a second stanza beside an unnamed one");
+        if (!name.empty() && t.named.count(name)) fail(path, number, "second *@point " + name);
+        unnamed = name.empty();
+        ++stanzas;
         point_line = number;
-        t.stanza_line = number + 1;
-        part = &t.stanza;
+        if (unnamed) {
+          t.stanza_line = number + 1;
+          part = &t.stanza;
+        } else {
+          t.named_line[name] = number + 1;
+          part = &t.named[name];
+        }
       } else if (marker == kEndMarker) {
-        if (end_line) fail(path, number, "second *@end point (first at line " + std::to_string(end_line) + ")");
         if (!point_line) fail(path, number, "*@end point before any *@point");
+        if (end_line > point_line) fail(path, number, "second *@end point (first at line " + std::to_string(end_line) + ")");
         end_line = number;
         t.tail_line = number + 1;
-        part = &t.tail;
+        between.clear();
+        part = &between;
       } else {
-        fail(path, number, "unknown marker '" + marker + "' (markers are *@point and *@end point)");
+        fail(path, number, "unknown marker '" + marker + "' (markers are *@point [name] and *@end point)");
       }
       continue;
     }
@@ -103,8 +116,20 @@ DeckTemplate DeckTemplate::read(const std::string& path) {
     if (had_newline) *part += '\n';
   }
   if (!point_line) throw TemplateError(path + ": no *@point line");
-  if (!end_line) throw TemplateError(path + ": no *@end point line (*@point at line " + std::to_string(point_line) + ")");
+  if (end_line < point_line) throw TemplateError(path + ": no *@end point line (*@point at line " + std::to_string(point_line) + ")");
+  t.tail = between;
   return t;
+}
+
+const std::string& DeckTemplate::stanza_of(const std::string& name) const {
+  auto it = named.find(name);
+  if (it == named.end()) throw TemplateError(path + ": no stanza *@point " + name);
+  return it->second;
+}
+
+int DeckTemplate::line_of(const std::string& name) const {
+  stanza_of(name);
+  return named_line.at(name);
 }
 
 std::string render(const std::string& text, const std::map<std::string, std::string>& vars,

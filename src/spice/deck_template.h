@@ -4,7 +4,9 @@
 // SPICE expressions in templates use single quotes ('tedge+tramp'), never
 // braces, so every brace is a placeholder. The per-point part of the
 // .control block stands between the comment lines `*@point` and
-// `*@end point`; a batch deck repeats it once per point.
+// `*@end point`; a batch deck repeats it once per point. A deck whose points
+// are of several kinds names each kind's stanza (`*@point arc`, `*@point
+// pincap`), one after another with nothing but blank lines between them.
 #pragma once
 
 #include <map>
@@ -21,13 +23,20 @@ struct TemplateError : std::runtime_error {
 
 struct DeckTemplate {
   std::string path;                  // for messages
-  std::string head, stanza, tail;    // before *@point, between the markers (markers excluded), after *@end point
+  std::string head, stanza, tail;    // before the first *@point, the one unnamed stanza (markers excluded), after the last *@end point
   int stanza_line = 0, tail_line = 0;  // file line of the first line of stanza and tail, for messages
+  std::map<std::string, std::string> named;  // named stanzas by name; empty when the stanza is unnamed
+  std::map<std::string, int> named_line;
 
-  // A missing file, or markers missing, repeated or out of order, throws.
-  // Any other comment line starting "*@" is refused too: a mistyped marker
-  // would otherwise silently become part of the head.
+  // A missing file, or markers missing, repeated or out of order, throws;
+  // so does an unnamed stanza beside others, a name given twice, or text
+  // between two stanzas. Any other comment line starting "*@" is refused
+  // too: a mistyped marker would otherwise silently become part of the head.
   static DeckTemplate read(const std::string& path);
+
+  // The stanza of that name, and its first line; throws when there is none.
+  const std::string& stanza_of(const std::string& name) const;
+  int line_of(const std::string& name) const;
 };
 
 // Replaces each {name} (name: [a-z_][a-z0-9_]*). A placeholder with no

@@ -40,14 +40,14 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
   if (!init_in) throw std::runtime_error(templates + "/spiceinit: cannot read the ngspice start-up file");
   std::string spiceinit((std::istreambuf_iterator<char>(init_in)), std::istreambuf_iterator<char>());
 
-  std::vector<jobs::DeckGroup> groups;
+  std::vector<ArcPoints> arcs;
   for (const auto& arc : plan.arcs) {
-    std::vector<Point> pts;
+    ArcPoints ap{&arc, {}};
     for (const auto& p : plan.points)
-      if (p.arc == arc.id()) pts.push_back(p);
-    if (!pts.empty()) groups.push_back(arc.edge_triggered() ? edge_group(plan, arc, pts, templates) : arc_group(plan, arc, pts, templates));
+      if (p.arc == arc.id()) ap.points.push_back(p);
+    arcs.push_back(ap);
   }
-  for (const auto& pc : plan.pincaps) groups.push_back(pincap_group(plan, pc, templates));
+  std::vector<jobs::DeckGroup> groups = delay_groups(plan, arcs, plan.pincaps, templates);
   for (const auto& st : plan.stages) groups.push_back(iv_group(plan, st, templates));
   for (const auto& b : plan.branches) groups.push_back(branch_group(plan, b, templates));
   for (const auto& b : plan.capacitances) groups.push_back(capacitance_group(plan, b, templates));
@@ -68,7 +68,7 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
 
   Results res;
   for (const auto& p : plan.points) {
-    auto it = by_id.find({p.arc, p.id});
+    auto it = by_id.find(arc_point_place(plan.arc(p.arc), p.id));
     if (it == by_id.end()) throw std::logic_error("run_points lost point " + p.arc + " " + p.id);
     const auto& r = *it->second;
     PointValues v{p.arc, p.id, p.index_1, p.index_2, {}, r.key, r.failure};
@@ -84,7 +84,7 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
     res.points.push_back(v);
   }
   for (const auto& pc : plan.pincaps) {
-    auto it = by_id.find({pc.cell + ":" + pc.pin + ":capacitance", "c_" + pc.pin});
+    auto it = by_id.find(pincap_place(pc));
     if (it == by_id.end()) throw std::logic_error("run_points lost the capacitance of " + pc.cell + " " + pc.pin);
     const auto& r = *it->second;
     PinCapValues v{pc.cell, pc.pin, 0, 0, r.key, r.failure};

@@ -19,6 +19,7 @@
 #include "plan/kit.h"
 #include "plan/latch_decks.h"
 #include "plan/tsv.h"
+#include "steps/checkout.h"
 #include "steps/verify_constraints.h"
 #include "units/units.h"
 #include "verify/checks.h"
@@ -38,34 +39,6 @@ std::string read_text(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw std::runtime_error(path + ": cannot read");
   return std::string((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
-}
-
-// The commit of the checkout that built this binary (bin/..), for the
-// report's run line; not of the folder verify runs in, which may be another
-// project's repository.
-std::string head_commit() {
-  std::error_code ec;
-  fs::path exe = fs::read_symlink("/proc/self/exe", ec);
-  if (ec) return "unknown (no binary path)";
-  const std::string root = fs::weakly_canonical(exe.parent_path() / "..").string();
-  auto git = [&](std::vector<std::string> args, std::string& out) {
-    args.insert(args.begin(), {"git", "-C", root});
-    try {
-      jobs::CommandRun r = jobs::run_command(args);
-      out = r.output;
-      while (!out.empty() && (out.back() == '\n' || out.back() == ' ')) out.pop_back();
-      return r.exit_code;
-    } catch (const std::exception&) {
-      return -1;
-    }
-  };
-  std::string top, commit, ignored;
-  if (git({"rev-parse", "--show-toplevel"}, top) != 0 || fs::weakly_canonical(top, ec).string() != root)
-    return "unknown (obra was not built in a git checkout)";
-  if (git({"rev-parse", "--short", "HEAD"}, commit) != 0 || commit.empty()) return "unknown (no commit)";
-  // A run on a changed work tree says so: its figures are not the commit's alone.
-  int dirty = git({"diff", "--quiet", "HEAD", "--", ".", ":(exclude)reports", ":(exclude)samples", ":(exclude)tests/study"}, ignored);
-  return dirty == 0 ? commit : commit + " with uncommitted changes";
 }
 
 // The timing group of `arc` in a cell group: same output pin, related_pin and when.
@@ -182,12 +155,13 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   }
 
   // The direct runs, all arcs through one pool and the cache.
-  std::vector<jobs::DeckGroup> groups;
+  std::vector<ArcPoints> direct;
   for (const auto& at : arcs) {
-    std::vector<Point> pts = at.points;
-    pts.insert(pts.end(), at.centres.begin(), at.centres.end());
-    groups.push_back(at.arc->edge_triggered() ? edge_group(plan, *at.arc, pts, templates) : arc_group(plan, *at.arc, pts, templates));
+    ArcPoints ap{at.arc, at.points};
+    ap.points.insert(ap.points.end(), at.centres.begin(), at.centres.end());
+    direct.push_back(ap);
   }
+  std::vector<jobs::DeckGroup> groups = delay_groups(plan, direct, {}, templates);
   jobs::RunOptions o;
   o.workers = s.workers;
   o.work_dir = fs::absolute(s.work).string();
@@ -219,7 +193,7 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
     auto centre_models = std::map<std::string, std::vector<verify::Centre>>{};
     for (const auto& name : kTables) centre_models[name] = verify::centres(at.tables.at(name));
     auto take = [&](const Point& p, bool centre, size_t centre_index) {
-      auto it = by_id.find({a.id(), p.id});
+      auto it = by_id.find(arc_point_place(a, p.id));
       std::string failure = it == by_id.end() ? "not run" : it->second->failure;
       if (failure.empty()) failure = unsettled(it->second->values, c.vdd);
       if (failure.empty() && a.edge_triggered()) failure = guard_failure(it->second->values, c.vdd);
@@ -312,7 +286,7 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
     decision.problems.push_back("no table of the kit's " + c.lib_path + " could be compared with the written arcs");
 
   auto tables = verify::summarise(checks, bound);
-  verify::RunInfo run{verify::utc_date(std::time(nullptr)), head_commit(), s.command, plan.view, c.name};
+  verify::RunInfo run{verify::utc_date(std::time(nullptr)), binary_commit(), s.command, plan.view, c.name};
   if (fs::path(report_path).has_parent_path()) fs::create_directories(fs::path(report_path).parent_path());
   {
     std::ofstream r(report_path);

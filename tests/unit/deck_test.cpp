@@ -34,6 +34,11 @@ plan::Plan inverter_plan(const fs::path& work) {
 
 std::string templates() { return fs::absolute("templates").string(); }
 
+// The cell's deck holding these points of one arc alone.
+jobs::DeckGroup arc_deck(const plan::Plan& p, const plan::Arc& arc, const std::vector<plan::Point>& points) {
+  return plan::cell_group(p, arc.cell, {{&arc, points}}, {}, templates());
+}
+
 // Runs one deck text with ngspice in `dir` and returns its log.
 std::string run_ngspice(const fs::path& dir, const std::string& deck) {
   fs::copy_file("templates/spiceinit", dir / ".spiceinit", fs::copy_options::overwrite_existing);
@@ -49,9 +54,9 @@ TEST(ArcDeck, LoadIsWrittenInFaradsWithItsSuffix) {
   fs::path d = test::scratch("deck_test", "units");
   plan::Plan p = inverter_plan(d);
   plan::Point pt = p.points.front();  // 0.01 ns, 0.0005 pF
-  auto g = plan::arc_group(p, p.arcs[0], {pt}, templates());
+  auto g = arc_deck(p, p.arcs[0], {pt});
   std::smatch m;
-  ASSERT_TRUE(std::regex_search(g.points[0].stanza, m, std::regex("alterparam cload=(\\S+)")));
+  ASSERT_TRUE(std::regex_search(g.points[0].stanza, m, std::regex("alterparam cload_Y=(\\S+)")));
   // 0.0005 pF is 5e-16 F; a factor-1000 slip of the suffix fails here.
   EXPECT_NEAR(test::spice_value(m[1]), 5e-16, 1e-22) << m[1];
   ASSERT_TRUE(std::regex_search(g.points[0].stanza, m, std::regex("alterparam tramp=(\\S+)")));
@@ -69,11 +74,11 @@ TEST(ArcDeck, SsCornerRendersItsSectionAndTemperature) {
   r.corner = "ss";
   r.work = d.string();
   plan::Plan p = plan::make_plan(r);
-  auto g = plan::arc_group(p, p.arcs[0], {p.points.front()}, templates());
+  auto g = arc_deck(p, p.arcs[0], {p.points.front()});
   EXPECT_NE(g.head.find("sky130.lib.spice\" ss"), std::string::npos) << g.head;
   EXPECT_NE(g.head.find(".temp 100"), std::string::npos) << g.head;
   EXPECT_NE(g.head.find("VKAPWR KAPWR 0 1.4"), std::string::npos) << g.head;
-  EXPECT_NE(g.points[0].stanza.find("alterparam vend=1.4"), std::string::npos);
+  EXPECT_NE(g.points[0].stanza.find("alterparam v1_A=1.4"), std::string::npos);
 }
 
 // S2: the falling-input edge run alone, from its own operating point, equals
@@ -84,7 +89,7 @@ TEST(ArcDeck, OneEdgeAloneEqualsTheSameEdgeInThePair) {
   plan::Point pt = p.points[1];  // the design's second point: 1.5 ns, 0.3955 pF, the slowest edges
   ASSERT_DOUBLE_EQ(pt.index_1, 1.5);
   ASSERT_DOUBLE_EQ(pt.index_2, 0.395518);
-  auto g = plan::arc_group(p, p.arcs[0], {pt}, templates());
+  auto g = arc_deck(p, p.arcs[0], {pt});
   std::string pair = g.head + g.points[0].stanza + g.tail;
   // The same stanza without its first (rising-input) half.
   std::string stanza = g.points[0].stanza;
@@ -96,8 +101,9 @@ TEST(ArcDeck, OneEdgeAloneEqualsTheSameEdgeInThePair) {
   std::string alone = g.head + alone_stanza + g.tail;
   fs::create_directories(d / "pair");
   fs::create_directories(d / "alone");
-  auto rp = spice::parse_points(run_ngspice(d / "pair", pair), 0, {pt.id}, plan::kArcMeasures);
-  auto ra = spice::parse_points(run_ngspice(d / "alone", alone), 0, {pt.id}, {"cell_rise", "rise_transition", "rise_end"});
+  const std::string id = g.points[0].id;
+  auto rp = spice::parse_points(run_ngspice(d / "pair", pair), 0, {id}, plan::kArcMeasures);
+  auto ra = spice::parse_points(run_ngspice(d / "alone", alone), 0, {id}, {"cell_rise", "rise_transition", "rise_end"});
   ASSERT_EQ(rp[0].failure, "");
   ASSERT_EQ(ra[0].failure, "");
   for (const char* m : {"cell_rise", "rise_transition"}) {
@@ -117,9 +123,9 @@ TEST(ArcDeck, PointAloneEqualsTheSamePointInABatch) {
   o.decks_per_group = 1;
   o.spiceinit_text = init;
   o.work_dir = (d / "batch").string();
-  auto batch = jobs::run_points({plan::arc_group(p, p.arcs[0], three, templates())}, o);
+  auto batch = jobs::run_points({arc_deck(p, p.arcs[0], three)}, o);
   o.work_dir = (d / "alone").string();
-  auto alone = jobs::run_points({plan::arc_group(p, p.arcs[0], {p.points[4]}, templates())}, o);
+  auto alone = jobs::run_points({arc_deck(p, p.arcs[0], {p.points[4]})}, o);
   ASSERT_EQ(batch.size(), 3u);
   ASSERT_EQ(alone.size(), 1u);
   ASSERT_EQ(batch[1].failure, "");
@@ -128,13 +134,87 @@ TEST(ArcDeck, PointAloneEqualsTheSamePointInABatch) {
   for (const auto& m : plan::kArcMeasures) EXPECT_EQ(batch[1].values.at(m), alone[0].values.at(m)) << m;
 }
 
+// Two arcs and a pin of one cell in one deck: a point after the other arc's
+// point and after a pin capacitance equals the same point alone, so no level
+// or load of one point reaches the next. The head is the cell's alone, so
+// run's and verify's groups give a point the same key.
+TEST(ArcDeck, ArcsOfOneCellShareADeckAndLeaveNothingToTheNext) {
+  fs::path d = test::scratch("deck_test", "shared");
+  plan::PlanRequest r;
+  r.cells = {"sky130_fd_sc_hd__lpflow_inputiso1p_1"};
+  r.work = d.string();
+  plan::Plan p = plan::make_plan(r);
+  p.write((d / "plan").string());
+  ASSERT_EQ(p.arcs.size(), 2u);
+  auto points_of = [&](const plan::Arc& a) {
+    std::vector<plan::Point> pts;
+    for (const auto& q : p.points)
+      if (q.arc == a.id()) pts.push_back(q);
+    return pts;
+  };
+  const plan::Arc& data = p.arcs[0];   // A->X when !SLEEP: SLEEP held low
+  const plan::Arc& sleep = p.arcs[1];  // SLEEP->X when !A: A held low
+  ASSERT_EQ(data.related_pin, "A");
+  ASSERT_EQ(sleep.related_pin, "SLEEP");
+  const plan::Point first = points_of(sleep)[1], last = points_of(data)[1];
+  const plan::PinCap* sleep_pin = nullptr;
+  for (const auto& pc : p.pincaps)
+    if (pc.pin == "SLEEP") sleep_pin = &pc;
+  ASSERT_NE(sleep_pin, nullptr);
+
+  auto batch_group = plan::cell_group(p, data.cell, {{&sleep, {first}}, {&data, {last}}}, {*sleep_pin}, templates());
+  auto alone_group = plan::cell_group(p, data.cell, {{&data, {last}}}, {}, templates());
+  EXPECT_EQ(batch_group.head, alone_group.head);
+  ASSERT_EQ(batch_group.points.size(), 3u);
+  // Stanzas run in the order given: the other arc, then this one, then the pin. Move this one last.
+  std::swap(batch_group.points[1], batch_group.points[2]);
+  EXPECT_EQ(batch_group.points[2].id, plan::arc_point_id(data, last.id));
+  EXPECT_EQ(batch_group.points[2].id, "A-X-SLEEP0-" + last.id);
+  EXPECT_EQ(batch_group.points[1].id, "SLEEP-capacitance");
+
+  jobs::RunOptions o;
+  o.workers = 1;
+  o.decks_per_group = 1;
+  o.spiceinit_text = test::slurp("templates/spiceinit");
+  o.work_dir = (d / "batch").string();
+  auto batch = jobs::run_points({batch_group}, o);
+  o.work_dir = (d / "alone").string();
+  auto alone = jobs::run_points({alone_group}, o);
+  ASSERT_EQ(batch.size(), 3u);
+  for (const auto& b : batch) ASSERT_EQ(b.failure, "") << b.id;
+  ASSERT_EQ(alone[0].failure, "");
+  EXPECT_EQ(batch[2].key, alone[0].key);
+  for (const auto& m : plan::kArcMeasures) EXPECT_EQ(batch[2].values.at(m), alone[0].values.at(m)) << m;
+  // The other arc's point and the pin ran and measured something of their own.
+  EXPECT_NE(batch[0].values.at("cell_rise"), alone[0].values.at("cell_rise"));
+  EXPECT_GT(batch[1].values.at("rise_capacitance"), 0);
+}
+
+// Every input of the cell is ramped or held by each point, never left to the
+// previous point's levels.
+TEST(ArcDeck, AnInputNeitherRampedNorHeldIsRefused) {
+  fs::path d = test::scratch("deck_test", "unheld");
+  plan::PlanRequest r;
+  r.cells = {"sky130_fd_sc_hd__lpflow_inputiso1p_1"};
+  r.work = d.string();
+  plan::Plan p = plan::make_plan(r);
+  plan::Arc a = p.arcs[0];
+  a.side.clear();
+  try {
+    plan::cell_group(p, a.cell, {{&a, {p.points.front()}}}, {}, templates());
+    FAIL() << "an unheld input was accepted";
+  } catch (const std::runtime_error& e) {
+    EXPECT_NE(std::string(e.what()).find("input SLEEP is neither ramped nor held"), std::string::npos) << e.what();
+  }
+}
+
 // Input capacitance: the deck's INTEG over the ramp against a trapezoid
 // integration of the same source current written out by ngspice.
 TEST(PinCapDeck, ChargeOverSwingMatchesAHandIntegration) {
   fs::path d = test::scratch("deck_test", "pincap");
   plan::Plan p = inverter_plan(d);
   ASSERT_EQ(p.pincaps.size(), 1u);
-  auto g = plan::pincap_group(p, p.pincaps[0], templates());
+  auto g = plan::cell_group(p, p.pincaps[0].cell, {}, {p.pincaps[0]}, templates());
   std::string stanza = g.points[0].stanza;
   // After each meas of the charge, write the source current out.
   stanza = std::regex_replace(stanza, std::regex("(meas tran q_rise[^\n]*\n)"), "$1wrdata i_rise.txt i(VA)\n");
@@ -177,35 +257,46 @@ TEST(PinCapDeck, ChargeOverSwingMatchesAHandIntegration) {
 }
 
 // Side inputs: every deck of an arc holds each side input at its when level,
-// read back from the rendered text.
+// read back from the rendered text: the arc point sets both ends of the side
+// input's source to its level, and the stage sweeps hold it with a DC source.
 TEST(ArcDeck, SideInputsSitAtTheirWhenLevels) {
   fs::path d = test::scratch("deck_test", "side");
   plan::PlanRequest r;
   r.cells = {"sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4", "sky130_fd_sc_hd__lpflow_inputiso0n_1"};
   r.work = d.string();
   plan::Plan p = plan::make_plan(r);
-  std::map<std::string, std::string> expect = {
-      {"sky130_fd_sc_hd__lpflow_inputiso1p_1:A->X:!SLEEP", "VSLEEP SLEEP 0 0\n"},
-      {"sky130_fd_sc_hd__lpflow_inputiso1p_1:SLEEP->X:!A", "VA A 0 0\n"},
-      {"sky130_fd_sc_hd__lpflow_isobufsrc_4:A->X:!SLEEP", "VSLEEP SLEEP 0 0\n"},
-      {"sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A", "VA A 0 1.8\n"},
-      {"sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A", "VA A 0 1.8\n"},
-      {"sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B", "VSLEEP_B SLEEP_B 0 1.8\n"},
+  struct Held {
+    std::string pin, level;
+  };
+  std::map<std::string, Held> expect = {
+      {"sky130_fd_sc_hd__lpflow_inputiso1p_1:A->X:!SLEEP", {"SLEEP", "0"}},
+      {"sky130_fd_sc_hd__lpflow_inputiso1p_1:SLEEP->X:!A", {"A", "0"}},
+      {"sky130_fd_sc_hd__lpflow_isobufsrc_4:A->X:!SLEEP", {"SLEEP", "0"}},
+      {"sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP->X:A", {"A", "1.8"}},
+      {"sky130_fd_sc_hd__lpflow_inputiso0n_1:SLEEP_B->X:A", {"A", "1.8"}},
+      {"sky130_fd_sc_hd__lpflow_inputiso0n_1:A->X:SLEEP_B", {"SLEEP_B", "1.8"}},
   };
   ASSERT_EQ(p.arcs.size(), expect.size());
   for (const auto& a : p.arcs) {
     ASSERT_TRUE(expect.count(a.id())) << a.id();
+    const Held& h = expect[a.id()];
     std::vector<plan::Point> pts;
     for (const auto& q : p.points)
       if (q.arc == a.id()) pts.push_back(q);
-    auto g = plan::arc_group(p, a, {pts.front()}, templates());
-    EXPECT_NE(g.head.find(expect[a.id()]), std::string::npos) << a.id() << "\n" << g.head;
+    auto g = arc_deck(p, a, {pts.front()});
+    const std::string& stanza = g.points[0].stanza;
+    const std::string held = "alterparam v0_" + h.pin + "=" + h.level + "\nalterparam v1_" + h.pin + "=" + h.level + "\n";
+    const size_t ramp = stanza.find("* " + a.related_pin + " rises");
+    ASSERT_NE(ramp, std::string::npos) << stanza;
+    EXPECT_LT(stanza.find(held), ramp) << a.id() << "\n" << stanza;
     // The related pin is driven by the ramp only, never held.
-    EXPECT_EQ(g.head.find("V" + a.related_pin + " " + a.related_pin + " 0 0\n"), std::string::npos) << a.id();
+    EXPECT_EQ(stanza.substr(0, ramp).find("v0_" + a.related_pin + "="), std::string::npos) << a.id();
+    EXPECT_NE(g.head.find("V" + a.related_pin + " " + a.related_pin + " 0 PWL("), std::string::npos) << g.head;
     for (const auto& st : p.stages) {
       if (st.arc != a.id()) continue;
       auto iv = plan::iv_group(p, st, templates());
-      EXPECT_NE(iv.head.find(expect[a.id()]), std::string::npos) << a.id() << " " << st.id;
+      const std::string source = "V" + h.pin + " " + h.pin + " 0 " + h.level + "\n";
+      EXPECT_NE(iv.head.find(source), std::string::npos) << a.id() << " " << st.id;
     }
   }
 }

@@ -140,6 +140,27 @@ TEST(DeckTemplate, MarkerFaults) {
   check("typo.sp", "* deck\n*@points\n*@end point\n", "typo.sp:2");
   EXPECT_NE(error_of([] { DeckTemplate::read("no/such/template.sp"); }).find("no/such/template.sp"),
             std::string::npos);
+  check("beside.sp", "* deck\n*@point a\n*@end point\n*@point\n*@end point\n", "beside.sp:4");
+  check("again.sp", "* deck\n*@point a\n*@end point\n*@point a\n*@end point\n", "again.sp:4");
+  check("between.sp", "* deck\n*@point a\n*@end point\necho x\n*@point b\n*@end point\n", "between.sp:5");
+  check("nested.sp", "* deck\n*@point a\n*@point b\n*@end point\n", "nested.sp:3");
+  check("open.sp", "* deck\n*@point a\n*@end point\n*@point b\ntran 1p 1n\n", "no *@end point");
+}
+
+TEST(DeckTemplate, NamedStanzasOneAfterAnother) {
+  Scratch s;
+  std::string path = s.write("kinds.sp", "* deck\n.control\n*@point arc\necho arc {id}\n*@end point\n\n*@point pincap\n"
+                                         "echo pincap {id}\n*@end point\nquit\n.endc\n");
+  DeckTemplate t = DeckTemplate::read(path);
+  EXPECT_EQ(t.head, "* deck\n.control\n");
+  EXPECT_EQ(t.stanza, "");
+  EXPECT_EQ(t.stanza_of("arc"), "echo arc {id}\n");
+  EXPECT_EQ(t.stanza_of("pincap"), "echo pincap {id}\n");
+  EXPECT_EQ(t.line_of("arc"), 4);
+  EXPECT_EQ(t.line_of("pincap"), 8);
+  EXPECT_EQ(t.tail, "quit\n.endc\n");
+  EXPECT_EQ(t.tail_line, 10);
+  EXPECT_NE(error_of([&] { t.stanza_of("edge"); }).find("no stanza *@point edge"), std::string::npos);
 }
 
 // ---- parse_points on captured ngspice output

@@ -78,7 +78,7 @@ TEST(StackGraph, TwoPfetStackAgreesWithADirectTransientAndItsStackNodeStartsAtTh
   std::vector<jobs::DeckGroup> groups;
   for (const auto& t : b.plan.branches) groups.push_back(plan::branch_group(b.plan, t, templates()));
   for (const auto& t : b.plan.capacitances) groups.push_back(plan::capacitance_group(b.plan, t, templates()));
-  groups.push_back(plan::arc_group(b.plan, b.arc, {point}, templates()));
+  groups.push_back(plan::cell_group(b.plan, kCell, {{&b.arc, {point}}}, {}, templates()));
   jobs::RunOptions o;
   o.workers = 2;
   o.work_dir = (b.dir / "work").string();
