@@ -37,6 +37,7 @@ struct Corner {
   Thresholds th;
   std::string lib_path;       // the kit's Liberty for the corner
   std::string models_path;    // libs.tech/combined/sky130.lib.spice
+  std::string model_file;     // the plan's reduced models of the section, which every deck includes
   std::string spice_path;     // the kit's cell netlists
   std::string lef_path;       // the kit's cell LEF (area)
 };
