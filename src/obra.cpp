@@ -13,6 +13,7 @@
 #include "liberty/parser.h"
 #include "liberty/query.h"
 #include "plan/design.h"
+#include "plan/models.h"
 #include "plan/plan.h"
 #include "steps/fit_step.h"
 #include "steps/provenance.h"
@@ -106,10 +107,12 @@ int cmd_plan(const std::vector<std::string>& args) {
   fs::remove_all(req.work + "/netlists/" + p.view);
   p.write(dir);
   steps::record(req.work, "plan", p.view, p.corner.name,
-                {vm["cells"].as<std::string>(), p.corner.lib_path, p.corner.spice_path, p.corner.lef_path, p.corner.models_path},
+                joined({vm["cells"].as<std::string>(), p.corner.lib_path, p.corner.spice_path, p.corner.lef_path}, p.model_inputs),
                 steps::work_outputs(req.work, "plan", p.view, p.corner.name));
   std::cout << "plan: kit " << p.corner.kit << ", corner " << p.corner.name << " (models section " << p.corner.section
             << ", .temp " << p.corner.temp << ", supply " << p.corner.vdd << " V), view " << p.view << "\n";
+  std::cout << "plan: models " << dir << "/" << plan::model_file_name(p.corner.name) << ", reduced from " << p.model_inputs.size()
+            << " kit file(s) of section " << p.corner.section << "\n";
   for (const auto& a : p.arcs) {
     size_t n = 0;
     for (const auto& pt : p.points) n += pt.arc == a.id();

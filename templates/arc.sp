@@ -2,7 +2,7 @@
 * Rendered by `obra run` from templates/arc.sp. Each point runs two transients,
 * one per edge of {related_pin}, each from the DC operating point at that edge's
 * starting level, so every measured output edge starts at the rail.
-.lib "{models}" {section}
+.include "{models}"
 .include "{netlist}"
 .temp {temp}
 

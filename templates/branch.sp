@@ -6,7 +6,7 @@
 * gates the first is stepped by the .control loop. Each line echoes the node's
 * sweep at one gate setting: ngspice's echo takes no more than about ten
 * thousand words, so a whole sweep does not fit on one.
-.lib "{models}" {section}
+.include "{models}"
 .include "{netlist}"
 .temp {temp}
 

@@ -10,7 +10,7 @@
 * 1 kHz and -0.20 fF at 1 MHz); held nets are ideal sources here. A sample on
 * a rail is taken 1 mV inside it.
 * Each line echoes one run: e<j>p<point> and the column C(1..n, j).
-.lib "{models}" {section}
+.include "{models}"
 .include "{netlist}"
 .temp {temp}
 

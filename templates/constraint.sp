@@ -2,7 +2,7 @@
 * Rendered by `obra run` from templates/constraint.sp. Each point searches the
 * grid points of one table in turn inside the .control block; every trial is a
 * fresh transient from the operating point, with the latch open there.
-.lib "{models}" {section}
+.include "{models}"
 .include "{netlist}"
 .temp {temp}
 

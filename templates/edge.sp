@@ -2,7 +2,7 @@
 * Rendered by `obra run` from templates/edge.sp. Each point runs two transients,
 * one per output edge, each from the operating point with the latch open and
 * {data_pin} at its old level, so {output} starts at the opposite rail.
-.lib "{models}" {section}
+.include "{models}"
 .include "{netlist}"
 .temp {temp}
 

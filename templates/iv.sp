@@ -7,7 +7,7 @@
 * i(Vstage_out), positive into the source's + terminal. The sources have names
 * of their own, as inner nets carry characters that ngspice's vector names do
 * not.
-.lib "{models}" {section}
+.include "{models}"
 .include "{netlist}"
 .temp {temp}
 

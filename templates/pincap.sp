@@ -4,7 +4,7 @@
 * from the operating point at the edge's starting level until all nodes settle,
 * divided by the swing. The output is loaded and may switch (side inputs at a
 * sensitising state), so the Miller charge of the pin is included.
-.lib "{models}" {section}
+.include "{models}"
 .include "{netlist}"
 .temp {temp}
 

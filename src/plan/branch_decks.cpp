@@ -11,6 +11,7 @@
 namespace obra::plan {
 
 using deck_parts::join;
+using deck_parts::model_file;
 using deck_parts::volts;
 
 std::string branch_group_name(const BranchTable& b) { return b.arc + ":" + b.id + ":dc"; }
@@ -61,7 +62,7 @@ jobs::DeckGroup branch_group(const Plan& plan, const BranchTable& b, const std::
 
   std::map<std::string, std::string> head = {
       {"cell", arc.cell}, {"arc", b.arc}, {"id", b.id}, {"node", b.node}, {"corner", c.name}, {"view", plan.view},
-      {"models", c.models_path}, {"section", c.section}, {"netlist", b.netlist}, {"temp", volts(c.temp)},
+      {"models", model_file(c)}, {"netlist", b.netlist}, {"temp", volts(c.temp)},
       {"supplies", supplies}, {"held", held}, {"gate_sources", gate_sources}, {"ports", join(b.ports)}, {"subckt", b.subckt},
       {"devices", join(b.devices)}};
   jobs::DeckGroup g;
@@ -155,7 +156,7 @@ jobs::DeckGroup capacitance_group(const Plan& plan, const BranchTable& b, const 
 
   std::map<std::string, std::string> head = {
       {"cell", arc.cell}, {"arc", b.arc}, {"id", b.id}, {"nets", join(nets)}, {"corner", c.name}, {"view", plan.view},
-      {"models", c.models_path}, {"section", c.section}, {"netlist", b.netlist}, {"temp", volts(c.temp)},
+      {"models", model_file(c)}, {"netlist", b.netlist}, {"temp", volts(c.temp)},
       {"supplies", supplies_of(plan, b, "capacitance group")}, {"held", held_sources(plan, b)}, {"axis_sources", axis_sources},
       {"ports", join(b.ports)}, {"subckt", b.subckt}, {"devices", join(b.devices)}};
   jobs::DeckGroup g;

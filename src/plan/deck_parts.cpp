@@ -16,6 +16,11 @@ std::string volts(double v) {
   return buf;
 }
 
+std::string model_file(const Corner& c) {
+  if (c.model_file.empty()) throw std::runtime_error("corner " + c.name + " has no reduced model file: run obra plan");
+  return c.model_file;
+}
+
 std::string supply_lines(const Plan& plan, const CellInfo& cell) {
   std::string s;
   for (const auto& pg : cell.pg_pins) {

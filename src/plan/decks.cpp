@@ -49,8 +49,8 @@ jobs::DeckGroup arc_group(const Plan& plan, const Arc& arc, const std::vector<Po
   std::map<std::string, std::string> head = {
       {"cell", arc.cell},          {"related_pin", arc.related_pin}, {"output", arc.output},
       {"timing_sense", arc.timing_sense}, {"when_note", arc.when.empty() ? "" : ", when " + arc.when},
-      {"corner", c.name},          {"view", plan.view},             {"models", c.models_path},
-      {"section", c.section},      {"netlist", cell.netlist},       {"temp", volts(c.temp)},
+      {"corner", c.name},          {"view", plan.view},             {"models", model_file(c)},
+      {"netlist", cell.netlist},   {"temp", volts(c.temp)},
       {"supplies", supply_lines(plan, cell)}, {"side_inputs", side_lines(arc.side, c.vdd)},
       {"tedge", u.deck_time(u.time_from_seconds(spice::kEdgeStartSeconds))},     {"ports", join(cell.ports)}};
   jobs::DeckGroup g;
@@ -104,8 +104,8 @@ jobs::DeckGroup pincap_group(const Plan& plan, const PinCap& pc, const std::stri
   if (loads.empty()) throw std::runtime_error(cell.name + ": no output to load");
   loads.pop_back();
   std::map<std::string, std::string> head = {
-      {"cell", pc.cell}, {"pin", pc.pin}, {"corner", c.name}, {"view", plan.view}, {"models", c.models_path},
-      {"section", c.section}, {"netlist", cell.netlist}, {"temp", volts(c.temp)},
+      {"cell", pc.cell}, {"pin", pc.pin}, {"corner", c.name}, {"view", plan.view}, {"models", model_file(c)},
+      {"netlist", cell.netlist}, {"temp", volts(c.temp)},
       {"supplies", supply_lines(plan, cell)}, {"side_inputs", side_lines(pc.side, c.vdd)},
       {"tedge", u.deck_time(u.time_from_seconds(spice::kEdgeStartSeconds))}, {"loads", loads}, {"ports", join(cell.ports)}};
   jobs::DeckGroup g;
@@ -149,7 +149,7 @@ jobs::DeckGroup iv_group(const Plan& plan, const Stage& stage, const std::string
   else held.pop_back();
   std::map<std::string, std::string> head = {
       {"cell", arc.cell}, {"stage", stage.id}, {"stage_input", stage.input}, {"stage_output", stage.output},
-      {"corner", c.name}, {"view", plan.view}, {"models", c.models_path}, {"section", c.section},
+      {"corner", c.name}, {"view", plan.view}, {"models", model_file(c)},
       {"netlist", cell.sweep_netlist}, {"temp", volts(c.temp)}, {"supplies", supply_lines(plan, cell)},
       {"side_inputs", side_lines(arc.side, c.vdd)}, {"held_inputs", held}, {"ports", join(cell.sweep_ports)},
       {"subckt", cell.sweep_subckt}};

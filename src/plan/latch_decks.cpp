@@ -187,8 +187,7 @@ std::map<std::string, std::string> constraint_head(const Plan& plan, const Const
           {"output", c.output},
           {"corner", co.name},
           {"view", plan.view},
-          {"models", co.models_path},
-          {"section", co.section},
+          {"models", model_file(co)},
           {"netlist", cell.netlist},
           {"temp", volts(co.temp)},
           {"supplies", supply_lines(plan, cell)},
@@ -336,7 +335,7 @@ jobs::DeckGroup edge_group(const Plan& plan, const Arc& arc, const std::vector<P
   std::map<std::string, std::string> head = {
       {"cell", arc.cell}, {"related_pin", arc.related_pin}, {"output", arc.output},
       {"timing_type", arc.timing_type}, {"data_pin", arc.data_pin}, {"corner", c.name}, {"view", plan.view},
-      {"models", c.models_path}, {"section", c.section}, {"netlist", cell.netlist}, {"temp", volts(c.temp)},
+      {"models", model_file(c)}, {"netlist", cell.netlist}, {"temp", volts(c.temp)},
       {"supplies", supply_lines(plan, cell)}, {"side_inputs", side_lines(arc.side, c.vdd)},
       {"ven_open", volts(open_rises ? c.vdd : 0.0)}, {"ven_shut", volts(open_rises ? 0.0 : c.vdd)},
       {"tshut", u.deck_time(t_lib(kShutSeconds))}, {"tdata", u.deck_time(t_lib(kDataSeconds))},

@@ -16,6 +16,7 @@
 #include "plan/design.h"
 #include "plan/graph_plan.h"
 #include "plan/latch_decks.h"
+#include "plan/models.h"
 #include "plan/grid.h"
 #include "plan/tsv.h"
 #include "units/units.h"
@@ -394,6 +395,23 @@ Plan make_plan(const PlanRequest& req) {
   check_dc_sweeps(plan.stages.size() + plan.branches.size());
   check_dc_points(plan.dc_points());
   check_capacitance_runs(plan.capacitance_runs());
+
+  // Reduced models
+  ModelRequest models{plan.corner.models_path, plan.corner.section, root, {}};
+  auto add = [&](const std::string& cell, const std::string& subckt) {
+    auto it = plan.netlist_texts.find(subckt);
+    if (it != plan.netlist_texts.end()) models.netlists.push_back({cell, it->second});
+  };
+  for (const auto& c : plan.cells) {
+    add(c.name, c.name);
+    if (c.sweep_subckt != c.name) add(c.name, c.sweep_subckt);
+  }
+  for (const auto* tables : {&plan.branches, &plan.capacitances})
+    for (const auto& b : *tables) add(plan.arc(b.arc).cell, b.subckt);
+  ReducedModels reduced = reduce_models(models);
+  plan.model_text = reduced.text;
+  plan.model_inputs = reduced.files;
+  plan.corner.model_file = (fs::absolute(req.work) / "plan" / model_file_name(plan.corner.name)).lexically_normal().string();
   return plan;
 }
 
@@ -423,6 +441,8 @@ void Plan::write(const std::string& dir) const {
   kv("slew_derate_from_library", format_number(corner.th.slew_derate));
   kv("lib", corner.lib_path);
   kv("models", corner.models_path);
+  if (corner.model_file.empty()) throw std::runtime_error(dir + ": the plan has no reduced model file to name");
+  kv("model_file", relative_to(corner.model_file, dir));
   kv("spice", corner.spice_path);
   kv("lef", corner.lef_path);
   for (const auto& [name, volts] : corner.voltage_map) kv("voltage_map:" + name, format_number(volts));
@@ -489,6 +509,12 @@ void Plan::write(const std::string& dir) const {
           << ", as plan read it from " << corner.spice_path << "\n" << it->second;
       if (!out) throw std::runtime_error(path + ": cannot write");
     }
+  }
+  if (!model_text.empty()) {
+    fs::create_directories(fs::path(corner.model_file).parent_path());
+    std::ofstream out(corner.model_file);
+    out << model_text;
+    if (!out) throw std::runtime_error(corner.model_file + ": cannot write");
   }
   for (const auto* tables : {&branches, &capacitances})
     for (const auto& b : *tables) {
@@ -561,6 +587,7 @@ Plan Plan::read(const std::string& dir) {
   c.th.slew_derate = num("slew_derate_from_library");
   c.lib_path = get("lib");
   c.models_path = get("models");
+  c.model_file = absolute_from(get("model_file"), dir);
   c.spice_path = get("spice");
   c.lef_path = get("lef");
   for (const auto& [k, v] : kv)

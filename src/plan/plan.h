@@ -136,6 +136,8 @@ struct Plan {
   int budget = 10;
   std::string design = kDefaultDesign;
   std::map<std::string, std::string> netlist_texts;  // cell -> subcircuit text, written by write()
+  std::string model_text;                  // corner.model_file's text, written by write()
+  std::vector<std::string> model_inputs;   // every kit file the reduction read
 
   size_t transients() const;   // two per fit point (one per edge), two per pin capacitance, the constraints' trials at most
   size_t verify_transients() const;  // verify --dense at most: two per written point and cell centre of the 13 x 13 candidates

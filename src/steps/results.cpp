@@ -12,6 +12,7 @@
 #include "plan/branch_decks.h"
 #include "plan/decks.h"
 #include "plan/latch_decks.h"
+#include "plan/models.h"
 #include "plan/tsv.h"
 #include "units/units.h"
 
@@ -39,6 +40,7 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
   std::ifstream init_in(templates + "/spiceinit");
   if (!init_in) throw std::runtime_error(templates + "/spiceinit: cannot read the ngspice start-up file");
   std::string spiceinit((std::istreambuf_iterator<char>(init_in)), std::istreambuf_iterator<char>());
+  check_families(plan);
 
   std::vector<jobs::DeckGroup> groups;
   for (const auto& arc : plan.arcs) {

@@ -18,6 +18,7 @@
 #include "plan/decks.h"
 #include "plan/kit.h"
 #include "plan/latch_decks.h"
+#include "plan/models.h"
 #include "plan/tsv.h"
 #include "steps/verify_constraints.h"
 #include "units/units.h"
@@ -113,6 +114,7 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   std::vector<verify::PendingRow> pending;
   if (!s.pending.empty()) pending = verify::read_pending(s.pending);
   const std::string spiceinit = read_text(templates + "/spiceinit");
+  check_families(plan);
   liberty::Group kit_lib = liberty::parse_file(c.lib_path);
   verify::Bound bound;
   bound.abs = u.time_from_seconds(2e-12);

@@ -34,15 +34,6 @@ plan::Plan inverter_plan(const fs::path& work) {
 
 std::string templates() { return fs::absolute("templates").string(); }
 
-// Runs one deck text with ngspice in `dir` and returns its log.
-std::string run_ngspice(const fs::path& dir, const std::string& deck) {
-  fs::copy_file("templates/spiceinit", dir / ".spiceinit", fs::copy_options::overwrite_existing);
-  std::ofstream(dir / "deck.sp") << deck;
-  std::string cmd = "cd " + dir.string() + " && OMP_NUM_THREADS=1 ngspice -b deck.sp > deck.log 2>&1";
-  EXPECT_EQ(std::system(cmd.c_str()), 0);
-  return test::slurp(dir / "deck.log");
-}
-
 }  // namespace
 
 TEST(ArcDeck, LoadIsWrittenInFaradsWithItsSuffix) {
@@ -58,7 +49,8 @@ TEST(ArcDeck, LoadIsWrittenInFaradsWithItsSuffix) {
   // 20-80% thresholds, derate 1: the full ramp is index_1 / 0.6.
   EXPECT_NEAR(test::spice_value(m[1]), 0.01e-9 / 0.6, 1e-18) << m[1];
   EXPECT_NE(g.head.find(".temp 25"), std::string::npos);
-  EXPECT_NE(g.head.find("sky130.lib.spice\" tt"), std::string::npos);
+  EXPECT_EQ(p.corner.model_file, (fs::absolute(d) / "plan" / "models_tt_025C_1v80.spice").lexically_normal().string());
+  EXPECT_NE(g.head.find("\n.include \"" + p.corner.model_file + "\"\n"), std::string::npos) << g.head;
   EXPECT_NE(g.head.find("VKAPWR KAPWR 0 1.8"), std::string::npos);
 }
 
@@ -69,8 +61,12 @@ TEST(ArcDeck, SsCornerRendersItsSectionAndTemperature) {
   r.corner = "ss";
   r.work = d.string();
   plan::Plan p = plan::make_plan(r);
+  p.write((d / "plan").string());
   auto g = plan::arc_group(p, p.arcs[0], {p.points.front()}, templates());
-  EXPECT_NE(g.head.find("sky130.lib.spice\" ss"), std::string::npos) << g.head;
+  EXPECT_NE(g.head.find("\n.include \"" + p.corner.model_file + "\"\n"), std::string::npos) << g.head;
+  EXPECT_EQ(fs::path(p.corner.model_file).filename(), "models_ss_100C_1v40.spice");
+  EXPECT_NE(test::slurp(d / "plan" / "corner.tsv").find("\nsection\tss\n"), std::string::npos);
+  EXPECT_EQ(test::slurp(p.corner.model_file).rfind("* Reduced models of section ss of $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice,\n", 0), 0u);
   EXPECT_NE(g.head.find(".temp 100"), std::string::npos) << g.head;
   EXPECT_NE(g.head.find("VKAPWR KAPWR 0 1.4"), std::string::npos) << g.head;
   EXPECT_NE(g.points[0].stanza.find("alterparam vend=1.4"), std::string::npos);
@@ -96,8 +92,8 @@ TEST(ArcDeck, OneEdgeAloneEqualsTheSameEdgeInThePair) {
   std::string alone = g.head + alone_stanza + g.tail;
   fs::create_directories(d / "pair");
   fs::create_directories(d / "alone");
-  auto rp = spice::parse_points(run_ngspice(d / "pair", pair), 0, {pt.id}, plan::kArcMeasures);
-  auto ra = spice::parse_points(run_ngspice(d / "alone", alone), 0, {pt.id}, {"cell_rise", "rise_transition", "rise_end"});
+  auto rp = spice::parse_points(test::run_ngspice(d / "pair", pair), 0, {pt.id}, plan::kArcMeasures);
+  auto ra = spice::parse_points(test::run_ngspice(d / "alone", alone), 0, {pt.id}, {"cell_rise", "rise_transition", "rise_end"});
   ASSERT_EQ(rp[0].failure, "");
   ASSERT_EQ(ra[0].failure, "");
   for (const char* m : {"cell_rise", "rise_transition"}) {
@@ -139,7 +135,7 @@ TEST(PinCapDeck, ChargeOverSwingMatchesAHandIntegration) {
   // After each meas of the charge, write the source current out.
   stanza = std::regex_replace(stanza, std::regex("(meas tran q_rise[^\n]*\n)"), "$1wrdata i_rise.txt i(VA)\n");
   stanza = std::regex_replace(stanza, std::regex("(meas tran q_fall[^\n]*\n)"), "$1wrdata i_fall.txt i(VA)\n");
-  std::string log = run_ngspice(d, g.head + stanza + g.tail);
+  std::string log = test::run_ngspice(d, g.head + stanza + g.tail);
   auto r = spice::parse_points(log, 0, {g.points[0].id}, plan::kPinCapMeasures);
   ASSERT_EQ(r[0].failure, "") << log;
   std::smatch m;

@@ -336,6 +336,7 @@ TEST(StageChainAgainstNgspice, MillerKickPastTheRailsStaysInsideTheSweep) {
   plan::Plan p = plan::make_plan(request);
   ASSERT_EQ(p.arcs.size(), 1u);
   ASSERT_EQ(p.stages.size(), 1u);
+  p.write((work / "plan").string());  // the reduced models: the case uses the cell's own devices
 
   plan::CellInfo& cell = p.cells.at(0);
   cell.name = cell.sweep_subckt = "miller_inverter";

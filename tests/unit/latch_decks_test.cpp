@@ -69,6 +69,7 @@ plan::Plan latch_plan(const fs::path& work) {
   for (const char* type : {"setup_falling", "hold_falling"})
     p.constraints.push_back({kLatch, "D", "SLEEP_B", type, "D", "Q", true, grid, grid});
   p.constraints.push_back({kLatch, "SLEEP_B", "SLEEP_B", "min_pulse_width", "D", "Q", true, grid, {}});
+  test::reduce_models_for(p, work);
   return p;
 }
 
@@ -78,15 +79,6 @@ const plan::Constraint& constraint(const plan::Plan& p, const std::string& type)
   for (const auto& c : p.constraints)
     if (c.timing_type == type) return c;
   throw std::runtime_error("no constraint " + type);
-}
-
-// Runs one deck text with ngspice in `dir` and returns its log.
-std::string run_ngspice(const fs::path& dir, const std::string& deck) {
-  fs::copy_file("templates/spiceinit", dir / ".spiceinit", fs::copy_options::overwrite_existing);
-  std::ofstream(dir / "deck.sp") << deck;
-  std::string cmd = "cd " + dir.string() + " && OMP_NUM_THREADS=1 ngspice -b deck.sp > deck.log 2>&1";
-  EXPECT_EQ(std::system(cmd.c_str()), 0);
-  return test::slurp(dir / "deck.log");
 }
 
 std::string replace_all(std::string text, const std::string& from, const std::string& to) {
@@ -103,11 +95,11 @@ std::string renamed(const std::string& stanza, const std::string& from, const st
 }
 
 // The head without the models and the cell: the search logic alone runs.
-std::string bare_head(const std::string& head) {
+std::string bare_head(const std::string& head, const std::string& model_file) {
   std::istringstream in(head);
   std::string line, out;
   while (std::getline(in, line))
-    if (line.rfind(".lib ", 0) != 0 && line.rfind("Xdut ", 0) != 0) out += line + "\n";
+    if (line != ".include \"" + model_file + "\"" && line.rfind("Xdut ", 0) != 0) out += line + "\n";
   return out;
 }
 
@@ -390,7 +382,7 @@ TEST(ConstraintSearch, FindsNegativeConstraintsAndRefusesAMissingBracket) {
       // Pulse width: the bracket is [0, 1.5 ns + d0].
       {"pulse_pos", &pulse, false, 0.05e-9},     {"pulse_zero", &pulse, false, -1e-6},
       {"pulse_never", &pulse, false, 10e-9}};
-  std::string deck = bare_head(plan::constraint_group(p, setup, templates()).head);
+  std::string deck = bare_head(plan::constraint_group(p, setup, templates()).head, p.corner.model_file);
   std::vector<std::string> ids;
   for (const auto& k : cases) {
     std::string st = renamed(with_trial(rise_of(*k.c), threshold_trial(k.hold, k.threshold)), "rise", k.id);
@@ -400,7 +392,7 @@ TEST(ConstraintSearch, FindsNegativeConstraintsAndRefusesAMissingBracket) {
     ids.push_back(k.id);
   }
   deck += plan::constraint_group(p, setup, templates()).tail;
-  std::string log = run_ngspice(d, deck);
+  std::string log = test::run_ngspice(d, deck);
   auto full = spice::parse_points(log, 0, ids, plan::constraint_measures(setup));
   auto one = spice::parse_points(log, 0, ids, plan::constraint_measures(small));
   auto widths = spice::parse_points(log, 0, ids, plan::constraint_measures(pulse));
@@ -515,7 +507,7 @@ TEST(ConstraintSearch, PassCriterionAtItsLimits) {
       {"pulse_negative_in", &pulse, true, measured_trial(-d0, vdd, vdd, 0, -0.91 * d0), 1},
       {"pulse_negative_out", &pulse, true, measured_trial(-d0, vdd, vdd, 0, -0.89 * d0), 0},
   };
-  std::string deck = bare_head(plan::constraint_group(p, setup, templates()).head);
+  std::string deck = bare_head(plan::constraint_group(p, setup, templates()).head, p.corner.model_file);
   std::vector<std::string> ids;
   for (const auto& k : cases) {
     auto job = single(*k.c, k.rises);
@@ -528,7 +520,7 @@ TEST(ConstraintSearch, PassCriterionAtItsLimits) {
   deck += renamed(with_trial(job.stanza, never), job.id, "no_d0");
   ids.push_back("no_d0");
   deck += plan::constraint_group(p, setup, templates()).tail;
-  std::string log = run_ngspice(d, deck);
+  std::string log = test::run_ngspice(d, deck);
   auto out = spice::parse_points(log, 0, ids, {"pass"});
   for (size_t k = 0; k < cases.size(); ++k) {
     ASSERT_EQ(out[k].failure, "") << cases[k].id;
@@ -548,7 +540,7 @@ TEST(EdgeDeck, BothEdgesMeasuredAndAMidRailPresetFailsTheGuard) {
   auto g = plan::edge_group(p, p.arcs[0], {pt}, templates());
   std::string bad = renamed(g.points[0].stanza, "good", "midrail");
   bad = replace_all(bad, "alterparam vd_new=1.8\n", "alterparam vd_new=1.8\nalterparam ven_shut=1.8\nalterparam tdata=2.0n\n");
-  std::string log = run_ngspice(d, g.head + g.points[0].stanza + bad + g.tail);
+  std::string log = test::run_ngspice(d, g.head + g.points[0].stanza + bad + g.tail);
   auto out = spice::parse_points(log, 0, {"good", "midrail"}, plan::kEdgeMeasures);
   ASSERT_EQ(out[0].failure, "") << log;
   const auto& v = out[0].values;
@@ -593,7 +585,7 @@ TEST(ConstraintDeck, SetupSearchAgreesWithAScanOfSingleTrials) {
     }
   }
   deck += g.tail;
-  std::string log = run_ngspice(d, deck);
+  std::string log = test::run_ngspice(d, deck);
   std::vector<std::string> ids = {"rise"};
   ids.insert(ids.end(), scan_ids.begin(), scan_ids.end());
   auto search = spice::parse_points(log, 0, ids, plan::constraint_measures(c));
@@ -673,7 +665,7 @@ TEST(CapacitanceDeck, OutputInverterAndAThreeNetStack) {
     ASSERT_EQ(g.points.size(), 1u);
     const auto names = plan::capacitance_measures(*t);
     EXPECT_EQ(names.size(), t == &two ? 18u : 24u);
-    std::string log = run_ngspice(d, g.head + g.points[0].stanza + g.tail);
+    std::string log = test::run_ngspice(d, g.head + g.points[0].stanza + g.tail);
     auto out = spice::parse_points(log, 0, {t->id}, names);
     ASSERT_EQ(out[0].failure, "") << log;
     jobs::PointResult r;

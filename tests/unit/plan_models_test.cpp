@@ -1,13 +1,19 @@
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <map>
 #include <regex>
 #include <sstream>
 
 #include "jobs/cache.h"
+#include "plan/decks.h"
 #include "plan/models.h"
+#include "plan/plan.h"
+#include "steps/results.h"
+#include "steps/verify_step.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
@@ -31,6 +37,8 @@ plan::ModelRequest demo_request(const fs::path& kit, const std::string& section)
           {{"demo_inverter", test::slurp(kCases / "inverter.spice")}}};
 }
 
+std::string templates() { return fs::absolute("templates").string(); }
+
 // The text after the header's comment lines.
 std::string body(const std::string& text) {
   std::istringstream in(text);
@@ -42,6 +50,25 @@ std::string body(const std::string& text) {
     out += line + "\n";
   }
   return out;
+}
+
+// A point's key as run makes it: the deck's inputs hashed, the kit, the
+// work folder and the templates aliased.
+std::string key_of(const jobs::DeckGroup& g, const fs::path& work) {
+  const std::vector<std::string> inputs = jobs::deck_inputs(g.head + "\n" + g.tail, g.deck_dir);
+  const std::vector<jobs::PathAlias> aliases = {
+      {plan::pdk_root(), "$PDK_ROOT"}, {fs::absolute(work).string(), "$WORK"}, {templates(), "$TEMPLATES"}};
+  return jobs::point_key(jobs::deck_fixed_text(g.head, g.tail, test::slurp("templates/spiceinit")), g.points.at(0).stanza, inputs,
+                         "ngspice-45", aliases);
+}
+
+plan::Plan planned(const std::string& cell, const fs::path& work) {
+  plan::PlanRequest r;
+  r.cells = {cell};
+  r.work = work.string();
+  plan::Plan p = plan::make_plan(r);
+  p.write((work / "plan").string());
+  return p;
 }
 
 }  // namespace
@@ -169,4 +196,111 @@ TEST(CheckFamilies, NetlistFamiliesAreItsXLinesLessItsOwnSubcircuits) {
             (std::vector<std::string>{"b_sub", "c_sub"}));
   EXPECT_NE(error_of([] { plan::netlist_families(".subckt a x y\nX1\n.ends\n", "t"); }).find("t:2: instance X1 names no subcircuit"),
             std::string::npos);
+}
+
+// Run and verify check before any deck runs.
+TEST(CheckFamilies, RunAndVerifyRefuseAModelFileLackingAFamily) {
+  const fs::path d = test::scratch("plan_models", "run");
+  plan::Plan p = planned("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", d / "work");
+  const std::string text = test::slurp(p.corner.model_file);
+  ASSERT_NE(text.find(".subckt  sky130_fd_pr__pfet_01v8_hvt "), std::string::npos);
+  std::ofstream(p.corner.model_file) << std::regex_replace(text, std::regex("\\.subckt  sky130_fd_pr__pfet_01v8_hvt "), "* gone ");
+  const std::string want = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2: device family sky130_fd_pr__pfet_01v8_hvt, used by ";
+
+  steps::RunSettings run;
+  run.work = (d / "work").string();
+  std::string e = error_of([&] { steps::run_plan(p, run); });
+  EXPECT_NE(e.find(want), std::string::npos) << e;
+  EXPECT_FALSE(fs::exists(d / "work" / "runs"));
+  EXPECT_FALSE(fs::exists(d / "work" / "cache"));
+
+  steps::VerifySettings verify;
+  verify.work = run.work;
+  verify.lib_dir = (d / "lib").string();
+  std::ostringstream out;
+  verify.out = &out;
+  e = error_of([&] { steps::verify_dense(p, steps::Results{}, verify); });
+  EXPECT_NE(e.find(want), std::string::npos) << e;
+  EXPECT_FALSE(fs::exists(d / "work" / "cache"));
+
+  p.corner.model_file.clear();
+  EXPECT_NE(error_of([&] { plan::check_families(p); }).find("names no model file"), std::string::npos);
+}
+
+// THE PLAN'S FILE
+
+TEST(PlanModels, PlansInTwoWorkFoldersGiveEqualKeys) {
+  const fs::path d = test::scratch("plan_models", "two_folders");
+  std::vector<std::string> keys, texts;
+  for (const char* work : {"one/work", "two/deeper/work"}) {
+    plan::Plan p = planned("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", d / work);
+    EXPECT_EQ(p.corner.model_file, (fs::absolute(d / work) / "plan" / "models_tt_025C_1v80.spice").lexically_normal().string());
+    EXPECT_EQ(plan::Plan::read((d / work / "plan").string()).corner.model_file, p.corner.model_file);
+    EXPECT_NE(test::slurp(d / work / "plan" / "corner.tsv").find("\nmodel_file\tmodels_tt_025C_1v80.spice\n"), std::string::npos);
+    const jobs::DeckGroup g = plan::arc_group(p, p.arcs.at(0), {p.points.at(0)}, templates());
+    const auto inputs = jobs::deck_inputs(g.head + "\n" + g.tail, g.deck_dir);
+    EXPECT_EQ(inputs, (std::vector<std::string>{p.cells[0].netlist, p.corner.model_file}));
+    keys.push_back(key_of(g, d / work));
+    texts.push_back(test::slurp(p.corner.model_file));
+  }
+  EXPECT_EQ(keys[0], keys[1]);
+  EXPECT_EQ(texts[0], texts[1]);
+  EXPECT_NE(texts[0].find("\n* families: sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt\n"), std::string::npos);
+  EXPECT_NE(texts[0].find("  sky130A/libs.tech/combined/continuous/models_fet.spice\n"), std::string::npos);
+  EXPECT_EQ(texts[0].find(plan::pdk_root()), std::string::npos);
+}
+
+// AGAINST THE FULL LIBRARY
+
+namespace {
+
+// Delay and transition of one point at 15 digits, the deck including the
+// reduced file or, with `full`, the kit's whole library.
+std::map<std::string, double> precise_point(const plan::Plan& p, const plan::Arc& arc, const plan::Point& point, const fs::path& dir,
+                                           bool full) {
+  const jobs::DeckGroup g = plan::arc_group(p, arc, {point}, templates());
+  std::string deck = g.head + g.points[0].stanza + g.tail;
+  const std::string include = ".include \"" + p.corner.model_file + "\"\n";
+  EXPECT_NE(deck.find(include), std::string::npos);
+  if (full) deck.replace(deck.find(include), include.size(), ".lib \"" + p.corner.models_path + "\" " + p.corner.section + "\n");
+  // ngspice's echo gives 6 digits and print numdgt of them.
+  deck = std::regex_replace(deck, std::regex("\nset noaskquit\n"), "\nset noaskquit\nset numdgt=15\n");
+  deck = std::regex_replace(deck, std::regex("(echo \"@obra \\S+ (\\w+) \\$&\\w+\"\n)"), "$1print $2\n");
+  fs::create_directories(dir);
+  const std::string log = test::run_ngspice(dir, deck);
+  std::map<std::string, double> values;
+  std::smatch m;
+  for (auto it = log.cbegin(); std::regex_search(it, log.cend(), m, std::regex("\n(\\w+) = (\\S+)")); it = m.suffix().first)
+    values[m[1]] = std::stod(m[2]);
+  return values;
+}
+
+void expect_equal_measures(const std::string& cell, const std::string& related_pin, const std::string& output) {
+  const fs::path d = test::scratch("plan_models", cell.substr(std::string(plan::kCellPrefix).size()));
+  const plan::Plan p = planned(cell, d / "work");
+  const plan::Arc* arc = nullptr;
+  for (const auto& a : p.arcs)
+    if (a.related_pin == related_pin && a.output == output && !arc) arc = &a;
+  ASSERT_NE(arc, nullptr);
+  std::vector<plan::Point> points;
+  for (const auto& pt : p.points)
+    if (pt.arc == arc->id()) points.push_back(pt);
+  ASSERT_FALSE(points.empty());
+  const auto reduced = precise_point(p, *arc, points.back(), d / "reduced", false);
+  const auto full = precise_point(p, *arc, points.back(), d / "full", true);
+  for (const char* m : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+    ASSERT_TRUE(reduced.count(m) && full.count(m)) << m << " in " << (d / "reduced" / "deck.log") << " and " << (d / "full" / "deck.log");
+    EXPECT_GT(reduced.at(m), 0.0) << m;
+    EXPECT_NEAR(reduced.at(m), full.at(m), 1e-6 * std::fabs(full.at(m))) << m;
+  }
+}
+
+}  // namespace
+
+TEST(ReducedModelsAgainstNgspice, ClkinvkapwrPointEqualsTheFullLibrary) {
+  expect_equal_measures("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "A", "Y");
+}
+
+TEST(ReducedModelsAgainstNgspice, InputisolatchDToQEqualsTheFullLibrary) {
+  expect_equal_measures("sky130_fd_sc_hd__lpflow_inputisolatch_1", "D", "Q");
 }

@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 
 #include "plan/arcs.h"
 #include "plan/grid.h"
@@ -85,6 +86,32 @@ TEST(Plan, CornerSetsSectionTemperatureAndSupply) {
   EXPECT_EQ(t.corner.section, "tt");
   EXPECT_DOUBLE_EQ(t.corner.temp, 25.0);
   EXPECT_DOUBLE_EQ(t.corner.vdd, 1.8);
+}
+
+// The plan's manifest holds every kit file the reduced models were read
+// from, so a changed model file of the kit makes the plan stale.
+TEST(Plan, ManifestListsEveryKitFileOfTheReducedModels) {
+  fs::path d = obra::test::scratch("plan_test", "model_inputs");
+  std::ofstream(d / "cells.txt") << "lpflow_clkinvkapwr_2\n";
+  ASSERT_EQ(run_obra("plan --cells " + (d / "cells.txt").string() + " --budget 4 --work " + (d / "work").string(), d / "out"), 0)
+      << obra::test::slurp(d / "out");
+  const std::string out = obra::test::slurp(d / "out");
+  EXPECT_NE(out.find("(models section tt,"), std::string::npos) << out;
+  EXPECT_NE(out.find("/plan/models_tt_025C_1v80.spice, reduced from "), std::string::npos) << out;
+  const std::string manifest = obra::test::slurp(d / "work" / "plan" / "plan.manifest");
+  const std::string models = obra::test::slurp(d / "work" / "plan" / "models_tt_025C_1v80.spice");
+  size_t files = 0;
+  std::istringstream header(models);
+  for (std::string line; std::getline(header, line) && line.rfind("* ", 0) == 0;) {
+    if (line.size() < 68 || line[66] != ' ' || line[67] != ' ') continue;
+    ++files;
+    const std::string sha = line.substr(2, 64), path = pdk_root() + "/" + line.substr(68);
+    EXPECT_NE(manifest.find("input\t" + sha + "\t" + path + "\n"), std::string::npos) << path;
+  }
+  EXPECT_GT(files, 100u);
+  EXPECT_NE(manifest.find("/sky130A/libs.tech/combined/continuous/models_fet.spice\n"), std::string::npos);
+  EXPECT_NE(manifest.find("output\t"), std::string::npos);
+  EXPECT_NE(manifest.find("\tplan/models_tt_025C_1v80.spice\n"), std::string::npos);
 }
 
 TEST(Plan, SectionComesFromTheCornerNameNotOperatingConditions) {
@@ -309,6 +336,7 @@ TEST(Plan, InverterHasOneNegativeUnateArcOnTheWrittenGrid) {
   EXPECT_EQ(q.stages.size(), 1u);
   EXPECT_EQ(q.budget, 10);
   EXPECT_EQ(q.corner.section, "tt");
+  EXPECT_EQ(q.corner.model_file, p.corner.model_file);
 }
 
 TEST(Plan, GarbledPlanTableFailsWithItsLine) {

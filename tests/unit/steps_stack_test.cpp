@@ -61,6 +61,7 @@ struct Bench {
     plan::plan_node_graph(plan, sub, arc, rails, 0.0, plan.corner.vdd, dir.string());
     for (const auto* tables : {&plan.branches, &plan.capacitances})
       for (const auto& t : *tables) std::ofstream(t.netlist) << plan.netlist_texts.at(t.subckt);
+    test::reduce_models_for(plan, dir);
   }
 };
 
@@ -111,8 +112,8 @@ TEST(StackGraph, TwoPfetStackAgreesWithADirectTransientAndItsStackNodeStartsAtTh
     const bool output_rises = in_high;  // IN falls from high: the output rises
     const std::vector<double> start = setup.graph->steady_state(output_rises, in_high ? b.plan.corner.vdd : 0.0);
     std::ostringstream deck;
-    deck << "* the two-pfet stack at its operating point\n.lib \"" << b.plan.corner.models_path << "\" " << b.plan.corner.section
-         << "\n.include \"" << b.plan.cells[0].netlist << "\"\n.temp " << b.plan.corner.temp << "\n"
+    deck << "* the two-pfet stack at its operating point\n.include \"" << b.plan.corner.model_file
+         << "\"\n.include \"" << b.plan.cells[0].netlist << "\"\n.temp " << b.plan.corner.temp << "\n"
          << "Vpwr VPWR 0 " << b.plan.corner.vdd << "\nVpb VPB 0 " << b.plan.corner.vdd << "\nVgnd VGND 0 0\nVnb VNB 0 0\n"
          << "Ven EN_B 0 0\nVin IN 0 " << (in_high ? b.plan.corner.vdd : 0.0) << "\nXdut EN_B IN VGND VNB VPB VPWR OUT " << kCell << "\n"
          << ".control\nop\necho @op $&v(OUT) $&v(Xdut.a_1#)\nquit\n.endc\n.end\n";

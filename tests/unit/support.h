@@ -1,6 +1,8 @@
 // Small helpers shared by the unit tests: a scratch folder per test, a file's
-// text, a SPICE number with its scale suffix, and the kit's tt Liberty.
+// text, a SPICE number with its scale suffix, the kit's tt Liberty, the
+// reduced models of a plan built by hand, and one deck through ngspice.
 #pragma once
+#include <gtest/gtest.h>
 #include <unistd.h>
 
 #include <cctype>
@@ -12,6 +14,8 @@
 #include <string>
 
 #include "liberty/parser.h"
+#include "plan/models.h"
+#include "plan/plan.h"
 
 namespace obra::test {
 
@@ -64,6 +68,35 @@ inline const liberty::Group& kit_library() {
                                 "sky130_fd_sc_hd__tt_025C_1v80.lib").string());
   }();
   return lib;
+}
+
+// Runs one deck text with ngspice in `dir`, beside the templates'
+// .spiceinit, and returns its log.
+inline std::string run_ngspice(const std::filesystem::path& dir, const std::string& deck) {
+  std::filesystem::copy_file("templates/spiceinit", dir / ".spiceinit", std::filesystem::copy_options::overwrite_existing);
+  std::ofstream(dir / "deck.sp") << deck;
+  std::string cmd = "cd " + dir.string() + " && OMP_NUM_THREADS=1 ngspice -b deck.sp > deck.log 2>&1";
+  EXPECT_EQ(std::system(cmd.c_str()), 0);
+  return slurp(dir / "deck.log");
+}
+
+// The reduced models of the corner for the netlist files of a plan built by
+// hand (each cell's, its sweep variant's and each table's that exist),
+// written into `dir` and named by the plan's corner.
+inline void reduce_models_for(plan::Plan& p, const std::filesystem::path& dir) {
+  plan::ModelRequest request{p.corner.models_path, p.corner.section, plan::pdk_root(), {}};
+  auto add = [&](const std::string& cell, const std::string& path) {
+    if (std::filesystem::exists(path)) request.netlists.push_back({cell, slurp(path)});
+  };
+  for (const auto& c : p.cells) {
+    add(c.name, c.netlist);
+    add(c.name, c.sweep_netlist);
+  }
+  for (const auto* tables : {&p.branches, &p.capacitances})
+    for (const auto& b : *tables) add(p.arc(b.arc).cell, b.netlist);
+  const std::filesystem::path file = dir / plan::model_file_name(p.corner.name);
+  std::ofstream(file) << plan::reduce_models(request).text;
+  p.corner.model_file = std::filesystem::absolute(file).string();
 }
 
 }  // namespace obra::test
