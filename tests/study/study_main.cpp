@@ -27,6 +27,7 @@
 #include "plan/grid.h"
 #include "plan/kit.h"
 #include "plan/design.h"
+#include "plan/models.h"
 #include "plan/plan.h"
 #include "steps/fit_step.h"
 #include "steps/results.h"
@@ -182,7 +183,11 @@ std::vector<fit::StudyResult> study_fixture(const std::string& path, const Optio
   } catch (const std::runtime_error& e) {
     throw NotPlanned(path + ": " + e.what());
   }
+  // The DC runs include make lib's reduced models, not a file of this one
+  // cell's families: the fixture's keys were made with that file.
+  p.model_text.clear();
   p.write(o.work + "/study/plan");  // the netlists the DC runs include; make lib's plan stays as it is
+  plan::check_families(p);
   const steps::Results dc = dc_runs(p, f, o);
 
   const auto& c = p.corner;
