@@ -4,7 +4,7 @@
 * of every arc of the cell share one deck. An arc point runs two transients, one
 * per edge of its related pin, each from the DC operating point at that edge's
 * starting level, so every measured output edge starts at the rail.
-.lib "{models}" {section}
+.include "{models}"
 .include "{netlist}"
 .temp {temp}
 

@@ -99,7 +99,7 @@ jobs::DeckGroup cell_group(const Plan& plan, const std::string& cell_name, const
   inputs.pop_back();
   loads.pop_back();
   std::map<std::string, std::string> head = {
-      {"cell", cell.name}, {"corner", c.name}, {"view", plan.view}, {"models", c.models_path}, {"section", c.section},
+      {"cell", cell.name}, {"corner", c.name}, {"view", plan.view}, {"models", model_file(c)},
       {"netlist", cell.netlist}, {"temp", volts(c.temp)}, {"supplies", supply_lines(plan, cell)}, {"tedge", tedge},
       {"inputs", inputs}, {"loads", loads}, {"ports", join(cell.ports)}};
   jobs::DeckGroup g;
@@ -221,7 +221,7 @@ jobs::DeckGroup iv_group(const Plan& plan, const Stage& stage, const std::string
   else held.pop_back();
   std::map<std::string, std::string> head = {
       {"cell", arc.cell}, {"stage", stage.id}, {"stage_input", stage.input}, {"stage_output", stage.output},
-      {"corner", c.name}, {"view", plan.view}, {"models", c.models_path}, {"section", c.section},
+      {"corner", c.name}, {"view", plan.view}, {"models", model_file(c)},
       {"netlist", cell.sweep_netlist}, {"temp", volts(c.temp)}, {"supplies", supply_lines(plan, cell)},
       {"side_inputs", side_lines(arc.side, c.vdd)}, {"held_inputs", held}, {"ports", join(cell.sweep_ports)},
       {"subckt", cell.sweep_subckt}};
