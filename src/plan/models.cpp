@@ -361,6 +361,12 @@ ReducedModels reduce_models(const ModelRequest& request) {
       if (kept.insert(family).second) queue.push_back(family);
     }
   }
+  for (const auto& n : request.library_netlists) {
+    const NetlistUse use = netlist_use(n.netlist, n.cell);
+    names.insert(use.names.begin(), use.names.end());
+    for (const auto& family : use.instances)
+      if (!use.defined.count(family) && blocks.count(family) && kept.insert(family).second) queue.push_back(family);
+  }
 
   // Subcircuits those instantiate in turn
   while (!queue.empty()) {

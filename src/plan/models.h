@@ -18,6 +18,10 @@ struct ModelRequest {
   std::string section;    // tt
   std::string kit_root;   // $PDK_ROOT: the header names kit files relative to it
   std::vector<CellNetlist> netlists;  // texts of every netlist a deck will include
+  // The kit's whole cell library: the families it instantiates are kept too
+  // where the section defines them, so the file, and every key, is the same
+  // whichever of its cells are planned.
+  std::vector<CellNetlist> library_netlists;
 };
 
 struct ReducedModels {
@@ -32,8 +36,9 @@ struct ReducedModels {
 // lines are every statement outside a subcircuit but comments, blank lines
 // and the .model cards that nothing kept names, and every .subckt block whose
 // name the netlists instantiate, directly or through the X lines of kept
-// blocks. A family that a netlist instantiates and neither the netlists nor
-// the section define throws, naming the cell and the family.
+// blocks, and the families of the library netlists that the section defines.
+// A family that a netlist instantiates and neither the netlists nor the
+// section define throws, naming the cell and the family.
 ReducedModels reduce_models(const ModelRequest& request);
 
 // models_tt_025C_1v80.spice

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <set>
@@ -408,6 +409,10 @@ Plan make_plan(const PlanRequest& req) {
   }
   for (const auto* tables : {&plan.branches, &plan.capacitances})
     for (const auto& b : *tables) add(plan.arc(b.arc).cell, b.subckt);
+  std::ifstream library(plan.corner.spice_path);
+  if (!library) throw std::runtime_error(plan.corner.spice_path + ": cannot read the kit's cell netlists");
+  models.library_netlists.push_back(
+      {"the kit's cell netlists " + plan.corner.spice_path, std::string((std::istreambuf_iterator<char>(library)), std::istreambuf_iterator<char>())});
   ReducedModels reduced = reduce_models(models);
   plan.model_text = reduced.text;
   plan.model_inputs = reduced.files;
@@ -499,6 +504,12 @@ void Plan::write(const std::string& dir) const {
   Tsv pincap_t({"cell", "pin", "output", "side", "slew", "load"});
   for (const auto& p : pincaps) pincap_t.add({p.cell, p.pin, p.output, side_text(p.side), format_number(p.slew), format_number(p.load)});
 
+  // Netlists name the kit as $PDK_ROOT: their text is part of every key,
+  // which must not depend on where the kit lies.
+  std::string spice_source = corner.spice_path;
+  const char* kit_root = std::getenv("PDK_ROOT");
+  if (kit_root && *kit_root && spice_source.rfind(std::string(kit_root) + "/", 0) == 0)
+    spice_source = "$PDK_ROOT" + spice_source.substr(std::string(kit_root).size());
   for (const auto& info : cells) {
     for (const auto& [name, path] : {std::pair<std::string, std::string>{info.name, info.netlist}, {info.sweep_subckt, info.sweep_netlist}}) {
       auto it = netlist_texts.find(name);
@@ -506,7 +517,7 @@ void Plan::write(const std::string& dir) const {
       fs::create_directories(fs::path(path).parent_path());
       std::ofstream out(path);
       out << "* " << name << ": " << (name == info.name ? "the kit's SPICE subcircuit" : "the DC sweeps' variant of the kit's subcircuit")
-          << ", as plan read it from " << corner.spice_path << "\n" << it->second;
+          << ", as plan read it from " << spice_source << "\n" << it->second;
       if (!out) throw std::runtime_error(path + ": cannot write");
     }
   }
@@ -523,7 +534,7 @@ void Plan::write(const std::string& dir) const {
       fs::create_directories(fs::path(b.netlist).parent_path());
       std::ofstream out(b.netlist);
       out << "* " << b.subckt << ": the devices of " << b.arc << (tables == &branches ? " table " : " capacitance group ") << b.id
-          << " alone, as plan read them from " << corner.spice_path << "\n" << it->second;
+          << " alone, as plan read them from " << spice_source << "\n" << it->second;
       if (!out) throw std::runtime_error(b.netlist + ": cannot write");
     }
   corner_t.write(dir + "/corner.tsv");
@@ -551,7 +562,7 @@ Plan Plan::read(const std::string& dir) {
   }
   auto get = [&](const std::string& k) {
     auto it = kv.find(k);
-    if (it == kv.end()) throw std::runtime_error(dir + "/corner.tsv: no row '" + k + "'");
+    if (it == kv.end()) throw std::runtime_error(dir + "/corner.tsv: no row '" + k + "' (a plan of another version of obra): run obra plan");
     return it->second;
   };
   auto num = [&](const std::string& k) {

@@ -242,12 +242,35 @@ TEST(PlanModels, PlansInTwoWorkFoldersGiveEqualKeys) {
     EXPECT_EQ(inputs, (std::vector<std::string>{p.cells[0].netlist, p.corner.model_file}));
     keys.push_back(key_of(g, d / work));
     texts.push_back(test::slurp(p.corner.model_file));
+    // The netlists a key hashes name the kit as $PDK_ROOT, not where it lies.
+    const std::string netlist = test::slurp(p.cells[0].netlist);
+    EXPECT_EQ(netlist.find(plan::pdk_root()), std::string::npos) << netlist.substr(0, 200);
+    EXPECT_NE(netlist.find("as plan read it from $PDK_ROOT/sky130A/"), std::string::npos) << netlist.substr(0, 200);
   }
   EXPECT_EQ(keys[0], keys[1]);
   EXPECT_EQ(texts[0], texts[1]);
-  EXPECT_NE(texts[0].find("\n* families: sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt\n"), std::string::npos);
+  // The families of the kit's whole cell library, not only the inverter's two.
+  EXPECT_NE(texts[0].find("\n* families: sky130_fd_pr__diode_pw2nd_05v5 sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt "
+                          "sky130_fd_pr__res_generic_po sky130_fd_pr__special_nfet_01v8 sky130_fd_pr__special_pfet_01v8_hvt\n"),
+            std::string::npos);
   EXPECT_NE(texts[0].find("  sky130A/libs.tech/combined/continuous/models_fet.spice\n"), std::string::npos);
   EXPECT_EQ(texts[0].find(plan::pdk_root()), std::string::npos);
+}
+
+// A point of the inverter has one key whether the inverter is planned alone
+// or with the latch, whose special_nfet_01v8 it does not use.
+TEST(PlanModels, APointsKeyDoesNotDependOnTheOtherCellsPlanned) {
+  const fs::path d = test::scratch("plan_models", "cell_sets");
+  plan::Plan alone = planned("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", d / "alone");
+  plan::PlanRequest r;
+  r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_inputisolatch_1"};
+  r.work = (d / "both").string();
+  plan::Plan both = plan::make_plan(r);
+  both.write((d / "both" / "plan").string());
+  EXPECT_EQ(test::slurp(alone.corner.model_file), test::slurp(both.corner.model_file));
+  const jobs::DeckGroup a = plan::cell_group(alone, alone.arcs.at(0).cell, {{&alone.arcs.at(0), {alone.points.at(0)}}}, {}, templates());
+  const jobs::DeckGroup b = plan::cell_group(both, both.arcs.at(0).cell, {{&both.arcs.at(0), {both.points.at(0)}}}, {}, templates());
+  EXPECT_EQ(key_of(a, d / "alone"), key_of(b, d / "both"));
 }
 
 // AGAINST THE FULL LIBRARY
