@@ -114,15 +114,33 @@ at once and names the holder's command and process id.
   other arcs are planned. `tt`, `ss`, `ff` are short for `tt_025C_1v80`,
   `ss_100C_1v40`, `ff_n40C_1v95`. An unknown kit, corner or cell is an error
   naming the known ones, and nothing is written.
-- `run` renders `templates/arc.sp` (two transients per point, one per input
-  edge, each from the operating point at its starting level; a run whose
-  output has not settled within 1% of its rail fails), `templates/iv.sp`
-  (the stage's output current over its input and output voltages, each 0.6 V
-  past the rails, 25 mV steps, so that the drain junctions that hold a
-  node kicked past a rail are in the table) and `templates/pincap.sp` (charge over swing
-  while the input ramps), takes each point from the cache
+  plan also writes the corner's reduced models,
+  `plan/models_<corner>.spice`, which every deck includes in place of the
+  kit's whole library: the section's statements outside subcircuits, as
+  their physical lines and in their order, and only the device subcircuits
+  that the cells of the kit's netlist instantiate (six families, three of
+  them used by the six cells). ngspice loads it in about 0.1 s against 7 s
+  for the whole library. It holds the families of the whole cell library,
+  not only of the planned cells, so the file and every point's key are the
+  same whichever cells are planned together. Its header names every kit file
+  it was read from with its SHA-256, so a changed kit file changes every
+  key, and plan's manifest lists those files. A planned cell whose netlist
+  uses a family that the section does not define is refused by plan, and
+  run and verify refuse a netlist whose family the model file lacks, before
+  any deck runs.
+- `run` renders `templates/arc.sp` for every combinational arc and input
+  pin of a cell (two transients per point, one per input edge, each from the
+  operating point at its starting level; a run whose output has not settled
+  within 1% of its rail fails; an input capacitance is the charge over the
+  swing while the input ramps). Every input has a source and every output a
+  load of its own in the deck, and each point sets them all, so the points
+  of all arcs of a cell share a deck and a point's key is the same in run
+  and in verify. `templates/iv.sp` sweeps the stage's output current over its
+  input and output voltages, each 0.6 V past the rails in 25 mV steps, so
+  that the drain junctions that hold a node kicked past a rail are in the
+  table. run takes each point from the cache
   (`build/obra/cache/<SHA-256 key>/`) or batches the misses into at most two
-  decks per arc, and runs them on `-j` workers, one run folder and one
+  decks per cell (per enable arc for a latch), and runs them on `-j` workers, one run folder and one
   ngspice thread each, with a progress line that counts the cache hits. A
   point is stored in the cache as its end line arrives, so a run stopped by
   SIGINT or SIGTERM keeps every point that finished and ends its ngspice
@@ -197,6 +215,15 @@ at once and names the holder's command and process id.
 - `plan` reads the index of all four tables of each arc (both tables of a
   constraint) and refuses a disagreement or an axis that is garbled or not
   increasing, naming the kit file, the cell, the timing group and the table.
+- `bench` (`make bench`) empties its folder (`build/bench`), then runs
+  `plan`, `run`, `fit` and `write` of the cells from an empty cache, each
+  timed, and then brute force on the same workers: every point of the kit's
+  grid of every arc that plan kept, through the same decks and pool, with the
+  same pin capacitances and constraint runs, from an empty cache of its own.
+  It prints the points, transients and wall time of both and the ratio of
+  the wall times, and writes `reports/bench_<view>_<corner>.md`. A step
+  that fails stops it, and no figure is printed. It is a benchmark, not a
+  test, and nothing gates on its time.
 
 `make lib` runs the first five (verify with `--pending signoff/pending`),
 copies verify's report to `reports/` for commit, and merges `header.lib`
