@@ -203,7 +203,7 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
   std::vector<std::map<std::string, size_t>> id_index(decks.size());
   for (size_t d = 0; d < batches.size(); ++d)
     for (size_t i = 0; i < batches[d].results.size(); ++i) id_index[d][results[batches[d].results[i]].id] = i;
-  auto on_line = [&](size_t d, const std::string& line) {
+  auto on_line = [&](size_t d, const std::string&, const std::string& line) {
     logs[d] += line + "\n";
     std::istringstream in(line);
     std::string tag, what, id;

@@ -237,7 +237,7 @@ CommandRun run_command(const std::vector<std::string>& argv) {
 
 std::vector<DeckRun> run_decks(const std::vector<Deck>& decks, int workers, const std::string& runs_dir,
                                const std::string& spiceinit_text,
-                               const std::function<void(size_t, const std::string&)>& on_line,
+                               const std::function<void(size_t, const std::string&, const std::string&)>& on_line,
                                const std::string& ngspice) {
   if (workers < 1) throw std::invalid_argument("run_decks: workers must be at least 1, not " + std::to_string(workers));
   for (const Deck& d : decks)
@@ -265,10 +265,11 @@ std::vector<DeckRun> run_decks(const std::vector<Deck>& decks, int workers, cons
         fs::create_directories(dir);
         write_file(dir / ".spiceinit", spiceinit_text);
         write_file(dir / decks[i].name, decks[i].text);
+        const std::string run_dir = dir.string();
         auto forward = [&](const std::string& line) {
           if (!on_line) return;
           std::lock_guard<std::mutex> lock(line_mutex);
-          on_line(i, line);
+          on_line(i, run_dir, line);
         };
         runs[i].exit_code = spawn_and_read({stdbuf_path, "-oL", ngspice_path, "-b", decks[i].name}, dir.string(),
                                            env, forward, runs[i].log, true);

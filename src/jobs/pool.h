@@ -25,9 +25,10 @@ struct DeckRun {
 // signal caught under an InterruptGuard ends, and is killed when the worker
 // that started it dies (PR_SET_PDEATHSIG). After a caught signal no further
 // deck starts. stdout and stderr come through one pipe, read line by line;
-// on_line(deck_index, line) is called, serialised by a mutex; when it
-// throws, that deck's group is killed and the error is rethrown once every
-// worker has ended. Results in input order. ngspice (or stdbuf) missing
+// on_line(deck_index, run_dir, line) is called, serialised by a mutex, with
+// the deck's run folder (absolute), which holds the files the deck writes
+// until its worker takes the next deck; when it throws, that deck's group is
+// killed and the error is rethrown once every worker has ended. Results in input order. ngspice (or stdbuf) missing
 // throws before any deck runs. No limit by seconds.
 //
 // ngspice runs under `stdbuf -oL`: its stdout into a pipe is otherwise
@@ -35,7 +36,7 @@ struct DeckRun {
 // log ahead of the @obra lines printed before it, outside its point.
 std::vector<DeckRun> run_decks(const std::vector<Deck>& decks, int workers, const std::string& runs_dir,
                                const std::string& spiceinit_text,
-                               const std::function<void(size_t, const std::string&)>& on_line,
+                               const std::function<void(size_t, const std::string&, const std::string&)>& on_line,
                                const std::string& ngspice = "ngspice");
 
 // The program a command name runs: a name holding '/' as given, else the

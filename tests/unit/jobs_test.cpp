@@ -14,6 +14,7 @@
 #include <functional>
 #include <filesystem>
 #include <fstream>
+#include <set>
 #include <sstream>
 
 #include "jobs/cache.h"
@@ -289,8 +290,12 @@ TEST(Pool, RunsDecksInOrderWithOneEnvironmentEach) {
   std::string deck = "* echo\nR1 a 0 1k\n.control\necho @obra begin x\nlet y = nosuchvector\necho @obra end x\nquit\n.endc\n.end\n";
   std::vector<Deck> decks = {{"a.sp", deck}, {"b.sp", "* exits\n.control\nquit 3\n.endc\n.end\n"}, {"c.sp", deck}};
   std::vector<std::string> lines_of(3);
+  std::vector<std::set<std::string>> dirs_of(3);
   auto runs = run_decks(decks, 2, (b.work() / "runs").string(), "echo spiceinit was read\n",
-                        [&](size_t i, const std::string& line) { lines_of.at(i) += line + "\n"; },
+                        [&](size_t i, const std::string& dir, const std::string& line) {
+                          lines_of.at(i) += line + "\n";
+                          dirs_of.at(i).insert(dir);
+                        },
                         b.wrapper().string());
   ASSERT_EQ(runs.size(), 3u);
   EXPECT_EQ(runs[0].exit_code, 0);
@@ -306,13 +311,21 @@ TEST(Pool, RunsDecksInOrderWithOneEnvironmentEach) {
   EXPECT_LT(error, end) << runs[2].log;
   EXPECT_TRUE(fs::is_regular_file(b.work() / "runs" / "w1" / ".spiceinit"));
   EXPECT_FALSE(fs::exists(b.work() / "runs" / "w3"));
+  // Each deck's lines come with the absolute run folder of its worker.
+  for (const auto& dirs : dirs_of) {
+    ASSERT_EQ(dirs.size(), 1u);
+    const fs::path dir = *dirs.begin();
+    EXPECT_TRUE(dir.is_absolute()) << dir;
+    EXPECT_EQ(dir.parent_path(), fs::absolute(b.work() / "runs")) << dir;
+    EXPECT_TRUE(dir.filename() == "w1" || dir.filename() == "w2") << dir;
+  }
 }
 
 TEST(Pool, MissingNgspiceThrowsBeforeAnyDeck) {
   Bench b;
   bool ran = false;
   EXPECT_THROW(run_decks({{"a.sp", "* a\n.end\n"}}, 2, (b.work() / "runs").string(), "",
-                         [&](size_t, const std::string&) { ran = true; }, "no-such-ngspice"),
+                         [&](size_t, const std::string&, const std::string&) { ran = true; }, "no-such-ngspice"),
                std::runtime_error);
   EXPECT_FALSE(ran);
   EXPECT_FALSE(fs::exists(b.work() / "runs"));
