@@ -4,6 +4,8 @@
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
+#include <filesystem>
+#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
@@ -200,6 +202,45 @@ std::vector<PointOutcome> parse_points(const std::string& log, int exit_code, co
     }
     if (!o.failure.empty()) o.values.clear();
   }
+  return out;
+}
+
+std::string table_line(const std::string& line, const std::string& run_dir) {
+  const auto w = words(line);
+  if (w.size() != 5 || w[0] != kTag || w[1] == "begin" || w[1] == "end" || w[3] != "wrdata") return line;
+  const std::string& file = w[4];
+  auto error = [&](const std::string& why) { return "Error: wrdata table " + file + ": " + why; };
+  if (file.find('/') != std::string::npos || file == "." || file == "..") return error("not a file of the run folder");
+
+  namespace fs = std::filesystem;
+  const fs::path path = fs::path(run_dir) / file;
+  std::error_code ec;
+  if (!fs::exists(path, ec)) return error("no such file");
+  if (!fs::is_regular_file(path, ec)) return error("not a regular file");
+  std::ifstream in(path, std::ios::binary);
+  if (!in) return error("cannot be read");
+
+  std::string out = w[0] + " " + w[1] + " " + w[2];
+  std::string row;
+  size_t number = 0, rows = 0;
+  while (std::getline(in, row)) {
+    ++number;
+    const auto columns = words(row);
+    if (columns.empty()) continue;
+    if (columns.size() != 2)
+      return error("row " + std::to_string(number) + ": " + std::to_string(columns.size()) +
+                   (columns.size() == 1 ? " column" : " columns") + ", not 2");
+    for (const std::string& c : columns) {
+      char* end = nullptr;
+      const double d = std::strtod(c.c_str(), &end);
+      if (end == c.c_str() || *end != '\0' || !std::isfinite(d))
+        return error("row " + std::to_string(number) + ": '" + c + "' is not a finite number");
+    }
+    out += " " + columns[1];
+    ++rows;
+  }
+  if (in.bad()) return error("read failed after row " + std::to_string(number));
+  if (rows == 0) return error("no rows");
   return out;
 }
 

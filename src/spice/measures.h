@@ -42,4 +42,14 @@ struct PointOutcome {
 std::vector<PointOutcome> parse_points(const std::string& log, int exit_code, const std::vector<std::string>& ids,
                                        const std::vector<std::string>& names);
 
+// A DC table is written to a file by wrdata and named in the log by
+// "@obra <id> <base> wrdata <file>", file in run_dir. Such a line comes back
+// as the measure line "@obra <id> <base> v0 .. v<N-1>", the last column of
+// each row (wrdata writes the sweep value, then the current). Blank rows are
+// skipped. A missing or unreadable file, a row of other than two columns or
+// a column that is not a finite number comes back as an ngspice-like error
+// line naming the file, which fails the point. Any other line is returned
+// as it is.
+std::string table_line(const std::string& line, const std::string& run_dir);
+
 }  // namespace obra::spice

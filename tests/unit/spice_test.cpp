@@ -2,6 +2,7 @@
 // the decks' @obra echo lines, on logs captured from ngspice 45.
 #include <gtest/gtest.h>
 
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -318,4 +319,103 @@ TEST(ParsePoints, VectorMeasureTakesExactlyItsCount) {
   const std::string garbled = "@obra begin b1\n@obra b1 r0 1 x2 3\n@obra end b1\n";
   EXPECT_NE(parse_points(garbled, 0, {"b1"}, {"r0[3]"})[0].failure.find("value 1 is not a finite number"), std::string::npos);
   EXPECT_NE(parse_points(log, 0, {"b1"}, {"r2[3]"})[0].failure.find("measure r2[3] missing"), std::string::npos);
+}
+
+// ---- DC tables written by wrdata
+
+namespace {
+
+// Rows as ngspice 45 writes them with numdgt=15: the sweep value, then the current.
+std::string wrdata_rows(const std::vector<std::pair<double, double>>& rows) {
+  std::string text;
+  char buf[80];
+  for (const auto& [sweep, current] : rows) {
+    std::snprintf(buf, sizeof buf, "% .15e % .15e \n", sweep, current);
+    text += buf;
+  }
+  return text;
+}
+
+const std::vector<std::pair<double, double>> kRows = {{-0.6, 7.317435514812647e-04}, {-0.575, -2.5e-11}, {-0.55, 0.0}};
+const std::string kTableLine = "@obra s1 i wrdata s1.dc";
+
+// The point around one table line, parsed as a three-value vector.
+PointOutcome table_point(const std::string& line) {
+  return parse_points("@obra begin s1\n@obra s1 points 3\n" + line + "\n@obra end s1\n", 0, {"s1"}, {"points", "i[3]"})[0];
+}
+
+}  // namespace
+
+TEST(TableLine, GoodTableBecomesTheMeasureLine) {
+  Scratch s;
+  const std::string dir = fs::path(s.write("s1.dc", wrdata_rows(kRows))).parent_path().string();
+  const std::string line = table_line(kTableLine, dir);
+  EXPECT_EQ(line, "@obra s1 i 7.317435514812647e-04 -2.500000000000000e-11 0.000000000000000e+00");
+  const PointOutcome o = table_point(line);
+  ASSERT_EQ(o.failure, "");
+  EXPECT_EQ(o.values.at("i.0"), 7.317435514812647e-04);
+  EXPECT_EQ(o.values.at("i.1"), -2.5e-11);
+  EXPECT_EQ(o.values.at("i.2"), 0.0);
+  EXPECT_EQ(o.values.size(), 4u);
+}
+
+TEST(TableLine, BlankRowsAreSkipped) {
+  Scratch s;
+  const std::string rows = wrdata_rows(kRows);
+  const std::string spaced = "\n" + rows.substr(0, rows.find('\n') + 1) + "  \n\n" + rows.substr(rows.find('\n') + 1) + "\n";
+  const std::string dir = fs::path(s.write("s1.dc", spaced)).parent_path().string();
+  EXPECT_EQ(table_line(kTableLine, dir), "@obra s1 i 7.317435514812647e-04 -2.500000000000000e-11 0.000000000000000e+00");
+}
+
+TEST(TableLine, OtherLinesPassAsTheyAre) {
+  for (const std::string line : {"@obra begin s1", "@obra end s1", "@obra s1 points 3", "@obra s1 i wrdata",
+                                 "@obra s1 i wrdata s1.dc extra", "@obra end s1 wrdata s1.dc", "Error: no such vector",
+                                 "wrdata s1.dc current", ""})
+    EXPECT_EQ(table_line(line, "no/such/folder"), line);
+}
+
+TEST(TableLine, BadTablesFailTheirPointNamingTheFile) {
+  Scratch s;
+  const std::string dir = fs::path(s.write("placeholder", "")).parent_path().string();
+  const std::string rows = wrdata_rows(kRows);
+  struct Case {
+    std::string what, text, why;
+  };
+  const std::vector<Case> cases = {
+      {"three columns", rows + " 1.0e+00  2.0e-06  3.0e-06 \n", "row 4: 3 columns, not 2"},
+      {"one column", rows + " 1.0e+00\n", "row 4: 1 column, not 2"},
+      {"garbled number", rows + " 1.0e+00  2.0e-O6 \n", "row 4: '2.0e-O6' is not a finite number"},
+      {"garbled sweep", " -6.0x0e-01  1.0e-06 \n" + rows, "row 1: '-6.0x0e-01' is not a finite number"},
+      {"nan", rows + " 1.0e+00 nan \n", "row 4: 'nan' is not a finite number"},
+      {"inf", rows + " 1.0e+00 -inf \n", "row 4: '-inf' is not a finite number"},
+      {"empty", "", "no rows"},
+      {"blank", "\n \n", "no rows"},
+  };
+  for (const Case& c : cases) {
+    s.write("s1.dc", c.text);
+    const std::string line = table_line(kTableLine, dir);
+    EXPECT_EQ(line, "Error: wrdata table s1.dc: " + c.why) << c.what;
+    const PointOutcome o = table_point(line);
+    EXPECT_NE(o.failure.find("wrdata table s1.dc: " + c.why), std::string::npos) << c.what << ": " << o.failure;
+    EXPECT_TRUE(o.values.empty()) << c.what;
+  }
+
+  // A file that is missing, a folder, or outside the run folder.
+  EXPECT_EQ(table_line("@obra s1 i wrdata none.dc", dir), "Error: wrdata table none.dc: no such file");
+  fs::create_directories(fs::path(dir) / "folder.dc");
+  EXPECT_EQ(table_line("@obra s1 i wrdata folder.dc", dir), "Error: wrdata table folder.dc: not a regular file");
+  EXPECT_EQ(table_line("@obra s1 i wrdata ../s1.dc", dir), "Error: wrdata table ../s1.dc: not a file of the run folder");
+  const PointOutcome missing = table_point(table_line("@obra s1 i wrdata none.dc", dir));
+  EXPECT_NE(missing.failure.find("Error: wrdata table none.dc: no such file"), std::string::npos) << missing.failure;
+}
+
+// A table one row short or long is a vector of the wrong length: the
+// measure is named, as table_line cannot know the count.
+TEST(TableLine, ShortOrLongTableFailsItsMeasure) {
+  Scratch s;
+  const std::string dir = fs::path(s.write("placeholder", "")).parent_path().string();
+  s.write("s1.dc", wrdata_rows({kRows[0], kRows[1]}));
+  EXPECT_NE(table_point(table_line(kTableLine, dir)).failure.find("measure i[3] has 2 values, not 3"), std::string::npos);
+  s.write("s1.dc", wrdata_rows({kRows[0], kRows[1], kRows[2], kRows[2]}));
+  EXPECT_NE(table_point(table_line(kTableLine, dir)).failure.find("measure i[3] has 4 values, not 3"), std::string::npos);
 }
