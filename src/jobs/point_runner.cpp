@@ -59,6 +59,19 @@ std::vector<spice::PointOutcome> parse_deck(const std::string& log, int exit_cod
   return out;
 }
 
+// A deck's log with the lines at the given numbers (0-based) replaced.
+std::string with_tables(const std::string& log, const std::map<size_t, std::string>& tables) {
+  if (tables.empty()) return log;
+  std::string out;
+  std::istringstream in(log);
+  std::string line;
+  for (size_t n = 0; std::getline(in, line); ++n) {
+    auto it = tables.find(n);
+    out += (it == tables.end() ? line : it->second) + "\n";
+  }
+  return out;
+}
+
 // The ids a deck's "@obra begin <id>" lines name, quoted or not.
 std::set<std::string> begin_ids(const std::string& text) {
   const std::string marker = "@obra begin ";
@@ -198,12 +211,20 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
   // deck's log so far, and a good one is stored at once; the deck's exit
   // can still fail it afterwards.
   std::vector<std::string> logs(decks.size());
+  // A DC table's file is read as its wrdata line arrives, because the worker
+  // empties its run folder for the next deck long before the final parse.
+  // The table lines are kept by line number for that parse.
+  std::vector<size_t> line_count(decks.size(), 0);
+  std::vector<std::map<size_t, std::string>> tables(decks.size());
   std::vector<char> reported(results.size(), 0), stored(results.size(), 0);
   size_t done = hits, failed = 0;
   std::vector<std::map<std::string, size_t>> id_index(decks.size());
   for (size_t d = 0; d < batches.size(); ++d)
     for (size_t i = 0; i < batches[d].results.size(); ++i) id_index[d][results[batches[d].results[i]].id] = i;
-  auto on_line = [&](size_t d, const std::string&, const std::string& line) {
+  auto on_line = [&](size_t d, const std::string& run_dir, const std::string& raw) {
+    const size_t number = line_count[d]++;
+    const std::string line = spice::table_line(raw, run_dir);
+    if (line != raw) tables[d][number] = line;
     logs[d] += line + "\n";
     std::istringstream in(line);
     std::string tag, what, id;
@@ -240,7 +261,7 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
     if (runs[d].interrupted) continue;
     std::vector<const PointJob*> deck_jobs;
     for (size_t x : batches[d].results) deck_jobs.push_back(jobs[x]);
-    auto outcomes = parse_deck(runs[d].log, runs[d].exit_code, deck_jobs);
+    auto outcomes = parse_deck(with_tables(runs[d].log, tables[d]), runs[d].exit_code, deck_jobs);
     bool keep_log = false;
     for (size_t i = 0; i < outcomes.size(); ++i) {
       const size_t x = batches[d].results[i];

@@ -55,6 +55,9 @@ struct RunOptions {
 // word: a point they fail gets no value and its reason in failure, an entry
 // stored for it early is removed again, and its deck is kept as
 // work_dir/failed/<deck name> with its log beside it as <deck name>.log.
+// A DC table named by a wrdata line is read from the deck's run folder as
+// that line arrives (spice::table_line), and both parses see its values in
+// the line's place; the log under failed/ is kept as ngspice printed it.
 //
 // Old failed decks are removed by what they hold: a deck in failed/ named
 // after one of these groups (<group>.<k>.sp) goes with its log once every

@@ -721,6 +721,80 @@ TEST(RunPoints, PointStoredEarlyLeavesTheCacheWhenItsDeckFails) {
   EXPECT_NE(b.progress.str().find("[run] 3/3 points and sweeps, 3 failed, 0 from the cache\n"), std::string::npos);
 }
 
+// ---- DC tables written by wrdata
+
+namespace {
+
+// A point whose stanza writes a table of `rows` rows to <id>.dc (none when
+// rows is negative) and names it, expecting i[3].
+PointJob table_point(const std::string& id, int rows) {
+  std::string stanza = "echo @obra begin " + id + "\n";
+  if (rows >= 0) stanza += "*standin table " + id + ".dc " + std::to_string(rows) + "\n";
+  stanza += "echo @obra " + id + " i wrdata " + id + ".dc\necho @obra end " + id + "\n";
+  return {id, stanza, {"i[3]"}};
+}
+
+DeckGroup table_group(const std::string& name, const std::vector<PointJob>& points) {
+  DeckGroup g;
+  g.name = name;
+  g.head = "* stand-in deck\n";
+  g.tail = "quit\n.end\n";
+  g.points = points;
+  return g;
+}
+
+}  // namespace
+
+TEST(RunPoints, TableIsReadFromItsFileAndAShortOrMissingOneFailsItsPoint) {
+  Bench b;
+  auto g = table_group("tables", {table_point("good", 3), table_point("short", 2), table_point("missing", -1)});
+  auto rs = run_points({g}, standin_options(b));
+  ASSERT_EQ(rs.size(), 3u);
+  EXPECT_EQ(rs[0].failure, "");
+  ASSERT_EQ(rs[0].values.size(), 3u);
+  EXPECT_EQ(rs[0].values.at("i.0"), 1.25e-6);
+  EXPECT_EQ(rs[0].values.at("i.1"), 2.25e-6);
+  EXPECT_EQ(rs[0].values.at("i.2"), 3.25e-6);
+  EXPECT_NE(rs[1].failure.find("measure i[3] has 2 values, not 3"), std::string::npos) << rs[1].failure;
+  EXPECT_TRUE(rs[1].values.empty());
+  EXPECT_NE(rs[2].failure.find("Error: wrdata table missing.dc: no such file"), std::string::npos) << rs[2].failure;
+
+  // The good point alone is stored, with every value.
+  EXPECT_EQ(cache_entries(b), 1u);
+  std::ostringstream log;
+  Cache cache((b.work() / "cache").string());
+  EXPECT_EQ(cache.load(rs[0].key, log), rs[0].values);
+  EXPECT_FALSE(cache.load(rs[1].key, log));
+
+  // The log under failed/ is the one ngspice printed.
+  const std::string kept = obra::test::slurp(b.work() / "failed" / "tables.1.sp.log");
+  EXPECT_NE(kept.find("@obra short i wrdata short.dc\n"), std::string::npos) << kept;
+  EXPECT_EQ(kept.find("wrdata table"), std::string::npos) << kept;
+
+  auto again = run_points({g}, standin_options(b));
+  EXPECT_TRUE(again[0].from_cache);
+  EXPECT_EQ(again[0].values, rs[0].values);
+  EXPECT_NE(again[1].failure, "");
+}
+
+// One worker, two decks: the first deck's run folder is emptied for the
+// second long before the final parse, which must not need its file again.
+TEST(RunPoints, TableOutlivesItsRunFolder) {
+  Bench b;
+  RunOptions o = standin_options(b);
+  o.workers = 1;
+  o.decks_per_group = 2;
+  auto rs = run_points({table_group("tables", {table_point("t1", 3), table_point("t2", 3)})}, o);
+  ASSERT_EQ(rs.size(), 2u);
+  for (const auto& r : rs) {
+    EXPECT_EQ(r.failure, "") << r.id;
+    EXPECT_EQ(r.values.size(), 3u) << r.id;
+  }
+  EXPECT_FALSE(fs::exists(b.work() / "runs" / "w1" / "t1.dc"));
+  EXPECT_TRUE(fs::exists(b.work() / "runs" / "w1" / "t2.dc"));
+  EXPECT_EQ(cache_entries(b), 2u);
+}
+
 TEST(RunPoints, OldFailedDeckGoesOnceEveryPointItNamesHoldsAValue) {
   Bench b;
   auto once = standin_group(b, "once", 2, "*standin fail-once " + (b.root() / "failed_once").string() + "\n");
