@@ -31,12 +31,10 @@ dc Vstage_out {vlow} {vhigh} {vstep} Vstage_in {vlow} {vhigh} {vstep}
 let current = i(Vstage_out)
 let points = length(current)
 echo "@obra {id} points $&points"
-let k = 0
-while k < points
-  let value = current[k]
-  echo "@obra {id} i$&k $&value"
-  let k = k + 1
-end
+* wrdata writes 9 significant digits unless numdgt is set.
+set numdgt=15
+wrdata {id}.dc current
+echo "@obra {id} i wrdata {id}.dc"
 destroy all
 echo "@obra end {id}"
 *@end point

@@ -128,10 +128,7 @@ jobs::DeckGroup pincap_group(const Plan& plan, const PinCap& pc, const std::stri
 }
 
 std::vector<std::string> iv_measures(const Stage& stage) {
-  std::vector<std::string> names = {"points"};
-  size_t n = size_t(stage.count) * size_t(stage.count);
-  for (size_t k = 0; k < n; ++k) names.push_back("i" + std::to_string(k));
-  return names;
+  return {"points", "i[" + std::to_string(size_t(stage.count) * size_t(stage.count)) + "]"};
 }
 
 std::string iv_group_name(const Stage& stage) { return stage.arc + ":" + stage.id + ":dc"; }

@@ -27,7 +27,8 @@ extern const std::vector<std::string> kPinCapMeasures;  // rise_capacitance, fal
 jobs::DeckGroup arc_group(const Plan& plan, const Arc& arc, const std::vector<Point>& points, const std::string& templates_dir);
 jobs::DeckGroup pincap_group(const Plan& plan, const PinCap& pc, const std::string& templates_dir);
 // One stage's DC sweep (templates/iv.sp): one point named by the stage, whose
-// measures are "points" and the currents i0 .. i<count^2 - 1>, output inner.
+// measures are "points" and the vector i[count^2] of currents (values i.0 ..
+// i.<count^2 - 1>), output inner.
 jobs::DeckGroup iv_group(const Plan& plan, const Stage& stage, const std::string& templates_dir);
 std::vector<std::string> iv_measures(const Stage& stage);
 std::string iv_group_name(const Stage& stage);

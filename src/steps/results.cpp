@@ -105,7 +105,7 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
     if (v.failure.empty() && r.values.at("points") != double(n))
       v.failure = "the sweep gave " + format_number(r.values.at("points")) + " points, not " + std::to_string(n);
     if (v.failure.empty())
-      for (size_t k = 0; k < n; ++k) v.current.push_back(r.values.at("i" + std::to_string(k)));
+      for (size_t k = 0; k < n; ++k) v.current.push_back(r.values.at("i." + std::to_string(k)));
     res.ivs.push_back(v);
   }
   for (const auto& b : plan.branches) {

@@ -137,7 +137,7 @@ steps::Results dc_runs(const plan::Plan& p, const fit::Fixture& f, const Options
     if (run.values.at("points") != double(n))
       throw std::runtime_error("DC sweep " + st->id + " of " + st->arc + " gave " + std::to_string(run.values.at("points")) +
                                " points, not " + std::to_string(n));
-    for (size_t k = 0; k < n; ++k) v.current.push_back(run.values.at("i" + std::to_string(k)));
+    for (size_t k = 0; k < n; ++k) v.current.push_back(run.values.at("i." + std::to_string(k)));
     res.ivs.push_back(v);
   }
   for (const auto* b : tables) {

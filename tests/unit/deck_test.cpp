@@ -43,6 +43,37 @@ std::string run_ngspice(const fs::path& dir, const std::string& deck) {
   return test::slurp(dir / "deck.log");
 }
 
+// `text` placed after the line of `stanza` that starts with `at`.
+std::string insert_after(const std::string& stanza, const std::string& at, const std::string& text) {
+  const size_t start = stanza.find(at);
+  if (start == std::string::npos) throw std::runtime_error("the stanza lacks '" + at + "':\n" + stanza);
+  const size_t end = stanza.find('\n', start);
+  return stanza.substr(0, end + 1) + text + stanza.substr(end + 1);
+}
+
+// The log with each wrdata line read from `dir` as run does.
+std::string with_tables(const std::string& log, const fs::path& dir) {
+  std::istringstream in(log);
+  std::string line, out;
+  while (std::getline(in, line)) out += spice::table_line(line, dir.string()) + "\n";
+  return out;
+}
+
+// echo prints 6 significant digits: the file's value rounded so must be the
+// echoed one, to half a unit of the sixth digit, and zero exactly zero.
+// Returns the count of values that differ, the first few reported.
+size_t differences(const std::map<std::string, double>& file, const std::map<std::string, double>& echoed,
+                   const std::vector<std::pair<std::string, std::string>>& pairs) {
+  size_t bad = 0;
+  for (const auto& [file_name, echo_name] : pairs) {
+    const double v = file.at(file_name), e = echoed.at(echo_name);
+    const bool same = v == 0 ? e == 0
+                             : std::fabs(v - e) <= 0.5 * std::pow(10.0, std::floor(std::log10(std::fabs(v))) - 5) * (1 + 1e-9);
+    if (!same && ++bad <= 5) ADD_FAILURE() << file_name << " " << v << " in the file, " << echo_name << " " << e << " echoed";
+  }
+  return bad;
+}
+
 }  // namespace
 
 TEST(ArcDeck, LoadIsWrittenInFaradsWithItsSuffix) {
@@ -240,4 +271,40 @@ TEST(IvDeck, EverySweepReachesTheMarginPastBothRails) {
   EXPECT_LE(p.stages.size() + p.branches.size(), plan::kMaxDcSweeps);
   EXPECT_LE(p.dc_points(), plan::kMaxDcPoints);
   EXPECT_LE(p.capacitance_runs(), plan::kMaxCapacitanceRuns);
+}
+
+// ---- DC tables by wrdata against the echo loops they replaced
+
+// One deck writes the table and then echoes it as the old stanza did, one
+// current per line, so both come from the same sweep.
+TEST(IvDeck, WrittenTableEqualsTheEchoedOne) {
+  fs::path d = test::scratch("deck_test", "iv_table");
+  plan::Plan p = inverter_plan(d);
+  const plan::Stage& st = p.stages.front();
+  auto g = plan::iv_group(p, st, templates());
+  const std::string id = g.points[0].id;
+  const std::string echo_loop =
+      "let k = 0\n"
+      "while k < points\n"
+      "  let value = current[k]\n"
+      "  echo \"@obra " + id + " e$&k $&value\"\n"
+      "  let k = k + 1\n"
+      "end\n";
+  const std::string stanza = insert_after(g.points[0].stanza, "echo \"@obra " + id + " i wrdata", echo_loop);
+  const std::string log = with_tables(run_ngspice(d, g.head + stanza + g.tail), d);
+
+  const size_t n = size_t(st.count) * size_t(st.count);
+  ASSERT_EQ(n, 14641u);
+  auto file = spice::parse_points(log, 0, {id}, g.points[0].names)[0];
+  ASSERT_EQ(file.failure, "");
+  ASSERT_EQ(file.values.size(), n + 1);
+  std::vector<std::string> echo_names;
+  std::vector<std::pair<std::string, std::string>> pairs;
+  for (size_t k = 0; k < n; ++k) {
+    echo_names.push_back("e" + std::to_string(k));
+    pairs.push_back({"i." + std::to_string(k), echo_names.back()});
+  }
+  auto echoed = spice::parse_points(log, 0, {id}, echo_names)[0];
+  ASSERT_EQ(echoed.failure, "");
+  EXPECT_EQ(differences(file.values, echoed.values, pairs), 0u);
 }
