@@ -3,9 +3,9 @@
 * in a subcircuit of their own lines from the kit's netlist, so that the
 * current is theirs and no other branch's. The node is swept inner and the
 * gates outer, each the sweep margin past the rails of voltage_map; with two
-* gates the first is stepped by the .control loop. Each line echoes the node's
-* sweep at one gate setting: ngspice's echo takes no more than about ten
-* thousand words, so a whole sweep does not fit on one.
+* gates the first is stepped by the .control loop. The currents go to one
+* file by wrdata, each sweep appended to the one before, in the order
+* first gate, second gate, node.
 .lib "{models}" {section}
 .include "{netlist}"
 .temp {temp}
@@ -24,27 +24,23 @@ set noaskquit
 *@point
 * Table {id}: {rows} sweep(s) of {count} x {count} points, {vlow} V to {vhigh} V in {vstep} V steps.
 echo "@obra begin {id}"
+set numdgt=15
+* The first sweep writes a new file, so nothing older is appended to.
+unset appendwrite
 set row = 0
 while $row < {rows}
   let outer = {vlow} + $row * {vstep}
   {row_alter}
   dc Vnode_sweep {vlow} {vhigh} {vstep} {dc_gate} {vlow} {vhigh} {vstep}
   let current = i(Vnode_sweep)
-  set gate = 0
-  while $gate < {count}
-    let first = $gate * {count}
-    let last = first + {count} - 1
-    let line = current[first,last]
-    let number = $row * {count} + $gate
-    set name = "$&number"
-    echo @obra {id} r$name $&line
-    let next_gate = $gate + 1
-    set gate = "$&next_gate"
-  end
+  wrdata {id}.dc current
+  set appendwrite
   destroy all
   let next = $row + 1
   set row = "$&next"
 end
+unset appendwrite
+echo "@obra {id} i wrdata {id}.dc"
 echo "@obra end {id}"
 *@end point
 quit

@@ -16,10 +16,9 @@ using deck_parts::volts;
 std::string branch_group_name(const BranchTable& b) { return b.arc + ":" + b.id + ":dc"; }
 
 std::vector<std::string> branch_measures(const BranchTable& b) {
-  const size_t lines = b.dims() == 3 ? size_t(b.count) * size_t(b.count) : size_t(b.count);
-  std::vector<std::string> names;
-  for (size_t r = 0; r < lines; ++r) names.push_back("r" + std::to_string(r) + "[" + std::to_string(b.count) + "]");
-  return names;
+  size_t points = size_t(b.count) * size_t(b.count);
+  if (b.dims() == 3) points *= size_t(b.count);
+  return {"i[" + std::to_string(points) + "]"};
 }
 
 namespace {

@@ -1,6 +1,6 @@
 // The DC sweep of one branch table of a node graph (templates/branch.sp):
-// one point named by the table, whose measures are its lines, each the
-// node's sweep (count currents) at one setting of the gates.
+// one point named by the table, whose one measure is the vector of its
+// currents, the node's sweep (count currents) at each setting of the gates.
 #pragma once
 #include <string>
 #include <vector>
@@ -11,8 +11,9 @@
 namespace obra::plan {
 
 jobs::DeckGroup branch_group(const Plan& plan, const BranchTable& b, const std::string& templates_dir);
-// "r0[count]" .. "r<L-1>[count]", line k at gate setting k (the first gate
-// outer, the second inner): L = count for one gate, count^2 for two.
+// "i[L * count]", values i.<k * count + j> for node point j at gate setting
+// k (the first gate outer, the second inner): L = count for one gate,
+// count^2 for two.
 std::vector<std::string> branch_measures(const BranchTable& b);
 std::string branch_group_name(const BranchTable& b);
 

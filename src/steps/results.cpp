@@ -134,7 +134,7 @@ BranchValues branch_values(const BranchTable& b, const jobs::PointResult& r) {
   v.current.reserve(rows * per_row);
   for (size_t row = 0; row < rows && v.failure.empty(); ++row)
     for (size_t k = 0; k < per_row; ++k) {
-      auto m = r.values.find("r" + std::to_string(row) + "." + std::to_string(k));
+      auto m = r.values.find("i." + std::to_string(row * per_row + k));
       if (m == r.values.end()) {
         v.failure = "row " + std::to_string(row) + " lacks value " + std::to_string(k);
         break;

@@ -1,9 +1,11 @@
 // The rendered decks against ngspice on clkinvkapwr_2 (tt, plain): the load's
 // unit in the deck, one edge alone against the same edge in the pair (S2), a
-// point alone against the same point in a batch, and the input capacitance
-// against a hand integration of the source current.
+// point alone against the same point in a batch, the input capacitance
+// against a hand integration of the source current, and the DC tables
+// written by wrdata (the inverter's sweep, a latch table) against echoes.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -13,9 +15,11 @@
 #include <sstream>
 
 #include "jobs/point_runner.h"
+#include "plan/branch_decks.h"
 #include "plan/decks.h"
 #include "plan/plan.h"
 #include "spice/measures.h"
+#include "steps/results.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
@@ -307,4 +311,62 @@ TEST(IvDeck, WrittenTableEqualsTheEchoedOne) {
   auto echoed = spice::parse_points(log, 0, {id}, echo_names)[0];
   ASSERT_EQ(echoed.failure, "");
   EXPECT_EQ(differences(file.values, echoed.values, pairs), 0u);
+}
+
+// The latch's first two-gate table on a coarse grid (11 points an axis), so
+// that the appended sweeps stay short: the file against the old stanza's
+// rows, each the node's sweep at one gate setting.
+TEST(BranchDeck, WrittenTableEqualsTheEchoedRows) {
+  fs::path d = test::scratch("deck_test", "branch_table");
+  plan::PlanRequest r;
+  r.cells = {"sky130_fd_sc_hd__lpflow_inputisolatch_1"};
+  r.work = d.string();
+  plan::Plan p = plan::make_plan(r);
+  p.write((d / "plan").string());
+  auto table = std::find_if(p.branches.begin(), p.branches.end(), [](const plan::BranchTable& b) { return b.dims() == 3; });
+  ASSERT_NE(table, p.branches.end());
+  plan::BranchTable b = *table;
+  b.count = 11;
+  b.vstep = (b.vhigh - b.vlow) / 10;
+  auto g = plan::branch_group(p, b, templates());
+  const std::string count = std::to_string(b.count);
+  const std::string echo_rows =
+      "  set gate = 0\n"
+      "  while $gate < " + count + "\n"
+      "    let first = $gate * " + count + "\n"
+      "    let last = first + " + count + " - 1\n"
+      "    let line = current[first,last]\n"
+      "    let number = $row * " + count + " + $gate\n"
+      "    set name = \"$&number\"\n"
+      "    echo @obra " + b.id + " r$name $&line\n"
+      "    let next_gate = $gate + 1\n"
+      "    set gate = \"$&next_gate\"\n"
+      "  end\n";
+  const std::string stanza = insert_after(g.points[0].stanza, "  wrdata ", echo_rows);
+  const std::string log = with_tables(run_ngspice(d, g.head + stanza + g.tail), d);
+
+  const size_t n = size_t(b.count);
+  ASSERT_EQ(g.points[0].names, std::vector<std::string>{"i[1331]"});
+  auto file = spice::parse_points(log, 0, {b.id}, g.points[0].names)[0];
+  ASSERT_EQ(file.failure, "");
+  ASSERT_EQ(file.values.size(), n * n * n);
+  std::vector<std::string> rows;
+  std::vector<std::pair<std::string, std::string>> pairs;
+  for (size_t row = 0; row < n * n; ++row) {
+    rows.push_back("r" + std::to_string(row) + "[" + count + "]");
+    for (size_t k = 0; k < n; ++k)
+      pairs.push_back({"i." + std::to_string(row * n + k), "r" + std::to_string(row) + "." + std::to_string(k)});
+  }
+  auto echoed = spice::parse_points(log, 0, {b.id}, rows)[0];
+  ASSERT_EQ(echoed.failure, "");
+  EXPECT_EQ(differences(file.values, echoed.values, pairs), 0u);
+
+  // The results' reading of the same table: row-major, node inner.
+  jobs::PointResult result;
+  result.values = file.values;
+  steps::BranchValues values = steps::branch_values(b, result);
+  ASSERT_EQ(values.failure, "");
+  ASSERT_EQ(values.current.size(), n * n * n);
+  const double echoed_value = echoed.values.at("r" + std::to_string(2 * n + 3) + ".4");
+  EXPECT_NEAR(values.current[(2 * n + 3) * n + 4], echoed_value, 5e-6 * std::fabs(echoed_value));
 }
