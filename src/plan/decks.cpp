@@ -200,10 +200,7 @@ std::pair<std::string, std::string> arc_point_place(const Arc& arc, const std::s
 std::pair<std::string, std::string> pincap_place(const PinCap& pc) { return {cell_group_name(pc.cell), pincap_point_id(pc)}; }
 
 std::vector<std::string> iv_measures(const Stage& stage) {
-  std::vector<std::string> names = {"points"};
-  size_t n = size_t(stage.count) * size_t(stage.count);
-  for (size_t k = 0; k < n; ++k) names.push_back("i" + std::to_string(k));
-  return names;
+  return {"points", "i[" + std::to_string(size_t(stage.count) * size_t(stage.count)) + "]"};
 }
 
 std::string iv_group_name(const Stage& stage) { return stage.arc + ":" + stage.id + ":dc"; }

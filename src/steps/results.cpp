@@ -107,7 +107,7 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
     if (v.failure.empty() && r.values.at("points") != double(n))
       v.failure = "the sweep gave " + format_number(r.values.at("points")) + " points, not " + std::to_string(n);
     if (v.failure.empty())
-      for (size_t k = 0; k < n; ++k) v.current.push_back(r.values.at("i" + std::to_string(k)));
+      for (size_t k = 0; k < n; ++k) v.current.push_back(r.values.at("i." + std::to_string(k)));
     res.ivs.push_back(v);
   }
   for (const auto& b : plan.branches) {
@@ -136,7 +136,7 @@ BranchValues branch_values(const BranchTable& b, const jobs::PointResult& r) {
   v.current.reserve(rows * per_row);
   for (size_t row = 0; row < rows && v.failure.empty(); ++row)
     for (size_t k = 0; k < per_row; ++k) {
-      auto m = r.values.find("r" + std::to_string(row) + "." + std::to_string(k));
+      auto m = r.values.find("i." + std::to_string(row * per_row + k));
       if (m == r.values.end()) {
         v.failure = "row " + std::to_string(row) + " lacks value " + std::to_string(k);
         break;

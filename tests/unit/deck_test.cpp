@@ -1,9 +1,11 @@
 // The rendered decks against ngspice on clkinvkapwr_2 (tt, plain): the load's
 // unit in the deck, one edge alone against the same edge in the pair (S2), a
-// point alone against the same point in a batch, and the input capacitance
-// against a hand integration of the source current.
+// point alone against the same point in a batch, the input capacitance
+// against a hand integration of the source current, and the DC tables
+// written by wrdata (the inverter's sweep, a latch table) against echoes.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -13,9 +15,11 @@
 #include <sstream>
 
 #include "jobs/point_runner.h"
+#include "plan/branch_decks.h"
 #include "plan/decks.h"
 #include "plan/plan.h"
 #include "spice/measures.h"
+#include "steps/results.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
@@ -37,6 +41,37 @@ std::string templates() { return fs::absolute("templates").string(); }
 // The cell's deck holding these points of one arc alone.
 jobs::DeckGroup arc_deck(const plan::Plan& p, const plan::Arc& arc, const std::vector<plan::Point>& points) {
   return plan::cell_group(p, arc.cell, {{&arc, points}}, {}, templates());
+}
+
+// `text` placed after the line of `stanza` that starts with `at`.
+std::string insert_after(const std::string& stanza, const std::string& at, const std::string& text) {
+  const size_t start = stanza.find(at);
+  if (start == std::string::npos) throw std::runtime_error("the stanza lacks '" + at + "':\n" + stanza);
+  const size_t end = stanza.find('\n', start);
+  return stanza.substr(0, end + 1) + text + stanza.substr(end + 1);
+}
+
+// The log with each wrdata line read from `dir` as run does.
+std::string with_tables(const std::string& log, const fs::path& dir) {
+  std::istringstream in(log);
+  std::string line, out;
+  while (std::getline(in, line)) out += spice::table_line(line, dir.string()) + "\n";
+  return out;
+}
+
+// echo prints 6 significant digits: the file's value rounded so must be the
+// echoed one, to half a unit of the sixth digit, and zero exactly zero.
+// Returns the count of values that differ, the first few reported.
+size_t differences(const std::map<std::string, double>& file, const std::map<std::string, double>& echoed,
+                   const std::vector<std::pair<std::string, std::string>>& pairs) {
+  size_t bad = 0;
+  for (const auto& [file_name, echo_name] : pairs) {
+    const double v = file.at(file_name), e = echoed.at(echo_name);
+    const bool same = v == 0 ? e == 0
+                             : std::fabs(v - e) <= 0.5 * std::pow(10.0, std::floor(std::log10(std::fabs(v))) - 5) * (1 + 1e-9);
+    if (!same && ++bad <= 5) ADD_FAILURE() << file_name << " " << v << " in the file, " << echo_name << " " << e << " echoed";
+  }
+  return bad;
 }
 
 }  // namespace
@@ -327,4 +362,98 @@ TEST(IvDeck, EverySweepReachesTheMarginPastBothRails) {
   EXPECT_LE(p.stages.size() + p.branches.size(), plan::kMaxDcSweeps);
   EXPECT_LE(p.dc_points(), plan::kMaxDcPoints);
   EXPECT_LE(p.capacitance_runs(), plan::kMaxCapacitanceRuns);
+}
+
+// ---- DC tables by wrdata against the echo loops they replaced
+
+// One deck writes the table and then echoes it as the old stanza did, one
+// current per line, so both come from the same sweep.
+TEST(IvDeck, WrittenTableEqualsTheEchoedOne) {
+  fs::path d = test::scratch("deck_test", "iv_table");
+  plan::Plan p = inverter_plan(d);
+  const plan::Stage& st = p.stages.front();
+  auto g = plan::iv_group(p, st, templates());
+  const std::string id = g.points[0].id;
+  const std::string echo_loop =
+      "let k = 0\n"
+      "while k < points\n"
+      "  let value = current[k]\n"
+      "  echo \"@obra " + id + " e$&k $&value\"\n"
+      "  let k = k + 1\n"
+      "end\n";
+  const std::string stanza = insert_after(g.points[0].stanza, "echo \"@obra " + id + " i wrdata", echo_loop);
+  const std::string log = with_tables(test::run_ngspice(d, g.head + stanza + g.tail), d);
+
+  const size_t n = size_t(st.count) * size_t(st.count);
+  ASSERT_EQ(n, 14641u);
+  auto file = spice::parse_points(log, 0, {id}, g.points[0].names)[0];
+  ASSERT_EQ(file.failure, "");
+  ASSERT_EQ(file.values.size(), n + 1);
+  std::vector<std::string> echo_names;
+  std::vector<std::pair<std::string, std::string>> pairs;
+  for (size_t k = 0; k < n; ++k) {
+    echo_names.push_back("e" + std::to_string(k));
+    pairs.push_back({"i." + std::to_string(k), echo_names.back()});
+  }
+  auto echoed = spice::parse_points(log, 0, {id}, echo_names)[0];
+  ASSERT_EQ(echoed.failure, "");
+  EXPECT_EQ(differences(file.values, echoed.values, pairs), 0u);
+}
+
+// The latch's first two-gate table on a coarse grid (11 points an axis), so
+// that the appended sweeps stay short: the file against the old stanza's
+// rows, each the node's sweep at one gate setting.
+TEST(BranchDeck, WrittenTableEqualsTheEchoedRows) {
+  fs::path d = test::scratch("deck_test", "branch_table");
+  plan::PlanRequest r;
+  r.cells = {"sky130_fd_sc_hd__lpflow_inputisolatch_1"};
+  r.work = d.string();
+  plan::Plan p = plan::make_plan(r);
+  p.write((d / "plan").string());
+  auto table = std::find_if(p.branches.begin(), p.branches.end(), [](const plan::BranchTable& b) { return b.dims() == 3; });
+  ASSERT_NE(table, p.branches.end());
+  plan::BranchTable b = *table;
+  b.count = 11;
+  b.vstep = (b.vhigh - b.vlow) / 10;
+  auto g = plan::branch_group(p, b, templates());
+  const std::string count = std::to_string(b.count);
+  const std::string echo_rows =
+      "  set gate = 0\n"
+      "  while $gate < " + count + "\n"
+      "    let first = $gate * " + count + "\n"
+      "    let last = first + " + count + " - 1\n"
+      "    let line = current[first,last]\n"
+      "    let number = $row * " + count + " + $gate\n"
+      "    set name = \"$&number\"\n"
+      "    echo @obra " + b.id + " r$name $&line\n"
+      "    let next_gate = $gate + 1\n"
+      "    set gate = \"$&next_gate\"\n"
+      "  end\n";
+  const std::string stanza = insert_after(g.points[0].stanza, "  wrdata ", echo_rows);
+  const std::string log = with_tables(test::run_ngspice(d, g.head + stanza + g.tail), d);
+
+  const size_t n = size_t(b.count);
+  ASSERT_EQ(g.points[0].names, std::vector<std::string>{"i[1331]"});
+  auto file = spice::parse_points(log, 0, {b.id}, g.points[0].names)[0];
+  ASSERT_EQ(file.failure, "");
+  ASSERT_EQ(file.values.size(), n * n * n);
+  std::vector<std::string> rows;
+  std::vector<std::pair<std::string, std::string>> pairs;
+  for (size_t row = 0; row < n * n; ++row) {
+    rows.push_back("r" + std::to_string(row) + "[" + count + "]");
+    for (size_t k = 0; k < n; ++k)
+      pairs.push_back({"i." + std::to_string(row * n + k), "r" + std::to_string(row) + "." + std::to_string(k)});
+  }
+  auto echoed = spice::parse_points(log, 0, {b.id}, rows)[0];
+  ASSERT_EQ(echoed.failure, "");
+  EXPECT_EQ(differences(file.values, echoed.values, pairs), 0u);
+
+  // The results' reading of the same table: row-major, node inner.
+  jobs::PointResult result;
+  result.values = file.values;
+  steps::BranchValues values = steps::branch_values(b, result);
+  ASSERT_EQ(values.failure, "");
+  ASSERT_EQ(values.current.size(), n * n * n);
+  const double echoed_value = echoed.values.at("r" + std::to_string(2 * n + 3) + ".4");
+  EXPECT_NEAR(values.current[(2 * n + 3) * n + 4], echoed_value, 5e-6 * std::fabs(echoed_value));
 }

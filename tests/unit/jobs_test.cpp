@@ -14,6 +14,7 @@
 #include <functional>
 #include <filesystem>
 #include <fstream>
+#include <set>
 #include <sstream>
 
 #include "jobs/cache.h"
@@ -289,8 +290,12 @@ TEST(Pool, RunsDecksInOrderWithOneEnvironmentEach) {
   std::string deck = "* echo\nR1 a 0 1k\n.control\necho @obra begin x\nlet y = nosuchvector\necho @obra end x\nquit\n.endc\n.end\n";
   std::vector<Deck> decks = {{"a.sp", deck}, {"b.sp", "* exits\n.control\nquit 3\n.endc\n.end\n"}, {"c.sp", deck}};
   std::vector<std::string> lines_of(3);
+  std::vector<std::set<std::string>> dirs_of(3);
   auto runs = run_decks(decks, 2, (b.work() / "runs").string(), "echo spiceinit was read\n",
-                        [&](size_t i, const std::string& line) { lines_of.at(i) += line + "\n"; },
+                        [&](size_t i, const std::string& dir, const std::string& line) {
+                          lines_of.at(i) += line + "\n";
+                          dirs_of.at(i).insert(dir);
+                        },
                         b.wrapper().string());
   ASSERT_EQ(runs.size(), 3u);
   EXPECT_EQ(runs[0].exit_code, 0);
@@ -306,13 +311,21 @@ TEST(Pool, RunsDecksInOrderWithOneEnvironmentEach) {
   EXPECT_LT(error, end) << runs[2].log;
   EXPECT_TRUE(fs::is_regular_file(b.work() / "runs" / "w1" / ".spiceinit"));
   EXPECT_FALSE(fs::exists(b.work() / "runs" / "w3"));
+  // Each deck's lines come with the absolute run folder of its worker.
+  for (const auto& dirs : dirs_of) {
+    ASSERT_EQ(dirs.size(), 1u);
+    const fs::path dir = *dirs.begin();
+    EXPECT_TRUE(dir.is_absolute()) << dir;
+    EXPECT_EQ(dir.parent_path(), fs::absolute(b.work() / "runs")) << dir;
+    EXPECT_TRUE(dir.filename() == "w1" || dir.filename() == "w2") << dir;
+  }
 }
 
 TEST(Pool, MissingNgspiceThrowsBeforeAnyDeck) {
   Bench b;
   bool ran = false;
   EXPECT_THROW(run_decks({{"a.sp", "* a\n.end\n"}}, 2, (b.work() / "runs").string(), "",
-                         [&](size_t, const std::string&) { ran = true; }, "no-such-ngspice"),
+                         [&](size_t, const std::string&, const std::string&) { ran = true; }, "no-such-ngspice"),
                std::runtime_error);
   EXPECT_FALSE(ran);
   EXPECT_FALSE(fs::exists(b.work() / "runs"));
@@ -706,6 +719,80 @@ TEST(RunPoints, PointStoredEarlyLeavesTheCacheWhenItsDeckFails) {
   EXPECT_EQ(cache_entries(b), 0u);
   EXPECT_EQ(count_of(b.progress.str(), "\n"), 4u) << b.progress.str();
   EXPECT_NE(b.progress.str().find("[run] 3/3 points and sweeps, 3 failed, 0 from the cache\n"), std::string::npos);
+}
+
+// ---- DC tables written by wrdata
+
+namespace {
+
+// A point whose stanza writes a table of `rows` rows to <id>.dc (none when
+// rows is negative) and names it, expecting i[3].
+PointJob table_point(const std::string& id, int rows) {
+  std::string stanza = "echo @obra begin " + id + "\n";
+  if (rows >= 0) stanza += "*standin table " + id + ".dc " + std::to_string(rows) + "\n";
+  stanza += "echo @obra " + id + " i wrdata " + id + ".dc\necho @obra end " + id + "\n";
+  return {id, stanza, {"i[3]"}};
+}
+
+DeckGroup table_group(const std::string& name, const std::vector<PointJob>& points) {
+  DeckGroup g;
+  g.name = name;
+  g.head = "* stand-in deck\n";
+  g.tail = "quit\n.end\n";
+  g.points = points;
+  return g;
+}
+
+}  // namespace
+
+TEST(RunPoints, TableIsReadFromItsFileAndAShortOrMissingOneFailsItsPoint) {
+  Bench b;
+  auto g = table_group("tables", {table_point("good", 3), table_point("short", 2), table_point("missing", -1)});
+  auto rs = run_points({g}, standin_options(b));
+  ASSERT_EQ(rs.size(), 3u);
+  EXPECT_EQ(rs[0].failure, "");
+  ASSERT_EQ(rs[0].values.size(), 3u);
+  EXPECT_EQ(rs[0].values.at("i.0"), 1.25e-6);
+  EXPECT_EQ(rs[0].values.at("i.1"), 2.25e-6);
+  EXPECT_EQ(rs[0].values.at("i.2"), 3.25e-6);
+  EXPECT_NE(rs[1].failure.find("measure i[3] has 2 values, not 3"), std::string::npos) << rs[1].failure;
+  EXPECT_TRUE(rs[1].values.empty());
+  EXPECT_NE(rs[2].failure.find("Error: wrdata table missing.dc: no such file"), std::string::npos) << rs[2].failure;
+
+  // The good point alone is stored, with every value.
+  EXPECT_EQ(cache_entries(b), 1u);
+  std::ostringstream log;
+  Cache cache((b.work() / "cache").string());
+  EXPECT_EQ(cache.load(rs[0].key, log), rs[0].values);
+  EXPECT_FALSE(cache.load(rs[1].key, log));
+
+  // The log under failed/ is the one ngspice printed.
+  const std::string kept = obra::test::slurp(b.work() / "failed" / "tables.1.sp.log");
+  EXPECT_NE(kept.find("@obra short i wrdata short.dc\n"), std::string::npos) << kept;
+  EXPECT_EQ(kept.find("wrdata table"), std::string::npos) << kept;
+
+  auto again = run_points({g}, standin_options(b));
+  EXPECT_TRUE(again[0].from_cache);
+  EXPECT_EQ(again[0].values, rs[0].values);
+  EXPECT_NE(again[1].failure, "");
+}
+
+// One worker, two decks: the first deck's run folder is emptied for the
+// second long before the final parse, which must not need its file again.
+TEST(RunPoints, TableOutlivesItsRunFolder) {
+  Bench b;
+  RunOptions o = standin_options(b);
+  o.workers = 1;
+  o.decks_per_group = 2;
+  auto rs = run_points({table_group("tables", {table_point("t1", 3), table_point("t2", 3)})}, o);
+  ASSERT_EQ(rs.size(), 2u);
+  for (const auto& r : rs) {
+    EXPECT_EQ(r.failure, "") << r.id;
+    EXPECT_EQ(r.values.size(), 3u) << r.id;
+  }
+  EXPECT_FALSE(fs::exists(b.work() / "runs" / "w1" / "t1.dc"));
+  EXPECT_TRUE(fs::exists(b.work() / "runs" / "w1" / "t2.dc"));
+  EXPECT_EQ(cache_entries(b), 2u);
 }
 
 TEST(RunPoints, OldFailedDeckGoesOnceEveryPointItNamesHoldsAValue) {
