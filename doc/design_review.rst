@@ -339,8 +339,9 @@ fix is built and the row gives the reason. Test names are GoogleTest
        file reduced to the cells' devices, one ``wrdata`` per DC sweep, fewer
        processes) come before the second view, and CI characterises a fixed
        sample beyond tt.
-     - The run-cost work: CI time per step, printed by .ci/run.
-     - not yet: the run-cost work
+     - The first run-cost work (rows K1 to K7); CI time per step, printed by
+       .ci/run. The tables' resolution, the second lever, is its own work.
+     - partly (K1 to K7)
    * - R5
      - The mapping check failed a correct library. On the kit's six cells the
        Yosys log holds "Latch inferred", ABC's "network is combinational"
@@ -421,8 +422,10 @@ fix is built and the row gives the reason. Test names are GoogleTest
        with "echo: too many args", since ngspice's echo takes about ten
        thousand words.
      - medium
-     - Each echoed line holds the node's sweep at one gate setting.
-     - ``ParsePoints.VectorMeasureTakesExactlyItsCount``. Run: ``make lib``,
+     - Every DC table is now written by one ``wrdata`` into the run folder
+       and read from there, so no echo carries it.
+     - ``BranchDeck.WrittenTableEqualsTheEchoedRows``,
+       ``ParsePoints.VectorMeasureTakesExactlyItsCount``. Run: ``make lib``,
        every branch table swept.
      - covered
    * - N3
@@ -1048,3 +1051,91 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - The row now says it is left out by name.
      - R1
      - covered
+   * - K1
+     - Every ngspice process parsed the kit's whole model library, 6 to 7 s
+       before it simulated anything, and run started about a hundred.
+     - medium
+     - plan writes ``plan/models_<corner>.spice``, the section's statements
+       and only the device subcircuits the cell library instantiates, which
+       every deck includes (0.12 s to load against 7.0 s). Its header holds
+       the SHA-256 of every kit file it was read from.
+     - ``ReducedModelsAgainstNgspice.ClkinvkapwrPointEqualsTheFullLibrary``,
+       ``ReducedModelsAgainstNgspice.InputisolatchDToQEqualsTheFullLibrary``,
+       ``ReducedModels.ChangedKitFileChangesTheFileAndThePointKey``,
+       ``ReducedModels.FamilyTheSectionLacksIsRefusedNamingIt``,
+       ``CheckFamilies.RunAndVerifyRefuseAModelFileLackingAFamily``. Run:
+       ``obra run`` of the six cells, before and after (README).
+     - covered
+   * - K2
+     - A model file reduced to the planned cells' families made a point's
+       key depend on the cells planned with it: the inverter alone had
+       another file than the six cells, so a ``make lib CELLS=`` subset and
+       signoff's one-cell fault copies missed the cache.
+     - medium
+     - The file keeps the families of the kit's whole cell netlist (six, of
+       which the six cells use three), 724 kB against 714 kB.
+     - ``PlanModels.APointsKeyDoesNotDependOnTheOtherCellsPlanned``
+     - covered
+   * - K3
+     - A first reduction joined continuation lines and lost parameters: the
+       kit has comment lines between ``+`` lines and ``;`` comments, and
+       ``sw_func_tox_lv_ratio`` and ``sw_mm_vth0_*`` came out undefined.
+     - high
+     - Statements are copied as the physical lines they are, in order.
+     - ``ReducedModels.SectionReadFlatAgainstItsExpectedText``
+     - covered
+   * - K4
+     - The netlists plan writes named the kit's absolute folder in their
+       first line, and their text is part of every key, so keys changed
+       with where the kit lies.
+     - low
+     - They name it as ``$PDK_ROOT``.
+     - ``PlanModels.PlansInTwoWorkFoldersGiveEqualKeys``
+     - covered
+   * - K5
+     - A DC sweep echoed its 14,641 currents one at a time (2.2 to 3.0 s a
+       deck), and a three-axis branch table its rows (1.6 to 2.1 s).
+     - medium
+     - One ``wrdata`` per table into the run folder (``numdgt`` 15), read by
+       run as its line arrives; a missing, short, long or garbled table
+       fails its point.
+     - ``IvDeck.WrittenTableEqualsTheEchoedOne``,
+       ``BranchDeck.WrittenTableEqualsTheEchoedRows``,
+       ``RunPoints.TableIsReadFromItsFileAndAShortOrMissingOneFailsItsPoint``,
+       ``TableLine.BadTablesFailTheirPointNamingTheFile``
+     - covered
+   * - K6
+     - A worker empties its run folder before its next deck, so a table read
+       after the deck's end would be gone.
+     - medium
+     - The table is read when the line that names it arrives.
+     - ``RunPoints.TableOutlivesItsRunFolder``
+     - covered
+   * - K7
+     - In one deck for all arcs of a cell, a point could inherit the levels,
+       loads or ramp of the point before it, and a held input with a ramp
+       time of its own would add breakpoints.
+     - high
+     - Every point sets every input's levels and every output's load; all
+       inputs share one ramp time; an input neither ramped nor held is
+       refused.
+     - ``ArcDeck.ArcsOfOneCellShareADeckAndLeaveNothingToTheNext``,
+       ``ArcDeck.AnInputNeitherRampedNorHeldIsRefused``. Run: the 100 fit
+       points and 10 pin capacitances of the six cells equal those of the
+       per-arc decks of 51cc5a4 in every printed digit.
+     - covered
+   * - K8
+     - A plan written before the model file failed at reading with "no row
+       'model_file'" and no word of what to run.
+     - low
+     - The message says to run ``obra plan``.
+     - ``Plan.APlanWithoutItsModelFileRowSaysToPlanAgain``
+     - covered
+   * - K9
+     - A table that failed is not kept under ``failed/``, because the run
+       folder is emptied for the next deck.
+     - low
+     - None yet: the deck and its log are kept, and running the deck again
+       writes the table.
+     - none
+     - open

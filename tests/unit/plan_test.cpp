@@ -114,6 +114,26 @@ TEST(Plan, ManifestListsEveryKitFileOfTheReducedModels) {
   EXPECT_NE(manifest.find("\tplan/models_tt_025C_1v80.spice\n"), std::string::npos);
 }
 
+// A plan written before the reduced models has no model_file row: reading it
+// says to plan again.
+TEST(Plan, APlanWithoutItsModelFileRowSaysToPlanAgain) {
+  fs::path d = obra::test::scratch("plan_test", "old_plan");
+  Plan p = make_plan(inverter(d));
+  p.write((d / "plan").string());
+  const fs::path corner = d / "plan" / "corner.tsv";
+  std::string text = obra::test::slurp(corner);
+  const size_t row = text.find("\nmodel_file\t");
+  ASSERT_NE(row, std::string::npos) << text;
+  text.erase(row + 1, text.find('\n', row + 1) - row);
+  std::ofstream(corner) << text;
+  try {
+    Plan::read((d / "plan").string());
+    FAIL() << "a plan without its model file was read";
+  } catch (const std::runtime_error& e) {
+    EXPECT_NE(std::string(e.what()).find("no row 'model_file' (a plan of another version of obra): run obra plan"), std::string::npos) << e.what();
+  }
+}
+
 TEST(Plan, SectionComesFromTheCornerNameNotOperatingConditions) {
   Corner c = locate(pdk_root(), "sky130A", "ff");
   EXPECT_EQ(c.section, "ff");
