@@ -81,8 +81,8 @@ model: bin/obra
 	printf '%s\n' $(CELLS) > $(WORK)/cells.txt
 	./bin/obra plan --kit $(KIT) --corner $(CORNER) --cells $(WORK)/cells.txt --budget $(BUDGET) --work $(WORK)
 	./bin/obra run -j $(JOBS) --work $(WORK); echo $$? > $(WORK)/run.status
-	./bin/obra fit --work $(WORK); echo $$? > $(WORK)/fit.status
-	./bin/obra write -o lib --work $(WORK); echo $$? > $(WORK)/write.status
+	./bin/obra fit -j $(JOBS) --work $(WORK); echo $$? > $(WORK)/fit.status
+	./bin/obra write -j $(JOBS) -o lib --work $(WORK); echo $$? > $(WORK)/write.status
 
 # The report is written into the work folder and copied here for commit.
 lib: bin/obra

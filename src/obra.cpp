@@ -35,8 +35,8 @@ const char* kUsage =
     "  plan   --kit sky130A --corner tt --cells cells.txt --budget 10 [--explain]\n"
     "                                                       derive arcs, fit points and DC sweeps; print the counts\n"
     "  run    -j 2                                          simulate every planned point through the cache\n"
-    "  fit                                                  fit each arc's surrogate to its points and DC sweeps\n"
-    "  write  -o lib                                        write Liberty from the surrogates, header.lib, grid.tsv\n"
+    "  fit    -j 2                                          fit each arc's surrogate to its points and DC sweeps\n"
+    "  write  -o lib -j 2                                   write Liberty from the surrogates, header.lib, grid.tsv\n"
     "  verify --dense                                       simulate every written point and centre; cells.list, report\n"
     "  query  --cell C --arc A->Y --edge rise --slew S --load L   read a delay and transition (ns, pF); exit 3 off the grid\n"
     "  bench  --cells cells.txt -j 2 --work build/bench         time plan to write against brute force on the kit's grid\n"
@@ -181,13 +181,15 @@ int cmd_run(const std::vector<std::string>& args) {
 
 int cmd_fit(const std::vector<std::string>& args) {
   po::options_description opts("obra fit");
+  opts.add_options()("jobs,j", po::value<int>()->default_value(2), "arcs fitted at once, one thread each");
   auto vm = parse(args, opts);
   if (vm.count("help")) { std::cout << opts; return 0; }
+  if (vm["jobs"].as<int>() < 1) throw std::runtime_error("-j must be at least 1");
   std::string work = vm["work"].as<std::string>();
   jobs::WorkLock lock(work, command_line("fit", args));
   plan::Plan p = checked_plan(work, "fit");
   steps::Results r = steps::Results::read(work + "/results/" + p.view, p.corner.name);
-  auto fits = steps::fit_arcs(p, r);
+  auto fits = steps::fit_arcs(p, r, vm["jobs"].as<int>());
   std::string path = work + "/fit/" + p.view + "/" + p.corner.name + ".tsv";
   steps::write_fits(path, fits);
   steps::record(work, "fit", p.view, p.corner.name,
@@ -324,15 +326,17 @@ int cmd_query(const std::vector<std::string>& args) {
 
 int cmd_write(const std::vector<std::string>& args) {
   po::options_description opts("obra write");
-  opts.add_options()("output,o", po::value<std::string>()->default_value("lib"), "library root: <root>/<view>/<corner>/");
+  opts.add_options()("output,o", po::value<std::string>()->default_value("lib"), "library root: <root>/<view>/<corner>/")(
+      "jobs,j", po::value<int>()->default_value(2), "arcs tabulated at once, one thread each");
   auto vm = parse(args, opts);
   if (vm.count("help")) { std::cout << opts; return 0; }
+  if (vm["jobs"].as<int>() < 1) throw std::runtime_error("-j must be at least 1");
   std::string work = vm["work"].as<std::string>();
   jobs::WorkLock lock(work, command_line("write", args));
   plan::Plan p = checked_plan(work, "write");
   steps::Results r = steps::Results::read(work + "/results/" + p.view, p.corner.name);
   auto fits = steps::read_fits(work + "/fit/" + p.view + "/" + p.corner.name + ".tsv");
-  auto s = steps::write_library(p, r, fits, vm["output"].as<std::string>());
+  auto s = steps::write_library(p, r, fits, vm["output"].as<std::string>(), vm["jobs"].as<int>());
   std::vector<std::string> read = joined(steps::work_outputs(work, "plan", p.view, p.corner.name), steps::work_outputs(work, "run", p.view, p.corner.name));
   steps::record(work, "write", p.view, p.corner.name, joined(read, steps::work_outputs(work, "fit", p.view, p.corner.name)), s.files, s.dir);
   for (const auto& c : s.written) std::cout << "write: " << s.dir << "/cells/" << c << ".lib\n";

@@ -122,6 +122,25 @@ class Progress {
 
 }  // namespace
 
+std::vector<std::vector<std::string>> point_keys(const std::vector<DeckGroup>& groups, const RunOptions& options,
+                                                const std::string& ngspice_version) {
+  // Each input file is hashed once for all the groups.
+  std::vector<std::vector<std::string>> keys;
+  std::map<std::string, std::string> hashed;
+  for (const DeckGroup& group : groups) {
+    std::vector<InputFile> inputs;
+    for (const std::string& f : deck_inputs(group.head + "\n" + group.tail, group.deck_dir)) {
+      auto it = hashed.find(f);
+      if (it == hashed.end()) it = hashed.emplace(f, hash_inputs({f}).front().sha256).first;
+      inputs.push_back({f, it->second});
+    }
+    const std::string fixed = deck_fixed_text(group.head, group.tail, options.spiceinit_text);
+    keys.emplace_back();
+    for (const PointJob& p : group.points) keys.back().push_back(point_key(fixed, p.stanza, inputs, ngspice_version, options.aliases));
+  }
+  return keys;
+}
+
 std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const RunOptions& options) {
   if (options.work_dir.empty()) throw std::invalid_argument("run_points: no work folder");
   if (options.decks_per_group < 1)
@@ -146,26 +165,20 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
   cache.remove_leftovers();
   std::ostream& log = options.progress ? *options.progress : std::cerr;
 
-  // Keys and cache hits. Each input file is hashed once for the whole run.
+  // Keys and cache hits
+  const std::vector<std::vector<std::string>> keys = point_keys(groups, options, version);
   std::vector<PointResult> results;
   std::vector<std::vector<size_t>> of_group(groups.size()), misses(groups.size());
   std::vector<const PointJob*> jobs;
-  std::map<std::string, std::string> hashed;
   size_t hits = 0;
   for (size_t g = 0; g < groups.size(); ++g) {
     const DeckGroup& group = groups[g];
-    std::vector<InputFile> inputs;
-    for (const std::string& f : deck_inputs(group.head + "\n" + group.tail, group.deck_dir)) {
-      auto it = hashed.find(f);
-      if (it == hashed.end()) it = hashed.emplace(f, hash_inputs({f}).front().sha256).first;
-      inputs.push_back({f, it->second});
-    }
-    const std::string fixed = deck_fixed_text(group.head, group.tail, options.spiceinit_text);
-    for (const PointJob& p : group.points) {
+    for (size_t k = 0; k < group.points.size(); ++k) {
+      const PointJob& p = group.points[k];
       PointResult r;
       r.group = group.name;
       r.id = p.id;
-      r.key = point_key(fixed, p.stanza, inputs, version, options.aliases);
+      r.key = keys[g][k];
       if (auto values = cache.load(r.key, log)) {
         r.values = *values;
         r.from_cache = true;
@@ -208,13 +221,14 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
   }
 
   // Each point counts as done when its end line arrives, judged on the
-  // deck's log so far, and a good one is stored at once; the deck's exit
-  // can still fail it afterwards.
+  // deck's log since the end line before it, and a good one is stored at
+  // once; the deck's whole log and exit can still fail it afterwards.
   std::vector<std::string> logs(decks.size());
   // A DC table's file is read as its wrdata line arrives, because the worker
   // empties its run folder for the next deck long before the final parse.
   // The table lines are kept by line number for that parse.
   std::vector<size_t> line_count(decks.size(), 0);
+  std::vector<size_t> parsed_to(decks.size(), 0);
   std::vector<std::map<size_t, std::string>> tables(decks.size());
   std::vector<char> reported(results.size(), 0), stored(results.size(), 0);
   size_t done = hits, failed = 0;
@@ -229,15 +243,17 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
     std::istringstream in(line);
     std::string tag, what, id;
     if (!(in >> tag >> what >> id) || tag != "@obra" || what != "end") return;
+    // Each end line parses the log since the end before it, so the early
+    // parse of a deck grows with its points, not with their square.
+    const std::string segment = logs[d].substr(parsed_to[d]);
+    parsed_to[d] = logs[d].size();
     auto it = id_index[d].find(id);
     if (it == id_index[d].end()) return;
     const size_t r = batches[d].results[it->second];
     if (reported[r]) return;
-    std::vector<const PointJob*> deck_jobs;
-    for (size_t x : batches[d].results) deck_jobs.push_back(jobs[x]);
     reported[r] = 1;
     ++done;
-    const spice::PointOutcome outcome = parse_deck(logs[d], 0, deck_jobs)[it->second];
+    const spice::PointOutcome outcome = parse_deck(segment, 0, {jobs[r]}).front();
     if (outcome.failure.empty()) {
       cache.store(results[r].key, jobs[r]->stanza, outcome.values);
       results[r].values = outcome.values;

@@ -78,4 +78,10 @@ struct RunOptions {
 // of groups and their points.
 std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const RunOptions& options);
 
+// The key of every point of each group as run_points gives it (the options'
+// spiceinit text and aliases, and `ngspice_version`, the line of
+// ngspice_version()); nothing is run.
+std::vector<std::vector<std::string>> point_keys(const std::vector<DeckGroup>& groups, const RunOptions& options,
+                                                const std::string& ngspice_version);
+
 }  // namespace obra::jobs

@@ -1,5 +1,6 @@
 #include "steps/bench.h"
 
+#include <algorithm>
 #include <chrono>
 #include <cstdio>
 #include <ctime>
@@ -77,11 +78,14 @@ std::string bench_report(const BenchOutcome& o) {
     << " arc(s).\n\n";
   r << "| | OBRA (plan, run, fit, write) | brute force (the kit's grid) |\n";
   r << "|---|--:|--:|\n";
+  const size_t same = 2 * o.pincaps + o.constraint_trials;
   r << "| delay points | " << o.fit_points << " | " << o.brute_points << " |\n";
-  r << "| transients (two a point) | " << 2 * o.fit_points << " | " << 2 * o.brute_points << " |\n";
+  r << "| their transients (two a point) | " << 2 * o.fit_points << " | " << 2 * o.brute_points << " |\n";
+  r << "| pin capacitances (two transients each), constraint runs | " << o.pincaps << ", " << o.constraint_runs << " | "
+    << o.pincaps << ", " << o.constraint_runs << " |\n";
+  r << "| transients in all, at most (the constraints' bisection trials at most " << o.constraint_trials << ") | "
+    << 2 * o.fit_points + same << " | " << 2 * o.brute_points + same << " |\n";
   r << "| DC and capacitance sweeps | " << o.sweeps << " | 0 |\n";
-  r << "| pin capacitances, constraint runs | " << o.pincaps << ", " << o.constraint_runs << " | " << o.pincaps << ", "
-    << o.constraint_runs << " |\n";
   r << "| wall time | " << seconds_text(o.obra_seconds()) << " s | " << seconds_text(o.brute_seconds) << " s |\n\n";
   r << "OBRA's steps:";
   for (size_t k = 0; k < o.steps.size(); ++k)
@@ -116,8 +120,8 @@ BenchOutcome run_bench(const BenchSettings& s) {
   const std::vector<std::pair<std::string, std::vector<std::string>>> commands = {
       {"plan", {"plan", "--kit", s.kit, "--corner", s.corner, "--cells", cells, "--budget", std::to_string(s.budget)}},
       {"run", {"run", "-j", j, "--templates", s.templates_dir}},
-      {"fit", {"fit"}},
-      {"write", {"write", "-o", (obra_work / "lib").string()}}};
+      {"fit", {"fit", "-j", j}},
+      {"write", {"write", "-j", j, "-o", (obra_work / "lib").string()}}};
   for (const auto& [name, args] : commands) {
     std::vector<std::string> argv = {s.obra};
     argv.insert(argv.end(), args.begin(), args.end());
@@ -153,9 +157,12 @@ BenchOutcome run_bench(const BenchSettings& s) {
   for (const auto& c : plan.constraints) {
     groups.push_back(plan::constraint_group(plan, c, templates));
     o.constraint_runs += groups.back().points.size();
+    o.constraint_trials += plan::constraint_transients(plan, c);
   }
   jobs::RunOptions options;
   options.workers = s.workers;
+  // A cell's points keep every worker busy.
+  options.decks_per_group = std::max(2, s.workers);
   options.work_dir = brute_work.string();
   options.spiceinit_text = spiceinit;
   options.aliases = {{plan::pdk_root(), "$PDK_ROOT"}, {options.work_dir, "$WORK"}, {templates, "$TEMPLATES"}};

@@ -33,6 +33,7 @@ struct BenchOutcome {
   size_t fit_points = 0, brute_points = 0;           // delay points, two transients each
   size_t sweeps = 0;                                 // OBRA's DC and capacitance sweeps
   size_t pincaps = 0, constraint_runs = 0;           // the same runs in both
+  size_t constraint_trials = 0;                      // their transients at most
   std::vector<BenchStep> steps;                      // OBRA's plan, run, fit and write
   double brute_seconds = 0;
   double obra_seconds() const;

@@ -1,6 +1,8 @@
 #include "steps/fit_step.h"
 
 #include <algorithm>
+#include <atomic>
+#include <thread>
 #include <map>
 #include <memory>
 #include <cmath>
@@ -178,15 +180,16 @@ std::vector<fit::TrainingPoint> training_points(const Plan& plan, const Arc& arc
   return pts;
 }
 
-std::vector<ArcFit> fit_arcs(const Plan& plan, const Results& results) {
-  std::vector<ArcFit> out;
-  for (const auto& a : plan.arcs) {
-    ArcFit f;
+std::vector<ArcFit> fit_arcs(const Plan& plan, const Results& results, int workers) {
+  if (workers < 1) throw std::invalid_argument("fit_arcs: workers must be at least 1, not " + std::to_string(workers));
+  std::vector<ArcFit> out(plan.arcs.size());
+  auto fit_one = [&](size_t i) {
+    const Arc& a = plan.arcs[i];
+    ArcFit& f = out[i];
     f.arc = a.id();
     if (!a.unresolved.empty()) {
       f.failure = "stage path not resolved: " + a.unresolved;
-      out.push_back(f);
-      continue;
+      return;
     }
     try {
       auto s = fit::Surrogate::fit(arc_setup(plan, a, results), training_points(plan, a, results));
@@ -197,8 +200,16 @@ std::vector<ArcFit> fit_arcs(const Plan& plan, const Results& results) {
     } catch (const std::exception& e) {
       f.failure = e.what();
     }
-    out.push_back(f);
-  }
+  };
+
+  std::atomic<size_t> next{0};
+  auto work = [&]() {
+    for (size_t i = next++; i < out.size(); i = next++) fit_one(i);
+  };
+  std::vector<std::thread> threads;
+  for (int w = 1; w < std::min<int>(workers, int(out.size())); ++w) threads.emplace_back(work);
+  work();
+  for (auto& t : threads) t.join();
   return out;
 }
 

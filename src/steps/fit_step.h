@@ -26,7 +26,10 @@ fit::ArcSetup arc_setup(const plan::Plan& plan, const plan::Arc& arc, const Resu
 // point is an error naming it (the arc cannot be fitted without it).
 std::vector<fit::TrainingPoint> training_points(const plan::Plan& plan, const plan::Arc& arc, const Results& results);
 
-std::vector<ArcFit> fit_arcs(const plan::Plan& plan, const Results& results);
+// One fit per arc of the plan, in its order. The arcs are independent, so
+// `workers` threads take them one at a time; the fits do not depend on the
+// count.
+std::vector<ArcFit> fit_arcs(const plan::Plan& plan, const Results& results, int workers = 1);
 void write_fits(const std::string& path, const std::vector<ArcFit>& fits);
 std::vector<ArcFit> read_fits(const std::string& path);
 // The fitted parameters as `obra fit` prints them, each named: "s1 node

@@ -57,6 +57,8 @@ Results run_plan(const Plan& plan, const RunSettings& s) {
 
   jobs::RunOptions o;
   o.workers = s.workers;
+  // A cell's points keep every worker busy.
+  o.decks_per_group = std::max(2, s.workers);
   o.work_dir = fs::absolute(s.work).string();
   o.spiceinit_text = spiceinit;
   // Keys do not depend on where the kit, the work folder or the templates lie.

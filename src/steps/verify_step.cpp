@@ -166,6 +166,8 @@ VerifyOutcome verify_dense(const Plan& plan, const Results& results, const Verif
   std::vector<jobs::DeckGroup> groups = delay_groups(plan, direct, {}, templates);
   jobs::RunOptions o;
   o.workers = s.workers;
+  // A cell's points keep every worker busy.
+  o.decks_per_group = std::max(2, s.workers);
   o.work_dir = fs::absolute(s.work).string();
   o.spiceinit_text = spiceinit;
   o.aliases = {{pdk_root(), "$PDK_ROOT"}, {o.work_dir, "$WORK"}, {templates, "$TEMPLATES"}};

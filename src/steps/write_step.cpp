@@ -1,6 +1,8 @@
 #include "steps/write_step.h"
 
 #include <algorithm>
+#include <atomic>
+#include <thread>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -93,7 +95,57 @@ liberty::CellOut cell_attributes(const plan::CellInfo& cell) {
   return out;
 }
 
-WriteSummary write_library(const Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root) {
+// One arc's written tables: its surrogate rebuilt, its grid refined and
+// every entry predicted; `error` says what failed instead, for the cell's
+// list of missing values.
+struct ArcTables {
+  RefinedGrid grid;
+  std::map<std::string, liberty::TableOut> tables;
+  std::string error;
+};
+
+ArcTables arc_tables(const Plan& plan, const Arc& arc, const Results& results, const std::vector<ArcFit>& fits) {
+  ArcTables at;
+  auto fit_it = std::find_if(fits.begin(), fits.end(), [&](const ArcFit& f) { return f.arc == arc.id(); });
+  if (fit_it == fits.end()) { at.error = arc.id() + ": not fitted"; return at; }
+  if (!fit_it->failure.empty()) { at.error = arc.id() + ": fit failed: " + fit_it->failure; return at; }
+  std::optional<fit::Surrogate> sur;
+  try {
+    sur = rebuild(plan, arc, results, *fit_it);
+  } catch (const std::exception& e) {
+    at.error = arc.id() + ": " + e.what();
+    return at;
+  }
+  Predict predict = [&](double s, double c) {
+    fit::Quantities q = sur->predict(s, c);
+    return std::array<double, 4>{q.q[fit::kCellRise], q.q[fit::kCellFall], q.q[fit::kRiseTransition], q.q[fit::kFallTransition]};
+  };
+  try {
+    at.grid = refine_grid(arc.kit_index_1, arc.kit_index_2, predict);
+  } catch (const std::exception& e) {
+    at.error = arc.id() + ": " + e.what();
+    return at;
+  }
+  const auto& w1 = at.grid.index_1;
+  const auto& w2 = at.grid.index_2;
+  for (const auto& name : kTables) at.tables[name] = {w1, w2, std::vector<std::vector<double>>(w1.size(), std::vector<double>(w2.size(), 0.0))};
+  for (size_t i = 0; i < w1.size(); ++i)
+    for (size_t j = 0; j < w2.size(); ++j) {
+      std::array<double, 4> q;
+      try {
+        q = predict(w1[i], w2[j]);
+      } catch (const std::exception& e) {
+        at.error = arc.id() + " at " + format_number(w1[i]) + " ns, " + format_number(w2[j]) + " pF: " + e.what();
+        return at;
+      }
+      for (size_t k = 0; k < 4; ++k) at.tables[kTables[k]].values[i][j] = q[k];
+    }
+  return at;
+}
+
+WriteSummary write_library(const Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root,
+                           int workers) {
+  if (workers < 1) throw std::invalid_argument("write_library: workers must be at least 1, not " + std::to_string(workers));
   WriteSummary s;
   s.dir = (fs::path(lib_root) / plan.view / plan.corner.name).lexically_normal().generic_string();
   fs::create_directories(s.dir);
@@ -104,6 +156,20 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
 
   std::map<std::pair<std::string, std::string>, const PinCapValues*> caps;
   for (const auto& p : results.pincaps) caps[{p.cell, p.pin}] = &p;
+
+  // Every arc's tables first, `workers` arcs at once
+  std::vector<ArcTables> computed(plan.arcs.size());
+  std::atomic<size_t> next{0};
+  auto work = [&]() {
+    for (size_t i = next++; i < computed.size(); i = next++) computed[i] = arc_tables(plan, plan.arcs[i], results, fits);
+  };
+  std::vector<std::thread> threads;
+  for (int w = 1; w < std::min<int>(workers, int(computed.size())); ++w) threads.emplace_back(work);
+  work();
+  for (auto& t : threads) t.join();
+  std::map<std::string, const ArcTables*> written_tables;
+  for (size_t i = 0; i < computed.size(); ++i) written_tables[plan.arcs[i].id()] = &computed[i];
+  auto written_of = [&](const Arc& arc) -> const ArcTables& { return *written_tables.at(arc.id()); };
 
   liberty::HeaderOut h;  // its templates follow the cells written
   Tsv grid({"cell", "arc", "axis", "values"});
@@ -131,29 +197,13 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
           po.max_transition = std::max(po.max_transition.value_or(0.0), last);
         }
         if (arc.output != pin.name) continue;
-        auto fit_it = std::find_if(fits.begin(), fits.end(), [&](const ArcFit& f) { return f.arc == arc.id(); });
-        if (fit_it == fits.end()) { missing.push_back(arc.id() + ": not fitted"); continue; }
-        if (!fit_it->failure.empty()) { missing.push_back(arc.id() + ": fit failed: " + fit_it->failure); continue; }
-        std::optional<fit::Surrogate> sur;
-        try {
-          sur = rebuild(plan, arc, results, *fit_it);
-        } catch (const std::exception& e) {
-          missing.push_back(arc.id() + ": " + e.what());
+        const ArcTables& at = written_of(arc);
+        if (!at.error.empty()) {
+          missing.push_back(at.error);
           continue;
         }
-        Predict predict = [&](double s, double c) {
-          fit::Quantities q = sur->predict(s, c);
-          return std::array<double, 4>{q.q[fit::kCellRise], q.q[fit::kCellFall], q.q[fit::kRiseTransition], q.q[fit::kFallTransition]};
-        };
-        RefinedGrid rg;
-        try {
-          rg = refine_grid(arc.kit_index_1, arc.kit_index_2, predict);
-        } catch (const std::exception& e) {
-          missing.push_back(arc.id() + ": " + e.what());
-          continue;
-        }
-        const auto& w1 = rg.index_1;
-        const auto& w2 = rg.index_2;
+        const auto& w1 = at.grid.index_1;
+        const auto& w2 = at.grid.index_2;
         po.max_capacitance = po.max_capacitance ? std::min(*po.max_capacitance, w2.back()) : w2.back();
         grid.add({cell.name, arc.id(), "index_1", [&] { std::string t; for (double v : w1) t += (t.empty() ? "" : ",") + format_number(v); return t; }()});
         grid.add({cell.name, arc.id(), "index_2", [&] { std::string t; for (double v : w2) t += (t.empty() ? "" : ",") + format_number(v); return t; }()});
@@ -162,23 +212,8 @@ WriteSummary write_library(const Plan& plan, const Results& results, const std::
         t.timing_sense = arc.timing_sense;
         t.timing_type = arc.timing_type;
         t.when = arc.when;
-        std::map<std::string, liberty::TableOut> tables;
-        for (const auto& name : kTables) tables[name] = {w1, w2, std::vector<std::vector<double>>(w1.size(), std::vector<double>(w2.size(), 0.0))};
-        bool bad = false;
-        for (size_t i = 0; i < w1.size() && !bad; ++i)
-          for (size_t j = 0; j < w2.size() && !bad; ++j) {
-            std::array<double, 4> q;
-            try {
-              q = predict(w1[i], w2[j]);
-            } catch (const std::exception& e) {
-              missing.push_back(arc.id() + " at " + format_number(w1[i]) + " ns, " + format_number(w2[j]) + " pF: " + e.what());
-              bad = true;
-              break;
-            }
-            for (size_t k = 0; k < 4; ++k) tables[kTables[k]].values[i][j] = q[k];
-          }
-        if (bad) continue;
-        for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) t.tables.push_back({name, tables[name]});
+        const auto& tables = at.tables;
+        for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) t.tables.push_back({name, tables.at(name)});
         po.timings.push_back(t);
       }
       for (const auto& c : plan.constraints) {

@@ -41,7 +41,9 @@ std::optional<liberty::TimingOut> constraint_timing(const plan::Constraint& c, c
 // The cell as plan states it: name, area, power intent, latch, pg_pins and
 // each pin's own attributes, without capacitances or timing groups.
 liberty::CellOut cell_attributes(const plan::CellInfo& cell);
-// Tables from each arc's fitted surrogate on its refined grid (steps/refine.h).
-WriteSummary write_library(const plan::Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root);
+// Tables from each arc's fitted surrogate on its refined grid (steps/refine.h),
+// `workers` arcs at once; what is written does not depend on the count.
+WriteSummary write_library(const plan::Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root,
+                           int workers = 1);
 
 }  // namespace obra::steps

@@ -183,8 +183,8 @@ std::vector<fit::StudyResult> study_fixture(const std::string& path, const Optio
   } catch (const std::runtime_error& e) {
     throw NotPlanned(path + ": " + e.what());
   }
-  // The DC runs include make lib's reduced models, not a file of this one
-  // cell's families: the fixture's keys were made with that file.
+  // The DC runs include make lib's reduced models, which stay as make lib
+  // wrote them (this plan's are the same text).
   p.model_text.clear();
   p.write(o.work + "/study/plan");  // the netlists the DC runs include; make lib's plan stays as it is
   plan::check_families(p);

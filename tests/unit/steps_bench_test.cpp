@@ -56,13 +56,18 @@ TEST(BenchReport, RatioIsOBRAOverBruteForceAndTransientsTwiceThePoints) {
   o.brute_points = 49;
   o.sweeps = 1;
   o.pincaps = 1;
+  o.constraint_runs = 2;
+  o.constraint_trials = 30;
   o.steps = {{"plan", 0.5}, {"run", 20}, {"fit", 12}, {"write", 1.5}};
   o.brute_seconds = 85;
   EXPECT_DOUBLE_EQ(o.obra_seconds(), 34);
   EXPECT_DOUBLE_EQ(o.ratio(), 0.4);
   const std::string r = steps::bench_report(o);
   EXPECT_NE(r.find("| delay points | 10 | 49 |"), std::string::npos) << r;
-  EXPECT_NE(r.find("| transients (two a point) | 20 | 98 |"), std::string::npos) << r;
+  EXPECT_NE(r.find("| their transients (two a point) | 20 | 98 |"), std::string::npos) << r;
+  // 20 + 2 + 30 and 98 + 2 + 30.
+  EXPECT_NE(r.find("| transients in all, at most (the constraints' bisection trials at most 30) | 52 | 130 |"), std::string::npos) << r;
+  EXPECT_NE(r.find("| pin capacitances (two transients each), constraint runs | 1, 2 | 1, 2 |"), std::string::npos) << r;
   EXPECT_NE(r.find("| wall time | 34.0 s | 85.0 s |"), std::string::npos) << r;
   EXPECT_NE(r.find("plan 0.5 s, run 20.0 s, fit 12.0 s, write 1.5 s"), std::string::npos) << r;
   EXPECT_NE(r.find("**0.40**"), std::string::npos) << r;

@@ -187,3 +187,52 @@ TEST(Fit, AStackNodeWithoutACapacitanceSweepOrASeriesBranchFromThePinFails) {
   unknown.plan.branches[1].source = "t";
   EXPECT_EQ(message(unknown), "stack:A->Y: net t is neither the related pin nor a node of the graph");
 }
+
+// Arcs fitted on three threads give the fits of one thread, in the plan's
+// order, a failed arc in its place.
+TEST(FitArcs, ThreadsGiveTheFitsOfOneThreadInThePlansOrder) {
+  fs::path d = obra::test::scratch("fit_step", "threads");
+  PlanRequest r;
+  r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"};
+  r.work = d.string();
+  Plan plan = make_plan(r);
+  ASSERT_EQ(plan.arcs.size(), 2u);
+  Results results;
+  for (const auto& p : plan.points) {
+    PointValues v{p.arc, p.id, p.index_1, p.index_2, {}, "k", ""};
+    const double x = 0.01 + p.index_1 + 3 * p.index_2;
+    v.values = {{"cell_rise", x}, {"cell_fall", 1.1 * x}, {"rise_transition", 1.2 * x}, {"fall_transition", 1.3 * x}};
+    results.points.push_back(v);
+  }
+  // Each stage an inverter of 10 kOhm between the rails.
+  for (const auto& st : plan.stages) {
+    IvValues iv{st.arc, st.id, st.vlow, st.vstep, st.count, {}, "k", ""};
+    for (int i = 0; i < st.count; ++i)
+      for (int j = 0; j < st.count; ++j) {
+        const double vin = st.vlow + i * st.vstep, vout = st.vlow + j * st.vstep;
+        iv.current.push_back(((vin < 0.9 ? 1.8 : 0.0) - vout) / 10e3);
+      }
+    results.ivs.push_back(iv);
+  }
+  Plan with_failure = plan;
+  with_failure.arcs.insert(with_failure.arcs.begin() + 1, with_failure.arcs[0]);
+  with_failure.arcs[1].related_pin = "B";
+  with_failure.arcs[1].unresolved = "left out for this test";
+
+  const auto one = fit_arcs(with_failure, results, 1);
+  const auto three = fit_arcs(with_failure, results, 3);
+  ASSERT_EQ(one.size(), 3u);
+  ASSERT_EQ(three.size(), 3u);
+  for (size_t i = 0; i < one.size(); ++i) {
+    SCOPED_TRACE(one[i].arc);
+    EXPECT_EQ(three[i].arc, with_failure.arcs[i].id());
+    EXPECT_EQ(three[i].theta, one[i].theta);
+    EXPECT_EQ(three[i].failure, one[i].failure);
+    EXPECT_EQ(three[i].merged, one[i].merged);
+  }
+  EXPECT_EQ(one[0].failure, "");
+  EXPECT_EQ(one[2].failure, "");
+  EXPECT_FALSE(one[2].theta.empty());
+  EXPECT_NE(one[1].failure.find("left out for this test"), std::string::npos);
+  EXPECT_THROW(fit_arcs(plan, results, 0), std::invalid_argument);
+}

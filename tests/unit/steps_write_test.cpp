@@ -168,3 +168,49 @@ TEST(Write, AStaleCellFileNeverReachesTheMerge) {
   steps::write_library(f.plan, f.results, f.fits, (d / "lib").string());
   EXPECT_FALSE(fs::exists(dir + "/sky130_fd_sc_hd__stale_1.lib"));
 }
+
+// Arcs tabulated on three threads write the files of one thread, byte for
+// byte: two cells, one of them left out by a failed fit.
+TEST(Write, ThreadsWriteTheFilesOfOneThread) {
+  fs::path d = test::scratch("write_test", "threads");
+  plan::PlanRequest r;
+  r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"};
+  r.work = (d / "work").string();
+  plan::Plan plan = plan::make_plan(r);
+  steps::Results results;
+  for (const auto& p : plan.points) {
+    steps::PointValues v{p.arc, p.id, p.index_1, p.index_2, {}, "k", ""};
+    const double x = 0.01 + p.index_1 + 3 * p.index_2;
+    v.values = {{"cell_rise", x}, {"cell_fall", 1.1 * x}, {"rise_transition", 1.2 * x}, {"fall_transition", 1.3 * x}};
+    results.points.push_back(v);
+  }
+  for (const auto& st : plan.stages) {
+    steps::IvValues iv{st.arc, st.id, st.vlow, st.vstep, st.count, {}, "k", ""};
+    for (int i = 0; i < st.count; ++i)
+      for (int j = 0; j < st.count; ++j) {
+        const double vin = st.vlow + i * st.vstep, vout = st.vlow + j * st.vstep;
+        iv.current.push_back(((vin < 0.9 ? 1.8 : 0.0) - vout) / 10e3);
+      }
+    results.ivs.push_back(iv);
+  }
+  for (const auto& pc : plan.pincaps) results.pincaps.push_back({pc.cell, pc.pin, 0.0045, 0.0042, "k", ""});
+  std::vector<steps::ArcFit> fits = steps::fit_arcs(plan, results, 2);
+  ASSERT_EQ(fits.size(), 2u);
+  for (const auto& f : fits) ASSERT_EQ(f.failure, "") << f.arc;
+
+  for (bool failed : {false, true}) {
+    SCOPED_TRACE(failed ? "clkbufkapwr_8's fit failed" : "both fitted");
+    if (failed) fits[1] = {fits[1].arc, {}, "no crossing within the step count"};
+    const auto one = steps::write_library(plan, results, fits, (d / "one").string(), 1);
+    const auto three = steps::write_library(plan, results, fits, (d / "three").string(), 3);
+    EXPECT_EQ(one.written, three.written);
+    EXPECT_EQ(one.written.size(), failed ? 1u : 2u);
+    ASSERT_EQ(one.files.size(), three.files.size());
+    for (size_t k = 0; k < one.files.size(); ++k) EXPECT_EQ(test::slurp(one.files[k]), test::slurp(three.files[k])) << one.files[k];
+    if (failed) {
+      ASSERT_EQ(three.left_out.size(), 1u);
+      EXPECT_NE(three.left_out[0].reason.find("fit failed: no crossing"), std::string::npos) << three.left_out[0].reason;
+    }
+  }
+  EXPECT_THROW(steps::write_library(plan, results, fits, (d / "none").string(), 0), std::invalid_argument);
+}

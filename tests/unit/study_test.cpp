@@ -7,10 +7,16 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <string>
 #include <vector>
 
 #include "fit/study.h"
+#include "jobs/point_runner.h"
+#include "plan/branch_decks.h"
+#include "plan/decks.h"
+#include "plan/kit.h"
+#include "plan/plan.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
@@ -413,4 +419,59 @@ TEST(StudyReport, NamesItsRunAndSaysNothingIsHeldOut) {
   no_commit.commit.clear();
   EXPECT_THROW(obra::fit::study_report(no_commit, {r}, obra::verify::Bound{}), std::runtime_error);
   EXPECT_THROW(obra::fit::study_report(run, {}, obra::verify::Bound{}), std::runtime_error);
+}
+
+// The committed fixtures hold the keys of the DC runs that make study repeats:
+// a change to a template, the model file or the netlists that moves those
+// keys must come with fixtures made again (make lib, then make fixtures).
+// Nothing is simulated here.
+TEST(StudyFixture, CommittedFixturesHoldTheKeysOfTodaysDecks) {
+  const fs::path d = obra::test::scratch("study_test", "fixture_keys");
+  const std::string templates = fs::absolute("templates").string();
+  const std::string version = obra::jobs::ngspice_version();
+  size_t fixtures = 0, keys = 0;
+  for (const auto& entry : fs::directory_iterator("tests/study")) {
+    if (entry.path().extension() != ".tsv") continue;
+    const obra::fit::Fixture f = obra::fit::read_fixture(entry.path().string());
+    SCOPED_TRACE(f.path);
+    ++fixtures;
+    obra::plan::PlanRequest r;
+    r.cells = {f.cell};
+    r.corner = f.corner;
+    r.work = (d / f.cell).string();
+    obra::plan::Plan p = obra::plan::make_plan(r);
+    p.write(r.work + "/plan");
+    const auto arcs = f.arcs();
+    auto of_fixture = [&](const std::string& arc) { return std::find(arcs.begin(), arcs.end(), arc) != arcs.end(); };
+    std::vector<obra::jobs::DeckGroup> groups;
+    std::vector<std::function<void(const std::string&)>> checks;
+    for (const auto& st : p.stages)
+      if (of_fixture(st.arc)) {
+        groups.push_back(obra::plan::iv_group(p, st, templates));
+        checks.push_back([&f, st](const std::string& key) { obra::fit::check_sweep_key(f, st.arc, st.id, key); });
+      }
+    for (const auto& b : p.branches)
+      if (of_fixture(b.arc)) {
+        groups.push_back(obra::plan::branch_group(p, b, templates));
+        checks.push_back([&f, b](const std::string& key) { obra::fit::check_table_key(f, b.arc, b.id, key); });
+      }
+    for (const auto& c : p.capacitances)
+      if (of_fixture(c.arc)) {
+        groups.push_back(obra::plan::capacitance_group(p, c, templates));
+        checks.push_back([&f, c](const std::string& key) { obra::fit::check_capacitance_key(f, c.arc, c.id, key); });
+      }
+    ASSERT_FALSE(groups.empty());
+    obra::jobs::RunOptions o;
+    o.work_dir = fs::absolute(r.work).string();
+    o.spiceinit_text = obra::test::slurp("templates/spiceinit");
+    o.aliases = {{obra::plan::pdk_root(), "$PDK_ROOT"}, {o.work_dir, "$WORK"}, {templates, "$TEMPLATES"}};
+    const auto computed = obra::jobs::point_keys(groups, o, version);
+    for (size_t g = 0; g < groups.size(); ++g) {
+      ASSERT_EQ(computed[g].size(), 1u);
+      EXPECT_NO_THROW(checks[g](computed[g][0])) << groups[g].name;
+      ++keys;
+    }
+  }
+  EXPECT_EQ(fixtures, 6u);
+  EXPECT_EQ(keys, 63u);
 }
