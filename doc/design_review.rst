@@ -1073,7 +1073,9 @@ fix is built and the row gives the reason. Test names are GoogleTest
        signoff's one-cell fault copies missed the cache.
      - medium
      - The file keeps the families of the kit's whole cell netlist (six, of
-       which the six cells use three), 724 kB against 714 kB.
+       which the six cells use three), 724 kB against 714 kB. The review
+       timed an inverter deck at 0.30 s with six families and 0.33 s with
+       three.
      - ``PlanModels.APointsKeyDoesNotDependOnTheOtherCellsPlanned``
      - covered
    * - K3
@@ -1137,5 +1139,68 @@ fix is built and the row gives the reason. Test names are GoogleTest
      - low
      - None yet: the deck and its log are kept, and running the deck again
        writes the table.
+     - none
+     - open
+   * - K10
+     - ``obra fit`` and ``obra write`` worked one arc at a time: 145 s and 70 s
+       of OBRA's 364 s for the six cells in the first bench run, on 2 cores.
+     - medium
+     - Both take ``-j`` and run arcs on threads; what they write does not
+       depend on the count.
+     - ``FitArcs.ThreadsGiveTheFitsOfOneThreadInThePlansOrder``,
+       ``Write.ThreadsWriteTheFilesOfOneThread``. Run: ``make bench``
+       (README).
+     - covered
+   * - K11
+     - In wall time OBRA is still behind brute force on the kit's grid for
+       the six cells (``make bench``, README): the node graphs' capacitance
+       sweeps and the fit cost more than the transients they save.
+     - medium
+     - None in this work: the tables' resolution is the next lever, and the
+       bench shows each step's time.
+     - ``make bench``
+     - open
+   * - R13-1
+     - The study fixtures held the DC keys of older decks, so CI's ``make
+       study`` stopped on a key mismatch after the model file and the
+       ``wrdata`` stanzas changed every DC key.
+     - medium
+     - Fixtures made again, and a unit test computes the keys of today's
+       decks without simulating and holds the fixtures to them.
+     - ``StudyFixture.CommittedFixturesHoldTheKeysOfTodaysDecks``
+     - covered
+   * - R13-2
+     - With a cell's points in one group and two decks a group, ``-j 4`` left
+       two workers idle on a one-cell library.
+     - medium
+     - A cell's points go into as many decks as workers, at least two.
+     - ``RunPoints.AtMostDecksPerGroupContiguousAndBalanced``; the setting in
+       run, verify and bench. Run: ``make lib JOBS=4``.
+     - covered
+   * - R13-3
+     - The bench counted only the delay points' transients (200 against 980),
+       where the plan counts 970 for run.
+     - medium
+     - It prints the delay transients, the pin capacitances and constraint
+       runs, and every transient at most, for both.
+     - ``BenchReport.RatioIsOBRAOverBruteForceAndTransientsTwiceThePoints``
+     - covered
+   * - R13-4
+     - Each end line parsed the deck's whole log so far, quadratic in the
+       deck's points (7.3 s for a 600-point deck), and decks now hold a
+       whole cell.
+     - low
+     - Each end line parses the log since the end before it; the whole log
+       still has the last word.
+     - ``RunPoints.PointStoredEarlyLeavesTheCacheWhenItsDeckFails``,
+       ``Interrupt.SigtermKeepsEveryEndedPointAndEndsTheGroup``
+     - covered
+   * - R13-5
+     - The plan's sections 4 and 13 still describe decks that read the kit's
+       whole library, a pin capacitance template of its own and two decks
+       per arc.
+     - low
+     - None here: the plan lies in the shared folder. README.md and this
+       table give the design as built.
      - none
      - open

@@ -22,8 +22,9 @@ constexpr size_t kMaxTransients = 8000;
 // Throws when n transients are above kMaxTransients.
 void check_transients(size_t n);
 // The most DC sweeps one plan may ask for: each is a 121 x 121 point sweep of
-// one stage, about 20 s with its output; 40 is under fourteen minutes of one
-// core.
+// one stage, 1 to 1.5 s with the reduced models and its table in one
+// wrdata (20 s with the kit's whole library and an echo per point); 40 is
+// about a minute of one core.
 constexpr size_t kMaxDcSweeps = 40;
 void check_dc_sweeps(size_t n);
 // The most DC points: a two-axis table of 14,641 points takes about 2 s in
