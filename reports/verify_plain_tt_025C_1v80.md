@@ -1,6 +1,6 @@
 # verify: plain, tt_025C_1v80
 
-Run: 2026-12-21 09:49 UTC, commit d90e0e8, `obra verify --dense -j 4 --pending signoff/pending --work build/obra`
+Run: 2026-12-21 14:53 UTC, commit cd7e434, `obra verify --dense -j 4 --pending signoff/pending --work build/obra`
 
 ## Unseen points
 
@@ -13,19 +13,19 @@ Every written point but the fit's own, and every written cell's centre (the bili
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | rise_transition | 303 | 0 | 2.91 | 1.16 | 0.282311 ns, 0.0005 pF (point) | 0.45 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A->Y | fall_transition | 303 | 0 | 3.43 | 1.07 | 0.0349964 ns, 0.00806403 pF (point) | 0.57 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | cell_rise | 171 | 0 | 1.09 | 3.21 | 1.24399 ns, 0.0313463 pF (centre) | 0.17 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | cell_fall | 171 | 0 | 0.96 | 1.60 | 0.185946 ns, 0.00175976 pF (point) | 0.26 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | rise_transition | 171 | 0 | 2.14 | 3.49 | 1.24399 ns, 0.110324 pF (centre) | 0.60 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | fall_transition | 171 | 0 | 4.35 | 4.56 | 1.5 ns, 0.0767194 pF (point) | 1.10 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | cell_fall | 171 | 0 | 0.96 | 1.61 | 0.185946 ns, 0.00175976 pF (point) | 0.26 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | rise_transition | 171 | 0 | 2.15 | 3.50 | 1.24399 ns, 0.110324 pF (centre) | 0.60 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A->X | fall_transition | 171 | 0 | 4.35 | 4.56 | 1.5 ns, 0.0767194 pF (point) | 1.13 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | cell_rise | 190 | 0 | 2.08 | 2.25 | 1.24399 ns, 0.000907065 pF (centre) | 0.23 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | cell_fall | 190 | 0 | 1.27 | 3.10 | 0.282311 ns, 0.0005 pF (point) | 0.21 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | cell_fall | 190 | 0 | 1.27 | 3.11 | 0.282311 ns, 0.0005 pF (point) | 0.21 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | rise_transition | 190 | 0 | 1.31 | 0.62 | 0.428616 ns, 0.00345385 pF (point) | 0.28 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A->X:!SLEEP | fall_transition | 190 | 0 | 2.63 | 1.67 | 1.24399 ns, 0.00279215 pF (centre) | 0.75 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | cell_rise | 169 | 0 | 1.65 | 2.17 | 1.24399 ns, 0.000907065 pF (centre) | 0.09 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | cell_fall | 169 | 0 | 0.74 | 4.41 | 1.24399 ns, 0.0164678 pF (centre) | 0.10 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | rise_transition | 169 | 0 | 3.09 | 0.43 | 0.0531329 ns, 0.0005 pF (point) | 0.15 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP->X:!A | fall_transition | 169 | 0 | 1.54 | 0.46 | 0.355464 ns, 0.000907065 pF (centre) | 0.17 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | cell_rise | 171 | 0 | 1.51 | 3.36 | 1.24399 ns, 0.00270258 pF (centre) | 0.22 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | cell_fall | 171 | 0 | 1.07 | 2.18 | 0.0878035 ns, 0.0609762 pF (centre) | 0.31 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | cell_rise | 171 | 0 | 1.51 | 3.35 | 1.24399 ns, 0.00270258 pF (centre) | 0.22 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | cell_fall | 171 | 0 | 1.07 | 2.17 | 0.0878035 ns, 0.0609762 pF (centre) | 0.31 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | rise_transition | 171 | 0 | 2.35 | 1.37 | 0.01 ns, 0.00671101 pF (point) | 0.44 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A->X:!SLEEP | fall_transition | 171 | 0 | 4.41 | 2.90 | 0.650743 ns, 0.0318771 pF (point) | 0.74 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X:A | cell_rise | 232 | 0 | 1.13 | 1.12 | 0.185946 ns, 0.0005 pF (point) | 0.17 |
@@ -36,9 +36,9 @@ Every written point but the fit's own, and every written cell's centre (the bili
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | cell_fall | 148 | 0 | 0.79 | 4.47 | 1.24399 ns, 0.0160675 pF (centre) | 0.03 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | rise_transition | 148 | 0 | 1.29 | 0.53 | 1.24399 ns, 0.000902735 pF (centre) | 0.15 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | SLEEP_B->X:A | fall_transition | 148 | 0 | 1.47 | 0.72 | 1.24399 ns, 0.00235698 pF (centre) | 0.23 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | cell_rise | 190 | 0 | 2.07 | 3.38 | 1.24399 ns, 0.00235698 pF (centre) | 0.21 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | cell_fall | 190 | 0 | 1.15 | 1.76 | 0.185946 ns, 0.0005 pF (point) | 0.22 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | rise_transition | 190 | 0 | 3.41 | 0.73 | 0.282311 ns, 0.0005 pF (point) | 0.27 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | cell_rise | 190 | 0 | 2.07 | 3.39 | 1.24399 ns, 0.00235698 pF (centre) | 0.21 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | cell_fall | 190 | 0 | 1.14 | 1.75 | 0.185946 ns, 0.0005 pF (point) | 0.21 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | rise_transition | 190 | 0 | 3.43 | 0.73 | 0.282311 ns, 0.0005 pF (point) | 0.27 |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | A->X:SLEEP_B | fall_transition | 190 | 0 | 3.07 | 1.55 | 1.24399 ns, 0.00235698 pF (centre) | 0.60 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | cell_rise | 171 | 0 | 1.10 | 2.74 | 1.24399 ns, 0.000905225 pF (centre) | 0.09 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q:SLEEP_B | cell_fall | 171 | 0 | 0.68 | 2.97 | 0.0380918 ns, 0.0427127 pF (centre) | 0.13 |
@@ -56,7 +56,7 @@ Relative error `|ours - kit| / |kit|` at each kit grid point of the same corner,
 | arc | median % |
 |---|--:|
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y | 8.57 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8:A->X | 17.36 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8:A->X | 17.35 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1:A->X:!SLEEP | 13.93 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1:SLEEP->X:!A | 14.51 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4:A->X:!SLEEP | 10.81 |
@@ -111,7 +111,7 @@ The check's cost, not the method's: verify's direct runs.
 | sky130_fd_sc_hd__lpflow_inputisolatch_1:D->Q:SLEEP_B | 100 | 81 | 181 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1:SLEEP_B->Q | 100 | 81 | 181 |
 
-Wall time of verify's direct runs, all arcs in one pool, cache hits included: 3.0 s.
+Wall time of verify's direct runs, all arcs in one pool, cache hits included: 0.9 s.
 
 ## Cells
 
