@@ -171,11 +171,7 @@ TEST(ArcDeck, PointAloneEqualsTheSamePointInABatch) {
 // run's and verify's groups give a point the same key.
 TEST(ArcDeck, ArcsOfOneCellShareADeckAndLeaveNothingToTheNext) {
   fs::path d = test::scratch("deck_test", "shared");
-  plan::PlanRequest r;
-  r.cells = {"sky130_fd_sc_hd__lpflow_inputiso1p_1"};
-  r.work = d.string();
-  plan::Plan p = plan::make_plan(r);
-  p.write((d / "plan").string());
+  plan::Plan p = test::written_plan({"sky130_fd_sc_hd__lpflow_inputiso1p_1"}, d);
   ASSERT_EQ(p.arcs.size(), 2u);
   auto points_of = [&](const plan::Arc& a) {
     std::vector<plan::Point> pts;
@@ -405,11 +401,7 @@ TEST(IvDeck, WrittenTableEqualsTheEchoedOne) {
 // rows, each the node's sweep at one gate setting.
 TEST(BranchDeck, WrittenTableEqualsTheEchoedRows) {
   fs::path d = test::scratch("deck_test", "branch_table");
-  plan::PlanRequest r;
-  r.cells = {"sky130_fd_sc_hd__lpflow_inputisolatch_1"};
-  r.work = d.string();
-  plan::Plan p = plan::make_plan(r);
-  p.write((d / "plan").string());
+  plan::Plan p = test::written_plan({"sky130_fd_sc_hd__lpflow_inputisolatch_1"}, d);
   auto table = std::find_if(p.branches.begin(), p.branches.end(), [](const plan::BranchTable& b) { return b.dims() == 3; });
   ASSERT_NE(table, p.branches.end());
   plan::BranchTable b = *table;

@@ -62,14 +62,7 @@ std::string key_of(const jobs::DeckGroup& g, const fs::path& work) {
                          "ngspice-45", aliases);
 }
 
-plan::Plan planned(const std::string& cell, const fs::path& work) {
-  plan::PlanRequest r;
-  r.cells = {cell};
-  r.work = work.string();
-  plan::Plan p = plan::make_plan(r);
-  p.write((work / "plan").string());
-  return p;
-}
+plan::Plan planned(const std::string& cell, const fs::path& work) { return test::written_plan({cell}, work); }
 
 }  // namespace
 
@@ -262,11 +255,7 @@ TEST(PlanModels, PlansInTwoWorkFoldersGiveEqualKeys) {
 TEST(PlanModels, APointsKeyDoesNotDependOnTheOtherCellsPlanned) {
   const fs::path d = test::scratch("plan_models", "cell_sets");
   plan::Plan alone = planned("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", d / "alone");
-  plan::PlanRequest r;
-  r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_inputisolatch_1"};
-  r.work = (d / "both").string();
-  plan::Plan both = plan::make_plan(r);
-  both.write((d / "both" / "plan").string());
+  plan::Plan both = test::written_plan({"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_inputisolatch_1"}, d / "both");
   EXPECT_EQ(test::slurp(alone.corner.model_file), test::slurp(both.corner.model_file));
   const jobs::DeckGroup a = plan::cell_group(alone, alone.arcs.at(0).cell, {{&alone.arcs.at(0), {alone.points.at(0)}}}, {}, templates());
   const jobs::DeckGroup b = plan::cell_group(both, both.arcs.at(0).cell, {{&both.arcs.at(0), {both.points.at(0)}}}, {}, templates());

@@ -197,23 +197,7 @@ TEST(FitArcs, ThreadsGiveTheFitsOfOneThreadInThePlansOrder) {
   r.work = d.string();
   Plan plan = make_plan(r);
   ASSERT_EQ(plan.arcs.size(), 2u);
-  Results results;
-  for (const auto& p : plan.points) {
-    PointValues v{p.arc, p.id, p.index_1, p.index_2, {}, "k", ""};
-    const double x = 0.01 + p.index_1 + 3 * p.index_2;
-    v.values = {{"cell_rise", x}, {"cell_fall", 1.1 * x}, {"rise_transition", 1.2 * x}, {"fall_transition", 1.3 * x}};
-    results.points.push_back(v);
-  }
-  // Each stage an inverter of 10 kOhm between the rails.
-  for (const auto& st : plan.stages) {
-    IvValues iv{st.arc, st.id, st.vlow, st.vstep, st.count, {}, "k", ""};
-    for (int i = 0; i < st.count; ++i)
-      for (int j = 0; j < st.count; ++j) {
-        const double vin = st.vlow + i * st.vstep, vout = st.vlow + j * st.vstep;
-        iv.current.push_back(((vin < 0.9 ? 1.8 : 0.0) - vout) / 10e3);
-      }
-    results.ivs.push_back(iv);
-  }
+  const Results results = obra::test::linear_results(plan);
   Plan with_failure = plan;
   with_failure.arcs.insert(with_failure.arcs.begin() + 1, with_failure.arcs[0]);
   with_failure.arcs[1].related_pin = "B";

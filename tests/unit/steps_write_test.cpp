@@ -32,23 +32,7 @@ struct Fixture {
     r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2"};
     r.work = work.string();
     plan = plan::make_plan(r);
-    for (const auto& p : plan.points) {
-      steps::PointValues v{p.arc, p.id, p.index_1, p.index_2, {}, "k", ""};
-      double x = 0.01 + p.index_1 + 3 * p.index_2;
-      v.values = {{"cell_rise", x}, {"cell_fall", 1.1 * x}, {"rise_transition", 1.2 * x}, {"fall_transition", 1.3 * x}};
-      results.points.push_back(v);
-    }
-    for (const auto& st : plan.stages) {
-      steps::IvValues iv{st.arc, st.id, st.vlow, st.vstep, st.count, {}, "k", ""};
-      for (int i = 0; i < st.count; ++i)
-        for (int j = 0; j < st.count; ++j) {
-          double vin = st.vlow + i * st.vstep, vout = st.vlow + j * st.vstep;
-          double target = vin < 0.9 ? 1.8 : 0.0;
-          iv.current.push_back((target - vout) / 10e3);
-        }
-      results.ivs.push_back(iv);
-    }
-    results.pincaps.push_back({"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "A", 0.0045, 0.0042, "k", ""});
+    results = test::linear_results(plan);
     for (const auto& a : plan.arcs) fits.push_back({a.id(), {std::log(2e-15), std::log(1e-15)}, ""});
   }
 };
@@ -177,23 +161,7 @@ TEST(Write, ThreadsWriteTheFilesOfOneThread) {
   r.cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"};
   r.work = (d / "work").string();
   plan::Plan plan = plan::make_plan(r);
-  steps::Results results;
-  for (const auto& p : plan.points) {
-    steps::PointValues v{p.arc, p.id, p.index_1, p.index_2, {}, "k", ""};
-    const double x = 0.01 + p.index_1 + 3 * p.index_2;
-    v.values = {{"cell_rise", x}, {"cell_fall", 1.1 * x}, {"rise_transition", 1.2 * x}, {"fall_transition", 1.3 * x}};
-    results.points.push_back(v);
-  }
-  for (const auto& st : plan.stages) {
-    steps::IvValues iv{st.arc, st.id, st.vlow, st.vstep, st.count, {}, "k", ""};
-    for (int i = 0; i < st.count; ++i)
-      for (int j = 0; j < st.count; ++j) {
-        const double vin = st.vlow + i * st.vstep, vout = st.vlow + j * st.vstep;
-        iv.current.push_back(((vin < 0.9 ? 1.8 : 0.0) - vout) / 10e3);
-      }
-    results.ivs.push_back(iv);
-  }
-  for (const auto& pc : plan.pincaps) results.pincaps.push_back({pc.cell, pc.pin, 0.0045, 0.0042, "k", ""});
+  const steps::Results results = test::linear_results(plan);
   std::vector<steps::ArcFit> fits = steps::fit_arcs(plan, results, 2);
   ASSERT_EQ(fits.size(), 2u);
   for (const auto& f : fits) ASSERT_EQ(f.failure, "") << f.arc;

@@ -12,10 +12,12 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "liberty/parser.h"
 #include "plan/models.h"
 #include "plan/plan.h"
+#include "steps/results.h"
 
 namespace obra::test {
 
@@ -68,6 +70,41 @@ inline const liberty::Group& kit_library() {
                                 "sky130_fd_sc_hd__tt_025C_1v80.lib").string());
   }();
   return lib;
+}
+
+// A plan of these cells at tt with its files written under work/plan, as
+// obra plan leaves it.
+inline plan::Plan written_plan(const std::vector<std::string>& cells, const std::filesystem::path& work) {
+  plan::PlanRequest r;
+  r.cells = cells;
+  r.work = work.string();
+  plan::Plan p = plan::make_plan(r);
+  p.write((work / "plan").string());
+  return p;
+}
+
+// Results for a plan without ngspice: every point's four values a plane in
+// slew and load (ns), every stage an inverter of 10 kOhm between the rails,
+// every pin 4.5 fF rising and 4.2 fF falling.
+inline steps::Results linear_results(const plan::Plan& p) {
+  steps::Results results;
+  for (const auto& pt : p.points) {
+    steps::PointValues v{pt.arc, pt.id, pt.index_1, pt.index_2, {}, "k", ""};
+    const double x = 0.01 + pt.index_1 + 3 * pt.index_2;
+    v.values = {{"cell_rise", x}, {"cell_fall", 1.1 * x}, {"rise_transition", 1.2 * x}, {"fall_transition", 1.3 * x}};
+    results.points.push_back(v);
+  }
+  for (const auto& st : p.stages) {
+    steps::IvValues iv{st.arc, st.id, st.vlow, st.vstep, st.count, {}, "k", ""};
+    for (int i = 0; i < st.count; ++i)
+      for (int j = 0; j < st.count; ++j) {
+        const double vin = st.vlow + i * st.vstep, vout = st.vlow + j * st.vstep;
+        iv.current.push_back(((vin < 0.9 ? 1.8 : 0.0) - vout) / 10e3);
+      }
+    results.ivs.push_back(iv);
+  }
+  for (const auto& pc : p.pincaps) results.pincaps.push_back({pc.cell, pc.pin, 0.0045, 0.0042, "k", ""});
+  return results;
 }
 
 // Runs one deck text with ngspice in `dir`, beside the templates'

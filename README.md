@@ -238,20 +238,21 @@ BUDGET=10` does a subset; `make samples` refreshes the committed sample under
 
 ## Figures
 
-From the `make lib JOBS=4` and `make study` runs of commit d90e0e8 on this
-machine (2026-12-21, 8 cores; reports/verify_plain_tt_025C_1v80.md and
-reports/fit_study.md are the copies those runs wrote), tt, plain view,
-design `spread`, budget 10. `make study` refits every arc on its dense
-fixture and holds every unseen check of all ten arcs:
+From the `make lib JOBS=4` run of commit cd7e434 and the `make study` run
+of commit 2c1966f on this machine (2026-12-21, 8 cores;
+reports/verify_plain_tt_025C_1v80.md and reports/fit_study.md are the
+copies those runs wrote), tt, plain view, design `spread`, budget 10.
+`make study` refits every arc on its dense fixture and holds every unseen
+check of all ten arcs:
 
 | arc | fit points, DC runs, saved of 49 | written grid (index_1 x index_2) | unseen checks | worst unseen error (table) | kit median |
 |---|---|---|--:|---|--:|
 | clkinvkapwr_2 A->Y | 10, 1, 39 | 13 x 13 | 1,212 | 3.47% (cell_fall) | 8.57% |
-| clkbufkapwr_8 A->X | 10, 2, 39 | 10 x 10 | 684 | 4.35% (fall_transition) | 17.36% |
+| clkbufkapwr_8 A->X | 10, 2, 39 | 10 x 10 | 684 | 4.35% (fall_transition) | 17.35% |
 | inputiso1p_1 A->X when !SLEEP | 10, 2, 39 | 11 x 10 | 760 | 2.63% (fall_transition) | 13.93% |
 | inputiso1p_1 SLEEP->X when !A | 10, 8 (4 DC tables, 4 capacitance sweeps), 39 | 11 x 9 | 676 | 3.09% (rise_transition) | 14.51% |
 | inputiso0n_1 SLEEP_B->X when A | 10, 8 (4 DC tables, 4 capacitance sweeps), 39 | 11 x 8 | 592 | 1.77% (cell_rise) | 13.70% |
-| inputiso0n_1 A->X when SLEEP_B | 10, 2, 39 | 11 x 10 | 760 | 3.41% (rise_transition) | 13.06% |
+| inputiso0n_1 A->X when SLEEP_B | 10, 2, 39 | 11 x 10 | 760 | 3.43% (rise_transition) | 13.06% |
 | isobufsrc_4 A->X when !SLEEP | 10, 2, 39 | 10 x 10 | 684 | 4.41% (fall_transition) | 10.81% |
 | isobufsrc_4 SLEEP->X when A | 10, 6 (3 DC tables, 3 capacitance sweeps), 39 | 12 x 11 | 928 | 5.05% (cell_fall, 1.35 ps: under the 2 ps floor) | 13.24% |
 | inputisolatch_1 D->Q when SLEEP_B | 10, 14 (6 DC tables, 8 capacitance sweeps), 39 | 10 x 10 | 684 | 1.10% (cell_rise) | 14.00% |
@@ -262,7 +263,37 @@ missed 32 unseen points, worst 13.44% (rise_transition, 5.25 ps), and was
 left out; the SLEEP arcs of inputiso1p_1 and inputiso0n_1 passed as stage
 chains at 3.02% and 3.91%, and D->Q at 2.20%. The one-node stages moved by
 at most 0.03 points with the wider DC sweep (clkinvkapwr_2 3.50% to 3.47%,
-inputiso0n_1 A->X 3.38% to 3.41%).
+inputiso0n_1 A->X 3.38% to 3.41%). The DC tables read from one `wrdata`
+carry 16 significant digits where the echoes carried 6, which moved
+inputiso0n_1 A->X to 3.43% and no other worst error by 0.01 points or
+more; every fit point, pin capacitance and constraint that run simulates
+is the same in every printed digit with the reduced models and the cell
+decks as with the kit's library and the per-arc decks of 51cc5a4.
+
+### The run's cost
+
+| figure | before (51cc5a4) | after |
+|---|--:|--:|
+| ngspice loading an empty deck | 7.0 s (the kit's library) | 0.12 s (plan/models_tt_025C_1v80.spice, 724 kB) |
+| writing a DC sweep's 14,641 currents | 2.2 to 3.0 s (an echo each) | 0.01 to 0.02 s (one `wrdata`) |
+| arc and pin capacitance decks of the six cells in `obra run -j 2` | 28 | 12 (two a cell) |
+| `obra run -j 2` of the six cells, empty cache, 2 cores (`taskset`) | 499 s | 185 s |
+
+`make bench` of commit 59f00f1 (reports/bench_plain_tt_025C_1v80.md; 2
+workers on 2 cores of this machine, each run from an empty cache), the six
+cells at tt:
+
+| | OBRA (plan, run, fit, write) | brute force on the kit's grid |
+|---|--:|--:|
+| delay points, their transients | 100, 200 | 490, 980 |
+| transients in all, at most (pin capacitances and constraint trials the same in both) | 970 | 1,750 |
+| DC and capacitance sweeps | 63 | 0 |
+| wall time | 283.2 s (plan 0.6, run 152.8, fit 85.0, write 44.8) | 160.8 s |
+
+OBRA takes 1.76 times the wall time of brute force on the kit's grid for
+these cells. It saves 390 of 490 delay points, but the node graphs'
+capacitance sweeps in run and the fit cost more than those transients; the
+tables' resolution is the next lever (design review K11).
 
 The latch's constraints, by bisection on the kit's 3 x 3 grid (1-D for the
 pulse width), each written value checked by one fresh trial on each side
