@@ -239,7 +239,7 @@ BUDGET=10` does a subset; `make samples` refreshes the committed sample under
 ## Figures
 
 From the `make lib JOBS=4` run of commit cd7e434 and the `make study` run
-of commit 2c1966f on this machine (2026-12-21, 8 cores;
+of commit b0cc7ee on this machine (2026-12-21, 8 cores;
 reports/verify_plain_tt_025C_1v80.md and reports/fit_study.md are the
 copies those runs wrote), tt, plain view, design `spread`, budget 10.
 `make study` refits every arc on its dense fixture and holds every unseen

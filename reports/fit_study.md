@@ -1,6 +1,6 @@
 # Fit study: the surrogate and the closed-form baseline
 
-Run: 2026-12-21 10:07 UTC, commit d90e0e8 with uncommitted changes, `./build/study/study --work build/obra --design spread --budget 10 --report reports/fit_study.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv tests/study/lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv`
+Run: 2026-12-21 15:06 UTC, commit b0cc7ee, `./build/study/study --work build/obra --design spread --budget 10 --report reports/fit_study.md tests/study/lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv tests/study/lpflow_clkinvkapwr_2.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv tests/study/lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv tests/study/lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv`
 
 The fixtures (tests/study/, `make fixtures`) are verify's dense direct runs of the arcs whose unseen points verify reports: nothing here is held out. The plan's point design and residual were chosen on these same arcs, so no arc here is one they were not tuned on. Each model is refitted on the 10 fit points per arc of the point design `spread` (obra plan --explain), its tables written on the fixture's grid as Liberty holds them (7 significant digits), and every other row judged as verify judges it: the written value at a point, the bilinear value STA reads at a cell centre; failing is beyond 5% or 2 ps, whichever is larger. Worst: the check nearest its limit.
 
@@ -36,9 +36,9 @@ Surrogate: the current-source form with its Gaussian-process residual (architect
 | fixture | arc | model | table | unseen | failing | worst % | worst ps | where | median % |
 |---|---|---|---|--:|--:|--:|--:|---|--:|
 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | cell_rise | 171 | 0 | 1.09 | 3.21 | 1.24399 ns, 0.0313463 pF (centre) | 0.17 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | cell_fall | 171 | 0 | 0.96 | 1.60 | 0.185946 ns, 0.00175976 pF (point) | 0.26 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | rise_transition | 171 | 0 | 2.14 | 3.49 | 1.24399 ns, 0.110324 pF (centre) | 0.60 |
-| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | fall_transition | 171 | 0 | 4.35 | 4.56 | 1.5 ns, 0.0767194 pF (point) | 1.10 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | cell_fall | 171 | 0 | 0.96 | 1.61 | 0.185946 ns, 0.00175976 pF (point) | 0.26 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | rise_transition | 171 | 0 | 2.15 | 3.50 | 1.24399 ns, 0.110324 pF (centre) | 0.60 |
+| lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | surrogate | fall_transition | 171 | 0 | 4.35 | 4.56 | 1.5 ns, 0.0767194 pF (point) | 1.13 |
 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | cell_rise | 171 | 52 | 11.01 | 36.01 | 1.24399 ns, 0.0588069 pF (centre) | 3.27 |
 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | cell_fall | 171 | 54 | 11.42 | 14.54 | 0.01 ns, 0.0408943 pF (point) | 3.44 |
 | lpflow_clkbufkapwr_8.tt_025C_1v80.plain.tsv | A->X | baseline | rise_transition | 171 | 39 | 16.01 | 20.75 | 1.5 ns, 0.0767194 pF (point) | 2.98 |
@@ -59,16 +59,16 @@ Surrogate: the current-source form with its Gaussian-process residual (architect
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | baseline | cell_fall | 148 | 20 | 9.65 | 12.50 | 0.01 ns, 0.00889933 pF (point) | 2.57 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | baseline | rise_transition | 148 | 1 | 5.06 | 2.07 | 0.987985 ns, 0.00130547 pF (point) | 1.08 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | SLEEP_B->X:A | baseline | fall_transition | 148 | 30 | 8.49 | 10.47 | 1.5 ns, 0.0232356 pF (point) | 2.79 |
-| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | cell_rise | 190 | 0 | 2.07 | 3.38 | 1.24399 ns, 0.00235698 pF (centre) | 0.21 |
-| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | cell_fall | 190 | 0 | 1.15 | 1.76 | 0.185946 ns, 0.0005 pF (point) | 0.22 |
-| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | rise_transition | 190 | 0 | 3.41 | 0.73 | 0.282311 ns, 0.0005 pF (point) | 0.27 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | cell_rise | 190 | 0 | 2.07 | 3.39 | 1.24399 ns, 0.00235698 pF (centre) | 0.21 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | cell_fall | 190 | 0 | 1.14 | 1.75 | 0.185946 ns, 0.0005 pF (point) | 0.21 |
+| lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | rise_transition | 190 | 0 | 3.43 | 0.73 | 0.282311 ns, 0.0005 pF (point) | 0.27 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | surrogate | fall_transition | 190 | 0 | 3.07 | 1.55 | 1.24399 ns, 0.00235698 pF (centre) | 0.60 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | cell_rise | 190 | 16 | 8.92 | 17.10 | 1.5 ns, 0.00550756 pF (point) | 1.31 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | cell_fall | 190 | 36 | 10.50 | 12.24 | 0.01 ns, 0.00889933 pF (point) | 2.97 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | rise_transition | 190 | 4 | 6.63 | 2.43 | 0.819364 ns, 0.000902735 pF (centre) | 1.06 |
 | lpflow_inputiso0n_1.tt_025C_1v80.plain.tsv | A->X:SLEEP_B | baseline | fall_transition | 190 | 48 | 11.75 | 20.94 | 1.5 ns, 0.0375449 pF (point) | 3.21 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_rise | 190 | 0 | 2.08 | 2.25 | 1.24399 ns, 0.000907065 pF (centre) | 0.23 |
-| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_fall | 190 | 0 | 1.27 | 3.10 | 0.282311 ns, 0.0005 pF (point) | 0.21 |
+| lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_fall | 190 | 0 | 1.27 | 3.11 | 0.282311 ns, 0.0005 pF (point) | 0.21 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | rise_transition | 190 | 0 | 1.31 | 0.62 | 0.428616 ns, 0.00345385 pF (point) | 0.28 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | fall_transition | 190 | 0 | 2.63 | 1.67 | 1.24399 ns, 0.00279215 pF (centre) | 0.75 |
 | lpflow_inputiso1p_1.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | cell_rise | 190 | 15 | 10.56 | 16.05 | 1.5 ns, 0.00559934 pF (point) | 1.36 |
@@ -99,8 +99,8 @@ Surrogate: the current-source form with its Gaussian-process residual (architect
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | cell_fall | 171 | 97 | 12.02 | 42.59 | 0.0878035 ns, 0.0190826 pF (centre) | 5.73 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | rise_transition | 171 | 0 | 2.28 | 3.06 | 0.819364 ns, 0.0117872 pF (centre) | 1.30 |
 | lpflow_inputisolatch_1.tt_025C_1v80.plain.tsv | SLEEP_B->Q | baseline | fall_transition | 171 | 91 | 15.40 | 8.98 | 0.01 ns, 0.00343455 pF (point) | 5.90 |
-| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_rise | 171 | 0 | 1.51 | 3.36 | 1.24399 ns, 0.00270258 pF (centre) | 0.22 |
-| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_fall | 171 | 0 | 1.07 | 2.18 | 0.0878035 ns, 0.0609762 pF (centre) | 0.31 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_rise | 171 | 0 | 1.51 | 3.35 | 1.24399 ns, 0.00270258 pF (centre) | 0.22 |
+| lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | cell_fall | 171 | 0 | 1.07 | 2.17 | 0.0878035 ns, 0.0609762 pF (centre) | 0.31 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | rise_transition | 171 | 0 | 2.35 | 1.37 | 0.01 ns, 0.00671101 pF (point) | 0.44 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | surrogate | fall_transition | 171 | 0 | 4.41 | 2.90 | 0.650743 ns, 0.0318771 pF (point) | 0.74 |
 | lpflow_isobufsrc_4.tt_025C_1v80.plain.tsv | A->X:!SLEEP | baseline | cell_rise | 171 | 23 | 6.37 | 8.01 | 0.15421 ns, 0.00270258 pF (centre) | 1.81 |
