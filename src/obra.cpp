@@ -1,5 +1,3 @@
-// obra: the command line. Each command reads and writes one work folder
-// (build/obra by default); see README.md.
 #include <boost/program_options.hpp>
 #include <algorithm>
 #include <cmath>

@@ -1,5 +1,3 @@
-// The heart of `obra run`: points through the cache, the misses through
-// batch decks, the decks through the pool.
 #pragma once
 
 #include <map>

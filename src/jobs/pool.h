@@ -1,4 +1,3 @@
-// The worker pool: batch decks through `ngspice -b`, a few at a time.
 #pragma once
 
 #include <cstddef>

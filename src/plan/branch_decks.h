@@ -1,6 +1,3 @@
-// The DC sweep of one branch table of a node graph (templates/branch.sp):
-// one point named by the table, whose one measure is the vector of its
-// currents, the node's sweep (count currents) at each setting of the gates.
 #pragma once
 #include <string>
 #include <vector>
@@ -10,6 +7,9 @@
 
 namespace obra::plan {
 
+// The DC sweep of one branch table of a node graph (templates/branch.sp):
+// one point named by the table, whose one measure is the vector of its
+// currents, the node's sweep (count currents) at each setting of the gates.
 jobs::DeckGroup branch_group(const Plan& plan, const BranchTable& b, const std::string& templates_dir);
 // "i[L * count]", values i.<k * count + j> for node point j at gate setting
 // k (the first gate outer, the second inner): L = count for one gate,

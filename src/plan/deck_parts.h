@@ -1,5 +1,3 @@
-// Pieces every deck of a plan shares: the corner's units, voltages as SPICE
-// text, the supply and side-input sources, and the port list.
 #pragma once
 #include <map>
 #include <string>

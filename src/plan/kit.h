@@ -1,8 +1,3 @@
-// The process kit as OBRA reads it: where sky130A's files lie, which corners
-// its sky130_fd_sc_hd Liberty ships, the corner's header (units, thresholds,
-// operating conditions, voltage_map) and one cell's pins, pg_pins and grids.
-// No table value is taken from the kit: only names, units, thresholds and the
-// index_1 / index_2 of each timing table.
 #pragma once
 #include <map>
 #include <string>
@@ -74,6 +69,8 @@ struct KitLatch {
   std::string iq, iq_n;       // latch ("IQ","IQ_N")
   std::string data_in, enable;  // as written: "D", "SLEEP_B" (an active-low enable: "!G")
 };
+// No table value is taken from the kit: only names, units, thresholds and
+// the index_1 / index_2 of each timing table.
 struct KitCell {
   std::string name;  // full name
   std::vector<KitPin> pins;

@@ -1,7 +1,3 @@
-// obra plan: what run, write and verify will do, as plain tables under
-// <work>/plan/. Reads the kit's Liberty for the corner (header, pins,
-// functions, grids), the cells' netlists and the LEF (area); copies no table
-// value.
 #pragma once
 #include <map>
 #include <string>
@@ -171,6 +167,8 @@ struct PlanRequest {
   int budget = 10;     // transient points per arc
   std::string design = kDefaultDesign;   // the point design (plan/design.h)
 };
+// The plan reads the kit's Liberty for the corner (header, pins, functions,
+// grids), the cells' netlists and the LEF (area), and copies no table value.
 // Builds the plan; every error (kit, corner, cell, sense, count) is raised
 // before anything is written.
 Plan make_plan(const PlanRequest& request);

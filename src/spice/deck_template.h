@@ -1,12 +1,3 @@
-// Deck templates: SPICE files in templates/ that read like a hand-written
-// deck for one point, with {placeholders} for what changes.
-//
-// SPICE expressions in templates use single quotes ('tedge+tramp'), never
-// braces, so every brace is a placeholder. The per-point part of the
-// .control block stands between the comment lines `*@point` and
-// `*@end point`; a batch deck repeats it once per point. A deck whose points
-// are of several kinds names each kind's stanza (`*@point arc`, `*@point
-// pincap`), one after another with nothing but blank lines between them.
 #pragma once
 
 #include <map>
@@ -21,6 +12,14 @@ struct TemplateError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// A template is a SPICE file in templates/ that reads like a hand-written
+// deck for one point, with {placeholders} for what changes.
+// SPICE expressions in templates use single quotes ('tedge+tramp'), never
+// braces, so every brace is a placeholder. The per-point part of the
+// .control block stands between the comment lines `*@point` and
+// `*@end point`; a batch deck repeats it once per point. A deck whose points
+// are of several kinds names each kind's stanza (`*@point arc`, `*@point
+// pincap`), one after another with nothing but blank lines between them.
 struct DeckTemplate {
   std::string path;                  // for messages
   std::string head, stanza, tail;    // before the first *@point, the one unnamed stanza (markers excluded), after the last *@end point

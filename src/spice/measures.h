@@ -1,6 +1,13 @@
-// The measures of a batch deck, read back from ngspice's output.
-//
-// Per point the deck's .control block echoes
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace obra::spice {
+
+// The measures of a batch deck are read back from ngspice's output. Per
+// point the deck's .control block echoes
 //   @obra begin <id>
 //   @obra <id> <name> <value>      one per .measure, value from $&name
 //   @obra end <id>
@@ -10,14 +17,6 @@
 // tran and meas print falls between begin and end. ngspice repeats the deck's
 // title line at each `reset`: a title holding one of the words below fails
 // every point.
-#pragma once
-
-#include <map>
-#include <string>
-#include <vector>
-
-namespace obra::spice {
-
 struct PointOutcome {
   std::string id;
   std::map<std::string, double> values;  // the expected names only; empty when the point failed

@@ -1,9 +1,3 @@
-// obra fit: one surrogate per arc (architecture section 5) from the arc's
-// budget points and its stages' DC sweeps. It judges no accuracy: a fit fails
-// only on non-physical output, and a failed fit leaves its arc out.
-// fit/<view>/<corner>.tsv holds each arc's theta (log capacitances, F) or why
-// its fit failed; the training points stay in the run's results, so write and
-// verify rebuild the same surrogate.
 #pragma once
 #include <string>
 #include <vector>
@@ -26,6 +20,10 @@ fit::ArcSetup arc_setup(const plan::Plan& plan, const plan::Arc& arc, const Resu
 // point is an error naming it (the arc cannot be fitted without it).
 std::vector<fit::TrainingPoint> training_points(const plan::Plan& plan, const plan::Arc& arc, const Results& results);
 
+// A fit judges no accuracy: it fails only on non-physical output, and a
+// failed fit leaves its arc out. fit/<view>/<corner>.tsv holds each arc's
+// theta (log capacitances, F) or why its fit failed; the training points
+// stay in the run's results, so write and verify rebuild the same surrogate.
 // One fit per arc of the plan, in its order. The arcs are independent, so
 // `workers` threads take them one at a time; the fits do not depend on the
 // count.

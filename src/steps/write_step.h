@@ -1,9 +1,3 @@
-// obra write: Liberty from the run's results. One file per cell under
-// lib/<view>/<corner>/cells/ (emptied first, so a stale cell never reaches
-// the merge), header.lib, grid.tsv (the written index values per table) and
-// cells.list (the cells written whole; verify then keeps those whose every
-// arc passed). A cell with a failed fit, point or capacitance is left out and
-// named with what it lacks.
 #pragma once
 #include <optional>
 #include <ostream>
@@ -41,6 +35,11 @@ std::optional<liberty::TimingOut> constraint_timing(const plan::Constraint& c, c
 // The cell as plan states it: name, area, power intent, latch, pg_pins and
 // each pin's own attributes, without capacitances or timing groups.
 liberty::CellOut cell_attributes(const plan::CellInfo& cell);
+// One file per cell under lib/<view>/<corner>/cells/ (emptied first, so a
+// stale cell never reaches the merge), header.lib, grid.tsv (the written
+// index values per table) and cells.list (the cells written whole; verify
+// then keeps those whose every arc passed). A cell with a failed fit, point
+// or capacitance is left out and named with what it lacks.
 // Tables from each arc's fitted surrogate on its refined grid (steps/refine.h),
 // `workers` arcs at once; what is written does not depend on the count.
 WriteSummary write_library(const plan::Plan& plan, const Results& results, const std::vector<ArcFit>& fits, const std::string& lib_root,

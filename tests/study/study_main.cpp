@@ -1,10 +1,3 @@
-// The fit study's driver (make study, architecture section 7): for each
-// committed fixture and each of its arcs, the plan's budget points taken from
-// the fixture (no transient is simulated), the arc's DC sweeps or branch
-// tables run through the cache and held to the keys the fixture recorded, the
-// surrogate and the closed-form baseline fitted, and both judged on the
-// fixture's rows as verify judges the written library. The report names the
-// run.
 #include <boost/program_options.hpp>
 #include <algorithm>
 #include <cstdio>
@@ -163,7 +156,13 @@ struct NotPlanned : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-// bound: set to verify's for the fixture's corner (its 2 ps in library units).
+// For each committed fixture and each of its arcs, the plan's budget points
+// taken from the fixture (no transient is simulated), the arc's DC sweeps or
+// branch tables run through the cache and held to the keys the fixture
+// recorded, the surrogate and the closed-form baseline fitted, and both judged
+// on the fixture's rows as verify judges the written library. The report names
+// the run. `bound` is set to verify's for the fixture's corner (its 2 ps in
+// library units).
 std::vector<fit::StudyResult> study_fixture(const std::string& path, const Options& o, verify::Bound& bound) {
   const fit::Fixture f = fit::read_fixture(path);
   if (f.corner != kCorner)
