@@ -339,9 +339,11 @@ fix is built and the row gives the reason. Test names are GoogleTest
        file reduced to the cells' devices, one ``wrdata`` per DC sweep, fewer
        processes) come before the second view, and CI characterises a fixed
        sample beyond tt.
-     - The first run-cost work (rows K1 to K7); CI time per step, printed by
-       .ci/run. The tables' resolution, the second lever, is its own work.
-     - partly (K1 to K7)
+     - The first run-cost work (rows K1 to K10). Run: CI time per step,
+       printed by .ci/run: 1,401 s on 2 cores in the CI run of 613e99c
+       against 2,740 s at 51cc5a4. The tables' resolution, the second lever,
+       is its own work.
+     - partly (K1 to K10)
    * - R5
      - The mapping check failed a correct library. On the kit's six cells the
        Yosys log holds "Latch inferred", ABC's "network is combinational"
