@@ -228,7 +228,7 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
   // empties its run folder for the next deck long before the final parse.
   // The table lines are kept by line number for that parse.
   std::vector<size_t> line_count(decks.size(), 0);
-  std::vector<size_t> parsed_to(decks.size(), 0);
+  std::vector<size_t> parsed_to(decks.size(), 0), header_end(decks.size(), std::string::npos);
   std::vector<std::map<size_t, std::string>> tables(decks.size());
   std::vector<char> reported(results.size(), 0), stored(results.size(), 0);
   size_t done = hits, failed = 0;
@@ -239,13 +239,17 @@ std::vector<PointResult> run_points(const std::vector<DeckGroup>& groups, const 
     const size_t number = line_count[d]++;
     const std::string line = spice::table_line(raw, run_dir);
     if (line != raw) tables[d][number] = line;
-    logs[d] += line + "\n";
     std::istringstream in(line);
     std::string tag, what, id;
-    if (!(in >> tag >> what >> id) || tag != "@obra" || what != "end") return;
-    // Each end line parses the log since the end before it, so the early
-    // parse of a deck grows with its points, not with their square.
-    const std::string segment = logs[d].substr(parsed_to[d]);
+    const bool tagged = bool(in >> tag >> what >> id) && tag == "@obra";
+    if (tagged && what == "begin" && header_end[d] == std::string::npos) header_end[d] = logs[d].size();
+    logs[d] += line + "\n";
+    if (!tagged || what != "end") return;
+    // Each end line parses the deck's header and the log since the end
+    // before it, so the early parse grows with the points, not with their
+    // square, and trouble in the header still keeps every point out.
+    const size_t header = std::min(header_end[d], logs[d].size());
+    const std::string segment = logs[d].substr(0, header) + logs[d].substr(std::max(parsed_to[d], header));
     parsed_to[d] = logs[d].size();
     auto it = id_index[d].find(id);
     if (it == id_index[d].end()) return;

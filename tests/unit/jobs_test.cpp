@@ -622,6 +622,27 @@ TEST(Interrupt, SigtermKeepsEveryEndedPointAndEndsTheGroup) {
             "[run] 6/6 points and sweeps, 0 failed, 4 from the cache\n");
 }
 
+// An error in the deck's header fails every point, so a run killed after two
+// points ended keeps neither of them.
+TEST(Interrupt, AnErrorInTheHeaderKeepsEveryEndedPointOut) {
+  Bench b;
+  const size_t n = 4, k = 2;
+  auto g = standin_group(b, "g", n, "echo Error: no such model in the header\n");
+  const pid_t child = run_in_child({g}, standin_options(b), k, 0);
+  ASSERT_GT(child, 0);
+  if (!poll_until([&] { return hanging_standin(b) != 0; })) {
+    reap(child, 0);
+    FAIL() << "the stand-in never hung";
+  }
+  const pid_t group = hanging_standin(b);
+  ASSERT_EQ(::kill(child, SIGTERM), 0);
+  const int status = reap(child);
+  ASSERT_TRUE(status != -1 && WIFEXITED(status)) << status;
+  EXPECT_EQ(WEXITSTATUS(status), 128 + SIGTERM);
+  EXPECT_EQ(cache_entries(b), 0u);
+  EXPECT_TRUE(poll_until([&] { return group_gone(group); }, 100));
+}
+
 TEST(Interrupt, ASecondSignalKillsANgspiceThatOutlivesSigterm) {
   Bench b;
   const size_t n = 4, k = 2;
