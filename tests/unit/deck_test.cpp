@@ -1,8 +1,3 @@
-// The rendered decks against ngspice on clkinvkapwr_2 (tt, plain): the load's
-// unit in the deck, one edge alone against the same edge in the pair (S2), a
-// point alone against the same point in a batch, the input capacitance
-// against a hand integration of the source current, and the DC tables
-// written by wrdata (the inverter's sweep, a latch table) against echoes.
 #include <gtest/gtest.h>
 
 #include <algorithm>

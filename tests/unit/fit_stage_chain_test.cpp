@@ -1,7 +1,3 @@
-// The integrated stage chain against analytic answers on synthetic linear
-// stages: an RC step, an RC ramp, a 1 ps node over a 17 ns window, and a
-// Miller-coupled pair against the 2 x 2 matrix exponential; and an inverter
-// kicked past the rails by its Miller capacitor against ngspice.
 #include <gtest/gtest.h>
 
 #include <cmath>

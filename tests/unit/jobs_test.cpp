@@ -1,6 +1,3 @@
-// SHA-256, deck inputs, point keys, the per-point cache, the ngspice pool
-// and run_points, on a tiny RC deck (tests/unit/data/jobs/rc_step.sp) that
-// runs in a fraction of a second.
 #include <gtest/gtest.h>
 
 #include <signal.h>

@@ -1,4 +1,3 @@
-// The latch's decks on sky130_fd_sc_hd__lpflow_inputisolatch_1 (tt, plain).
 #include <gtest/gtest.h>
 
 #include <cmath>

@@ -1,6 +1,3 @@
-// plan: kit, corner and cell errors name the known ones and write nothing;
-// the model section, .temp and supply follow the corner; the transient limit;
-// arcs and the written grid of clkinvkapwr_2.
 #include <gtest/gtest.h>
 
 #include <cmath>

@@ -1,5 +1,3 @@
-// Deck templates ({placeholders}, *@point stanza markers) and the parse of
-// the decks' @obra echo lines, on logs captured from ngspice 45.
 #include <gtest/gtest.h>
 
 #include <cstdio>

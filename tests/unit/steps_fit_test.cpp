@@ -1,4 +1,3 @@
-// fit: each fitted parameter printed by name, with its bound where it sits on it.
 #include <gtest/gtest.h>
 
 #include <cmath>

@@ -1,7 +1,3 @@
-// A two-pfet stack with an inner node (tests/cases/two_pfet_stack.spice) as a
-// node graph: its DC and capacitance tables swept by ngspice, the form's
-// delay and transition at one point against a direct transient of the same
-// subcircuit, and the stack node's starting level against ngspice's .op.
 #include <gtest/gtest.h>
 
 #include <cmath>

@@ -1,6 +1,3 @@
-// write: the kapwr cell's supplies (pg_pin KAPWR as backup_power, pins'
-// related_power_pin KAPWR: OpenSTA reads a cell without them without a word),
-// a cell with a failed point left out and named, and no stale cell kept.
 #include <gtest/gtest.h>
 
 #include <cmath>

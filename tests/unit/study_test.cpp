@@ -1,6 +1,3 @@
-// The fit study without ngspice: reading a fixture and its .meta (each
-// garbled input fails naming file and line), and the evaluation on a
-// synthetic fixture whose counts a hand count gives.
 #include <gtest/gtest.h>
 
 #include <algorithm>

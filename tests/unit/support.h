@@ -1,6 +1,3 @@
-// Small helpers shared by the unit tests: a scratch folder per test, a file's
-// text, a SPICE number with its scale suffix, the kit's tt Liberty, the
-// reduced models of a plan built by hand, and one deck through ngspice.
 #pragma once
 #include <gtest/gtest.h>
 #include <unistd.h>
