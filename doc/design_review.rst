@@ -1192,10 +1192,13 @@ fix is built and the row gives the reason. Test names are GoogleTest
        deck's points (7.3 s for a 600-point deck), and decks now hold a
        whole cell.
      - low
-     - Each end line parses the log since the end before it; the whole log
-       still has the last word.
+     - Each end line parses the deck's header and the log since the end
+       before it; the whole log still has the last word. A first version
+       left the header out, so a run killed after two points of a deck whose
+       header held an error kept both; the header is parsed with every point.
      - ``RunPoints.PointStoredEarlyLeavesTheCacheWhenItsDeckFails``,
-       ``Interrupt.SigtermKeepsEveryEndedPointAndEndsTheGroup``
+       ``Interrupt.SigtermKeepsEveryEndedPointAndEndsTheGroup``,
+       ``Interrupt.AnErrorInTheHeaderKeepsEveryEndedPointOut``
      - covered
    * - R13-5
      - The plan's sections 4 and 13 still describe decks that read the kit's
