@@ -340,8 +340,8 @@ fix is built and the row gives the reason. Test names are GoogleTest
        processes) come before the second view, and CI characterises a fixed
        sample beyond tt.
      - The first run-cost work (rows K1 to K10). Run: CI time per step,
-       printed by .ci/run: 1,401 s on 2 cores in the CI run of 613e99c
-       against 2,740 s at 51cc5a4. The tables' resolution, the second lever,
+       printed by .ci/run: 1,218 s on 2 cores in the CI run of 7ccab48
+       (1,401 s for 613e99c) against 2,740 s at 51cc5a4. The tables' resolution, the second lever,
        is its own work.
      - partly (K1 to K10)
    * - R5

@@ -310,8 +310,8 @@ pulse width), each written value checked by one fresh trial on each side
 | figure | value |
 |---|---|
 | library median against the kit's tt tables | 13.96% (verify of cd7e434, 1,960 entries); 13.15% (signoff's reference in the CI run of 613e99c, all six cells); constraints 21.5% (signoff, not judged) |
-| signoff (the CI run of 613e99c) | SIGNOFF PASS: rebuilt 3 of 3, liberty 22 of 22, reference, logic 6 of 6, arcs 95 of 95 (the latch's setup, hold and pulse width among them), faults 3 of 3 (the plane, the fF/pF slip, the swapped constraint tables) |
+| signoff (the CI runs of 613e99c and 7ccab48) | SIGNOFF PASS: rebuilt 3 of 3, liberty 22 of 22, reference, logic 6 of 6, arcs 95 of 95 (the latch's setup, hold and pulse width among them), faults 3 of 3 (the plane, the fF/pF slip, the swapped constraint tables) |
 | the study at budgets 8 and 6, and the other residuals | not rerun with the series-stack form: `make study-alternatives` is eleven passes over the fixtures, about an hour of one core now that five arcs are node graphs (one pass took 5.7 minutes here), so it left CI. reports/fit_study_designs.md, fit_study_absolute.md and fit_study_length_*.md are the runs of 50ed609 (the latch's two arcs then held every unseen check at both budgets, with either design) |
 | closed-form baseline, same 10 points | 67 to 345 failing checks per arc, 197 and 214 on the latch's, where the surrogate fails none (reports/fit_study.md) |
-| CI wall time (the clean-clone CI run of 613e99c on 2 cores of this machine, `taskset -c 0,1`): install, build, make check, installed obra, make lib, make study, signoff | 11 s, 351 s, 305 s, 3 s, 458 s, 121 s, 152 s (1,401 s in all; 432 unit tests). At 51cc5a4, also on 2 cores: 2,740 s, make lib 1,382 s, make study 297 s, signoff 322 s |
+| CI wall time (the clean-clone CI run of 7ccab48 on 2 cores of this machine, `taskset -c 0,1`): install, build, make check, installed obra, make lib, make study, signoff | 3 s, 113 s, 231 s, 2 s, 574 s, 148 s, 147 s (1,218 s in all; 433 unit tests). The run of 613e99c took 1,401 s (build 351 s, make lib 458 s): the steps vary by a minute or two between runs. At 51cc5a4, also on 2 cores: 2,740 s, make lib 1,382 s, make study 297 s, signoff 322 s |
 | fitted chain capacitances | within a factor of 10 of their size-based starts; clkinvkapwr_2's output node merged into its Miller capacitance (1.21 fF), the fit's printout (`make lib`) |
