@@ -1209,3 +1209,11 @@ fix is built and the row gives the reason. Test names are GoogleTest
        table give the design as built.
      - none
      - open
+   * - I29
+     - README did not name Q's 1 fF load in the constraint runs; at 0.5 fF,
+       6 of 9 setup fall_constraint values and every hold value fail their
+       trial.
+     - low
+     - README names it under run and Figures.
+     - ``LatchDecks.TimesAndLoadsCarryTheirSuffixes``
+     - covered

@@ -154,9 +154,10 @@ at once and names the holder's command and process id.
   fails the point), `templates/branch.sp` (the node graph's DC tables, from
   a subcircuit of each table's devices alone), `templates/cap.sp` (their
   capacitance tables) and `templates/constraint.sp`
-  (setup, hold and pulse width by bisection inside `.control`, one run per
-  table and data edge: the bracket checked at both ends first, an
-  unbracketed grid point a failed run, then a fixed count of steps to 1 ps;
+  (setup, hold and pulse width by bisection inside `.control` with 1 fF
+  on Q, one run per table and data edge: the bracket checked at both ends
+  first, an unbracketed grid point a failed run, then a fixed count of
+  steps to 1 ps;
   a trial passes when Q holds the right level at the sampling time and, for
   setup and pulse width, arrives within 10% of its unconstrained delay, for
   hold, never moves more than 10% of the supply).
@@ -296,8 +297,8 @@ capacitance sweeps in run and the fit cost more than those transients; the
 tables' resolution is the next lever (design review K11).
 
 The latch's constraints, by bisection on the kit's 3 x 3 grid (1-D for the
-pulse width), each written value checked by one fresh trial on each side
-(42 of 42 hold), against the kit's tables:
+pulse width) with 1 fF on Q, each written value checked by one fresh
+trial on each side (42 of 42 hold), against the kit's tables:
 
 | constraint | table | median and worst difference from the kit |
 |---|---|---|
